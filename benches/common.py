@@ -1,0 +1,97 @@
+"""Shared plumbing of the command benches: corner, decks, ngspice runs and figures."""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MEASURE = ROOT / "build" / "bin" / "measure"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(key)]
+        if missing:
+            raise BenchError("not started by signoff: " + ", ".join(missing) + " unset (use 'signoff sim')")
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+
+    def includes(self, kit_cells=False):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if kit_cells:
+            lines.append(f".include {KIT_CELLS}")
+        return "\n".join(lines)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def ngspice(folder, name, deck, timeout_minutes=60):
+    """Write deck as NAME.cir in folder, run it in batch mode and return its log text."""
+    folder = Path(folder)
+    deck_path = folder / f"{name}.cir"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout_minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice {name} had not finished after {timeout_minutes} minutes") from None
+    log = done.stdout + done.stderr
+    log_path.write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+              or "timestep too small" in line.lower()]
+    if done.returncode != 0 or failed:
+        raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {failed[:3]}; see {log_path}")
+    return log
+
+
+def measure(*arguments):
+    """Run the measurement tool and return its figures as a dict."""
+    if not MEASURE.exists():
+        raise BenchError(f"{MEASURE} is missing: run 'make' first")
+    done = subprocess.run([str(MEASURE), *map(str, arguments)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"measure {' '.join(map(str, arguments))} failed: {done.stderr.strip()}")
+    figures = {}
+    for line in done.stdout.splitlines():
+        if " = " in line:
+            key, value = line.split(" = ", 1)
+            figures[key.strip()] = value.strip()
+    return figures
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def note(text):
+    """A message that is not a figure: it must not contain '='."""
+    print(text.replace("=", ":"), flush=True)
+
+
+def main(body):
+    """Run a bench body, print its CPU minutes, and exit non-zero on any failure."""
+    try:
+        body(Corner())
+    except BenchError as error:
+        print(f"bench failed: {error}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)
+    figure("cpu_minutes", cpu_seconds() / 60.0, 3)

@@ -1,0 +1,331 @@
+"""Closed-loop decks shared by the lock benches: blocks on transistors or behavioural, the logic, stimulus and probes."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import common
+from common import BenchError
+
+BEHAVIOURAL = Path(__file__).resolve().parent / "behav"
+REF_HZ = 100e6
+REF_AMPLITUDE = 0.5
+EDGE = 60e-12
+WIRE = 20e-15
+OUT_LOAD = 0.5e-12
+DECOUPLING = 200e-12
+
+# d_cosim instances need distinct irreversible values, else ngspice crashes on the second one;
+# the logic's instance keeps the default of 1
+IRREVERSIBLE = {"dco": 2, "vcount": 3, "tdc": 4, "retimer": 5}
+
+# the stock verilator shim frees its context on return and shifts vector bits as int
+SHIM_PATCHES = (
+    ("const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};",
+     "VerilatedContext *contextp = new VerilatedContext;"),
+    ("new Vlng{contextp.get()}", "new Vlng{contextp}"),
+    ("(1 << (msb - index))", "(1ULL << (msb - index))"),
+    ("(1 << i)", "(1ULL << i)"),
+)
+
+
+def bits(name, count):
+    return [f"{name}{k}" for k in range(count)]
+
+
+def msb_first(name, count):
+    return [f"{name}{k}" for k in reversed(range(count))]
+
+
+def shim_sources():
+    binary = shutil.which("ngspice")
+    if not binary:
+        raise BenchError("ngspice is not on PATH")
+    source = Path(binary).resolve().parent.parent / "share/ngspice/scripts/src"
+    if not (source / "verilator_shim.cpp").exists():
+        raise BenchError(f"no verilator shim under {source}")
+    return source
+
+
+def build_behavioural(folder, name):
+    """Build benches/behav/behav_NAME.sv into a d_cosim library in folder and return its path."""
+    folder = Path(folder) / "behav"
+    library = folder / name / f"behav_{name}.so"
+    source = BEHAVIOURAL / f"behav_{name}.sv"
+    if library.exists() and library.stat().st_mtime > source.stat().st_mtime:
+        return library
+    if (folder / name).exists():
+        shutil.rmtree(folder / name)
+
+    shim = folder / "shim"
+    if not shim.exists():
+        shutil.copytree(shim_sources(), shim / "src")
+        path = shim / "src" / "verilator_shim.cpp"
+        text = path.read_text()
+        for old, new in SHIM_PATCHES:
+            if old not in text:
+                raise BenchError(f"verilator shim has changed, cannot patch: {old}")
+            text = text.replace(old, new)
+        path.write_text(text)
+        (folder / "exports.map").write_text("{ global: Cosim_setup; local: *; };\n")
+
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(source, work / f"behav_{name}.v")
+    (work / ".spiceinit").write_text(f"setcs sourcepath = ( {shim.resolve()} $sourcepath )\n")
+    done = subprocess.run(["ngspice", "vlnggen", "--", "--timing", "-Wno-fatal", "--sched-zero-delay",
+                           "--build-jobs", "1", f"behav_{name}.v"],
+                          cwd=work, capture_output=True, text=True)
+    (work / "build.log").write_text(done.stdout + done.stderr)
+    objects = work / f"behav_{name}_obj_dir"
+    if not (objects / "Vlng__ALL.a").exists():
+        raise BenchError(f"verilator build of behav_{name} failed, see {work / 'build.log'}")
+
+    # two verilated libraries in one ngspice resolve each other's symbols, so only the entry point is exported
+    parts = [objects / part for part in ("verilator_shim.o", "verilated.o", "verilated_threads.o",
+                                         "verilated_timing.o", "Vlng__ALL.a")]
+    done = subprocess.run(["g++", "--shared", *map(str, parts), f"-Wl,--version-script={folder / 'exports.map'}",
+                           "-Wl,-Bsymbolic", "-pthread", "-o", str(library)], capture_output=True, text=True)
+    if done.returncode != 0 or not library.exists():
+        raise BenchError(f"link of behav_{name} failed: {done.stderr.strip()[:300]}")
+    return library
+
+
+class Loop:
+    """One closed-loop deck. Blocks listed in behavioural are stand-ins, the others come from the ip netlist."""
+
+    def __init__(self, corner, title, behavioural=(), logic_text="", libraries=None):
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.title = title
+        self.behavioural = set(behavioural)
+        self.logic_text = logic_text
+        self.libraries = libraries or {}
+        self.lines = []
+        self.initial = {}
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+    def bridges(self):
+        half = self.vdd / 2
+        return [
+            f".model to_bit adc_bridge(in_low={half:.4g} in_high={half:.4g} rise_delay=1p fall_delay=1p)",
+            f".model to_level dac_bridge(out_low=0 out_high={self.vdd:.4g} out_undef={half:.4g} "
+            f"input_load=1e-15 t_rise={EDGE:.3g} t_fall={EDGE:.3g})",
+        ]
+
+    def cosim(self, name, inputs, outputs):
+        # an output delay of at least the largest time step keeps d_cosim from cutting back a step it has
+        # already run past, which left the stand-ins ahead of ngspice ("XSPICE time is behind vtime")
+        model = f"behav_{name}"
+        library = self.libraries[name]
+        self.add(f"a_{name} [{' '.join(n + '_b' for n in inputs)}] [{' '.join(n + '_d' for n in outputs)}] {model}",
+                 f".model {model} d_cosim simulation=\"{library}\" delay=25p irreversible={IRREVERSIBLE[name]}")
+        for net in inputs:
+            self.add(f"a_{name}_{net} [{net}] [{net}_b] to_bit")
+
+    def level(self, name, net):
+        """A behavioural output reaches analog nets through a bridge and a kit buffer, never straight."""
+        self.add(f"a_{name}_{net} [{net}_d] [{net}_a] to_level",
+                 f"x_{name}_{net} {net}_a 0 0 vdd vdd {net} sky130_fd_sc_hd__buf_2")
+
+    # blocks
+
+    def reference_pulse(self, delay):
+        """A square reference straight onto fref, for the closure without the receiver."""
+        high = 0.5 / REF_HZ - EDGE
+        self.add(f"vref ref_src 0 pulse(0 {self.vdd:.4g} {delay:.6e} {EDGE:.3g} {EDGE:.3g} {high:.6e} {1 / REF_HZ:.6e})",
+                 "rref ref_src fref 50")
+
+    def reference_sine(self, delay=0.0, step_ui=0.0, step_at=None, step_width=2e-9, ckv_hz=1e9):
+        """Sine from 50 ohm into the receiver, flat at its mean until delay and rising from there.
+
+        Starting at the mean keeps the receiver's coupling capacitor at its running charge; a sine that starts
+        elsewhere leaves the input bias to settle over the 0.2 us of the feedback resistor and the capacitor.
+        A phase step advances the reference by step_ui ckv periods, ramped in over step_width.
+        """
+        omega = 2 * math.pi * REF_HZ
+        if step_ui and step_at is not None:
+            shift = step_ui / ckv_hz
+            advance = f"pwl(time, 0, 0, {step_at:.6e}, 0, {step_at + step_width:.6e}, {shift:.6e}, 1, {shift:.6e})"
+            self.add(f"bref ref_src 0 v = {REF_AMPLITUDE}*sin({omega:.10e}*(time - {delay:.6e} + {advance}))"
+                     f"*u(time - {delay:.6e})")
+        else:
+            self.add(f"vref ref_src 0 sin(0 {REF_AMPLITUDE} {REF_HZ:.6e} {delay:.6e} 0 0)")
+        self.add("rref ref_src ref_in 50")
+
+    def refrx(self):
+        self.add("xrefrx ref_in refrx_low fref vdd 0 refrx")
+
+    def retimer(self):
+        if "retimer" in self.behavioural:
+            self.cosim("retimer", ["fref", "ckv", "park"], ["ckr"])
+            self.level("retimer", "ckr")
+        else:
+            self.add("xretimer fref ckv park ckr vdd 0 retimer")
+
+    def tdc(self):
+        taps = bits("q", 32)
+        if "tdc" in self.behavioural:
+            self.cosim("tdc", ["fref", "ckv", "tdc_open", "tdc_en"], msb_first("q", 32))
+            for net in taps:
+                self.level("tdc", net)
+        else:
+            self.add(f"xtdc fref ckv tdc_open tdc_en {' '.join(taps)} vdd 0 tdc")
+
+    def vcount(self):
+        if "vcount" in self.behavioural:
+            self.cosim("vcount", ["ckv", "ckr", "rstb", "wide", *msb_first("open_at", 4)],
+                       ["tdc_open", *msb_first("cnt", 4)])
+            for net in ["tdc_open", *bits("cnt", 4)]:
+                self.level("vcount", net)
+            # the stand-in's bridge draws nothing, so a kit input stands for the counter's clock load
+            self.add("x_vcount_load ckv 0 0 vdd vdd vcount_load_y sky130_fd_sc_hd__inv_2")
+        else:
+            self.add(f"xvcount ckv ckr rstb {' '.join(bits('open_at', 4))} wide {' '.join(bits('cnt', 4))} "
+                     "tdc_open vdd 0 vcount")
+        self.add("rrstb rstb vdd 1k")
+
+    def dco(self):
+        if "dco" in self.behavioural:
+            self.cosim("dco", ["park", *msb_first("fine", 8)], ["ckv_stand"])
+            # the stand-in makes the inverse of ckv, so the kit inverter restores it with real edges
+            self.add("a_dco_ckv [ckv_stand_d] [ckv_stand] to_level",
+                     "x_dco_driver ckv_stand 0 0 vdd vdd ckv sky130_fd_sc_hd__inv_4")
+        else:
+            self.add(f"xdco {' '.join(bits('band', 5))} {' '.join(bits('fine', 8))} park ibias ckv vdd 0 dco")
+
+    def bias(self):
+        self.add("xbias bias_en ibias vdd 0 bias")
+
+    def outbuf(self):
+        self.add("xoutbuf ckv clk_out vdd 0 outbuf", f"cout clk_out 0 {OUT_LOAD:.3g}")
+
+    def supplies(self):
+        self.add(f"vip vip_src 0 {self.vdd:.4g}", "rip vip_src vip_r 1", "lip vip_r vdd 1n",
+                 f"cip vdd 0 {DECOUPLING:.3g}",
+                 f"vlogic vlogic_src 0 {self.vdd:.4g}", "rlogic vlogic_src vlogic_r 1", "llogic vlogic_r vdd_logic 1n",
+                 f"clogic vdd_logic 0 {DECOUPLING:.3g}")
+
+    def wires(self):
+        for net in ("ckv", "fref", "ckr"):
+            self.add(f"cw_{net} {net} 0 {WIRE:.3g}")
+
+    def text(self, stop, max_step, probes, data_file, start=0.0):
+        head = [f"* {self.title}", self.corner.includes(kit_cells=True)]
+        head += [".option method=trap bypass=1 klu", *self.bridges()]
+        ics = [f".ic v({node})={value:.5g}" for node, value in self.initial.items()]
+        saved = [probe[2:-1] + "#branch" if probe.startswith("i(") else probe for probe in probes]
+        control = [
+            ".control",
+            # xspice drops trtol to 1 for the whole circuit, which tripled the cpu time of a loop deck here;
+            # the default of 7 moved fref, ckv and ckr edges by under 3 ps against it
+            "set xtrtol=7",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            f"save {' '.join(saved)}",
+            f"tran {max_step:.4g} {stop:.6e} {start:.6e} {max_step:.4g}",
+            f"wrdata {data_file} {' '.join(probes)}",
+            "quit",
+            ".endc",
+        ]
+        return "\n".join(head + [self.logic_text] + self.lines + ics + control + [".end", ""])
+
+
+def edge_times(data, signal, level, falling=False, start=None, stop=None):
+    arguments = [str(common.MEASURE), "edges", str(data), signal, "--level", str(level)]
+    if falling:
+        arguments.append("--falling")
+    if start is not None:
+        arguments += ["--from", str(start)]
+    if stop is not None:
+        arguments += ["--to", str(stop)]
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"measure edges {signal} failed: {done.stderr.strip()}")
+    return [float(line.split()[2]) for line in done.stdout.splitlines() if line.startswith("edge ")]
+
+
+def fref_phases(data, level):
+    """Time from the last ckv rise to each fref rise, in ckv periods, keyed by the fref edge time."""
+    done = subprocess.run([str(common.MEASURE), "phase", str(data), "v(fref)", "v(ckv)", "--level", str(level)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"measure phase failed: {done.stderr.strip()}")
+    return {float(line.split()[2]): float(line.split()[3]) for line in done.stdout.splitlines()
+            if line.startswith("phase ")}
+
+
+def read_trace(folder):
+    """The logic's trace: one row a ckr rise, with the PHE, codes and sample of the fref before."""
+    path = Path(folder) / "logic_trace.txt"
+    if not path.exists():
+        raise BenchError(f"the logic wrote no trace in {folder}")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 7:
+            raise BenchError(f"garbled trace line: {line}")
+        rows.append({"time": float(fields[0]) * 1e-9, "phe": float(fields[1]), "fine": int(fields[2]),
+                     "band": int(fields[3]), "integral": float(fields[4]), "count": int(fields[5]),
+                     "code": int(fields[6], 16)})
+    return rows
+
+
+def sampled_fref(rows, fref_edges):
+    """Attach to each trace row the fref edge that its sample came from, the last one before the previous ckr."""
+    for row in rows:
+        earlier = [edge for edge in fref_edges if edge < row["time"] - 0.5 / REF_HZ]
+        row["fref"] = earlier[-1] if earlier else None
+    return rows
+
+
+def aligned(rows):
+    """Rows from the first one that carries a PHE, which is where the logic aligned."""
+    for index, row in enumerate(rows):
+        if row["phe"] != 0.0:
+            return rows[index:]
+    return []
+
+
+def subckt_nodes(netlist, cell):
+    """Internal nodes of one subcircuit, for .ic lines."""
+    text = Path(netlist).read_text()
+    body = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise BenchError(f"subcircuit {cell} not found in {netlist}")
+    ports = set(body.group(1).split())
+    nodes = set()
+    for line in body.group(2).splitlines():
+        fields = line.split("$")[0].split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if fields[0][0] in "xX":
+            for field in fields[1:]:
+                if field.startswith("sky130_") or "=" in field:
+                    break
+                nodes.add(field)
+        elif fields[0][0] in "cCrR":
+            nodes.update(fields[1:3])
+    return sorted(nodes - ports - {"0"})
+
+
+def value_at(data, column, when):
+    """Linear interpolation of one wrdata column at a time."""
+    lines = Path(data).read_text().splitlines()
+    names = lines[0].split()
+    index = names.index(column)
+    previous = None
+    for line in lines[1:]:
+        fields = line.split()
+        time, value = float(fields[0]), float(fields[index])
+        if time >= when:
+            if previous is None or time == previous[0]:
+                return value
+            share = (when - previous[0]) / (time - previous[0])
+            return previous[1] + share * (value - previous[1])
+        previous = (time, value)
+    raise BenchError(f"{column} has no sample at {when}")

@@ -1,0 +1,87 @@
+`timescale 1ns / 1ps
+
+// vlnggen takes ports in the order of the Verilated header, not of the
+// declaration, so the wrapper has one input vector and one output vector.
+module cosim_top (
+    input  logic [36:0] pins_in,
+    output logic [21:0] pins_out
+);
+
+    logic        ckr;
+    logic [31:0] tdc_q;
+    logic [3:0]  cnt;
+    logic [4:0]  band;
+    logic [7:0]  fine;
+    logic        park;
+    logic        bias_en;
+    logic        tdc_en;
+    logic        refrx_low;
+    logic        wide;
+    logic [3:0]  open_at;
+    // the host port is idle in co-simulation, so read-back goes nowhere
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [15:0] host_read_data;
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    assign {ckr, tdc_q, cnt} = pins_in;
+    assign pins_out = {band, fine, park, bias_en, tdc_en, refrx_low, wide, open_at};
+
+    amphora_logic dut (
+        .ckr, .rstb(1'b1), .tdc_q, .cnt,
+        .host_address(4'd0), .host_data(16'h0000), .host_write(1'b0), .host_read_data,
+        .band, .fine, .park, .bias_en, .tdc_en, .refrx_low, .wide, .open_at
+    );
+
+    // presets, in the order of the register map
+    localparam int PresetCount = 11;
+    int preset [PresetCount];
+
+    initial begin
+        int file;
+        int found;
+
+        file = $fopen("logic_preset.txt", "r");
+        if (file == 0)
+            $fatal(1, "cosim_top: cannot open logic_preset.txt");
+        for (int i = 0; i < PresetCount; i++) begin
+            found = $fscanf(file, "%d", preset[i]);
+            if (found != 1)
+                $fatal(1, "cosim_top: logic_preset.txt has %0d values, expected %0d", i, PresetCount);
+        end
+        $fclose(file);
+
+        dut.settings.fcw = preset[0][3:0];
+        dut.settings.mode = preset[1][5:0];
+        dut.settings.band = preset[2][4:0];
+        dut.settings.preset_fine = preset[3][7:0];
+        dut.settings.preset_integral = preset[4][15:0];
+        dut.settings.dco_gain = preset[5][15:0];
+        dut.settings.tdc_norm = preset[6][15:0];
+        dut.settings.high_half_period = preset[7][9:0];
+        dut.settings.phase_offset = preset[8][11:0];
+        dut.settings.open_lead = preset[9][3:0];
+        dut.settings.start_skip = preset[10][3:0];
+    end
+
+    // One line per ckr rise, written at the next fall when the registered
+    // codes and the sample that produced them are both still in place.
+    initial begin
+        int file;
+        realtime rise_time;
+
+        file = $fopen("logic_trace.txt", "w");
+        if (file == 0)
+            $fatal(1, "cosim_top: cannot open logic_trace.txt");
+        forever begin
+            @(posedge ckr);
+            rise_time = $realtime;
+            @(negedge ckr);
+            $fwrite(file, "%.3f %.5f %0d %0d %.4f %0d %h\n", rise_time,
+                    $itor($signed(dut.detector.phe_last)) / 4096.0, fine, band,
+                    $itor($signed(dut.filter.integral_status)) / 256.0,
+                    dut.count_sample, dut.tdc_sample);
+            $fflush(file);
+        end
+    end
+
+endmodule

@@ -1,0 +1,75 @@
+// The integrator holds rho * (f_R / K_DCO) * sum(PHE) in fine LSBs (Q10.16),
+// which is rho * sum(PHE) scaled once by the gain register. Clamping it there
+// keeps its share of the code inside the fine range exactly.
+module loop_filter (
+    input  logic        ckr,
+    input  logic        rstb,
+    input  logic        run,
+    input  logic [15:0] phe,
+    input  logic [15:0] dco_gain,
+    input  logic [7:0]  preset_fine,
+    input  logic [15:0] preset_integral,
+    output logic [7:0]  fine,
+    output logic [15:0] integral_status,
+    output logic        saturated
+);
+
+    localparam logic signed [25:0] IntegralMax = 26'sd127 <<< 16;
+    localparam logic signed [25:0] IntegralMin = -(26'sd128 <<< 16);
+
+    logic [25:0]        integral;
+    logic signed [32:0] scaled;
+    logic signed [36:0] proportional_full;
+    logic signed [27:0] proportional;
+    logic signed [32:0] increment_full;
+    logic signed [22:0] increment;
+    logic signed [26:0] integral_sum;
+    logic signed [25:0] integral_next;
+    logic signed [28:0] otw;
+    logic signed [28:0] otw_rounded;
+    logic signed [12:0] code;
+    logic [7:0]         fine_next;
+
+    // PHE (Q4.12) times f_R/K_DCO (Q9.7) gives Q13.19
+    assign scaled = $signed(phe) * $signed({1'b0, dco_gain});
+
+    // alpha = 15/64 and rho = 1/128, rounded to 16 fraction bits
+    assign proportional_full = (37'(scaled) <<< 4) - 37'(scaled) + 37'sd256;
+    assign proportional = 28'(proportional_full >>> 9);
+    assign increment_full = scaled + 33'sd512;
+    assign increment = 23'(increment_full >>> 10);
+
+    always_comb begin
+        integral_sum = 27'($signed(integral)) + 27'(increment);
+        if (integral_sum > 27'(IntegralMax))
+            integral_next = IntegralMax;
+        else if (integral_sum < 27'(IntegralMin))
+            integral_next = IntegralMin;
+        else
+            integral_next = 26'(integral_sum);
+    end
+
+    // fine = 128 + round(OTW), held inside the code range
+    assign otw = 29'(integral_next) + 29'(proportional);
+    assign otw_rounded = otw + 29'sd32768;
+    assign code = 13'sd128 + 13'(otw_rounded >>> 16);
+
+    assign fine_next = code > 13'sd255 ? 8'd255 : code < 13'sd0 ? 8'd0 : 8'(code);
+
+    always_ff @(posedge ckr or negedge rstb) begin
+        if (!rstb) begin
+            fine <= 8'd128;
+            integral <= '0;
+        end else if (run) begin
+            fine <= fine_next;
+            integral <= integral_next;
+        end else begin
+            fine <= preset_fine;
+            integral <= {{2{preset_integral[15]}}, preset_integral, 8'h00};
+        end
+    end
+
+    assign integral_status = integral[23:8];
+    assign saturated = integral == IntegralMax || integral == IntegralMin;
+
+endmodule
