@@ -1,6 +1,7 @@
 """Shared plumbing of the command benches: corner, decks, ngspice runs and figures."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -76,6 +77,17 @@ def measure(*arguments):
             key, value = line.split(" = ", 1)
             figures[key.strip()] = value.strip()
     return figures
+
+
+def meas_values(log, names):
+    """Values of ngspice .meas results by name from a run's log; a missing one is a failure."""
+    values = {}
+    for name in names:
+        found = re.search(rf"^{name}\s+=\s+(\S+)", log, re.MULTILINE)
+        if not found:
+            raise BenchError(f"measure {name} missing from the log")
+        values[name] = float(found.group(1))
+    return values
 
 
 def figure(name, value, digits=4):

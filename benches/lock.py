@@ -37,10 +37,9 @@ SNAPSHOT_FROM = 45e-9
 SETTLED_CHANGE = 1e-3
 OPEN_LEAD = 3
 START_SKIP = 2
-# the logic's outputs sit low for 0.4 ns at the operating point, and the dco and bias take about 30 ns to
-# recover at tt, so the transistor runs align the logic this many reference cycles later than the settling run
-ALIGN_DELAY = 3
-ALIGN_DELAY_MAX = 6
+# the logic's outputs sit low for 0.4 ns at the operating point and every block starts at once, and the dco
+# took about 45 ns to recover at tt, so the transistor runs skip this many more samples before aligning
+ALIGN_DELAY = 5
 
 
 class Fit:
@@ -76,9 +75,10 @@ class Fit:
                 return low + (frequency - f_low) / (f_high - f_low) * (high - low)
         raise BenchError(f"band {self.band} does not reach {frequency / 1e9:.3f} GHz")
 
-    def presets(self, start_skip=START_SKIP):
+    def presets(self, start_skip=START_SKIP, integral=None):
+        integral = self.preset - 128 if integral is None else integral
         return {"loop_enable": True, "fcw": FCW, "band": self.band, "preset_fine": self.preset,
-                "preset_integral": self.preset - 128, "dco_gain": REF_HZ / self.kdco,
+                "preset_integral": integral, "dco_gain": REF_HZ / self.kdco,
                 "tdc_norm": self.step_ui, "high_half_period": self.high_steps, "phase_offset": 0.25,
                 "open_lead": OPEN_LEAD, "start_skip": start_skip}
 
@@ -245,7 +245,7 @@ def code_sources(corner, fit):
     return lines
 
 
-def oscillator_deck(corner, name, drive, stop, probes, initial=None):
+def oscillator_deck(corner, name, drive, stop, probes):
     """The dco and bias alone with the loop's ckv load, driven by drive (code sources or the logic)."""
     lines = [f"* amphora-tick {name}: dco and bias alone", corner.includes(kit_cells=True),
              ".option method=trap bypass=1 klu",
@@ -254,7 +254,6 @@ def oscillator_deck(corner, name, drive, stop, probes, initial=None):
              "xbias bias_en ibias vdd 0 bias",
              "xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 park ibias ckv vdd 0 dco",
              f"cload ckv 0 {CKV_LOAD:.3g}"]
-    lines += [f".ic v({node})={value:.5g}" for node, value in (initial or {}).items()]
     lines += [".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
               f"tran 1p {stop:.4g} 0 10p", f"wrdata {name}.dat {' '.join(probes)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -286,59 +285,57 @@ def ring_snapshot(corner, fit, name="lock_ring"):
     return data, nodes, rises, (common.cpu_seconds() - start) / 60
 
 
-def ring_start(corner, fit, snapshot, aligned_fref, align_delay, name="lock_start"):
-    """Starting voltages for the dco and bias, and their ckv rises around aligned_fref in the loop.
+def loop_prefix(corner, fit, voltages, receiver, name="lock_prefix"):
+    """The transistor loop from the start until just after the logic aligns, with the reference undelayed.
 
-    The start run has the dco and bias under the logic, as in the loop, up to a period past the fref edge
-    of the first aligned sample, so that it takes in the logic's start-up and the recovery after it.
+    The logic aligns on the first sample after the skipped ones whose code has an edge, and the count-driven
+    window misses some edges before alignment, so the aligned fref edge is read from this run's trace.
     """
-    data, nodes, rises, cpu = snapshot
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    start = common.cpu_seconds()
-    voltages = {node: loop_deck.value_at(data, f"v({node})", rises[0]) for node in nodes}
-    cosim.write_preset(corner.folder, fit.presets(START_SKIP + align_delay))
-    drive = cosim.logic_instance(vpwr="vdd_logic", vgnd="0", vdd=corner.vdd).splitlines()
-    # the retimer holds ckr high at the operating point, so the logic loads its presets at time zero
-    drive += [f"r{net} {net} {'vdd_logic' if net == 'ckr' else '0'} 1k" for net in cosim.INPUT_NODES]
-    stop = aligned_fref + 2 * period + 0.2e-9
-    common.ngspice(corner.folder, name, oscillator_deck(corner, name, drive, stop, ["v(ckv)"], voltages))
-    check = loop_deck.edge_times(corner.folder / f"{name}.dat", "v(ckv)", corner.vdd / 2,
-                                 start=aligned_fref - 6 * period)
-    if len(check) < 6:
-        raise BenchError("the dco did not start from the snapshot")
-    return voltages, check, cpu + (common.cpu_seconds() - start) / 60
+    stop = first_reference(receiver) + (ALIGN_DELAY + 1) / REF_HZ + 2.5e-9
+    deck = transistor_deck(corner, fit.presets(START_SKIP + ALIGN_DELAY), voltages, 0.0, None, stop, name, 0.0)
+    data, rows, fref, cpu = run(corner, name, deck)
+    track = loop_deck.aligned(rows)
+    if not track or track[0]["fref"] is None:
+        raise BenchError(f"the logic did not align within the loop prefix ({stop * 1e9:.1f} ns)")
+    aligned_fref, ckr = track[0]["fref"], track[0]["time"]
+    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=aligned_fref - 2 / REF_HZ, stop=ckr)
+    if len(rises) < 24:
+        raise BenchError("too few ckv rises in the loop prefix")
+    return aligned_fref, ckr, rises, receiver_delay(fref), cpu
 
 
-def reference_delay(rises, aligned_fref, placement):
-    """Delay of the reference sine that puts the aligned fref edge placement periods after a ckv rise.
+def start_settings(fit, rises, planned, ckr, placement):
+    """Reference delay and integrator preset that start the loop in lock at the fref edge planned.
 
-    The ring's phase after the logic's start-up hardly follows its starting phase, so the reference is moved
-    instead, by under one ckv period, while the sine still starts at its mean. Also returns the largest
-    relative change of the period a cycle over the six periods before that edge.
+    The ring's phase after the start-up does not follow its starting voltages one for one, so the reference
+    is moved instead, by under one ckv period, while the sine still starts at its mean. The dco runs faster in
+    the loop than on its own bench, so the integrator is preset from the loop's own period, taken over the
+    last cycles before the aligning ckr edge changes the code.
     """
-    for earlier, later in zip(rises, rises[1:]):
-        delay = earlier + placement * (later - earlier) - aligned_fref
-        if delay >= 0:
-            change = period_change([rise for rise in rises if rise <= later])
-            note(f"ring start: ckv period {1e12 * (later - earlier):.1f} ps at the fref edge at "
-                 f"{aligned_fref * 1e9:.2f} ns, largest change {100 * change:.3f} % a cycle over the 6 periods "
-                 f"before, reference to be delayed {1e12 * delay:.1f} ps")
-            return delay, change
-    raise BenchError("the start run ended before the aligned fref edge")
+    before = [rise for rise in rises if rise <= planned]
+    period = (before[-1] - before[-6]) / 5
+    delay = (before[-1] + placement * period - planned) % period
+    cycle = (len(before) - 1) // 2
+    older = (before[-1 - cycle] - before[-1 - 2 * cycle]) / cycle
+    newer = (before[-1] - before[-1 - cycle]) / cycle
+    change = abs(newer - older) / newer / cycle
+    latest = (rises[-1] - rises[-6]) / 5
+    integral = fit.preset - 128 - (1 / latest - TARGET_HZ) / fit.kdco
+    note(f"loop prefix: fref edge at {planned * 1e9:.2f} ns aligned, ckv period {period * 1e12:.1f} ps before it "
+         f"changing by {100 * change:.3f} % a cycle, reference delayed {delay * 1e12:.1f} ps; ckv period "
+         f"{latest * 1e12:.1f} ps before the ckr edge at {ckr * 1e9:.2f} ns, "
+         f"{(1 / latest - fit.f_preset) / 1e6:+.2f} MHz from the dco bench at the fine preset, integrator preset "
+         f"{integral:.2f} codes")
+    return delay, integral, change
 
 
 def settled_start(corner, fit, receiver, placement):
-    """Snapshot, start run and reference delay, aligning later while the dco and bias still move at the edge."""
-    snapshot = ring_snapshot(corner, fit)
-    for align_delay in range(ALIGN_DELAY, ALIGN_DELAY_MAX + 1):
-        planned = first_reference(receiver) + align_delay / REF_HZ
-        voltages, rises, cpu = ring_start(corner, fit, snapshot, planned, align_delay)
-        snapshot = snapshot[:3] + (cpu,)
-        delay, change = reference_delay(rises, planned, placement)
-        if change <= SETTLED_CHANGE:
-            return voltages, align_delay, planned + delay, delay, cpu
-    raise BenchError(f"the dco and bias still moved by {100 * change:.3f} % a cycle after {ALIGN_DELAY_MAX} "
-                     "reference cycles")
+    """Starting voltages, integrator preset, reference delay, receiver delay and first aligned fref edge."""
+    data, nodes, rises, snapshot_cpu = ring_snapshot(corner, fit)
+    voltages = {node: loop_deck.value_at(data, f"v({node})", rises[0]) for node in nodes}
+    planned, ckr, rises, receiver, cpu = loop_prefix(corner, fit, voltages, receiver)
+    delay, integral, _ = start_settings(fit, rises, planned, ckr, placement)
+    return voltages, integral, delay, receiver, planned + delay, snapshot_cpu + cpu
 
 
 def first_reference(receiver):
@@ -349,9 +346,9 @@ def first_reference(receiver):
     return edge
 
 
-def transistor_deck(corner, fit, voltages, align_delay, delay, aligned_fref, step_at, cycles, name, step_ui):
-    """Every block on transistors, up to the sample of the cycles-th reference edge from the aligned one."""
-    cosim.write_preset(corner.folder, fit.presets(START_SKIP + align_delay))
+def transistor_deck(corner, presets, voltages, delay, step_at, stop, name, step_ui):
+    """Every block on transistors, from the dco and bias voltages given."""
+    cosim.write_preset(corner.folder, presets)
     logic = cosim.logic_instance(vpwr="vdd_logic", vgnd="0", vdd=corner.vdd)
     loop = Loop(corner, f"amphora-tick {name}: every block on transistors", (), logic, {})
     loop.supplies()
@@ -366,16 +363,16 @@ def transistor_deck(corner, fit, voltages, align_delay, delay, aligned_fref, ste
     loop.outbuf()
     loop.initial.update(voltages)
     probes = ["v(ckv)", "v(fref)", "v(ckr)", "v(clk_out)", "i(vip)", "i(vlogic)"]
-    return loop.text(stop_after(aligned_fref, cycles), MAX_STEP, probes, f"{name}.dat")
+    return loop.text(stop, MAX_STEP, probes, f"{name}.dat")
 
 
 def transistor_cycles(corner, fit, placement, receiver):
-    voltages, align_delay, aligned_fref, delay, start_cpu = settled_start(corner, fit, receiver, placement)
+    voltages, integral, delay, receiver, aligned_fref, start_cpu = settled_start(corner, fit, receiver, placement)
 
     # the step ramps in 1.5 ns after the zero crossing that makes the aligned fref, so the second sample has it
     step_at = aligned_fref - receiver % (0.5 / REF_HZ) + 1.5e-9
-    deck = transistor_deck(corner, fit, voltages, align_delay, delay, aligned_fref, step_at, RUN_CYCLES,
-                           "lock_cycles", STEP_UI)
+    deck = transistor_deck(corner, fit.presets(START_SKIP + ALIGN_DELAY, integral), voltages, delay, step_at,
+                           stop_after(aligned_fref, RUN_CYCLES), "lock_cycles", STEP_UI)
     data, rows, fref, cpu = run(corner, "lock_cycles", deck)
     track = loop_deck.aligned(rows)
     if len(track) < RUN_CYCLES:
@@ -439,18 +436,17 @@ def body(corner):
     # received edges wander by a few ps
     aligned_fref = track[0]["fref"]
     spur_from = aligned_fref + (RUN_CYCLES - SPUR_CYCLES) / REF_HZ
-    spur_to = aligned_fref + RUN_CYCLES / REF_HZ
-    power_to = aligned_fref + RUN_CYCLES / REF_HZ
+    end = aligned_fref + RUN_CYCLES / REF_HZ
     spur = common.measure("spur", data, "v(clk_out)", "--level", corner.vdd / 2, "--fref", REF_HZ,
-                          "--from", spur_from, "--to", spur_to)
-    power = common.measure("power", data, "i(vip)", "--vdd", corner.vdd, "--from", aligned_fref, "--to", power_to)
+                          "--from", spur_from, "--to", end)
+    power = common.measure("power", data, "i(vip)", "--vdd", corner.vdd, "--from", aligned_fref, "--to", end)
     logic_power = common.measure("power", data, "i(vlogic)", "--vdd", corner.vdd, "--from", aligned_fref,
-                                 "--to", power_to)
+                                 "--to", end)
     for name, result, key in (("spur", spur, "ref_spur_dbc"), ("power", power, "power_mw"),
                               ("logic power", logic_power, "power_mw")):
         if key not in result:
             raise BenchError(f"no {name} figure from the transistor cycles")
-    note(f"spur window: clk_out in lock_cycles from {spur_from * 1e9:.3f} to {spur_to * 1e9:.3f} ns, reference "
+    note(f"spur window: clk_out in lock_cycles from {spur_from * 1e9:.3f} to {end * 1e9:.3f} ns, reference "
          f"cycles {RUN_CYCLES - SPUR_CYCLES + 1} to {RUN_CYCLES} after alignment ({SPUR_CYCLES} whole periods)")
 
     figure("locked", int(settle_locked and transistor_checks))

@@ -23,12 +23,13 @@ def body(corner):
     # the pilot uses the behavioural dco and vcount only to find where fref must sit for the lock placement
     libraries = {name: loop_deck.build_behavioural(corner.folder, name) for name in ("dco", "vcount")}
     _, placement, receiver, _, _ = lock.pilot(corner, fit, libraries, attempts=1)
-    voltages, align_delay, aligned_fref, delay, _ = lock.settled_start(corner, fit, receiver,
-                                                                      (placement - lock.START_ERROR_UI) % 1.0)
+    # the integrator keeps the model's preset, as calibration leaves it; only the phase is placed
+    voltages, _, delay, _, aligned_fref, _ = lock.settled_start(corner, fit, receiver,
+                                                                (placement - lock.START_ERROR_UI) % 1.0)
     note(f"preparation: {(common.cpu_seconds() - start) / 60:.2f} CPU minutes")
 
-    deck = lock.transistor_deck(corner, fit, voltages, align_delay, delay, aligned_fref, None, FULL_CYCLES,
-                                "lock_full", 0.0)
+    deck = lock.transistor_deck(corner, fit.presets(lock.START_SKIP + lock.ALIGN_DELAY), voltages, delay, None,
+                                lock.stop_after(aligned_fref, FULL_CYCLES), "lock_full", 0.0)
     _, rows, _, cpu = lock.run(corner, "lock_full", deck)
     track = loop_deck.aligned(rows)
     if len(track) < lock.WINDOW_CYCLES + 2:

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 
-import re
-
-from common import BenchError, Corner, main, measure, figure, ngspice, note
+from common import BenchError, Corner, main, meas_values, measure, figure, ngspice, note
 
 PERIOD_NS = 1.0
 STOP_NS = 14.0
@@ -51,16 +49,6 @@ wrdata outbuf.dat v(ckv) v(clk_out) i(vsup)
 .endc
 .end
 """
-
-
-def meas_values(log, names):
-    values = {}
-    for name in names:
-        found = re.search(rf"^{name}\s+=\s+(\S+)", log, re.MULTILINE)
-        if not found:
-            raise BenchError(f"measure {name} missing from the log")
-        values[name] = float(found.group(1))
-    return values
 
 
 def body(corner):

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 
-import re
-
-from common import BenchError, main, measure, figure, ngspice, note
+from common import BenchError, main, meas_values, measure, figure, ngspice, note
 
 FREF_HZ = 100e6
 STOP_NS = 600.0
@@ -49,16 +47,6 @@ wrdata {name}.dat v(ref_in) v(fref) i(vsup)
 .endc
 .end
 """
-
-
-def meas_values(log, names):
-    values = {}
-    for name in names:
-        found = re.search(rf"^{name}\s+=\s+(\S+)", log, re.MULTILINE)
-        if not found:
-            raise BenchError(f"measure {name} missing from the log")
-        values[name] = float(found.group(1))
-    return values
 
 
 def window(span):

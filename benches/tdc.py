@@ -21,12 +21,12 @@ CKV_AT = 0.1e-9
 FREF_AT = 2.3e-9
 TREE_ALLOWANCE = 0.6e-9
 STAGGER = 6e-12
+CENTRING_RUNS = 4
 BISECTION_STEPS = 5
 BRACKET = 16e-12
 FIXTURE_CLOCK_AT = 0.05e-9
-FIXTURE_DATA_AT = 0.25e-9
-FIXTURE_STOP = 0.8e-9
-DECISION_ALLOWANCE = 0.25e-9
+# time left for the latches after the last data crossing, in units of the fref-to-flop latency
+DECISION_LATENCIES = 1.25
 
 
 def supply():
@@ -132,7 +132,7 @@ def measure_step(corner, folder):
     return (crossings[-1] - crossings[0]) / (TAPS - 1) * 1e12
 
 
-def fixture_deck(corner):
+def fixture_deck(corner, latency, step):
     """32 flops, each fed by its own copy of a chain tap with its own data delay td<i>.
 
     These flops are not the instances inside the tdc netlist: they draw their own mismatch
@@ -174,7 +174,7 @@ def fixture_deck(corner):
     for i in range(TAPS):
         # one inversion to the tap: the a source falls for an even tap
         low, high = ("{vdd}", "0") if i % 2 == 0 else ("0", "{vdd}")
-        lines.append(f".param td{i}={FIXTURE_DATA_AT}")
+        lines.append(f".param td{i}=0")
         for side, (start, end) in (("a", (low, high)), ("b", (high, low))):
             lines += [
                 f"v{side}{i} src{side}{i} 0 pulse({start} {end} {{td{i}}} {EDGE} {EDGE} 5n 10n)",
@@ -188,6 +188,15 @@ def fixture_deck(corner):
         lines.append(f"xf{i} a{i} b{i} ck{i // 4} q{i} qb{i} vdd 0 saff")
 
     half = corner.vdd / 2
+
+    # windows from the chain run at this corner
+    clock = FIXTURE_CLOCK_AT + latency
+    allowance = DECISION_LATENCIES * latency
+    # the data path is half a source edge and one stage, and the middle flop's crossing is
+    # aimed 1.5 steps after its clock, near where the aperture lay at ff_cold
+    centre = clock + 0.5 * step - EDGE / 2
+    latest_crossing = (TAPS / 2) * STAGGER + EDGE + 2 * step
+    shift = (TAPS - 4) * STAGGER
 
     def decision(i):
         # read the latch before the sr stage, positive when the flop took the new ckv value
@@ -207,12 +216,18 @@ def fixture_deck(corner):
 
     # alterparam and reset re-read the netlist but keep every instance's mismatch draw
     # (the input pair's vth was printed before and after a reset and did not change)
-    lines += ["", ".option method=trap bypass=1 klu", ".control"]
-    # first run: data edges staggered by STAGGER, to find the common aperture between the
-    # last flop that saw the new value and the first that did not
+    lines += ["", ".option method=trap bypass=1 klu", ".control",
+              f"set centre = {centre:.6g}", "set found = 0"]
+
+    # staggered runs: data edges STAGGER apart, to find the common aperture between the last
+    # flop that saw the new value and the first that did not. A run that finds no such pair
+    # moves the stagger by nearly its span and is repeated.
+    lines += [f"repeat {CENTRING_RUNS}", "if $found = 0", "echo centring $centre"]
     for i in range(TAPS):
-        lines.append(f"alterparam td{i} = {FIXTURE_DATA_AT + (i - TAPS / 2) * STAGGER:.6g}")
-    lines += run_and_report("centre", FIXTURE_STOP)
+        lines += [f"let t = $centre {(i - TAPS / 2) * STAGGER:+.6g}", f"alterparam td{i} = $&t"]
+    lines += [f"let t = $centre + {latest_crossing:.6g}", f"if t < {clock:.6g}", f"let t = {clock:.6g}", "end",
+              f"let t = t + {allowance:.6g}", 'set window = "$&t"']
+    lines += run_and_report("centre", "$window")
     # even and odd flops see mirrored data edges and are centred apart
     lines += ["set newest0 = -1", "set oldest0 = 1", "set newest1 = -1", "set oldest1 = 1"]
     for i in range(TAPS):
@@ -220,17 +235,24 @@ def fixture_deck(corner):
         lines += [f"let o{i} = x{i} - c{i // 4}", decision(i),
                   "if s > 0", f"if o{i} > $newest{parity}", f'set newest{parity} = "$&o{i}"', "end",
                   "else", f"if o{i} < $oldest{parity}", f'set oldest{parity} = "$&o{i}"', "end", "end"]
-    lines += ["echo common 0 $newest0 $oldest0", "echo common 1 $newest1 $oldest1",
-              "let aperture0 = ($newest0 + $oldest0) / 2", "let aperture1 = ($newest1 + $oldest1) / 2",
-              f"let stop = c0 + {DECISION_ALLOWANCE}", 'set stop = "$&stop"']
+    lines += ["echo common 0 $newest0 $oldest0", "echo common 1 $newest1 $oldest1"]
+    lines += ["if $oldest0 = 1 or $oldest1 = 1",
+              f"let t = $centre + {shift:.6g}", 'set centre = "$&t"',
+              "else", "if $newest0 = -1 or $newest1 = -1",
+              f"let t = $centre - {shift:.6g}", 'set centre = "$&t"',
+              "else", "set found = 1",
+              "let aperture0 = ($newest0 + $oldest0) / 2", "let aperture1 = ($newest1 + $oldest1) / 2"]
     for i in range(TAPS):
-        start = FIXTURE_DATA_AT + (i - TAPS / 2) * STAGGER
-        lines += [f"let m = {start:.6g} + aperture{i % 2} - o{i}",
+        lines += [f"let m = $centre {(i - TAPS / 2) * STAGGER:+.6g} + aperture{i % 2} - o{i}",
                   f"let lo = m - {BRACKET}", f"let hi = m + {BRACKET}",
                   f'set lo{i} = "$&lo"', f'set hi{i} = "$&hi"']
-    lines.append("destroy all")
+    # bisection window: the latest bracketed crossing, then the latches' allowance
+    lines += ["let t = aperture0", "if aperture1 > t", "let t = aperture1", "end",
+              "if t < 0", "let t = 0", "end",
+              f"let t = c0 + t + {BRACKET} + {allowance:.6g}", 'set stop = "$&t"',
+              "end", "end", "destroy all", "end", "end"]
 
-    lines.append(f"repeat {BISECTION_STEPS}")
+    lines += ["if $found = 1", f"repeat {BISECTION_STEPS}"]
     for i in range(TAPS):
         lines += [f"let m = ($lo{i} + $hi{i}) / 2", f'set mid{i} = "$&m"', f"alterparam td{i} = $&m"]
     lines += run_and_report("step", "$stop")
@@ -241,13 +263,13 @@ def fixture_deck(corner):
                   f"echo delay {i} $mid{i}"]
     lines += ["destroy all", "end"]
     lines += [f"echo bracket {i} $lo{i} $hi{i}" for i in range(TAPS)]
-    lines += [".endc", ".end"]
+    lines += ["end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def aperture_offsets(corner, folder):
+def aperture_offsets(corner, folder, latency, step):
     """Per flop, clock arrival minus data crossing at which its decision flips."""
-    log = common.ngspice(folder, "tdc_aperture", fixture_deck(corner))
+    log = common.ngspice(folder, "tdc_aperture", fixture_deck(corner, latency, step))
     clock, cross, delay, decisions, bracket = {}, {}, {}, {}, {}
     spans = {}
     for line in log.splitlines():
@@ -267,11 +289,10 @@ def aperture_offsets(corner, folder):
                 spans[int(words[1])] = (float(words[2]), float(words[3]))
         except (IndexError, ValueError):
             raise BenchError(f"unreadable fixture line: {line.strip()}") from None
-    if len(bracket) != TAPS or len(delay) != TAPS or len(spans) != 2:
+    if len(spans) != 2 or not all(-1 < newest < oldest < 1 for newest, oldest in spans.values()):
+        raise BenchError(f"{CENTRING_RUNS} staggered runs found no single aperture for the flops")
+    if len(bracket) != TAPS or len(delay) != TAPS:
         raise BenchError("the aperture fixture did not report every flop")
-    for newest, oldest in spans.values():
-        if not -1 < newest < oldest < 1:
-            raise BenchError("the staggered run found no single aperture for the flops")
 
     offsets = []
     for i in range(TAPS):
@@ -294,7 +315,11 @@ def body(corner):
     arrivals = [single_edge(table, f"v(x1.ck{leaf})", corner.vdd / 2) for leaf in range(LEAVES)]
     note(f"flop clock skew {(max(arrivals) - min(arrivals)) * 1e12:.2f} ps")
 
-    offsets = aperture_offsets(corner, folder)
+    # the fixture copies the tdc's clock source and tree, so its windows are set from this run
+    latency = sum(arrivals) / LEAVES - FREF_AT
+    step = (crossings[-1] - crossings[0]) / (TAPS - 1)
+    note(f"fref to flop clock {latency * 1e12:.1f} ps, chain step {step * 1e12:.2f} ps")
+    offsets = aperture_offsets(corner, folder, latency, step)
     note(f"aperture offsets from {min(offsets) * 1e12:.2f} to {max(offsets) * 1e12:.2f} ps")
 
     # fref time, against the fixed ckv edge, at which flop i changes its decision

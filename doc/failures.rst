@@ -28,7 +28,10 @@ Bias temperature coefficient
    A plain beta multiplier has a current temperature coefficient of about +3,800 ppm/C, which gave the DCO 2,870 ppm/C at tt and 4,400 ppm/C at ff_cold, against about 1,000 ppm/C assumed for relock. A triode NMOS in series with the poly resistor rises in resistance with temperature and cancels the mobility term. The bias current now depends on the supply, which is not yet simulated.
 
 Range lost to junction capacitance
-   The DCO was first sized with the PDK's default of no drain and source junctions. With junction areas on every device, fmax at ss_hot fell from 1.278 to 1.06 GHz, below the 1.1 GHz row (dco bench, ss_hot). JUNCTION_FIX
+   The DCO was first sized with the PDK's default of no drain and source junctions. With junction areas on every device, fmax at ss_hot fell from 1.278 to 1.06 GHz, below the 1.1 GHz row (dco bench, ss_hot). The junction estimates now follow the intended fingers, with shared inner drains (ring devices in 4 um fingers, switches in 1 um fingers), and the header current, DAC share and bank unit were raised (1.261 GHz at ss_hot).
+
+Top frequency limited at ss and -40 C
+   At ss, -40 C and 1.71 V (a crossing run outside CI) fmax was 1.165 GHz, lower than at ss_hot, because of the ring PMOS threshold when cold. The bank unit went to 2 x 2.2 um and the current up 6%, giving 1.209 GHz there while ff_cold still reaches down to 0.628 GHz. The header stays saturated at that crossing with 33 mV to spare at full code.
 
 TDC and sense-amplifier flop
 ----------------------------
@@ -52,7 +55,10 @@ Bisection state in the control language
    Vectors assigned with ``let`` across analysis plots kept no updates. The bisection state is kept in ``set`` variables.
 
 Step grown by junction capacitance
-   With junction areas added to the flop and the chain, the TDC step at tt grew from 38.0 to 42.7 ps and the worst DNL of 16 mismatch samples moved from 0.132 to 0.133 LSB (tdc bench, tt). The ss_hot and ff_cold steps were not rerun after the change.
+   With junction areas added to the flop and the chain, the TDC step at tt grew from 38.0 to 42.7 ps and the worst DNL of 16 mismatch samples moved from 0.132 to 0.133 LSB (tdc bench, tt). At ss_hot the step grew from 48.8 to 55.7 ps.
+
+Aperture fixture lost at ss_hot
+   After the junction areas were added, the tdc bench failed at ss_hot with a measure out of interval. The first staggered run placed the data edges at a fixed time, and with the slower flop clock every flop took the new value, so no aperture was bracketed and a placeholder pushed the bisection out of the simulated window. The fixture's timing now follows the clock delay and the chain step measured in the same bench at that corner, a run with no bracketed aperture is repeated with shifted edges up to four times, and a fixture that still finds none fails the bench with its own message.
 
 Counter
 -------
