@@ -107,12 +107,12 @@ Second review of the plan
      - A drift of about 2% per 20 C is about 16% from -40 to 125 C, against a fine range of 15 to 20%, so the integrator saturates after 38 to 50 C of warming.
      - serious
      - In lock, when the fine code nears an end, the logic steps one band and shifts the integrator by the measured band step on the same ckr. This belongs to the sequencer, which is not built yet.
-     - A model case ramping from -40 to 125 C waits for the sequencer and the model (pending). The DCO's temperature coefficient is printed by the dco bench.
+     - A model case ramping from -40 to 125 C waits for the sequencer and the model (pending). The dco bench gives 143 ppm/C at tt and 406 ppm/C at ss_hot near 1.0 GHz, so the compensated bias cuts the drift to 2.4 to 6.7% over the range, but a code left a quarter of the range off centre still saturates.
    * - 3
      - Retimed clock periods fall to 7.5 ns, but the logic's timing has no such constraint.
      - ckr rises only on ckv falling edges, so at ss_hot below 0.4 GHz some ckr periods are three ckv cycles, 7.5 ns.
      - serious
-     - The flow constrains ckr to the shortest retimed period over all bands and corners (7.5 ns, less jitter), stated beside the slack figures.
+     - The flow constrains ckr to the shortest retimed period over all bands and corners, stated beside the slack figures. With this DCO the slowest band at ss_hot has a 3.02 ns period (dco bench), so the shortest ckr period is 6.98 ns less jitter.
      - The flow is not built yet (pending).
    * - 4
      - The relock figure leaves out the wake-up time of the bias and the reference receiver.
@@ -140,3 +140,9 @@ Findings made while building
      - serious
      - ``tdc_decode`` adds the high half period in TDC steps, a register set by calibration.
      - ``make rtl-test``: the swapped-edge case of ``tb_tdc_decode`` and ``tb_loop``.
+   * - 2
+     - The continuity rule for a falling edge near tap 0 covers two taps, but the retimer and TDC tap 0 disagree over a wider span.
+     - At tt, with fref 0.4 to 0.5 of a period after a ckv rise, just past the fall at 39% duty, the sample reads PHE + 1 UI while the counts are right, so the fine code jumps by about 35 codes. In the 50-cycle whole-transistor run the misread repeats every 7 to 8 cycles and the loop never locks.
+     - serious
+     - Not mended yet. The window of the rule must cover the measured disagreement at every corner, or the retimer's decision point must move to tap 0's.
+     - ``make lock-full`` at tt (recorded in the README). The lock bench reaches lock from the quarter-period side and does not cross the falling edge.

@@ -130,4 +130,28 @@ Chain closed at fref
    In the first all-transistor attempt the counts went from 5 to 10 and PHE ran away, because the behavioural counter opened the TDC window one cycle early compared with the transistor counter, which registers the match on the next ckv rise. The stand-in was changed to match.
 
 Transistor cycles not started in lock
-   At tt the transistor cycles began 0.11 UI off the lock point, because the DCO and bias kept settling in the loop for about 20 ns, longer than the 8 ns start check, and the 0.2 UI step then carried fref across the ckv rising edge. LOCK_START_FIX
+   At tt the transistor cycles began 0.11 UI off the lock point, because the DCO and bias kept settling in the loop for about 20 ns, longer than the 8 ns start check, and the 0.2 UI step then carried fref across the ckv rising edge. The bench now takes the DCO and bias voltages from a 60 ns run of those blocks alone, settled to under 0.1% a cycle, lets the logic skip five more samples than the settling run, and runs the transistor loop up to its alignment (the loop prefix) to read the aligned fref edge, the receiver delay and the loop's own ckv period. The reference sine is then delayed by under one ckv period so that fref lands at the settled point, and the integrator is preset from the loop's own period. At tt the transistor cycles now start at -0.028 UI (lock bench).
+
+Start check at fine code 0
+   An earlier start check ran the DCO at fine code 0 (1,104 ps), because with the logic's inputs tied low ckr never rose and the fine register kept its initial value. In the loop, the retimer holds ckr high at the operating point, so the presets load at time zero. The loop prefix replaced this check.
+
+DCO faster in the loop than on its bench
+   At the preset code the DCO ran 3.5 to 4.0 MHz faster in the loop than on its own bench (996.5 against 1,000.2 ps), so the integrator had to walk 5 to 10 codes and PHE drifted to -0.24 UI, where it was misread by 1 UI. The integrator preset comes from the loop's own period.
+
+Alignment on an earlier fref edge
+   A run aligned one reference cycle early (start PHE +0.289 UI), because the receiver delay in the transistor loop (5.06 ns) differs from the settling run's (5.29 ns), and because before alignment the count-driven window misses some fref edges, so the logic does not always align at the sample that the skip count predicts. The aligned edge and the receiver delay are read from the loop prefix.
+
+Reference spur from the correction transient
+   A first spur figure of -33.4 dBc at tt came from a window inside the correction of the 0.2 UI step. The transistor run now continues to 16 reference cycles and the spur is taken over cycles 11 to 16 (-48.9 dBc at tt). In that window the fine code is steady, ckv alone reads -54.0 dBc, and most of the reference-rate component on clk_out comes from the output buffer.
+
+PHE misread by 1 UI near the ckv falling edge (open)
+   When PHE reaches about -0.2 to -0.33 UI, fref falls about 0.4 to 0.5 of a period after a ckv rise, just past the fall at 39% duty, and the sample reads PHE + 1 UI while the count increments stay right. The fine code then jumps by about 35 codes and PHE swings to -0.8 UI. It was seen in the first transistor cycles at tt and in both whole-transistor runs (make lock-full). In the second of those the misread repeats every 7 to 8 cycles and the loop never locks. The retimer and TDC tap 0 disagree about ckv's level near the fall over more than the two taps that the continuity rule covers. The fix belongs to the phase detector's window, or to the retimer's decision point, and is not made yet.
+
+Short periods on a large code change
+   On a fine-code change from 171 to 126 two ckv periods came out short (956 and 932 ps) before the period settled near 1,010 ps. This is recorded as evidence only.
+
+Received reference period drift
+   The received fref period moved from 10.0097 to 10.006 ns over cycles 9 to 16 of a transistor run because the receiver's bias is still settling, and the loop follows it.
+
+Transistor cycles at ss_hot and ff_cold
+   In the CI run the settling runs locked at all three corners, but the transistor cycles did not. At ss_hot the logic aligned on an fref edge 0.90 of a ckv period after a rise (start PHE +0.222 UI), so the bench found no sample after the step and printed locked = 0. At ff_cold the logic did not align within the 67.8 ns loop prefix and the bench stopped. The start-up constants (the extra skip of five samples and the prefix length) were set from tt runs only. They are not mended yet, and both rows stay pending.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the committed plots in doc/plots from the logs of signoff sim runs (make plots)."""
+"""Draws the committed plots in doc/plots from the run folders of a whole sign-off run (make signoff, then make plots)."""
 
 import re
 import sys
@@ -11,16 +11,16 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff"
+RUNS = ROOT / "build" / "signoff" / "amphora_tick" / "spec"
 OUT = ROOT / "doc" / "plots"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 BAND_LINE = re.compile(r"^band\s+(\d+)\s+([0-9.]+)\s+([0-9.]+)\s+GHz$")
 
 
-def band_table(corner):
-    log = RUNS / "amphora_tick.sim.dco" / "spec" / "dco" / corner / "command.log"
+def band_table(runs, corner):
+    log = runs / "dco" / corner / "command.log"
     if not log.exists():
-        raise SystemExit(f"{log} is missing: run 'signoff sim signoff/amphora_tick.toml dco --corner {corner}' first")
+        raise SystemExit(f"{log} is missing: run 'make signoff' first")
     rows = [BAND_LINE.match(line.strip()) for line in log.read_text().splitlines()]
     table = {int(row[1]): (float(row[2]), float(row[3])) for row in rows if row}
     if len(table) != 32:
@@ -28,10 +28,10 @@ def band_table(corner):
     return table
 
 
-def tuning_curves():
+def tuning_curves(runs):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for offset, (corner, colour) in enumerate(zip(CORNERS, ("tab:blue", "tab:red", "tab:green"))):
-        table = band_table(corner)
+        table = band_table(runs, corner)
         for band, (low, high) in table.items():
             axes.plot([band + 0.25 * (offset - 1)] * 2, [low, high], color=colour, linewidth=2,
                       label=corner if band == 0 else None)
@@ -46,13 +46,13 @@ def tuning_curves():
 
 def trace(path):
     if not path.exists():
-        raise SystemExit(f"{path} is missing: run 'make lock' first")
+        raise SystemExit(f"{path} is missing: run 'make signoff' first")
     rows = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     return [(float(row[0]), float(row[1]), int(row[2])) for row in rows]
 
 
-def lock_transient():
-    folder = RUNS / "amphora_tick.sim.lock" / "spec" / "lock" / "tt"
+def lock_transient(runs):
+    folder = runs / "lock" / "tt"
     figure, (phase, code) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=False)
     for name, label in (("lock_settle", "settling run (behavioural DCO and counter)"),
                         ("lock_cycles", "transistor cycles (0.2 UI step at cycle 2)")):
@@ -70,9 +70,10 @@ def lock_transient():
 
 
 def main():
+    runs = Path(sys.argv[1]) if len(sys.argv) > 1 else RUNS
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning_curves()
-    lock_transient()
+    tuning_curves(runs)
+    lock_transient(runs)
 
 
 if __name__ == "__main__":

@@ -17,7 +17,30 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic and from one whole CI run (`.ci/run` on a clean clone) (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. `signoff sim signoff/amphora_tick.toml BENCH --corner CORNER` reruns one.
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| DCO lowest frequency (slowest band, fine 0) | 0.446 GHz | 0.331 GHz | 0.628 GHz | dco |
+| DCO highest frequency (fastest band, fine 255) | 1.537 GHz | 1.261 GHz | 1.927 GHz | dco |
+| worst band overlap, share of the fine range | 70.5% | 60.1% | 79.2% | dco |
+| K_DCO near 1.0 GHz | 0.646 MHz/LSB | 0.628 MHz/LSB | 0.651 MHz/LSB | dco |
+| DCO temperature coefficient near 1.0 GHz | 143 ppm/C | 406 ppm/C | -3 ppm/C | dco |
+| DCO and bias power at 1.0 GHz | 2.16 mW | 1.69 mW | 2.86 mW | dco |
+| TDC step | 42.5 to 42.9 ps | 55.7 ps | 33.4 ps | tdc |
+| TDC DNL, untrimmed | 0.137 LSB worst of 16 mismatch samples | 0.017 LSB nominal | 0.036 LSB nominal | tdc |
+| lock reached and held (settling run, then transistor cycles) | 1 | 0 | no value (bench stops) | lock |
+| settling run: PHE from a 0.3 UI error into the lock window | 0.332 to -0.028 UI in 7 cycles | 0.332 to -0.000 UI in 6 cycles | 0.332 to -0.000 UI in 6 cycles | lock (behavioural DCO and counter) |
+| transistor cycles: start PHE, count increments, correction after the 0.2 UI step | -0.028 UI, all 10, right sign | +0.222 UI, all 10, no sample after the step found | not run: the logic did not align within the 67.8 ns loop prefix | lock (every block on transistors) |
+| reference spur on clk_out, cycles 11 to 16 | -48.9 dBc | -51.4 dBc | no value | lock (every block on transistors) |
+| power of the IP blocks at 1.0 GHz, output buffer included | 7.39 mW | 6.47 mW | no value | lock (every block on transistors) |
+| lock bench CPU (settling, transistor cycles, all) | 20.4, 12.5, 37.6 min | 19.3, 12.1, 36.2 min | no value | lock |
+
+The whole-transistor lock (`make lock-full`: 50 reference cycles, every block on transistors, from a 0.3 UI error at tt) was run twice. With the lock bench's earlier start-up and an earlier DCO netlist it locked (worst PHE in the last cycles 0.070 UI, 25.7 CPU minutes). With the committed start-up it does not lock (locked_full = 0, worst final PHE 0.844 UI, 32.4 CPU minutes): PHE is misread by 1 UI whenever fref falls just past a ckv falling edge, which `doc/failures.rst` and `signoff/pending` describe.
+
+The two crossings of the supply and temperature ranges (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V) were run once outside CI with the dco, tdc, counter and front-end benches. The DCO covers 0.7 to 1.1 GHz at both (fastest band 1.209 GHz at the ss crossing), the TDC step is 52.3 and 42.1 ps with DNL of 0.018 and 0.025 LSB, and the counter counts to 1.7 GHz at the ss crossing. Those runs are not part of CI.
+
+The other block benches, at tt (schematic): the counter's count register has 192 ps of setup and 246 ps of hold margin in the fastest band and the counter draws 0.42 mW at 1.0 GHz (vcount); the retimer's ckr follows the ckv falling edge by 345 ps with no retiming error over 26 cycles, and its narrowest ckr pulse during park and wake is 4.05 ns (retimer); the receiver's duty is 48.9% at 0.4 Vpp and 49.7% at 1.8 Vpp, at 0.33 mW and 0.060 mW in standby (refrx); the output buffer's edges are 69 and 59 ps into 0.5 pF at 3.1 mW (outbuf). The counter and retimer benches pass at ss_hot and ff_cold too.
 
 ## Blocks
 
@@ -56,7 +79,7 @@ Run the lock bench at the typical corner:
 make lock
 ```
 
-`make lock-full` runs the 50-cycle whole-transistor lock at tt, which is too long for CI. `make signoff` runs the whole sign-off. `.ci/run` does all of the set-up, the tests and the sign-off of every configuration in `signoff/`.
+`make lock-full` runs the 50-cycle whole-transistor lock at tt, which is too long for CI. `make signoff` runs the whole sign-off, and `make plots` then redraws `doc/plots/dco_bands.png` (band ranges at the three corners) and `doc/plots/lock_tt.png` (PHE and fine code of the lock bench at tt) from its run folders. The committed plots were drawn this way from the CI run whose figures are in the table above. `.ci/run` does all of the set-up, the tests and the sign-off of every configuration in `signoff/`.
 
 ## Open items
 
