@@ -114,7 +114,7 @@ module tb_loop;
               $sformatf("rise at tap 10 gives PHE %f UI, expected %f", ui(dut.phe_last), phe_for(168) / 4096.0));
         check(dut.phe_last == 16'(-610), "rise at tap 10 gives -610 / 4096 UI");
 
-        // open_at from the count two samples back, plus 2 FCW, less the lead of 3
+        // open_at from the count two samples back, plus 2 FCW, less open_lead (3)
         check(open_at == 4'(rises - 3), $sformatf("open_at %0d, expected %0d", open_at, 4'(rises - 3)));
 
         // a fall alone takes the half period

@@ -17,7 +17,7 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below comes from the schematic and from one whole CI run (`.ci/run` on a clean clone) (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. `signoff sim signoff/amphora_tick.toml BENCH --corner CORNER` reruns one.
+Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. The dco figures, the tdc figures at tt and the lock figures come from one whole CI run (`.ci/run` on a clean clone), and the tdc figures at ss_hot and ff_cold from the nominal tdc bench run by hand. `signoff sim signoff/amphora_tick.toml BENCH --corner CORNER` reruns one.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
