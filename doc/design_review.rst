@@ -107,12 +107,12 @@ Second review of the plan
      - A drift of about 2% per 20 C is about 16% from -40 to 125 C, against a fine range of 15 to 20%, so the integrator saturates after 38 to 50 C of warming.
      - serious
      - In lock, when the fine code nears an end, the logic steps one band and shifts the integrator by the measured band step on the same ckr. This belongs to the sequencer, which is not built yet.
-     - A model case ramping from -40 to 125 C waits for the sequencer and the model (pending). The dco bench gives 143 ppm/C at tt and 406 ppm/C at ss_hot near 1.0 GHz, so the compensated bias cuts the drift to 2.4 to 6.7% over the range, but a code left a quarter of the range off centre still saturates.
+     - A model case ramping from -40 to 125 C waits for the sequencer and the model (pending). The dco bench (schematic) gives 143 ppm/C at tt and 406 ppm/C at ss_hot near 1.0 GHz, so the compensated bias cuts the drift to 2.4 to 6.7% over the range, but a code left a quarter of the range off centre still saturates.
    * - 3
      - Retimed clock periods fall to 7.5 ns, but the logic's timing has no such constraint.
      - ckr rises only on ckv falling edges, so at ss_hot below 0.4 GHz some ckr periods are three ckv cycles, 7.5 ns.
      - serious
-     - The flow constrains ckr to the shortest retimed period over all bands and corners, stated beside the slack figures. With this DCO the slowest band at ss_hot has a 3.02 ns period (dco bench), so the shortest ckr period is 6.98 ns less jitter.
+     - The flow constrains ckr to the shortest retimed period over all bands and corners, stated beside the slack figures. With this DCO the slowest band at ss_hot has a 3.02 ns period (dco bench, schematic), so the shortest ckr period is 6.98 ns less jitter.
      - The flow is not built yet (pending).
    * - 4
      - The relock figure leaves out the wake-up time of the bias and the reference receiver.
