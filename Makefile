@@ -13,6 +13,7 @@ include rtl/rtl.mk
 
 test: all
 	$(BUILD)/bin/measure_test
+	python3 -m unittest discover -s tests/bench -t .
 	$(MAKE) rtl-check rtl-test cosim-check
 
 lock: all

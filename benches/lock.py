@@ -40,6 +40,8 @@ START_SKIP = 2
 # the logic's outputs sit low for 0.4 ns at the operating point and every block starts at once, and the dco
 # took about 45 ns to recover at tt, so the transistor runs skip this many more samples before aligning
 ALIGN_DELAY = 5
+PREFIX_CYCLES = ALIGN_DELAY + START_SKIP + 4
+MAX_JUMP_UI = 0.5
 
 
 class Fit:
@@ -162,21 +164,6 @@ def run(corner, name, deck):
     return data, rows, fref, (common.cpu_seconds() - start) / 60
 
 
-def lock_phase(rows, phases):
-    """Where fref sits after a ckv rise, in ckv periods, when PHE is zero."""
-    values = []
-    for row in rows:
-        near = [time for time in phases if row["fref"] is not None and abs(time - row["fref"]) < 0.2e-9]
-        if near:
-            values.append(phases[near[0]] + row["phe"])
-    if not values:
-        raise BenchError("no fref phase matches the trace")
-    # phases near 0 and 1 are the same place, so average around the first
-    reference = values[0]
-    unwrapped = [value - round(value - reference) for value in values]
-    return (sum(unwrapped) / len(unwrapped)) % 1.0
-
-
 def summary(rows):
     return " ".join(f"{row['phe']:+.3f}" for row in rows)
 
@@ -206,38 +193,35 @@ def pilot(corner, fit, libraries, error=START_ERROR_UI, attempts=PILOT_ATTEMPTS)
             raise BenchError("pilot run: the logic never aligned")
         note(f"pilot run lock_pilot {attempt + 1}: start phase {phase % 1:.4f}, first aligned PHE "
              f"{first[0]['phe']:+.4f} UI, {minutes:.2f} CPU minutes")
-        if attempt == 0:
-            placement = lock_phase(first[:1], loop_deck.fref_phases(data, corner.vdd / 2))
-            receiver = receiver_delay(fref)
         miss = first[0]["phe"] - error
         if abs(miss) <= PILOT_TOLERANCE_UI:
-            break
+            return phase, receiver_delay(fref), fref[0], cpu
         phase += miss
-    return phase, placement, receiver, fref[0], cpu
+    raise BenchError(f"the pilot runs did not bring the first PHE within {PILOT_TOLERANCE_UI} UI of {error} UI "
+                     f"in {attempts} attempts (last {first[0]['phe']:+.4f} UI)")
 
 
 def settle(corner, fit):
     libraries = {name: loop_deck.build_behavioural(corner.folder, name) for name in ("dco", "vcount")}
-    phase, _, _, first_fref, pilot_cpu = pilot(corner, fit, libraries)
+    phase, _, first_fref, pilot_cpu = pilot(corner, fit, libraries)
 
     stop = stop_after(first_fref, SETTLE_CYCLES)
     data, rows, fref, cpu = run(corner, "lock_settle", settling_deck(corner, fit, libraries, phase, stop, "lock_settle"))
     track = loop_deck.aligned(rows)
-    if len(track) < WINDOW_CYCLES + 2:
-        raise BenchError(f"settling run: {len(track)} aligned cycles, too few to judge")
-    last = track[-WINDOW_CYCLES:]
-    locked = all(abs(row["phe"]) <= fit.window_ui for row in last)
-    placement = lock_phase(last, loop_deck.fref_phases(data, corner.vdd / 2))
+    faults = settling_verdict(track, fit.window_ui, FCW)
+    for fault in faults:
+        note(f"settling run lock_settle: {fault}")
+    locked = not faults
     note(f"settling run lock_settle: start PHE {track[0]['phe']:+.3f} UI, lock window +-{fit.window_ui:.4f} UI, "
          f"PHE {summary(track)}")
     note(f"settling run lock_settle: fine codes {' '.join(str(row['fine']) for row in track)}")
-    return locked, cpu + pilot_cpu, placement, receiver_delay(fref)
+    return locked, cpu + pilot_cpu, receiver_delay(fref)
 
 
 def code_sources(corner, fit):
     levels = {f"band{k}": fit.band >> k & 1 for k in range(5)}
     levels.update({f"fine{k}": fit.preset >> k & 1 for k in range(8)})
-    levels.update({"park": 0, "bias_en": 1})
+    levels.update({"park": 0, "bypass": 0, "bias_en": 1})
     lines = []
     for net, level in levels.items():
         lines += [f"v{net} {net}_src 0 {level * corner.vdd:.4g}", f"r{net} {net}_src {net}_in 50",
@@ -251,8 +235,8 @@ def oscillator_deck(corner, name, drive, stop, probes):
              ".option method=trap bypass=1 klu",
              f"vip vip_src 0 {corner.vdd:.4g}", "rip vip_src vip_r 1", "lip vip_r vdd 1n", "cip vdd 0 200p",
              f"vlogic vdd_logic 0 {corner.vdd:.4g}", *drive,
-             "xbias bias_en ibias vdd 0 bias",
-             "xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 park ibias ckv vdd 0 dco",
+             loop_deck.instance_line(corner.netlist, "bias", {"en": "bias_en"}),
+             loop_deck.instance_line(corner.netlist, "dco"),
              f"cload ckv 0 {CKV_LOAD:.3g}"]
     lines += [".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
               f"tran 1p {stop:.4g} 0 10p", f"wrdata {name}.dat {' '.join(probes)}", "quit", ".endc", ".end", ""]
@@ -286,56 +270,56 @@ def ring_snapshot(corner, fit, name="lock_ring"):
 
 
 def loop_prefix(corner, fit, voltages, receiver, name="lock_prefix"):
-    """The transistor loop from the start until just after the logic aligns, with the reference undelayed.
+    """The transistor loop from the start, with the reference undelayed, up to PREFIX_CYCLES reference cycles.
 
-    The logic aligns on the first sample after the skipped ones whose code has an edge, and the count-driven
-    window misses some edges before alignment, so the aligned fref edge is read from this run's trace.
+    Returns the first aligned sample, its fref edge and ckr, and the ckv rises before that ckr.
     """
-    stop = first_reference(receiver) + (ALIGN_DELAY + 1) / REF_HZ + 2.5e-9
+    stop = first_reference(receiver) + PREFIX_CYCLES / REF_HZ + 2.5e-9
     deck = transistor_deck(corner, fit.presets(START_SKIP + ALIGN_DELAY), voltages, 0.0, None, stop, name, 0.0)
     data, rows, fref, cpu = run(corner, name, deck)
     track = loop_deck.aligned(rows)
     if not track or track[0]["fref"] is None:
-        raise BenchError(f"the logic did not align within the loop prefix ({stop * 1e9:.1f} ns)")
+        raise BenchError(f"the logic did not align within {PREFIX_CYCLES} reference cycles of the loop prefix")
     aligned_fref, ckr = track[0]["fref"], track[0]["time"]
     rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=aligned_fref - 2 / REF_HZ, stop=ckr)
     if len(rises) < 24:
         raise BenchError("too few ckv rises in the loop prefix")
-    return aligned_fref, ckr, rises, receiver_delay(fref), cpu
+    return track[0], rises, receiver_delay(fref), cpu
 
 
-def start_settings(fit, rises, planned, ckr, placement):
-    """Reference delay and integrator preset that start the loop in lock at the fref edge planned.
+def reference_delay(phe, period):
+    """Delay of the reference that brings a PHE read at alignment to zero.
 
-    The ring's phase after the start-up does not follow its starting voltages one for one, so the reference
-    is moved instead, by under one ckv period, while the sine still starts at its mean. The dco runs faster in
-    the loop than on its own bench, so the integrator is preset from the loop's own period, taken over the
+    A later fref reads a smaller PHE, one UI for one ckv period. A negative PHE is taken through the next
+    rise, because the alignment that follows removes the whole UI.
+    """
+    return (phe % 1.0) * period
+
+
+def start_settings(fit, rises, aligned):
+    """Reference delay and integrator preset that start the loop in lock at the aligned fref edge.
+
+    The ring's phase after the start-up does not follow its starting voltages one for one, so the reference is
+    moved by the epsilon that the converter read, while the sine still starts at its mean. The dco runs faster
+    in the loop than on its own bench, so the integrator is preset from the loop's own period, taken over the
     last cycles before the aligning ckr edge changes the code.
     """
-    before = [rise for rise in rises if rise <= planned]
-    period = (before[-1] - before[-6]) / 5
-    delay = (before[-1] + placement * period - planned) % period
-    cycle = (len(before) - 1) // 2
-    older = (before[-1 - cycle] - before[-1 - 2 * cycle]) / cycle
-    newer = (before[-1] - before[-1 - cycle]) / cycle
-    change = abs(newer - older) / newer / cycle
     latest = (rises[-1] - rises[-6]) / 5
+    delay = reference_delay(aligned["phe"], latest)
     integral = fit.preset - 128 - (1 / latest - TARGET_HZ) / fit.kdco
-    note(f"loop prefix: fref edge at {planned * 1e9:.2f} ns aligned, ckv period {period * 1e12:.1f} ps before it "
-         f"changing by {100 * change:.3f} % a cycle, reference delayed {delay * 1e12:.1f} ps; ckv period "
-         f"{latest * 1e12:.1f} ps before the ckr edge at {ckr * 1e9:.2f} ns, "
-         f"{(1 / latest - fit.f_preset) / 1e6:+.2f} MHz from the dco bench at the fine preset, integrator preset "
-         f"{integral:.2f} codes")
-    return delay, integral, change
+    note(f"loop prefix: aligned at {aligned['time'] * 1e9:.2f} ns with PHE {aligned['phe']:+.4f} UI, ckv period "
+         f"{latest * 1e12:.1f} ps ({(1 / latest - fit.f_preset) / 1e6:+.2f} MHz from the dco bench at the fine "
+         f"preset), reference delayed {delay * 1e12:.1f} ps, integrator preset {integral:.2f} codes")
+    return delay, integral
 
 
-def settled_start(corner, fit, receiver, placement):
+def settled_start(corner, fit, receiver):
     """Starting voltages, integrator preset, reference delay, receiver delay and first aligned fref edge."""
     data, nodes, rises, snapshot_cpu = ring_snapshot(corner, fit)
     voltages = {node: loop_deck.value_at(data, f"v({node})", rises[0]) for node in nodes}
-    planned, ckr, rises, receiver, cpu = loop_prefix(corner, fit, voltages, receiver)
-    delay, integral, _ = start_settings(fit, rises, planned, ckr, placement)
-    return voltages, integral, delay, receiver, planned + delay, snapshot_cpu + cpu
+    aligned, rises, receiver, cpu = loop_prefix(corner, fit, voltages, receiver)
+    delay, integral = start_settings(fit, rises, aligned)
+    return voltages, integral, delay, receiver, aligned["fref"] + delay, snapshot_cpu + cpu
 
 
 def first_reference(receiver):
@@ -366,8 +350,8 @@ def transistor_deck(corner, presets, voltages, delay, step_at, stop, name, step_
     return loop.text(stop, MAX_STEP, probes, f"{name}.dat")
 
 
-def transistor_cycles(corner, fit, placement, receiver):
-    voltages, integral, delay, receiver, aligned_fref, start_cpu = settled_start(corner, fit, receiver, placement)
+def transistor_cycles(corner, fit, receiver):
+    voltages, integral, delay, receiver, aligned_fref, start_cpu = settled_start(corner, fit, receiver)
 
     # the step ramps in 1.5 ns after the zero crossing that makes the aligned fref, so the second sample has it
     step_at = aligned_fref - receiver % (0.5 / REF_HZ) + 1.5e-9
@@ -392,23 +376,83 @@ def transistor_cycles(corner, fit, placement, receiver):
     return data, track, cpu + start_cpu, step_at
 
 
-def check_counts(track):
-    """Every increment of the registered count equals FCW."""
-    steps = [(later["count"] - earlier["count"]) % 16 for earlier, later in zip(track, track[1:])]
-    return bool(steps) and all(step == FCW for step in steps), steps
+
+def has_edge(code):
+    """A TDC code with at least one transition between neighbouring taps."""
+    return code not in (0, (1 << 32) - 1)
 
 
-def check_correction(track, step_at, fit):
-    """After the step, the fine code moves the way that reduces PHE."""
-    after = [index for index, row in enumerate(track) if row["fref"] is not None and row["fref"] > step_at]
-    if not after or after[0] == 0:
-        return False, "no sample after the step"
-    index = after[0]
-    phe = track[index]["phe"]
-    moved = track[index]["fine"] - track[index - 1]["fine"]
-    wanted = 1 if phe * fit.kdco > 0 else -1
-    right = abs(phe) > fit.window_ui and moved * wanted > 0
-    return right, f"PHE after the step {phe:+.3f} UI, fine {track[index - 1]['fine']} to {track[index]['fine']}"
+def track_faults(track, window_ui, fcw):
+    """Faults that no locked loop shows, common to both runs: a code with no edge, a wrong count increment,
+    or a jump of PHE between neighbouring samples of more than half a UI (a misread)."""
+    faults = []
+    for index, row in enumerate(track):
+        if not has_edge(row["code"]):
+            faults.append(f"sample {index}: TDC code {row['code']:08x} has no edge")
+    for index, (earlier, later) in enumerate(zip(track, track[1:]), start=1):
+        step = (later["count"] - earlier["count"]) % 16
+        if step != fcw:
+            faults.append(f"sample {index}: count increment {step}, not {fcw}")
+        jump = later["phe"] - earlier["phe"]
+        if abs(jump) > MAX_JUMP_UI:
+            faults.append(f"sample {index}: PHE jumps {jump:+.3f} UI")
+    return faults
+
+
+def settling_verdict(track, window_ui, fcw, window_cycles=WINDOW_CYCLES):
+    """Reasons the settling run does not end in lock; an empty list is lock."""
+    if len(track) < window_cycles + 2:
+        return [f"{len(track)} aligned samples, too few to judge"]
+    faults = track_faults(track, window_ui, fcw)
+    for index, row in enumerate(track[-window_cycles:], start=len(track) - window_cycles):
+        if abs(row["phe"]) > window_ui:
+            faults.append(f"sample {index}: PHE {row['phe']:+.3f} UI outside the lock window")
+    return faults
+
+
+def cycles_verdict(track, step_index, window_ui, fcw, kdco, period_before, period_after):
+    """Reasons the transistor cycles do not show a held lock with a correct response to the phase step.
+
+    step_index is the first sample that sees the step. The periods are ckv's mean period over the reference
+    cycle before and after that sample's code reaches the DCO. An empty list is lock.
+    """
+    if len(track) < step_index + 2 or step_index < 1:
+        return [f"{len(track)} samples with the step at {step_index}, too few to judge"]
+    faults = track_faults(track, window_ui, fcw)
+    if abs(track[0]["phe"]) > window_ui:
+        faults.append(f"first sample: PHE {track[0]['phe']:+.3f} UI, not started inside the window")
+    stepped = track[step_index]
+    phe = stepped["phe"]
+    if abs(phe) <= window_ui:
+        faults.append(f"sample {step_index}: PHE {phe:+.3f} UI does not show the step")
+    else:
+        wanted = 1 if phe * kdco > 0 else -1
+        moved = stepped["fine"] - track[step_index - 1]["fine"]
+        if moved * wanted <= 0:
+            faults.append(f"sample {step_index}: fine code moved {moved:+d} against PHE {phe:+.3f} UI")
+        # a positive PHE means the reference leads, so the DCO must run faster
+        faster = period_after < period_before
+        if faster != (phe > 0):
+            faults.append(f"ckv period went {period_before * 1e12:.2f} to {period_after * 1e12:.2f} ps "
+                          f"against PHE {phe:+.3f} UI")
+    if abs(track[-1]["phe"]) > window_ui:
+        faults.append(f"last sample: PHE {track[-1]['phe']:+.3f} UI, not back inside the window")
+    return faults
+
+
+def step_periods(data, corner, track, step_index):
+    """ckv's mean period over the reference cycle before and after the step sample's code reaches the dco.
+
+    A trace row's time is the ckr rise that registers the codes it lists, which is where the code changes.
+    """
+    change = track[step_index]["time"]
+    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=change - 1 / REF_HZ,
+                                 stop=change + 1 / REF_HZ)
+    before = [rise for rise in rises if rise < change]
+    after = [rise for rise in rises if rise > change + 1e-9]
+    if len(before) < 4 or len(after) < 4:
+        raise BenchError("too few ckv rises around the code change after the step")
+    return (before[-1] - before[0]) / (len(before) - 1), (after[-1] - after[0]) / (len(after) - 1)
 
 
 def body(corner):
@@ -422,15 +466,36 @@ def body(corner):
     note("settling run lock_settle: the dco and vcount are behavioural stand-ins fitted to this corner's block "
          "benches; refrx, retimer, tdc, bias and outbuf are transistors, the logic is co-simulated")
 
-    settle_locked, settle_cpu, placement, receiver = settle(corner, fit)
-    data, track, cycles_cpu, step_at = transistor_cycles(corner, fit, placement, receiver)
+    settle_locked, settle_cpu, receiver = settle(corner, fit)
+    data, track, cycles_cpu, step_at = transistor_cycles(corner, fit, receiver)
 
     checked = track[:TRANSISTOR_CYCLES]
-    counts_right, steps = check_counts(checked)
-    correction_right, correction = check_correction(checked, step_at, fit)
-    note(f"transistor cycles lock_cycles: count increments {' '.join(map(str, steps))} over the first "
-         f"{TRANSISTOR_CYCLES} samples, {correction}")
-    transistor_checks = counts_right and correction_right
+    after = [index for index, row in enumerate(checked) if row["fref"] is not None and row["fref"] > step_at]
+    if not after:
+        raise BenchError("transistor cycles: no sample after the step")
+    step_index = after[0]
+    period_before, period_after = step_periods(data, corner, checked, step_index)
+    faults = cycles_verdict(checked, step_index, fit.window_ui, FCW, fit.kdco, period_before, period_after)
+    for fault in faults:
+        note(f"transistor cycles lock_cycles: {fault}")
+    transistor_checks = not faults
+    locked = settle_locked and transistor_checks
+
+    figure("locked", int(locked))
+    figure("settle_locked", int(settle_locked))
+    figure("transistor_checks", int(transistor_checks))
+    figure("start_phe_ui", track[0]["phe"])
+    figure("step_phe_ui", checked[step_index]["phe"])
+    figure("settle_cpu_minutes", settle_cpu, 3)
+    figure("cycles_cpu_minutes", cycles_cpu, 3)
+    note(f"settle_locked: settling run lock_settle, schematic, {corner.name}, behavioural dco and vcount, "
+         f"{SETTLE_CYCLES} reference cycles from a {START_ERROR_UI} UI phase error")
+    note(f"transistor_checks: transistor cycles lock_cycles, schematic, {corner.name}, every block on transistors, "
+         f"the first {TRANSISTOR_CYCLES} samples with a {STEP_UI} UI step before the second; start_phe_ui is "
+         f"the first sample")
+    if not locked:
+        note("spur and power are read only from a locked run, so neither is printed")
+        return
 
     # spur and power windows are whole nominal reference periods from the aligned fref edge, since the
     # received edges wander by a few ps
@@ -446,25 +511,11 @@ def body(corner):
                               ("logic power", logic_power, "power_mw")):
         if key not in result:
             raise BenchError(f"no {name} figure from the transistor cycles")
-    note(f"spur window: clk_out in lock_cycles from {spur_from * 1e9:.3f} to {end * 1e9:.3f} ns, reference "
-         f"cycles {RUN_CYCLES - SPUR_CYCLES + 1} to {RUN_CYCLES} after alignment ({SPUR_CYCLES} whole periods)")
-
-    figure("locked", int(settle_locked and transistor_checks))
-    figure("settle_locked", int(settle_locked))
-    figure("transistor_checks", int(transistor_checks))
-    figure("start_phe_ui", track[0]["phe"])
     figure("ref_spur_dbc", float(spur["ref_spur_dbc"]))
     figure("power_mw", float(power["power_mw"]))
     figure("logic_buffer_mw", float(logic_power["power_mw"]))
-    figure("settle_cpu_minutes", settle_cpu, 3)
-    figure("cycles_cpu_minutes", cycles_cpu, 3)
-    note(f"settle_locked: settling run lock_settle, schematic, {corner.name}, behavioural dco and vcount, "
-         f"{SETTLE_CYCLES} reference cycles from a {START_ERROR_UI} UI phase error")
-    note(f"transistor_checks: transistor cycles lock_cycles, schematic, {corner.name}, every block on transistors, "
-         f"the first {TRANSISTOR_CYCLES} samples with a {STEP_UI} UI step before the second; start_phe_ui is "
-         f"the first sample")
-    note(f"ref_spur_dbc: clk_out in lock_cycles over the last {SPUR_CYCLES} of {RUN_CYCLES} reference periods, "
-         f"schematic, {corner.name}")
+    note(f"ref_spur_dbc: clk_out in lock_cycles over the last {SPUR_CYCLES} of {RUN_CYCLES} reference periods "
+         f"({spur_from * 1e9:.3f} to {end * 1e9:.3f} ns), schematic, {corner.name}")
     note(f"power_mw: ip supply in lock_cycles over {RUN_CYCLES} whole reference periods from the aligned sample, "
          f"schematic, {corner.name}; logic_buffer_mw: the kit buffers' own supply over the same periods")
 

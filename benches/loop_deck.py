@@ -157,15 +157,18 @@ class Loop:
             self.add(f"vref ref_src 0 sin(0 {REF_AMPLITUDE} {REF_HZ:.6e} {delay:.6e} 0 0)")
         self.add("rref ref_src ref_in 50")
 
+    def instance(self, cell, nets=None):
+        self.add(instance_line(self.corner.netlist, cell, nets))
+
     def refrx(self):
-        self.add("xrefrx ref_in refrx_low fref vdd 0 refrx")
+        self.instance("refrx", {"low": "refrx_low"})
 
     def retimer(self):
         if "retimer" in self.behavioural:
             self.cosim("retimer", ["fref", "ckv", "park"], ["ckr"])
             self.level("retimer", "ckr")
         else:
-            self.add("xretimer fref ckv park ckr vdd 0 retimer")
+            self.instance("retimer")
 
     def tdc(self):
         taps = bits("q", 32)
@@ -174,19 +177,18 @@ class Loop:
             for net in taps:
                 self.level("tdc", net)
         else:
-            self.add(f"xtdc fref ckv tdc_open tdc_en {' '.join(taps)} vdd 0 tdc")
+            self.instance("tdc", {"en": "tdc_en"})
 
     def vcount(self):
         if "vcount" in self.behavioural:
             self.cosim("vcount", ["ckv", "ckr", "rstb", "wide", *msb_first("open_at", 4)],
-                       ["tdc_open", *msb_first("cnt", 4)])
-            for net in ["tdc_open", *bits("cnt", 4)]:
+                       ["tdc_open", "lsb", *msb_first("cnt", 4)])
+            for net in ["tdc_open", "lsb", *bits("cnt", 4)]:
                 self.level("vcount", net)
             # the stand-in's bridge draws nothing, so a kit input stands for the counter's clock load
             self.add("x_vcount_load ckv 0 0 vdd vdd vcount_load_y sky130_fd_sc_hd__inv_2")
         else:
-            self.add(f"xvcount ckv ckr rstb {' '.join(bits('open_at', 4))} wide {' '.join(bits('cnt', 4))} "
-                     "tdc_open vdd 0 vcount")
+            self.instance("vcount")
         self.add("rrstb rstb vdd 1k")
 
     def dco(self):
@@ -196,13 +198,14 @@ class Loop:
             self.add("a_dco_ckv [ckv_stand_d] [ckv_stand] to_level",
                      "x_dco_driver ckv_stand 0 0 vdd vdd ckv sky130_fd_sc_hd__inv_4")
         else:
-            self.add(f"xdco {' '.join(bits('band', 5))} {' '.join(bits('fine', 8))} park ibias ckv vdd 0 dco")
+            self.instance("dco")
 
     def bias(self):
-        self.add("xbias bias_en ibias vdd 0 bias")
+        self.instance("bias", {"en": "bias_en"})
 
     def outbuf(self):
-        self.add("xoutbuf ckv clk_out vdd 0 outbuf", f"cout clk_out 0 {OUT_LOAD:.3g}")
+        self.instance("outbuf")
+        self.add(f"cout clk_out 0 {OUT_LOAD:.3g}")
 
     def supplies(self):
         self.add(f"vip vip_src 0 {self.vdd:.4g}", "rip vip_src vip_r 1", "lip vip_r vdd 1n",
@@ -289,6 +292,21 @@ def aligned(rows):
         if row["phe"] != 0.0:
             return rows[index:]
     return []
+
+
+def subckt_ports(netlist, cell):
+    """Ports of one subcircuit in their order, continuation lines included."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    found = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)$", text, re.M | re.I)
+    if not found:
+        raise BenchError(f"subcircuit {cell} not found in {netlist}")
+    return [port for port in found.group(1).split() if "=" not in port]
+
+
+def instance_line(netlist, cell, nets=None):
+    """One block from the netlist, each port on the net of its own name unless nets says otherwise."""
+    nets = {"vss": "0", **(nets or {})}
+    return f"x{cell} {' '.join(nets.get(port, port) for port in subckt_ports(netlist, cell))} {cell}"
 
 
 def subckt_nodes(netlist, cell):

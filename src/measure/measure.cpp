@@ -356,15 +356,11 @@ Spur reference_spur(const std::vector<double>& rising, double fref, Window windo
     }
     double beta = 2.0 * std::abs(sum) / count;
 
-    Spur spur{1.0 / period, beta, 0.0, false, count};
+    // a phase with no sideband at all means the window holds no real run, so it is refused
     double dbc = beta > 0 ? 20 * std::log10(beta / 2) : -HUGE_VAL;
-    if (dbc < spur_floor_dbc) {
-        spur.dbc = spur_floor_dbc;
-        spur.floor = true;
-    } else {
-        spur.dbc = dbc;
-    }
-    return spur;
+    if (!(dbc > spur_flat_dbc))
+        throw Error("phase is flat in the window (" + format(dbc) + " dBc): no spur can be read");
+    return Spur{1.0 / period, beta, dbc, count};
 }
 
 Dnl dnl(const std::vector<double>& edges_ps)
@@ -572,9 +568,6 @@ void dispatch(const std::vector<std::string>& args, std::ostream& out)
         Spur result = reference_spur(crossings(time, *signals[0], level, true, window),
                                      parsed.values.at("fref"), window);
         figure(out, "ref_spur_dbc", result.dbc);
-        if (result.floor)
-            out << "note: phase is flat in the window, ref_spur_dbc is the "
-                << format(spur_floor_dbc) << " dBc floor\n";
         figure(out, "carrier_hz", result.carrier_hz);
     } else if (mode == "duty") {
         auto rising = crossings(time, *signals[0], level, true, window);

@@ -57,11 +57,11 @@ struct Spur {
     double carrier_hz;
     double beta_rad;
     double dbc;
-    bool floor;
     std::size_t edges;
 };
 
-constexpr double spur_floor_dbc = -200.0;
+// below this a sideband is rounding noise of the time column, not a spur
+constexpr double spur_flat_dbc = -200.0;
 
 Spur reference_spur(const std::vector<double>& rising, double fref, Window window);
 

@@ -369,12 +369,11 @@ std::vector<Case> all_cases()
         }});
     }
 
-    list.push_back({"spur of an unmodulated clock reads the floor", [] {
+    list.push_back({"spur of an unmodulated clock fails", [] {
         auto path = write_modulated("spur_flat", 0.0, 0.0);
-        auto result = measure_cli({"spur", path, "ckv", "--level", "0.9", "--fref", "1e8", "--from",
-                                   "10n", "--to", "210n"});
-        near(figure(result, "ref_spur_dbc"), -200, 0, "ref_spur_dbc");
-        check(result.out.find("floor") != std::string::npos, "no floor note: " + result.out);
+        fails(measure_cli({"spur", path, "ckv", "--level", "0.9", "--fref", "1e8", "--from", "10n",
+                           "--to", "210n"}),
+              "a flat phase");
     }});
 
     list.push_back({"spur picks fref under a larger 200 MHz tone", [] {

@@ -1,0 +1,111 @@
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+
+import lock
+
+WINDOW = 0.05
+FCW = 10
+KDCO = 0.65e6
+EDGE_CODE = 0x0000ffff
+
+
+def track(phes, fines=None, steps=None, codes=None):
+    fines = fines or [128] * len(phes)
+    steps = steps or [FCW] * (len(phes) - 1)
+    codes = codes or [EDGE_CODE] * len(phes)
+    counts = [3]
+    for step in steps:
+        counts.append((counts[-1] + step) % 16)
+    return [{"phe": phe, "fine": fine, "count": count, "code": code, "time": 2.5e-9 + index * 1e-8}
+            for index, (phe, fine, count, code) in enumerate(zip(phes, fines, counts, codes))]
+
+
+# a trace row lists the codes registered from its own sample
+class CyclesVerdict(unittest.TestCase):
+
+    def clean(self):
+        phes = [0.01, 0.21, 0.12, 0.06, 0.03, 0.01, 0.0, -0.01, 0.0, 0.0]
+        fines = [128, 175, 160, 150, 144, 140, 138, 137, 137, 137]
+        return track(phes, fines)
+
+    def test_clean_response_is_lock(self):
+        self.assertEqual(lock.cycles_verdict(self.clean(), 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9), [])
+
+    def test_recorded_misread_sequence_is_not_lock(self):
+        # PHE and counts of a misread run that the first verdict passed
+        phes = [-0.028, 0.172, 0.05, -0.25, 0.75, -0.80]
+        fines = [128, 160, 136, 100, 200, 60]
+        faults = lock.cycles_verdict(track(phes, fines), 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        self.assertTrue(any("jumps" in fault for fault in faults), faults)
+        self.assertTrue(any("last sample" in fault for fault in faults), faults)
+
+    def test_start_outside_window_is_not_lock(self):
+        rows = self.clean()
+        rows[0]["phe"] = 0.222
+        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        self.assertTrue(any("first sample" in fault for fault in faults), faults)
+
+    def test_correction_of_wrong_sign_is_not_lock(self):
+        rows = self.clean()
+        rows[1]["fine"] = 100
+        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        self.assertTrue(any("against PHE" in fault for fault in faults), faults)
+
+    def test_period_moving_the_wrong_way_is_not_lock(self):
+        faults = lock.cycles_verdict(self.clean(), 1, WINDOW, FCW, KDCO, 0.990e-9, 1.000e-9)
+        self.assertTrue(any("ckv period" in fault for fault in faults), faults)
+
+    def test_negative_step_wants_a_slower_dco(self):
+        rows = track([0.0, -0.2, -0.1, -0.04, 0.0], [128, 90, 110, 120, 126])
+        self.assertEqual(lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 1.010e-9), [])
+        self.assertNotEqual(lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.010e-9, 1.000e-9), [])
+
+    def test_step_not_seen_is_not_lock(self):
+        rows = self.clean()
+        rows[1]["phe"] = 0.02
+        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        self.assertTrue(any("does not show the step" in fault for fault in faults), faults)
+
+    def test_wrong_count_increment_is_not_lock(self):
+        rows = track([0.0, 0.2, 0.1, 0.04, 0.0], [128, 170, 150, 140, 132], steps=[10, 10, 11, 10])
+        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        self.assertTrue(any("count increment 11" in fault for fault in faults), faults)
+
+    def test_too_short_a_track_fails(self):
+        self.assertNotEqual(lock.cycles_verdict(track([0.0]), 1, WINDOW, FCW, KDCO, 1e-9, 1e-9), [])
+
+
+class SettlingVerdict(unittest.TestCase):
+
+    def test_settled_track_is_lock(self):
+        phes = [0.3, 0.2, 0.1] + [0.01] * 10
+        self.assertEqual(lock.settling_verdict(track(phes), WINDOW, FCW), [])
+
+    def test_codes_with_no_edge_are_not_lock(self):
+        phes = [0.3, 0.2, 0.1] + [0.0] * 10
+        codes = [EDGE_CODE] * 3 + [0] * 5 + [0xffffffff] * 5
+        faults = lock.settling_verdict(track(phes, codes=codes), WINDOW, FCW)
+        self.assertEqual(sum("no edge" in fault for fault in faults), 10, faults)
+
+    def test_last_sample_outside_window_is_not_lock(self):
+        phes = [0.3, 0.2, 0.1] + [0.01] * 9 + [0.06]
+        self.assertNotEqual(lock.settling_verdict(track(phes), WINDOW, FCW), [])
+
+    def test_too_few_samples_fail(self):
+        self.assertNotEqual(lock.settling_verdict(track([0.0] * 5), WINDOW, FCW), [])
+
+
+class ReferenceDelay(unittest.TestCase):
+
+    def test_positive_phe_delays_by_its_share_of_the_period(self):
+        self.assertAlmostEqual(lock.reference_delay(0.3, 1e-9), 0.3e-9, delta=1e-15)
+
+    def test_negative_phe_goes_through_the_next_rise(self):
+        self.assertAlmostEqual(lock.reference_delay(-0.2, 1e-9), 0.8e-9, delta=1e-15)
+
+
+if __name__ == "__main__":
+    unittest.main()
