@@ -1,23 +1,26 @@
 """SPICE text for the co-simulated logic (amphora_logic through d_cosim and Verilator).
 
 logic_preset.txt holds one decimal integer a line, the raw register value, in
-this order (the register map's addresses 0 to 10):
+the order of the register map's addresses 0 to 11:
 
-    0  fcw               integer, 7 to 11
-    1  mode              bit 0 loop enable, 1 park, 2 wide, 3 bias_en, 4 tdc_en, 5 refrx_low
-    2  band              0 to 31
-    3  preset_fine       0 to 255
-    4  preset_integral   integrator preset in fine LSBs, signed Q8.8
-    5  dco_gain          f_R / K_DCO in fine LSBs per (UI per reference cycle), Q9.7
-    6  tdc_norm          TDC step over the ckv period (UI per step), Q0.16
-    7  high_half_period  ckv high half period in TDC steps, Q6.4
-    8  phase_offset      UI, Q0.12
-    9  open_lead         ckv cycles, 0 to 15
-    10 start_skip        ckr cycles, 0 to 15
+    0  fcw                integer, 7 to 11
+    1  mode               bit 0 run, bit 1 override (acquisition from these presets)
+    2  band               band used in override mode, 0 to 31
+    3  preset_fine        fine code held until alignment, 0 to 255
+    4  preset_integral    integrator start in fine LSBs, signed Q8.8
+    5  dco_gain           f_R / K_DCO in fine LSBs per (UI per reference cycle), Q9.7
+    6  tdc_norm           TDC step over the ckv period (UI per step), Q0.16
+    7  high_half_period   ckv high half period in TDC steps, Q6.4
+    8  low_half_period    ckv low half period in TDC steps, Q6.4
+    9  phase_offset       UI, Q0.12
+    10 open_lead          ckv cycles, 0 to 15
+    11 start_skip         ckr cycles before alignment may happen, 0 to 15
 
-cosim_top reads it from the simulator's working folder at time zero and
-appends one line a ckr rise to logic_trace.txt there: time in ns, PHE in UI,
-fine, band, integrator in fine LSBs, count, TDC code in hex.
+cosim_top reads it from the simulator's working folder at time zero and marks
+the override gains as written. It appends one line a ckr rise to
+logic_trace.txt there: time in ns, PHE in UI (0 until alignment), fine, band,
+integrator in fine LSBs, count, TDC code in hex, then parity, sequencer state,
+tracking, locked and failed.
 """
 
 import os
@@ -30,43 +33,65 @@ COSIM_LIBRARY = ROOT / "build" / "cosim" / "cosim_top.so"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_CELLS = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-INPUT_NODES = ["ckr"] + [f"q{i}" for i in range(31, -1, -1)] + [f"cnt{i}" for i in range(3, -1, -1)]
+INPUT_NODES = (["ckr"] + [f"q{i}" for i in range(31, -1, -1)] + ["parity"]
+               + [f"cnt{i}" for i in range(3, -1, -1)])
 OUTPUT_NODES = ([f"band{i}" for i in range(4, -1, -1)] + [f"fine{i}" for i in range(7, -1, -1)]
-                + ["park", "bias_en", "tdc_en", "refrx_low", "wide"] + [f"open_at{i}" for i in range(3, -1, -1)])
+                + ["park", "bypass", "bias_en", "tdc_en", "refrx_low", "wide"]
+                + [f"open_at{i}" for i in range(3, -1, -1)] + ["locked"])
 
-MODE_BITS = ["loop_enable", "park", "wide", "bias_en", "tdc_en", "refrx_low"]
+MODE_BITS = ["run", "override"]
+MODE_RESET = {"run": True, "override": False}
 
-# name: (register reset value in physical units, scale to the raw value, raw minimum, raw maximum)
+# name: (default in physical units or None, scale to the raw value, raw minimum, raw maximum)
 PRESETS = {
     "fcw": (10, 1, 7, 11),
     "band": (16, 1, 0, 31),
     "preset_fine": (128, 1, 0, 255),
     "preset_integral": (0.0, 256, -32768, 32767),
-    "dco_gain": (143.0, 128, 0, 65535),
-    "tdc_norm": (2490 / 65536, 65536, 0, 65535),
-    "high_half_period": (211 / 16, 16, 0, 1023),
+    "dco_gain": (None, 128, 1, 65535),
+    "tdc_norm": (None, 65536, 1, 65535),
+    "high_half_period": (None, 16, 1, 1023),
+    "low_half_period": (None, 16, 1, 1023),
     "phase_offset": (0.25, 4096, 0, 4095),
     "open_lead": (3, 1, 0, 15),
-    "start_skip": (2, 1, 0, 15),
+    "start_skip": (0, 1, 0, 15),
 }
-MODE_RESET = {"loop_enable": False, "park": False, "wide": False, "bias_en": True, "tdc_en": True,
-              "refrx_low": False}
+GAINS = ["dco_gain", "tdc_norm", "high_half_period", "low_half_period"]
 PRESET_ORDER = ["fcw", "mode", "band", "preset_fine", "preset_integral", "dco_gain", "tdc_norm",
-                "high_half_period", "phase_offset", "open_lead", "start_skip"]
+                "high_half_period", "low_half_period", "phase_offset", "open_lead", "start_skip"]
 
 
 def preset_values(presets):
-    """Raw register values in file order, from named presets in physical units (the rest at reset)."""
+    """Raw register values in file order, from named presets in physical units.
+
+    loop_enable stands for run and override together. In override mode the
+    four gains must be given, except low_half_period, which defaults to the
+    period (1 / tdc_norm) less the high half. Other registers keep their reset
+    values, and gains that override mode does not use are written as 0.
+    """
+    presets = dict(presets)
+    if presets.pop("loop_enable", False):
+        presets.update(run=True, override=True)
     unknown = set(presets) - set(PRESETS) - set(MODE_BITS)
     if unknown:
         raise ValueError("unknown logic presets: " + ", ".join(sorted(unknown)))
+    mode = {name: bool(presets.get(name, MODE_RESET[name])) for name in MODE_BITS}
+    if "low_half_period" not in presets and "tdc_norm" in presets and "high_half_period" in presets:
+        presets["low_half_period"] = 1 / presets["tdc_norm"] - presets["high_half_period"]
+    if mode["override"]:
+        missing = [name for name in GAINS if name not in presets]
+        if missing:
+            raise ValueError("override mode needs the logic presets " + ", ".join(missing))
     raw = {}
-    for name, (reset, scale, low, high) in PRESETS.items():
-        value = round(presets.get(name, reset) * scale)
+    for name, (default, scale, low, high) in PRESETS.items():
+        if name not in presets and default is None:
+            raw[name] = 0
+            continue
+        value = round(presets.get(name, default) * scale)
         if not low <= value <= high:
-            raise ValueError(f"logic preset {name} out of range ({presets[name]})")
+            raise ValueError(f"logic preset {name} out of range ({presets.get(name, default)})")
         raw[name] = value
-    raw["mode"] = sum(1 << bit for bit, name in enumerate(MODE_BITS) if presets.get(name, MODE_RESET[name]))
+    raw["mode"] = sum(1 << bit for bit, name in enumerate(MODE_BITS) if mode[name])
     return [raw[name] for name in PRESET_ORDER]
 
 
@@ -82,11 +107,12 @@ def logic_instance(vpwr="vdd_logic", vgnd="vss_logic", vdd=1.8, prefix="logic", 
     """SPICE lines of the logic: bridges, the d_cosim instance and the kit output buffers.
 
     The deck must include the kit's standard-cell netlist and have the analog
-    nodes ckr, q0..q31 and cnt0..cnt3. Keep the transient's maximum step well
-    under logic_delay: d_cosim truncates a step that ran past a new output,
-    and with 1.2 ns steps that ended in "timestep too small". The outputs band0..band4, fine0..fine7,
-    park, bias_en, tdc_en, refrx_low, wide and open_at0..open_at3 are driven
-    by sky130_fd_sc_hd__buf_2 cells on vpwr and vgnd. With load_inputs each
+    nodes ckr, q0..q31, parity and cnt0..cnt3. Keep the transient's maximum
+    step well under logic_delay: d_cosim truncates a step that ran past a new
+    output, and with 1.2 ns steps that ended in "timestep too small". The
+    outputs band0..band4, fine0..fine7, park, bypass, bias_en, tdc_en,
+    refrx_low, wide, open_at0..open_at3 and locked are driven by
+    sky130_fd_sc_hd__buf_2 cells on vpwr and vgnd. With load_inputs each
     input also drives a sky130_fd_sc_hd__inv_1 on the same supply.
     """
     digital_in = [f"{prefix}_d_{node}" for node in INPUT_NODES]
@@ -112,17 +138,32 @@ def logic_instance(vpwr="vdd_logic", vgnd="vss_logic", vdd=1.8, prefix="logic", 
     return "\n".join(lines) + "\n"
 
 
+SMOKE_COUNTS = [3, 13, 7, 1, 11, 5]
+SMOKE_PRESETS = {"loop_enable": True, "fcw": 10, "band": 9, "preset_fine": 100, "preset_integral": -3.5,
+                 "dco_gain": 150.0, "tdc_norm": 0.0427, "high_half_period": 8.9}
+SMOKE_PHE = 0.25 - 6.5 * 0.0427
+
+
 def smoke_deck(header):
-    """A deck with the logic, a ckr pulse and constant inputs (rise at tap 6, count 10)."""
+    """The logic alone: ckr every 10 ns, a code with its rise 6.5 steps old and a count that steps by FCW."""
     q_high = range(0, 7)
     lines = ["amphora_logic co-simulation smoke deck", header,
              f".include {KIT_CELLS}",
              "vlogic vdd_logic 0 1.8", "vground vss_logic 0 0", "vhigh high 0 1.8", "vlow low 0 0",
              "vckr ckr_source 0 pulse(0 1.8 2n 50p 50p 4.95n 10n)", "rckr ckr_source ckr 50"]
     lines += [f"rq{i} {'high' if i in q_high else 'low'} q{i} 1" for i in range(32)]
-    lines += [f"rcnt{i} {'high' if (10 >> i) & 1 else 'low'} cnt{i} 1" for i in range(4)]
-    lines += [logic_instance().rstrip(), ".control", "set num_threads=1", "tran 10p 60n 0 20p",
-              "meas tran fine_msb find v(fine7) at=59n", "meas tran fine_bit2 find v(fine2) at=59n",
+    # each count is held across the ckr fall that samples it, and every count is odd, as is parity
+    lines += ["rparity high parity 1"]
+    for bit in range(4):
+        points = []
+        for index, count in enumerate(SMOKE_COUNTS):
+            level = 1.8 * (count >> bit & 1)
+            start = 0 if index == 0 else 9.5 + 10 * (index - 1)
+            points += [f"{start + (0.05 if index else 0):g}n {level:g}", f"{9.45 + 10 * index:g}n {level:g}"]
+        lines += [f"vcnt{bit} cnt{bit}_source 0 pwl({' '.join(points)})", f"rcnt{bit} cnt{bit}_source cnt{bit} 50"]
+    lines += [logic_instance().rstrip(), ".control", "set num_threads=1", "tran 10p 60n 0 20p"]
+    lines += [f"meas tran level_fine{bit} find v(fine{bit}) at=59n" for bit in range(8)]
+    lines += ["meas tran level_band0 find v(band0) at=59n", "meas tran level_bypass find v(bypass) at=59n",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -137,7 +178,7 @@ def smoke_check(folder):
         return [f"{COSIM_LIBRARY} is missing (make cosim)"]
     header = os.environ.get("SIGNOFF_HEADER")
     header = f".include {header}" if header else f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt"
-    write_preset(folder, {"loop_enable": True, "fcw": 10, "preset_integral": -3.5, "preset_fine": 100})
+    write_preset(folder, SMOKE_PRESETS)
     (folder / "smoke.cir").write_text(smoke_deck(header))
     done = subprocess.run(["ngspice", "-b", "smoke.cir"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -147,24 +188,36 @@ def smoke_check(folder):
         failures.append(f"ngspice failed (exit {done.returncode}), see {folder / 'smoke.log'}")
     trace = folder / "logic_trace.txt"
     rows = [line.split() for line in trace.read_text().splitlines()] if trace.exists() else []
-    # rises at 2, 12, ... 52 ns; skip two, align, then PHE steps by FCW against a frozen count
-    expected = [("0.00000", "100", "0000000000"), ("0.00000", "100", "0a0000007f"),
-                ("0.00293", "125", "0a0000007f"), ("-5.99707", "0", "0a0000007f"),
-                ("4.00293", "255", "0a0000007f"), ("-1.99707", "53", "0a0000007f")]
-    if len(rows) != len(expected):
-        failures.append(f"trace has {len(rows)} lines, expected {len(expected)}")
-    for row, (phe, fine, code) in zip(rows, expected):
-        seen = (row[1], row[2], f"{int(row[5]):02x}{row[6]}")
-        if seen != (phe, fine, code):
-            failures.append(f"trace line at {row[0]} ns reads {seen}, expected {(phe, fine, code)}")
+    if len(rows) != len(SMOKE_COUNTS) or any(len(row) != 12 for row in rows):
+        return failures + [f"trace has {len(rows)} lines, expected {len(SMOKE_COUNTS)} of 12 fields"]
+
+    # Rises at 2, 12, ... 52 ns. The first enters acquisition, two count
+    # increments equal to FCW follow, and PHR aligns on the third sample,
+    # after which PHE holds the quarter-period offset less the rise's age.
+    counts = [int(row[5]) for row in rows]
+    if counts != [0] + SMOKE_COUNTS[:-1]:
+        failures.append(f"trace counts {counts}, expected {[0] + SMOKE_COUNTS[:-1]}")
+    phes = [float(row[1]) for row in rows]
+    if any(phes[:3]) or any(abs(phe - SMOKE_PHE) > 0.001 for phe in phes[3:]):
+        failures.append(f"trace PHE {phes}, expected 0 for three rows then {SMOKE_PHE:.4f}")
+    if [row[8] for row in rows[1:]] != ["5"] * (len(rows) - 1) or rows[-1][3] != "9":
+        failures.append(f"sequencer states {[row[8] for row in rows]} and band {rows[-1][3]}, "
+                        "expected acquisition (5) at band 9")
+    fine = int(rows[-1][2])
+    if not 118 <= fine <= 126:
+        failures.append(f"fine code {fine} after alignment, expected 118 to 126 from the preset and PHE")
+
     figures = {}
     for line in log.splitlines():
-        if line.startswith("fine_") and "=" in line:
+        if line.startswith("level_") and "=" in line:
             name, value = line.split("=", 1)
             figures[name.strip()] = float(value.split()[0])
-    levels = [figures.get(name, float("nan")) for name in ("fine_msb", "fine_bit2")]
-    if not (levels[0] < 0.2 and levels[1] > 1.6):
-        failures.append(f"fine7 and fine2 after the buffers read {levels} V, expected low and high")
+    expected = {f"level_fine{bit}": fine >> bit & 1 for bit in range(8)}
+    expected.update(level_band0=1, level_bypass=0)
+    for name, bit in expected.items():
+        volts = figures.get(name)
+        if volts is None or (volts > 1.6 if bit else volts < 0.2) is False:
+            failures.append(f"{name[6:]} after its kit buffer reads {volts} V, expected {'high' if bit else 'low'}")
     return failures
 
 

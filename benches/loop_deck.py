@@ -262,6 +262,11 @@ def fref_phases(data, level):
             if line.startswith("phase ")}
 
 
+TRACE_COLUMNS = [("time", float), ("phe", float), ("fine", int), ("band", int), ("integral", float),
+                 ("count", int), ("code", lambda text: int(text, 16)), ("parity", int), ("state", int),
+                 ("tracking", int), ("locked", int), ("failed", int)]
+
+
 def read_trace(folder):
     """The logic's trace: one row a ckr rise, with the PHE, codes and sample of the fref before."""
     path = Path(folder) / "logic_trace.txt"
@@ -270,11 +275,14 @@ def read_trace(folder):
     rows = []
     for line in path.read_text().splitlines():
         fields = line.split()
-        if len(fields) != 7:
+        if len(fields) != len(TRACE_COLUMNS):
             raise BenchError(f"garbled trace line: {line}")
-        rows.append({"time": float(fields[0]) * 1e-9, "phe": float(fields[1]), "fine": int(fields[2]),
-                     "band": int(fields[3]), "integral": float(fields[4]), "count": int(fields[5]),
-                     "code": int(fields[6], 16)})
+        try:
+            row = {name: kind(value) for (name, kind), value in zip(TRACE_COLUMNS, fields)}
+        except ValueError:
+            raise BenchError(f"garbled trace line: {line}") from None
+        row["time"] *= 1e-9
+        rows.append(row)
     return rows
 
 
@@ -287,9 +295,9 @@ def sampled_fref(rows, fref_edges):
 
 
 def aligned(rows):
-    """Rows from the first one that carries a PHE, which is where the logic aligned."""
+    """Rows from the first one that tracks, which carries the PHE of the aligning sample."""
     for index, row in enumerate(rows):
-        if row["phe"] != 0.0:
+        if row["tracking"]:
             return rows[index:]
     return []
 

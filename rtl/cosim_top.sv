@@ -3,37 +3,41 @@
 // vlnggen takes ports in the order of the Verilated header, not of the
 // declaration, so the wrapper has one input vector and one output vector.
 module cosim_top (
-    input  logic [36:0] pins_in,
-    output logic [21:0] pins_out
+    input  logic [37:0] pins_in,
+    output logic [23:0] pins_out
 );
 
     logic        ckr;
     logic [31:0] tdc_q;
+    logic        parity;
     logic [3:0]  cnt;
     logic [4:0]  band;
     logic [7:0]  fine;
     logic        park;
+    logic        bypass;
     logic        bias_en;
     logic        tdc_en;
     logic        refrx_low;
     logic        wide;
     logic [3:0]  open_at;
-    // the host port is idle in co-simulation, so read-back goes nowhere
+    logic        locked;
+    // the host port is idle in co-simulation, and failed goes to the trace only
     /* verilator lint_off UNUSEDSIGNAL */
     logic [15:0] host_read_data;
+    logic        failed;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    assign {ckr, tdc_q, cnt} = pins_in;
-    assign pins_out = {band, fine, park, bias_en, tdc_en, refrx_low, wide, open_at};
+    assign {ckr, tdc_q, parity, cnt} = pins_in;
+    assign pins_out = {band, fine, park, bypass, bias_en, tdc_en, refrx_low, wide, open_at, locked};
 
     amphora_logic dut (
-        .ckr, .rstb(1'b1), .tdc_q, .cnt,
-        .host_address(4'd0), .host_data(16'h0000), .host_write(1'b0), .host_read_data,
-        .band, .fine, .park, .bias_en, .tdc_en, .refrx_low, .wide, .open_at
+        .ckr, .rstb(1'b1), .tdc_q, .parity, .cnt,
+        .host_address(5'd0), .host_data(16'h0000), .host_write(1'b0), .host_read_data,
+        .band, .fine, .park, .bypass, .bias_en, .tdc_en, .refrx_low, .wide, .open_at, .locked, .failed
     );
 
-    // presets, in the order of the register map
-    localparam int PresetCount = 11;
+    // presets, in the order of the register map, addresses 0 to 11
+    localparam int PresetCount = 12;
     int preset [PresetCount];
 
     initial begin
@@ -51,16 +55,18 @@ module cosim_top (
         $fclose(file);
 
         dut.settings.fcw = preset[0][3:0];
-        dut.settings.mode = preset[1][5:0];
-        dut.settings.band = preset[2][4:0];
+        dut.settings.mode = preset[1][3:0];
+        dut.settings.override_band = preset[2][4:0];
         dut.settings.preset_fine = preset[3][7:0];
         dut.settings.preset_integral = preset[4][15:0];
-        dut.settings.dco_gain = preset[5][15:0];
-        dut.settings.tdc_norm = preset[6][15:0];
-        dut.settings.high_half_period = preset[7][9:0];
-        dut.settings.phase_offset = preset[8][11:0];
-        dut.settings.open_lead = preset[9][3:0];
-        dut.settings.start_skip = preset[10][3:0];
+        dut.settings.override_dco_gain = preset[5][15:0];
+        dut.settings.override_tdc_norm = preset[6][15:0];
+        dut.settings.override_high_half = preset[7][9:0];
+        dut.settings.override_low_half = preset[8][9:0];
+        dut.settings.phase_offset = preset[9][11:0];
+        dut.settings.open_lead = preset[10][3:0];
+        dut.settings.start_skip = preset[11][3:0];
+        dut.settings.gains_written = 4'b1111;
     end
 
     // One line per ckr rise, written at the next fall when the registered
@@ -76,10 +82,11 @@ module cosim_top (
             @(posedge ckr);
             rise_time = $realtime;
             @(negedge ckr);
-            $fwrite(file, "%.3f %.5f %0d %0d %.4f %0d %h\n", rise_time,
-                    $itor($signed(dut.detector.phe_last)) / 4096.0, fine, band,
+            $fwrite(file, "%.3f %.5f %0d %0d %.4f %0d %h %0d %0d %0d %0d %0d\n", rise_time,
+                    $itor($signed(dut.phe_last)) / 4096.0, fine, band,
                     $itor($signed(dut.filter.integral_status)) / 256.0,
-                    dut.count_sample, dut.tdc_sample);
+                    dut.count_sample, dut.tdc_sample, dut.parity_sample, dut.state,
+                    dut.tracking, locked, failed);
             $fflush(file);
         end
     end

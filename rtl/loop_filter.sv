@@ -4,11 +4,14 @@
 module loop_filter (
     input  logic        ckr,
     input  logic        rstb,
-    input  logic        run,
+    input  logic        update,
+    input  logic        hold,
     input  logic [15:0] phe,
     input  logic [15:0] dco_gain,
-    input  logic [7:0]  preset_fine,
-    input  logic [15:0] preset_integral,
+    input  logic [7:0]  load_fine,
+    input  logic [15:0] load_integral,
+    input  logic        shift,
+    input  logic [15:0] shift_integral,
     output logic [7:0]  fine,
     output logic [15:0] integral_status,
     output logic        saturated
@@ -29,13 +32,14 @@ module loop_filter (
     logic signed [28:0] otw_rounded;
     logic signed [12:0] code;
     logic [7:0]         fine_next;
+    logic signed [26:0] shifted;
 
-    // PHE (Q4.12) times f_R/K_DCO (Q9.7) gives Q13.19
+    // PHE (Q4.12) times f_R/K_DCO (Q9.7) gives fine LSBs in Q13.19
     assign scaled = $signed(phe) * $signed({1'b0, dco_gain});
 
-    // alpha = 15/64 and rho = 1/128, rounded to 16 fraction bits
-    assign proportional_full = (37'(scaled) <<< 4) - 37'(scaled) + 37'sd256;
-    assign proportional = 28'(proportional_full >>> 9);
+    // alpha = 7/32 and rho = 1/128, rounded to 16 fraction bits
+    assign proportional_full = (37'(scaled) <<< 3) - 37'(scaled) + 37'sd128;
+    assign proportional = 28'(proportional_full >>> 8);
     assign increment_full = scaled + 33'sd512;
     assign increment = 23'(increment_full >>> 10);
 
@@ -56,16 +60,22 @@ module loop_filter (
 
     assign fine_next = code > 13'sd255 ? 8'd255 : code < 13'sd0 ? 8'd0 : 8'(code);
 
+    // band step in lock
+    assign shifted = 27'($signed(integral)) + 27'({{3{shift_integral[15]}}, shift_integral, 8'h00});
+
     always_ff @(posedge ckr or negedge rstb) begin
         if (!rstb) begin
             fine <= 8'd128;
             integral <= '0;
-        end else if (run) begin
+        end else if (shift) begin
+            integral <= shifted > 27'(IntegralMax) ? IntegralMax
+                      : shifted < 27'(IntegralMin) ? IntegralMin : 26'(shifted);
+        end else if (update) begin
             fine <= fine_next;
             integral <= integral_next;
-        end else begin
-            fine <= preset_fine;
-            integral <= {{2{preset_integral[15]}}, preset_integral, 8'h00};
+        end else if (!hold) begin
+            fine <= load_fine;
+            integral <= {{2{load_integral[15]}}, load_integral, 8'h00};
         end
     end
 

@@ -4,10 +4,17 @@ module tb_tdc_decode;
 
     logic [31:0] tdc_q;
     logic [9:0]  high_half_period;
-    logic [10:0] rise_time;
-    logic        no_edge;
+    logic [9:0]  low_half_period;
+    logic        halves_valid;
     logic        level;
-    logic        fall_near;
+    logic        no_edge;
+    logic [4:0]  edge_tap;
+    logic        second_found;
+    logic [4:0]  second_tap;
+    logic        full_period;
+    logic [10:0] rise_time;
+    logic        phase_valid;
+    logic        near_rise;
 
     int passed = 0;
     int failed = 0;
@@ -23,57 +30,90 @@ module tb_tdc_decode;
         end
     endtask
 
-    // ckv high from tap 0 to tap `tap`, low before
+    // ckv high on taps 0 to tap, low before
     function automatic logic [31:0] rise_at(input int tap);
         return 32'((64'd1 << (tap + 1)) - 1);
     endfunction
 
-    initial begin
-        high_half_period = 10'd211;
-
-        // known answer: a rise between taps 10 and 11 is 10.5 steps back
-        tdc_q = rise_at(10);
+    task automatic decode(input logic [31:0] code);
+        tdc_q = code;
         #1;
-        check(rise_time == 11'd168, $sformatf("rise at tap 10 reads %0d sixteenths, expected 168", rise_time));
-        check(!no_edge && level && !fall_near, "rise at tap 10 flags");
+    endtask
 
-        for (int tap = 0; tap < 31; tap++) begin
-            tdc_q = rise_at(tap);
-            #1;
+    initial begin
+        // 9.5 and 14.5 steps, as at tt and 1.0 GHz
+        high_half_period = 10'd152;
+        low_half_period = 10'd232;
+        halves_valid = 1'b1;
+
+        // known answer: a rise between taps 10 and 11 is 10.5 steps old
+        decode(rise_at(10));
+        check(rise_time == 11'd168, $sformatf("rise at tap 10 reads %0d sixteenths, expected 168", rise_time));
+        check(level && !no_edge && phase_valid && edge_tap == 5'd10, "rise at tap 10 flags");
+
+        for (int tap = 0; tap < 10; tap++) begin
+            decode(rise_at(tap));
             check(rise_time == 11'(tap * 16 + 8), $sformatf("rise at tap %0d reads %0d", tap, rise_time));
         end
 
-        // the rise nearest tap 0 wins over an older one
-        tdc_q = rise_at(4) | (rise_at(25) & ~rise_at(12));
-        #1;
-        check(rise_time == 11'd72, $sformatf("nearest of two rises reads %0d, expected 72", rise_time));
+        // a fall with the rise behind it in the chain uses the rise, not the duty
+        decode(~rise_at(4) & rise_at(13));
+        check(!level && rise_time == 11'd216, $sformatf("fall at 4, rise at 13 reads %0d, expected 216", rise_time));
+        check(second_found && second_tap - edge_tap == 5'd9, "high half sample of 9 taps");
 
-        // a fall alone takes the half period: 5.5 + 13.1875 steps, not 5.5
-        tdc_q = ~rise_at(5);
-        #1;
-        check(rise_time == 11'd299, $sformatf("fall at tap 5 reads %0d sixteenths, expected 299", rise_time));
-        check(rise_time != 11'd88, "fall at tap 5 read as a rise");
-        check(!level && !no_edge && !fall_near, "fall at tap 5 flags");
+        // a fall alone adds the measured high half: 5.5 + 9.5 steps
+        decode(~rise_at(5));
+        check(rise_time == 11'd240, $sformatf("fall alone at tap 5 reads %0d, expected 240", rise_time));
+        check(!level && phase_valid, "fall alone at tap 5 flags");
 
-        // falls within two taps of tap 0
-        tdc_q = ~rise_at(1) & rise_at(14);
-        #1;
-        check(fall_near && !level, "fall at tap 1 is near");
-        check(rise_time == 11'd232, $sformatf("rise at tap 14 behind a fall reads %0d, expected 232", rise_time));
-        tdc_q = ~rise_at(0);
-        #1;
-        check(fall_near, "fall at tap 0 is near");
-        tdc_q = ~rise_at(2);
-        #1;
-        check(!fall_near, "fall at tap 2 is not near");
+        // not before the duty is calibrated
+        halves_valid = 1'b0;
+        decode(~rise_at(5));
+        check(!phase_valid, "fall alone used with uncalibrated halves");
+        decode(rise_at(6));
+        check(phase_valid, "visible rise refused with uncalibrated halves");
+        halves_valid = 1'b1;
 
-        // no edge in the chain
-        tdc_q = 32'hffff_ffff;
-        #1;
-        check(no_edge && level, "all ones has no edge");
-        tdc_q = 32'h0000_0000;
-        #1;
-        check(no_edge && !level, "all zeros has no edge");
+        // bubbles near tap 0 and inside the chain
+        decode(rise_at(6) & ~32'h0000_0002);
+        check(level && edge_tap == 5'd6, $sformatf("bubble at tap 1 moves the rise to tap %0d", edge_tap));
+        decode(32'h0000_0002);
+        check(no_edge && !level, "lone high tap 1 read as two edges");
+        decode(rise_at(8) | 32'h0000_0400);
+        check(edge_tap >= 5'd8 && edge_tap <= 5'd10 && !second_found, "bubble past the rise read as an edge");
+
+        // a whole period in the chain
+        decode(rise_at(3) | (rise_at(20) & ~rise_at(12)));
+        check(full_period, "three edges not seen as a whole period");
+        decode(rise_at(3) | (rise_at(31) & ~rise_at(12)));
+        check(!full_period, "two edges seen as a whole period");
+
+        // no edge at all
+        decode(32'hffff_ffff);
+        check(no_edge && level && !phase_valid, "all ones has no edge");
+        decode(32'h0000_0000);
+        check(no_edge && !level && !phase_valid, "all zeros has no edge");
+
+        // high held longer than its half period: a window that opened late
+        decode(rise_at(14));
+        check(!phase_valid, "rise 14.5 steps old against a 9.5-step high half accepted");
+        decode(rise_at(10));
+        check(phase_valid, "rise 10.5 steps old against a 9.5-step high half refused");
+
+        // parity rules away from a rise, tap 0 near one, boundary halfway through each half
+        decode(rise_at(3));
+        check(near_rise, "rise 3.5 steps old not near a rise");
+        decode(rise_at(5));
+        check(!near_rise, "rise 5.5 steps old near a rise");
+        decode(~rise_at(2));
+        check(!near_rise, "fall 2.5 steps old near a rise");
+        decode(~rise_at(8));
+        check(near_rise, "fall 8.5 steps old not near a rise");
+        halves_valid = 1'b0;
+        decode(~rise_at(8));
+        check(near_rise, "fall 8.5 steps old not near a rise before calibration");
+        decode(rise_at(5));
+        check(!near_rise, "rise 5.5 steps old near a rise before calibration");
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
