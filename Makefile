@@ -6,15 +6,16 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 
 .PHONY: all test lock lock-full signoff plots clean
 
-all: measure cosim
+all: measure cosim model
 
 include src/measure.mk
 include rtl/rtl.mk
+include model/model.mk
 
 test: all
 	$(BUILD)/bin/measure_test
 	python3 -m unittest discover -s tests/bench -t .
-	$(MAKE) rtl-check rtl-test cosim-check
+	$(MAKE) rtl-check rtl-test cosim-check model-test
 
 lock: all
 	signoff sim signoff/amphora_tick.toml lock --corner tt

@@ -1,0 +1,130 @@
+#include "blocks.hpp"
+
+#include <cmath>
+#include <limits>
+
+namespace amphora {
+
+DcoTable::DcoTable(const Params& params) : params_(params)
+{
+    for (double weight : params.dac_weights)
+        dac_total_ += weight;
+}
+
+// The DAC's measured bit weights give its INL in codes against a straight
+// line between codes 0 and 255. The band curve through F0, F128 and F255 is
+// then read at the code the DAC actually produces.
+double DcoTable::shaped_code(double code) const
+{
+    if (code <= 0)
+        return code;
+    if (code >= 255)
+        return code;
+    int whole = static_cast<int>(std::floor(code));
+    double fraction = code - whole;
+    auto dac = [&](int value) {
+        double sum = 0.0;
+        for (int bit = 0; bit < 8; ++bit)
+            if (value & (1 << bit))
+                sum += params_.dac_weights[bit];
+        return sum / dac_total_ * 255.0;
+    };
+    double low = dac(whole);
+    double high = whole < 255 ? dac(whole + 1) : low;
+    return low + fraction * (high - low);
+}
+
+double DcoTable::curve(int band, double code) const
+{
+    const BandRow& row = params_.bands[band];
+    const double x0 = 0.0, x1 = 128.0, x2 = 255.0;
+    return row.f0 * (code - x1) * (code - x2) / ((x0 - x1) * (x0 - x2))
+         + row.f128 * (code - x0) * (code - x2) / ((x1 - x0) * (x1 - x2))
+         + row.f255 * (code - x0) * (code - x1) / ((x2 - x0) * (x2 - x1));
+}
+
+double DcoTable::frequency(int band, double code) const
+{
+    return curve(band, shaped_code(code));
+}
+
+double DcoTable::gain(int band, double code) const
+{
+    const BandRow& row = params_.bands[band];
+    double a = (row.f255 - row.f0) / 255.0;
+    double curvature = ((row.f255 - row.f128) / 127.0 - (row.f128 - row.f0) / 128.0) / 127.5;
+    return a + curvature * (code - 127.5);
+}
+
+double DcoTable::code_for(int band, double hz) const
+{
+    double low = -64.0, high = 320.0;
+    for (int i = 0; i < 60; ++i) {
+        double middle = 0.5 * (low + high);
+        if (curve(band, middle) < hz)
+            low = middle;
+        else
+            high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+int DcoTable::band_nearest_middle(double hz) const
+{
+    int best = 0;
+    double best_distance = std::numeric_limits<double>::max();
+    for (int band = 0; band < 32; ++band) {
+        double distance = std::fabs(code_for(band, hz) - 127.5);
+        if (distance < best_distance) {
+            best_distance = distance;
+            best = band;
+        }
+    }
+    return best;
+}
+
+std::uint32_t tdc_code(const std::deque<Edge>& history, bool level_before, double sample_time, double step)
+{
+    std::uint32_t code = 0;
+    for (int tap = 0; tap < 32; ++tap) {
+        double seen = sample_time - tap * step;
+        bool level = level_before;
+        for (const Edge& edge : history) {
+            if (edge.time > seen)
+                break;
+            level = edge.level;
+        }
+        if (level)
+            code |= 1u << tap;
+    }
+    return code;
+}
+
+// White FM from the 1/f^2 level, flicker FM as a sum of first-order
+// processes spaced two a decade, which gives a 1/f spectrum within about
+// 0.5 dB between the outer poles.
+PhaseNoise::PhaseNoise(double dbc_1mhz, double flicker_corner_hz, double carrier_hz, std::uint64_t seed)
+    : random_(seed)
+{
+    double level = std::pow(10.0, dbc_1mhz / 10.0) * 1e12 / (carrier_hz * carrier_hz);
+    white_level_ = level;
+    if (flicker_corner_hz > 0) {
+        const double ratio = std::sqrt(10.0);
+        const double sigma = std::sqrt(2.0 * level * flicker_corner_hz * std::log(ratio));
+        for (double corner = 100.0; corner < 0.05 * carrier_hz; corner *= ratio)
+            poles_.push_back({1.0 / (2.0 * M_PI * corner), sigma, sigma * normal_(random_)});
+    }
+}
+
+double PhaseNoise::next(double period)
+{
+    double value = std::sqrt(white_level_ / period) * normal_(random_);
+    for (Pole& pole : poles_) {
+        double decay = std::exp(-period / pole.tau);
+        pole.state = pole.state * decay + pole.sigma * std::sqrt(1.0 - decay * decay) * normal_(random_);
+        value += pole.state;
+    }
+    return value;
+}
+
+}

@@ -1,0 +1,60 @@
+#pragma once
+
+#include "params.hpp"
+
+#include <cstdint>
+#include <deque>
+#include <random>
+#include <vector>
+
+namespace amphora {
+
+class DcoTable {
+public:
+    explicit DcoTable(const Params& params);
+
+    // frequency at nominal temperature and supply
+    double frequency(int band, double code) const;
+    double gain(int band, double code) const;
+    double code_for(int band, double hz) const;
+    int band_nearest_middle(double hz) const;
+
+private:
+    double shaped_code(double code) const;
+    double curve(int band, double code) const;
+
+    const Params& params_;
+    double dac_total_ = 0.0;
+};
+
+struct Edge {
+    double time;
+    bool level;
+};
+
+// Tap i holds the chain input as it was i steps before the sample. The chain
+// input is ckv gated by the window, so every edge in history already carries
+// the window's effect.
+std::uint32_t tdc_code(const std::deque<Edge>& history, bool level_before, double sample_time, double step);
+
+class PhaseNoise {
+public:
+    PhaseNoise(double dbc_1mhz, double flicker_corner_hz, double carrier_hz, std::uint64_t seed);
+
+    // fractional frequency error averaged over the next cycle of length period
+    double next(double period);
+
+private:
+    struct Pole {
+        double tau;
+        double sigma;
+        double state;
+    };
+
+    double white_level_ = 0.0;
+    std::vector<Pole> poles_;
+    std::mt19937_64 random_;
+    std::normal_distribution<double> normal_{0.0, 1.0};
+};
+
+}

@@ -1,0 +1,68 @@
+#pragma once
+
+#include "analysis.hpp"
+#include "params.hpp"
+#include "simulator.hpp"
+
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace amphora {
+
+struct LoopSetup {
+    int fcw = 10;
+    double delta_temp_c = 0.0;
+    double delta_vdd_v = 0.0;
+    bool noise = true;
+    std::uint64_t seed = 1;
+    // the DCO's real fine-code slope over the one calibration saw
+    double gain_scale = 1.0;
+    double frequency_offset = 0.0;
+    double start_phase = 0.5;
+    std::int64_t lock_limit = 4000;
+};
+
+// a loop taken into lock by its own band search and calibration
+struct LockedLoop {
+    std::unique_ptr<Simulator> simulator;
+};
+
+// first reference cycle at which the logic reports lock, or failure
+struct StartResult {
+    bool locked = false;
+    bool failed = false;
+    std::int64_t cycle = 0;
+    double microseconds = 0.0;
+};
+StartResult wait_for_lock(Simulator& simulator, std::int64_t cycle_limit);
+
+LockedLoop start_loop(const Params& params, const LoopSetup& setup);
+
+// excess phase of the ckv edges over the ideal multiple of the reference,
+// in UI, at each fref whose index is given by the record
+struct PhaseTrace {
+    std::vector<std::int64_t> index;
+    std::vector<double> excess;
+};
+PhaseTrace phase_trace(const Simulator& simulator, int fcw);
+
+// reference phase steps of +-step_ui in lock, averaged over operating points
+std::vector<double> step_response(const Params& params, const LoopSetup& setup, double step_ui, int settle_cycles,
+                                  int response_cycles);
+
+struct LoopFigures {
+    BandwidthResult band;
+    std::vector<double> response;
+};
+LoopFigures loop_figures(const Params& params, const LoopSetup& setup);
+
+// Reset released, FCW written, then the sequencer's band search,
+// calibration and acquisition until the logic asserts locked or failed.
+struct ColdStart {
+    std::unique_ptr<Simulator> simulator;
+    StartResult result;
+};
+ColdStart cold_start(const Params& params, const LoopSetup& setup);
+
+}

@@ -1,0 +1,286 @@
+#include "logic_bench.hpp"
+
+#include "experiments.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <stdexcept>
+#include <string>
+
+namespace amphora {
+
+namespace {
+
+const double BandwidthLow = 5.25e6;
+const double BandwidthHigh = 8.75e6;
+const double PeakingMax = 2.0;
+const double Rho = 1.0 / 128.0;
+
+class Bench {
+public:
+    explicit Bench(std::string folder) : folder_(std::move(folder)) {}
+
+    const Params& params(const std::string& name)
+    {
+        auto found = params_.find(name);
+        if (found == params_.end())
+            found = params_.emplace(name, read_params(folder_ + "/" + name + ".params")).first;
+        return found->second;
+    }
+
+    void check(const std::string& name, bool condition, const std::string& detail)
+    {
+        std::string line = (condition ? "PASS " : "FAIL ") + name + ": " + detail;
+        std::replace(line.begin(), line.end(), '=', ':');
+        std::printf("%s\n", line.c_str());
+        std::fflush(stdout);
+        (condition ? passed_ : failed_)++;
+    }
+
+    // a case that throws is a failed check, never a skip
+    void run(const std::string& name, const std::function<void()>& body)
+    {
+        try {
+            body();
+        } catch (const std::exception& error) {
+            check(name, false, std::string("could not run: ") + error.what());
+        }
+    }
+
+    int passed() const { return passed_; }
+    int failed() const { return failed_; }
+
+private:
+    std::string folder_;
+    std::map<std::string, Params> params_;
+    int passed_ = 0;
+    int failed_ = 0;
+};
+
+std::string format(const char* pattern, double a, double b = 0.0, double c = 0.0)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c);
+    return text;
+}
+
+// excess phase by reference index over the records from a given one on
+std::map<std::int64_t, double> excess_from(const Simulator& simulator, int fcw, std::size_t from)
+{
+    std::map<std::int64_t, double> excess;
+    const double period = simulator.reference_period();
+    const auto& records = simulator.records();
+    for (std::size_t i = from; i < records.size(); ++i) {
+        std::int64_t index = std::llround((records[i].fref_time - 0.25 * period) / period);
+        excess[index] = records[i].dco_phase - fcw * records[i].fref_time / period;
+    }
+    return excess;
+}
+
+double mean_over(const std::map<std::int64_t, double>& excess, std::int64_t from, std::int64_t to)
+{
+    double sum = 0.0;
+    int count = 0;
+    for (auto k = from; k < to; ++k) {
+        auto found = excess.find(k);
+        if (found == excess.end())
+            throw std::runtime_error("no sample at reference cycle " + std::to_string(k));
+        sum += found->second;
+        ++count;
+    }
+    return sum / count;
+}
+
+void cold_start_case(Bench& bench, const std::string& corner, int fcw, double start_phase, const std::string& name)
+{
+    bench.run(name, [&] {
+        LoopSetup setup;
+        setup.fcw = fcw;
+        setup.start_phase = start_phase;
+        ColdStart start = cold_start(bench.params(corner), setup);
+        if (!start.result.locked) {
+            bench.check(name, false, start.result.failed ? "calibration reported failure" : "no lock within 4000 reference cycles");
+            return;
+        }
+
+        // after lock the ckv edges must hold their place against the reference
+        Simulator& simulator = *start.simulator;
+        std::size_t from = simulator.records().size();
+        simulator.run(200);
+        auto excess = excess_from(simulator, fcw, from);
+        auto first = excess.begin()->first;
+        double early = mean_over(excess, first + 10, first + 50);
+        double late = mean_over(excess, first + 150, first + 190);
+        bool held = std::fabs(late - early) < 0.1;
+        bool still = simulator.records().back().locked;
+        bench.check(name, held && still,
+                    format("locked after %.2f us, phase moved %.3f UI over 140 cycles after lock, lock held %.0f",
+                           start.result.microseconds, late - early, still ? 1.0 : 0.0));
+    });
+}
+
+void bandwidth_case(Bench& bench, const std::string& corner, int fcw, double gain_scale, const std::string& name)
+{
+    bench.run(name, [&] {
+        LoopSetup setup;
+        setup.fcw = fcw;
+        setup.gain_scale = gain_scale;
+        LoopFigures figures = loop_figures(bench.params(corner), setup);
+        double bw = figures.band.bandwidth_hz;
+        double peaking = figures.band.peaking_db;
+        bench.check(name, bw >= BandwidthLow && bw <= BandwidthHigh && peaking <= PeakingMax,
+                    format("bandwidth %.2f MHz, peaking %.2f dB", bw / 1e6, peaking));
+    });
+}
+
+// Under a frequency ramp of r Hz a cycle a type-II loop holds a phase error
+// of r / (rho f_R) UI whatever K_DCO is, but only while rho is scaled by the
+// measured gain.
+void integral_case(Bench& bench, const std::string& corner, int fcw, const std::string& name)
+{
+    bench.run(name, [&] {
+        const Params& params = bench.params(corner);
+        LoopSetup setup;
+        setup.fcw = fcw;
+        LockedLoop loop = start_loop(params, setup);
+        Simulator& simulator = *loop.simulator;
+        const double carrier = fcw * params.ref_hz;
+        const double expected = 0.08;
+        const double ramp_hz = expected * Rho * params.ref_hz;
+        std::size_t from = simulator.records().size();
+        simulator.run(100);
+        std::int64_t ramp_start = simulator.next_reference_index();
+        simulator.set_offset(0.0, -ramp_hz / carrier);
+        simulator.run(260);
+        auto excess = excess_from(simulator, fcw, from);
+        double before = mean_over(excess, ramp_start - 60, ramp_start);
+        double held = mean_over(excess, ramp_start + 150, ramp_start + 250);
+        double error = before - held;
+        bench.check(name, std::fabs(error / expected - 1.0) <= 0.25,
+                    format("phase error under a %.1f kHz a cycle ramp %.3f UI, expected %.3f UI", ramp_hz / 1e3, error,
+                           expected));
+    });
+}
+
+void saturation_case(Bench& bench, const std::string& name)
+{
+    bench.run(name, [&] {
+        const Params& params = bench.params("tt");
+        const int fcw = 11;
+        LoopSetup setup;
+        setup.fcw = fcw;
+        // the target sits mid code in the fastest band, so no band step can
+        // take over and the integrator must saturate under a falling ramp
+        DcoTable table(params);
+        setup.frequency_offset = fcw * params.ref_hz / table.frequency(0, 128) - 1.0;
+        LockedLoop loop = start_loop(params, setup);
+        Simulator& simulator = *loop.simulator;
+        simulator.run(60);
+        const double ramp_hz = 0.04 * Rho * params.ref_hz;
+        simulator.set_offset(0.0, -ramp_hz / (fcw * params.ref_hz));
+        bool dropped = simulator.run(6000, [](const CycleRecord& record) { return !record.locked; });
+        if (!dropped) {
+            bench.check(name, false, "lock held through 6000 cycles of ramp");
+            return;
+        }
+
+        // the 4-cycle rule needs four samples outside 0.25 UI in a row
+        int outside = 0;
+        const auto& records = simulator.records();
+        for (auto record = records.rbegin() + 1; record != records.rend(); ++record) {
+            if (std::fabs(static_cast<std::int16_t>(record->read_data) / 4096.0) <= 0.25)
+                break;
+            ++outside;
+        }
+        const CycleRecord& last = records.back();
+        bench.check(name, outside < 4 && (last.fine == 255 || last.fine == 0),
+                    format("lock lost at fine code %.0f after %.0f samples outside 0.25 UI", last.fine, outside));
+    });
+}
+
+void carry_case(Bench& bench, const std::string& name)
+{
+    bench.run(name, [&] {
+        Params params = bench.params("tt");
+        params.carry_kick_ps = -5.0;
+        const int fcw = 10;
+        DcoTable table(params);
+        const double target = fcw * params.ref_hz;
+        int band = table.band_nearest_middle(target);
+        LoopSetup setup;
+        setup.fcw = fcw;
+        setup.noise = false;
+        setup.frequency_offset = target / table.frequency(band, 127.5) - 1.0;
+        LockedLoop loop = start_loop(params, setup);
+        Simulator& simulator = *loop.simulator;
+        simulator.run(500);
+        std::size_t from = simulator.records().size();
+        simulator.run(1500);
+        auto excess = excess_from(simulator, fcw, from);
+        double low = 1e9, high = -1e9;
+        for (const auto& entry : excess) {
+            low = std::min(low, entry.second);
+            high = std::max(high, entry.second);
+        }
+        int fine_low = 255, fine_high = 0;
+        bool held = true;
+        const auto& records = simulator.records();
+        for (std::size_t i = from; i < records.size(); ++i) {
+            fine_low = std::min(fine_low, records[i].fine);
+            fine_high = std::max(fine_high, records[i].fine);
+            if (!records[i].locked)
+                held = false;
+        }
+        bool quiet = high - low <= 0.1 && fine_high - fine_low <= 4 && held;
+        bench.check(name, quiet,
+                    format("phase wanders %.3f UI peak to peak, fine code %.0f to %.0f", high - low, fine_low, fine_high) +
+                        (held ? "" : ", lock dropped"));
+    });
+}
+
+}
+
+int run_logic_bench(const std::string& case_folder)
+{
+    Bench bench(case_folder);
+
+    // cold start at every corner
+    for (const std::string corner : {"tt", "ss_hot", "ff_cold"})
+        for (int fcw : {7, 11})
+            cold_start_case(bench, corner, fcw, 0.5, "cold_start_" + corner + "_fcw" + std::to_string(fcw));
+    for (int phase = 0; phase < 16; ++phase)
+        cold_start_case(bench, "ff_cold", 7, phase / 16.0, "cold_start_ff_cold_fcw7_phase" + std::to_string(phase));
+
+    // calibration that cannot succeed
+    bench.run("no_band_fails", [&] {
+        LoopSetup setup;
+        setup.fcw = 11;
+        ColdStart start = cold_start(bench.params("no_band"), setup);
+        bench.check("no_band_fails", start.result.failed && !start.result.locked,
+                    start.result.failed ? format("failure reported after %.2f us", start.result.microseconds)
+                                        : start.result.locked ? "lock reported" : "neither lock nor failure in 4000 cycles");
+    });
+
+    // K_DCO misread by 10% either way
+    for (int fcw : {7, 11}) {
+        bandwidth_case(bench, "tt", fcw, 1.0 / 1.1, "gain_high_fcw" + std::to_string(fcw));
+        bandwidth_case(bench, "tt", fcw, 1.0 / 0.9, "gain_low_fcw" + std::to_string(fcw));
+    }
+
+    // the integral path at a slow and a fast DCO
+    bandwidth_case(bench, "ss_hot", 7, 1.0, "bandwidth_ss_hot_fcw7");
+    bandwidth_case(bench, "ff_cold", 11, 1.0, "bandwidth_ff_cold_fcw11");
+    integral_case(bench, "ss_hot", 7, "integral_ss_hot_fcw7");
+    integral_case(bench, "ff_cold", 11, "integral_ff_cold_fcw11");
+
+    saturation_case(bench, "saturation_unlocks");
+    carry_case(bench, "carry_no_limit_cycle");
+
+    std::printf("%d passed, %d failed\n", bench.passed(), bench.failed());
+    return 0;
+}
+
+}

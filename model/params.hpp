@@ -1,0 +1,60 @@
+#pragma once
+
+#include <array>
+#include <stdexcept>
+#include <string>
+
+namespace amphora {
+
+// One file a run, one `key value...` line each, `#` starts a comment.
+//
+//   corner NAME
+//   ref_hz HZ
+//   band B F0 F128 F255            32 lines, Hz at fine codes 0, 128 and 255
+//   dac_weight K HZ                8 lines, fine bit K at the band nearest 1.0 GHz
+//   tempco_ppm_per_c X
+//   pushing_pct_per_v X
+//   carry_kick_ps X                ckv edge shift when fine bit 7 toggles (positive is later)
+//   tdc_step_ps X
+//   duty X                         ckv high time over its period
+//   retimer_delay_ps X             ckv fall to ckr
+//   dac_settle_ps X                ckr to the new fine code in the ring
+//   ring_pn_dbc_1mhz X             open-loop phase noise at 1 MHz offset, ring devices
+//   ring_flicker_corner_hz X       1/f^3 corner of the same
+//   mirror_pn_dbc_1mhz X           header and bias mirror, after the header filter
+//   mirror_flicker_corner_hz X
+//   refrx_jitter_fs X              rms edge jitter of fref
+struct BandRow {
+    double f0 = 0.0;
+    double f128 = 0.0;
+    double f255 = 0.0;
+};
+
+struct Params {
+    std::string corner;
+    double ref_hz = 0.0;
+    std::array<BandRow, 32> bands{};
+    std::array<double, 8> dac_weights{};
+    double tempco_ppm_per_c = 0.0;
+    double pushing_pct_per_v = 0.0;
+    double carry_kick_ps = 0.0;
+    double tdc_step_ps = 0.0;
+    double duty = 0.0;
+    double retimer_delay_ps = 0.0;
+    double dac_settle_ps = 0.0;
+    double ring_pn_dbc_1mhz = 0.0;
+    double ring_flicker_corner_hz = 0.0;
+    double mirror_pn_dbc_1mhz = 0.0;
+    double mirror_flicker_corner_hz = 0.0;
+    double refrx_jitter_fs = 0.0;
+};
+
+class ParamError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+Params parse_params(const std::string& text, const std::string& source);
+Params read_params(const std::string& path);
+
+}
