@@ -10,6 +10,7 @@ import common
 from common import BenchError, figure, note
 import cosim
 import dco
+import loop
 import loop_deck
 import tdc
 from loop_deck import Loop, REF_HZ
@@ -47,8 +48,9 @@ MAX_JUMP_UI = 0.5
 class Fit:
     """What the lock runs need from the block benches at this corner."""
 
-    def __init__(self, band, points, duty, step_ps):
+    def __init__(self, band, points, duty, step_ps, table=None):
         self.band = band
+        self.table = table or {}
         self.points = dict(sorted(points.items()))
         self.duty = duty
         self.step_ps = step_ps
@@ -106,7 +108,7 @@ def characterise(corner, folder):
         raise BenchError("no duty cycle from the gain run")
 
     step_ps = tdc.measure_step(corner, folder)
-    return Fit(band, points, float(duty["duty_pct"]) / 100, step_ps)
+    return Fit(band, points, float(duty["duty_pct"]) / 100, step_ps, table)
 
 
 def write_stand_in(folder, fit, phase):
@@ -373,7 +375,7 @@ def transistor_cycles(corner, fit, receiver):
              f"{phases[near[0]]:.4f} of the ckv period after a rise")
     note(f"transistor cycles lock_cycles: PHE {summary(track)}; fine {' '.join(str(row['fine']) for row in track)}; "
          f"counts {' '.join(str(row['count']) for row in track)}")
-    return data, track, cpu + start_cpu, step_at
+    return data, track, cpu + start_cpu, step_at, fit.presets(START_SKIP + ALIGN_DELAY, integral)
 
 
 
@@ -440,6 +442,114 @@ def cycles_verdict(track, step_index, window_ui, fcw, kdco, period_before, perio
     return faults
 
 
+# the logic's register map, addresses 0 to 11, in the order of cosim.PRESET_ORDER
+MODEL_REGISTERS = ["Fcw", "Mode", "OverrideBand", "PresetFine", "PresetIntegral", "OverrideDcoGain",
+                   "OverrideTdcNorm", "OverrideHighHalf", "OverrideLowHalf", "PhaseOffset", "OpenLead", "StartSkip"]
+
+
+def model_params(corner, fit, retimer_delay, dac_settle):
+    """The model's parameter file for the lock comparison, from the lock bench's own block measurements.
+
+    Only the band in use is run, so the other bands carry their measured ends and a straight middle. The DAC is
+    taken as binary over the band's measured fine range, and noise, pushing and temperature are off in this run.
+    """
+    bands = {}
+    for band, (low, high) in fit.table.items():
+        bands[band] = (low, 0.5 * (low + high), high)
+    bands[fit.band] = (fit.frequency(0), fit.frequency(128), fit.frequency(255))
+    span = fit.frequency(255) - fit.frequency(0)
+    weights = [span / 255 * 2 ** bit for bit in range(8)]
+    scalars = {key: 0.0 for key in loop.SCALARS}
+    scalars.update(tdc_step_ps=fit.step_ps, duty=fit.duty, retimer_delay_ps=retimer_delay * 1e12,
+                   dac_settle_ps=dac_settle * 1e12, ring_pn_dbc_1mhz=-200, mirror_pn_dbc_1mhz=-200,
+                   ring_flicker_corner_hz=1, mirror_flicker_corner_hz=1)
+    return loop.params_text(corner.name, bands, weights, scalars)
+
+
+def retimer_delay(data, corner):
+    """Mean delay from a ckv fall to the ckr rise it makes, from the transistor run."""
+    falls = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, falling=True)
+    rises = loop_deck.edge_times(data, "v(ckr)", corner.vdd / 2)
+    delays = [rise - max(fall for fall in falls if fall < rise) for rise in rises if any(fall < rise for fall in falls)]
+    if len(delays) < 4:
+        raise BenchError("too few ckr rises to read the retimer's delay")
+    return sum(delays) / len(delays)
+
+
+def response_error(transistor, model, step_index, step_ui):
+    """Largest difference of the two step responses, each taken from its own sample before the step, as a
+    share of the step in percent."""
+    if len(model) < len(transistor):
+        raise BenchError(f"the model gave {len(model)} cycles, {len(transistor)} needed")
+    base_t, base_m = transistor[step_index - 1], model[step_index - 1]
+    errors = [abs((t - base_t) - (m - base_m)) for t, m in zip(transistor[step_index:], model[step_index:])]
+    if not errors:
+        raise BenchError("no cycle after the step to compare")
+    return 100 * max(errors) / abs(step_ui)
+
+
+def model_cycles(text):
+    """PHE of each cycle of the model's lock run, and its CPU seconds."""
+    phe, cpu = [], None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "cycle":
+            phe.append(float(fields[2]))
+        elif fields and fields[0] == "cpu_seconds":
+            cpu = float(fields[1])
+    if cpu is None or not phe:
+        raise BenchError("the model's lock run printed no cycles")
+    return phe, cpu
+
+
+def model_run(corner, presets, start_phe, step_index, cycles, params):
+    """The model from the transistor run's start with the same step, from its aligning sample on.
+
+    A first run without the step finds the cycle where the model aligns (PHE reads zero before it), so the
+    step lands on the same sample as in the transistor run. Returns PHE per cycle and the CPU seconds of both.
+    """
+    writes = model_writes(presets)
+    # a start exactly on zero would hide the aligning sample, and 1e-4 UI is a tenth of a picosecond
+    if abs(start_phe) < 1e-4:
+        start_phe = 1e-4
+    common_arguments = ["lock", params, "--fcw", FCW, "--cycles", cycles + 40, *writes, "--start-phe", start_phe]
+    plain, plain_cpu = model_cycles(loop.run_model(common_arguments))
+    aligned = next((index for index, value in enumerate(plain) if value != 0.0), None)
+    if aligned is None:
+        raise BenchError("the model did not align in its lock run")
+
+    # the model's step delays the reference, the bench's advances it
+    text = loop.run_model(common_arguments + ["--step-ui", -STEP_UI, "--step-cycle", aligned + step_index])
+    (corner.folder / "lock_model.log").write_text(text)
+    phe, cpu = model_cycles(text)
+    return phe[aligned:aligned + cycles], plain_cpu + cpu
+
+
+def model_writes(presets):
+    """The model's register writes for the logic presets, mode last, since the sequencer leaves idle on it."""
+    raw = cosim.preset_values(presets)
+    writes = [argument for name, value in zip(MODEL_REGISTERS, raw) if name != "Mode"
+              for argument in ("--set", f"{name}:{value & 0xffff}")]
+    return writes + ["--set", f"Mode:{raw[MODEL_REGISTERS.index('Mode')]}"]
+
+
+def model_cycles_arguments(params, presets):
+    """The model's lock run over the settling run's cycles, from its start error, for the CPU comparison."""
+    return ["lock", params, "--fcw", FCW, "--cycles", SETTLE_CYCLES, *model_writes(presets),
+            "--start-phe", START_ERROR_UI]
+
+
+def dac_settle(data, corner, change, period_before, period_after):
+    """Time from the ckr rise that registers a code to the first ckv period that has moved half way to its new
+    value, from the transistor run."""
+    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=change, stop=change + 1 / REF_HZ)
+    half = 0.5 * (period_after - period_before)
+    for earlier, later in zip(rises, rises[1:]):
+        if abs(later - earlier - period_before) > abs(half):
+            return earlier - change
+    raise BenchError("the ckv period did not move after the code change")
+
+
 def step_periods(data, corner, track, step_index):
     """ckv's mean period over the reference cycle before and after the step sample's code reaches the dco.
 
@@ -467,7 +577,7 @@ def body(corner):
          "benches; refrx, retimer, tdc, bias and outbuf are transistors, the logic is co-simulated")
 
     settle_locked, settle_cpu, receiver = settle(corner, fit)
-    data, track, cycles_cpu, step_at = transistor_cycles(corner, fit, receiver)
+    data, track, cycles_cpu, step_at, presets = transistor_cycles(corner, fit, receiver)
 
     checked = track[:TRANSISTOR_CYCLES]
     after = [index for index, row in enumerate(checked) if row["fref"] is not None and row["fref"] > step_at]
@@ -488,6 +598,20 @@ def body(corner):
     figure("step_phe_ui", checked[step_index]["phe"])
     figure("settle_cpu_minutes", settle_cpu, 3)
     figure("cycles_cpu_minutes", cycles_cpu, 3)
+
+    # the model from the same start and step, with this bench's own block measurements
+    delay = retimer_delay(data, corner)
+    settle_time = dac_settle(data, corner, checked[step_index]["time"], period_before, period_after)
+    params = folder / "lock_model.params"
+    params.write_text(model_params(corner, fit, delay, settle_time))
+    model_phe, model_cpu = model_run(corner, presets, track[0]["phe"], step_index, TRANSISTOR_CYCLES, params)
+    figure("model_error_pct", response_error([row["phe"] for row in checked], model_phe, step_index, STEP_UI))
+    note(f"model_error_pct: lock_model.log against lock_cycles, model with this bench's block measurements "
+         f"(retimer delay {delay * 1e12:.0f} ps and dac settling {settle_time * 1e12:.0f} ps from lock_cycles), "
+         f"PHE {' '.join(f'{value:+.3f}' for value in model_phe)}")
+    _, model_settle_cpu = model_cycles(loop.run_model(model_cycles_arguments(params, presets)))
+    figure("model_settle_cpu_seconds", model_settle_cpu, 3)
+    figure("ngspice_over_model_cpu", settle_cpu * 60 / max(model_settle_cpu, 1e-3), 3)
     note(f"settle_locked: settling run lock_settle, schematic, {corner.name}, behavioural dco and vcount, "
          f"{SETTLE_CYCLES} reference cycles from a {START_ERROR_UI} UI phase error")
     note(f"transistor_checks: transistor cycles lock_cycles, schematic, {corner.name}, every block on transistors, "

@@ -109,3 +109,33 @@ class ReferenceDelay(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ResponseError(unittest.TestCase):
+
+    def test_equal_responses_with_different_offsets_agree(self):
+        transistor = [0.01, 0.21, 0.11, 0.05]
+        model = [-0.02, 0.18, 0.08, 0.02]
+        self.assertAlmostEqual(lock.response_error(transistor, model, 1, 0.2), 0.0, delta=1e-9)
+
+    def test_largest_difference_as_a_share_of_the_step(self):
+        transistor = [0.0, 0.20, 0.10, 0.04]
+        model = [0.0, 0.20, 0.14, 0.05]
+        self.assertAlmostEqual(lock.response_error(transistor, model, 1, 0.2), 20.0, delta=1e-9)
+        self.assertAlmostEqual(lock.response_error(model, transistor, 1, 0.2), 20.0, delta=1e-9)
+
+    def test_short_model_run_fails(self):
+        with self.assertRaises(lock.BenchError):
+            lock.response_error([0.0, 0.2, 0.1], [0.0, 0.2], 1, 0.2)
+
+
+class ModelCycles(unittest.TestCase):
+
+    def test_cycles_and_cpu_are_read(self):
+        text = "# cycle phe_ui fine count excess_ui tdc_q\ncycle 0 0.00000 120 8 -1.0 3fe0003f\n" \
+               "cycle 1 0.01514 129 2 -1.0 3fe0003f\ncpu_seconds 0.005\n"
+        self.assertEqual(lock.model_cycles(text), ([0.0, 0.01514], 0.005))
+
+    def test_output_without_cycles_fails(self):
+        with self.assertRaises(lock.BenchError):
+            lock.model_cycles("cpu_seconds 0.005\n")
