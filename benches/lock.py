@@ -298,7 +298,7 @@ def reference_delay(phe, period):
     return (phe % 1.0) * period
 
 
-def start_settings(fit, rises, aligned):
+def start_settings(fit, rises, aligned, error=0.0):
     """Reference delay and integrator preset that start the loop in lock at the aligned fref edge.
 
     The ring's phase after the start-up does not follow its starting voltages one for one, so the reference is
@@ -307,7 +307,7 @@ def start_settings(fit, rises, aligned):
     last cycles before the aligning ckr edge changes the code.
     """
     latest = (rises[-1] - rises[-6]) / 5
-    delay = reference_delay(aligned["phe"], latest)
+    delay = reference_delay(aligned["phe"] - error, latest)
     integral = fit.preset - 128 - (1 / latest - TARGET_HZ) / fit.kdco
     note(f"loop prefix: aligned at {aligned['time'] * 1e9:.2f} ns with PHE {aligned['phe']:+.4f} UI, ckv period "
          f"{latest * 1e12:.1f} ps ({(1 / latest - fit.f_preset) / 1e6:+.2f} MHz from the dco bench at the fine "
@@ -315,12 +315,13 @@ def start_settings(fit, rises, aligned):
     return delay, integral
 
 
-def settled_start(corner, fit, receiver):
-    """Starting voltages, integrator preset, reference delay, receiver delay and first aligned fref edge."""
+def settled_start(corner, fit, receiver, error=0.0):
+    """Starting voltages, integrator preset, reference delay, receiver delay and first aligned fref edge, for a
+    first aligned PHE of error UI."""
     data, nodes, rises, snapshot_cpu = ring_snapshot(corner, fit)
     voltages = {node: loop_deck.value_at(data, f"v({node})", rises[0]) for node in nodes}
     aligned, rises, receiver, cpu = loop_prefix(corner, fit, voltages, receiver)
-    delay, integral = start_settings(fit, rises, aligned)
+    delay, integral = start_settings(fit, rises, aligned, error)
     return voltages, integral, delay, receiver, aligned["fref"] + delay, snapshot_cpu + cpu
 
 

@@ -20,22 +20,21 @@ def body(corner):
     note(f"block benches at {corner.name}: band {fit.band}, preset fine {fit.preset}, "
          f"K_DCO {fit.kdco / 1e6:.4f} MHz a code, TDC step {fit.step_ps:.2f} ps")
 
-    # the pilot uses the behavioural dco and vcount only to find where fref must sit for the lock placement
-    libraries = {name: loop_deck.build_behavioural(corner.folder, name) for name in ("dco", "vcount")}
-    _, placement, receiver, _, _ = lock.pilot(corner, fit, libraries, attempts=1)
-    # the integrator keeps the model's preset, as calibration leaves it; only the phase is placed
-    voltages, _, delay, _, aligned_fref, _ = lock.settled_start(corner, fit, receiver,
-                                                                (placement - lock.START_ERROR_UI) % 1.0)
+    # the prefix measures the receiver's delay itself, and the guess only sets where its run ends
+    voltages, _, delay, _, aligned_fref, _ = lock.settled_start(corner, fit, 0.0, lock.START_ERROR_UI)
     note(f"preparation: {(common.cpu_seconds() - start) / 60:.2f} CPU minutes")
 
     deck = lock.transistor_deck(corner, fit.presets(lock.START_SKIP + lock.ALIGN_DELAY), voltages, delay, None,
                                 lock.stop_after(aligned_fref, FULL_CYCLES), "lock_full", 0.0)
     _, rows, _, cpu = lock.run(corner, "lock_full", deck)
     track = loop_deck.aligned(rows)
+    faults = lock.settling_verdict(track, fit.window_ui, lock.FCW)
+    for fault in faults:
+        note(f"lock_full: {fault}")
     if len(track) < lock.WINDOW_CYCLES + 2:
         raise BenchError(f"lock_full: {len(track)} aligned cycles, too few to judge")
     last = track[-lock.WINDOW_CYCLES:]
-    locked = all(abs(row["phe"]) <= fit.window_ui for row in last)
+    locked = not faults
     note(f"lock_full: start PHE {track[0]['phe']:+.3f} UI, lock window +-{fit.window_ui:.4f} UI, "
          f"PHE {lock.summary(track)}")
     note(f"lock_full: fine codes {' '.join(str(row['fine']) for row in track)}")
