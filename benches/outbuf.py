@@ -67,6 +67,7 @@ def body(corner):
     note(f"schematic, corner {corner.name}, 0.5 pF load, 1.0 GHz")
     figure("rise_ps", max(values[f"rise{k}"] for k in EDGES) * 1e12)
     figure("fall_ps", max(values[f"fall{k}"] for k in EDGES) * 1e12)
+    figure("edge_ps", max(values[f"{edge}{k}"] for k in EDGES for edge in ("rise", "fall")) * 1e12)
     figure("duty_pct", float(duty["duty_pct"]))
     figure("power_mw", float(power["power_mw"]))
     figure("input_ff", abs(values["charge"]) / corner.vdd * 1e15)

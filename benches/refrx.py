@@ -79,6 +79,7 @@ def body(corner):
     figure("duty_low_pct", duty_low)
     figure("duty_high_pct", duty_high)
     figure("duty_pct", max(duty_low, duty_high, key=lambda duty: abs(duty - 50.0)))
+    figure("duty_error_pct", max(abs(duty_low - 50.0), abs(duty_high - 50.0)))
     figure("power_mw", power)
     figure("standby_mw", standby)
     figure("standby_duty_pct", standby_duty)

@@ -2,7 +2,12 @@
 
 import bisect
 import subprocess
+import sys
+from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import tdc
 from common import MEASURE, BenchError, main, measure, figure, ngspice, note
 
 FREF_NS = 10.0
@@ -22,7 +27,9 @@ PARK_PHASES = [(0.03, 0.60), (0.18, 0.02), (0.45, 0.30), (0.52, 0.497), (0.70, 0
 STOP_NS = PARK_START_NS + PARK_SPACING_NS * len(PARK_PHASES)
 
 # fref within two tdc steps of a ckv falling edge may be taken by either edge, as the logic allows
-AMBIGUOUS_PS = {"tt": 76.0, "ss_hot": 110.0, "ff_cold": 52.0}
+AMBIGUOUS_STEPS = 2
+# a ckr pulse, high or low, under a quarter of the reference period is a runt
+RUNT_NS = FREF_NS / 4
 
 
 def park_sources():
@@ -127,7 +134,8 @@ def changeover_check(fref_rising, ckr_rising, ckr_falling):
     if len(counts) < 4 * len(PARK_PHASES) or len(transitions) < 2:
         raise BenchError("too few ckr edges in the park and wake sequence")
     pulses = [later - earlier for earlier, later in zip(transitions, transitions[1:])]
-    return min(pulses), max(counts), min(counts)
+    runts = sum(pulse < RUNT_NS * 1e-9 for pulse in pulses)
+    return min(pulses), max(counts), min(counts), runts
 
 
 def body(corner):
@@ -140,9 +148,11 @@ def body(corner):
     ckr_rising = edges(data, "v(ckr)", level)
     ckr_falling = edges(data, "v(ckr)", level, falling=True)
 
-    ambiguous_s = AMBIGUOUS_PS.get(corner.name, max(AMBIGUOUS_PS.values())) * 1e-12
+    step_ps = tdc.measure_step(corner, corner.folder)
+    note(f"tdc step {step_ps:.1f} ps at this corner, from the tdc chain")
+    ambiguous_s = AMBIGUOUS_STEPS * step_ps * 1e-12
     errors, ambiguous, delays = retime_check(fref_rising, ckv_falling, ckr_rising, ambiguous_s)
-    narrowest, most, fewest = changeover_check(fref_rising, ckr_rising, ckr_falling)
+    narrowest, most, fewest, runts = changeover_check(fref_rising, ckr_rising, ckr_falling)
 
     power = measure("power", data, "i(vsup)", "--vdd", corner.vdd,
                     "--from", f"{FREF_START_NS + FREF_NS}n", "--to", f"{RETIME_END_NS}n")
@@ -156,6 +166,7 @@ def body(corner):
     figure("delay_ps", sum(delays) / len(delays) * 1e12)
     figure("delay_max_ps", max(delays) * 1e12)
     figure("min_pulse_ns", narrowest * 1e9)
+    figure("runt_pulses", runts)
     figure("edges_max", most)
     figure("edges_min", fewest)
     figure("power_mw", float(power["power_mw"]))

@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import common
+import vcount
 from common import BenchError, figure, note
 
 TAPS = 32
@@ -61,7 +62,7 @@ def tap_nodesets():
     levels = ["0", "{vdd}"]
     for j, node in enumerate(CHAIN_NODES):
         lines.append(f".nodeset v(x1.a{node})={levels[j % 2]} v(x1.b{node})={levels[(j + 1) % 2]}")
-    lines.append(".nodeset " + " ".join(f"v(x1.ck{leaf})=0" for leaf in range(LEAVES)))
+    lines.append(".nodeset " + " ".join(f"v(x1.ck{leaf})=0" for leaf in range(LEAVES + 2)))
     return "\n".join(lines)
 
 
@@ -72,6 +73,7 @@ def chain_deck(corner, name, with_fref):
     lines = [
         f"* tdc {name}",
         corner.includes(kit_cells=True),
+        *vcount.missing_cells(corner, ["saff", "tdc"]),
         supply(),
         "",
         "* ckv through a driver like the dco output stage",
@@ -86,9 +88,12 @@ def chain_deck(corner, name, with_fref):
         "ropen opensrc open 50",
         "ven ensrc 0 {vdd}",
         "ren ensrc en 50",
+        "vlsb lsbsrc 0 0",
+        "rlsb lsbsrc lsb 50",
         "",
-        f"x1 fref ckv open en {outputs} vdd 0 tdc",
+        f"x1 fref ckv open en lsb {outputs} parity vdd 0 tdc",
         *[f"xload{i} q{i} 0 0 vdd vdd qload{i} sky130_fd_sc_hd__buf_1" for i in range(TAPS)],
+        "xloadp parity 0 0 vdd vdd qloadp sky130_fd_sc_hd__buf_1",
         "",
         tap_nodesets(),
         ".option method=trap bypass=1 klu",
@@ -98,7 +103,8 @@ def chain_deck(corner, name, with_fref):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt " + " ".join(f"dd{i}" for i in range(TAPS))
-        + " " + " ".join(f"v(x1.ck{leaf})" for leaf in range(LEAVES)) + " v(fref)",
+        + " " + " ".join(f"v(x1.ck{leaf})" for leaf in range(LEAVES + 1)) + " v(fref)",
+        *[f"meas tran level{i} find v(q{i}) at={stop - 2e-12:.4g}" for i in range(TAPS) if with_fref],
         ".endc",
         ".end",
     ]
@@ -119,16 +125,31 @@ def single_edge(table, signal, level, falling=False):
 
 
 def tap_crossings(corner, folder, name, with_fref):
-    """Times at which each flop's two inputs cross, for one ckv rising edge."""
-    common.ngspice(folder, name, chain_deck(corner, name, with_fref))
+    """Times at which each flop's two inputs cross, for one ckv rising edge, and the run's log."""
+    log = common.ngspice(folder, name, chain_deck(corner, name, with_fref))
     table = Path(folder) / f"{name}.txt"
     # a rises on even taps and falls on odd ones
-    return [single_edge(table, f"dd{i}", 0.0, falling=bool(i % 2)) for i in range(TAPS)], table
+    return [single_edge(table, f"dd{i}", 0.0, falling=bool(i % 2)) for i in range(TAPS)], table, log
+
+
+def wrong_taps(log, vdd):
+    """Taps whose output does not read the ckv level they sampled, once the edge has passed every tap."""
+    levels = common.meas_values(log, [f"level{i}" for i in range(TAPS)])
+    return [i for i in range(TAPS) if levels[f"level{i}"] < vdd / 2]
+
+
+def code_edges(edges, wrong):
+    """A tap that reads the wrong level has no code edge of its own: its edge falls on its neighbour's,
+    which leaves one bin empty and the next one two steps wide."""
+    edges = list(edges)
+    for i in wrong:
+        edges[i] = edges[i + 1] if i + 1 < len(edges) else edges[i - 1]
+    return edges
 
 
 def measure_step(corner, folder):
     """Mean TDC step in ps at the corner, from one chain transient."""
-    crossings, _ = tap_crossings(corner, folder, "tdc_step", with_fref=False)
+    crossings, _, _ = tap_crossings(corner, folder, "tdc_step", with_fref=False)
     return (crossings[-1] - crossings[0]) / (TAPS - 1) * 1e12
 
 
@@ -308,12 +329,17 @@ def aperture_offsets(corner, folder, latency, step):
 
 def body(corner):
     folder = corner.folder
-    crossings, table = tap_crossings(corner, folder, "tdc_crossing", with_fref=True)
+    crossings, table, log = tap_crossings(corner, folder, "tdc_crossing", with_fref=True)
     fref = single_edge(table, "v(fref)", corner.vdd / 2)
     if crossings[-1] > fref:
         raise BenchError("the ckv edge had not passed every tap before fref")
-    arrivals = [single_edge(table, f"v(x1.ck{leaf})", corner.vdd / 2) for leaf in range(LEAVES)]
-    note(f"flop clock skew {(max(arrivals) - min(arrivals)) * 1e12:.2f} ps")
+    arrivals = [single_edge(table, f"v(x1.ck{leaf})", corner.vdd / 2) for leaf in range(LEAVES + 1)]
+    note(f"flop clock skew {(max(arrivals) - min(arrivals)) * 1e12:.2f} ps, the parity leaf "
+         f"{(arrivals[LEAVES] - arrivals[0]) * 1e12:+.2f} ps from tap 0's")
+    arrivals = arrivals[:LEAVES]
+    wrong = wrong_taps(log, corner.vdd)
+    if wrong:
+        note(f"taps reading the wrong level: {' '.join(map(str, wrong))}")
 
     # the fixture copies the tdc's clock source and tree, so its windows are set from this run
     latency = sum(arrivals) / LEAVES - FREF_AT
@@ -323,7 +349,7 @@ def body(corner):
     note(f"aperture offsets from {min(offsets) * 1e12:.2f} to {max(offsets) * 1e12:.2f} ps")
 
     # fref time, against the fixed ckv edge, at which flop i changes its decision
-    edges = [crossings[i] + offsets[i] - (arrivals[i // 4] - fref) for i in range(TAPS)]
+    edges = code_edges([crossings[i] + offsets[i] - (arrivals[i // 4] - fref) for i in range(TAPS)], wrong)
     edge_file = Path(folder) / "tdc_code_edges.txt"
     edge_file.write_text("".join(f"{edge * 1e12:.4f}\n" for edge in edges))
 

@@ -8,15 +8,20 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import common
+import loop_deck
+import pd
 from common import BenchError, figure, note
 
-FASTEST_BAND_GHZ = {"tt": 1.75, "ss_hot": 1.25, "ff_cold": 2.4}
+ROOT = Path(__file__).resolve().parent.parent
+FASTEST = (0, 255)
+DCO_SETTLE = 50e-9
+DCO_WINDOW = 10e-9
 SLOWEST_GHZ = 0.7
 POWER_GHZ = 1.0
 REF_PERIOD = 10e-9
 EDGE = 60e-12
-# the retimer's sense-amp delay after a ckv falling edge, alternated cycle by cycle to reach both ends
-SENSE_DELAYS = (80e-12, 150e-12)
+# estimated retimer delay after a ckv falling edge, used only to place open_at changes and reads
+RETIMER_DELAY = 0.35e-9
 # estimated delay of the ckv driver inverter, used only to place ckr in the stimulus
 DRIVER_DELAY = 30e-12
 WINDOW_LEAD_UI = 2.25
@@ -29,8 +34,9 @@ NEXT_STATE = ("qb0", "d1", "d2", "d3", "de2", "de3")
 class Stimulus:
     """Edge times of one run, worked out before it is simulated."""
 
-    def __init__(self, ghz, cycles, wide_from=None, wide_always=False):
+    def __init__(self, ghz, duty, cycles, wide_from=None, wide_always=False):
         self.period = 1e-9 / ghz
+        self.duty = duty
         self.cycles = cycles
         self.ckv_delay = 0.3e-9
 
@@ -39,10 +45,9 @@ class Stimulus:
         self.fref = [first_ref + k * REF_PERIOD for k in range(cycles)]
 
         self.ckr_rise, self.ckr_fall = [], []
-        for k, at in enumerate(self.fref):
-            delay = SENSE_DELAYS[k % 2]
-            self.ckr_rise.append(self.ckv_fall(self.after(self.ckv_fall, at)) + delay)
-            self.ckr_fall.append(self.ckv_fall(self.after(self.ckv_fall, at + REF_PERIOD / 2)) + delay)
+        for at in self.fref:
+            self.ckr_rise.append(self.ckv_fall(self.after(self.ckv_fall, at)) + RETIMER_DELAY)
+            self.ckr_fall.append(self.ckv_fall(self.after(self.ckv_fall, at + REF_PERIOD / 2)) + RETIMER_DELAY)
         self.stop = self.ckr_fall[-1] + 0.5e-9
 
         # open_at for the window that ckr k closes, set as the logic would, about 2.25 cycles before fref
@@ -64,7 +69,7 @@ class Stimulus:
         return self.ckv_delay + EDGE / 2 + n * self.period + DRIVER_DELAY
 
     def ckv_rise(self, n):
-        return self.ckv_fall(n) + self.period / 2
+        return self.ckv_fall(n) + (1 - self.duty) * self.period
 
     def after(self, edge, at):
         """Index of the first edge at or after time at."""
@@ -93,15 +98,45 @@ def level_points(start, changes):
     return points
 
 
-def deck(corner, name, stim, data):
+def missing_cells(corner, cells):
+    """Include lines for cells that this bench's netlist lacks, taken from the project's own schematics."""
+    text = corner.netlist.read_text().lower()
+    lines = []
+    for cell in cells:
+        if f".subckt {cell} " not in text:
+            path = ROOT / "ip" / f"{cell}.spice"
+            if not path.exists():
+                raise BenchError(f"{cell} is neither in the netlist nor at {path}")
+            note(f"{cell} is not in this bench's netlist: its schematic {path.relative_to(ROOT)} is included")
+            lines.append(f".include {path}")
+    return lines
+
+
+def dco_clock(corner, includes):
+    """Frequency (Hz) and duty of the dco's fastest setting at this corner, loaded as in the loop."""
+    folder = corner.folder
+    data = Path(folder) / "vcount_dco.txt"
+    data.unlink(missing_ok=True)
+    stop = DCO_SETTLE + DCO_WINDOW
+    common.ngspice(folder, "vcount_dco", pd.pilot_deck(corner, [(0.0, *FASTEST)], stop, data.name, includes))
+    table = pd.read_table(data)
+    half = corner.vdd / 2
+    rises = [t for t in pd.crossings(table["time"], table["v(ckv)"], half) if t > DCO_SETTLE]
+    falls = [t for t in pd.crossings(table["time"], table["v(ckv)"], half, falling=True) if t > rises[0]]
+    if len(rises) < 4 or len(falls) < 3:
+        raise BenchError("the dco did not run at its fastest setting")
+    period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    highs = [fall - rise for rise, fall in zip(rises, falls)]
+    return 1 / period, sum(highs) / len(highs) / period
+
+
+def deck(corner, name, stim, data, includes):
     vdd = corner.vdd
     period = stim.period
-    ckv_src = f"pulse(0 {vdd} {stim.ckv_delay:.5e} {EDGE} {EDGE} {period / 2 - EDGE:.5e} {period:.5e})"
-
-    ckr_changes = []
-    for rise, fall in zip(stim.ckr_rise, stim.ckr_fall):
-        ckr_changes += [(rise, 1), (fall, 0)]
-    ckr_src = pwl(level_points(0, ckr_changes), vdd)
+    low = (1 - stim.duty) * period
+    ckv_src = f"pulse(0 {vdd} {stim.ckv_delay:.5e} {EDGE} {EDGE} {low - EDGE:.5e} {period:.5e})"
+    fref_src = (f"pulse(0 {vdd} {stim.fref[0] - EDGE / 2:.5e} {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.5e} "
+                f"{REF_PERIOD:.5e})")
 
     rstb_src = pwl([(stim.release, 1)], vdd)
     if stim.wide_at is None:
@@ -121,6 +156,7 @@ def deck(corner, name, stim, data):
     lines = [
         f"vcount {name}",
         corner.includes(kit_cells=True),
+        *includes,
         "",
         "* supplies",
         f"vsup sup_src 0 dc {vdd}",
@@ -137,9 +173,14 @@ def deck(corner, name, stim, data):
         "rckv ckv_src ckv_in 50",
         "xdrv ckv_in 0 0 vdd_b vdd_b ckv sky130_fd_sc_hd__inv_2",
         "",
-        "* retimed reference",
-        f"vckr ckr_src 0 {ckr_src}",
-        "rckr ckr_src ckr 50",
+        "* retimed reference from the retimer, on the bench supply",
+        f"vfref fref_src 0 {fref_src}",
+        "rfref fref_src fref 50",
+        "vpark park_src 0 dc 0",
+        "rpark park_src park_in 50",
+        "xbpark park_in 0 0 vdd_b vdd_b park sky130_fd_sc_hd__buf_2",
+        "xretimer fref ckv park ckr vdd_b 0 retimer",
+        "cw_ckr ckr 0 20f",
         "",
         "* logic outputs through kit buffers",
         f"vrstb rstb_src 0 {rstb_src}",
@@ -157,9 +198,11 @@ def deck(corner, name, stim, data):
         ]
     lines += [
         "",
-        "xdut ckv ckr rstb open_at0 open_at1 open_at2 open_at3 wide cnt0 cnt1 cnt2 cnt3 tdc_open vdd_dut 0 vcount",
+        "xdut " + " ".join({"vdd": "vdd_dut", "vss": "0"}.get(port, port)
+                           for port in loop_deck.subckt_ports(corner.netlist, "vcount")) + " vcount",
         "",
-        "* loads: logic inputs, wire and the tdc chain gate",
+        "* loads: logic inputs, wire, the tdc chain gate and the parity split",
+        "xllsb lsb 0 0 vdd_b vdd_b lsb_out sky130_fd_sc_hd__inv_4",
     ]
     for bit in range(BITS):
         lines += [
@@ -247,10 +290,10 @@ def between(times, start, stop):
     return [at for at in times if start < at <= stop]
 
 
-def run(corner, name, ghz, cycles, wide_from=None, wide_always=False):
-    stim = Stimulus(ghz, cycles, wide_from, wide_always)
+def run(corner, includes, name, ghz, duty, cycles, wide_from=None, wide_always=False):
+    stim = Stimulus(ghz, duty, cycles, wide_from, wide_always)
     data = corner.folder / f"{name}.txt"
-    log = common.ngspice(corner.folder, name, deck(corner, name, stim, data))
+    log = common.ngspice(corner.folder, name, deck(corner, name, stim, data, includes))
     half = corner.vdd / 2
     result = {"stim": stim, "data": data}
 
@@ -262,11 +305,16 @@ def run(corner, name, ghz, cycles, wide_from=None, wide_always=False):
         raise BenchError(f"{name}: stimulus edges missing (ckr {len(ckr)}, rstb {len(release)})")
     release = release[0]
 
-    # register count against the ckv rising edges since reset
+    # the register must hold every ckv rise before the ckv fall that made ckr; the next rise may come before
+    # ckr itself when the retimer's delay exceeds the low half period, and must not be counted
     counts = sampled_counts(log, stim, corner.vdd)
+    ckv_fall = edges(data, "v(ckv)", half, falling=True)
     errors = 0
     for k in range(cycles):
-        expected = len(between(ckv, release, ckr[k])) % 16
+        made_by = [fall for fall in ckv_fall if fall < ckr[k]]
+        if not made_by:
+            raise BenchError(f"{name}: no ckv fall before ckr {k}")
+        expected = len(between(ckv, release, made_by[-1])) % 16
         if counts[k] != expected:
             errors += 1
             note(f"{name}: cycle {k} count {counts[k]} where {expected} was expected")
@@ -325,15 +373,16 @@ def run(corner, name, ghz, cycles, wide_from=None, wide_always=False):
 
 
 def body(corner):
-    fastest = FASTEST_BAND_GHZ.get(corner.name)
-    if fastest is None:
-        raise BenchError(f"no fastest band known for corner {corner.name}")
+    includes = missing_cells(corner, ["saff", "retimer", "bias", "dco"])
+    fastest_hz, duty = dco_clock(corner, includes)
+    note(f"dco at band {FASTEST[0]} fine {FASTEST[1]}: {fastest_hz / 1e9:.4f} GHz, duty {100 * duty:.1f}%; "
+         "every run takes this duty")
 
-    fast = run(corner, "vcount_fastest", fastest, 5, wide_always=True)
-    slow = run(corner, "vcount_slowest", SLOWEST_GHZ, 6, wide_from=4)
+    fast = run(corner, includes, "vcount_fastest", fastest_hz / 1e9, duty, 5, wide_always=True)
+    slow = run(corner, includes, "vcount_slowest", SLOWEST_GHZ, duty, 6, wide_from=4)
     runs = [fast, slow]
     if corner.name == "tt":
-        nominal = run(corner, "vcount_nominal", POWER_GHZ, 4)
+        nominal = run(corner, includes, "vcount_nominal", POWER_GHZ, duty, 4)
         runs.append(nominal)
         ckr = nominal["ckr"]
         power = common.measure("power", nominal["data"], "i(vsup)", "--vdd", corner.vdd,

@@ -59,4 +59,12 @@ xop2 ckr fsb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8
 xon1 ckr qhb om vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-high stack
 xon2 om fsb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two-high stack
 
+* wire estimates
+cwclk clk vss 2f $ estimated wire load, clock inverter to flop
+cwfrefb frefb vss 1f $ estimated wire load, local
+cwfrefd frefd vss 1f $ estimated wire load, local
+cwqhb qhb vss 1f $ estimated wire load, local
+cwfsb fsb vss 1f $ estimated wire load, local
+cwckr ckr vss 3f $ estimated wire load, driver to the port
+
 .ends retimer

@@ -26,4 +26,8 @@ xb1p qb outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xb2p qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 $ nand pull-up, drives one kit input
 xb1n qb q bm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 $ nand series stack
 xb2n bm outp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 $ nand series stack
+cwoutp outp vss 0.3f $ estimated wire load, latch node
+cwoutn outn vss 0.3f $ estimated wire load, latch node
+cwq q vss 0.5f $ estimated wire load, output to the cell edge
+cwqb qb vss 0.5f $ estimated wire load, output to the cell edge
 .ends saff

@@ -1,4 +1,4 @@
-.subckt vcount ckv ckr rstb open_at0 open_at1 open_at2 open_at3 wide cnt0 cnt1 cnt2 cnt3 tdc_open vdd vss
+.subckt vcount ckv ckr rstb open_at0 open_at1 open_at2 open_at3 wide cnt0 cnt1 cnt2 cnt3 tdc_open lsb vdd vss
 
 * ckv buffer
 xm1 ckvb ckv vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fan-out of four into the clock driver
@@ -298,5 +298,13 @@ xm274 w_d wide vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654
 xm275 tdc_open shut vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives kit input, tdc gate and 10 fF
 xm276 tdc_open shut vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives kit input, tdc gate and 10 fF
 cw_open tdc_open vss 4f $ wire load estimate, to the tdc
+
+* running lsb to the tdc parity flop
+xm277 lsbb q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, keeps the load on q0 small
+xm278 lsbb q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the load on q0 small
+xm279 lsb lsbb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.4 ps=7.4 $ drives the tdc split and the wire
+xm280 lsb lsbb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the tdc split and the wire
+cw_lsbb lsbb vss 1f $ wire load estimate, local
+cw_lsb lsb vss 12f $ wire load estimate, to the tdc
 
 .ends vcount

@@ -1,9 +1,10 @@
-// behavioural stand-in for vcount in the settling run: 4-bit count on ckv rising, register on ckr, tdc window from open_at
+// behavioural stand-in for vcount in the settling run: 4-bit count on ckv rising, register on ckr, tdc window from open_at,
+// running lsb to the tdc parity flop
 `timescale 1ps/1fs
 
 module behav_vcount (
     input  [7:0] in,
-    output [4:0] out
+    output [5:0] out
 );
     wire       ckv = in[7];
     wire       ckr = in[6];
@@ -15,8 +16,9 @@ module behav_vcount (
     reg [3:0] held = 4'd0;
     reg       armed = 1'b0;
     reg       open = 1'b0;
+    reg       lsb = 1'b0;
 
-    assign out = {open, held};
+    assign out = {open, lsb, held};
 
     // delays are first estimates of the tspc stages
     always @(posedge ckv or negedge rstb)
@@ -24,6 +26,9 @@ module behav_vcount (
         else count <= #80 count + 4'd1;
 
     always @(posedge ckr) held <= #90 count;
+
+    // two driver stages after the lsb flop
+    always @(count[0]) lsb <= #40 count[0];
 
     // the match is registered on the next ckv rise, so the window opens one cycle after the count reaches open_at
     always @(posedge ckv or posedge ckr)

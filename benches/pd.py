@@ -1,0 +1,640 @@
+#!/usr/bin/env python3
+"""Phase-detector transfer testbench: receiver, retimer, TDC with parity and counter on transistors."""
+
+import shutil
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import common
+import loop_deck
+import tdc
+from common import BenchError, figure, note
+
+ROOT = Path(__file__).resolve().parent.parent
+# fastest first, so that the bands are taken in rising order
+TARGETS = ((1.1e9, 11), (1.0e9, 10), (0.7e9, 7))
+TAPS = 32
+BITS = 4
+BANDS = 32
+FINE_MID = 128
+REF_AMPLITUDE = 0.5
+EDGE = 60e-12
+WIRE = 20e-15
+PILOT_LOAD = 60e-15
+DECOUPLING = 200e-12
+MAX_STEP = 30e-12
+
+PILOT_SETTINGS = ((0, 255), (0, FINE_MID), (8, FINE_MID), (16, FINE_MID), (24, FINE_MID), (31, FINE_MID),
+                  (31, 0))
+PILOT_START = 30e-9
+PILOT_HOLD = 14e-9
+PILOT_WINDOW = 8e-9
+
+# each sweep slips fref by 1/SWEEP_SAMPLES of a ckv period a reference cycle, and runs a few cycles more
+# than a whole period because its first cycle follows the change of reference frequency.
+# The settling times are long because the dco's header gate settles with a time constant of about 50 ns
+# even with its filter bypassed; the first sweeps here measured periods that doubled within 40 ns.
+SWEEP_SAMPLES = 16
+EXTRA_CYCLES = 3
+FIRST_SETTLE = 120e-9
+SETTLE = 40e-9
+MEASURE_PERIODS = 6
+PARK_RELEASE = 1e-9
+RESET_RELEASE = 4e-9
+MISREAD_UI = 0.5
+
+
+def code_source(name, net, changes, vdd):
+    """A logic output through 50 ohm and a kit buffer, stepping through (time, level) changes with real edges."""
+    level = changes[0][1]
+    points = [f"0 {level * vdd:.4g}"]
+    for at, new in changes[1:]:
+        if new != level:
+            points += [f"{at:.6e} {level * vdd:.4g}", f"{at + EDGE:.6e} {new * vdd:.4g}"]
+            level = new
+    return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {name}_in 50",
+            f"x{name}_buf {name}_in 0 0 vdd_logic vdd_logic {net} sky130_fd_sc_hd__buf_2"]
+
+
+def dco_ports(corner, includes=()):
+    """Ports of the dco from the bench's netlist, or from an included file for a bench that lacks it."""
+    for line in includes:
+        path = Path(line.split(None, 1)[1])
+        if path.name == "dco.spice":
+            return loop_deck.subckt_ports(path, "dco")
+    return loop_deck.subckt_ports(corner.netlist, "dco")
+
+
+def dco_codes(corner, schedule, includes=()):
+    """Every dco code port driven from the logic supply, read from the netlist so that new ports are driven too.
+
+    schedule is a list of (time, band, fine). The header filter stays bypassed, as in band search, and the
+    ring is parked through the operating point and released at PARK_RELEASE.
+    """
+    lines = []
+    for port in dco_ports(corner, includes):
+        if port.startswith("band"):
+            bit = int(port[4:])
+            lines += code_source(port, port, [(at, band >> bit & 1) for at, band, _ in schedule], corner.vdd)
+        elif port.startswith("fine"):
+            bit = int(port[4:])
+            lines += code_source(port, port, [(at, fine >> bit & 1) for at, _, fine in schedule], corner.vdd)
+        elif port == "bypass":
+            lines += code_source(port, port, [(0.0, 1)], corner.vdd)
+        elif port == "park":
+            lines += code_source(port, port, [(0.0, 1), (PARK_RELEASE, 0)], corner.vdd)
+    return lines
+
+
+def supplies(vdd):
+    return [f"vip vip_src 0 {vdd:.4g}", "rip vip_src vip_r 1", "lip vip_r vdd 1n", f"cip vdd 0 {DECOUPLING:.3g}",
+            f"vlogic vlogic_src 0 {vdd:.4g}", "rlogic vlogic_src vlogic_r 1", "llogic vlogic_r vdd_logic 1n",
+            f"clogic vdd_logic 0 {DECOUPLING:.3g}"]
+
+
+def start_state(vdd):
+    """Nodesets for ckv low and the tdc chain at its logic levels, and the reference phase at zero."""
+    levels = ("0", f"{vdd:.4g}")
+    lines = [f".nodeset v(ckv)=0 v(xtdc.g)={vdd:.4g} v(xtdc.fb)={vdd:.4g} "
+             f"v(xtdc.fr)=0 v(xtdc.fbr0)={vdd:.4g} v(xtdc.fbr1)={vdd:.4g}"]
+    for j, node in enumerate(tdc.CHAIN_NODES):
+        lines.append(f".nodeset v(xtdc.a{node})={levels[j % 2]} v(xtdc.b{node})={levels[(j + 1) % 2]}")
+    lines.append(".nodeset " + " ".join(f"v(xtdc.ck{leaf})=0" for leaf in range(10)))
+    return lines + [".ic v(phase)=0 v(ckv)=0 v(fref)=0"]
+
+
+def pilot_deck(corner, schedule, stop, data, includes=()):
+    vdd = corner.vdd
+    lines = ["* pd pilot: dco settings", corner.includes(kit_cells=True), *includes,
+             ".option method=trap bypass=1 klu"]
+    lines += supplies(vdd) + dco_codes(corner, schedule, includes)
+    lines += code_source("bias_en", "bias_en", [(0.0, 1)], vdd)
+    lines += ["xbias bias_en ibias vdd 0 bias",
+              f"xdco {' '.join({'vss': '0'}.get(port, port) for port in dco_ports(corner, includes))} dco",
+              "xoutbuf_in ckv 0 0 vdd vdd outbuf_y sky130_fd_sc_hd__inv_2",
+              f"cload ckv 0 {PILOT_LOAD:.3g}"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6e} 0 {MAX_STEP / 2:.4g}", f"wrdata {data} v(ckv)", "quit", ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+def sweep_deck(corner, schedule, segments, stop, probes, data, first_rate):
+    """Every front-end block on ckv from the dco, with fref from a sine whose frequency is set at run time.
+
+    The sine's phase is the voltage of an integrator, so the reference frequency can be changed at a stop
+    without a phase step. Each segment measures the ckv period once its band has settled, then sets the
+    reference period to FCW plus a fraction of a ckv period, so that fref slides across one whole period.
+    """
+    vdd = corner.vdd
+    half = vdd / 2
+    lines = ["* pd sweep: receiver, retimer, tdc and counter on the dco", corner.includes(kit_cells=True),
+             ".option method=trap bypass=1 klu"]
+    lines += supplies(vdd) + dco_codes(corner, schedule)
+    for net, level in (("bias_en", 1), ("refrx_low", 0), ("tdc_en", 1), ("wide", 1)):
+        lines += code_source(net, net, [(0.0, level)], vdd)
+    for bit in range(BITS):
+        lines += code_source(f"open_at{bit}", f"open_at{bit}", [(0.0, 0)], vdd)
+    lines += code_source("rstb", "rstb", [(0.0, 0), (RESET_RELEASE, 1)], vdd)
+
+    lines += ["* reference: phase integrator in cycles, rate in MHz",
+              f"vrate rate 0 {first_rate:.6f}", "bphase 0 phase i = v(rate)*1e-3", "cphase phase 0 1e-9", "rphase phase 0 1e12",
+              f"bref ref_src 0 v = {REF_AMPLITUDE}*sin(2*3.141592653589793*v(phase))", "rref ref_src ref_in 50"]
+
+    netlist = corner.netlist
+    lines += [loop_deck.instance_line(netlist, "bias", {"en": "bias_en"}),
+              loop_deck.instance_line(netlist, "dco"),
+              loop_deck.instance_line(netlist, "refrx", {"low": "refrx_low"}),
+              loop_deck.instance_line(netlist, "retimer"),
+              loop_deck.instance_line(netlist, "tdc", {"en": "tdc_en"}),
+              loop_deck.instance_line(netlist, "vcount")]
+
+    # the output buffer is not in this netlist, so a kit inverter of about its input stands in on ckv
+    lines += ["xoutbuf_in ckv 0 0 vdd vdd outbuf_y sky130_fd_sc_hd__inv_2",
+              f"cw_ckv ckv 0 {WIRE:.3g}", f"cw_fref fref 0 {WIRE:.3g}", f"cw_ckr ckr 0 {WIRE:.3g}"]
+    for net in [f"q{k}" for k in range(TAPS)] + ["parity", "ckr"] + [f"cnt{bit}" for bit in range(BITS)]:
+        lines.append(f"x{net}_load {net} 0 0 vdd_logic vdd_logic {net}_y sky130_fd_sc_hd__buf_1")
+    lines += start_state(vdd)
+
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"save {' '.join(probes)}"]
+    for index, segment in enumerate(segments):
+        control.append(f"stop when time > {segment['measure_to']:.6e}")
+        control.append(f"tran 1p {stop:.6e} 0 {MAX_STEP:.4g}" if index == 0 else "resume")
+        control += [f"meas tran per{index} trig v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise=1 "
+                    f"targ v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise={MEASURE_PERIODS + 1}",
+                    f"let rate = 1e-6 / (per{index} / {MEASURE_PERIODS} * ({segment['fcw']} + 1 / {SWEEP_SAMPLES}))",
+                    f"echo segment {index} rate $&rate", "alter vrate = $&rate", "delete all"]
+    control += ["resume", f"wrdata {data} {' '.join(probes)}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines + control)
+
+
+# waveform helpers
+
+def read_table(path):
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise BenchError(f"garbled row in {path.name}: {line[:80]}")
+        for name, field in zip(names, fields):
+            columns[name].append(float(field))
+    if not columns[names[0]]:
+        raise BenchError(f"{path.name} holds no rows")
+    return columns
+
+
+def crossings(time, values, level, falling=False):
+    """Times at which values cross level in one direction, linearly interpolated."""
+    found = []
+    for k in range(1, len(values)):
+        before, after = values[k - 1] - level, values[k] - level
+        if (not falling and before < 0 <= after) or (falling and before > 0 >= after):
+            found.append(time[k - 1] + (time[k] - time[k - 1]) * before / (before - after))
+    return found
+
+
+def value_at(time, values, when):
+    low, high = 0, len(time) - 1
+    if not time[0] <= when <= time[-1]:
+        raise BenchError(f"no waveform at {when:.4e} s")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    weight = 0.0 if span == 0 else (when - time[low]) / span
+    return values[low] + weight * (values[high] - values[low])
+
+
+def last_before(times, when):
+    earlier = [t for t in times if t <= when]
+    return earlier[-1] if earlier else None
+
+
+def first_after(times, when):
+    for t in times:
+        if t > when:
+            return t
+    return None
+
+
+# decoding
+
+def edges_in_code(code):
+    """Rise and fall positions in a tap code (tap 0 newest), each half way between its two taps."""
+    rises, falls = [], []
+    for k in range(len(code) - 1):
+        if code[k] == 1 and code[k + 1] == 0:
+            rises.append(k + 0.5)
+        elif code[k] == 0 and code[k + 1] == 1:
+            falls.append(k + 0.5)
+    return rises, falls
+
+
+def half_periods(codes):
+    """High and low half periods in taps, medians over every code that shows both edges."""
+    high, low = [], []
+    for code in codes:
+        rises, falls = edges_in_code(code)
+        if rises and falls:
+            if rises[0] < falls[0]:
+                low.append(falls[0] - rises[0])
+            else:
+                high.append(rises[0] - falls[0])
+    if not high or not low:
+        raise BenchError("the sweep never showed a whole high and a whole low half period")
+    return statistics.median(high), statistics.median(low)
+
+
+def rise_age(code, high_taps, low_taps):
+    """Taps from the last ckv rise to the sample, from the rise where it is in range, else from the fall."""
+    rises, falls = edges_in_code(code)
+    if rises:
+        return rises[0]
+    if falls:
+        return falls[0] + high_taps
+    raise BenchError("a code shows no ckv edge")
+
+
+def count_at_fref(registered, parity, age, tap0, window):
+    """Of the registered count and the one before, the count at fref: parity decides, tap 0 near a rise."""
+    if age < window:
+        return registered if tap0 else (registered - 1) % 16
+    return registered if (registered & 1) == parity else (registered - 1) % 16
+
+
+def decode(samples, fcw, window):
+    """PHE per sample in UI, from the bench's own reading of the phase detector."""
+    high_taps, low_taps = half_periods([sample["code"] for sample in samples])
+    period_taps = high_taps + low_taps
+    phe, total, previous = [], 0, None
+    for index, sample in enumerate(samples):
+        age = rise_age(sample["code"], high_taps, low_taps)
+        count = count_at_fref(sample["count"], sample["parity"], age, sample["code"][0], window)
+        if previous is not None:
+            total += (count - previous) % 16
+        previous = count
+        phe.append(index * fcw - total - age / period_taps)
+    return phe, period_taps
+
+
+def misreads(phe, truth, fcw):
+    """Samples whose PHE is off the line of the true phase by more than half a UI."""
+    offsets = [value - (index * fcw - true) for index, (value, true) in enumerate(zip(phe, truth))]
+    centre = statistics.median(offsets)
+    return [index for index, offset in enumerate(offsets) if abs(offset - centre) > MISREAD_UI]
+
+
+def worst_step(phe, truth, fcw, period_taps):
+    """Largest change of the transfer's error between neighbouring samples, in TDC steps."""
+    errors = [value - (index * fcw - true) for index, (value, true) in enumerate(zip(phe, truth))]
+    return max(abs(b - a) for a, b in zip(errors, errors[1:])) * period_taps
+
+
+def window_gaps(parity_point, retime_window, period, step):
+    """Gaps in taps between the parity flop's window, one step wide, and the retimer and tap-0 window.
+
+    Times are fref phases after a ckv rise (s). The parity window follows each rise, the retimer and tap-0
+    window precedes each fall, so both sides of one period are checked.
+    """
+    half = step / 2
+    parity = (parity_point - half, parity_point + half)
+    retime = (retime_window[0] - half, retime_window[1] + half)
+    after_rise = retime[0] - parity[1]
+    before_next_rise = parity[0] + period - retime[1]
+    return min(after_rise, before_next_rise) / step
+
+
+# runs
+
+def pilot(corner, folder):
+    """Period (s) at each pilot setting, from one dco transient."""
+    schedule, windows = [], []
+    at = 0.0
+    for index, (band, fine) in enumerate(PILOT_SETTINGS):
+        schedule.append((at, band, fine))
+        at += PILOT_HOLD + (PILOT_START if index == 0 else 0.0)
+        windows.append((at - PILOT_WINDOW, at))
+    data = Path(folder) / "pd_pilot.txt"
+    data.unlink(missing_ok=True)
+    common.ngspice(folder, "pd_pilot", pilot_deck(corner, schedule, at, data.name))
+    table = read_table(data)
+    rises = crossings(table["time"], table["v(ckv)"], corner.vdd / 2)
+    result = {}
+    for setting, (start, stop) in zip(PILOT_SETTINGS, windows):
+        inside = [t for t in rises if start < t <= stop]
+        if len(inside) < 3:
+            raise BenchError(f"pilot band {setting[0]} fine {setting[1]}: ckv did not run")
+        result[setting] = (inside[-1] - inside[0]) / (len(inside) - 1)
+    return result
+
+
+def candidates(pilot_result):
+    """(band, fine, period) on straight lines between the pilot settings: every band at mid code,
+    and the fine range beyond it in the fastest and slowest bands."""
+    def between(a, b, share):
+        return a + share * (b - a)
+
+    middle = sorted(band for band, fine in pilot_result if fine == FINE_MID)
+    found = []
+    for band in range(BANDS):
+        for low, high in zip(middle, middle[1:]):
+            if low <= band <= high:
+                found.append((band, FINE_MID, between(pilot_result[low, FINE_MID], pilot_result[high, FINE_MID],
+                                                      (band - low) / (high - low))))
+                break
+    for (band, fine), value in pilot_result.items():
+        if fine == FINE_MID:
+            continue
+        for code in range(min(fine, FINE_MID), max(fine, FINE_MID) + 1):
+            found.append((band, code, between(pilot_result[band, FINE_MID], value,
+                                              (code - FINE_MID) / (fine - FINE_MID))))
+    return found
+
+
+def choose(pilot_result, target):
+    """The setting whose frequency is nearest the target."""
+    band, fine, period = min(candidates(pilot_result), key=lambda c: abs(1 / c[2] - target))
+    if abs(1 / period - target) > 0.2 * target:
+        raise BenchError(f"no dco setting within 20% of {target / 1e9:.1f} GHz")
+    if abs(1 / period - target) > 0.02 * target:
+        note(f"the dco reaches {1e-9 / period:.3f} GHz at best for {target / 1e9:.1f} GHz (band {band} fine {fine}); "
+             "that segment runs there")
+    return band, fine, period
+
+
+def plan(pilot_result):
+    """Code schedule and segment times; the sweeps' lengths allow 3% on the pilot's period."""
+    segments, schedule = [], []
+    at = 0.0
+    for index, (target, fcw) in enumerate(TARGETS):
+        band, fine, period = choose(pilot_result, target)
+        schedule.append((at, band, fine))
+        measure_from = at + (FIRST_SETTLE if index == 0 else SETTLE)
+        measure_to = measure_from + (MEASURE_PERIODS + 1.5) * period * 2
+        end = measure_to + (SWEEP_SAMPLES + EXTRA_CYCLES) * (fcw + 1 / SWEEP_SAMPLES) * period * 1.03
+        segments.append({"target": target, "fcw": fcw, "band": band, "fine": fine, "period": period, "start": at,
+                         "measure_from": measure_from, "measure_to": measure_to, "end": end})
+        at = end
+    return schedule, segments, at
+
+
+def probes():
+    return (["v(ckv)", "v(fref)", "v(ckr)", "v(parity)"] + [f"v(cnt{bit})" for bit in range(BITS)]
+            + [f"v(q{k})" for k in range(TAPS)]
+            + ["v(xtdc.ck0)", "v(xtdc.ck8)", "v(xtdc.a0)", "v(xtdc.b0)", "v(xtdc.pa1)", "v(xtdc.pb1)",
+               "v(xtdc.xfpar.outp)", "v(xtdc.xfpar.outn)", "v(xretimer.clk)", "v(xretimer.frefb)"])
+
+
+def sweep(corner, folder, pilot_result):
+    schedule, segments, stop = plan(pilot_result)
+    data = Path(folder) / "pd_sweep.txt"
+    data.unlink(missing_ok=True)
+    # the reference runs from the start at the pilot's estimate, as a receiver without a signal sits at mid-rail
+    first = segments[0]
+    first_rate = 1e-6 / (first["period"] * (first["fcw"] + 1 / SWEEP_SAMPLES))
+    text = sweep_deck(corner, schedule, segments, stop, probes(), data.name, first_rate)
+    log = common.ngspice(folder, "pd_sweep", text)
+    rates = {}
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["segment"] and len(words) == 4 and words[2] == "rate":
+            try:
+                rates[int(words[1])] = float(words[3]) * 1e6
+            except ValueError:
+                raise BenchError(f"unreadable rate line: {line}") from None
+    if sorted(rates) != list(range(len(segments))):
+        raise BenchError(f"the sweep set {len(rates)} reference frequencies for {len(segments)} segments")
+    for index, segment in enumerate(segments):
+        segment["ref_period"] = 1 / rates[index]
+    return read_table(data), segments
+
+
+def timing_of(edges, later, limit):
+    """Delay from each edge to the first of later within limit; the median, or None."""
+    delays = []
+    for edge in edges:
+        found = first_after(later, edge)
+        if found is not None and found - edge < limit:
+            delays.append(found - edge)
+    return statistics.median(delays) if delays else None
+
+
+def analyse(table, vdd, segment, waves):
+    """Samples, true phases and timing of one segment."""
+    time = table["time"]
+    half = vdd / 2
+    period_guess = segment["ref_period"] / (segment["fcw"] + 1 / SWEEP_SAMPLES)
+    first = segment["measure_to"] + 1.5 * segment["ref_period"]
+    last = segment["end"] - 0.6 * segment["ref_period"]
+
+    def inside(times, margin=0.0):
+        return [t for t in times if first - margin < t < last + margin]
+
+    ckv_rise = inside(waves["ckv_rise"], 2e-9)
+    ckv_fall = inside(waves["ckv_fall"], 2e-9)
+    fref_rise = inside(waves["fref_rise"])
+    if len(fref_rise) < SWEEP_SAMPLES // 2:
+        raise BenchError(f"segment at {segment['target'] / 1e9:.1f} GHz holds only {len(fref_rise)} fref edges")
+
+    samples, truth, decisions = [], [], []
+    for edge in fref_rise:
+        read_at = first_after(waves["ckr_fall"], edge + 0.5 * segment["ref_period"] - 2 * period_guess)
+        last_rise, next_rise = last_before(ckv_rise, edge), first_after(ckv_rise, edge)
+        if read_at is None or read_at > edge + segment["ref_period"] or last_rise is None or next_rise is None:
+            raise BenchError(f"no ckr or ckv edges around the fref edge at {edge:.4e} s")
+        code = [int(value_at(time, table[f"v(q{k})"], read_at) > half) for k in range(TAPS)]
+        count = sum(int(value_at(time, table[f"v(cnt{bit})"], read_at) > half) << bit for bit in range(BITS))
+        parity = int(value_at(time, table["v(parity)"], read_at) > half)
+        samples.append({"code": code, "count": count, "parity": parity})
+        index = waves["ckv_rise"].index(last_rise)
+        truth.append(index + (edge - last_rise) / (next_rise - last_rise))
+
+        clock = first_after(waves["ck8"], edge)
+        done = first_after(waves["latch_done"], clock) if clock is not None else None
+        if done is None or done > clock + 2 * period_guess:
+            raise BenchError(f"the parity flop made no decision after the fref edge at {edge:.4e} s")
+        decisions.append(done - clock)
+
+    limit = 2 * period_guess
+    timing = {
+        "period": (ckv_rise[-1] - ckv_rise[0]) / (len(ckv_rise) - 1),
+        "high": timing_of(ckv_rise, ckv_fall, limit),
+        "tree0": timing_of(fref_rise, waves["ck0"], limit),
+        "tree8": timing_of(fref_rise, waves["ck8"], limit),
+        "lsb": timing_of(ckv_rise, waves["pair"], limit),
+        "chain_rise": timing_of(ckv_rise, waves["tap0_rise"], limit),
+        "chain_fall": timing_of(ckv_fall, waves["tap0_fall"], limit),
+        "retime_clock": timing_of(ckv_fall, waves["retime_clock"], limit),
+        "retime_data": timing_of(fref_rise, waves["retime_data"], limit),
+        "decision": max(decisions),
+    }
+    missing = [name for name, value in timing.items() if value is None]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in the segment at {segment['target'] / 1e9:.1f} GHz")
+    return samples, truth, timing
+
+
+def waveforms(table, vdd):
+    """Edge lists of the whole sweep, found once."""
+    time = table["time"]
+    half = vdd / 2
+    tap0 = [a - b for a, b in zip(table["v(xtdc.a0)"], table["v(xtdc.b0)"])]
+    pair = [a - b for a, b in zip(table["v(xtdc.pa1)"], table["v(xtdc.pb1)"])]
+    latch = [abs(a - b) for a, b in zip(table["v(xtdc.xfpar.outp)"], table["v(xtdc.xfpar.outn)"])]
+    data = [a - b for a, b in zip(table["v(fref)"], table["v(xretimer.frefb)"])]
+    return {
+        "ckv_rise": crossings(time, table["v(ckv)"], half),
+        "ckv_fall": crossings(time, table["v(ckv)"], half, falling=True),
+        "fref_rise": crossings(time, table["v(fref)"], half),
+        "ckr_fall": crossings(time, table["v(ckr)"], half, falling=True),
+        "ck0": crossings(time, table["v(xtdc.ck0)"], half),
+        "ck8": crossings(time, table["v(xtdc.ck8)"], half),
+        "tap0_rise": crossings(time, tap0, 0.0),
+        "tap0_fall": crossings(time, tap0, 0.0, falling=True),
+        "pair": sorted(crossings(time, pair, 0.0) + crossings(time, pair, 0.0, falling=True)),
+        "latch_done": crossings(time, latch, 0.8 * vdd),
+        "retime_clock": crossings(time, table["v(xretimer.clk)"], half),
+        "retime_data": crossings(time, data, 0.0),
+    }
+
+
+def write_samples(path, samples):
+    """One line a sample in the replay top's format: tdc_q in hex, parity, registered count in decimal."""
+    lines = []
+    for sample in samples:
+        value = sum(bit << k for k, bit in enumerate(sample["code"]))
+        lines.append(f"{value:08x} {sample['parity']} {sample['count']}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def replay(folder, path, fcw, samples):
+    """PHE per sample from the logic's own decoder and phase detector, None before it aligns or with no phase,
+    or None for the whole sweep when it never aligns.
+
+    The half periods and the step are the bench's own measurements from the codes, in the logic's formats.
+    """
+    top = ROOT / "benches" / "pd_replay.sv"
+    if not shutil.which("iverilog"):
+        raise BenchError("iverilog is not on PATH")
+    binary = Path(folder) / "pd_replay.vvp"
+    if not binary.exists():
+        sources = [str(top)] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv") if p.name != "cosim_top.sv")
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources], capture_output=True, text=True)
+        if done.returncode != 0:
+            raise BenchError(f"pd_replay did not compile: {(done.stdout + done.stderr).strip()[:300]}")
+    high_taps, low_taps = half_periods([sample["code"] for sample in samples])
+    arguments = [f"+samples={path}", f"+fcw={fcw}", f"+tdc_norm={round(65536 / (high_taps + low_taps))}",
+                 f"+high_half={round(16 * high_taps)}", f"+low_half={round(16 * low_taps)}", "+phase_offset=0"]
+    done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, cwd=folder)
+    if done.returncode != 0 or "fatal" in done.stdout.lower():
+        raise BenchError(f"pd_replay failed: {(done.stdout + done.stderr).strip()[:300]}")
+    values, aligned = {}, None
+    for line in done.stdout.splitlines():
+        fields = line.split()
+        try:
+            if fields[:1] == ["sample"] and len(fields) == 4 and fields[2] == "phe":
+                values[int(fields[1])] = None if fields[3] == "nan" else float(fields[3])
+            elif fields[:1] == ["aligned"] and aligned is None:
+                aligned = int(fields[1])
+        except ValueError:
+            raise BenchError(f"unreadable pd_replay line: {line}") from None
+    if sorted(values) != list(range(len(samples))):
+        raise BenchError(f"pd_replay printed {len(values)} PHE values for {len(samples)} samples")
+    if aligned is None:
+        note(f"the logic never aligned on {Path(path).name}: its misreads are taken from the bench's reading")
+        return None
+    return [values[k] if k >= aligned else None for k in range(len(samples))]
+
+
+def logic_misreads(phe, truth, fcw):
+    """Misreads of the logic's PHE from its alignment on; a sample with no phase after alignment is one."""
+    first = next((k for k, value in enumerate(phe) if value is not None), len(phe))
+    offsets = {k: phe[k] - (k * fcw - truth[k]) for k in range(first, len(phe)) if phe[k] is not None}
+    if not offsets:
+        raise BenchError("the logic gave no phase after it aligned")
+    centre = statistics.median(offsets.values())
+    return [k for k in range(first, len(phe)) if k not in offsets or abs(offsets[k] - centre) > MISREAD_UI]
+
+
+def body(corner):
+    folder = corner.folder
+    pilot_result = pilot(corner, folder)
+    note("pilot periods: " + ", ".join(f"band {band} fine {fine} {period * 1e12:.1f} ps"
+                                       for (band, fine), period in pilot_result.items()))
+    table, segments = sweep(corner, folder, pilot_result)
+    waves = waveforms(table, corner.vdd)
+    have_replay = (ROOT / "benches" / "pd_replay.sv").exists()
+
+    total_misreads, worst, duty, gaps, decisions, coverage = 0, 0.0, [], [], [], []
+    for segment in segments:
+        fcw = segment["fcw"]
+        tag = f"{segment['target'] / 1e9:.1f} GHz"
+        samples, truth, timing = analyse(table, corner.vdd, segment, waves)
+        sample_file = Path(folder) / f"pd_samples_{segment['target'] / 1e9:.1f}ghz.txt"
+        write_samples(sample_file, samples)
+
+        # fref phases after a ckv rise at which each flop's clock meets its data crossing
+        period = timing["period"]
+        parity_point = timing["lsb"] - timing["tree8"]
+        tap0_point = timing["high"] + timing["chain_fall"] - timing["tree0"]
+        retime_point = timing["high"] + timing["retime_clock"] - timing["retime_data"]
+        _, period_taps = decode(samples, fcw, 0.0)
+        step = period / period_taps
+        gap = window_gaps(parity_point, sorted((tap0_point, retime_point)), period, step)
+
+        # the bench's own reading puts the tap-0 window half way between the two flop windows, in code taps
+        origin = timing["chain_rise"] - timing["tree0"]
+        window = ((parity_point - origin) + (min(tap0_point, retime_point) - origin)) / 2 / step
+        own, _ = decode(samples, fcw, window)
+        logic = replay(folder, sample_file, fcw, samples) if have_replay else None
+        wrong = logic_misreads(logic, truth, fcw) if logic is not None else misreads(own, truth, fcw)
+        covered = abs(truth[-1] - truth[0] - (len(truth) - 1) * fcw)
+        if covered < 1.0:
+            note(f"{tag}: the sweep covered only {covered:.2f} of a ckv period, as the dco drifted during it")
+
+        note(f"{tag}: band {segment['band']} fine {segment['fine']}, ckv {1e-9 / period:.4f} GHz, duty {100 * timing['high'] / period:.1f}%, "
+             f"{len(samples)} samples over {covered:.2f} of a period, step {step * 1e12:.1f} ps, "
+             f"{len(wrong)} misreads, {len(misreads(own, truth, fcw))} by the bench's reading")
+        note(f"{tag}: parity flop meets the lsb {parity_point * 1e12:.0f} ps after a ckv rise "
+             f"({(parity_point - origin) / step:.1f} taps in the code), tap 0 meets the fall at "
+             f"{tap0_point * 1e12:.0f} ps and the retimer at {retime_point * 1e12:.0f} ps, gap {gap:.2f} taps, "
+             f"slowest parity decision {timing['decision'] * 1e12:.0f} ps")
+        for index in wrong:
+            note(f"{tag}: misread at sample {index}, code {''.join(map(str, samples[index]['code']))}, "
+                 f"count {samples[index]['count']}, parity {samples[index]['parity']}")
+        total_misreads += len(wrong)
+        worst = max(worst, worst_step(own, truth, fcw, period_taps))
+        duty.append(100.0 * timing["high"] / period)
+        coverage.append(covered)
+        gaps.append(gap)
+        decisions.append(timing["decision"])
+
+    if have_replay:
+        note("PHE from the logic's decoder and phase detector (benches/pd_replay.sv)")
+    else:
+        note("benches/pd_replay.sv is not there yet: PHE from the bench's own reading of the parity rule")
+    figure("misreads", total_misreads)
+    figure("worst_step_lsb", worst)
+    figure("duty_pct", min(duty))
+    figure("parity_gap_taps", min(gaps))
+    figure("parity_decision_ps", max(decisions) * 1e12)
+    figure("coverage_periods", min(coverage))
+
+
+if __name__ == "__main__":
+    common.main(body)

@@ -1,0 +1,202 @@
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import pd
+import tdc
+from common import BenchError
+
+CASES = ROOT / "tests" / "cases" / "pd"
+
+# synthetic converter in tap units: a ckv period of 24 taps, high for the first 10
+PERIOD = 24.0
+HIGH = 10.0
+FCW = 10
+# the counter's lsb reaches the parity flop 5 taps after a rise
+PARITY_DELAY = 5.0
+
+
+def ckv_level(time):
+    return int(math.fmod(time, PERIOD) < HIGH)
+
+
+def synthetic_sweep(count, slip=0.05, start=40.3):
+    """Samples of an ideal converter, counter and parity flop over a slow phase ramp, and the true phases."""
+    samples, truth = [], []
+    for k in range(count):
+        time = start + k * (FCW + slip) * PERIOD
+        phase = math.fmod(time, PERIOD)
+        at_fref = int(time // PERIOD)
+        registered = at_fref if phase < HIGH else at_fref + 1
+        seen = at_fref if phase >= PARITY_DELAY else at_fref - 1
+        code = [ckv_level(time - tap) for tap in range(32)]
+        samples.append({"code": code, "count": registered % 16, "parity": seen & 1})
+        truth.append(time / PERIOD)
+    return samples, truth
+
+
+class Crossings(unittest.TestCase):
+    def test_rising_and_falling(self):
+        time = [k * 1e-12 for k in range(101)]
+        values = [math.sin(2 * math.pi * t / 50e-12) for t in time]
+        rises = pd.crossings(time, values, 0.0)
+        falls = pd.crossings(time, values, 0.0, falling=True)
+        self.assertEqual(len(rises), 1)
+        self.assertAlmostEqual(rises[0], 50e-12, delta=0.2e-12)
+        self.assertAlmostEqual(falls[0], 25e-12, delta=0.2e-12)
+
+    def test_value_at(self):
+        self.assertAlmostEqual(pd.value_at([0.0, 1.0, 2.0], [0.0, 2.0, 6.0], 1.5), 4.0)
+        with self.assertRaises(BenchError):
+            pd.value_at([0.0, 1.0], [0.0, 1.0], 3.0)
+
+
+class Table(unittest.TestCase):
+    def test_good_table(self):
+        table = pd.read_table(CASES / "table_good.txt")
+        self.assertEqual(table["v(ckv)"], [0.0, 1.8, 0.0])
+
+    def test_garbled_row_fails(self):
+        with self.assertRaises(BenchError):
+            pd.read_table(CASES / "table_garbled.txt")
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(BenchError):
+            pd.read_table(CASES / "no_such_table.txt")
+
+    def test_empty_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "empty.txt"
+            path.write_text("time v(ckv)\n")
+            with self.assertRaises(BenchError):
+                pd.read_table(path)
+
+
+class Code(unittest.TestCase):
+    def test_edges(self):
+        code = [1, 1, 1, 1, 0, 0, 0, 0, 1, 1] + [1] * 22
+        self.assertEqual(pd.edges_in_code(code), ([3.5], [7.5]))
+
+    def test_half_periods_in_both_orders(self):
+        samples, _ = synthetic_sweep(24)
+        high, low = pd.half_periods([sample["code"] for sample in samples])
+        self.assertAlmostEqual(high, HIGH, delta=0.5)
+        self.assertAlmostEqual(low, PERIOD - HIGH, delta=0.5)
+
+    def test_half_periods_need_both(self):
+        with self.assertRaises(BenchError):
+            pd.half_periods([[1] * 5 + [0] * 27])
+
+    def test_rise_age_from_the_fall(self):
+        # ckv fell 2.5 taps ago, so it rose a high half period before that
+        code = [0, 0, 0] + [1] * 10 + [0] * 19
+        self.assertEqual(pd.rise_age(code, 10.0, 14.0), 12.5)
+        with self.assertRaises(BenchError):
+            pd.rise_age([0] * 32, 10.0, 14.0)
+
+
+class Count(unittest.TestCase):
+    def test_parity_picks(self):
+        self.assertEqual(pd.count_at_fref(7, 1, 12.0, 1, 8.0), 7)
+        self.assertEqual(pd.count_at_fref(7, 0, 12.0, 1, 8.0), 6)
+        self.assertEqual(pd.count_at_fref(0, 1, 12.0, 0, 8.0), 15)
+
+    def test_tap0_near_a_rise(self):
+        self.assertEqual(pd.count_at_fref(6, 1, 3.0, 1, 8.0), 6)
+        self.assertEqual(pd.count_at_fref(6, 0, 3.0, 0, 8.0), 5)
+
+
+class Decode(unittest.TestCase):
+    def test_clean_sweep_has_no_misread(self):
+        samples, truth = synthetic_sweep(26)
+        phe, period_taps = pd.decode(samples, FCW, PARITY_DELAY + 2)
+        self.assertAlmostEqual(period_taps, PERIOD, delta=0.5)
+        self.assertEqual(pd.misreads(phe, truth, FCW), [])
+        self.assertLess(pd.worst_step(phe, truth, FCW, period_taps), 2.0)
+
+    def test_parity_inside_its_own_window_misreads(self):
+        samples, truth = synthetic_sweep(26)
+        phe, _ = pd.decode(samples, FCW, 0.0)
+        self.assertGreater(len(pd.misreads(phe, truth, FCW)), 0)
+
+    def test_one_wrong_parity_is_found(self):
+        samples, truth = synthetic_sweep(26)
+        index = next(k for k, sample in enumerate(samples) if pd.rise_age(sample["code"], HIGH, PERIOD - HIGH) > 9)
+        samples[index]["parity"] ^= 1
+        phe, period_taps = pd.decode(samples, FCW, PARITY_DELAY + 2)
+        self.assertEqual(pd.misreads(phe, truth, FCW), [index])
+        self.assertGreater(pd.worst_step(phe, truth, FCW, period_taps), PERIOD / 2)
+
+    def test_sign_of_the_phase(self):
+        # a PHE that follows the true phase with the wrong sign is off its line almost everywhere
+        samples, truth = synthetic_sweep(26)
+        phe, _ = pd.decode(samples, FCW, PARITY_DELAY + 2)
+        flipped = [2 * k * FCW - value for k, value in enumerate(phe)]
+        self.assertGreater(len(pd.misreads(flipped, truth, FCW)), 5)
+
+
+class Windows(unittest.TestCase):
+    def test_gap_after_the_rise(self):
+        # parity at 200 ps, retimer and tap 0 between 400 and 500 ps of a 1000 ps period, 50 ps steps
+        gap = pd.window_gaps(200e-12, (400e-12, 500e-12), 1000e-12, 50e-12)
+        self.assertAlmostEqual(gap, 3.0)
+
+    def test_gap_before_the_next_rise(self):
+        gap = pd.window_gaps(100e-12, (850e-12, 980e-12), 1000e-12, 50e-12)
+        self.assertAlmostEqual(gap, (1100e-12 - 25e-12 - 1005e-12) / 50e-12)
+
+    def test_step_scales(self):
+        wide = pd.window_gaps(200e-12, (400e-12, 500e-12), 1000e-12, 25e-12)
+        narrow = pd.window_gaps(200e-12, (400e-12, 500e-12), 1000e-12, 50e-12)
+        self.assertGreater(wide, 2 * narrow)
+
+
+class Samples(unittest.TestCase):
+    def test_sample_file(self):
+        samples, _ = synthetic_sweep(3)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "samples.txt"
+            pd.write_samples(path, samples)
+            lines = path.read_text().split("\n")
+        value, parity, count = lines[0].split()
+        self.assertEqual(int(value, 16) & 1, samples[0]["code"][0])
+        self.assertEqual((int(value, 16) >> 31) & 1, samples[0]["code"][31])
+        self.assertEqual(int(parity), samples[0]["parity"])
+        self.assertEqual(int(count), samples[0]["count"])
+
+    def test_logic_misreads_from_alignment(self):
+        samples, truth = synthetic_sweep(26)
+        phe, _ = pd.decode(samples, FCW, PARITY_DELAY + 2)
+        logic = [None, None] + phe[2:]
+        self.assertEqual(pd.logic_misreads(logic, truth, FCW), [])
+        logic[10] = None
+        logic[12] += 1.0
+        self.assertEqual(pd.logic_misreads(logic, truth, FCW), [10, 12])
+        with self.assertRaises(BenchError):
+            pd.logic_misreads([None] * 26, truth, FCW)
+
+
+class TdcCodeEdges(unittest.TestCase):
+    def test_wrong_tap_leaves_an_empty_bin(self):
+        edges = [10.0 * k for k in range(32)]
+        moved = tdc.code_edges(edges, [5])
+        steps = [b - a for a, b in zip(moved, moved[1:])]
+        self.assertEqual(steps[4], 20.0)
+        self.assertEqual(steps[5], 0.0)
+        self.assertEqual(tdc.code_edges(edges, []), edges)
+        self.assertEqual(tdc.code_edges(edges, [31])[31], edges[30])
+
+    def test_wrong_taps_from_the_log(self):
+        log = "\n".join(f"level{i}               =  {0.02 if i % 2 else 1.79:e}" for i in range(32))
+        self.assertEqual(tdc.wrong_taps(log, 1.8), list(range(1, 32, 2)))
+        with self.assertRaises(BenchError):
+            tdc.wrong_taps("level0 = 1.8", 1.8)
+
+
+if __name__ == "__main__":
+    unittest.main()
