@@ -74,7 +74,7 @@ def deck(corner, settings, max_step_ps, data, temp=None):
     text = f"""* dco testbench
 {corner.includes(kit_cells=True)}
 {temperature}
-.option method=trap bypass=1
+.option method=trap
 
 * supply through the package to on-chip decoupling
 vsup supply 0 {corner.vdd}

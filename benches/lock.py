@@ -234,7 +234,7 @@ def code_sources(corner, fit):
 def oscillator_deck(corner, name, drive, stop, probes):
     """The dco and bias alone with the loop's ckv load, driven by drive (code sources or the logic)."""
     lines = [f"* amphora-tick {name}: dco and bias alone", corner.includes(kit_cells=True),
-             ".option method=trap bypass=1 klu",
+             ".option method=trap klu",
              f"vip vip_src 0 {corner.vdd:.4g}", "rip vip_src vip_r 1", "lip vip_r vdd 1n", "cip vdd 0 200p",
              f"vlogic vdd_logic 0 {corner.vdd:.4g}", *drive,
              loop_deck.instance_line(corner.netlist, "bias", {"en": "bias_en"}),

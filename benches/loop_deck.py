@@ -219,7 +219,7 @@ class Loop:
 
     def text(self, stop, max_step, probes, data_file, start=0.0):
         head = [f"* {self.title}", self.corner.includes(kit_cells=True)]
-        head += [".option method=trap bypass=1 klu", *self.bridges()]
+        head += [".option method=trap klu", *self.bridges()]
         ics = [f".ic v({node})={value:.5g}" for node, value in self.initial.items()]
         saved = [probe[2:-1] + "#branch" if probe.startswith("i(") else probe for probe in probes]
         control = [

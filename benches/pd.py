@@ -110,7 +110,7 @@ def start_state(vdd):
 def pilot_deck(corner, schedule, stop, data, includes=()):
     vdd = corner.vdd
     lines = ["* pd pilot: dco settings", corner.includes(kit_cells=True), *includes,
-             ".option method=trap bypass=1 klu"]
+             ".option method=trap klu"]
     lines += supplies(vdd) + dco_codes(corner, schedule, includes)
     lines += code_source("bias_en", "bias_en", [(0.0, 1)], vdd)
     lines += ["xbias bias_en ibias vdd 0 bias",
@@ -133,7 +133,7 @@ def sweep_deck(corner, schedule, segments, stop, probes, data, first_rate):
     vdd = corner.vdd
     half = vdd / 2
     lines = ["* pd sweep: receiver, retimer, tdc and counter on the dco", corner.includes(kit_cells=True),
-             ".option method=trap bypass=1 klu"]
+             ".option method=trap klu"]
     lines += supplies(vdd) + dco_codes(corner, schedule)
     for net, level in (("bias_en", 1), ("refrx_low", 0), ("tdc_en", 1), ("wide", 1)):
         lines += code_source(net, net, [(0.0, level)], vdd)

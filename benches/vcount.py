@@ -213,7 +213,7 @@ def deck(corner, name, stim, data, includes):
         "xlopen tdc_open 0 0 vdd_b vdd_b tdc_open_out sky130_fd_sc_hd__buf_1",
         "copen tdc_open 0 15f",
         "",
-        ".option method=trap bypass=1",
+        ".option method=trap",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
