@@ -540,17 +540,6 @@ def model_cycles_arguments(params, presets):
             "--start-phe", START_ERROR_UI]
 
 
-def dac_settle(data, corner, change, period_before, period_after):
-    """Time from the ckr rise that registers a code to the first ckv period that has moved half way to its new
-    value, from the transistor run."""
-    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=change, stop=change + 1 / REF_HZ)
-    half = 0.5 * (period_after - period_before)
-    for earlier, later in zip(rises, rises[1:]):
-        if abs(later - earlier - period_before) > abs(half):
-            return earlier - change
-    raise BenchError("the ckv period did not move after the code change")
-
-
 def step_periods(data, corner, track, step_index):
     """ckv's mean period over the reference cycle before and after the step sample's code reaches the dco.
 
@@ -602,7 +591,7 @@ def body(corner):
 
     # the model from the same start and step, with this bench's own block measurements
     delay = retimer_delay(data, corner)
-    settle_time = dac_settle(data, corner, checked[step_index]["time"], period_before, period_after)
+    settle_time = loop.dac_settle(data, corner, checked[step_index]["time"], period_before, period_after)
     params = folder / "lock_model.params"
     params.write_text(model_params(corner, fit, delay, settle_time))
     model_phe, model_cpu = model_run(corner, presets, track[0]["phe"], step_index, TRANSISTOR_CYCLES, params)

@@ -66,3 +66,39 @@ class ModelFigures(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PhaseKick(unittest.TestCase):
+
+    def train(self, kick, before=1.000e-9, after=0.990e-9, step=50.2e-9):
+        edges, time = [], 0.0
+        while time < 100e-9:
+            edges.append(time)
+            time += before if time < step else after
+        return [edge + (kick if edge > step else 0.0) for edge in edges]
+
+    def test_ideal_step_has_no_kick(self):
+        kick = loop.phase_kick(self.train(0.0), (10e-9, 40e-9), (60e-9, 95e-9), 50.2e-9)
+        self.assertAlmostEqual(kick, 0.0, delta=0.05e-12)
+
+    def test_late_and_early_kicks_keep_their_sign(self):
+        late = loop.phase_kick(self.train(5e-12), (10e-9, 40e-9), (60e-9, 95e-9), 50.2e-9)
+        early = loop.phase_kick(self.train(-12e-12), (10e-9, 40e-9), (60e-9, 95e-9), 50.2e-9)
+        self.assertAlmostEqual(late, 5e-12, delta=0.05e-12)
+        self.assertAlmostEqual(early, -12e-12, delta=0.05e-12)
+
+    def test_windows_without_edges_fail(self):
+        with self.assertRaises(BenchError):
+            loop.phase_kick(self.train(0.0), (10e-9, 40e-9), (200e-9, 300e-9), 50.2e-9)
+
+
+class LineFit(unittest.TestCase):
+
+    def test_known_line(self):
+        start, period = loop.line_fit([0, 1, 2, 3], [1e-9, 2e-9, 3e-9, 4e-9])
+        self.assertAlmostEqual(start, 1e-9, delta=1e-18)
+        self.assertAlmostEqual(period, 1e-9, delta=1e-18)
+
+    def test_two_points_fail(self):
+        with self.assertRaises(BenchError):
+            loop.line_fit([0, 1], [0.0, 1e-9])
