@@ -56,12 +56,30 @@ def ngspice(folder, name, deck, timeout_minutes=60):
         raise BenchError(f"ngspice {name} had not finished after {timeout_minutes} minutes") from None
     log = done.stdout + done.stderr
     log_path.write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-              or "timestep too small" in line.lower()]
+    failed = run_failures(log)
     if done.returncode != 0 or failed:
         raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {failed[:3]}; see {log_path}")
     return log
+
+
+def run_failures(log):
+    """Lines of an ngspice log that void its run.
+
+    An error inside a dynamic gmin attempt is forgiven only when ngspice gave that attempt up and then completed
+    true gmin stepping, since the operating point is then found afresh.
+    """
+    failed, attempt, abandoned = [], None, []
+    for line in log.splitlines():
+        lower = line.strip().lower()
+        if "starting dynamic gmin stepping" in lower:
+            attempt = []
+        elif attempt is not None and "dynamic gmin stepping failed" in lower:
+            abandoned, attempt = attempt, None
+        elif "true gmin stepping completed" in lower:
+            abandoned = []
+        elif lower.startswith(("error", "fatal")) or "simulation(s) aborted" in lower or "timestep too small" in lower:
+            (attempt if attempt is not None else failed).append(line)
+    return failed + (attempt or []) + abandoned
 
 
 def measure(*arguments):

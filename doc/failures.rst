@@ -33,6 +33,30 @@ Range lost to junction capacitance
 Top frequency limited at ss and -40 C
    At ss, -40 C and 1.71 V (a crossing run outside CI) fmax was 1.165 GHz, lower than at ss_hot, because of the ring PMOS threshold when cold. The bank unit went to 2 x 2.2 um and the current up 6%, giving 1.209 GHz there while ff_cold still reaches down to 0.628 GHz. The header stays saturated at that crossing with 33 mV to spare at full code.
 
+Bias followed the supply
+   The first bias gave 43.1, 50.7 and 58.2 uA at 1.71, 1.80 and 1.89 V (166%/V) because the triode element's gate sat on en. The element now has its own gate node, a low-threshold PMOS diode over an NMOS diode fed by a copy of the core current, with a series switch for standby (bias bench, 0.48%/V at tt).
+
+Low-threshold mirror out of saturation when hot
+   With low-threshold mirror devices the wide-swing cascode lost saturation at 125 C (-0.25 V), as the mirror's gate voltage fell to about 0.45 V. The mirror is standard-threshold and the cascodes low-threshold.
+
+Supply term left with cascodes in place
+   The mirror pair sat at 0.18 V across it, at the edge of saturation, and the cascode's drain-induced barrier lowering gave 9 to 11%/V. A narrower cascode-bias diode and 1 um cascodes brought it to 0.5%/V.
+
+Standby current rose with the supply at -40 C
+   At the standby current vn could not hold the start-up node low, so the start-up pull-down partly turned on and the current rose 44% from 1.71 to 1.89 V. The start-up pull-down was widened.
+
+Cascoded triode-gate copy out of saturation
+   At ss, -40 C and 1.71 V the cascoded copy that feeds the triode gate lost saturation (the gate reached 1.52 V). It was replaced by one long uncascoded device, whose supply term is inside the 0.48 to 0.65%/V measured.
+
+Start-up pull-up too long for the model
+   A pull-up with l = 20 um failed the kit model's parameter check at ss ("Pclm is not positive"). It stays at 8 um.
+
+Bias noise with a small core ratio
+   With m2 four times m1 the output noise was 42 pA/rtHz at 1 MHz. Sixteen times doubled the voltage across the source resistance and gave 29 pA/rtHz, which is still 2.2 times the first bias's, because the 50 uA output is a 5:1 copy of a 10 uA core. The header filter of the reworked DCO is meant to remove it.
+
+Device bypass with the new bias
+   With ngspice's device bypass on, the first-loop DCO under the new bias drifted for tens of nanoseconds and settled about 30% slow, so the lock bench read K_DCO as -1.68 MHz a code. Device bypass is off in every deck that simulates the bias.
+
 TDC and sense-amplifier flop
 ----------------------------
 
@@ -60,6 +84,38 @@ Step grown by junction capacitance
 Aperture fixture lost at ss_hot
    After the junction areas were added, the tdc bench failed at ss_hot with a measure out of interval. The first staggered run placed the data edges at a fixed time, and with the slower flop clock every flop took the new value, so no aperture was bracketed and a placeholder pushed the bisection out of the simulated window. The fixture's timing now follows the clock delay and the chain step measured in the same bench at that corner, a run with no bracketed aperture is repeated with shifted edges up to four times, and a fixture that still finds none fails the bench with its own message.
 
+Reworked DCO
+------------
+
+These failures were met while reworking the DCO. The rework is kept in the project's history and is not the netlist in ``ip/`` yet, because its bench has not completed at any corner (see ``signoff/pending``).
+
+Header in triode with a long ring
+   With the 0.3 um ring, vr reached 1.5 to 1.6 V at 1.76 GHz and the header went into triode. The ring went to minimum length with a fixed MIM load per node, which puts vr at 1.28 to 1.39 V.
+
+Output stage could not follow the ring
+   The first ckv inverter could not level-shift the 1.1 V ring swing and stuck at 1.5 GHz. It was skewed (n 3 um, p 2 um) and vr raised.
+
+Floating source fed vr
+   A source-switched DAC unit left floating kept feeding vr for tens of nanoseconds. Each arm's source now has an NMOS pull-down.
+
+Dummy gates on the header's source
+   Dummy switch gates tied to the header's source gave a 30 ps kick. They were moved to NMOS pads on vss.
+
+Shared park switch
+   The DAC switches drew their charge through the header's park switch and kicked the phase by 26 ps. The DAC has its own park switch.
+
+Carry split across two retiming edges
+   A code arriving at the local retiming edge split the 127 to 128 carry across two edges and gave one period at code 255. In the bench the fine bits come through kit flops on ckv, as the logic drives them, and the logic must keep its code changes clear of that edge.
+
+Operating point with the flops mid-rail
+   The ring's balance point left the retiming flops' outputs mid-rail, the DAC drivers drew about 0.3 A and gmin stepping ended with vdd at 1.47 V. The bench sets .ic on the ring and the flop outputs.
+
+Carry kick still 11 ps
+   The 127 to 128 carry kicked about 11 ps against 5 ps (a scratch run with ideal code sources), because arm b switches about 200 ps before arm a and the units' source charge reaches vr. Not mended yet.
+
+Bench too slow
+   The reworked DCO's bench took about 50 CPU minutes a corner under the sign-off's settings, against 15 planned, because the DCO has 200 MOSFETs with eight flops at the ckv rate and its band decks ran about six times slower there than in plain ngspice. Not mended yet.
+
 Counter
 -------
 
@@ -68,6 +124,24 @@ Miscount at tt in the fastest band
 
 Miscount at ss, 1.71 V, -40 C
    At 1.7 GHz the counter miscounted three times (a run at this crossing, outside CI). Two-high PMOS pull-ups in the flop's first half and in the carry NOR were too weak when cold, so an internal node reached only about 1 V. Those pull-ups were widened. It now counts at 1.7 GHz at this crossing and fails at 1.9 GHz.
+
+Parity flop and phase-detector bench
+------------------------------------
+
+First pd sweep over its time
+   831 ns at a 22 ps step was stopped at 30 minutes. The sweep was cut to 16 samples at a 30 ps step.
+
+Ring started from initial conditions in a slow mode
+   Starting the pd bench's ring from .ic gave periods growing from 0.7 to 4.4 ns. The ring is now parked through the operating point and released at 1 ns.
+
+Operating point of the whole front end
+   With ckv and the chain at mid-rail the full pd deck draws about 0.38 A at its operating point, vdd reads 1.42 V and ngspice falls back to gmin stepping. Nodesets did not cure it. Still open.
+
+Counter bench counted to the wrong edge
+   At ss_hot the retimer's delay exceeds ckv's low half period, and counting rises before ckr itself gave 5 false errors. The expected count is the rises before the ckv fall that made ckr.
+
+Count register margins at ss_hot
+   With ckr from the retimer netlist the count register had 7.6 ps of setup and 16.6 ps of hold in the fastest band at ss_hot (vcount bench), so its clock lands among the counter's output transitions. Not mended yet.
 
 Reference receiver, retimer and output buffer
 ---------------------------------------------
@@ -107,6 +181,27 @@ Timestep too small in the smoke deck
 
 Plan's falling-edge decoding
    The plan added the low half period to a lone falling edge. The rising edge lies one high half period before it, and the decoder uses that (``doc/design_review.rst``, findings made while building).
+
+Parked loop never left park
+   The logic is clocked by ckr alone, and a behavioural retimer that made no ckr while the DCO was parked left the sequencer stuck in park. ckr follows fref while parked, as the retimer does.
+
+TDC normalisation read 2 to 3% high
+   Eight half-period samples were too few when the phase slips a near-whole number of taps a cycle. Calibration now averages every sample of both windows through the divider (0.8% or better in the RTL benches).
+
+Band search kept the farther band
+   The comparison used the slower band's count from the previous search, because the register was written in the same cycle. It now compares the count just measured.
+
+Icarus quirks
+   In Icarus 13, $isunknown on a concatenation returned 1 for known values, so the reset test uses a reduction XOR, and declarations with initialisers inside loops of automatic functions crashed vvp.
+
+Host writes lost during reset
+   In the model, FCW writes during reset were dropped and the loop ran at the reset FCW. The model's host port waits for reset release.
+
+One small phase step could not give the bandwidth
+   A single small step was dominated by TDC and DAC quantization. The model averages 4096 steps of 0.15 UI over 32 operating points, with its noise as dither.
+
+Floor in the measured high-pass
+   A residual of about 1% in the measured 1 - H left a -38 dB floor, which inflated the mirror's jitter. Below 0.5 MHz the high-pass is continued at 40 dB a decade.
 
 Closed loop
 -----------
@@ -155,3 +250,15 @@ Received reference period drift
 
 Transistor cycles at ss_hot and ff_cold
    In the CI run the settling runs locked at all three corners, but the transistor cycles did not. At ss_hot the logic aligned on an fref edge 0.90 of a ckv period after a rise (start PHE +0.222 UI), so the bench found no sample after the step and printed locked = 0. At ff_cold the logic did not align within the 67.8 ns loop prefix and the bench stopped. The start-up constants (the extra skip of five samples and the prefix length) were set from tt runs only. They are not mended yet, and both rows stay pending.
+
+Noise estimates
+---------------
+
+Drift of one ring over a long run
+   The bottom plates of off bank bits float, so one ring drifts by about 0.2% over 1 us. The noise bench runs a kicked copy and an unkicked reference copy in one transient, and pairs their edges by index.
+
+Charge swing missed partial steps
+   Integrating a node's charge swing from one mid-edge crossing to the next skipped partial time steps (7% on the first-loop DCO). Partial steps now count.
+
+Plot numbering after op runs
+   A .noise plot's number follows the earlier op plots, so the bench read the wrong plot. It uses setplot previous.
