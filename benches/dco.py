@@ -8,9 +8,10 @@ transient at the corner's own temperature unless temp (degrees C) is given.
     fine_curve(corner, folder, band, codes, temp=None) -> [f at each fine code], in the order given
 """
 
+import re
 from pathlib import Path
 
-from common import BenchError, main, measure, figure, ngspice, note
+from common import ROOT, BenchError, main, measure, figure, ngspice, note
 
 BANDS = 32
 FINE_MAX = 255
@@ -53,6 +54,13 @@ def code_source(name, node, levels, times, vdd):
             f"x{name} {name}_in 0 0 vlogic vlogic {node} sky130_fd_sc_hd__buf_2")
 
 
+def bias_include(corner):
+    """The bias schematic, for a configuration that lists the dco alone and judges its bias as schematic."""
+    if re.search(r"^\.subckt\s+bias\s", corner.netlist.read_text(), re.M | re.I):
+        return ""
+    return f".include {ROOT / 'ip' / 'bias.spice'}"
+
+
 def deck(corner, settings, max_step_ps, data, temp=None):
     """settings: list of (band, fine, hold_ns, window_ns). Returns the deck and each setting's window (s)."""
     starts = []
@@ -73,6 +81,7 @@ def deck(corner, settings, max_step_ps, data, temp=None):
 
     text = f"""* dco testbench
 {corner.includes(kit_cells=True)}
+{bias_include(corner)}
 {temperature}
 .option method=trap
 
