@@ -13,9 +13,6 @@ module tb_band_search;
     logic [9:0] count_chosen;
     logic [9:0] count_slower;
 
-    int passed = 0;
-    int failed = 0;
-
     localparam int CycleLimit = 400;
 
     // ckv cycles counted so far, and the chain's span in ns
@@ -26,14 +23,7 @@ module tb_band_search;
 
     band_search dut (.*);
 
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     function automatic real band_ghz(input int code);
         return top_ghz / (1.0 + slope * code);
@@ -102,7 +92,7 @@ module tb_band_search;
         search(11, 0.7, 0.0935, cycles);
         check(band == 5'd0 && count_chosen < 10'd176, $sformatf("slow dco: band %0d, count %0d", band, count_chosen));
 
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("%0d passed, %0d failed", passed, failed_checks);
         $finish;
     end
 

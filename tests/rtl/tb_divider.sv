@@ -10,21 +10,11 @@ module tb_divider;
     logic [31:0] quotient;
     logic        busy;
 
-    int passed = 0;
-    int failed = 0;
-
     localparam int CycleLimit = 40;
 
     divider dut (.*);
 
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     task automatic tick();
         #4 ckr = 1'b1;
@@ -58,7 +48,7 @@ module tb_divider;
         divide(32'd7, 24'd9);
         divide(32'd123_456_789, 24'd1);
         divide(32'd3_000_000_000, 24'd12_345);
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("%0d passed, %0d failed", passed, failed_checks);
         $finish;
     end
 

@@ -13,19 +13,9 @@ module tb_lock_detect;
     logic        locked;
     logic        lost;
 
-    int passed = 0;
-    int failed = 0;
-
     lock_detect dut (.*);
 
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     task automatic tick();
         #4 ckr = 1'b1;
@@ -166,7 +156,7 @@ module tb_lock_detect;
         end
         check(lost_at == 4, $sformatf("loss of lock on missing PHE cycle %0d, expected 4", lost_at));
 
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("%0d passed, %0d failed", passed, failed_checks);
         $finish;
     end
 

@@ -16,19 +16,9 @@ module tb_loop_filter;
     logic [15:0] integral_status;
     logic        saturated;
 
-    int passed = 0;
-    int failed = 0;
-
     loop_filter dut (.*);
 
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     task automatic tick();
         #4 ckr = 1'b1;
@@ -100,7 +90,7 @@ module tb_loop_filter;
               $sformatf("band step left integral %.2f and fine %0d", integral_codes(), fine));
         hold = 1'b0;
 
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("%0d passed, %0d failed", passed, failed_checks);
         $finish;
     end
 

@@ -25,13 +25,12 @@ module tb_override;
     logic        parity;
     logic [3:0]  cnt;
 
-    int passed = 0;
-    int failed_checks = 0;
-
     localparam int Fcw = 10;
     localparam int Band = 8;
     localparam int SampleLimit = 200;
     localparam int ReferenceLimit = 20000;
+
+    `include "checks.svh"
 
     amphora_logic dut (.*);
     frontend_model frontend (.band, .fine, .park, .ckr, .tdc_q, .parity, .cnt);
@@ -44,14 +43,6 @@ module tb_override;
         $finish;
     end
 
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed_checks++;
-            $display("FAIL %s", what);
-        end
-    endtask
 
     task automatic write_register(input logic [4:0] address, input logic [15:0] data);
         host_address = address;

@@ -28,9 +28,6 @@ module tb_phase_detector;
     logic        aligned;
     logic        tracking;
 
-    int passed = 0;
-    int failed = 0;
-
     // 24 steps a period, 9.5 high and 14.5 low
     localparam real Step = 1.0 / 24.0;
 
@@ -46,14 +43,7 @@ module tb_phase_detector;
         .count_at_fref, .phe, .phe_valid, .aligned, .tracking
     );
 
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     function automatic logic [31:0] rise_at(input int tap);
         return 32'((64'd1 << (tap + 1)) - 1);
@@ -169,7 +159,7 @@ module tb_phase_detector;
         present(32'hffff_ffff, 0, 1'b0);
         check(!phe_valid, "PHE from a code with no edge");
 
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("%0d passed, %0d failed", passed, failed_checks);
         $finish;
     end
 

@@ -23,19 +23,9 @@ module tb_reset;
     logic        locked;
     logic        failed;
 
-    int passed = 0;
-    int failed_checks = 0;
-
     amphora_logic dut (.*);
 
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed_checks++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     task automatic check_known(input string when);
         check((^{host_read_data, band, fine, park, bypass, bias_en, tdc_en, refrx_low, wide, open_at, locked,

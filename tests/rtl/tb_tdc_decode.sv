@@ -16,19 +16,9 @@ module tb_tdc_decode;
     logic        phase_valid;
     logic        near_rise;
 
-    int passed = 0;
-    int failed = 0;
-
     tdc_decode dut (.*);
 
-    task automatic check(input bit condition, input string what);
-        if (condition) begin
-            passed++;
-        end else begin
-            failed++;
-            $display("FAIL %s", what);
-        end
-    endtask
+    `include "checks.svh"
 
     // ckv high on taps 0 to tap, low before
     function automatic logic [31:0] rise_at(input int tap);
@@ -115,7 +105,7 @@ module tb_tdc_decode;
         decode(rise_at(5));
         check(!near_rise, "rise 5.5 steps old near a rise before calibration");
 
-        $display("%0d passed, %0d failed", passed, failed);
+        $display("%0d passed, %0d failed", passed, failed_checks);
         $finish;
     end
 
