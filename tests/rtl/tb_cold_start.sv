@@ -3,28 +3,7 @@
 `include "frontend_model.svh"
 
 module tb_cold_start;
-
-    logic        rstb = 1'b0;
-    logic [4:0]  host_address = '0;
-    logic [15:0] host_data = '0;
-    logic        host_write = 1'b0;
-    logic [15:0] host_read_data;
-    logic [4:0]  band;
-    logic [7:0]  fine;
-    logic        park;
-    logic        bypass;
-    logic        bias_en;
-    logic        tdc_en;
-    logic        refrx_low;
-    logic        wide;
-    logic [3:0]  open_at;
-    logic        locked;
-    logic        failed;
-    logic        ckr;
-    logic [31:0] tdc_q;
-    logic        parity;
-    logic [3:0]  cnt;
-
+    `include "logic_signals.svh"
     localparam int CycleLimit = 2000;
     localparam int DriftCycles = 2000;
     localparam real DriftPerCycle = 50.0e-6;
