@@ -24,7 +24,8 @@ WINDOW_CYCLES = 10
 TRANSISTOR_CYCLES = 10
 RUN_CYCLES = 16
 SPUR_CYCLES = 6
-PILOT_CYCLES = 4
+# the logic aligns once two count increments equal FCW and a code has an edge, about the fifth sample
+PILOT_CYCLES = 7
 PILOT_ATTEMPTS = 3
 PILOT_TOLERANCE_UI = 0.02
 FIRST_FREF = 2.5e-9
