@@ -187,6 +187,8 @@ def pilot(corner, fit, libraries, error=START_ERROR_UI, attempts=PILOT_ATTEMPTS)
     """
     stop = stop_after(1 / REF_HZ, PILOT_CYCLES)
     phase, cpu = 0.0, 0.0
+    # PHE is read in TDC steps, so half a step is as close as a start can be told apart
+    tolerance = max(PILOT_TOLERANCE_UI, 0.5 * fit.step_ui)
     for attempt in range(attempts):
         data, rows, fref, minutes = run(corner, "lock_pilot",
                                         settling_deck(corner, fit, libraries, phase, stop, "lock_pilot"))
@@ -197,10 +199,10 @@ def pilot(corner, fit, libraries, error=START_ERROR_UI, attempts=PILOT_ATTEMPTS)
         note(f"pilot run lock_pilot {attempt + 1}: start phase {phase % 1:.4f}, first aligned PHE "
              f"{first[0]['phe']:+.4f} UI, {minutes:.2f} CPU minutes")
         miss = first[0]["phe"] - error
-        if abs(miss) <= PILOT_TOLERANCE_UI:
+        if abs(miss) <= tolerance:
             return phase, receiver_delay(fref), fref[0], cpu
         phase += miss
-    raise BenchError(f"the pilot runs did not bring the first PHE within {PILOT_TOLERANCE_UI} UI of {error} UI "
+    raise BenchError(f"the pilot runs did not bring the first PHE within {tolerance:.4f} UI of {error} UI "
                      f"in {attempts} attempts (last {first[0]['phe']:+.4f} UI)")
 
 
@@ -515,7 +517,9 @@ def model_run(corner, presets, start_phe, step_index, cycles, params):
     if abs(start_phe) < 1e-4:
         start_phe = 1e-4
     common_arguments = ["lock", params, "--fcw", FCW, "--cycles", cycles + 40, *writes, "--start-phe", start_phe]
+    # PHE is read back through the host port one reference cycle after its sample, so each run is shifted by one
     plain, plain_cpu = model_cycles(loop.run_model(common_arguments))
+    plain = plain[1:]
     aligned = next((index for index, value in enumerate(plain) if value != 0.0), None)
     if aligned is None:
         raise BenchError("the model did not align in its lock run")
@@ -524,7 +528,7 @@ def model_run(corner, presets, start_phe, step_index, cycles, params):
     text = loop.run_model(common_arguments + ["--step-ui", -STEP_UI, "--step-cycle", aligned + step_index])
     (corner.folder / "lock_model.log").write_text(text)
     phe, cpu = model_cycles(text)
-    return phe[aligned:aligned + cycles], plain_cpu + cpu
+    return phe[1:][aligned:aligned + cycles], plain_cpu + cpu
 
 
 def model_writes(presets):
@@ -539,6 +543,22 @@ def model_cycles_arguments(params, presets):
     """The model's lock run over the settling run's cycles, from its start error, for the CPU comparison."""
     return ["lock", params, "--fcw", FCW, "--cycles", SETTLE_CYCLES, *model_writes(presets),
             "--start-phe", START_ERROR_UI]
+
+
+def model_comparison(corner, fit, data, checked, step_index, presets, periods, settle_cpu):
+    """model_error_pct and the CPU ratio against the settling run, from the model run from the same start."""
+    delay = retimer_delay(data, corner)
+    settle_time = loop.dac_settle(data, corner, checked[step_index]["time"], *periods)
+    params = corner.folder / "lock_model.params"
+    params.write_text(model_params(corner, fit, delay, settle_time))
+    model_phe, _ = model_run(corner, presets, checked[0]["phe"], step_index, TRANSISTOR_CYCLES, params)
+    figure("model_error_pct", response_error([row["phe"] for row in checked], model_phe, step_index, STEP_UI))
+    note(f"model_error_pct: lock_model.log against lock_cycles, model with this bench's block measurements "
+         f"(retimer delay {delay * 1e12:.0f} ps and dac settling {settle_time * 1e12:.0f} ps from lock_cycles), "
+         f"PHE {' '.join(f'{value:+.3f}' for value in model_phe)}")
+    _, model_settle_cpu = model_cycles(loop.run_model(model_cycles_arguments(params, presets)))
+    figure("model_settle_cpu_seconds", model_settle_cpu, 3)
+    figure("ngspice_over_model_cpu", settle_cpu * 60 / max(model_settle_cpu, 1e-3), 3)
 
 
 def step_periods(data, corner, track, step_index):
@@ -590,24 +610,12 @@ def body(corner):
     figure("settle_cpu_minutes", settle_cpu, 3)
     figure("cycles_cpu_minutes", cycles_cpu, 3)
 
-    # the model from the same start and step, with this bench's own block measurements
-    delay = retimer_delay(data, corner)
-    settle_time = loop.dac_settle(data, corner, checked[step_index]["time"], period_before, period_after)
-    params = folder / "lock_model.params"
-    params.write_text(model_params(corner, fit, delay, settle_time))
-    model_phe, model_cpu = model_run(corner, presets, track[0]["phe"], step_index, TRANSISTOR_CYCLES, params)
-    figure("model_error_pct", response_error([row["phe"] for row in checked], model_phe, step_index, STEP_UI))
-    note(f"model_error_pct: lock_model.log against lock_cycles, model with this bench's block measurements "
-         f"(retimer delay {delay * 1e12:.0f} ps and dac settling {settle_time * 1e12:.0f} ps from lock_cycles), "
-         f"PHE {' '.join(f'{value:+.3f}' for value in model_phe)}")
-    _, model_settle_cpu = model_cycles(loop.run_model(model_cycles_arguments(params, presets)))
-    figure("model_settle_cpu_seconds", model_settle_cpu, 3)
-    figure("ngspice_over_model_cpu", settle_cpu * 60 / max(model_settle_cpu, 1e-3), 3)
     note(f"settle_locked: settling run lock_settle, schematic, {corner.name}, behavioural dco and vcount, "
          f"{SETTLE_CYCLES} reference cycles from a {START_ERROR_UI} UI phase error")
     note(f"transistor_checks: transistor cycles lock_cycles, schematic, {corner.name}, every block on transistors, "
          f"the first {TRANSISTOR_CYCLES} samples with a {STEP_UI} UI step before the second; start_phe_ui is "
          f"the first sample")
+    report_model(corner, fit, data, checked, step_index, presets, (period_before, period_after), settle_cpu)
     if not locked:
         note("spur and power are read only from a locked run, so neither is printed")
         return
@@ -633,6 +641,14 @@ def body(corner):
          f"({spur_from * 1e9:.3f} to {end * 1e9:.3f} ns), schematic, {corner.name}")
     note(f"power_mw: ip supply in lock_cycles over {RUN_CYCLES} whole reference periods from the aligned sample, "
          f"schematic, {corner.name}; logic_buffer_mw: the kit buffers' own supply over the same periods")
+
+
+def report_model(corner, fit, data, checked, step_index, presets, periods, settle_cpu):
+    # a failed comparison leaves model_error_pct unprinted, so its row fails, and keeps the lock figures
+    try:
+        model_comparison(corner, fit, data, checked, step_index, presets, periods, settle_cpu)
+    except BenchError as error:
+        note(f"model comparison failed: {error}")
 
 
 if __name__ == "__main__":

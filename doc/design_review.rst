@@ -146,3 +146,211 @@ Findings made while building
      - serious
      - Not mended yet. The window of the rule must cover the measured disagreement at every corner, or the retimer's decision point must move to tap 0's.
      - ``make lock-full`` at tt (recorded in the README). The lock bench reaches lock from the quarter-period side and does not cross the falling edge.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed after it landed, from its netlists, logic, benches and results, with a fixture of the retimer and TDC across a ckv fall and simulations of the DCO and bias for pushing, carry steps and header noise. Corner figures that were scaled rather than simulated are marked so in the failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The retimer and TDC tap 0 judge a ckv fall at different times.
+     - At tt they disagree over 90 to 152 ps (2.1 to 3.6 taps) against the two taps of the continuity rule. PHE reads +1 UI, the fine code jumps about 36 codes, and the 50-cycle whole-transistor lock at tt never locks.
+     - serious
+     - A 33rd sense-amplifier flop on the TDC's fref tree samples the counter's running LSB (parity). The count at fref is whichever of N and N - 1 has that LSB, and near a ckv rise tap 0 decides.
+     - The parity flop and the parity rule are built (``ip/tdc.spice``, ``rtl/phase_detector.sv``). RTL bench ``tb_override`` misreads by 1 to 2 UI with the parity rule or the tap-0 rule removed, and not with both. The pd bench (row phase_detector_misreads) still shows misreads and is pending, and ``make lock-full`` has not been rerun.
+   * - R2
+     - The continuity rule and the alignment can lock a misread in.
+     - A start or wake with epsilon near 0.45 (9 to 15% of start phases at tt) is read +1 UI, alignment puts that UI into PHR, and the loop slips once epsilon falls below the fall.
+     - serious
+     - Parity decides without history. Alignment waits for two count increments equal to FCW and a code with an edge inside the chain.
+     - RTL bench ``tb_override``: 36 random start phases with no PHE step of 0.5 UI or more after alignment. ``tests/cases/pd`` keeps the pd bench's codes for replay.
+   * - R3
+     - The lock bench's start-up was tuned at tt.
+     - At ss_hot the logic aligned 0.90 of a period after a rise (start PHE +0.222 UI). At ff_cold it did not align inside the 67.8 ns prefix.
+     - serious
+     - The prefix runs to a cap of reference cycles and the first aligned sample is taken from the trace. The reference is placed by the epsilon that the TDC read at alignment, not by the node phase.
+     - The lock bench at every corner (rows lock_typical and lock_every_corner).
+   * - R4
+     - The lock verdict can read 1 without lock.
+     - The recorded misread sequence (-0.028, +0.172, 0.05, -0.25, +0.75, -0.80 UI with counts +10) passed both transistor checks. Ten samples with no edge passed the settling window. Spur and power were printed where locked was 0, and a flat phase read -200 dBc and passed.
+     - serious
+     - The verdict needs a start inside the window, no sample-to-sample jump over 0.5 UI, a code with an edge in every sample, PHE back inside the window after the step, a fine code and a ckv period that both move the way that cuts the error, and a converged pilot. Spur and power are read only from a locked run. The spur measurement refuses a flat phase.
+     - ``tests/bench/test_lock.py`` feeds the recorded sequences and must give a fault. ``measure_test`` checks that a flat phase fails.
+   * - R5
+     - The fine DAC kicks the phase on a falling carry.
+     - 128 to 127 through kit buffers gave one period 65 ps short, -78 ps net at tt and -108 ps at ss_hot. Off units' drains floated to 1.79 V.
+     - serious
+     - No floating drain, the fine bits retimed on a local ckv edge, and a driver for each bit.
+     - Not mended in the landed DCO: the loop bench reads -76 ps at 128 to 127 at tt. The reworked DCO, kept in the history and listed in ``signoff/pending`` (dco_rework), gave about 11 ps. The model's logic bench checks that a -5 ps kick at code 128 makes no limit cycle.
+   * - R6
+     - The DCO follows the supply.
+     - The bias gave 43.1, 50.7 and 58.2 uA at 1.71, 1.80 and 1.89 V (166%/V), and the DCO moved 137%/V.
+     - serious
+     - The triode element's gate is on an internal node that does not follow the supply, with cascoded mirror and sink.
+     - Bias mended: bias bench 0.48 to 0.65%/V at every corner and both crossings (row bias_supply). The DCO's own pushing is printed by the loop bench and stays pending with the DCO rework.
+   * - R7
+     - The bias and header mirror set the jitter.
+     - .noise of the header current gave -78.4 dBc/Hz at 1 MHz and 16.9 ps of an 18.2 ps rss against 12 ps.
+     - serious
+     - An RC low-pass on the header gate at 100 kHz or below, bypassed during wake and band search.
+     - Not mended in the landed DCO, which has no header filter, so the mirror's share is 12.7 ps of the 14.3 ps jitter estimate at tt (loop bench). The filter is in the reworked DCO (pending, dco_rework).
+   * - R8
+     - The loop delay and stale gains move the bandwidth out.
+     - ckr 0.5 ns after fref and 1.5 ckv periods of DAC settling give 7.77 MHz, and 8.96 MHz at +10% gain. Reset gains give about 4 MHz at ss_hot.
+     - serious
+     - alpha is set from the measured loop delay (7/32 first), and K_DCO and the TDC normalisation are calibrated at the band and FCW in use.
+     - alpha = 7/32 and calibration at the band and FCW in use (``rtl/loop_filter.sv``, ``rtl/calibration.sv``). Bandwidth and peaking rows at every corner and FCW 7 and 11 (loop bench), and the logic bench's case with K_DCO misread by 10% (5.93 to 8.40 MHz).
+   * - R9
+     - Relock at ss_hot crosses the misread window.
+     - 406 ppm/C over 20 C is 0.081 UI a cycle at FCW 10, and PHE spends 19 cycles between -0.2 and -0.33 UI.
+     - serious
+     - The parity detector of R1.
+     - The parity detector of R1. Model relock waits for standby (pending).
+   * - R10
+     - Block benches that no row uses never run in CI.
+     - vcount, refrx, retimer and outbuf gated nothing. vcount tested ss_hot at 1.25 GHz, below its 1.261 GHz band.
+     - serious
+     - Each block bench's error counts and margins are rows of the project's own configuration, and frequencies and steps are simulated at run time.
+     - Rows of the project's own configuration on the vcount, retimer, refrx, outbuf, bias and pd benches, at every corner. The installed sign-off's goals see only row figures, so rows are used.
+   * - R11
+     - The counter's hold margin was optimistic.
+     - The vcount bench placed ckr 80 to 150 ps after the fall at 50% duty. The retimer makes it 310 to 345 ps, which leaves about 51 ps of hold at 1.75 GHz.
+     - serious
+     - ckr comes from the retimer netlist, with the DCO's duty.
+     - vcount bench with ckr from the retimer netlist, in the fastest band at every corner (rows counter_setup and counter_hold).
+   * - R12
+     - Wire and next-stage loads were missing.
+     - The retimer, flop, output buffer and bias had no wire capacitance, and ckv was a lumped 40 fF, so the DCO ran 3.5 to 4 MHz faster in the loop than on its bench.
+     - serious
+     - Wire estimates in every block, and the real next stages on ckv and fref in the dco and refrx benches.
+     - Wire loads added to the retimer, flop, output buffer, TDC and counter. The dco bench still loads ckv with a lumped capacitor, since its next stages were added only in the reworked DCO's bench (pending, dco_rework).
+   * - R13
+     - The behavioural counter was not fitted at the corner.
+     - Its delays were 80, 90 and 60 ps at every corner.
+     - minor
+     - Fit them from the vcount bench at the corner.
+     - Not done: the stand-in keeps fixed delays (pending, behavioural_counter_fit).
+   * - R14
+     - The TDC decode had gaps.
+     - No bubble suppression near tap 0, a high half period reset to 50% duty against 37 to 39%, and no edge in band search at ss_hot's slowest band.
+     - minor
+     - Bubble suppression, the duty calibrated before use, and band search that handles a code with no edge.
+     - RTL benches ``tb_tdc_decode``, ``tb_band_search`` and ``tb_cold_start``: bubble suppression, half periods from calibration, a code with no edge in band search.
+   * - R15
+     - Measurement code in the bench scripts was untested.
+     - Writing max for min in the overlap measurement changed a binding row and nothing failed. rtl-test passed a bench that printed "0 passed, 0 failed".
+     - minor
+     - Tests with unequal values in both orders. rtl-test needs passed checks and has a cycle limit.
+     - ``tests/bench`` (Python unittest, run by ``make test``) tests the benches' measurements with unequal values in both orders and with missing or garbled inputs. ``rtl-test`` fails a bench with no passed check, and its benches stop at a cycle count.
+   * - R16
+     - One crossing was never run.
+     - Passives against transistors: a poly resistor sets the bias current and MIM capacitors set the bands.
+     - minor
+     - Run the dco, bias and tdc benches at it.
+     - The bias bench ran at both crossings (bias_ua 45.2 and 50.5 uA, headroom 50.5 and 63.8 mV). The dco and tdc benches ran at the crossings in the first loop only, and not again on this round's blocks (pending, crossings).
+
+Review of the changed plan
+--------------------------
+
+The fixes above were reviewed by hand calculation before design work (the z-domain loop and its difference equation, square-law bias points).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - Moving the triode gate to vn or vp loses the temperature compensation or keeps the supply dependence.
+     - On vn the element copies m1 (no operating point, or +3,800 ppm/C, so relock at ff_cold and FCW 11 takes about 2.7 us). On vp it follows vdd and is off at ss, -40 C and 1.71 V.
+     - serious
+     - A dedicated gate node that does not follow the supply, and a separate standby switch.
+     - Bias bench at every corner and both crossings: 234 to 483 ppm/C over -40 to 125 C, 0.48 to 0.65%/V, start from a 1 us ramp in 1.007 to 1.019 us (rows bias_supply and bias_start).
+   * - C2
+     - The cascodes did not fit at 1.71 V.
+     - The output sink's Vdsat was 0.53 to 0.70 V against 0.71 to 0.75 V at ibias, and the PMOS mirror's branch was 0.16 V short at ss and -40 C.
+     - serious
+     - A four times wider mirror, and a sink from a low-overdrive diode with a wide-swing cascode.
+     - Bias bench: the smallest Vds - Vdsat is 50.5 mV (ss_hot and the ss crossing), 63.8 mV (ff_cold) and 93.8 mV (tt) (row bias_headroom).
+   * - C3
+     - A passive dump node cannot follow vr.
+     - vr rises about 0.15 V over the fine range while a passive sink falls, so the offset spans at least 0.22 V, about 13 ps of kick at a 127 to 128 carry.
+     - serious
+     - The switch at the unit's source, or an active follower within 30 mV, and the fine bits retimed on a local ckv edge.
+     - Not in the landed DCO (pending, dco_rework).
+   * - C4
+     - An RC filter sized on the gate alone adds noise, kicks at the bypass and couples vr.
+     - 612 kohm with 2.6 pF gives 4.6 ps of its own noise, the bypass's 1 fC is a 150 ps peak at FCW 7, and calibration reads K_DCO 5.5% low.
+     - serious
+     - At least 14 pF of PMOS from the gate to vdd, a half-size dummy on the bypass, and the bypass opened 0.5 us before the relock deadline.
+     - Not in the landed DCO (pending, dco_rework).
+   * - C5
+     - The parity flop stalls on a skewed pair, and the LSB is slower than planned.
+     - At ss_hot the LSB lands 318 to 343 ps after a ckv rise and q0 and qb0 are 125 to 165 ps apart, so with both low the flop made no decision within 818 ps.
+     - serious
+     - The LSB reaches the parity flop as a pair that crosses at mid-rail, on a leaf timed like tap 0's.
+     - The pair is built inside the TDC and the parity leaf is timed like tap 0's (tdc bench: within 0.26 ps). The pd bench reads a gap of 2.35 taps at tt and 0.87 taps at ss_hot near 1 GHz, and a slowest parity decision of 1.2 to 1.7 ns, which stay open with the pd row.
+
+Findings made while building the repairs
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - The plan's gate stack for the triode element does not fit with a standard PMOS diode.
+     - A standard PMOS diode's gate sits 1.1 to 1.3 V below vdd, which leaves the NMOS diode under it no headroom at ss, -40 C and 1.71 V.
+     - minor
+     - A low-threshold PMOS diode in its own well.
+     - Bias bench headroom at every corner and both crossings (row bias_headroom).
+   * - B2
+     - The bias's output noise rose with its supply independence.
+     - The 50 uA output is a 5:1 copy of a 10 uA core, so ibias carries 28.8 pA/rtHz at 1 MHz, 2.2 times the first bias's, and the unfiltered first-loop header passes it to the ring (12.7 ps of jitter at tt).
+     - serious
+     - The header filter of the reworked DCO. A lower mirror ratio was not taken, because the bias would then exceed its 0.2 mW budget.
+     - Loop bench jitter by source at tt (row jitter, pending with dco_rework).
+   * - B3
+     - The count register's margins at ss_hot are thin once ckr comes from the retimer.
+     - In the fastest band at ss_hot the vcount bench gave 7.6 ps of setup and 16.6 ps of hold.
+     - serious
+     - None yet. The margins are positive, and the register's clocking must be reworked before the band range grows.
+     - Rows counter_setup and counter_hold at every corner.
+   * - B4
+     - Codes from the logic can reach the DCO's local retiming edge.
+     - With the fine bits retimed on a ckv rise inside the reworked DCO, codes arrive about 750 ps after a ckv fall at tt, which at 0.7 GHz is within about 40 ps of the retiming edge, and a carry split across two edges gave one period at code 255.
+     - serious
+     - The bits pass through flops on ckv ahead of the DCO in its bench. The logic or the integration must keep code changes clear of the retiming edge before the reworked DCO lands.
+     - Listed with the DCO rework in ``signoff/pending``.
+   * - B5
+     - The reworked DCO's fine steps settle slowly through the header gate.
+     - vr couples into the filtered gate through the header's gate-drain capacitance, leaving about 5% of each fine step as a tail of 50 ns with the bypass closed and 2.4 us with it open, so K_DCO read soon after a step is low.
+     - serious
+     - None yet. Calibration must read K_DCO after the tail, or the header's Cgd must be shielded.
+     - Listed with the DCO rework in ``signoff/pending``.
+   * - B6
+     - A current-starved ring upconverts its flicker strongly.
+     - The ring's impulse sensitivity has a dc part of about 0.65 of its rms (noise bench at tt), because kicked charge returns to vr, and a minimum-length ring raised the flicker corner from 0.6 to 2.4 MHz.
+     - minor
+     - The landed ring keeps twice the minimum length.
+     - Noise bench at tt (ring_flicker_corner_hz), inside the loop bench's jitter by source.

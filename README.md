@@ -49,15 +49,66 @@ The other block benches, at tt (schematic): the counter's count register has 192
 | reference receiver | `ip/refrx.spice` | MIM-coupled self-biased inverter and squaring inverters, with a small standby receiver selected by `low` |
 | sense-amplifier flop | `ip/saff.spice` | StrongARM latch and NAND SR latch, shared by the TDC and the retimer |
 | retimer | `ip/retimer.spice` | samples fref on the ckv falling edge to make ckr; while parked, ckr follows fref and the changeover happens only while both inputs are low |
-| TDC | `ip/tdc.spice` | 32-stage pseudo-differential inverter chain, opened by `tdc_open`, sampled by 32 sense-amplifier flops on fref |
-| variable-phase counter | `ip/vcount.spice` | 4-bit synchronous TSPC counter on ckv, count register on ckr, `tdc_open` window from `open_at` or `wide` |
-| DCO | `ip/dco.spice` | three-stage inverter ring with a PMOS header mirroring ibias, 8-bit binary PMOS current DAC, 5-bit binary MIM bank on each node, `park` |
-| bias | `ip/bias.spice` | beta multiplier with a poly resistor and a triode element for temperature compensation, start-up branch, low-current state |
+| TDC | `ip/tdc.spice` | 32-stage pseudo-differential inverter chain, opened by `tdc_open`, sampled by 32 sense-amplifier flops on fref; a 33rd flop on a leaf timed like tap 0's samples the counter's running LSB, brought as a pair that crosses at mid-rail, and gives `parity` |
+| variable-phase counter | `ip/vcount.spice` | 4-bit synchronous TSPC counter on ckv, count register on ckr, `tdc_open` window from `open_at` or `wide`, running LSB `lsb` |
+| DCO | `ip/dco.spice` | three-stage inverter ring with a PMOS header mirroring ibias, 8-bit binary PMOS current DAC, 5-bit binary MIM bank on each node, `park` (the first loop's netlist, see Open items) |
+| bias | `ip/bias.spice` | beta multiplier with a poly resistor, a triode element on its own gate node for temperature compensation, cascoded mirror, wide-swing output sink, start-up branch and a switched low-current state |
 | output buffer | `ip/outbuf.spice` | tapered inverter chain into 0.5 pF |
-| logic | `rtl/*.sv` | TDC decoding, phase detector, PI loop filter, register block; `rtl/cosim_top.sv` wraps it for d_cosim |
+| logic | `rtl/*.sv` | TDC decoding, parity phase detector, PI loop filter, sequencer, band search, calibration, lock detection, register block; `rtl/cosim_top.sv` wraps it for d_cosim |
+| model | `model/` | event-driven C++17 simulator around the Verilated logic |
 | measurements | `src/measure/` | frequency, edges, phase, reference spur, DNL, power and duty from ngspice `wrdata` files |
 
-The logic captures the TDC code and the count together on the falling edge of ckr, and registers the DCO codes on the next rising edge. The register map is in `rtl/regs.sv`.
+## Logic
+
+The logic is clocked by ckr alone. It captures the TDC code, the parity bit and the count together on the falling edge of ckr, and registers the DCO codes on the next rising edge. The count at fref is whichever of the registered count N and N - 1 has the LSB that the parity flop read, and near a ckv rise tap 0's level decides. Alignment waits for two count increments equal to FCW and a code with an edge inside the chain, and sets only the integer part of PHR.
+
+After reset the sequencer settles the bias, searches the 32 bands in binary order with the TDC window held wide, releases the header bypass, calibrates K_DCO from a step of 32 codes each way and the two ckv half periods in TDC steps at the band and FCW in use, and then acquires. The PI filter has alpha = 7/32 and rho = 1/128, both scaled by the calibrated f_R / K_DCO. Lock is declared after 32 cycles inside the larger of 0.05 UI and two TDC steps. Loss of lock needs four cycles outside 0.25 UI, a rule held off for 1 us after acquisition, or a saturated integrator at once. In lock the band steps by one when the fine code nears an end. Override mode skips band search and calibration and starts acquisition from preset codes and gains, which the transistor lock bench uses. A register map follows (address in the host port's 5 bits).
+
+| address | name | access | reset | bits | meaning |
+|---|---|---|---|---|---|
+| 0 | fcw | read/write | 10 | 3:0 | frequency command word, 7 to 11 |
+| 1 | mode | read/write | 0x0001 | 3:0 | bit 0 run, bit 1 override, bit 2 standby and bit 3 wake (reserved, no effect yet) |
+| 2 | override_band | read/write | 16 | 4:0 | band used in override mode |
+| 3 | preset_fine | read/write | 128 | 7:0 | fine code held until alignment in override mode |
+| 4 | preset_integral | read/write | 0 | 15:0 | integrator start in override mode, fine LSBs, signed Q8.8 |
+| 5 | override_dco_gain | read/write | 0 | 15:0 | f_R / K_DCO in fine LSBs per UI a reference cycle, Q9.7 |
+| 6 | override_tdc_norm | read/write | 0 | 15:0 | TDC step over the ckv period, Q0.16 |
+| 7 | override_high_half | read/write | 0 | 9:0 | ckv high half period in TDC steps, Q6.4 |
+| 8 | override_low_half | read/write | 0 | 9:0 | ckv low half period in TDC steps, Q6.4 |
+| 9 | phase_offset | read/write | 1024 | 11:0 | fractional part of PHR, UI in Q0.12 |
+| 10 | open_lead | read/write | 3 | 3:0 | ckv cycles between the window opening and the count the logic expects at fref |
+| 11 | start_skip | read/write | 0 | 3:0 | reference cycles after acquisition starts before alignment may happen |
+| 16 | status | read | | 6:0 | bit 0 locked, 1 failed, 2 tracking, 3 saturated, 4 no edge in the last code, 5 calibrated, 6 override gains written |
+| 17 | state | read | 0 | 3:0 | sequencer state: 0 idle, 1 bias settle, 2 band search, 3 bypass release, 4 calibration, 5 acquisition, 6 lock, 7 failed, 8 restart |
+| 18 | phe | read | 0 | 15:0 | last valid PHE, UI in signed Q4.12 |
+| 19 | fine | read | 128 | 7:0 | fine code |
+| 20 | integral | read | 0 | 15:0 | integrator, fine LSBs in signed Q8.8 |
+| 21 | band | read | 16 | 4:0 | band in use |
+| 22 | measured_dco_gain | read | 0 | 15:0 | f_R / K_DCO from calibration, Q9.7 |
+| 23 | measured_tdc_norm | read | 0 | 15:0 | TDC step over the ckv period from calibration, Q0.16 |
+| 24 | measured_high_half | read | 0 | 9:0 | ckv high half period from calibration, TDC steps in Q6.4 |
+| 25 | measured_low_half | read | 0 | 9:0 | ckv low half period from calibration, TDC steps in Q6.4 |
+| 26 | measured_period | read | 0 | 10:0 | ckv period from calibration, TDC steps in Q7.4 |
+
+## Model
+
+`build/bin/amphora_model` runs the Verilated logic against event-driven blocks: reference edges with an optional phase step, ckv edges from the band table and the fine code with quantization and phase noise by source, the counter and its register, the retimer's delay, the TDC as a quantizer of its measured step that sees both ckv edges, and the DAC's settling delay. It reads one parameter file, which the loop bench writes from the block benches at its corner, and stops on a missing, unknown or garbled line. `figures` gives the bandwidth and peaking at FCW 7 and 11 from the averaged response to small reference phase steps, the cold start, and the jitter by source, each source's phase noise shaped by the measured closed-loop response and integrated from 10 kHz to 50 MHz. `lock` runs from a given start and phase step for the lock bench's comparison, and `bench` is the logic's self-checking bench.
+
+## Benches
+
+| bench | runs | figures |
+|---|---|---|
+| dco | band table, fine-code gain and temperature coefficient | fmin_ghz, fmax_ghz, overlap_pct, kdco_mhz, tc_ppm_per_c, power_mw |
+| tdc | tap crossing times of one ckv edge shifted by each flop's aperture offset, 16 mismatch samples | dnl_lsb, step_ps |
+| bias | operating points over temperature and supply, a 1 us supply ramp, `.noise` of ibias | bias_ua, bias_pct_per_v, bias_ppm_per_c, headroom_mv, startup_us, wake_us, standby_ua, ibias_noise_pa_1mhz |
+| vcount, retimer, refrx, outbuf | each block with its real neighbours | count_errors, setup_margin_ps, hold_margin_ps, retime_errors, runt_pulses, duty_error_pct, edge_ps |
+| pd | receiver, retimer, TDC and counter on transistors with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, codes decoded by the logic (`benches/pd_replay.sv`) | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps |
+| noise | ring impulse sensitivity from small charge kicks, device noise from `.noise` at frozen bias points, header current noise, receiver edge jitter | ring_pn_dbc_1mhz, mirror_pn_dbc_1mhz, refrx_jitter_fs and their corners |
+| loop | the dco, tdc, retimer and noise measurements at the corner, then the model | bw_fcw7_mhz, bw_fcw11_mhz, peaking_fcw7_db, peaking_fcw11_db, coldstart_us, jitter_ps and jitter by source |
+| lock | a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 40 cycles from 0.3 UI), then every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start | locked, ref_spur_dbc, power_mw, model_error_pct |
+| logic | the model's self-checking bench of the logic and the Icarus reset test | failures, unknown_outputs |
+
+Block benches that no specification row names are judged by rows of the project's own configuration (`signoff/amphora_tick.toml`), because a `[[goal]]` in the installed sign-off sees only row figures and does not make a bench run.
 
 ## Tools
 
@@ -67,7 +118,7 @@ The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
 
 ## Use
 
-Run the tests (measurement tool, RTL lint and unit benches, co-simulation check):
+Run the tests (measurement tool, the benches' measurement code, RTL lint and unit benches, co-simulation check, model tests):
 
 ```
 make test
@@ -79,7 +130,7 @@ Run the lock bench at the typical corner:
 make lock
 ```
 
-`make lock-full` runs the 50-cycle whole-transistor lock at tt, which is too long for CI. `make signoff` runs the whole sign-off, and `make plots` then redraws `doc/plots/dco_bands.png` (band ranges at the three corners) and `doc/plots/lock_tt.png` (PHE and fine code of the lock bench at tt) from its run folders. The committed plots were drawn this way from the CI run whose figures are in the table above. `.ci/run` does all of the set-up, the tests and the sign-off of every configuration in `signoff/`.
+`make lock-full` runs the 50-cycle whole-transistor lock at tt, which is too long for CI. `make signoff` runs the whole sign-off, and `make plots` then redraws `doc/plots/dco_bands.png` (band ranges at the three corners) and `doc/plots/lock_tt.png` (PHE and fine code of the lock bench at tt) from its run folders. `scripts/plot_noise.py` draws `doc/plots/phase_noise_tt.png` from the phase-noise table that the loop bench writes at tt (`phase_noise_tt.csv` in its run folder). The plots use matplotlib, which `.ci/run` does not need. `.ci/run` does all of the set-up, the tests and the sign-off of every configuration in `signoff/`.
 
 ## Open items
 
