@@ -167,7 +167,7 @@ The first transistor loop was reviewed after it landed, from its netlists, logic
      - At tt they disagree over 90 to 152 ps (2.1 to 3.6 taps) against the two taps of the continuity rule. PHE reads +1 UI, the fine code jumps about 36 codes, and the 50-cycle whole-transistor lock at tt never locks.
      - serious
      - A 33rd sense-amplifier flop on the TDC's fref tree samples the counter's running LSB (parity). The count at fref is whichever of N and N - 1 has that LSB, and near a ckv rise tap 0 decides.
-     - The parity flop and the parity rule are built (``ip/tdc.spice``, ``rtl/phase_detector.sv``). RTL bench ``tb_override`` misreads by 1 to 2 UI with the parity rule or the tap-0 rule removed, and not with both. The pd bench (row phase_detector_misreads) still shows misreads and is pending, and ``make lock-full`` has not been rerun.
+     - The parity flop and the parity rule are built (``ip/tdc.spice``, ``rtl/phase_detector.sv``). RTL bench ``tb_override`` misreads by 1 to 2 UI with the parity rule or the tap-0 rule removed, and not with both. The pd bench (row phase_detector_misreads) still shows misreads, the lock bench's settling run misreads by +1 UI at the lock point at every corner (row lock_every_corner), and ``make lock-full`` has not been rerun.
    * - R2
      - The continuity rule and the alignment can lock a misread in.
      - A start or wake with epsilon near 0.45 (9 to 15% of start phases at tt) is read +1 UI, alignment puts that UI into PHR, and the loop slips once epsilon falls below the fall.
@@ -179,7 +179,7 @@ The first transistor loop was reviewed after it landed, from its netlists, logic
      - At ss_hot the logic aligned 0.90 of a period after a rise (start PHE +0.222 UI). At ff_cold it did not align inside the 67.8 ns prefix.
      - serious
      - The prefix runs to a cap of reference cycles and the first aligned sample is taken from the trace. The reference is placed by the epsilon that the TDC read at alignment, not by the node phase.
-     - The lock bench at every corner (rows lock_typical and lock_every_corner).
+     - The lock bench at every corner (rows lock_typical and lock_every_corner). Its pilots and loop prefix now run at every corner, but the settling runs fail on the parity misread of R1.
    * - R4
      - The lock verdict can read 1 without lock.
      - The recorded misread sequence (-0.028, +0.172, 0.05, -0.25, +0.75, -0.80 UI with counts +10) passed both transistor checks. Ten samples with no edge passed the settling window. Spur and power were printed where locked was 0, and a flat phase read -200 dBc and passed.

@@ -17,30 +17,42 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. The dco figures, the tdc figures at tt and the lock figures come from one whole CI run (`.ci/run` on a clean clone), and the tdc figures at ss_hot and ff_cold from the nominal tdc bench run by hand. `signoff sim signoff/amphora_tick.toml BENCH --corner CORNER` reruns one.
+Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The block figures come from `signoff sim` runs of each bench on the committed netlists, the same decks that CI runs. The lock figures and CI's wall time are recorded in the section below from the CI run of this round.
 
-| figure | tt | ss_hot | ff_cold | run |
+| figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
-| DCO lowest frequency (slowest band, fine 0) | 0.446 GHz | 0.331 GHz | 0.628 GHz | dco |
-| DCO highest frequency (fastest band, fine 255) | 1.537 GHz | 1.261 GHz | 1.927 GHz | dco |
-| worst band overlap, share of the fine range | 70.5% | 60.1% | 79.2% | dco |
-| K_DCO near 1.0 GHz | 0.646 MHz/LSB | 0.628 MHz/LSB | 0.651 MHz/LSB | dco |
-| DCO temperature coefficient near 1.0 GHz | 143 ppm/C | 406 ppm/C | -3 ppm/C | dco |
-| DCO and bias power at 1.0 GHz | 2.16 mW | 1.69 mW | 2.86 mW | dco |
-| TDC step | 42.5 to 42.9 ps | 55.7 ps | 33.4 ps | tdc |
-| TDC DNL, untrimmed | 0.137 LSB worst of 16 mismatch samples | 0.017 LSB nominal | 0.036 LSB nominal | tdc |
-| lock reached and held (settling run, then transistor cycles) | 1 | 0 | no value (bench stops) | lock |
-| settling run: PHE from a 0.3 UI error into the lock window | 0.332 to -0.028 UI in 7 cycles | 0.332 to -0.000 UI in 6 cycles | 0.332 to -0.000 UI in 6 cycles | lock (behavioural DCO and counter) |
-| transistor cycles: start PHE, count increments, correction after the 0.2 UI step | -0.028 UI, all 10, right sign | +0.222 UI, all 10, no sample after the step found | not run: the logic did not align within the 67.8 ns loop prefix | lock (every block on transistors) |
-| reference spur on clk_out, cycles 11 to 16 | -48.9 dBc | -51.4 dBc | no value | lock (every block on transistors) |
-| power of the IP blocks at 1.0 GHz, output buffer included | 7.39 mW | 6.47 mW | no value | lock (every block on transistors) |
-| lock bench CPU (settling, transistor cycles, all) | 20.4, 12.5, 37.6 min | 19.3, 12.1, 36.2 min | no value | lock |
+| DCO lowest frequency (slowest band, fine 0) | 0.445 GHz | 0.375 GHz | 0.538 GHz | dco, schematic |
+| DCO highest frequency (fastest band, fine 255) | 1.533 GHz | 1.380 GHz | 1.681 GHz | dco, schematic |
+| worst band overlap, share of the fine range | 70.2% | 52.1% | 77.8% | dco, schematic |
+| K_DCO near 1.0 GHz | 0.641 MHz/LSB | 0.524 MHz/LSB | 0.679 MHz/LSB | dco, schematic |
+| DCO temperature coefficient near 1.0 GHz | 279 ppm/C | 112 ppm/C | 626 ppm/C | dco, schematic |
+| DCO and bias power at 1.0 GHz | 2.09 mW | 1.89 mW | 2.31 mW | dco, schematic |
+| DCO pushing at mid code, supply +-5% | 18.8%/V | | | loop, schematic |
+| DAC carry kick, 128 to 127 | -76 ps | | -67 ps | loop, schematic |
+| TDC step | 42.5 to 42.8 ps | | | tdc, schematic, 16 mismatch samples |
+| TDC DNL, untrimmed | 0.158 LSB worst of 16 samples | | | tdc, schematic |
+| bias current | 50.5 uA | 48.7 uA | 53.3 uA | bias, schematic |
+| bias supply sensitivity | 0.48%/V | 0.49%/V | 0.54%/V | bias, schematic |
+| bias temperature spread, -40 to 125 C | 234 ppm/C | 448 ppm/C | 375 ppm/C | bias, schematic |
+| smallest Vds - Vdsat of the bias, -40 to 125 C | 93.8 mV | 50.5 mV | 63.8 mV | bias, schematic |
+| count register setup and hold, fastest band | 412 and 155 ps | 512 and 13 ps | 324 and 213 ps | vcount, schematic |
+| retimer delay, ckv fall to ckr | 368 ps | 486 ps | 283 ps | retimer, schematic |
+| fref duty error | 1.1% | 0.7% | 2.3% | refrx, schematic |
+| clk_out slower edge into 0.5 pF | 70.5 ps | 85.9 ps | 57.7 ps | outbuf, schematic |
+| closed-loop bandwidth, FCW 7 and 11 | 7.84 and 8.47 MHz | 7.84 and 7.27 MHz | no value (noise bench stops) | loop, model |
+| jitter peaking, FCW 7 and 11 | 0.94 and 0.85 dB | 1.16 and 0.81 dB | no value | loop, model |
+| cold start, reset to lock | 5.84 us | 5.85 us | no value | loop, model |
+| integrated jitter, 10 kHz to 50 MHz, estimate | 14.25 ps | 13.37 ps | no value | loop, model |
 
-The whole-transistor lock (`make lock-full`: 50 reference cycles, every block on transistors, from a 0.3 UI error at tt) was run twice. With the lock bench's earlier start-up and an earlier DCO netlist it locked (worst PHE in the last cycles 0.070 UI, 25.7 CPU minutes). With the committed start-up it does not lock (locked_full = 0, worst final PHE 0.844 UI, 32.4 CPU minutes): PHE is misread by 1 UI whenever fref falls just past a ckv falling edge, which `doc/failures.rst` and `signoff/pending` describe.
+The jitter estimate at tt splits into 12.69 ps from the header and bias mirror, 5.64 ps from the TDC floor, 3.19 ps from the fine-code quantization, 0.49 ps from the ring's own devices and 0.28 ps from the receiver (loop bench at tt). The landed DCO is the first loop's, which has no header filter, so the new bias's noise (28.8 pA/rtHz at 1 MHz) reaches the ring. `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source from that run. `doc/plots/dco_bands.png` and `doc/plots/lock_tt.png` were drawn from the first loop's CI run, with the first loop's bias, and have not been redrawn. The logic's self-checking bench around the model passes 33 of 33 checks and the Icarus reset test finds no unknown output (logic bench).
 
-The two crossings of the supply and temperature ranges (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V) were run once outside CI with the dco, tdc, counter and front-end benches. The DCO covers 0.7 to 1.1 GHz at both (fastest band 1.209 GHz at the ss crossing), the TDC step is 52.3 and 42.1 ps with DNL of 0.018 and 0.025 LSB, and the counter counts to 1.7 GHz at the ss crossing. Those runs are not part of CI.
+The bias bench also ran at the two crossings of the supply and temperature ranges (ss at -40 C and 1.71 V, and ff at 125 C and 1.71 V), giving 45.2 and 50.5 uA, 0.65 and 0.61%/V and 50.5 and 63.8 mV of headroom. The other benches were not rerun at the crossings on this round's blocks. The first loop's crossing runs of the dco, tdc and counter benches are recorded in the history of this file.
 
-The other block benches, at tt (schematic): the counter's count register has 192 ps of setup and 246 ps of hold margin in the fastest band and the counter draws 0.42 mW at 1.0 GHz (vcount); the retimer's ckr follows the ckv falling edge by 345 ps with no retiming error over 26 cycles, and its narrowest ckr pulse during park and wake is 4.05 ns (retimer); the receiver's duty is 48.9% at 0.4 Vpp and 49.7% at 1.8 Vpp, at 0.33 mW and 0.060 mW in standby (refrx); the output buffer's edges are 69 and 59 ps into 0.5 pF at 3.1 mW (outbuf). The counter and retimer benches pass at ss_hot and ff_cold too.
+### Lock
+
+In this round's CI run the settling run (behavioural DCO and counter, every other block on transistors, the new logic co-simulated) misread PHE by +1 UI as it reached the lock point at every corner: at tt it went +0.289, +0.229, +0.186, +0.143, +0.058 and then +1.015 UI, with the parity flop reading the least significant bit of the count before the last ckv rise, and the same happened at ss_hot and ff_cold. The lock verdict is therefore 0 at every corner. lock_typical and power, which the first loop met at tt, are missed, so this state of the design is a regression and is not signed off. The cause is not found yet. The pilots, the ring snapshot and the loop prefix ran at every corner, and the prefix aligned at tt with a PHE of +0.46 UI, which the next run places by delaying the reference.
+
+The first loop's figures, from the last landing's CI run on its own blocks and logic, were: locked 1 at tt, a reference spur of -48.9 dBc and 7.39 mW at tt, with 37.6 CPU minutes for the lock bench.
 
 ## Blocks
 
