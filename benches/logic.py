@@ -56,7 +56,8 @@ def reset_test(folder):
     if not RESET_TEST.exists():
         raise BenchError(f"{RESET_TEST} is missing")
     image = Path(folder) / "tb_reset.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "tb_reset", str(RESET_TEST), *sources],
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(RESET_TEST.parent), "-o", str(image), "-s", "tb_reset",
+                               str(RESET_TEST), *sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"the reset test does not compile: {compiled.stderr.strip()[-300:]}")
