@@ -240,7 +240,7 @@ Reference spur from the correction transient
    A first spur figure of -33.4 dBc at tt came from a window inside the correction of the 0.2 UI step. The transistor run now continues to 16 reference cycles and the spur is taken over cycles 11 to 16 (-48.9 dBc at tt). In that window the fine code is steady, ckv alone reads -54.0 dBc, and most of the reference-rate component on clk_out comes from the output buffer.
 
 Parity misread at the lock point (open)
-   In the settling runs of the first CI run with the parity detector, PHE fell from +0.289 UI toward the lock point and jumped to +1.015 UI at tt when the rising edge reached tap 6, because the parity flop returned the count's least significant bit from before the last ckv rise (trace: count 13, parity 0). The same happened at ss_hot and ff_cold, so the loop locked at no corner. The stand-in counter's lsb reaches the TDC through a bridge and a kit buffer, about 285 ps after the rise, and the lsb pair and the parity leaf add their own delays, so the parity flop's sampling at fref plus the tree delay has little margin at the lock point. Not mended: the parity path's delays must be measured against the transistor counter's and fitted in the stand-in, and the parity flop's slow decisions (pd bench, 1.2 to 1.7 ns) explained.
+   In the settling runs of the first CI run with the parity detector, PHE fell from +0.289 UI toward the lock point and jumped to +1.015 UI at tt when the rising edge reached tap 6, because the parity flop returned the count's least significant bit from before the last ckv rise (trace: count 13, parity 0). The same happened at ss_hot and ff_cold, so the loop locked at no corner. The transistor cycles at tt, with the transistor counter, misread the same way (-0.156 to +0.930 UI). The stand-in counter's lsb reaches the TDC through a bridge and a kit buffer, about 285 ps after the rise, and the lsb pair and the parity leaf add their own delays, so the parity flop's sampling at fref plus the tree delay has little margin at the lock point. Not mended: the parity path's delays must be measured against the transistor counter's and fitted in the stand-in, and the parity flop's slow decisions (pd bench, 1.2 to 1.7 ns) explained.
 
 PHE misread by 1 UI near the ckv falling edge (open)
    When PHE reaches about -0.2 to -0.33 UI, fref falls about 0.4 to 0.5 of a period after a ckv rise, just past the fall at 39% duty, and the sample reads PHE + 1 UI while the count increments stay right. The fine code then jumps by about 35 codes and PHE swings to -0.8 UI. It was seen in the first transistor cycles at tt and in both whole-transistor runs (make lock-full). In the second of those the misread repeats every 7 to 8 cycles and the loop never locks. The retimer and TDC tap 0 disagree about ckv's level near the fall over more than the two taps that the continuity rule covers. The fix belongs to the phase detector's window, or to the retimer's decision point, and is not made yet.

@@ -50,7 +50,7 @@ The bias bench also ran at the two crossings of the supply and temperature range
 
 ### Lock
 
-In this round's CI run the settling run (behavioural DCO and counter, every other block on transistors, the new logic co-simulated) misread PHE by +1 UI as it reached the lock point at every corner: at tt it went +0.289, +0.229, +0.186, +0.143, +0.058 and then +1.015 UI, with the parity flop reading the least significant bit of the count before the last ckv rise, and the same happened at ss_hot and ff_cold. The lock verdict is therefore 0 at every corner. lock_typical and power, which the first loop met at tt, are missed, so this state of the design is a regression and is not signed off. The cause is not found yet. The pilots, the ring snapshot and the loop prefix ran at every corner, and the prefix aligned at tt with a PHE of +0.46 UI, which the next run places by delaying the reference.
+In this round's CI run the settling run (behavioural DCO and counter, every other block on transistors, the new logic co-simulated) misread PHE by +1 UI as it reached the lock point at every corner: at tt it went +0.289, +0.229, +0.186, +0.143, +0.058 and then +1.015 UI, with the parity flop reading the least significant bit of the count before the last ckv rise, and the same happened at ss_hot and ff_cold. The lock verdict is therefore 0 at every corner. lock_typical and power, which the first loop met at tt, are missed, so this state of the design is a regression and is not signed off. The transistor cycles at tt, with the counter on transistors, misread the same way (-0.156 UI on the first sample, +0.930 UI on the next), so the fault is not the stand-in's alone. The cause is not found yet. The pilots, the ring snapshot and the loop prefix ran at every corner, and the prefix aligned at tt with a PHE of +0.46 UI, which the next run places by delaying the reference.
 
 The first loop's figures, from the last landing's CI run on its own blocks and logic, were: locked 1 at tt, a reference spur of -48.9 dBc and 7.39 mW at tt, with 37.6 CPU minutes for the lock bench.
 
