@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,22 +44,44 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+_thread_cpu = threading.local()
+
+
+def thread_ngspice_seconds():
+    """CPU seconds of the ngspice runs that this thread has waited for, so that runs made side by side in
+    threads are each charged with their own simulator time."""
+    return getattr(_thread_cpu, "seconds", 0.0)
+
+
 def ngspice(folder, name, deck, timeout_minutes=60):
     """Write deck as NAME.cir in folder, run it in batch mode and return its log text."""
     folder = Path(folder)
     deck_path = folder / f"{name}.cir"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice {name} had not finished after {timeout_minutes} minutes") from None
-    log = done.stdout + done.stderr
-    log_path.write_text(log)
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout_minutes * 60, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _thread_cpu.seconds = thread_ngspice_seconds() + usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
+    if expired.is_set():
+        raise BenchError(f"ngspice {name} had not finished after {timeout_minutes} minutes")
     failed = run_failures(log)
-    if done.returncode != 0 or failed:
-        raise BenchError(f"ngspice {name} failed (exit {done.returncode}): {failed[:3]}; see {log_path}")
+    if process.returncode != 0 or failed:
+        raise BenchError(f"ngspice {name} failed (exit {process.returncode}): {failed[:3]}; see {log_path}")
     return log
 
 

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Closed-loop lock at one corner: a settling run with behavioural DCO and counter, then 16 reference cycles on transistors."""
 
+import copy
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -149,7 +151,7 @@ def stop_after(first_fref, cycles):
 
 
 def run(corner, name, deck):
-    start = common.cpu_seconds()
+    start = common.thread_ngspice_seconds()
     for stale in ("logic_trace.txt", f"{name}.dat"):
         (corner.folder / stale).unlink(missing_ok=True)
     common.ngspice(corner.folder, name, deck, timeout_minutes=120)
@@ -164,7 +166,7 @@ def run(corner, name, deck):
             if any(abs(later - edge - 1 / REF_HZ) < 1e-9 for later in edges[index + 1:index + 3])
             or (index and abs(edge - edges[index - 1] - 1 / REF_HZ) < 1e-9)]
     loop_deck.sampled_fref(rows, fref)
-    return data, rows, fref, (common.cpu_seconds() - start) / 60
+    return data, rows, fref, (common.thread_ngspice_seconds() - start) / 60
 
 
 def summary(rows):
@@ -206,10 +208,7 @@ def pilot(corner, fit, libraries, error=START_ERROR_UI, attempts=PILOT_ATTEMPTS)
                      f"in {attempts} attempts (last {first[0]['phe']:+.4f} UI)")
 
 
-def settle(corner, fit):
-    libraries = {name: loop_deck.build_behavioural(corner.folder, name) for name in ("dco", "vcount")}
-    phase, _, first_fref, pilot_cpu = pilot(corner, fit, libraries)
-
+def settle(corner, fit, libraries, phase, first_fref):
     stop = stop_after(first_fref, SETTLE_CYCLES)
     data, rows, fref, cpu = run(corner, "lock_settle", settling_deck(corner, fit, libraries, phase, stop, "lock_settle"))
     track = loop_deck.aligned(rows)
@@ -220,7 +219,16 @@ def settle(corner, fit):
     note(f"settling run lock_settle: start PHE {track[0]['phe']:+.3f} UI, lock window +-{fit.window_ui:.4f} UI, "
          f"PHE {summary(track)}")
     note(f"settling run lock_settle: fine codes {' '.join(str(row['fine']) for row in track)}")
-    return locked, cpu + pilot_cpu, receiver_delay(fref)
+    return locked, cpu
+
+
+def cycles_corner(corner):
+    """The corner with a run folder of its own, for the transistor runs made beside the settling run: the
+    logic reads its preset from, and writes its trace to, the simulator's working folder."""
+    apart = copy.copy(corner)
+    apart.folder = Path(corner.folder) / "cycles"
+    apart.folder.mkdir(exist_ok=True)
+    return apart
 
 
 def code_sources(corner, fit):
@@ -259,7 +267,7 @@ def ring_snapshot(corner, fit, name="lock_ring"):
     nodes = ([f"xdco.{node}" for node in loop_deck.subckt_nodes(corner.netlist, "dco")]
              + [f"xbias.{node}" for node in loop_deck.subckt_nodes(corner.netlist, "bias")] + ["ibias"])
     probes = ["v(ckv)"] + [f"v({node})" for node in nodes]
-    start = common.cpu_seconds()
+    start = common.thread_ngspice_seconds()
     common.ngspice(corner.folder, name, oscillator_deck(corner, name, code_sources(corner, fit), SNAPSHOT_STOP,
                                                         probes))
     data = corner.folder / f"{name}.dat"
@@ -271,7 +279,7 @@ def ring_snapshot(corner, fit, name="lock_ring"):
          f"{SNAPSHOT_FROM * 1e9:.0f} ns, largest change {100 * change:.3f} % a cycle")
     if change > SETTLED_CHANGE:
         raise BenchError(f"the dco had not settled in the ring snapshot ({100 * change:.3f} % a cycle)")
-    return data, nodes, rises, (common.cpu_seconds() - start) / 60
+    return data, nodes, rises, (common.thread_ngspice_seconds() - start) / 60
 
 
 def loop_prefix(corner, fit, voltages, receiver, name="lock_prefix"):
@@ -587,8 +595,17 @@ def body(corner):
     note("settling run lock_settle: the dco and vcount are behavioural stand-ins fitted to this corner's block "
          "benches; refrx, retimer, tdc, bias and outbuf are transistors, the logic is co-simulated")
 
-    settle_locked, settle_cpu, receiver = settle(corner, fit)
-    data, track, cycles_cpu, step_at, presets = transistor_cycles(corner, fit, receiver)
+    # The pilot finds the stand-in's start phase and the receiver's delay; the settling run and the transistor
+    # runs then go side by side, one ngspice each, in folders of their own.
+    libraries = {name: loop_deck.build_behavioural(folder, name) for name in ("dco", "vcount")}
+    phase, receiver, first_fref, pilot_cpu = pilot(corner, fit, libraries)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(settle, corner, fit, libraries, phase, first_fref)
+        try:
+            data, track, cycles_cpu, step_at, presets = transistor_cycles(cycles_corner(corner), fit, receiver)
+        finally:
+            settle_locked, settle_cpu = settling.result()
+    settle_cpu += pilot_cpu
 
     checked = track[:TRANSISTOR_CYCLES]
     after = [index for index, row in enumerate(checked) if row["fref"] is not None and row["fref"] > step_at]

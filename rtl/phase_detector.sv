@@ -37,8 +37,9 @@ module phase_detector (
     logic        ready;
 
     // The count register holds every rise up to the ckv fall that made ckr,
-    // which is N or N - 1 at fref. Parity settles the choice except around
-    // a rise, where the counter's LSB is still moving and tap 0 decides.
+    // which is N or N + 1 for the N rises up to fref. Tap 0 settles the
+    // choice except just after a fall, where the retimer may still take that
+    // fall and parity decides (tdc_decode's near_rise).
     assign count_at_fref = (near_rise ? level : count[0] == parity) ? count : count - 4'd1;
 
     // time since the last rise in UI, rise_time (Q7.4) times 1/T_V (Q0.16)

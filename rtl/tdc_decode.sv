@@ -88,16 +88,22 @@ module tdc_decode (
 
     assign phase_valid = first_found && !implausible && (rise_seen || halves_valid);
 
-    // Parity is unsure around a rise and tap 0 around a fall, so the boundary
-    // sits halfway through each half period once those are measured.
+    // The parity flop reads the counter's lsb some 210 to 360 ps after each
+    // rise, so parity still holds the count before the latest rise for most
+    // of the high half, and is right from the fall on. The retimer takes the
+    // fall that tap 0 has just seen as late as a few steps after it, so tap 0
+    // misjudges the count just after a fall. Tap 0 decides through the whole
+    // high half and the later half of the low half, parity in the earlier
+    // half of the low half.
     always_comb begin
         if (!first_found)
             near_rise = 1'b0;
+        else if (level)
+            near_rise = 1'b1;
         else if (halves_valid)
-            near_rise = level ? {first_age, 1'b0} < {2'b00, high_half_period}
-                              : {first_age, 1'b0} > {2'b00, low_half_period};
+            near_rise = {first_age, 1'b0} > {2'b00, low_half_period};
         else
-            near_rise = level ? edge_tap < 5'd4 : edge_tap >= 5'd6;
+            near_rise = edge_tap >= 5'd6;
     end
 
 endmodule

@@ -17,7 +17,8 @@ module frontend_model (
     real ref_phase = 0.0;
     real retimer_window = 0.15;
     real parity_window = 0.12;
-    real parity_shift = -0.03;
+    real parity_shift = -0.27;
+    real retimer_offset = 0.13;
     real retimer_delay = 0.345;
     real phase_step = 0.0;
     int  step_at = -1;
@@ -118,8 +119,13 @@ module frontend_model (
     end
 
     // Reference, TDC, parity, retimer and count register, times in ns. The
-    // retimer and tap 0 disagree over a window around each ckv fall and the
-    // parity flop is unsure around each rise, so those outcomes are random.
+    // parity flop reads the counter's lsb parity_shift after fref (270 ps
+    // late at tt, from the pd bench at 1.0 GHz), and is unsure over a window
+    // around that. The retimer sees fref before the TDC's flops and still
+    // takes a fall that tap 0 saw up to retimer_offset earlier, give or take
+    // half its window: 30 to 35 ps in the pd bench, about 150 ps in the
+    // transistor lock cycles at tt, so the widest window (250 ps) is centred
+    // at 130 ps. Outcomes inside the windows are random.
     initial begin
         real fref;
         real decision;
@@ -151,7 +157,7 @@ module frontend_model (
                 join_none
             end else fork
                 begin
-                    decision = fref + random_between(-retimer_window / 2.0, retimer_window / 2.0);
+                    decision = fref - retimer_offset + random_between(-retimer_window / 2.0, retimer_window / 2.0);
                     fall = latest_fall();
                     while (fall <= decision) begin
                         @(negedge ckv);

@@ -73,22 +73,24 @@ module tb_phase_detector;
     initial begin
         logic [15:0] reference;
         logic [15:0] seen [4];
-        int index;
 
         tdc_norm = 16'($rtoi(Step * 65536.0 + 0.5));
         #1 rstb = 1'b0;
         #1 rstb = 1'b1;
 
-        // parity picks N or N - 1 away from a rise
-        present(rise_at(6), 5, 1'b1);
+        // parity picks N or N - 1 just after a fall
+        present(~rise_at(2) & rise_at(11), 5, 1'b1);
         check(count_at_fref == 4'd5, $sformatf("N 5, parity 1 reads %0d", count_at_fref));
-        present(rise_at(6), 5, 1'b0);
+        present(~rise_at(2) & rise_at(11), 5, 1'b0);
         check(count_at_fref == 4'd4, $sformatf("N 5, parity 0 reads %0d", count_at_fref));
         present(~rise_at(3) & rise_at(12), 0, 1'b1);
         check(count_at_fref == 4'd15, $sformatf("N 0, parity 1 reads %0d", count_at_fref));
 
-        // near a rise tap 0 decides and parity is ignored
+        // near a rise and through the high half tap 0 decides and parity is ignored
         for (int bit_value = 0; bit_value < 2; bit_value++) begin
+            present(rise_at(6), 5, 1'(bit_value));
+            check(count_at_fref == 4'd5, $sformatf("tap 0 high 6.5 steps after a rise, parity %0d, reads %0d",
+                                                   bit_value, count_at_fref));
             present(rise_at(1), 7, 1'(bit_value));
             check(count_at_fref == 4'd7, $sformatf("tap 0 high after a rise, parity %0d, reads %0d", bit_value,
                                                    count_at_fref));
@@ -97,18 +99,20 @@ module tb_phase_detector;
                                                    count_at_fref));
         end
 
-        // Fref on a ckv fall, count M = 4 at fref: tap 0 either side of the fall and
-        // the retimer firing on that fall (N = 4) or the next one (N = 5) all read
-        // within a step of each other.
-        index = 0;
-        for (int after = 0; after < 2; after++) begin
-            for (int late = 0; late < 2; late++) begin
-                present(after ? ~rise_at(0) & rise_at(10) : rise_at(9), 4 + late, 1'b0);
-                seen[index] = phe;
-                index++;
-            end
-        end
-        for (int i = 1; i < 4; i++)
+        // Fref on a ckv fall, count M = 4 at fref: tap 0 high before the fall
+        // with the retimer on that fall (N = 4), and tap 0 low after it with
+        // the retimer on that fall or the next (N = 4 or 5), all read within a
+        // step of each other. The retimer sees fref before the TDC's flops do,
+        // so a fall that tap 0 has not seen is always the retimer's (the pd
+        // bench measures the retimer meeting the fall after tap 0 at every
+        // corner); tap 0 high with N = 5 does not occur.
+        present(rise_at(9), 4, 1'b0);
+        seen[0] = phe;
+        present(~rise_at(0) & rise_at(10), 4, 1'b0);
+        seen[1] = phe;
+        present(~rise_at(0) & rise_at(10), 5, 1'b0);
+        seen[2] = phe;
+        for (int i = 1; i < 3; i++)
             check(apart(seen[i], seen[0]) < 1.5 * Step && apart(seen[i], seen[0]) > -1.5 * Step,
                   $sformatf("fref on a fall: case %0d reads %+.3f UI against %+.3f UI", i, ui(seen[i]), ui(seen[0])));
 

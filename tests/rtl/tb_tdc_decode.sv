@@ -90,20 +90,30 @@ module tb_tdc_decode;
         decode(rise_at(10));
         check(phase_valid, "rise 10.5 steps old against a 9.5-step high half refused");
 
-        // parity rules away from a rise, tap 0 near one, boundary halfway through each half
+        // Tap 0 decides through the high half, where parity still holds the
+        // count before the latest rise (the lsb reaches the parity flop 210 to
+        // 360 ps after a rise), and in the later half of the low half; parity
+        // decides in the earlier half of the low half, where the retimer may
+        // still take the fall that tap 0 has seen.
         decode(rise_at(3));
-        check(near_rise, "rise 3.5 steps old not near a rise");
+        check(near_rise, "rise 3.5 steps old: tap 0 should decide");
         decode(rise_at(5));
-        check(!near_rise, "rise 5.5 steps old near a rise");
+        check(near_rise, "rise 5.5 steps old, the lock point at 1.0 GHz: tap 0 should decide");
+        decode(rise_at(9));
+        check(near_rise, "rise 9.5 steps old, at the fall: tap 0 should decide");
         decode(~rise_at(2));
-        check(!near_rise, "fall 2.5 steps old near a rise");
+        check(!near_rise, "fall 2.5 steps old: parity should decide");
+        decode(~rise_at(6));
+        check(!near_rise, "fall 6.5 steps old, before half the low half: parity should decide");
         decode(~rise_at(8));
-        check(near_rise, "fall 8.5 steps old not near a rise");
+        check(near_rise, "fall 8.5 steps old: tap 0 should decide");
         halves_valid = 1'b0;
         decode(~rise_at(8));
-        check(near_rise, "fall 8.5 steps old not near a rise before calibration");
+        check(near_rise, "fall 8.5 steps old before calibration: tap 0 should decide");
+        decode(~rise_at(3));
+        check(!near_rise, "fall 3.5 steps old before calibration: parity should decide");
         decode(rise_at(5));
-        check(!near_rise, "rise 5.5 steps old near a rise before calibration");
+        check(near_rise, "rise 5.5 steps old before calibration: tap 0 should decide");
 
         $display("%0d passed, %0d failed", passed, failed_checks);
         $finish;
