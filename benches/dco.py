@@ -21,7 +21,8 @@ TARGET_HZ = 1.0e9
 RANGE_HZ = (0.7e9, 1.1e9)
 TEMP_STEP = 20.0
 
-START_NS = 40.0
+# the slowest band starts 57 ns after the supply at ss, -40 C and 1.71 V
+START_NS = 80.0
 CODE_SETTLE_NS = 12.0
 STEPS_PER_CYCLE = 50
 BAND_GROUPS = (range(0, 10), range(10, 21), range(21, 32))

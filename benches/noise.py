@@ -29,13 +29,13 @@ SETTLED_SHARE = 0.02
 SEARCH_STEPS_PER_CYCLE = 50
 KICKS_PER_NODE = 7
 SUPPLY_KICKS = 4
-DOUBLED_KICKS = 2
 KICK_FC = 2.0
 KICK_EDGE_PS = 5.0
 KICK_FLAT_PS = 10.0
 KICK_SETTLE_NS = {"n1": 6.0, "n2": 6.0, "n3": 6.0, "vr": 12.0}
 KICK_FIT_NS = 5.0
 ISF_START_NS = 60.0
+PERIOD_WINDOW_NS = 10.0
 ISF_STEP_PS = 8.0
 LINEARITY_RANGE = (1.8, 2.2)
 NOISE_PHASES = 24
@@ -199,12 +199,15 @@ def kick_steps(reference, kicked, kicks, settle, start, stop, least=4):
     for index, (time, node, _) in enumerate(kicks):
         previous = kicks[index - 1][0] + settle[kicks[index - 1][1]] if index else start
         following = kicks[index + 1][0] if index + 1 < len(kicks) else stop
-        before = [(ref, kick - ref) for ref, kick in pairs if previous <= ref < time]
-        after = [(ref, kick - ref) for ref, kick in pairs if time + settle[node] <= ref < following]
+
+        # windows go by the kicked copy's edges. The reference may lead by most of a cycle, and its
+        # last edge before a kick is then paired with a kicked edge after it.
+        before = [(kick, kick - ref) for ref, kick in pairs if previous <= kick < time]
+        after = [(kick, kick - ref) for ref, kick in pairs if time + settle[node] <= kick < following]
         if len(before) < least or len(after) < least:
             raise BenchError(f"too few settled edges around the kick at {time * 1e9:.2f} ns")
         shift = line_at(after, time) - line_at(before, time)
-        residual = max(abs(value - line_at(after, ref)) for ref, value in after[:2])
+        residual = max(abs(value - line_at(after, edge)) for edge, value in after[:2])
         earlier = [kick for _, kick in pairs if kick <= time]
         later = [ref for ref, _ in pairs if ref > time]
         if len(earlier) < 2 or not later:
@@ -230,6 +233,42 @@ def periodic_interpolate(phases, values, phase):
         if left <= phase <= right:
             return low if right == left else low + (high - low) * (phase - left) / (right - left)
     raise BenchError(f"phase {phase} not covered")
+
+
+def phase_distance(first, second):
+    """Distance of two phases around the cycle, never quite zero."""
+    apart = abs(first - second) % 1.0
+    return max(min(apart, 1.0 - apart), 1e-9)
+
+
+def linearity_ratios(measured, doubled, least=0.3, error=0.05):
+    """Shift of each doubled kick over that of a single kick at its phase, judged only where it can be.
+
+    measured: node -> (phases, sensitivities) of the single kicks; doubled: (node, phase, sensitivity,
+    charge). A doubled kick is judged when the nearest single kick reaches least of the node's peak and
+    the slope from that kick toward the doubled one, times the phase between the two, stays under error
+    of its value. Near an edge the sensitivity moves by several percent of its peak in a hundredth of a
+    cycle, so a doubled kick there says nothing about linearity.
+    """
+    ratios = []
+    for node, phase, value, _ in doubled:
+        if node not in measured:
+            raise BenchError(f"a doubled kick on {node}, which has no single kicks")
+        phases, values = measured[node]
+        if len(phases) < 3:
+            raise BenchError(f"node {node} has fewer than three single kicks")
+        pairs = sorted(zip(phases, values))
+        peak = max(abs(sample) for sample in values)
+        nearest = min(range(len(pairs)), key=lambda index: phase_distance(pairs[index][0], phase))
+        centre, level = pairs[nearest]
+        later = (phase - centre) % 1.0 < 0.5
+        where, other = pairs[(nearest + 1) % len(pairs)] if later else pairs[nearest - 1]
+        slope = abs(other - level) / phase_distance(where, centre)
+        if abs(level) >= least * peak and slope * phase_distance(phase, centre) < error * abs(level):
+            ratios.append(value / periodic_interpolate(phases, values, phase) * 2)
+    if not ratios:
+        raise BenchError("no doubled kick landed where the sensitivity is large and flat enough to judge")
+    return ratios
 
 
 def periodic_mean(phases, values, power=1):
@@ -594,16 +633,19 @@ def operating_point(corner, folder, ports):
 
 def kick_plan(period):
     """(time (s), node, charge (C)) of each kick, each at its own share of a cycle after the last settled."""
-    plan = []
-    for round_index in range(KICKS_PER_NODE):
-        for node in RING:
-            plan.append((node, (round_index + 0.5) / KICKS_PER_NODE, KICK_FC))
-        if round_index < SUPPLY_KICKS:
-            plan.append((SUPPLY, (round_index + 0.25) / SUPPLY_KICKS, KICK_FC))
 
-    # doubled kicks spread over the cycle, so that some land where the sensitivity is large
-    for index in range(DOUBLED_KICKS):
-        plan.append((RING[0], (index + 0.5) / DOUBLED_KICKS, 2 * KICK_FC))
+    # one node at a time, so that a small error in the period shifts its phases alike and they
+    # still cover the cycle
+    plan = []
+    for node in RING:
+        for index in range(KICKS_PER_NODE):
+            plan.append((node, (index + 0.5) / KICKS_PER_NODE, KICK_FC))
+
+            # a doubled kick one slot later lands within a hundredth of a cycle of the single one
+            if node == RING[0]:
+                plan.append((node, (index + 0.5) / KICKS_PER_NODE, 2 * KICK_FC))
+    for index in range(SUPPLY_KICKS):
+        plan.append((SUPPLY, (index + 0.25) / SUPPLY_KICKS, KICK_FC))
 
     kicks, earliest = [], ISF_START_NS * 1e-9
     origin = earliest
@@ -637,9 +679,35 @@ def current_vector(device, instance="xdco_ref"):
     return f"@m.{instance}.{name}.m{model.lower()}[id]"
 
 
+def free_period(corner, folder, ports, point):
+    """Period (s) of the DCO as the impulse sensitivity run sets it up, over the cycles before the first kick.
+
+    The fine search drives the codes through other buffers and interpolates between codes. Its period
+    came out 0.3 % off, which bunched every kick of a node into a quarter of the cycle.
+    """
+    setting = [(point["band"], point["code"])]
+    control = (f"save v(xdco.{RING[0]})\n"
+               f"tran 1p {ISF_START_NS:.3f}n 0 {ISF_STEP_PS}p\n"
+               f"wrdata free_period.dat v(xdco.{RING[0]})")
+    copy = dco_copy(corner, ports, "", setting, [0.0], 1, True)
+    text = dco_deck(corner, "dco period before the kicks", [copy], ".option method=trap", control)
+    ngspice(folder, "free_period", text)
+    columns = read_columns(Path(folder) / "free_period.dat")
+    return window_period(column(columns, "time"), column(columns, f"v(xdco.{RING[0]})"),
+                         (ISF_START_NS - PERIOD_WINDOW_NS) * 1e-9, ISF_START_NS * 1e-9)
+
+
+def window_period(times, values, start, stop):
+    """Mean period (s) of the rising edges through the middle of the swing between start and stop."""
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not inside:
+        raise BenchError(f"no samples between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return 1.0 / frequency(times, values, (max(inside) + min(inside)) / 2, start, stop)
+
+
 def isf_run(corner, folder, ports, point, by_node):
     """One transient of a kicked DCO beside an equal one left alone; returns the waveforms and the kicks."""
-    kicks, stop = kick_plan(1.0 / point["freq_estimate"])
+    kicks, stop = kick_plan(point["period"])
     devices = [device for node in RING for device in by_node[node]]
     vectors = ([f"v(xdco.{RING[0]})", f"v(xdco_ref.{SUPPLY})"] + [f"v(xdco_ref.{node})" for node in RING]
                + [current_vector(device) for device in devices])
@@ -876,7 +944,9 @@ def noise_parameters(corner, folder):
 
     # operating point
     point = operating_point(corner, folder, ports)
-    point["freq_estimate"] = point["freqs"][1] + point["kdco"] * (point["code"] - FINE_MID)
+    point["period"] = free_period(corner, folder, ports, point)
+    note(f"period before the kicks {point['period'] * 1e12:.2f} ps, the fine search expected "
+         f"{1e12 / (point['freqs'][1] + point['kdco'] * (point['code'] - FINE_MID)):.2f} ps")
 
     # impulse sensitivity
     columns, kicks, stop = isf_run(corner, folder, ports, point, by_node)
@@ -921,15 +991,9 @@ def noise_parameters(corner, folder):
     doubled = [sample for sample in samples if sample[3] != KICK_FC * 1e-15]
     measured = {node: ([s[1] for s in single if s[0] == node], [s[2] for s in single if s[0] == node])
                 for node in RING + (SUPPLY,)}
-    peak = max(abs(value) for value in measured[RING[0]][1])
-    ratios = []
-    for node, phase, value, _ in doubled:
-        expected = periodic_interpolate(*measured[node], phase)
-        if abs(expected) > 0.3 * peak:
-            ratios.append(value / expected * 2)
-    if not ratios:
-        raise BenchError("no doubled kick landed where the sensitivity is large enough to judge linearity")
-    note("doubled kicks shift " + " ".join(f"{r:.3f}" for r in ratios) + " times the single kick")
+    ratios = linearity_ratios(measured, doubled)
+    note("doubled kicks shift " + " ".join(f"{r:.3f}" for r in ratios) + f" times the single kick, judged at "
+         f"{len(ratios)} of {len(doubled)} phases where the sensitivity is large and flat")
     if not all(LINEARITY_RANGE[0] <= ratio <= LINEARITY_RANGE[1] for ratio in ratios):
         raise BenchError("doubled kicks do not double the shift")
 

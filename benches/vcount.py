@@ -48,7 +48,8 @@ class Stimulus:
         for at in self.fref:
             self.ckr_rise.append(self.ckv_fall(self.after(self.ckv_fall, at)) + RETIMER_DELAY)
             self.ckr_fall.append(self.ckv_fall(self.after(self.ckv_fall, at + REF_PERIOD / 2)) + RETIMER_DELAY)
-        self.stop = self.ckr_fall[-1] + 0.5e-9
+        # room for a retimer up to 1.5 ns slower than planned (473 ps at ss, -40 C and 1.71 V)
+        self.stop = self.ckr_fall[-1] + 2.0e-9
 
         # open_at for the window that ckr k closes, set as the logic would, about 2.25 cycles before fref
         self.open_at = []
@@ -302,7 +303,8 @@ def run(corner, includes, name, ghz, duty, cycles, wide_from=None, wide_always=F
     ckr_fall = edges(data, "v(ckr)", half, falling=True)
     release = edges(data, "v(rstb)", half)
     if len(ckr) != cycles or len(ckr_fall) != cycles or len(release) != 1:
-        raise BenchError(f"{name}: stimulus edges missing (ckr {len(ckr)}, rstb {len(release)})")
+        raise BenchError(f"{name}: stimulus edges missing (ckr {len(ckr)} rises and {len(ckr_fall)} falls of {cycles}, "
+                         f"rstb {len(release)})")
     release = release[0]
 
     # the register must hold every ckv rise before the ckv fall that made ckr; the next rise may come before

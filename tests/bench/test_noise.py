@@ -116,6 +116,19 @@ class Sensitivity(unittest.TestCase):
         self.assertAlmostEqual(steps[0][0], 1e-12, delta=1e-16)
         self.assertAlmostEqual(steps[0][1], 0.95, delta=1e-3)
 
+    def test_reference_leads_by_most_of_a_cycle(self):
+        # the reference edge just before the second kick pairs with a kicked edge after it
+        delays = [(20.3e-9, 1e-12), (44.8e-9, -3e-12)]
+        reference = drifting_edges(self.period, 70, [])
+        kicked = [time + 0.9e-9 + sum(shift for kick, shift in delays if kick < time + 0.9e-9)
+                  for time in reference]
+        steps = noise.kick_steps(reference, kicked, self.kicks, self.settle, 8e-9, 68e-9)
+        self.assertAlmostEqual(steps[0][0], 1e-12, delta=1e-16)
+        self.assertAlmostEqual(steps[1][0], -3e-12, delta=1e-16)
+        self.assertLess(max(step[3] for step in steps), 1e-18)
+        self.assertAlmostEqual(steps[0][1], 0.4, delta=1e-4)
+        self.assertAlmostEqual(steps[1][1], 0.899, delta=1e-4)
+
     def test_drift_is_not_a_shift(self):
         steps = self.steps([], drift=1e-4)
         self.assertLess(max(abs(step[0]) for step in steps), 1e-18)
@@ -152,7 +165,7 @@ class Sensitivity(unittest.TestCase):
     def test_kick_plan(self):
         kicks, stop = noise.kick_plan(self.period)
         counts = {node: sum(1 for kick in kicks if kick[1] == node) for node in noise.RING + (noise.SUPPLY,)}
-        self.assertEqual(counts, {"n1": 9, "n2": 7, "n3": 7, "vr": 4})
+        self.assertEqual(counts, {"n1": 14, "n2": 7, "n3": 7, "vr": 4})
         self.assertTrue(20 <= len(kicks) <= 50)
         for (time, node, _), (later, _, _) in zip(kicks, kicks[1:]):
             self.assertGreater(later - time, (noise.KICK_SETTLE_NS[node] + noise.KICK_FIT_NS) * 1e-9 - 1e-15)
@@ -161,6 +174,72 @@ class Sensitivity(unittest.TestCase):
         self.assertAlmostEqual(phases[0], 0.5 / 7, delta=1e-6)
         self.assertAlmostEqual(phases[-1], 6.5 / 7, delta=1e-6)
         self.assertGreater(stop, kicks[-1][0])
+
+        # each doubled kick follows a single one of the same node at the same phase
+        for (time, node, charge), (later, target, doubled) in zip(kicks, kicks[1:]):
+            if doubled == 2 * charge:
+                self.assertEqual(node, target)
+                cycles = (later - time) / self.period
+                self.assertAlmostEqual(cycles, round(cycles), delta=1e-6)
+                self.assertLess(cycles, 15)
+
+    def test_kick_plan_with_period_error(self):
+        # a node's kicks still cover the cycle when the period drifts 0.1 % during the run
+        kicks, _ = noise.kick_plan(self.period)
+        origin = noise.ISF_START_NS * 1e-9
+        single = noise.KICK_FC * 1e-15
+        for error in (0.999, 1.001):
+            for node in noise.RING + (noise.SUPPLY,):
+                phases = sorted((time - origin) / (self.period * error) % 1.0
+                                for time, target, charge in kicks if target == node and charge == single)
+                gaps = [later - earlier for earlier, later in zip(phases, phases[1:])]
+                gaps.append(phases[0] + 1 - phases[-1])
+                self.assertLess(max(gaps), 2.0 / len(phases), f"{node} at {error}")
+
+    # a ring node's sensitivity with a plateau from 0.75 to 0.95 and a steep edge before it
+    plateau = {"n1": ([0.1, 0.25, 0.4, 0.6, 0.75, 0.95], [1.4, 0.2, -0.3, -0.2, 2.0, 2.1])}
+
+    def test_linearity_known_answer(self):
+        doubled = [("n1", 0.76, 2.0, 4e-15), ("n1", 0.94, 2.1, 4e-15)]
+        ratios = noise.linearity_ratios(self.plateau, doubled)
+        self.assertEqual(len(ratios), 2)
+        self.assertAlmostEqual(ratios[0], 2.0, delta=0.01)
+        self.assertAlmostEqual(ratios[1], 2.0, delta=0.01)
+        half = noise.linearity_ratios(self.plateau, [("n1", 0.76, 1.0, 4e-15)])
+        self.assertAlmostEqual(half[0], 1.0, delta=0.01)
+        flipped = noise.linearity_ratios(self.plateau, [("n1", 0.94, -2.1, 4e-15)])
+        self.assertAlmostEqual(flipped[0], -2.0, delta=0.01)
+
+    def test_linearity_skips_steep_side(self):
+        # just before the kick at 0.75 the sensitivity climbs from -0.2, so that doubled kick is not judged
+        ratios = noise.linearity_ratios(self.plateau, [("n1", 0.74, 0.5, 4e-15), ("n1", 0.76, 2.0, 4e-15)])
+        self.assertEqual(len(ratios), 1)
+        self.assertAlmostEqual(ratios[0], 2.0, delta=0.01)
+        ratios = noise.linearity_ratios(self.plateau, [("n1", 0.76, 2.0, 4e-15), ("n1", 0.74, 0.5, 4e-15)])
+        self.assertEqual(len(ratios), 1)
+        with self.assertRaises(BenchError):
+            noise.linearity_ratios(self.plateau, [("n1", 0.74, 2.0, 4e-15)])
+        with self.assertRaises(BenchError):
+            noise.linearity_ratios(self.plateau, [("n1", 0.41, -0.3, 4e-15)])
+
+    def test_linearity_garbled(self):
+        with self.assertRaises(BenchError):
+            noise.linearity_ratios(self.plateau, [])
+        with self.assertRaises(BenchError):
+            noise.linearity_ratios({"n1": ([0.2, 0.7], [1.0, 2.0])}, [("n1", 0.7, 2.0, 4e-15)])
+        with self.assertRaises(BenchError):
+            noise.linearity_ratios(self.plateau, [("n2", 0.76, 2.0, 4e-15)])
+
+    def test_window_period(self):
+        times = [index * 1e-12 for index in range(20001)]
+        wave = [0.9 + 0.6 * math.sin(2 * math.pi * time / 0.95e-9 + 1.0) for time in times]
+        self.assertAlmostEqual(noise.window_period(times, wave, 5e-9, 20e-9), 0.95e-9, delta=1e-14)
+        with self.assertRaises(BenchError):
+            noise.window_period(times, wave, 21e-9, 30e-9)
+        with self.assertRaises(BenchError):
+            noise.window_period(times, [0.9] * len(times), 5e-9, 20e-9)
+        with self.assertRaises(BenchError):
+            noise.window_period(times, wave, 5e-9, 6.5e-9)
 
     def test_nearest_band(self):
         def frequency(band):
