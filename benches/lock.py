@@ -41,9 +41,11 @@ SNAPSHOT_FROM = 45e-9
 SETTLED_CHANGE = 1e-3
 OPEN_LEAD = 3
 START_SKIP = 2
-# the logic's outputs sit low for 0.4 ns at the operating point and every block starts at once, and the dco
-# took about 45 ns to recover at tt, so the transistor runs skip this many more samples before aligning
-ALIGN_DELAY = 5
+# The logic's outputs sit low for 0.4 ns at the operating point and every block starts at once. The fref
+# phase still moved by 0.16 to 0.3 UI a reference cycle over the first 80 ns at tt (receiver and dco
+# settling), so that alignment did not fall on the same edge in the loop prefix and in the transistor
+# cycles. The transistor runs skip this many more samples, to about 110 ns, before aligning.
+ALIGN_DELAY = 9
 PREFIX_CYCLES = ALIGN_DELAY + START_SKIP + 4
 MAX_JUMP_UI = 0.5
 
@@ -262,10 +264,15 @@ def period_change(rises):
     return max(abs(later - earlier) / earlier for earlier, later in zip(periods, periods[1:]))
 
 
+# Only the ring's own nodes start from the snapshot. With every dco and bias node held as well, the
+# operating point of the whole loop failed at ss_hot and ff_cold (gmin and source stepping), and ngspice's
+# transient operating point then ran for over 40 CPU minutes without an answer.
+RING_NODES = ("n1", "n2", "n3")
+
+
 def ring_snapshot(corner, fit, name="lock_ring"):
-    """The dco and bias free running at the preset codes, with their internal nodes saved for a starting state."""
-    nodes = ([f"xdco.{node}" for node in loop_deck.subckt_nodes(corner.netlist, "dco")]
-             + [f"xbias.{node}" for node in loop_deck.subckt_nodes(corner.netlist, "bias")] + ["ibias"])
+    """The dco and bias free running at the preset codes, with the ring's nodes saved for a starting state."""
+    nodes = [f"xdco.{node}" for node in RING_NODES]
     probes = ["v(ckv)"] + [f"v({node})" for node in nodes]
     start = common.thread_ngspice_seconds()
     common.ngspice(corner.folder, name, oscillator_deck(corner, name, code_sources(corner, fit), SNAPSHOT_STOP,
