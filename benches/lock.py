@@ -36,9 +36,6 @@ DCO_TICK_PS = 2.0
 CKV_LOAD = 40e-15
 CURVE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 GAIN_STEP = 32
-SNAPSHOT_STOP = 60e-9
-SNAPSHOT_FROM = 45e-9
-SETTLED_CHANGE = 1e-3
 OPEN_LEAD = 3
 START_SKIP = 2
 # The logic's outputs sit low for 0.4 ns at the operating point and every block starts at once. The fref
@@ -233,69 +230,13 @@ def cycles_corner(corner):
     return apart
 
 
-def code_sources(corner, fit):
-    levels = {f"band{k}": fit.band >> k & 1 for k in range(5)}
-    levels.update({f"fine{k}": fit.preset >> k & 1 for k in range(8)})
-    levels.update({"park": 0, "bypass": 0, "bias_en": 1})
-    lines = []
-    for net, level in levels.items():
-        lines += [f"v{net} {net}_src 0 {level * corner.vdd:.4g}", f"r{net} {net}_src {net}_in 50",
-                  f"x{net} {net}_in 0 0 vdd_logic vdd_logic {net} sky130_fd_sc_hd__buf_2"]
-    return lines
-
-
-def oscillator_deck(corner, name, drive, stop, probes):
-    """The dco and bias alone with the loop's ckv load, driven by drive (code sources or the logic)."""
-    lines = [f"* amphora-tick {name}: dco and bias alone", corner.includes(kit_cells=True),
-             ".option method=trap klu",
-             f"vip vip_src 0 {corner.vdd:.4g}", "rip vip_src vip_r 1", "lip vip_r vdd 1n", "cip vdd 0 200p",
-             f"vlogic vdd_logic 0 {corner.vdd:.4g}", *drive,
-             loop_deck.instance_line(corner.netlist, "bias", {"en": "bias_en"}),
-             loop_deck.instance_line(corner.netlist, "dco"),
-             f"cload ckv 0 {CKV_LOAD:.3g}"]
-    lines += [".control", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
-              f"tran 1p {stop:.4g} 0 10p", f"wrdata {name}.dat {' '.join(probes)}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def period_change(rises):
-    """Largest relative change of the ckv period from one cycle to the next over the given rises."""
-    periods = [later - earlier for earlier, later in zip(rises, rises[1:])]
-    return max(abs(later - earlier) / earlier for earlier, later in zip(periods, periods[1:]))
-
-
-# Only the ring's own nodes start from the snapshot. With every dco and bias node held as well, the
-# operating point of the whole loop failed at ss_hot and ff_cold (gmin and source stepping), and ngspice's
-# transient operating point then ran for over 40 CPU minutes without an answer.
-RING_NODES = ("n1", "n2", "n3")
-
-
-def ring_snapshot(corner, fit, name="lock_ring"):
-    """The dco and bias free running at the preset codes, with the ring's nodes saved for a starting state."""
-    nodes = [f"xdco.{node}" for node in RING_NODES]
-    probes = ["v(ckv)"] + [f"v({node})" for node in nodes]
-    start = common.thread_ngspice_seconds()
-    common.ngspice(corner.folder, name, oscillator_deck(corner, name, code_sources(corner, fit), SNAPSHOT_STOP,
-                                                        probes))
-    data = corner.folder / f"{name}.dat"
-    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=SNAPSHOT_FROM)
-    if len(rises) < 5:
-        raise BenchError("the dco did not run in the ring snapshot")
-    change = period_change(rises)
-    note(f"ring snapshot: period {1e12 * (rises[-1] - rises[0]) / (len(rises) - 1):.1f} ps after "
-         f"{SNAPSHOT_FROM * 1e9:.0f} ns, largest change {100 * change:.3f} % a cycle")
-    if change > SETTLED_CHANGE:
-        raise BenchError(f"the dco had not settled in the ring snapshot ({100 * change:.3f} % a cycle)")
-    return data, nodes, rises, (common.thread_ngspice_seconds() - start) / 60
-
-
-def loop_prefix(corner, fit, voltages, receiver, name="lock_prefix"):
+def loop_prefix(corner, fit, receiver, name="lock_prefix"):
     """The transistor loop from the start, with the reference undelayed, up to PREFIX_CYCLES reference cycles.
 
     Returns the first aligned sample, its fref edge and ckr, and the ckv rises before that ckr.
     """
     stop = first_reference(receiver) + PREFIX_CYCLES / REF_HZ + 2.5e-9
-    deck = transistor_deck(corner, fit.presets(START_SKIP + ALIGN_DELAY), voltages, 0.0, None, stop, name, 0.0)
+    deck = transistor_deck(corner, fit.presets(START_SKIP + ALIGN_DELAY), 0.0, None, stop, name, 0.0)
     data, rows, fref, cpu = run(corner, name, deck)
     track = loop_deck.aligned(rows)
     if not track or track[0]["fref"] is None:
@@ -319,9 +260,8 @@ def reference_delay(phe, period):
 def start_settings(fit, rises, aligned, error=0.0):
     """Reference delay and integrator preset that start the loop in lock at the aligned fref edge.
 
-    The ring's phase after the start-up does not follow its starting voltages one for one, so the reference is
-    moved by the epsilon that the converter read, while the sine still starts at its mean. The dco runs faster
-    in the loop than on its own bench, so the integrator is preset from the loop's own period, taken over the
+    The reference is moved by the epsilon that the converter read in the loop prefix, while the sine still
+    starts at its mean. The dco runs off its own bench's frequency in the loop, so the integrator is preset from the loop's own period, taken over the
     last cycles before the aligning ckr edge changes the code.
     """
     latest = (rises[-1] - rises[-6]) / 5
@@ -334,13 +274,15 @@ def start_settings(fit, rises, aligned, error=0.0):
 
 
 def settled_start(corner, fit, receiver, error=0.0):
-    """Starting voltages, integrator preset, reference delay, receiver delay and first aligned fref edge, for a
-    first aligned PHE of error UI."""
-    data, nodes, rises, snapshot_cpu = ring_snapshot(corner, fit)
-    voltages = {node: loop_deck.value_at(data, f"v({node})", rises[0]) for node in nodes}
-    aligned, rises, receiver, cpu = loop_prefix(corner, fit, voltages, receiver)
+    """Integrator preset, reference delay, receiver delay and first aligned fref edge, for a first aligned PHE of
+    error UI.
+
+    The dco starts from the loop's own operating point. Holding the ring and bias at a snapshot of a free-running
+    dco made that operating point fail at ss_hot and ff_cold, and the alignment waits for the dco to settle.
+    """
+    aligned, rises, receiver, cpu = loop_prefix(corner, fit, receiver)
     delay, integral = start_settings(fit, rises, aligned, error)
-    return voltages, integral, delay, receiver, aligned["fref"] + delay, snapshot_cpu + cpu
+    return integral, delay, receiver, aligned["fref"] + delay, cpu
 
 
 def first_reference(receiver):
@@ -351,8 +293,8 @@ def first_reference(receiver):
     return edge
 
 
-def transistor_deck(corner, presets, voltages, delay, step_at, stop, name, step_ui):
-    """Every block on transistors, from the dco and bias voltages given."""
+def transistor_deck(corner, presets, delay, step_at, stop, name, step_ui):
+    """Every block on transistors, from the loop's operating point."""
     cosim.write_preset(corner.folder, presets)
     logic = cosim.logic_instance(vpwr="vdd_logic", vgnd="0", vdd=corner.vdd)
     loop = Loop(corner, f"amphora-tick {name}: every block on transistors", (), logic, {})
@@ -366,17 +308,16 @@ def transistor_deck(corner, presets, voltages, delay, step_at, stop, name, step_
     loop.dco()
     loop.bias()
     loop.outbuf()
-    loop.initial.update(voltages)
     probes = ["v(ckv)", "v(fref)", "v(ckr)", "v(clk_out)", "i(vip)", "i(vlogic)"]
     return loop.text(stop, MAX_STEP, probes, f"{name}.dat")
 
 
 def transistor_cycles(corner, fit, receiver):
-    voltages, integral, delay, receiver, aligned_fref, start_cpu = settled_start(corner, fit, receiver)
+    integral, delay, receiver, aligned_fref, start_cpu = settled_start(corner, fit, receiver)
 
     # the step ramps in 1.5 ns after the zero crossing that makes the aligned fref, so the second sample has it
     step_at = aligned_fref - receiver % (0.5 / REF_HZ) + 1.5e-9
-    deck = transistor_deck(corner, fit.presets(START_SKIP + ALIGN_DELAY, integral), voltages, delay, step_at,
+    deck = transistor_deck(corner, fit.presets(START_SKIP + ALIGN_DELAY, integral), delay, step_at,
                            stop_after(aligned_fref, RUN_CYCLES), "lock_cycles", STEP_UI)
     data, rows, fref, cpu = run(corner, "lock_cycles", deck)
     track = loop_deck.aligned(rows)

@@ -21,10 +21,10 @@ def body(corner):
          f"K_DCO {fit.kdco / 1e6:.4f} MHz a code, TDC step {fit.step_ps:.2f} ps")
 
     # the prefix measures the receiver's delay itself, and the guess only sets where its run ends
-    voltages, _, delay, _, aligned_fref, _ = lock.settled_start(corner, fit, 0.0, lock.START_ERROR_UI)
+    _, delay, _, aligned_fref, _ = lock.settled_start(corner, fit, 0.0, lock.START_ERROR_UI)
     note(f"preparation: {(common.cpu_seconds() - start) / 60:.2f} CPU minutes")
 
-    deck = lock.transistor_deck(corner, fit.presets(lock.START_SKIP + lock.ALIGN_DELAY), voltages, delay, None,
+    deck = lock.transistor_deck(corner, fit.presets(lock.START_SKIP + lock.ALIGN_DELAY), delay, None,
                                 lock.stop_after(aligned_fref, FULL_CYCLES), "lock_full", 0.0)
     _, rows, _, cpu = lock.run(corner, "lock_full", deck)
     track = loop_deck.aligned(rows)
