@@ -41,8 +41,11 @@ START_SKIP = 2
 # The logic's outputs sit low for 0.4 ns at the operating point and every block starts at once. The fref
 # phase still moved by 0.16 to 0.3 UI a reference cycle over the first 80 ns at tt (receiver and dco
 # settling), so that alignment did not fall on the same edge in the loop prefix and in the transistor
-# cycles. The transistor runs skip this many more samples, to about 110 ns, before aligning.
-ALIGN_DELAY = 9
+# cycles, and the dco's frequency was still rising by 4 MHz a reference cycle at 110 ns. The transistor runs
+# skip this many more samples, to about 140 ns, before aligning.
+ALIGN_DELAY = 12
+# ckv periods in each of the three runs that extrapolate the loop's settled frequency
+SETTLE_CHUNK = 10
 PREFIX_CYCLES = ALIGN_DELAY + START_SKIP + 4
 MAX_JUMP_UI = 0.5
 
@@ -243,8 +246,8 @@ def loop_prefix(corner, fit, receiver, name="lock_prefix"):
     if not track or track[0]["fref"] is None:
         raise BenchError(f"the logic did not align within {PREFIX_CYCLES} reference cycles of the loop prefix")
     aligned_fref, ckr = track[0]["fref"], track[0]["time"]
-    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=aligned_fref - 2 / REF_HZ, stop=ckr)
-    if len(rises) < 24:
+    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=aligned_fref - 4 / REF_HZ, stop=ckr)
+    if len(rises) < 3 * SETTLE_CHUNK + 1:
         raise BenchError("too few ckv rises in the loop prefix")
     return track[0], rises, receiver_delay(fref), cpu
 
@@ -258,19 +261,40 @@ def reference_delay(phe, period):
     return (phe % 1.0) * period
 
 
+def settled_frequency(rises, chunk=None):
+    """The frequency that ckv settles to, from its mean over three runs of chunk periods that end at the last rise.
+
+    The dco and bias are still settling when the logic aligns (at tt the frequency rose 12, 8 and 4 MHz over the
+    last three reference cycles before it), so a geometric approach is extrapolated to its end. Differences that
+    do not shrink give the last run's frequency.
+    """
+    chunk = chunk or SETTLE_CHUNK
+    if len(rises) < 3 * chunk + 1:
+        raise BenchError(f"{len(rises)} ckv rises, {3 * chunk + 1} needed to extrapolate the frequency")
+    ends = [len(rises) - 1 - 3 * chunk + k * chunk for k in range(4)]
+    first, second, third = (chunk / (rises[b] - rises[a]) for a, b in zip(ends, ends[1:]))
+    earlier, later = second - first, third - second
+    ratio = later / earlier if earlier else 0.0
+    if not 0.0 < ratio < 0.9:
+        return third
+    return third + later * ratio / (1 - ratio)
+
+
 def start_settings(fit, rises, aligned, error=0.0):
     """Reference delay and integrator preset that start the loop in lock at the aligned fref edge.
 
     The reference is moved by the epsilon that the converter read in the loop prefix, while the sine still
-    starts at its mean. The dco runs off its own bench's frequency in the loop, so the integrator is preset from the loop's own period, taken over the
-    last cycles before the aligning ckr edge changes the code.
+    starts at its mean. The dco runs off its own bench's frequency in the loop and is still settling when the
+    logic aligns, so the integrator is preset from the frequency that the loop's own ckv settles to.
     """
     latest = (rises[-1] - rises[-6]) / 5
     delay = reference_delay(aligned["phe"] - error, latest)
-    integral = fit.preset - 128 - (1 / latest - TARGET_HZ) / fit.kdco
+    settled = settled_frequency(rises)
+    integral = fit.preset - 128 - (settled - TARGET_HZ) / fit.kdco
     note(f"loop prefix: aligned at {aligned['time'] * 1e9:.2f} ns with PHE {aligned['phe']:+.4f} UI, ckv period "
-         f"{latest * 1e12:.1f} ps ({(1 / latest - fit.f_preset) / 1e6:+.2f} MHz from the dco bench at the fine "
-         f"preset), reference delayed {delay * 1e12:.1f} ps, integrator preset {integral:.2f} codes")
+         f"{latest * 1e12:.1f} ps, settling to {settled / 1e9:.5f} GHz ({(settled - fit.f_preset) / 1e6:+.2f} MHz "
+         f"from the dco bench at the fine preset), reference delayed {delay * 1e12:.1f} ps, integrator preset "
+         f"{integral:.2f} codes")
     return delay, integral
 
 

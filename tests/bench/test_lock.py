@@ -114,6 +114,35 @@ class CountAtFref(unittest.TestCase):
         self.assertTrue(any("steps by 11" in fault for fault in lock.track_faults(rows, WINDOW, FCW, LOW_HALF)))
 
 
+class SettledFrequency(unittest.TestCase):
+
+    @staticmethod
+    def rises(frequency_at):
+        times = [0.0]
+        for _ in range(60):
+            times.append(times[-1] + 1 / frequency_at(times[-1]))
+        return times
+
+    def test_geometric_approach_is_extrapolated(self):
+        import math
+        rises = self.rises(lambda t: 1.0e9 - 20e6 * math.exp(-t / 20e-9))
+        self.assertAlmostEqual(lock.settled_frequency(rises) / 1e9, 1.0, delta=0.0005)
+        self.assertLess(rises and 1 / (rises[-1] - rises[-2]), 0.9995e9)
+
+    def test_a_settled_oscillator_reads_its_frequency(self):
+        rises = self.rises(lambda t: 1.0e9)
+        self.assertAlmostEqual(lock.settled_frequency(rises) / 1e9, 1.0, places=6)
+
+    def test_differences_that_grow_give_the_last_run(self):
+        rises = self.rises(lambda t: 1.0e9 + 1e6 * (t / 10e-9) ** 2)
+        last = 10 / (rises[-1] - rises[-11])
+        self.assertAlmostEqual(lock.settled_frequency(rises), last, delta=1.0)
+
+    def test_too_few_rises_fail(self):
+        with self.assertRaises(lock.BenchError):
+            lock.settled_frequency([0.0, 1e-9, 2e-9])
+
+
 class SettlingVerdict(unittest.TestCase):
 
     def test_settled_track_is_lock(self):
