@@ -354,3 +354,27 @@ Findings made while building the repairs
      - minor
      - The landed ring keeps twice the minimum length.
      - Noise bench at tt (ring_flicker_corner_hz), inside the loop bench's jitter by source.
+   * - B7
+     - The parity rule took parity in the later high half, where the lsb has not yet reached the parity flop.
+     - The lock point is 0.25 of a ckv period after a rise, and the lsb reaches the parity flop 210 to 360 ps after it (pd bench), so every settling run misread by +1 UI as it reached lock.
+     - serious
+     - Tap 0 decides through the high half and the later half of the low half, parity only in the earlier half of the low half.
+     - RTL benches with the measured parity and retimer timing (tb_override, tb_cold_start, tb_phase_detector, tb_tdc_decode; the previous rule fails 89 checks), the pd bench's replay of its sweeps through the logic, and the lock bench's settling runs at every corner.
+   * - B8
+     - The retimer takes a ckv fall later than tap 0 sees it, by 30 to 35 ps in the pd bench but by up to three TDC steps in the transistor loop at tt.
+     - Replaying the transistor cycles against the waveforms, tap 0 low with the fall 1.5 to 3.5 steps old still went with a count register that held the fall's own cycle.
+     - minor
+     - None in the circuit. The logic takes parity for the earlier half of the low half, which covers either figure. The difference between the two benches is not explained yet.
+     - RTL benches (retimer window centred 130 ps after tap 0's fall, 150 and 250 ps wide).
+   * - B9
+     - The parity rule needs the lsb at the parity flop before the ckv fall.
+     - At ss_hot and 1.1 GHz the lsb arrives 364 ps after a rise and the fall 326 ps after it (pd bench), so parity is stale just after the fall and one sample of the pd sweep misreads.
+     - serious
+     - Open: the parity flop's clock is to be delayed behind its leaf, or the lsb brought sooner.
+     - pd bench at every corner (row phase_detector_misreads, pending).
+   * - B10
+     - The whole loop's operating point fails when every dco and bias node is held at a snapshot.
+     - At ss_hot and ff_cold gmin and source stepping failed and the transient operating point ran for over 40 CPU minutes, so the lock bench timed out in CI.
+     - serious
+     - Only the three ring nodes are held.
+     - Lock bench at every corner (transistor cycles).

@@ -57,6 +57,9 @@ Bias noise with a small core ratio
 Device bypass with the new bias
    With ngspice's device bypass on, the first-loop DCO under the new bias drifted for tens of nanoseconds and settled about 30% slow, so the lock bench read K_DCO as -1.68 MHz a code. Device bypass is off in every deck that simulates the bias.
 
+Slowest band late to start at a crossing
+   At ss, -40 C and 1.71 V with low resistors and capacitors, the dco bench found no edge in its first window, because the slowest band group started 57 ns after the supply and the bench waited 40 ns. It now waits 80 ns. The counter bench there stopped for the same kind of reason: its last ckr fell after the run's end, as the retimer took 473 ps against the planned 350, so the run goes on 2 ns past the planned last ckr.
+
 TDC and sense-amplifier flop
 ----------------------------
 
@@ -239,11 +242,17 @@ Alignment on an earlier fref edge
 Reference spur from the correction transient
    A first spur figure of -33.4 dBc at tt came from a window inside the correction of the 0.2 UI step. The transistor run now continues to 16 reference cycles and the spur is taken over cycles 11 to 16 (-48.9 dBc at tt). In that window the fine code is steady, ckv alone reads -54.0 dBc, and most of the reference-rate component on clk_out comes from the output buffer.
 
-Parity misread at the lock point (open)
-   In the settling runs of the first CI run with the parity detector, PHE fell from +0.289 UI toward the lock point and jumped to +1.015 UI at tt when the rising edge reached tap 6, because the parity flop returned the count's least significant bit from before the last ckv rise (trace: count 13, parity 0). The same happened at ss_hot and ff_cold, so the loop locked at no corner. The transistor cycles at tt, with the transistor counter, misread the same way (-0.156 to +0.930 UI). The stand-in counter's lsb reaches the TDC through a bridge and a kit buffer, about 285 ps after the rise, and the lsb pair and the parity leaf add their own delays, so the parity flop's sampling at fref plus the tree delay has little margin at the lock point. Not mended: the parity path's delays must be measured against the transistor counter's and fitted in the stand-in, and the parity flop's slow decisions (pd bench, 1.2 to 1.7 ns) explained.
+Parity misread at the lock point
+   In the first CI run with the parity detector, the settling run misread PHE by +1 UI as it reached the lock point at every corner (tt: +0.289, +0.229, +0.186, +0.143, +0.058, then +1.015 UI), and the transistor cycles at tt did the same. The lock point puts fref 0.25 of a ckv period after a rise, in the high half. The logic took the count from parity beyond half the high half, but the counter's lsb reaches the parity flop 210 to 360 ps after a rise (pd bench: 271 ps at tt, 364 ps at ss_hot, 210 ps at ff_cold), so parity still held the count before the latest rise. Replaying the CI run's traces against the waveforms showed the other half of the cause: the retimer still takes a ckv fall that tap 0 saw up to three TDC steps earlier in the transistor loop at tt (30 to 35 ps in the pd bench), so tap 0 alone misjudges the count just after a fall. Tap 0 now decides through the whole high half and the later half of the low half, and parity only in the earlier half of the low half, where the lsb has long settled. The RTL benches' front end now carries the measured parity and retimer timing, and the previous rule fails 89 of their checks. Replaying the CI run's pd sweeps through the new logic gives 0 misreads at tt and ff_cold (4 and 3 before) and 1 at ss_hot (6 before), and the settling runs now lock at all three corners.
 
-PHE misread by 1 UI near the ckv falling edge (open)
-   When PHE reaches about -0.2 to -0.33 UI, fref falls about 0.4 to 0.5 of a period after a ckv rise, just past the fall at 39% duty, and the sample reads PHE + 1 UI while the count increments stay right. The fine code then jumps by about 35 codes and PHE swings to -0.8 UI. It was seen in the first transistor cycles at tt and in both whole-transistor runs (make lock-full). In the second of those the misread repeats every 7 to 8 cycles and the loop never locks. The retimer and TDC tap 0 disagree about ckv's level near the fall over more than the two taps that the continuity rule covers. The fix belongs to the phase detector's window, or to the retimer's decision point, and is not made yet.
+PHE misread by 1 UI near the ckv falling edge
+   When PHE reached about -0.2 to -0.33 UI, fref fell just past the ckv fall at 39% duty and the sample read PHE + 1 UI while the count increments stayed right, seen in the first transistor cycles at tt and in both whole-transistor runs. The retimer and tap 0 disagree about the fall over a few taps. Parity now decides just after a fall (see above). At ss_hot and 1.1 GHz the lsb still reaches the parity flop after the fall (364 against 326 ps), so one misread is left in the pd replay there; that case needs the parity flop to sample later or the lsb to arrive sooner, and stays open with the pd row.
+
+Loop prefix without an operating point at ss_hot and ff_cold
+   The transistor runs start the dco from a snapshot of a free-running dco and bias. With every dco and bias node held by .ic, the whole loop's operating point failed at ss_hot and ff_cold (gmin and source stepping), and ngspice's transient operating point ran for over 40 CPU minutes without an answer, so the lock bench timed out at both corners in CI. Holding only the three ring nodes, source stepping finds the operating point at ss_hot.
+
+Alignment on an earlier edge in the transistor cycles
+   At tt the transistor cycles aligned two reference edges earlier than the loop prefix (65.7 against 85.7 ns), so they started at -0.156 UI instead of 0. Over the first 80 ns the fref phase moved by 0.16 to 0.3 UI a reference cycle against the waveforms (receiver and dco settling), which made a count increment of 9 in the prefix and held its alignment back, but not in the cycles. The transistor runs now skip nine samples beyond the settling run's two, to about 110 ns.
 
 Short periods on a large code change
    On a fine-code change from 171 to 126 two ckv periods came out short (956 and 932 ps) before the period settled near 1,010 ps. This is recorded as evidence only.
@@ -262,6 +271,9 @@ Drift of one ring over a long run
 
 Charge swing missed partial steps
    Integrating a node's charge swing from one mid-edge crossing to the next skipped partial time steps (7% on the first-loop DCO). Partial steps now count.
+
+Kick windows chosen on the reference copy
+   At ff_cold the noise bench stopped because a kick's shift had not settled before the next (703 fs left of 3.2 ps), also with the kick spacing doubled. The edge windows around each kick were chosen by the unkicked copy's edges, which run about 0.45 of a cycle ahead of the kicked copy at ff_cold (behind at tt and ss_hot), so the next kick's shift entered the fit. The windows now follow the kicked copy's edges (worst residual 1.8 fs of 4.5 ps at ff_cold). The kicks were also planned on a period 0.3% off, which bunched each node's seven kicks into a quarter of the cycle; the bench now measures the free-running period first and kicks one node at a time.
 
 Plot numbering after op runs
    A .noise plot's number follows the earlier op plots, so the bench read the wrong plot. It uses setplot previous.
