@@ -378,3 +378,9 @@ Findings made while building the repairs
      - serious
      - Only the three ring nodes are held.
      - Lock bench at every corner (transistor cycles).
+   * - B11
+     - The sense-amp flop stalls when its input pair flips 50 to 200 ps after the clock edge.
+     - The side that was discharging loses its input device and the latch waits for the next flip of the lsb: parity decisions of 1.2 to 1.6 ns in the pd bench, and one of over two ckv periods at tt once the parity flop's clock was delayed.
+     - minor
+     - None yet. The stall only happens near the lsb's crossing, where tap 0 decides the count, and parity had settled at least 4.2 ns before the ckr fall that takes it. The flop could be made to decide on a flipping input, and the pd bench should time parity against the ckr fall that reads it rather than against two ckv periods.
+     - pd bench (parity_decision_ps).
