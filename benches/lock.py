@@ -28,7 +28,7 @@ RUN_CYCLES = 16
 SPUR_CYCLES = 6
 # the logic aligns once two count increments equal FCW and a code has an edge, about the fifth sample
 PILOT_CYCLES = 7
-PILOT_ATTEMPTS = 3
+PILOT_ATTEMPTS = 4
 PILOT_TOLERANCE_UI = 0.02
 FIRST_FREF = 2.5e-9
 MAX_STEP = 20e-12
@@ -191,7 +191,7 @@ def pilot(corner, fit, libraries, error=START_ERROR_UI, attempts=PILOT_ATTEMPTS)
     the converter's taps are uneven, so a second pilot corrects the first.
     """
     stop = stop_after(1 / REF_HZ, PILOT_CYCLES)
-    phase, cpu = 0.0, 0.0
+    phase, cpu, tried = 0.0, 0.0, []
     # PHE is read in TDC steps, so half a step is as close as a start can be told apart
     tolerance = max(PILOT_TOLERANCE_UI, 0.5 * fit.step_ui)
     for attempt in range(attempts):
@@ -206,9 +206,27 @@ def pilot(corner, fit, libraries, error=START_ERROR_UI, attempts=PILOT_ATTEMPTS)
         miss = first[0]["phe"] - error
         if abs(miss) <= tolerance:
             return phase, receiver_delay(fref), fref[0], cpu
-        phase += miss
+        tried.append((phase, first[0]["phe"]))
+        phase = next_pilot_phase(tried, error, fit.step_ui)
     raise BenchError(f"the pilot runs did not bring the first PHE within {tolerance:.4f} UI of {error} UI "
                      f"in {attempts} attempts (last {first[0]['phe']:+.4f} UI)")
+
+
+def next_pilot_phase(tried, error, step_ui):
+    """The stand-in's next start phase from the pilots so far, (phase, first aligned PHE) in order.
+
+    PHE falls by about one UI for one period of later start, except near a ckv edge, where the converter's taps
+    are uneven. After two pilots the secant of the last two is used where it falls; a move that left the reading
+    unchanged is followed by one of at least a TDC step.
+    """
+    phase, phe = tried[-1]
+    miss = phe - error
+    if len(tried) >= 2:
+        earlier_phase, earlier_phe = tried[-2]
+        slope = (phe - earlier_phe) / (phase - earlier_phase) if phase != earlier_phase else 0.0
+        if slope < -0.2:
+            return phase - miss / slope
+    return phase + (1 if miss > 0 else -1) * max(abs(miss), step_ui)
 
 
 def settle(corner, fit, libraries, phase, first_fref):

@@ -143,6 +143,26 @@ class SettledFrequency(unittest.TestCase):
             lock.settled_frequency([0.0, 1e-9, 2e-9])
 
 
+class NextPilotPhase(unittest.TestCase):
+
+    def test_first_correction_moves_by_the_miss(self):
+        self.assertAlmostEqual(lock.next_pilot_phase([(0.0, 0.058)], 0.3, 0.043), -0.242)
+        self.assertAlmostEqual(lock.next_pilot_phase([(0.0, 0.35)], 0.3, 0.043), 0.05)
+
+    def test_a_small_miss_still_moves_a_whole_step(self):
+        self.assertAlmostEqual(lock.next_pilot_phase([(0.5, 0.31)], 0.3, 0.043), 0.543)
+        self.assertAlmostEqual(lock.next_pilot_phase([(0.5, 0.29)], 0.3, 0.043), 0.457)
+
+    def test_secant_of_the_last_two(self):
+        # a slope of -0.5 UI a period: 0.3745 at 0.7579 and 0.3315 at 0.8439 give 0.3 at 0.9069
+        phase = lock.next_pilot_phase([(0.7579, 0.3745), (0.8439, 0.3315)], 0.3, 0.033)
+        self.assertAlmostEqual(phase, 0.9069, places=4)
+
+    def test_an_unchanged_reading_is_followed_by_a_step(self):
+        phase = lock.next_pilot_phase([(0.8665, 0.3315), (0.8980, 0.3315)], 0.3, 0.0334)
+        self.assertAlmostEqual(phase, 0.8980 + 0.0334, places=4)
+
+
 class SettlingVerdict(unittest.TestCase):
 
     def test_settled_track_is_lock(self):
