@@ -66,7 +66,6 @@ class Fit:
         self.period = 1.0 / TARGET_HZ
         self.step_ui = step_ps * 1e-12 / self.period
         self.high_steps = duty * self.period / (step_ps * 1e-12)
-        self.low_steps = (1 - duty) * self.period / (step_ps * 1e-12)
         self.window_ui = max(0.05, 2 * self.step_ui)
 
     def frequency(self, code):
@@ -233,7 +232,7 @@ def settle(corner, fit, libraries, phase, first_fref):
     stop = stop_after(first_fref, SETTLE_CYCLES)
     data, rows, fref, cpu = run(corner, "lock_settle", settling_deck(corner, fit, libraries, phase, stop, "lock_settle"))
     track = loop_deck.aligned(rows)
-    faults = settling_verdict(track, fit.window_ui, FCW, fit.low_steps)
+    faults = settling_verdict(track, fit.window_ui, FCW)
     for fault in faults:
         note(f"settling run lock_settle: {fault}")
     locked = not faults
@@ -387,54 +386,37 @@ def has_edge(code):
     return code not in (0, (1 << 32) - 1)
 
 
-def count_at_fref(row, low_half_steps):
-    """The count at fref that the logic takes from a trace row: the registered count or the one before, by tap 0
-    through the high half and the later half of the low half, and by parity in the earlier half of the low half.
+def track_faults(track, window_ui, fcw):
+    """Faults that no locked loop shows, common to both runs: a code with no edge, or a jump of PHE between
+    neighbouring samples of more than half a UI.
 
-    The registered count itself steps by FCW - 1 or FCW + 1 when fref crosses a ckv fall, because the retimer
-    then changes the fall that makes ckr.
+    A count at fref that misses a ckv rise or takes one too many shows as a jump of about one UI. The counts
+    themselves are not compared with FCW: the registered count steps by FCW +- 1 when fref crosses a ckv fall
+    and the count at fref does so when fref crosses a rise, both in a loop that reads its phase right.
     """
-    code = row["code"]
-    bits = [code >> tap & 1 for tap in range(32)]
-    voted = bits[:1] + [int(bits[k - 1] + bits[k] + bits[k + 1] >= 2) for k in range(1, 31)] + bits[31:]
-    level = voted[0]
-    edges = [tap for tap in range(31) if voted[tap] != voted[tap + 1]]
-    if level or not edges or 2 * (edges[0] + 0.5) > low_half_steps:
-        current = level == 1
-    else:
-        current = (row["count"] & 1) == row["parity"]
-    return row["count"] if current else (row["count"] - 1) % 16
-
-
-def track_faults(track, window_ui, fcw, low_half_steps):
-    """Faults that no locked loop shows, common to both runs: a code with no edge, a count at fref that does not
-    step by FCW, or a jump of PHE between neighbouring samples of more than half a UI (a misread)."""
     faults = []
     for index, row in enumerate(track):
         if not has_edge(row["code"]):
             faults.append(f"sample {index}: TDC code {row['code']:08x} has no edge")
     for index, (earlier, later) in enumerate(zip(track, track[1:]), start=1):
-        step = (count_at_fref(later, low_half_steps) - count_at_fref(earlier, low_half_steps)) % 16
-        if step != fcw:
-            faults.append(f"sample {index}: count at fref steps by {step}, not {fcw}")
         jump = later["phe"] - earlier["phe"]
         if abs(jump) > MAX_JUMP_UI:
             faults.append(f"sample {index}: PHE jumps {jump:+.3f} UI")
     return faults
 
 
-def settling_verdict(track, window_ui, fcw, low_half_steps, window_cycles=WINDOW_CYCLES):
+def settling_verdict(track, window_ui, fcw, window_cycles=WINDOW_CYCLES):
     """Reasons the settling run does not end in lock; an empty list is lock."""
     if len(track) < window_cycles + 2:
         return [f"{len(track)} aligned samples, too few to judge"]
-    faults = track_faults(track, window_ui, fcw, low_half_steps)
+    faults = track_faults(track, window_ui, fcw)
     for index, row in enumerate(track[-window_cycles:], start=len(track) - window_cycles):
         if abs(row["phe"]) > window_ui:
             faults.append(f"sample {index}: PHE {row['phe']:+.3f} UI outside the lock window")
     return faults
 
 
-def cycles_verdict(track, step_index, window_ui, fcw, low_half_steps, kdco, period_before, period_after):
+def cycles_verdict(track, step_index, window_ui, fcw, kdco, period_before, period_after):
     """Reasons the transistor cycles do not show a held lock with a correct response to the phase step.
 
     step_index is the first sample that sees the step. The periods are ckv's mean period over the reference
@@ -442,7 +424,7 @@ def cycles_verdict(track, step_index, window_ui, fcw, low_half_steps, kdco, peri
     """
     if len(track) < step_index + 2 or step_index < 1:
         return [f"{len(track)} samples with the step at {step_index}, too few to judge"]
-    faults = track_faults(track, window_ui, fcw, low_half_steps)
+    faults = track_faults(track, window_ui, fcw)
     if abs(track[0]["phe"]) > window_ui:
         faults.append(f"first sample: PHE {track[0]['phe']:+.3f} UI, not started inside the window")
     stepped = track[step_index]
@@ -623,8 +605,7 @@ def body(corner):
         raise BenchError("transistor cycles: no sample after the step")
     step_index = after[0]
     period_before, period_after = step_periods(data, corner, checked, step_index)
-    faults = cycles_verdict(checked, step_index, fit.window_ui, FCW, fit.low_steps, fit.kdco, period_before,
-                            period_after)
+    faults = cycles_verdict(checked, step_index, fit.window_ui, FCW, fit.kdco, period_before, period_after)
     for fault in faults:
         note(f"transistor cycles lock_cycles: {fault}")
     transistor_checks = not faults

@@ -251,6 +251,9 @@ PHE misread by 1 UI near the ckv falling edge
 Loop prefix without an operating point at ss_hot and ff_cold
    The transistor runs start the dco from a snapshot of a free-running dco and bias. With every dco and bias node held by .ic, the whole loop's operating point failed at ss_hot and ff_cold (gmin and source stepping), and ngspice's transient operating point ran for over 40 CPU minutes without an answer, so the lock bench timed out at both corners in CI. Holding only the three ring nodes, source stepping finds the operating point at ss_hot.
 
+Count check in the lock verdict
+   The verdict took a registered count that did not step by FCW as a fault. The registered count steps by FCW - 1 or FCW + 1 when fref crosses a ckv fall, because the retimer then changes the fall that makes ckr, so a transistor run at tt that read its phase right was failed. Checking the count at fref instead failed the settling runs at tt and ss_hot in CI, because that count steps by FCW + 1 when fref crosses a rise on its way into lock. A count that misses a rise or takes one too many shows as a PHE jump of about one UI, which the verdict already rejects, so the counts are no longer compared with FCW.
+
 Alignment on an earlier edge in the transistor cycles
    At tt the transistor cycles aligned two reference edges earlier than the loop prefix (65.7 against 85.7 ns), so they started at -0.156 UI instead of 0. Over the first 80 ns the fref phase moved by 0.16 to 0.3 UI a reference cycle against the waveforms (receiver and dco settling), which made a count increment of 9 in the prefix and held its alignment back, but not in the cycles. The transistor runs now skip nine samples beyond the settling run's two, to about 110 ns.
 

@@ -9,7 +9,6 @@ import lock
 WINDOW = 0.05
 FCW = 10
 KDCO = 0.65e6
-LOW_HALF = 14.5
 EDGE_CODE = 0x0000ffff
 
 
@@ -20,98 +19,75 @@ def track(phes, fines=None, steps=None, codes=None):
     counts = [3]
     for step in steps:
         counts.append((counts[-1] + step) % 16)
-    return [{"phe": phe, "fine": fine, "count": count, "code": code, "parity": 0, "time": 2.5e-9 + index * 1e-8}
+    return [{"phe": phe, "fine": fine, "count": count, "code": code, "time": 2.5e-9 + index * 1e-8}
             for index, (phe, fine, count, code) in enumerate(zip(phes, fines, counts, codes))]
 
 
 # a trace row lists the codes registered from its own sample
 class CyclesVerdict(unittest.TestCase):
 
+    @staticmethod
+    def clean_phes():
+        return [0.01, 0.21, 0.12, 0.06, 0.03, 0.01, 0.0, -0.01, 0.0, 0.0]
+
+    @staticmethod
+    def clean_fines():
+        return [128, 175, 160, 150, 144, 140, 138, 137, 137, 137]
+
     def clean(self):
-        phes = [0.01, 0.21, 0.12, 0.06, 0.03, 0.01, 0.0, -0.01, 0.0, 0.0]
-        fines = [128, 175, 160, 150, 144, 140, 138, 137, 137, 137]
-        return track(phes, fines)
+        return track(self.clean_phes(), self.clean_fines())
 
     def test_clean_response_is_lock(self):
-        self.assertEqual(lock.cycles_verdict(self.clean(), 1, WINDOW, FCW, LOW_HALF, KDCO, 1.000e-9, 0.990e-9), [])
+        self.assertEqual(lock.cycles_verdict(self.clean(), 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9), [])
 
     def test_recorded_misread_sequence_is_not_lock(self):
         # PHE and counts of a misread run that the first verdict passed
         phes = [-0.028, 0.172, 0.05, -0.25, 0.75, -0.80]
         fines = [128, 160, 136, 100, 200, 60]
-        faults = lock.cycles_verdict(track(phes, fines), 1, WINDOW, FCW, LOW_HALF, KDCO, 1.000e-9, 0.990e-9)
+        faults = lock.cycles_verdict(track(phes, fines), 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
         self.assertTrue(any("jumps" in fault for fault in faults), faults)
         self.assertTrue(any("last sample" in fault for fault in faults), faults)
 
     def test_start_outside_window_is_not_lock(self):
         rows = self.clean()
         rows[0]["phe"] = 0.222
-        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, LOW_HALF, KDCO, 1.000e-9, 0.990e-9)
+        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
         self.assertTrue(any("first sample" in fault for fault in faults), faults)
 
     def test_correction_of_wrong_sign_is_not_lock(self):
         rows = self.clean()
         rows[1]["fine"] = 100
-        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, LOW_HALF, KDCO, 1.000e-9, 0.990e-9)
+        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
         self.assertTrue(any("against PHE" in fault for fault in faults), faults)
 
     def test_period_moving_the_wrong_way_is_not_lock(self):
-        faults = lock.cycles_verdict(self.clean(), 1, WINDOW, FCW, LOW_HALF, KDCO, 0.990e-9, 1.000e-9)
+        faults = lock.cycles_verdict(self.clean(), 1, WINDOW, FCW, KDCO, 0.990e-9, 1.000e-9)
         self.assertTrue(any("ckv period" in fault for fault in faults), faults)
 
     def test_negative_step_wants_a_slower_dco(self):
         rows = track([0.0, -0.2, -0.1, -0.04, 0.0], [128, 90, 110, 120, 126])
-        self.assertEqual(lock.cycles_verdict(rows, 1, WINDOW, FCW, LOW_HALF, KDCO, 1.000e-9, 1.010e-9), [])
-        self.assertNotEqual(lock.cycles_verdict(rows, 1, WINDOW, FCW, LOW_HALF, KDCO, 1.010e-9, 1.000e-9), [])
+        self.assertEqual(lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 1.010e-9), [])
+        self.assertNotEqual(lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.010e-9, 1.000e-9), [])
 
     def test_step_not_seen_is_not_lock(self):
         rows = self.clean()
         rows[1]["phe"] = 0.02
-        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, LOW_HALF, KDCO, 1.000e-9, 0.990e-9)
+        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
         self.assertTrue(any("does not show the step" in fault for fault in faults), faults)
 
-    def test_wrong_count_increment_is_not_lock(self):
-        rows = track([0.0, 0.2, 0.1, 0.04, 0.0], [128, 170, 150, 140, 132], steps=[10, 10, 11, 10])
-        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, LOW_HALF, KDCO, 1.000e-9, 0.990e-9)
-        self.assertTrue(any("count at fref steps by 11" in fault for fault in faults), faults)
+    def test_count_stepping_by_fcw_plus_one_is_not_a_fault(self):
+        # fref crossing a ckv rise or fall between samples, read right, so PHE stays continuous
+        rows = track(self.clean_phes(), self.clean_fines(), steps=[10, 11, 10, 9, 10, 10, 10, 10, 10])
+        self.assertEqual(lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9), [])
+
+    def test_a_count_misread_shows_as_a_jump(self):
+        rows = self.clean()
+        rows[4]["phe"] += 1.0
+        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        self.assertTrue(any("PHE jumps" in fault for fault in faults), faults)
 
     def test_too_short_a_track_fails(self):
-        self.assertNotEqual(lock.cycles_verdict(track([0.0]), 1, WINDOW, FCW, LOW_HALF, KDCO, 1e-9, 1e-9), [])
-
-
-class CountAtFref(unittest.TestCase):
-    # ckv high on taps 0 to 5: a rise 5.5 steps old
-    HIGH = 0x0000003f
-    # ckv low on taps 0 and 1, high on 2 to 10: a fall 1.5 steps old
-    JUST_FALLEN = 0x000007fc
-    # ckv low on taps 0 to 9: a fall 9.5 steps old, in the later half of a 14.5-step low half
-    LATE_LOW = 0x00fffc00
-
-    def row(self, code, count, parity):
-        return {"code": code, "count": count, "parity": parity}
-
-    def test_tap_zero_decides_in_the_high_half_whatever_parity_says(self):
-        for parity in (0, 1):
-            self.assertEqual(lock.count_at_fref(self.row(self.HIGH, 7, parity), LOW_HALF), 7)
-
-    def test_parity_decides_just_after_a_fall(self):
-        self.assertEqual(lock.count_at_fref(self.row(self.JUST_FALLEN, 7, 1), LOW_HALF), 7)
-        self.assertEqual(lock.count_at_fref(self.row(self.JUST_FALLEN, 7, 0), LOW_HALF), 6)
-        self.assertEqual(lock.count_at_fref(self.row(self.JUST_FALLEN, 0, 1), LOW_HALF), 15)
-
-    def test_tap_zero_decides_late_in_the_low_half(self):
-        for parity in (0, 1):
-            self.assertEqual(lock.count_at_fref(self.row(self.LATE_LOW, 4, parity), LOW_HALF), 3)
-
-    def test_a_bubble_is_voted_out(self):
-        self.assertEqual(lock.count_at_fref(self.row(self.HIGH ^ 0x4, 7, 0), LOW_HALF), 7)
-
-    def test_register_stepping_by_eleven_across_a_fall_is_not_a_fault(self):
-        # the retimer takes the fall of its own cycle at the first sample and the next fall at the second
-        rows = [dict(self.row(self.JUST_FALLEN, 7, 1), phe=-0.2), dict(self.row(self.JUST_FALLEN, 2, 1), phe=-0.25)]
-        self.assertEqual(lock.track_faults(rows, WINDOW, FCW, LOW_HALF), [])
-        rows[1]["parity"] = 0
-        self.assertTrue(any("steps by 11" in fault for fault in lock.track_faults(rows, WINDOW, FCW, LOW_HALF)))
+        self.assertNotEqual(lock.cycles_verdict(track([0.0]), 1, WINDOW, FCW, KDCO, 1e-9, 1e-9), [])
 
 
 class SettledFrequency(unittest.TestCase):
@@ -167,20 +143,20 @@ class SettlingVerdict(unittest.TestCase):
 
     def test_settled_track_is_lock(self):
         phes = [0.3, 0.2, 0.1] + [0.01] * 10
-        self.assertEqual(lock.settling_verdict(track(phes), WINDOW, FCW, LOW_HALF), [])
+        self.assertEqual(lock.settling_verdict(track(phes), WINDOW, FCW), [])
 
     def test_codes_with_no_edge_are_not_lock(self):
         phes = [0.3, 0.2, 0.1] + [0.0] * 10
         codes = [EDGE_CODE] * 3 + [0] * 5 + [0xffffffff] * 5
-        faults = lock.settling_verdict(track(phes, codes=codes), WINDOW, FCW, LOW_HALF)
+        faults = lock.settling_verdict(track(phes, codes=codes), WINDOW, FCW)
         self.assertEqual(sum("no edge" in fault for fault in faults), 10, faults)
 
     def test_last_sample_outside_window_is_not_lock(self):
         phes = [0.3, 0.2, 0.1] + [0.01] * 9 + [0.06]
-        self.assertNotEqual(lock.settling_verdict(track(phes), WINDOW, FCW, LOW_HALF), [])
+        self.assertNotEqual(lock.settling_verdict(track(phes), WINDOW, FCW), [])
 
     def test_too_few_samples_fail(self):
-        self.assertNotEqual(lock.settling_verdict(track([0.0] * 5), WINDOW, FCW, LOW_HALF), [])
+        self.assertNotEqual(lock.settling_verdict(track([0.0] * 5), WINDOW, FCW), [])
 
 
 class ReferenceDelay(unittest.TestCase):
