@@ -59,9 +59,11 @@ def ngspice(folder, name, deck, timeout_minutes=60):
     deck_path = folder / f"{name}.cir"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    with open(log_path, "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file,
-                                   stderr=subprocess.STDOUT)
+    # the two streams go to files of their own and are joined afterwards, stdout first, because in one file the
+    # buffered stdout lands out of order against stderr and the benches read stdout's sequence of echo lines
+    error_path = folder / f"{name}.stderr"
+    with open(log_path, "w") as log_file, open(error_path, "w") as error_file:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log_file, stderr=error_file)
         expired = threading.Event()
 
         def stop():
@@ -76,7 +78,9 @@ def ngspice(folder, name, deck, timeout_minutes=60):
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
     _thread_cpu.seconds = thread_ngspice_seconds() + usage.ru_utime + usage.ru_stime
-    log = log_path.read_text(errors="replace")
+    log = log_path.read_text(errors="replace") + error_path.read_text(errors="replace")
+    log_path.write_text(log)
+    error_path.unlink()
     if expired.is_set():
         raise BenchError(f"ngspice {name} had not finished after {timeout_minutes} minutes")
     failed = run_failures(log)
