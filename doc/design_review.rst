@@ -368,7 +368,7 @@ Findings made while building the repairs
      - RTL benches (retimer window centred 130 ps after tap 0's fall, 150 and 250 ps wide).
    * - B9
      - The parity rule needs the lsb at the parity flop before the ckv fall.
-     - At ss_hot and 1.1 GHz the lsb arrives 364 ps after a rise and the fall 326 ps after it (pd bench), so parity is stale just after the fall and one sample of the pd sweep misreads.
+     - At ss_hot and 1.1 GHz the lsb arrives 359 ps after a rise and the fall 322 ps after it (pd bench), so parity is stale just after the fall and one sample of the pd sweep misreads.
      - serious
      - Open: the parity flop's clock is to be delayed behind its leaf, or the lsb brought sooner.
      - pd bench at every corner (row phase_detector_misreads, pending).

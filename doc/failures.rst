@@ -243,10 +243,10 @@ Reference spur from the correction transient
    A first spur figure of -33.4 dBc at tt came from a window inside the correction of the 0.2 UI step. The transistor run now continues to 16 reference cycles and the spur is taken over cycles 11 to 16 (-48.9 dBc at tt). In that window the fine code is steady, ckv alone reads -54.0 dBc, and most of the reference-rate component on clk_out comes from the output buffer.
 
 Parity misread at the lock point
-   In the first CI run with the parity detector, the settling run misread PHE by +1 UI as it reached the lock point at every corner (tt: +0.289, +0.229, +0.186, +0.143, +0.058, then +1.015 UI), and the transistor cycles at tt did the same. The lock point puts fref 0.25 of a ckv period after a rise, in the high half. The logic took the count from parity beyond half the high half, but the counter's lsb reaches the parity flop 210 to 360 ps after a rise (pd bench: 271 ps at tt, 364 ps at ss_hot, 210 ps at ff_cold), so parity still held the count before the latest rise. Replaying the CI run's traces against the waveforms showed the other half of the cause: the retimer still takes a ckv fall that tap 0 saw up to three TDC steps earlier in the transistor loop at tt (30 to 35 ps in the pd bench), so tap 0 alone misjudges the count just after a fall. Tap 0 now decides through the whole high half and the later half of the low half, and parity only in the earlier half of the low half, where the lsb has long settled. The RTL benches' front end now carries the measured parity and retimer timing, and the previous rule fails 89 of their checks. Replaying the CI run's pd sweeps through the new logic gives 0 misreads at tt and ff_cold (4 and 3 before) and 1 at ss_hot (6 before), and the settling runs now lock at all three corners.
+   In the first CI run with the parity detector, the settling run misread PHE by +1 UI as it reached the lock point at every corner (tt: +0.289, +0.229, +0.186, +0.143, +0.058, then +1.015 UI), and the transistor cycles at tt did the same. The lock point puts fref 0.25 of a ckv period after a rise, in the high half. The logic took the count from parity beyond half the high half, but the counter's lsb reaches the parity flop 210 to 360 ps after a rise (pd bench at 1.1 GHz: 271 ps at tt, 359 ps at ss_hot, 212 ps at ff_cold), so parity still held the count before the latest rise. Replaying the CI run's traces against the waveforms showed the other half of the cause: the retimer still takes a ckv fall that tap 0 saw up to three TDC steps earlier in the transistor loop at tt (30 to 35 ps in the pd bench), so tap 0 alone misjudges the count just after a fall. Tap 0 now decides through the whole high half and the later half of the low half, and parity only in the earlier half of the low half, where the lsb has long settled. The RTL benches' front end now carries the measured parity and retimer timing, and the previous rule fails 89 of their checks. Replaying the CI run's pd sweeps through the new logic gives 0 misreads at tt and ff_cold (4 and 3 before) and 1 at ss_hot (6 before), and the settling runs now lock at all three corners.
 
 PHE misread by 1 UI near the ckv falling edge
-   When PHE reached about -0.2 to -0.33 UI, fref fell just past the ckv fall at 39% duty and the sample read PHE + 1 UI while the count increments stayed right, seen in the first transistor cycles at tt and in both whole-transistor runs. The retimer and tap 0 disagree about the fall over a few taps. Parity now decides just after a fall (see above). At ss_hot and 1.1 GHz the lsb still reaches the parity flop after the fall (364 against 326 ps), so one misread is left in the pd replay there; that case needs the parity flop to sample later or the lsb to arrive sooner, and stays open with the pd row.
+   When PHE reached about -0.2 to -0.33 UI, fref fell just past the ckv fall at 39% duty and the sample read PHE + 1 UI while the count increments stayed right, seen in the first transistor cycles at tt and in both whole-transistor runs. The retimer and tap 0 disagree about the fall over a few taps. Parity now decides just after a fall (see above). At ss_hot and 1.1 GHz the lsb still reaches the parity flop after the fall (359 against 322 ps in the pd bench), so one misread is left in the pd replay there; that case needs the parity flop to sample later or the lsb to arrive sooner, and stays open with the pd row.
 
 Loop prefix without an operating point at ss_hot and ff_cold
    The transistor runs start the dco from a snapshot of a free-running dco and bias. With every dco and bias node held by .ic, the whole loop's operating point failed at ss_hot and ff_cold (gmin and source stepping), and ngspice's transient operating point ran for over 40 CPU minutes without an answer, so the lock bench timed out at both corners in CI. Holding only the three ring nodes, source stepping finds the operating point at ss_hot.

@@ -17,13 +17,13 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The block figures come from `signoff sim` runs of each bench on the committed netlists, the same decks that CI runs. The lock figures and CI's wall time are recorded in the section below from the CI run of this round.
+Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The block figures come from `signoff sim` runs of each bench on the committed netlists, the same decks that CI runs. The lock figures and CI's wall time are recorded in the section below, from this round's CI run.
 
 | figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
 | DCO lowest frequency (slowest band, fine 0) | 0.445 GHz | 0.375 GHz | 0.538 GHz | dco, schematic |
 | DCO highest frequency (fastest band, fine 255) | 1.533 GHz | 1.380 GHz | 1.681 GHz | dco, schematic |
-| worst band overlap, share of the fine range | 70.2% | 52.1% | 77.8% | dco, schematic |
+| worst band overlap, share of the fine range | 70.2% | 51.8% | 77.7% | dco, schematic |
 | K_DCO near 1.0 GHz | 0.641 MHz/LSB | 0.524 MHz/LSB | 0.679 MHz/LSB | dco, schematic |
 | DCO temperature coefficient near 1.0 GHz | 279 ppm/C | 112 ppm/C | 626 ppm/C | dco, schematic |
 | DCO and bias power at 1.0 GHz | 2.09 mW | 1.89 mW | 2.31 mW | dco, schematic |
@@ -39,18 +39,28 @@ Every figure below comes from the schematic (no block is drawn yet), with juncti
 | retimer delay, ckv fall to ckr | 368 ps | 486 ps | 283 ps | retimer, schematic |
 | fref duty error | 1.1% | 0.7% | 2.3% | refrx, schematic |
 | clk_out slower edge into 0.5 pF | 70.5 ps | 85.9 ps | 57.7 ps | outbuf, schematic |
-| closed-loop bandwidth, FCW 7 and 11 | 7.84 and 8.47 MHz | 7.84 and 7.27 MHz | no value (noise bench stops) | loop, model |
-| jitter peaking, FCW 7 and 11 | 0.94 and 0.85 dB | 1.16 and 0.81 dB | no value | loop, model |
-| cold start, reset to lock | 5.84 us | 5.85 us | no value | loop, model |
-| integrated jitter, 10 kHz to 50 MHz, estimate | 14.25 ps | 13.37 ps | no value | loop, model |
+| closed-loop bandwidth, FCW 7 and 11 | 7.94 and 8.42 MHz | 7.72 and 7.07 MHz | 7.65 and 7.67 MHz | loop, model |
+| jitter peaking, FCW 7 and 11 | 0.92 and 0.83 dB | 1.13 and 0.79 dB | 0.94 and 0.88 dB | loop, model |
+| cold start, reset to lock | 7.33 us | 5.82 us | 5.99 us | loop, model |
+| integrated jitter, 10 kHz to 50 MHz, estimate | 14.54 ps | 13.65 ps | 15.59 ps | loop, model |
+| phase detector misreads over a swept ckv period, 0.7 to 1.1 GHz | 0 | 1 (1.1 GHz) | 0 | pd, schematic |
+| lsb at the parity flop after a ckv rise, at 1.1 GHz, and the fall | 271 and 322 ps | 359 and 322 ps | 212 and 321 ps | pd, schematic |
 
-The jitter estimate at tt splits into 12.69 ps from the header and bias mirror, 5.64 ps from the TDC floor, 3.19 ps from the fine-code quantization, 0.49 ps from the ring's own devices and 0.28 ps from the receiver (loop bench at tt). The landed DCO is the first loop's, which has no header filter, so the new bias's noise (28.8 pA/rtHz at 1 MHz) reaches the ring. `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source from that run. `doc/plots/dco_bands.png` and `doc/plots/lock_tt.png` were drawn from the first loop's CI run, with the first loop's bias, and have not been redrawn. The logic's self-checking bench around the model passes 33 of 33 checks and the Icarus reset test finds no unknown output (logic bench).
+The jitter estimate at tt splits into 13.0 ps from the header and bias mirror, 5.63 ps from the TDC floor, 3.20 ps from the fine-code quantization, 0.57 ps from the ring's own devices and 0.28 ps from the receiver (loop bench at tt). The landed DCO is the first loop's, which has no header filter, so the new bias's noise (28.8 pA/rtHz at 1 MHz) reaches the ring. The noise bench's impulse sensitivity was reworked in this round (see the failure log), which let the loop bench run at ff_cold. `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source from the previous round's tt run and has not been redrawn. `doc/plots/dco_bands.png` and `doc/plots/lock_tt.png` were drawn from the first loop's CI run, with the first loop's bias, and have not been redrawn either. The logic's self-checking bench around the model passes 33 of 33 checks and the Icarus reset test finds no unknown output (logic bench).
 
-The bias bench also ran at the two crossings of the supply and temperature ranges (ss at -40 C and 1.71 V, and ff at 125 C and 1.71 V), giving 45.2 and 50.5 uA, 0.65 and 0.61%/V and 50.5 and 63.8 mV of headroom. The other benches were not rerun at the crossings on this round's blocks. The first loop's crossing runs of the dco, tdc and counter benches are recorded in the history of this file.
+The pd row's figures are from the CI run (pd bench, 17 or 18 fref samples over one ckv period at each of 0.7, 1.0 and 1.1 GHz, decoded by the logic). The one misread at ss_hot comes at 1.1 GHz, where the counter's lsb reaches the parity flop after the ckv fall, so parity is stale just where the logic takes it.
+
+The dco, vcount, retimer, refrx and outbuf benches ran once, outside CI, at two crossings of the ranges: ss at -40 C and 1.71 V with low resistors and capacitors, and ff at 125 C and 1.71 V with high ones (`signoff sim` of a scratch configuration that adds the two corners). Every row was met. The DCO spans 0.526 to 1.467 GHz and 0.323 to 1.275 GHz with a worst band overlap of 48.8% and 59.9%, K_DCO is 0.302 and 0.666 MHz/LSB and the temperature coefficient 677 and -641 ppm/C. The counter's hold margin is 140.9 and 276.2 ps, the retimer's delay 473 and 356 ps, the fref duty error 2.2% and 0.8%, and the slower clk_out edge 85.3 and 72.2 ps. At the first crossing the dco bench first stopped because the slowest band started 57 ns after the supply, and the counter bench because its run ended before the last ckr (see the failure log). The bias bench ran at both crossings earlier (45.2 and 50.5 uA, 0.65 and 0.61%/V, 50.5 and 63.8 mV of headroom). The tdc bench's mismatch samples and the pd bench were not run at the crossings.
 
 ### Lock
 
-In this round's CI run the settling run (behavioural DCO and counter, every other block on transistors, the new logic co-simulated) misread PHE by +1 UI as it reached the lock point at every corner: at tt it went +0.289, +0.229, +0.186, +0.143, +0.058 and then +1.015 UI, with the parity flop reading the least significant bit of the count before the last ckv rise, and the same happened at ss_hot and ff_cold. The lock verdict is therefore 0 at every corner. lock_typical and power, which the first loop met at tt, are missed, so this state of the design is a regression and is not signed off. The transistor cycles at tt, with the counter on transistors, misread the same way (-0.156 UI on the first sample, +0.930 UI on the next), so the fault is not the stand-in's alone. The cause is not found yet. The pilots, the ring snapshot and the loop prefix ran at every corner, and the prefix aligned at tt with a PHE of +0.46 UI, which the next run places by delaying the reference.
+In this round's CI run (a clean clone, `.ci/run`), the settling run (behavioural DCO and counter, every other block on transistors, the logic co-simulated) went from +0.289 UI into the ±0.085 UI window in 7 samples at tt and stayed there for the 40 cycles, and from +0.276 UI into ±0.111 UI in 6 samples at ss_hot. The transistor cycles (every block on transistors) started at -0.028 UI at tt and -0.056 UI at ss_hot, showed the 0.2 UI step as +0.186 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at +0.015 and -0.000 UI by the tenth sample. No sample misread. In that run the lock verdict still compared each count increment with FCW, and failed both settling runs on sample 2, where fref crosses a ckv rise on its way into lock and the count at fref rightly steps by 11. The verdict now judges the count by PHE's continuity (see the failure log). Judged that way on the same traces, both corners lock, with a reference spur of -46.4 and -45.7 dBc and 7.64 and 6.97 mW from the ip supply at tt and ss_hot (lock bench data of the CI run, measured with the bench's own spur and power commands). At ff_cold the CI run stopped in the pilots, which did not bring the first PHE within 0.02 UI of 0.3 UI in three attempts because two starts 0.03 of a period apart read the same TDC step. The pilots now take the secant of the last two and move at least a step when the reading stands still.
+
+The model from the same start on the same step differs from the transistors by 0.005% of the step at tt and 55.7% at ss_hot, where the transistor response is held a TDC step (0.056 UI) longer.
+
+The lock bench took 65.1 CPU minutes at tt and 62.2 at ss_hot in that run, of which 6.5 went to the block measurements, 29.7 to the two pilots (9.1) and the settling run, and 28.2 to the transistor runs (the settling and transistor runs go side by side, one ngspice each). CI took 85 minutes on this machine's 8 cores, set by the lock and pd benches.
+
+`make lock-full` (50 reference cycles with every block on transistors, from a 0.3 UI error) was run at tt on this round's logic: PHE went from +0.332 UI into the window in 9 samples and held within -0.113 to +0.015 UI, with no misread, but twice left the ±0.085 UI window by one TDC step, at samples 19 to 21 and 45, each time as the fine code crossed 128 to 127 and the first-loop DAC's carry moved the phase by about -0.08 UI. It printed locked_full = 0, with 53.1 CPU minutes (signoff sim, lock_full bench at tt).
 
 The first loop's figures, from the last landing's CI run on its own blocks and logic, were: locked 1 at tt, a reference spur of -48.9 dBc and 7.39 mW at tt, with 37.6 CPU minutes for the lock bench.
 
@@ -104,7 +114,7 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 
 ## Model
 
-`build/bin/amphora_model` runs the Verilated logic against event-driven blocks: reference edges with an optional phase step, ckv edges from the band table and the fine code with quantization and phase noise by source, the counter and its register, the retimer's delay, the TDC as a quantizer of its measured step that sees both ckv edges, and the DAC's settling delay. It reads one parameter file, which the loop bench writes from the block benches at its corner, and stops on a missing, unknown or garbled line. `figures` gives the bandwidth and peaking at FCW 7 and 11 from the averaged response to small reference phase steps, the cold start, and the jitter by source, each source's phase noise shaped by the measured closed-loop response and integrated from 10 kHz to 50 MHz. `lock` runs from a given start and phase step for the lock bench's comparison, and `bench` is the logic's self-checking bench.
+`build/bin/amphora_model` runs the Verilated logic against event-driven blocks: reference edges with an optional phase step, ckv edges from the band table and the fine code with quantization and phase noise by source, the counter and its register, the retimer's delay, the TDC as a quantizer of its measured step that sees both ckv edges, and the DAC's settling delay. The parity flop reads the count at fref with no delay, so the model does not show the lsb's late arrival or the retimer's lead over tap 0; the RTL benches' front end carries both. It reads one parameter file, which the loop bench writes from the block benches at its corner, and stops on a missing, unknown or garbled line. `figures` gives the bandwidth and peaking at FCW 7 and 11 from the averaged response to small reference phase steps, the cold start, and the jitter by source, each source's phase noise shaped by the measured closed-loop response and integrated from 10 kHz to 50 MHz. `lock` runs from a given start and phase step for the lock bench's comparison, and `bench` is the logic's self-checking bench.
 
 ## Benches
 
