@@ -179,7 +179,7 @@ The first transistor loop was reviewed after it landed, from its netlists, logic
      - At ss_hot the logic aligned 0.90 of a period after a rise (start PHE +0.222 UI). At ff_cold it did not align inside the 67.8 ns prefix.
      - serious
      - The prefix runs to a cap of reference cycles and the first aligned sample is taken from the trace. The reference is placed by the epsilon that the TDC read at alignment, not by the node phase.
-     - The lock bench at every corner (rows lock_typical and lock_every_corner). Its pilots and loop prefix now run at every corner, but the settling runs fail on the parity misread of R1.
+     - The lock bench at every corner (rows lock_typical and lock_every_corner). Its pilots and loop prefix run at every corner; with the count rule of B7 the settling and transistor runs lock at tt and ss_hot (this round's CI run, judged by PHE continuity) and at ff_cold (a run outside CI).
    * - R4
      - The lock verdict can read 1 without lock.
      - The recorded misread sequence (-0.028, +0.172, 0.05, -0.25, +0.75, -0.80 UI with counts +10) passed both transistor checks. Ten samples with no edge passed the settling window. Spur and power were printed where locked was 0, and a flat phase read -200 dBc and passed.
