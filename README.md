@@ -54,7 +54,7 @@ The dco, vcount, retimer, refrx and outbuf benches ran once, outside CI, at two 
 
 ### Lock
 
-In this round's CI run (a clean clone, `.ci/run`), the settling run (behavioural DCO and counter, every other block on transistors, the logic co-simulated) went from +0.289 UI into the ±0.085 UI window in 7 samples at tt and stayed there for the 40 cycles, and from +0.276 UI into ±0.111 UI in 6 samples at ss_hot. The transistor cycles (every block on transistors) started at -0.028 UI at tt and -0.056 UI at ss_hot, showed the 0.2 UI step as +0.186 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at +0.015 and -0.000 UI by the tenth sample. No sample misread. In that run the lock verdict still compared each count increment with FCW, and failed both settling runs on sample 2, where fref crosses a ckv rise on its way into lock and the count at fref rightly steps by 11. The verdict now judges the count by PHE's continuity (see the failure log). Judged that way on the same traces, both corners lock, with a reference spur of -46.4 and -45.7 dBc and 7.64 and 6.97 mW from the ip supply at tt and ss_hot (lock bench data of the CI run, measured with the bench's own spur and power commands). At ff_cold the CI run stopped in the pilots, which did not bring the first PHE within 0.02 UI of 0.3 UI in three attempts because two starts 0.03 of a period apart read the same TDC step. The pilots now take the secant of the last two and move at least a step when the reading stands still. The lock bench of the final logic and bench, run once at ff_cold outside CI (`signoff sim ... lock --corner ff_cold`), took four pilots, settled from +0.298 UI into the ±0.067 UI window in 6 samples, and in the transistor cycles started at -0.000 UI, showed the step as +0.200 UI and was back at -0.000 UI by the ninth sample: locked 1, with a reference spur of -43.5 dBc and 8.98 mW, in 86.5 CPU minutes.
+In this round's CI run (a clean clone, `.ci/run`), the settling run (behavioural DCO and counter, every other block on transistors, the logic co-simulated) went from +0.289 UI into the ±0.085 UI window in 7 samples at tt and stayed there for the 40 cycles, and from +0.276 UI into ±0.111 UI in 6 samples at ss_hot. The transistor cycles (every block on transistors) started at -0.028 UI at tt and -0.056 UI at ss_hot, showed the 0.2 UI step as +0.186 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at +0.015 and -0.000 UI by the tenth sample. No sample misread. In that run the lock verdict still compared each count increment with FCW, and failed both settling runs on sample 2, where fref crosses a ckv rise on its way into lock and the count at fref rightly steps by 11. The verdict now judges the count by PHE's continuity (see the failure log). Judged that way on the same traces, both corners lock, with a reference spur of -46.4 and -45.7 dBc and 7.64 and 6.97 mW from the ip supply at tt and ss_hot (lock bench data of the CI run, measured with the bench's own spur and power commands). The lock bench of the final logic and bench, run once at tt outside CI, printed the same: locked 1, -46.35 dBc, 7.636 mW, model error 0.005%, in 70.6 CPU minutes. At ff_cold the CI run stopped in the pilots, which did not bring the first PHE within 0.02 UI of 0.3 UI in three attempts because two starts 0.03 of a period apart read the same TDC step. The pilots now take the secant of the last two and move at least a step when the reading stands still. The lock bench of the final logic and bench, run once at ff_cold outside CI (`signoff sim ... lock --corner ff_cold`), took four pilots, settled from +0.298 UI into the ±0.067 UI window in 6 samples, and in the transistor cycles started at -0.000 UI, showed the step as +0.200 UI and was back at -0.000 UI by the ninth sample: locked 1, with a reference spur of -43.5 dBc and 8.98 mW, in 86.5 CPU minutes.
 
 The model from the same start on the same step differs from the transistors by 0.005% of the step at tt, 55.7% at ss_hot, where the transistor response is held a TDC step (0.056 UI) longer, and 16.7% at ff_cold.
 
