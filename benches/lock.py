@@ -232,7 +232,7 @@ def settle(corner, fit, libraries, phase, first_fref):
     stop = stop_after(first_fref, SETTLE_CYCLES)
     data, rows, fref, cpu = run(corner, "lock_settle", settling_deck(corner, fit, libraries, phase, stop, "lock_settle"))
     track = loop_deck.aligned(rows)
-    faults = settling_verdict(track, fit.window_ui, FCW)
+    faults = settling_verdict(track, fit.window_ui)
     for fault in faults:
         note(f"settling run lock_settle: {fault}")
     locked = not faults
@@ -278,14 +278,13 @@ def reference_delay(phe, period):
     return (phe % 1.0) * period
 
 
-def settled_frequency(rises, chunk=None):
+def settled_frequency(rises, chunk=SETTLE_CHUNK):
     """The frequency that ckv settles to, from its mean over three runs of chunk periods that end at the last rise.
 
     The dco and bias are still settling when the logic aligns (at tt the frequency rose 12, 8 and 4 MHz over the
     last three reference cycles before it), so a geometric approach is extrapolated to its end. Differences that
     do not shrink give the last run's frequency.
     """
-    chunk = chunk or SETTLE_CHUNK
     if len(rises) < 3 * chunk + 1:
         raise BenchError(f"{len(rises)} ckv rises, {3 * chunk + 1} needed to extrapolate the frequency")
     ends = [len(rises) - 1 - 3 * chunk + k * chunk for k in range(4)]
@@ -386,7 +385,7 @@ def has_edge(code):
     return code not in (0, (1 << 32) - 1)
 
 
-def track_faults(track, window_ui, fcw):
+def track_faults(track):
     """Faults that no locked loop shows, common to both runs: a code with no edge, or a jump of PHE between
     neighbouring samples of more than half a UI.
 
@@ -405,18 +404,18 @@ def track_faults(track, window_ui, fcw):
     return faults
 
 
-def settling_verdict(track, window_ui, fcw, window_cycles=WINDOW_CYCLES):
+def settling_verdict(track, window_ui, window_cycles=WINDOW_CYCLES):
     """Reasons the settling run does not end in lock; an empty list is lock."""
     if len(track) < window_cycles + 2:
         return [f"{len(track)} aligned samples, too few to judge"]
-    faults = track_faults(track, window_ui, fcw)
+    faults = track_faults(track)
     for index, row in enumerate(track[-window_cycles:], start=len(track) - window_cycles):
         if abs(row["phe"]) > window_ui:
             faults.append(f"sample {index}: PHE {row['phe']:+.3f} UI outside the lock window")
     return faults
 
 
-def cycles_verdict(track, step_index, window_ui, fcw, kdco, period_before, period_after):
+def cycles_verdict(track, step_index, window_ui, kdco, period_before, period_after):
     """Reasons the transistor cycles do not show a held lock with a correct response to the phase step.
 
     step_index is the first sample that sees the step. The periods are ckv's mean period over the reference
@@ -424,7 +423,7 @@ def cycles_verdict(track, step_index, window_ui, fcw, kdco, period_before, perio
     """
     if len(track) < step_index + 2 or step_index < 1:
         return [f"{len(track)} samples with the step at {step_index}, too few to judge"]
-    faults = track_faults(track, window_ui, fcw)
+    faults = track_faults(track)
     if abs(track[0]["phe"]) > window_ui:
         faults.append(f"first sample: PHE {track[0]['phe']:+.3f} UI, not started inside the window")
     stepped = track[step_index]
@@ -605,7 +604,7 @@ def body(corner):
         raise BenchError("transistor cycles: no sample after the step")
     step_index = after[0]
     period_before, period_after = step_periods(data, corner, checked, step_index)
-    faults = cycles_verdict(checked, step_index, fit.window_ui, FCW, fit.kdco, period_before, period_after)
+    faults = cycles_verdict(checked, step_index, fit.window_ui, fit.kdco, period_before, period_after)
     for fault in faults:
         note(f"transistor cycles lock_cycles: {fault}")
     transistor_checks = not faults

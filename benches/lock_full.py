@@ -28,7 +28,7 @@ def body(corner):
                                 lock.stop_after(aligned_fref, FULL_CYCLES), "lock_full", 0.0)
     _, rows, _, cpu = lock.run(corner, "lock_full", deck)
     track = loop_deck.aligned(rows)
-    faults = lock.settling_verdict(track, fit.window_ui, lock.FCW)
+    faults = lock.settling_verdict(track, fit.window_ui)
     for fault in faults:
         note(f"lock_full: {fault}")
     if len(track) < lock.WINDOW_CYCLES + 2:

@@ -104,7 +104,6 @@ class Loop:
         self.logic_text = logic_text
         self.libraries = libraries or {}
         self.lines = []
-        self.initial = {}
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -220,7 +219,6 @@ class Loop:
     def text(self, stop, max_step, probes, data_file, start=0.0):
         head = [f"* {self.title}", self.corner.includes(kit_cells=True)]
         head += [".option method=trap klu", *self.bridges()]
-        ics = [f".ic v({node})={value:.5g}" for node, value in self.initial.items()]
         saved = [probe[2:-1] + "#branch" if probe.startswith("i(") else probe for probe in probes]
         control = [
             ".control",
@@ -235,7 +233,7 @@ class Loop:
             "quit",
             ".endc",
         ]
-        return "\n".join(head + [self.logic_text] + self.lines + ics + control + [".end", ""])
+        return "\n".join(head + [self.logic_text] + self.lines + control + [".end", ""])
 
 
 def edge_times(data, signal, level, falling=False, start=None, stop=None):
@@ -316,42 +314,3 @@ def instance_line(netlist, cell, nets=None):
     nets = {"vss": "0", **(nets or {})}
     return f"x{cell} {' '.join(nets.get(port, port) for port in subckt_ports(netlist, cell))} {cell}"
 
-
-def subckt_nodes(netlist, cell):
-    """Internal nodes of one subcircuit, for .ic lines."""
-    text = Path(netlist).read_text()
-    body = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not body:
-        raise BenchError(f"subcircuit {cell} not found in {netlist}")
-    ports = set(body.group(1).split())
-    nodes = set()
-    for line in body.group(2).splitlines():
-        fields = line.split("$")[0].split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0][0] in "xX":
-            for field in fields[1:]:
-                if field.startswith("sky130_") or "=" in field:
-                    break
-                nodes.add(field)
-        elif fields[0][0] in "cCrR":
-            nodes.update(fields[1:3])
-    return sorted(nodes - ports - {"0"})
-
-
-def value_at(data, column, when):
-    """Linear interpolation of one wrdata column at a time."""
-    lines = Path(data).read_text().splitlines()
-    names = lines[0].split()
-    index = names.index(column)
-    previous = None
-    for line in lines[1:]:
-        fields = line.split()
-        time, value = float(fields[0]), float(fields[index])
-        if time >= when:
-            if previous is None or time == previous[0]:
-                return value
-            share = (when - previous[0]) / (time - previous[0])
-            return previous[1] + share * (value - previous[1])
-        previous = (time, value)
-    raise BenchError(f"{column} has no sample at {when}")

@@ -38,56 +38,56 @@ class CyclesVerdict(unittest.TestCase):
         return track(self.clean_phes(), self.clean_fines())
 
     def test_clean_response_is_lock(self):
-        self.assertEqual(lock.cycles_verdict(self.clean(), 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9), [])
+        self.assertEqual(lock.cycles_verdict(self.clean(), 1, WINDOW, KDCO, 1.000e-9, 0.990e-9), [])
 
     def test_recorded_misread_sequence_is_not_lock(self):
         # PHE and counts of a misread run that the first verdict passed
         phes = [-0.028, 0.172, 0.05, -0.25, 0.75, -0.80]
         fines = [128, 160, 136, 100, 200, 60]
-        faults = lock.cycles_verdict(track(phes, fines), 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        faults = lock.cycles_verdict(track(phes, fines), 1, WINDOW, KDCO, 1.000e-9, 0.990e-9)
         self.assertTrue(any("jumps" in fault for fault in faults), faults)
         self.assertTrue(any("last sample" in fault for fault in faults), faults)
 
     def test_start_outside_window_is_not_lock(self):
         rows = self.clean()
         rows[0]["phe"] = 0.222
-        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        faults = lock.cycles_verdict(rows, 1, WINDOW, KDCO, 1.000e-9, 0.990e-9)
         self.assertTrue(any("first sample" in fault for fault in faults), faults)
 
     def test_correction_of_wrong_sign_is_not_lock(self):
         rows = self.clean()
         rows[1]["fine"] = 100
-        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        faults = lock.cycles_verdict(rows, 1, WINDOW, KDCO, 1.000e-9, 0.990e-9)
         self.assertTrue(any("against PHE" in fault for fault in faults), faults)
 
     def test_period_moving_the_wrong_way_is_not_lock(self):
-        faults = lock.cycles_verdict(self.clean(), 1, WINDOW, FCW, KDCO, 0.990e-9, 1.000e-9)
+        faults = lock.cycles_verdict(self.clean(), 1, WINDOW, KDCO, 0.990e-9, 1.000e-9)
         self.assertTrue(any("ckv period" in fault for fault in faults), faults)
 
     def test_negative_step_wants_a_slower_dco(self):
         rows = track([0.0, -0.2, -0.1, -0.04, 0.0], [128, 90, 110, 120, 126])
-        self.assertEqual(lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 1.010e-9), [])
-        self.assertNotEqual(lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.010e-9, 1.000e-9), [])
+        self.assertEqual(lock.cycles_verdict(rows, 1, WINDOW, KDCO, 1.000e-9, 1.010e-9), [])
+        self.assertNotEqual(lock.cycles_verdict(rows, 1, WINDOW, KDCO, 1.010e-9, 1.000e-9), [])
 
     def test_step_not_seen_is_not_lock(self):
         rows = self.clean()
         rows[1]["phe"] = 0.02
-        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        faults = lock.cycles_verdict(rows, 1, WINDOW, KDCO, 1.000e-9, 0.990e-9)
         self.assertTrue(any("does not show the step" in fault for fault in faults), faults)
 
     def test_count_stepping_by_fcw_plus_one_is_not_a_fault(self):
         # fref crossing a ckv rise or fall between samples, read right, so PHE stays continuous
         rows = track(self.clean_phes(), self.clean_fines(), steps=[10, 11, 10, 9, 10, 10, 10, 10, 10])
-        self.assertEqual(lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9), [])
+        self.assertEqual(lock.cycles_verdict(rows, 1, WINDOW, KDCO, 1.000e-9, 0.990e-9), [])
 
     def test_a_count_misread_shows_as_a_jump(self):
         rows = self.clean()
         rows[4]["phe"] += 1.0
-        faults = lock.cycles_verdict(rows, 1, WINDOW, FCW, KDCO, 1.000e-9, 0.990e-9)
+        faults = lock.cycles_verdict(rows, 1, WINDOW, KDCO, 1.000e-9, 0.990e-9)
         self.assertTrue(any("PHE jumps" in fault for fault in faults), faults)
 
     def test_too_short_a_track_fails(self):
-        self.assertNotEqual(lock.cycles_verdict(track([0.0]), 1, WINDOW, FCW, KDCO, 1e-9, 1e-9), [])
+        self.assertNotEqual(lock.cycles_verdict(track([0.0]), 1, WINDOW, KDCO, 1e-9, 1e-9), [])
 
 
 class SettledFrequency(unittest.TestCase):
@@ -143,20 +143,20 @@ class SettlingVerdict(unittest.TestCase):
 
     def test_settled_track_is_lock(self):
         phes = [0.3, 0.2, 0.1] + [0.01] * 10
-        self.assertEqual(lock.settling_verdict(track(phes), WINDOW, FCW), [])
+        self.assertEqual(lock.settling_verdict(track(phes), WINDOW), [])
 
     def test_codes_with_no_edge_are_not_lock(self):
         phes = [0.3, 0.2, 0.1] + [0.0] * 10
         codes = [EDGE_CODE] * 3 + [0] * 5 + [0xffffffff] * 5
-        faults = lock.settling_verdict(track(phes, codes=codes), WINDOW, FCW)
+        faults = lock.settling_verdict(track(phes, codes=codes), WINDOW)
         self.assertEqual(sum("no edge" in fault for fault in faults), 10, faults)
 
     def test_last_sample_outside_window_is_not_lock(self):
         phes = [0.3, 0.2, 0.1] + [0.01] * 9 + [0.06]
-        self.assertNotEqual(lock.settling_verdict(track(phes), WINDOW, FCW), [])
+        self.assertNotEqual(lock.settling_verdict(track(phes), WINDOW), [])
 
     def test_too_few_samples_fail(self):
-        self.assertNotEqual(lock.settling_verdict(track([0.0] * 5), WINDOW, FCW), [])
+        self.assertNotEqual(lock.settling_verdict(track([0.0] * 5), WINDOW), [])
 
 
 class ReferenceDelay(unittest.TestCase):
