@@ -34,14 +34,15 @@ PILOT_START = 30e-9
 PILOT_HOLD = 14e-9
 PILOT_WINDOW = 8e-9
 
-# each sweep slips fref by 1/SWEEP_SAMPLES of a ckv period a reference cycle, and runs a few cycles more
-# than a whole period because its first cycle follows the change of reference frequency.
-# The settling times are long because the dco's header gate settles with a time constant of about 50 ns
-# even with its filter bypassed; the first sweeps here measured periods that doubled within 40 ns.
+# each sweep slips fref by 1/SWEEP_SAMPLES of a ckv period a reference cycle, with two cycles more than a
+# whole period for the change of reference frequency at its start and the last ckr fall at its end.
+# The ring's period comes within 0.1% of its final value 50 ns after start-up and 10 ns after a band
+# change at every corner. A drift of 0.01% during a sweep already costs 2% of its coverage, so the settling
+# times keep some margin over that.
 SWEEP_SAMPLES = 16
-EXTRA_CYCLES = 3
-FIRST_SETTLE = 120e-9
-SETTLE = 40e-9
+EXTRA_CYCLES = 2
+FIRST_SETTLE = 80e-9
+SETTLE = 20e-9
 MEASURE_PERIODS = 6
 PARK_RELEASE = 1e-9
 RESET_RELEASE = 4e-9
@@ -168,7 +169,7 @@ def sweep_deck(corner, schedule, segments, stop, probes, data, first_rate):
         control += [f"meas tran per{index} trig v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise=1 "
                     f"targ v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise={MEASURE_PERIODS + 1}",
                     f"let rate = 1e-6 / (per{index} / {MEASURE_PERIODS} * ({segment['fcw']} + 1 / {SWEEP_SAMPLES}))",
-                    f"echo segment {index} rate $&rate", "alter vrate = $&rate", "delete all"]
+                    f"echo segment {index} period $&per{index} rate $&rate", "alter vrate = $&rate", "delete all"]
     control += ["resume", f"wrdata {data} {' '.join(probes)}", "quit", ".endc", ".end", ""]
     return "\n".join(lines + control)
 
@@ -385,7 +386,7 @@ def plan(pilot_result):
         band, fine, period = choose(pilot_result, target)
         schedule.append((at, band, fine))
         measure_from = at + (FIRST_SETTLE if index == 0 else SETTLE)
-        measure_to = measure_from + (MEASURE_PERIODS + 1.5) * period * 2
+        measure_to = measure_from + (MEASURE_PERIODS + 1.5) * period * 1.3
         end = measure_to + (SWEEP_SAMPLES + EXTRA_CYCLES) * (fcw + 1 / SWEEP_SAMPLES) * period * 1.03
         segments.append({"target": target, "fcw": fcw, "band": band, "fine": fine, "period": period, "start": at,
                          "measure_from": measure_from, "measure_to": measure_to, "end": end})
@@ -396,7 +397,7 @@ def plan(pilot_result):
 def probes():
     return (["v(ckv)", "v(fref)", "v(ckr)", "v(parity)"] + [f"v(cnt{bit})" for bit in range(BITS)]
             + [f"v(q{k})" for k in range(TAPS)]
-            + ["v(xtdc.ck0)", "v(xtdc.ck8)", "v(xtdc.a0)", "v(xtdc.b0)", "v(xtdc.pa1)", "v(xtdc.pb1)",
+            + ["v(xtdc.ck0)", "v(xtdc.ckpar)", "v(xtdc.a0)", "v(xtdc.b0)", "v(xtdc.pa1)", "v(xtdc.pb1)",
                "v(xtdc.xfpar.outp)", "v(xtdc.xfpar.outn)", "v(xretimer.clk)", "v(xretimer.frefb)"])
 
 
@@ -409,19 +410,61 @@ def sweep(corner, folder, pilot_result):
     first_rate = 1e-6 / (first["period"] * (first["fcw"] + 1 / SWEEP_SAMPLES))
     text = sweep_deck(corner, schedule, segments, stop, probes(), data.name, first_rate)
     log = common.ngspice(folder, "pd_sweep", text)
-    rates = {}
+    for segment, rate in zip(segments, segment_rates(log, segments)):
+        segment["ref_period"] = 1 / rate
+    return read_table(data), segments
+
+
+def segment_rates(log, segments):
+    """Reference frequency (Hz) set for each segment, from the sweep's echo lines.
+
+    Each line carries the measured ckv period with the rate made from it, so that a failed measurement, which
+    leaves the previous segment's rate in place, is caught. The period must lie within 30% of the plan's.
+    """
+    found = {}
     for line in log.splitlines():
         words = line.split()
-        if words[:1] == ["segment"] and len(words) == 4 and words[2] == "rate":
-            try:
-                rates[int(words[1])] = float(words[3]) * 1e6
-            except ValueError:
-                raise BenchError(f"unreadable rate line: {line}") from None
-    if sorted(rates) != list(range(len(segments))):
-        raise BenchError(f"the sweep set {len(rates)} reference frequencies for {len(segments)} segments")
+        if words[:1] != ["segment"]:
+            continue
+        try:
+            if len(words) != 6 or words[2] != "period" or words[4] != "rate":
+                raise ValueError
+            found[int(words[1])] = (float(words[3]), float(words[5]) * 1e6)
+        except ValueError:
+            raise BenchError(f"unreadable rate line: {line}") from None
+    if sorted(found) != list(range(len(segments))):
+        raise BenchError(f"the sweep set {len(found)} reference frequencies for {len(segments)} segments")
+    rates = []
     for index, segment in enumerate(segments):
-        segment["ref_period"] = 1 / rates[index]
-    return read_table(data), segments
+        total, rate = found[index]
+        period = total / MEASURE_PERIODS
+        if not 0.7 < period / segment["period"] < 1.3:
+            raise BenchError(f"segment {index} measured a ckv period of {period * 1e12:.1f} ps against "
+                             f"{segment['period'] * 1e12:.1f} ps planned")
+        expected = 1 / (period * (segment["fcw"] + 1 / SWEEP_SAMPLES))
+        if abs(rate / expected - 1) > 1e-4:
+            raise BenchError(f"segment {index} set {rate / 1e6:.4f} MHz for a period that needs {expected / 1e6:.4f} MHz")
+        rates.append(rate)
+    return rates
+
+
+def parity_margin(clock, read_at, next_clock, decided, level, vdd):
+    """Time from the parity latch's decision to the ckr fall that reads parity (s), or None when parity is still
+    undecided or between levels at that fall.
+
+    clock and next_clock are the parity flop's clock edge and its next one (None past the end of the run),
+    decided is the latch's first decision after clock (None if there is none) and level the parity output at
+    read_at. A latch that has not decided by its next clock is an error.
+    """
+    if not clock < read_at:
+        raise BenchError(f"the ckr fall at {read_at:.4e} s comes before the parity clock at {clock:.4e} s")
+    if decided is None or (next_clock is not None and decided > next_clock):
+        raise BenchError(f"the parity flop clocked at {clock:.4e} s never decided")
+    if decided < clock:
+        raise BenchError(f"a parity decision at {decided:.4e} s comes before its clock at {clock:.4e} s")
+    if decided > read_at or abs(level - vdd / 2) < 0.4 * vdd:
+        return None
+    return read_at - decided
 
 
 def timing_of(edges, later, limit):
@@ -439,7 +482,7 @@ def analyse(table, vdd, segment, waves):
     time = table["time"]
     half = vdd / 2
     period_guess = segment["ref_period"] / (segment["fcw"] + 1 / SWEEP_SAMPLES)
-    first = segment["measure_to"] + 1.5 * segment["ref_period"]
+    first = segment["measure_to"] + 0.5 * segment["ref_period"]
     last = segment["end"] - 0.6 * segment["ref_period"]
 
     def inside(times, margin=0.0):
@@ -451,7 +494,7 @@ def analyse(table, vdd, segment, waves):
     if len(fref_rise) < SWEEP_SAMPLES // 2:
         raise BenchError(f"segment at {segment['target'] / 1e9:.1f} GHz holds only {len(fref_rise)} fref edges")
 
-    samples, truth, decisions = [], [], []
+    samples, truth, decisions, margins = [], [], [], []
     for edge in fref_rise:
         read_at = first_after(waves["ckr_fall"], edge + 0.5 * segment["ref_period"] - 2 * period_guess)
         last_rise, next_rise = last_before(ckv_rise, edge), first_after(ckv_rise, edge)
@@ -464,24 +507,29 @@ def analyse(table, vdd, segment, waves):
         index = waves["ckv_rise"].index(last_rise)
         truth.append(index + (edge - last_rise) / (next_rise - last_rise))
 
-        clock = first_after(waves["ck8"], edge)
-        done = first_after(waves["latch_done"], clock) if clock is not None else None
-        if done is None or done > clock + 2 * period_guess:
-            raise BenchError(f"the parity flop made no decision after the fref edge at {edge:.4e} s")
-        decisions.append(done - clock)
+        clock = first_after(waves["parity_clock"], edge)
+        if clock is None or clock > read_at:
+            raise BenchError(f"no parity clock between the fref edge at {edge:.4e} s and the ckr fall")
+        level = value_at(time, table["v(parity)"], read_at)
+        decided = first_after(waves["latch_done"], clock)
+        margins.append(parity_margin(clock, read_at, first_after(waves["parity_clock"], clock), decided, level,
+                                     vdd))
+        if decided is not None:
+            decisions.append(decided - clock)
 
     limit = 2 * period_guess
     timing = {
         "period": (ckv_rise[-1] - ckv_rise[0]) / (len(ckv_rise) - 1),
         "high": timing_of(ckv_rise, ckv_fall, limit),
         "tree0": timing_of(fref_rise, waves["ck0"], limit),
-        "tree8": timing_of(fref_rise, waves["ck8"], limit),
+        "tree8": timing_of(fref_rise, waves["parity_clock"], limit),
         "lsb": timing_of(ckv_rise, waves["pair"], limit),
         "chain_rise": timing_of(ckv_rise, waves["tap0_rise"], limit),
         "chain_fall": timing_of(ckv_fall, waves["tap0_fall"], limit),
         "retime_clock": timing_of(ckv_fall, waves["retime_clock"], limit),
         "retime_data": timing_of(fref_rise, waves["retime_data"], limit),
         "decision": max(decisions),
+        "margins": margins,
     }
     missing = [name for name, value in timing.items() if value is None]
     if missing:
@@ -503,7 +551,7 @@ def waveforms(table, vdd):
         "fref_rise": crossings(time, table["v(fref)"], half),
         "ckr_fall": crossings(time, table["v(ckr)"], half, falling=True),
         "ck0": crossings(time, table["v(xtdc.ck0)"], half),
-        "ck8": crossings(time, table["v(xtdc.ck8)"], half),
+        "parity_clock": crossings(time, table["v(xtdc.ckpar)"], half),
         "tap0_rise": crossings(time, tap0, 0.0),
         "tap0_fall": crossings(time, tap0, 0.0, falling=True),
         "pair": sorted(crossings(time, pair, 0.0) + crossings(time, pair, 0.0, falling=True)),
@@ -580,7 +628,8 @@ def body(corner):
     waves = waveforms(table, corner.vdd)
     have_replay = (ROOT / "benches" / "pd_replay.sv").exists()
 
-    total_misreads, worst, duty, gaps, decisions, coverage = 0, 0.0, [], [], [], []
+    total_misreads, worst, duty, gaps, leads, decisions, margins, coverage = 0, 0.0, [], [], [], [], [], []
+    lsb_times, parity_clocks = [], []
     for segment in segments:
         fcw = segment["fcw"]
         tag = f"{segment['target'] / 1e9:.1f} GHz"
@@ -596,6 +645,7 @@ def body(corner):
         _, period_taps = decode(samples, fcw, 0.0)
         step = period / period_taps
         gap = window_gaps(parity_point, sorted((tap0_point, retime_point)), period, step)
+        lead = (retime_point - tap0_point) / step
 
         # the bench's own reading puts the tap-0 window half way between the two flop windows, in code taps
         origin = timing["chain_rise"] - timing["tree0"]
@@ -603,6 +653,11 @@ def body(corner):
         own, _ = decode(samples, fcw, window)
         logic = replay(folder, sample_file, fcw, samples) if have_replay else None
         wrong = logic_misreads(logic, truth, fcw) if logic is not None else misreads(own, truth, fcw)
+
+        # a parity still undecided at the ckr fall that reads it is a misread whatever the decoder made of it
+        undecided = [index for index, margin in enumerate(timing["margins"]) if margin is None]
+        wrong = sorted(set(wrong) | set(undecided))
+        settled = [margin for margin in timing["margins"] if margin is not None]
         covered = abs(truth[-1] - truth[0] - (len(truth) - 1) * fcw)
         if covered < 1.0:
             note(f"{tag}: the sweep covered only {covered:.2f} of a ckv period, as the dco drifted during it")
@@ -610,10 +665,18 @@ def body(corner):
         note(f"{tag}: band {segment['band']} fine {segment['fine']}, ckv {1e-9 / period:.4f} GHz, duty {100 * timing['high'] / period:.1f}%, "
              f"{len(samples)} samples over {covered:.2f} of a period, step {step * 1e12:.1f} ps, "
              f"{len(wrong)} misreads, {len(misreads(own, truth, fcw))} by the bench's reading")
+        note(f"{tag}: lsb at the parity flop {timing['lsb'] * 1e12:.0f} ps after a ckv rise, ckv fall at "
+             f"{timing['high'] * 1e12:.0f} ps, parity clock {timing['tree8'] * 1e12:.0f} ps and tap-0 clock "
+             f"{timing['tree0'] * 1e12:.0f} ps after fref")
         note(f"{tag}: parity flop meets the lsb {parity_point * 1e12:.0f} ps after a ckv rise "
              f"({(parity_point - origin) / step:.1f} taps in the code), tap 0 meets the fall at "
-             f"{tap0_point * 1e12:.0f} ps and the retimer at {retime_point * 1e12:.0f} ps, gap {gap:.2f} taps, "
-             f"slowest parity decision {timing['decision'] * 1e12:.0f} ps")
+             f"{tap0_point * 1e12:.0f} ps and the retimer at {retime_point * 1e12:.0f} ps, parity gap {gap:.2f} taps, "
+             f"retimer {lead:.2f} taps behind tap 0")
+        if settled:
+            note(f"{tag}: slowest parity decision {timing['decision'] * 1e12:.0f} ps after its clock, parity settled "
+                 f"at least {min(settled) * 1e12:.0f} ps before the ckr fall that reads it")
+        for index in undecided:
+            note(f"{tag}: parity undecided at the ckr fall of sample {index}")
         for index in wrong:
             note(f"{tag}: misread at sample {index}, code {''.join(map(str, samples[index]['code']))}, "
                  f"count {samples[index]['count']}, parity {samples[index]['parity']}")
@@ -622,7 +685,11 @@ def body(corner):
         duty.append(100.0 * timing["high"] / period)
         coverage.append(covered)
         gaps.append(gap)
+        leads.append(lead)
         decisions.append(timing["decision"])
+        margins += settled
+        lsb_times.append(timing["lsb"])
+        parity_clocks.append(timing["tree8"])
 
     if have_replay:
         note("PHE from the logic's decoder and phase detector (benches/pd_replay.sv)")
@@ -632,7 +699,12 @@ def body(corner):
     figure("worst_step_lsb", worst)
     figure("duty_pct", min(duty))
     figure("parity_gap_taps", min(gaps))
+    figure("retimer_lead_taps", max(leads))
+    figure("lsb_after_rise_ps", max(lsb_times) * 1e12)
+    figure("parity_clock_after_fref_ps", min(parity_clocks) * 1e12)
     figure("parity_decision_ps", max(decisions) * 1e12)
+    if margins:
+        figure("parity_settle_margin_ps", min(margins) * 1e12)
     figure("coverage_periods", min(coverage))
 
 

@@ -88,9 +88,9 @@ module tdc_decode (
 
     assign phase_valid = first_found && !implausible && (rise_seen || halves_valid);
 
-    // The parity flop reads the counter's lsb some 210 to 360 ps after each
-    // rise, so parity still holds the count before the latest rise for most
-    // of the high half, and is right from the fall on. The retimer takes the
+    // Parity takes the new count only for fref some 110 to 190 ps after a
+    // rise, so it still holds the count before the latest rise in the early
+    // high half, and is right from the fall on. The retimer takes the
     // fall that tap 0 has just seen as late as a few steps after it, so tap 0
     // misjudges the count just after a fall. Tap 0 decides through the whole
     // high half and the later half of the low half, parity in the earlier

@@ -156,6 +156,67 @@ class Windows(unittest.TestCase):
         self.assertGreater(wide, 2 * narrow)
 
 
+class ParityMargin(unittest.TestCase):
+    def test_settled_parity(self):
+        margin = pd.parity_margin(1e-9, 5e-9, 11e-9, 1.2e-9, 1.78, 1.8)
+        self.assertAlmostEqual(margin, 3.8e-9, delta=1e-15)
+        self.assertAlmostEqual(pd.parity_margin(1e-9, 5e-9, 11e-9, 4.5e-9, 0.02, 1.8), 0.5e-9, delta=1e-15)
+
+    def test_late_decision_is_unsettled(self):
+        self.assertIsNone(pd.parity_margin(1e-9, 5e-9, 11e-9, 6e-9, 1.8, 1.8))
+        self.assertIsNone(pd.parity_margin(1e-9, 5e-9, None, 6e-9, 1.8, 1.8))
+
+    def test_output_between_levels_is_unsettled(self):
+        self.assertIsNone(pd.parity_margin(1e-9, 5e-9, 11e-9, 4.9e-9, 0.9, 1.8))
+        self.assertIsNone(pd.parity_margin(1e-9, 5e-9, 11e-9, 1.2e-9, 1.5, 1.8))
+
+    def test_no_decision_fails(self):
+        with self.assertRaises(BenchError):
+            pd.parity_margin(1e-9, 5e-9, 11e-9, None, 1.8, 1.8)
+        with self.assertRaises(BenchError):
+            pd.parity_margin(1e-9, 5e-9, 11e-9, 12e-9, 1.8, 1.8)
+
+    def test_swapped_edges_fail(self):
+        with self.assertRaises(BenchError):
+            pd.parity_margin(5e-9, 1e-9, 11e-9, 5.2e-9, 1.8, 1.8)
+        with self.assertRaises(BenchError):
+            pd.parity_margin(1e-9, 5e-9, 11e-9, 0.8e-9, 1.8, 1.8)
+
+
+class SegmentRates(unittest.TestCase):
+    SEGMENTS = [{"period": 0.91e-9, "fcw": 11}, {"period": 1.0e-9, "fcw": 10}]
+
+    @staticmethod
+    def line(index, period, fcw):
+        rate = 1e-6 / (period * (fcw + 1 / 16))
+        return f"segment {index} period {6 * period:.6e} rate {rate:.6g}"
+
+    def test_rates_from_the_log(self):
+        log = "\n".join(["noise", self.line(0, 0.9e-9, 11), "per1 = 6e-09", self.line(1, 1.02e-9, 10)])
+        rates = pd.segment_rates(log, self.SEGMENTS)
+        self.assertAlmostEqual(rates[0], 1 / (0.9e-9 * (11 + 1 / 16)), delta=1e3)
+        self.assertAlmostEqual(rates[1], 1 / (1.02e-9 * (10 + 1 / 16)), delta=1e3)
+
+    def test_stale_rate_fails(self):
+        # a failed measurement leaves the previous segment's rate beside the new period
+        stale = self.line(0, 0.9e-9, 11).split(" rate ")[1]
+        log = "\n".join([self.line(0, 0.9e-9, 11), f"segment 1 period {6 * 1.02e-9:.6e} rate {stale}"])
+        with self.assertRaises(BenchError):
+            pd.segment_rates(log, self.SEGMENTS)
+
+    def test_period_far_from_the_plan_fails(self):
+        log = "\n".join([self.line(0, 0.9e-9, 11), self.line(1, 2.0e-9, 10)])
+        with self.assertRaises(BenchError):
+            pd.segment_rates(log, self.SEGMENTS)
+
+    def test_missing_or_garbled_lines_fail(self):
+        with self.assertRaises(BenchError):
+            pd.segment_rates(self.line(0, 0.9e-9, 11), self.SEGMENTS)
+        with self.assertRaises(BenchError):
+            pd.segment_rates("\n".join([self.line(0, 0.9e-9, 11), "segment 1 period $&per1 rate 98.7"]),
+                             self.SEGMENTS)
+
+
 class Samples(unittest.TestCase):
     def test_sample_file(self):
         samples, _ = synthetic_sweep(3)

@@ -17,7 +17,7 @@ module frontend_model (
     real ref_phase = 0.0;
     real retimer_window = 0.15;
     real parity_window = 0.12;
-    real parity_shift = -0.27;
+    real parity_shift = -0.14;
     real retimer_offset = 0.13;
     real retimer_delay = 0.345;
     real phase_step = 0.0;
@@ -119,8 +119,9 @@ module frontend_model (
     end
 
     // Reference, TDC, parity, retimer and count register, times in ns. The
-    // parity flop reads the counter's lsb parity_shift after fref (270 ps
-    // late at tt, from the pd bench at 1.0 GHz), and is unsure over a window
+    // parity flop reads the counter's lsb parity_shift after fref (the new
+    // count reaches parity with fref 140 ps after a rise at tt, 110 to 190 ps
+    // over the corners, from the pd bench), and is unsure over a window
     // around that. The retimer sees fref before the TDC's flops and still
     // takes a fall that tap 0 saw up to retimer_offset earlier, give or take
     // half its window: 30 to 35 ps in the pd bench, about 150 ps in the
