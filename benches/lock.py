@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop lock at one corner: a settling run with behavioural DCO and counter, then 16 reference cycles on transistors."""
 
+import bisect
 import copy
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -21,13 +22,14 @@ FCW = 10
 TARGET_HZ = FCW * REF_HZ
 START_ERROR_UI = 0.3
 STEP_UI = 0.2
-SETTLE_CYCLES = 40
+# the loop settled from 0.3 UI within 6 to 9 samples at every corner, and the last WINDOW_CYCLES are judged
+SETTLE_CYCLES = 26
 WINDOW_CYCLES = 10
 TRANSISTOR_CYCLES = 10
 RUN_CYCLES = 16
 SPUR_CYCLES = 6
-# the logic aligns once two count increments equal FCW and a code has an edge, about the fifth sample
-PILOT_CYCLES = 7
+# the logic aligns once two count increments equal FCW and a code has an edge, about the fourth sample
+PILOT_CYCLES = 5
 PILOT_ATTEMPTS = 4
 PILOT_TOLERANCE_UI = 0.02
 FIRST_FREF = 2.5e-9
@@ -48,6 +50,9 @@ ALIGN_DELAY = 12
 SETTLE_CHUNK = 10
 PREFIX_CYCLES = ALIGN_DELAY + START_SKIP + 4
 MAX_JUMP_UI = 0.5
+PHASE_OFFSET_UI = 0.25
+# the first tap's clock and its chain pair, which place the converter's reading against fref and ckv
+CONVERTER_PROBES = ["v(xtdc.ck0)", "v(xtdc.a0)", "v(xtdc.b0)"]
 
 
 class Fit:
@@ -88,7 +93,7 @@ class Fit:
         integral = self.preset - 128 if integral is None else integral
         return {"loop_enable": True, "fcw": FCW, "band": self.band, "preset_fine": self.preset,
                 "preset_integral": integral, "dco_gain": REF_HZ / self.kdco,
-                "tdc_norm": self.step_ui, "high_half_period": self.high_steps, "phase_offset": 0.25,
+                "tdc_norm": self.step_ui, "high_half_period": self.high_steps, "phase_offset": PHASE_OFFSET_UI,
                 "open_lead": OPEN_LEAD, "start_skip": start_skip}
 
 
@@ -349,7 +354,7 @@ def transistor_deck(corner, presets, delay, step_at, stop, name, step_ui):
     loop.dco()
     loop.bias()
     loop.outbuf()
-    probes = ["v(ckv)", "v(fref)", "v(ckr)", "v(clk_out)", "i(vip)", "i(vlogic)"]
+    probes = ["v(ckv)", "v(fref)", "v(ckr)", "v(clk_out)", "i(vip)", "i(vlogic)", *CONVERTER_PROBES]
     return loop.text(stop, MAX_STEP, probes, f"{name}.dat")
 
 
@@ -492,42 +497,134 @@ def response_error(transistor, model, step_index, step_ui):
 
 
 def model_cycles(text):
-    """PHE of each cycle of the model's lock run, and its CPU seconds."""
-    phe, cpu = [], None
+    """PHE and excess phase of each cycle of the model's lock run, and its CPU seconds."""
+    phe, excess, cpu = [], [], None
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0] == "cycle":
-            phe.append(float(fields[2]))
-        elif fields and fields[0] == "cpu_seconds":
-            cpu = float(fields[1])
+        try:
+            if fields and fields[0] == "cycle":
+                phe.append(float(fields[2]))
+                excess.append(float(fields[5]))
+            elif fields and fields[0] == "cpu_seconds":
+                cpu = float(fields[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"garbled line from the model's lock run: {line}") from None
     if cpu is None or not phe:
         raise BenchError("the model's lock run printed no cycles")
-    return phe, cpu
+    return phe, excess, cpu
 
 
-def model_run(corner, presets, start_phe, step_index, cycles, params):
-    """The model from the transistor run's start with the same step, from its aligning sample on.
+class ModelRun:
+    """The model's lock run from the transistor run's start with the same step, from its aligning sample on.
 
     A first run without the step finds the cycle where the model aligns (PHE reads zero before it), so the
-    step lands on the same sample as in the transistor run. Returns PHE per cycle and the CPU seconds of both.
+    step lands on the same sample as in the transistor run. The phase is held at the start until that sample,
+    so the start does not depend on how the model's dco drifts while the logic waits to align.
     """
-    writes = model_writes(presets)
-    # a start exactly on zero would hide the aligning sample, and 1e-4 UI is a tenth of a picosecond
-    if abs(start_phe) < 1e-4:
-        start_phe = 1e-4
-    common_arguments = ["lock", params, "--fcw", FCW, "--cycles", cycles + 40, *writes, "--start-phe", start_phe]
-    # PHE is read back through the host port one reference cycle after its sample, so each run is shifted by one
-    plain, plain_cpu = model_cycles(loop.run_model(common_arguments))
-    plain = plain[1:]
-    aligned = next((index for index, value in enumerate(plain) if value != 0.0), None)
-    if aligned is None:
-        raise BenchError("the model did not align in its lock run")
 
-    # the model's step delays the reference, the bench's advances it
-    text = loop.run_model(common_arguments + ["--step-ui", -STEP_UI, "--step-cycle", aligned + step_index])
-    (corner.folder / "lock_model.log").write_text(text)
-    phe, cpu = model_cycles(text)
-    return phe[1:][aligned:aligned + cycles], plain_cpu + cpu
+    def __init__(self, presets, start_phe, step_index, cycles, params):
+        self.cycles, self.step_index, self.shift = cycles, step_index, 0.0
+        # a start exactly on zero would hide the aligning sample, and 1e-4 UI is a tenth of a picosecond
+        if abs(start_phe) < 1e-4:
+            start_phe = 1e-4
+        self.arguments = ["lock", params, "--fcw", FCW, "--cycles", cycles + 40, *model_writes(presets),
+                          "--start-phe", start_phe]
+        phe, _, self.cpu = model_cycles(loop.run_model(self.arguments))
+        # PHE is read back through the host port one reference cycle after its sample
+        self.aligned = next((index for index, value in enumerate(phe[1:]) if value != 0.0), None)
+        if self.aligned is None:
+            raise BenchError("the model did not align in its lock run")
+
+    def held(self, step):
+        """PHE and excess phase per sample from the aligning one, with the phase held at the start until it."""
+        arguments = self.arguments + ["--hold-cycles", self.aligned + 1, "--shift", self.shift]
+        if step:
+            # the model's step delays the reference, the bench's advances it
+            arguments += ["--step-ui", -STEP_UI, "--step-cycle", self.aligned + self.step_index]
+        text = loop.run_model(arguments)
+        phe, excess, cpu = model_cycles(text)
+        self.cpu += cpu
+        end = self.aligned + self.cycles
+        return text, phe[1:][self.aligned:end], excess[self.aligned:end]
+
+    def drift(self):
+        """Excess phase gained a reference cycle before the step, in UI."""
+        _, _, excess = self.held(step=False)
+        return excess_drift(excess, self.step_index)
+
+    def stepped(self, folder):
+        text, phe, excess = self.held(step=True)
+        (folder / "lock_model.log").write_text(text)
+        return phe, excess
+
+
+def excess_drift(excess, step_index):
+    if step_index < 2 or len(excess) < step_index:
+        raise BenchError("the drift before the step needs two samples ahead of it")
+    return (excess[step_index - 1] - excess[0]) / (step_index - 1)
+
+
+def converter_offset(data, corner):
+    """Where the first tap reads ckv, against fref: the delay from a fref rise to its sampling clock less the
+    delay from a ckv rise to the tap, as medians over the run. The tap is the mean of its pair's crossings."""
+    level = corner.vdd / 2
+    fref = loop_deck.edge_times(data, "v(fref)", level)
+    clock = loop_deck.edge_times(data, "v(xtdc.ck0)", level)
+    rises = loop_deck.edge_times(data, "v(ckv)", level)
+    true = loop_deck.edge_times(data, "v(xtdc.a0)", level)
+    complement = loop_deck.edge_times(data, "v(xtdc.b0)", level, falling=True)
+    period = (rises[-1] - rises[0]) / max(len(rises) - 1, 1)
+    tree = following_delays(fref, clock, period)
+    taps = [0.5 * (a + b) for a, b in pairs_within(true, complement, 0.25 * period)]
+    chain = [-delay for delay in following_delays(taps, rises, period, backwards=True)]
+    if len(tree) < 4 or len(chain) < 4:
+        raise BenchError("too few converter clock or tap edges to place its reading")
+    return median(tree) - median(chain)
+
+
+def following_delays(starts, ends, limit, backwards=False):
+    """Delay from each start to the nearest end after it (before it, backwards), where that is under limit."""
+    delays = []
+    for start in starts:
+        index = bisect.bisect_right(ends, start)
+        if backwards:
+            if index and start - ends[index - 1] < limit:
+                delays.append(ends[index - 1] - start)
+        elif index < len(ends) and ends[index] - start < limit:
+            delays.append(ends[index] - start)
+    return delays
+
+
+def pairs_within(first, second, limit):
+    """Each edge of first with the nearest edge of second, where they lie within limit of each other."""
+    pairs = []
+    for edge in first:
+        index = bisect.bisect_left(second, edge)
+        near = [second[k] for k in (index - 1, index) if 0 <= k < len(second)]
+        if near:
+            closest = min(near, key=lambda other: abs(other - edge))
+            if abs(closest - edge) < limit:
+                pairs.append((edge, closest))
+    return pairs
+
+
+def median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
+
+
+def ckv_phase(rises, time):
+    """ckv's phase at time in UI, counted from the first rise."""
+    index = bisect.bisect_right(rises, time) - 1
+    if index < 0 or index + 1 >= len(rises):
+        raise BenchError(f"no ckv rises around {time * 1e9:.3f} ns")
+    return index + (time - rises[index]) / (rises[index + 1] - rises[index])
+
+
+def excess_phases(rises, edges):
+    """ckv's phase at each fref edge less FCW UI a reference period from the first, in UI, as the model prints it."""
+    return [ckv_phase(rises, edge) - FCW * REF_HZ * (edge - edges[0]) for edge in edges]
 
 
 def model_writes(presets):
@@ -545,17 +642,40 @@ def model_cycles_arguments(params, presets):
 
 
 def model_comparison(corner, fit, data, checked, step_index, presets, periods, settle_cpu):
-    """model_error_pct and the CPU ratio against the settling run, from the model run from the same start."""
+    """model_error_pct and the CPU ratio against the settling run, from the model run from the same start.
+
+    The model starts where the transistor converter read the first sample: fref's phase after a ckv rise, moved
+    by the converter's own offset, so both quantize the same phase. Its dco runs at the frequency that the
+    transistor dco had in the loop before the step. The responses are compared on ckv's excess phase, since PHE
+    moves in converter steps of a sixth to a quarter of the step.
+    """
     delay = retimer_delay(data, corner)
     settle_time = loop.dac_settle(data, corner, checked[step_index]["time"], *periods)
+    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2)
+    edges = [row["fref"] for row in checked]
+    transistor = excess_phases(rises, edges)
+    offset = converter_offset(data, corner)
+    start = ckv_phase(rises, edges[0] + offset) % 1.0
+    start_phe = (PHASE_OFFSET_UI - start + 0.5) % 1.0 - 0.5
+
     params = corner.folder / "lock_model.params"
     params.write_text(model_params(corner, fit, delay, settle_time))
-    model_phe, _ = model_run(corner, presets, checked[0]["phe"], step_index, TRANSISTOR_CYCLES, params)
-    figure("model_error_pct", response_error([row["phe"] for row in checked], model_phe, step_index, STEP_UI))
-    note(f"model_error_pct: lock_model.log against lock_cycles, model with this bench's block measurements "
-         f"(retimer delay {delay * 1e12:.0f} ps and dac settling {settle_time * 1e12:.0f} ps from lock_cycles), "
-         f"PHE {' '.join(f'{value:+.3f}' for value in model_phe)}")
-    _, model_settle_cpu = model_cycles(loop.run_model(model_cycles_arguments(params, presets)))
+    model = ModelRun(presets, start_phe, step_index, TRANSISTOR_CYCLES, params)
+    shift = (excess_drift(transistor, step_index) - model.drift()) * REF_HZ
+    model.shift = shift / TARGET_HZ
+    model_phe, model_excess = model.stepped(corner.folder)
+
+    figure("model_error_pct", response_error(transistor, model_excess, step_index, STEP_UI))
+    figure("model_phe_error_pct", response_error([row["phe"] for row in checked], model_phe, step_index, STEP_UI))
+    note(f"model_error_pct: ckv's excess phase in lock_model.log against lock_cycles, model with this bench's block "
+         f"measurements (retimer delay {delay * 1e12:.0f} ps and dac settling {settle_time * 1e12:.0f} ps from "
+         f"lock_cycles), first tap {offset * 1e12:.1f} ps behind fref, start PHE {start_phe:+.4f} UI, dco "
+         f"{shift / 1e6:+.2f} MHz from its bench as in the loop before the step")
+    note(f"excess phase from the sample before the step, transistor "
+         f"{' '.join(f'{value - transistor[step_index - 1]:+.3f}' for value in transistor)}, model "
+         f"{' '.join(f'{value - model_excess[step_index - 1]:+.3f}' for value in model_excess)}")
+    note(f"model_phe_error_pct: PHE of the same runs, model {' '.join(f'{value:+.3f}' for value in model_phe)}")
+    _, _, model_settle_cpu = model_cycles(loop.run_model(model_cycles_arguments(params, presets)))
     figure("model_settle_cpu_seconds", model_settle_cpu, 3)
     figure("ngspice_over_model_cpu", settle_cpu * 60 / max(model_settle_cpu, 1e-3), 3)
 

@@ -376,7 +376,7 @@ Findings made while building the repairs
      - The whole loop's operating point fails when every dco and bias node is held at a snapshot.
      - At ss_hot and ff_cold gmin and source stepping failed and the transient operating point ran for over 40 CPU minutes, so the lock bench timed out in CI.
      - serious
-     - Only the three ring nodes are held.
+     - No node is held. The transistor runs start from the whole loop's own operating point, and the logic aligns about 150 ns later, once the DCO has settled.
      - Lock bench at every corner (transistor cycles).
    * - B11
      - The sense-amp flop stalls when its input pair flips 50 to 200 ps after the clock edge.

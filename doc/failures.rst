@@ -249,7 +249,7 @@ PHE misread by 1 UI near the ckv falling edge
    When PHE reached about -0.2 to -0.33 UI, fref fell just past the ckv fall at 39% duty and the sample read PHE + 1 UI while the count increments stayed right, seen in the first transistor cycles at tt and in both whole-transistor runs. The retimer and tap 0 disagree about the fall over a few taps. Parity now decides just after a fall (see above). At ss_hot and 1.1 GHz the lsb still reaches the parity flop after the fall (359 against 322 ps in the pd bench), so one misread is left in the pd replay there; that case needs the parity flop to sample later or the lsb to arrive sooner, and stays open with the pd row.
 
 Loop prefix without an operating point at ss_hot and ff_cold
-   The transistor runs start the dco from a snapshot of a free-running dco and bias. With every dco and bias node held by .ic, the whole loop's operating point failed at ss_hot and ff_cold (gmin and source stepping), and ngspice's transient operating point ran for over 40 CPU minutes without an answer, so the lock bench timed out at both corners in CI. Holding only the three ring nodes, source stepping finds the operating point at ss_hot.
+   The transistor runs start the dco from a snapshot of a free-running dco and bias. With every dco and bias node held by .ic, the whole loop's operating point failed at ss_hot and ff_cold (gmin and source stepping), and ngspice's transient operating point ran for over 40 CPU minutes without an answer, so the lock bench timed out at both corners in CI. With the three ring nodes alone held it still failed at ss_hot and ff_cold. The transistor runs now start from the whole loop's own operating point with no node held, and the logic aligns about 150 ns later, once the DCO has settled.
 
 Count check in the lock verdict
    The verdict took a registered count that did not step by FCW as a fault. The registered count steps by FCW - 1 or FCW + 1 when fref crosses a ckv fall, because the retimer then changes the fall that makes ckr, so a transistor run at tt that read its phase right was failed. Checking the count at fref instead failed the settling runs at tt and ss_hot in CI, because that count steps by FCW + 1 when fref crosses a rise on its way into lock. A count that misses a rise or takes one too many shows as a PHE jump of about one UI, which the verdict already rejects, so the counts are no longer compared with FCW.

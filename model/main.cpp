@@ -20,7 +20,7 @@ void usage()
     std::cerr << "usage:\n"
                  "  amphora_model figures PARAMS [--csv FILE] [--seed N]\n"
                  "  amphora_model lock PARAMS --fcw N --cycles N [--set REGISTER:VALUE ...] [--start-phe UI]\n"
-                 "                [--phase-offset UI] [--step-ui UI --step-cycle K] [--noise] [--seed N]\n"
+                 "                [--phase-offset UI] [--hold-cycles N [--shift FRACTION]] [--step-ui UI --step-cycle K] [--noise] [--seed N]\n"
                  "  amphora_model start PARAMS [--fcw N] [--phase P] [--delta-temp C] [--delta-vdd V]\n"
                  "                [--read REGISTER] [--after N]\n"
                  "  amphora_model step PARAMS [--fcw N] [--gain-scale X] [--seed N]\n"
@@ -215,8 +215,8 @@ int lock(Arguments& arguments)
     Params params = read_params(arguments.take("lock"));
     RunOptions options;
     std::vector<std::pair<std::string, unsigned>> writes;
-    double start_phe = 0.0, phase_offset = 0.25, step_ui = 0.0;
-    std::int64_t step_cycle = -1, cycles = -1;
+    double start_phe = 0.0, phase_offset = 0.25, step_ui = 0.0, shift = 0.0;
+    std::int64_t step_cycle = -1, cycles = -1, hold_cycles = 0;
     bool fcw_given = false;
     options.noise = false;
     while (arguments.more()) {
@@ -243,6 +243,10 @@ int lock(Arguments& arguments)
             step_ui = to_number(arguments.take(option), option);
         } else if (option == "--step-cycle") {
             step_cycle = static_cast<std::int64_t>(to_number(arguments.take(option), option));
+        } else if (option == "--hold-cycles") {
+            hold_cycles = static_cast<std::int64_t>(to_number(arguments.take(option), option));
+        } else if (option == "--shift") {
+            shift = to_number(arguments.take(option), option);
         } else if (option == "--noise") {
             options.noise = true;
         } else if (option == "--seed") {
@@ -255,6 +259,10 @@ int lock(Arguments& arguments)
         throw std::runtime_error("lock needs --fcw and a positive --cycles");
     if ((step_ui != 0.0) != (step_cycle >= 0))
         throw std::runtime_error("--step-ui and --step-cycle go together");
+    if (hold_cycles < 0 || hold_cycles > cycles)
+        throw std::runtime_error("--hold-cycles must lie from 0 to --cycles");
+    if (shift != 0.0 && hold_cycles == 0)
+        throw std::runtime_error("--shift acts when the hold ends, so it needs --hold-cycles");
 
     Simulator simulator(params, options);
     simulator.slave(true, phase_offset - start_phe);
@@ -272,13 +280,18 @@ int lock(Arguments& arguments)
     if (simulator.host_busy())
         throw std::runtime_error("host writes did not finish within 4000 ckr cycles");
 
-    simulator.slave(false);
-
+    // held cycles keep the phase at the start offset on every reference edge up to the sample where the logic
+    // aligns; the dco's frequency moves by the relative shift only then, since the hold follows small drifts alone
     const std::int64_t first = simulator.next_reference_index();
     if (step_cycle >= 0)
         simulator.schedule_step(first + step_cycle, step_ui);
     std::size_t from = simulator.records().size();
-    simulator.run(cycles);
+    if (hold_cycles > 0)
+        simulator.run(hold_cycles);
+    simulator.slave(false);
+    if (shift != 0.0)
+        simulator.set_offset(shift, 0.0);
+    simulator.run(cycles - hold_cycles);
 
     std::printf("# cycle phe_ui fine count excess_ui tdc_q\n");
     const auto& records = simulator.records();

@@ -194,9 +194,61 @@ class ModelCycles(unittest.TestCase):
 
     def test_cycles_and_cpu_are_read(self):
         text = "# cycle phe_ui fine count excess_ui tdc_q\ncycle 0 0.00000 120 8 -1.0 3fe0003f\n" \
-               "cycle 1 0.01514 129 2 -1.0 3fe0003f\ncpu_seconds 0.005\n"
-        self.assertEqual(lock.model_cycles(text), ([0.0, 0.01514], 0.005))
+               "cycle 1 0.01514 129 2 -1.25 3fe0003f\ncpu_seconds 0.005\n"
+        self.assertEqual(lock.model_cycles(text), ([0.0, 0.01514], [-1.0, -1.25], 0.005))
 
     def test_output_without_cycles_fails(self):
         with self.assertRaises(lock.BenchError):
             lock.model_cycles("cpu_seconds 0.005\n")
+
+    def test_garbled_cycle_fails(self):
+        with self.assertRaises(lock.BenchError):
+            lock.model_cycles("cycle 0 0.00000 120 8\ncpu_seconds 0.005\n")
+
+
+class ExcessPhase(unittest.TestCase):
+
+    rises = [k * 1.0e-9 for k in range(40)]
+
+    def test_phase_between_rises(self):
+        self.assertAlmostEqual(lock.ckv_phase(self.rises, 3.25e-9), 3.25, delta=1e-9)
+
+    def test_time_outside_the_rises_fails(self):
+        with self.assertRaises(lock.BenchError):
+            lock.ckv_phase(self.rises, 45e-9)
+
+    def test_dco_on_frequency_has_no_excess(self):
+        edges = [0.3e-9, 10.3e-9, 20.3e-9]
+        for value in lock.excess_phases(self.rises, edges):
+            self.assertAlmostEqual(value, 0.3, delta=1e-9)
+
+    def test_fast_dco_gains_phase(self):
+        # a dco 1% fast gains 0.1 UI a reference period
+        rises = [k * 0.99e-9 for k in range(40)]
+        edges = [0.5e-9, 10.5e-9, 20.5e-9]
+        excess = lock.excess_phases(rises, edges)
+        self.assertAlmostEqual(excess[1] - excess[0], 0.101, delta=1e-3)
+        self.assertAlmostEqual(excess[2] - excess[1], 0.101, delta=1e-3)
+
+    def test_drift_before_the_step(self):
+        self.assertAlmostEqual(lock.excess_drift([0.3, 0.2, 0.1, 0.5], 3), -0.1, delta=1e-12)
+        with self.assertRaises(lock.BenchError):
+            lock.excess_drift([0.3, 0.2], 1)
+
+
+class ConverterOffset(unittest.TestCase):
+
+    def test_following_delays_take_the_next_edge_within_the_limit(self):
+        self.assertEqual(lock.following_delays([0.0, 10.0], [3.0, 12.0, 30.0], 5.0), [3.0, 2.0])
+        self.assertEqual(lock.following_delays([0.0, 10.0], [3.0, 30.0], 5.0), [3.0])
+
+    def test_backwards_delays_are_negative(self):
+        self.assertEqual(lock.following_delays([5.0, 14.0], [3.0, 12.0], 5.0, backwards=True), [-2.0, -2.0])
+
+    def test_pairs_keep_the_nearest_edge(self):
+        self.assertEqual(lock.pairs_within([1.0, 5.0], [1.2, 4.7, 9.0], 0.5), [(1.0, 1.2), (5.0, 4.7)])
+        self.assertEqual(lock.pairs_within([1.0], [3.0], 0.5), [])
+
+    def test_median(self):
+        self.assertEqual(lock.median([3.0, 1.0, 2.0]), 2.0)
+        self.assertEqual(lock.median([4.0, 1.0, 2.0, 3.0]), 2.5)
