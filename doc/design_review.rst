@@ -370,8 +370,8 @@ Findings made while building the repairs
      - The parity rule needs the lsb at the parity flop before the ckv fall.
      - At ss_hot and 1.1 GHz the lsb arrives 359 ps after a rise and the fall 322 ps after it (pd bench), so parity is stale just after the fall and one sample of the pd sweep misreads.
      - serious
-     - Open: the parity flop's clock is to be delayed behind its leaf, or the lsb brought sooner.
-     - pd bench at every corner (row phase_detector_misreads, pending).
+     - The parity flop is clocked through four inverters behind its leaf (about 135 ps at tt), so the new count reaches it for fref 105 to 190 ps after a rise, before every fall.
+     - pd bench at every corner (row phase_detector_misreads: 0 misreads at tt, ss_hot and ff_cold, 0.7 to 1.1 GHz).
    * - B10
      - The whole loop's operating point fails when every dco and bias node is held at a snapshot.
      - At ss_hot and ff_cold gmin and source stepping failed and the transient operating point ran for over 40 CPU minutes, so the lock bench timed out in CI.
@@ -382,5 +382,17 @@ Findings made while building the repairs
      - The sense-amp flop stalls when its input pair flips 50 to 200 ps after the clock edge.
      - The side that was discharging loses its input device and the latch waits for the next flip of the lsb: parity decisions of 1.2 to 1.6 ns in the pd bench, and one of over two ckv periods at tt once the parity flop's clock was delayed.
      - minor
-     - None yet. The stall only happens near the lsb's crossing, where tap 0 decides the count, and parity had settled at least 4.2 ns before the ckr fall that takes it. The flop could be made to decide on a flipping input, and the pd bench should time parity against the ckr fall that reads it rather than against two ckv periods.
-     - pd bench (parity_decision_ps).
+     - None in the flop. The stall only happens near the lsb's crossing, where tap 0 decides the count, and parity settles at least 4.4 ns before the ckr fall that takes it at every corner. The pd bench judges parity at that fall and counts an undecided one as a misread.
+     - pd bench (parity_decision_ps, parity_settle_margin_ps).
+   * - B12
+     - The model comparison on PHE measured where the start sat inside a converter step.
+     - PHE is read in TDC steps of 0.033 to 0.056 UI, a sixth to a quarter of the 0.2 UI step. Replaying the ff_cold lock traces, moving the model's start within one step changed the PHE error between 16.7 and 33.4%. The model's dco also kept its bench frequency while the transistor dco ran 1 to 3.3 MHz below it in the loop before the step.
+     - serious
+     - The lock bench compares ckv's excess phase at each fref edge, starts the model at the phase that the first tap reads (its clock and chain delays measured in the same run), holds the model's phase there until the logic aligns, and moves the model's dco by the in-loop drift measured before the step. The PHE error is still printed beside it.
+     - Lock bench at every corner (model_error_pct, model_phe_error_pct).
+   * - B13
+     - The reworked DCO needs its filter bypassed after every start.
+     - With park and bypass low from the operating point, as the sequencer's override mode leaves them and as the lock bench starts, the reworked DCO at tt ran 944 to 947 ps against 1004 ps settled, because the ring's start moves the filtered header gate by 8 to 11 mV and the gate settles in 2.4 us with the bypass open.
+     - serious
+     - None yet. The logic must close the bypass for about 200 ns after every start, wake included, or the header must be cascoded so that vr no longer reaches its gate.
+     - Listed with the DCO rework in ``signoff/pending``.

@@ -90,7 +90,7 @@ Aperture fixture lost at ss_hot
 Reworked DCO
 ------------
 
-These failures were met while reworking the DCO. The rework is kept in the project's history and is not the netlist in ``ip/`` yet, because its bench has not completed at any corner (see ``signoff/pending``).
+These failures were met while reworking the DCO. The first rework is in the project's history at commit 0d41684. The second, on the branch ``dco-rework``, meets the DCO rows on its own bench but is not the netlist in ``ip/`` yet (see ``signoff/pending``).
 
 Header in triode with a long ring
    With the 0.3 um ring, vr reached 1.5 to 1.6 V at 1.76 GHz and the header went into triode. The ring went to minimum length with a fixed MIM load per node, which puts vr at 1.28 to 1.39 V.
@@ -117,7 +117,22 @@ Carry kick still 11 ps
    The 127 to 128 carry kicked about 11 ps against 5 ps (a scratch run with ideal code sources), because arm b switches about 200 ps before arm a and the units' source charge reaches vr. Not mended yet.
 
 Bench too slow
-   The reworked DCO's bench took about 50 CPU minutes a corner under the sign-off's settings, against 15 planned, because the DCO has 200 MOSFETs with eight flops at the ckv rate and its band decks ran about six times slower there than in plain ngspice. Not mended yet.
+   The reworked DCO's bench took about 50 CPU minutes a corner under the sign-off's settings, against 15 planned, because the DCO has 200 MOSFETs with eight flops at the ckv rate and its band decks ran about six times slower there than in plain ngspice. The second rework has 135 MOSFETs and retimes each bit with a pass gate on a short pulse after a ckv rise, and its bench shares one kit buffer among inputs that step alike: 11.2 to 14.4 CPU minutes a corner.
+
+Weak sampling pulse
+   A minimum-size pulse driver and a 6 um pass gate left the MSB's node needing four pulses, for +158 ps at 127 to 128 (plain-ngspice harness, tt). The pulse driver and pass gates are sized to their loads.
+
+Late turn-on of a source-switched unit
+   A source-switched unit conducts only with its source within about 0.15 V of the top, so it turns on late and off early. With an extra inverter stage the gaps were 60 to 180 ps and the kicks about +20 ps. The inverted bit is retimed, so the fast NMOS pass carries the turn-on, and the arm inverters are skewed (0.6 um PMOS against 0.05 um NMOS a unit). The worst carry kick is now 3.4 ps at tt, 3.5 ps at ss_hot and 3.0 ps at ff_cold (dco bench).
+
+Code change inside the pulse
+   With free-running code sources one 128 to 127 step split across two pulses and kicked -49 ps. The bench takes its codes through flops on the ckv fall, as the logic drives them.
+
+Filter capacitor short of 14 pF
+   m=10 of 20 by 10 um gave 11.4 pF, not 16. It is m=15: 15.1 to 18.6 pF over the corners (.ac), with the resistor's 125 to 169 kOhm a corner of 51 to 84 kHz.
+
+Header gate moved by the ring's start
+   When the ring starts, vr falls from 1.70 V to about 1.35 V at tt, and through the header's gate-drain capacitance and the bias output the filtered gate moves 8 to 11 mV. It settles in about 40 ns through the closed bypass and about 2.4 us with it open, so a start from the operating point with the bypass open runs 6% fast (944 against 1004 ps at tt), the noise bench placed its kicks wrongly at 60 ns, and runs of the same bench disagree by 1 to 2%. Not mended: a cascoded header or more gate capacitance would cut it.
 
 Counter
 -------
@@ -142,6 +157,15 @@ Operating point of the whole front end
 
 Counter bench counted to the wrong edge
    At ss_hot the retimer's delay exceeds ckv's low half period, and counting rises before ckr itself gave 5 false errors. The expected count is the rises before the ckv fall that made ckr.
+
+Parity stale after the fall at ss_hot
+   With the parity flop on ck8, the counter's lsb reached it 359 ps after a ckv rise at ss_hot and 1.1 GHz, after the fall at 322 ps, where the logic reads parity, so one sample of the pd sweep misread. The parity flop is now clocked through four inverters behind its leaf, about 135 ps at tt, 171 ps at ss_hot and 107 ps at ff_cold, and the new count reaches it for fref 105 to 190 ps after a rise, well before the fall (pd bench at every corner).
+
+pd bench stopped on a stalled parity decision
+   With the delayed clock the pd bench stopped at tt, because the sense-amp latch stalls for up to 1.2 ns when its pair flips 50 to 200 ps after the clock and the bench required a decision within two ckv periods. What the logic needs is a settled parity at the ckr fall that reads it. The bench now checks that, and counts a parity still undecided there as a misread. Parity settles at least 4.4 ns before that fall at every corner.
+
+Reference rate kept from the previous segment
+   A failed period measurement in the pd sweep would have left the previous segment's reference rate in place with no error. The sweep's echo line now carries the measured period, and the bench checks it against the plan.
 
 Count register margins at ss_hot
    With ckr from the retimer netlist the count register had 7.6 ps of setup and 16.6 ps of hold in the fastest band at ss_hot (vcount bench), so its clock lands among the counter's output transitions. Not mended yet.
@@ -265,6 +289,9 @@ Received reference period drift
 
 Transistor cycles at ss_hot and ff_cold
    In the CI run the settling runs locked at all three corners, but the transistor cycles did not. At ss_hot the logic aligned on an fref edge 0.90 of a ckv period after a rise (start PHE +0.222 UI), so the bench found no sample after the step and printed locked = 0. At ff_cold the logic did not align within the 67.8 ns loop prefix and the bench stopped. The start-up constants (the extra skip of five samples and the prefix length) were set from tt runs only. They are not mended yet, and both rows stay pending.
+
+Model error set by a converter step
+   The lock bench compared the model's PHE with the transistors' from the transistor run's first reading, and printed 55.7% at ss_hot and 16.7% at ff_cold. PHE moves in converter steps of a sixth to a quarter of the 0.2 UI step, so where the start sat inside a step decided the figure: replaying the ff_cold traces with the model's start moved within one step gave 16.7 to 33.4%. The model's dco also ran at its bench frequency while the transistor dco ran 1 to 3.3 MHz below it in the loop before the step. The bench now compares ckv's excess phase at each fref edge, starts the model where the first tap reads the phase, and moves the model's dco by the drift measured before the step. At tt this gave 5.3%, with 33.9% on PHE for the same runs (lock bench run outside CI).
 
 Noise estimates
 ---------------

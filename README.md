@@ -43,12 +43,12 @@ Every figure below comes from the schematic (no block is drawn yet), with juncti
 | jitter peaking, FCW 7 and 11 | 0.92 and 0.83 dB | 1.13 and 0.79 dB | 0.94 and 0.88 dB | loop, model |
 | cold start, reset to lock | 7.33 us | 5.82 us | 5.99 us | loop, model |
 | integrated jitter, 10 kHz to 50 MHz, estimate | 14.54 ps | 13.65 ps | 15.59 ps | loop, model |
-| phase detector misreads over a swept ckv period, 0.7 to 1.1 GHz | 0 | 1 (1.1 GHz) | 0 | pd, schematic |
-| lsb at the parity flop after a ckv rise, at 1.1 GHz, and the fall | 271 and 322 ps | 359 and 322 ps | 212 and 321 ps | pd, schematic |
+| phase detector misreads over a swept ckv period, 0.7 to 1.1 GHz | 0 | 0 | 0 | pd, schematic |
+| fref phase after a ckv rise from which parity holds the new count, at 1.1 GHz, and the fall | 137 and 355 ps | 188 and 366 ps | 138 and 349 ps | pd, schematic |
 
 The jitter estimate at tt splits into 13.0 ps from the header and bias mirror, 5.63 ps from the TDC floor, 3.20 ps from the fine-code quantization, 0.57 ps from the ring's own devices and 0.28 ps from the receiver (loop bench at tt). The landed DCO is the first loop's, which has no header filter, so the new bias's noise (28.8 pA/rtHz at 1 MHz) reaches the ring. The noise bench's impulse sensitivity was reworked in this round (see the failure log), which let the loop bench run at ff_cold. `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source from the previous round's tt run and has not been redrawn. `doc/plots/dco_bands.png` and `doc/plots/lock_tt.png` were drawn from the first loop's CI run, with the first loop's bias, and have not been redrawn either. The logic's self-checking bench around the model passes 33 of 33 checks and the Icarus reset test finds no unknown output (logic bench).
 
-The pd row's figures are from the CI run (pd bench, 17 or 18 fref samples over one ckv period at each of 0.7, 1.0 and 1.1 GHz, decoded by the logic). The one misread at ss_hot comes at 1.1 GHz, where the counter's lsb reaches the parity flop after the ckv fall, so parity is stale just where the logic takes it.
+The pd rows' figures are from pd bench runs outside CI on the committed netlists (`signoff sim signoff/amphora_tick.toml pd` at each corner, 17 or 18 fref samples over one ckv period at each of 0.7, 1.0 and 1.1 GHz, decoded by the logic). The parity flop is now clocked about 135 ps behind its leaf at tt (171 ps at ss_hot, 107 ps at ff_cold), so the new count reaches it well before the ckv fall, after which the logic takes parity. Parity is settled at least 4.4 ns before the ckr fall that reads it. The previous round's CI run had one misread at ss_hot and 1.1 GHz, where the lsb reached the parity flop 359 ps after a rise, after the fall at 322 ps. The pd bench took 34.5, 30.9 and 47.6 CPU minutes at tt, ss_hot and ff_cold.
 
 The dco, vcount, retimer, refrx and outbuf benches ran once, outside CI, at two crossings of the ranges: ss at -40 C and 1.71 V with low resistors and capacitors, and ff at 125 C and 1.71 V with high ones (`signoff sim` of a scratch configuration that adds the two corners). Every row was met. The DCO spans 0.526 to 1.467 GHz and 0.323 to 1.275 GHz with a worst band overlap of 48.8% and 59.9%, K_DCO is 0.302 and 0.666 MHz/LSB and the temperature coefficient 677 and -641 ppm/C. The counter's hold margin is 140.9 and 276.2 ps, the retimer's delay 473 and 356 ps, the fref duty error 2.2% and 0.8%, and the slower clk_out edge 85.3 and 72.2 ps. At the first crossing the dco bench first stopped because the slowest band started 57 ns after the supply, and the counter bench because its run ended before the last ckr (see the failure log). The bias bench ran at both crossings earlier (45.2 and 50.5 uA, 0.65 and 0.61%/V, 50.5 and 63.8 mV of headroom). The tdc bench's mismatch samples and the pd bench were not run at the crossings.
 
@@ -71,7 +71,7 @@ The first loop's figures, from the last landing's CI run on its own blocks and l
 | reference receiver | `ip/refrx.spice` | MIM-coupled self-biased inverter and squaring inverters, with a small standby receiver selected by `low` |
 | sense-amplifier flop | `ip/saff.spice` | StrongARM latch and NAND SR latch, shared by the TDC and the retimer |
 | retimer | `ip/retimer.spice` | samples fref on the ckv falling edge to make ckr; while parked, ckr follows fref and the changeover happens only while both inputs are low |
-| TDC | `ip/tdc.spice` | 32-stage pseudo-differential inverter chain, opened by `tdc_open`, sampled by 32 sense-amplifier flops on fref; a 33rd flop on a leaf timed like tap 0's samples the counter's running LSB, brought as a pair that crosses at mid-rail, and gives `parity` |
+| TDC | `ip/tdc.spice` | 32-stage pseudo-differential inverter chain, opened by `tdc_open`, sampled by 32 sense-amplifier flops on fref; a 33rd flop, clocked through four inverters behind a leaf timed like tap 0's, samples the counter's running LSB, brought as a pair that crosses at mid-rail, and gives `parity` |
 | variable-phase counter | `ip/vcount.spice` | 4-bit synchronous TSPC counter on ckv, count register on ckr, `tdc_open` window from `open_at` or `wide`, running LSB `lsb` |
 | DCO | `ip/dco.spice` | three-stage inverter ring with a PMOS header mirroring ibias, 8-bit binary PMOS current DAC, 5-bit binary MIM bank on each node, `park` (the first loop's netlist, see Open items) |
 | bias | `ip/bias.spice` | beta multiplier with a poly resistor, a triode element on its own gate node for temperature compensation, cascoded mirror, wide-swing output sink, start-up branch and a switched low-current state |
@@ -114,7 +114,7 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 
 ## Model
 
-`build/bin/amphora_model` runs the Verilated logic against event-driven blocks: reference edges with an optional phase step, ckv edges from the band table and the fine code with quantization and phase noise by source, the counter and its register, the retimer's delay, the TDC as a quantizer of its measured step that sees both ckv edges, and the DAC's settling delay. The parity flop reads the count at fref with no delay, so the model does not show the lsb's late arrival or the retimer's lead over tap 0; the RTL benches' front end carries both. It reads one parameter file, which the loop bench writes from the block benches at its corner, and stops on a missing, unknown or garbled line. `figures` gives the bandwidth and peaking at FCW 7 and 11 from the averaged response to small reference phase steps, the cold start, and the jitter by source, each source's phase noise shaped by the measured closed-loop response and integrated from 10 kHz to 50 MHz. `lock` runs from a given start and phase step for the lock bench's comparison, and `bench` is the logic's self-checking bench.
+`build/bin/amphora_model` runs the Verilated logic against event-driven blocks: reference edges with an optional phase step, ckv edges from the band table and the fine code with quantization and phase noise by source, the counter and its register, the retimer's delay, the TDC as a quantizer of its measured step that sees both ckv edges, and the DAC's settling delay. The parity flop reads the count at fref with no delay, so the model does not show the lsb's late arrival or the retimer's lead over tap 0; the RTL benches' front end carries both. It reads one parameter file, which the loop bench writes from the block benches at its corner, and stops on a missing, unknown or garbled line. `figures` gives the bandwidth and peaking at FCW 7 and 11 from the averaged response to small reference phase steps, the cold start, and the jitter by source, each source's phase noise shaped by the measured closed-loop response and integrated from 10 kHz to 50 MHz. `lock` runs from a given start and phase step for the lock bench's comparison, optionally holding the phase at the start until the logic aligns and then moving the DCO's frequency by a given share, and `bench` is the logic's self-checking bench.
 
 ## Benches
 
@@ -124,10 +124,10 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 | tdc | tap crossing times of one ckv edge shifted by each flop's aperture offset, 16 mismatch samples | dnl_lsb, step_ps |
 | bias | operating points over temperature and supply, a 1 us supply ramp, `.noise` of ibias | bias_ua, bias_pct_per_v, bias_ppm_per_c, headroom_mv, startup_us, wake_us, standby_ua, ibias_noise_pa_1mhz |
 | vcount, retimer, refrx, outbuf | each block with its real neighbours | count_errors, setup_margin_ps, hold_margin_ps, retime_errors, runt_pulses, duty_error_pct, edge_ps |
-| pd | receiver, retimer, TDC and counter on transistors with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, codes decoded by the logic (`benches/pd_replay.sv`) | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps |
+| pd | receiver, retimer, TDC and counter on transistors with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, codes decoded by the logic (`benches/pd_replay.sv`), parity judged at the ckr fall that reads it | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps, parity_settle_margin_ps |
 | noise | ring impulse sensitivity from small charge kicks, device noise from `.noise` at frozen bias points, header current noise, receiver edge jitter | ring_pn_dbc_1mhz, mirror_pn_dbc_1mhz, refrx_jitter_fs and their corners |
 | loop | the dco, tdc, retimer and noise measurements at the corner, then the model | bw_fcw7_mhz, bw_fcw11_mhz, peaking_fcw7_db, peaking_fcw11_db, coldstart_us, jitter_ps and jitter by source |
-| lock | a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 40 cycles from 0.3 UI), then every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start | locked, ref_spur_dbc, power_mw, model_error_pct |
+| lock | a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 26 cycles from 0.3 UI), then every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start, compared on ckv's excess phase | locked, ref_spur_dbc, power_mw, model_error_pct |
 | logic | the model's self-checking bench of the logic and the Icarus reset test | failures, unknown_outputs |
 
 Block benches that no specification row names are judged by rows of the project's own configuration (`signoff/amphora_tick.toml`), because a `[[goal]]` in the installed sign-off sees only row figures and does not make a bench run.
