@@ -17,7 +17,7 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The block figures come from `signoff sim` runs of each bench on the committed netlists, the same decks that CI runs. The lock figures and CI's wall time are recorded in the section below, from this round's CI run.
+Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The block figures come from `signoff sim` runs of each bench on the committed netlists, the same decks that CI runs. The loop rows are from this round's CI run. The lock figures and CI's wall time are recorded in the section below.
 
 | figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
@@ -27,8 +27,8 @@ Every figure below comes from the schematic (no block is drawn yet), with juncti
 | K_DCO near 1.0 GHz | 0.641 MHz/LSB | 0.524 MHz/LSB | 0.679 MHz/LSB | dco, schematic |
 | DCO temperature coefficient near 1.0 GHz | 279 ppm/C | 112 ppm/C | 626 ppm/C | dco, schematic |
 | DCO and bias power at 1.0 GHz | 2.09 mW | 1.89 mW | 2.31 mW | dco, schematic |
-| DCO pushing at mid code, supply +-5% | 18.8%/V | | | loop, schematic |
-| DAC carry kick, 128 to 127 | -76 ps | | -67 ps | loop, schematic |
+| DCO pushing at mid code, supply +-5% | 18.8%/V | 39.2%/V | 12.9%/V | loop, schematic |
+| DAC carry kick, 128 to 127 | -77.1 ps | -76.4 ps | -66.0 ps | loop, schematic |
 | TDC step | 42.5 to 42.8 ps | | | tdc, schematic, 16 mismatch samples |
 | TDC DNL, untrimmed | 0.158 LSB worst of 16 samples | | | tdc, schematic |
 | bias current | 50.5 uA | 48.7 uA | 53.3 uA | bias, schematic |
@@ -39,28 +39,32 @@ Every figure below comes from the schematic (no block is drawn yet), with juncti
 | retimer delay, ckv fall to ckr | 368 ps | 486 ps | 283 ps | retimer, schematic |
 | fref duty error | 1.1% | 0.7% | 2.3% | refrx, schematic |
 | clk_out slower edge into 0.5 pF | 70.5 ps | 85.9 ps | 57.7 ps | outbuf, schematic |
-| closed-loop bandwidth, FCW 7 and 11 | 7.94 and 8.42 MHz | 7.72 and 7.07 MHz | 7.65 and 7.67 MHz | loop, model |
-| jitter peaking, FCW 7 and 11 | 0.92 and 0.83 dB | 1.13 and 0.79 dB | 0.94 and 0.88 dB | loop, model |
+| closed-loop bandwidth, FCW 7 and 11 | 7.76 and 8.40 MHz | 7.77 and 7.11 MHz | 7.67 and 7.69 MHz | loop, model |
+| jitter peaking, FCW 7 and 11 | 0.90 and 0.82 dB | 1.13 and 0.79 dB | 0.92 and 0.88 dB | loop, model |
 | cold start, reset to lock | 7.33 us | 5.82 us | 5.99 us | loop, model |
-| integrated jitter, 10 kHz to 50 MHz, estimate | 14.54 ps | 13.65 ps | 15.59 ps | loop, model |
+| integrated jitter, 10 kHz to 50 MHz, estimate | 14.53 ps | 13.67 ps | 15.60 ps | loop, model |
 | phase detector misreads over a swept ckv period, 0.7 to 1.1 GHz | 0 | 0 | 0 | pd, schematic |
 | fref phase after a ckv rise from which parity holds the new count, at 1.1 GHz, and the fall | 137 and 355 ps | 188 and 366 ps | 138 and 349 ps | pd, schematic |
 
-The jitter estimate at tt splits into 13.0 ps from the header and bias mirror, 5.63 ps from the TDC floor, 3.20 ps from the fine-code quantization, 0.57 ps from the ring's own devices and 0.28 ps from the receiver (loop bench at tt). The landed DCO is the first loop's, which has no header filter, so the new bias's noise (28.8 pA/rtHz at 1 MHz) reaches the ring. The noise bench's impulse sensitivity was reworked in this round (see the failure log), which let the loop bench run at ff_cold. `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source from the previous round's tt run and has not been redrawn. `doc/plots/dco_bands.png` and `doc/plots/lock_tt.png` were drawn from the first loop's CI run, with the first loop's bias, and have not been redrawn either. The logic's self-checking bench around the model passes 33 of 33 checks and the Icarus reset test finds no unknown output (logic bench).
+The jitter estimate at tt splits into 13.0 ps from the header and bias mirror, 5.63 ps from the TDC floor, 3.20 ps from the fine-code quantization, 0.57 ps from the ring's own devices and 0.28 ps from the receiver (loop bench at tt in this round's CI run). The landed DCO is the first loop's, which has no header filter, so the new bias's noise (28.8 pA/rtHz at 1 MHz) reaches the ring. The noise bench's impulse sensitivity was reworked in this round (see the failure log), which let the loop bench run at ff_cold. `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source from the previous round's tt run and has not been redrawn. `doc/plots/dco_bands.png` and `doc/plots/lock_tt.png` were drawn from the first loop's CI run, with the first loop's bias, and have not been redrawn either. The logic's self-checking bench around the model passes 33 of 33 checks and the Icarus reset test finds no unknown output (logic bench).
 
-The pd rows' figures are from pd bench runs outside CI on the committed netlists (`signoff sim signoff/amphora_tick.toml pd` at each corner, 17 or 18 fref samples over one ckv period at each of 0.7, 1.0 and 1.1 GHz, decoded by the logic). The parity flop is now clocked about 135 ps behind its leaf at tt (171 ps at ss_hot, 107 ps at ff_cold), so the new count reaches it well before the ckv fall, after which the logic takes parity. Parity is settled at least 4.4 ns before the ckr fall that reads it. The previous round's CI run had one misread at ss_hot and 1.1 GHz, where the lsb reached the parity flop 359 ps after a rise, after the fall at 322 ps. The pd bench took 34.5, 30.9 and 47.6 CPU minutes at tt, ss_hot and ff_cold.
+The pd rows' figures are from pd bench runs outside CI on the committed netlists (`signoff sim signoff/amphora_tick.toml pd` at each corner, 17 or 18 fref samples over one ckv period at each of 0.7, 1.0 and 1.1 GHz, decoded by the logic), and CI's run printed the same 0 misreads at every corner. The parity flop is now clocked about 135 ps behind its leaf at tt (171 ps at ss_hot, 107 ps at ff_cold), so the new count reaches it well before the ckv fall, after which the logic takes parity. Parity is settled at least 4.4 ns before the ckr fall that reads it. The previous round's CI run had one misread at ss_hot and 1.1 GHz, where the lsb reached the parity flop 359 ps after a rise, after the fall at 322 ps. The pd bench took 32.8, 27.8 and 46.9 CPU minutes at tt, ss_hot and ff_cold in the CI run.
 
 The dco, vcount, retimer, refrx and outbuf benches ran once, outside CI, at two crossings of the ranges: ss at -40 C and 1.71 V with low resistors and capacitors, and ff at 125 C and 1.71 V with high ones (`signoff sim` of a scratch configuration that adds the two corners). Every row was met. The DCO spans 0.526 to 1.467 GHz and 0.323 to 1.275 GHz with a worst band overlap of 48.8% and 59.9%, K_DCO is 0.302 and 0.666 MHz/LSB and the temperature coefficient 677 and -641 ppm/C. The counter's hold margin is 140.9 and 276.2 ps, the retimer's delay 473 and 356 ps, the fref duty error 2.2% and 0.8%, and the slower clk_out edge 85.3 and 72.2 ps. At the first crossing the dco bench first stopped because the slowest band started 57 ns after the supply, and the counter bench because its run ended before the last ckr (see the failure log). The bias bench ran at both crossings earlier (45.2 and 50.5 uA, 0.65 and 0.61%/V, 50.5 and 63.8 mV of headroom). The tdc bench's mismatch samples and the pd bench were not run at the crossings.
 
 ### Lock
 
-In this round's CI run (a clean clone, `.ci/run`), the settling run (behavioural DCO and counter, every other block on transistors, the logic co-simulated) went from +0.289 UI into the ±0.085 UI window in 7 samples at tt and stayed there for the 40 cycles, and from +0.276 UI into ±0.111 UI in 6 samples at ss_hot. The transistor cycles (every block on transistors) started at -0.028 UI at tt and -0.056 UI at ss_hot, showed the 0.2 UI step as +0.186 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at +0.015 and -0.000 UI by the tenth sample. No sample misread. In that run the lock verdict still compared each count increment with FCW, and failed both settling runs on sample 2, where fref crosses a ckv rise on its way into lock and the count at fref rightly steps by 11. The verdict now judges the count by PHE's continuity (see the failure log). Judged that way on the same traces, both corners lock, with a reference spur of -46.4 and -45.7 dBc and 7.64 and 6.97 mW from the ip supply at tt and ss_hot (lock bench data of the CI run, measured with the bench's own spur and power commands). The lock bench of the final logic and bench, run once at tt outside CI, printed the same: locked 1, -46.35 dBc, 7.636 mW, model error 0.005%, in 70.6 CPU minutes. At ff_cold the CI run stopped in the pilots, which did not bring the first PHE within 0.02 UI of 0.3 UI in three attempts because two starts 0.03 of a period apart read the same TDC step. The pilots now take the secant of the last two and move at least a step when the reading stands still. The lock bench of the final logic and bench, run once at ff_cold outside CI (`signoff sim ... lock --corner ff_cold`), took four pilots, settled from +0.298 UI into the ±0.067 UI window in 6 samples, and in the transistor cycles started at -0.000 UI, showed the step as +0.200 UI and was back at -0.000 UI by the ninth sample: locked 1, with a reference spur of -43.5 dBc and 8.98 mW, in 86.5 CPU minutes.
+The lock bench of this round's code ran at each corner in this round's CI run, and once before it outside CI (`signoff sim signoff/amphora_tick.toml lock --corner C`, schematic), with the same figures. The settling run (behavioural DCO and counter, every other block on transistors, the logic co-simulated) went from +0.289, +0.276 and +0.298 UI into the lock window (±0.085, ±0.111 and ±0.067 UI) in 7, 6 and 6 samples at tt, ss_hot and ff_cold, and stayed there to the end of its 26 cycles. The transistor cycles (every block on transistors) started at -0.028, -0.056 and -0.000 UI, showed the 0.2 UI step as +0.186, +0.167 and +0.200 UI, corrected it with the fine code and the ckv period moving the right way, and were back at +0.015, -0.000 and -0.000 UI by the tenth sample, with no misread: locked 1 at every corner. The reference spur was -46.45, -45.66 and -43.98 dBc, and the ip supply drew 7.64, 6.98 and 8.99 mW.
 
-The model from the same start on the same step differs from the transistors by 0.005% of the step at tt, 55.7% at ss_hot, where the transistor response is held a TDC step (0.056 UI) longer, and 16.7% at ff_cold.
+The model, run from the same start on the same step, is compared with the transistors on ckv's excess phase at each fref edge. It starts where the transistor converter's first tap reads the phase (its clock 48 to 51 ps behind fref, from the same run) and its DCO runs at the frequency that the transistor DCO had in the loop before the step (2.4, 3.3 and 1.1 MHz below its bench). The largest difference was 5.3% of the step at tt, 7.9% at ss_hot and 23.2% at ff_cold, where the model corrects the step faster than the transistors (+0.227 against +0.181 UI at the ninth sample), so the model_agreement row stays open at ff_cold. On PHE, which moves in converter steps of a sixth to a quarter of the step, the same runs differ by 33.9, 28.7 and 16.7%.
 
-The lock bench took 65.1 CPU minutes at tt and 62.2 at ss_hot in that run, of which 6.5 went to the block measurements, 29.7 to the two pilots (9.1) and the settling run, and 28.2 to the transistor runs (the settling and transistor runs go side by side, one ngspice each). CI took 85 minutes on this machine's 8 cores, set by the lock and pd benches.
+The lock bench took 59.7, 56.8 and 75.6 CPU minutes at tt, ss_hot and ff_cold in the CI run, with every other bench running beside it (ff_cold needed four pilots): about 8 for the block measurements, about 4 for each of two pilots, about 15 for the settling run and 25 to 30 for the transistor runs (the settling and transistor runs go side by side, one ngspice each).
 
-`make lock-full` (50 reference cycles with every block on transistors, from a 0.3 UI error) was run at tt on this round's logic: PHE went from +0.332 UI into the window in 9 samples and held within -0.113 to +0.015 UI, with no misread, but twice left the ±0.085 UI window by one TDC step, at samples 19 to 21 and 45, each time as the fine code crossed 128 to 127 and the first-loop DAC's carry moved the phase by about -0.08 UI. It printed locked_full = 0, with 53.1 CPU minutes (signoff sim, lock_full bench at tt).
+This round's `.ci/run` on a clean clone took 82.6 minutes of wall time and 461.6 CPU minutes on this machine's 8 cores. Both configurations ended SIGNOFF OPEN, every open row being one listed in `signoff/pending`.
+
+`make lock-full` (50 reference cycles with every block on transistors, from a 0.3 UI error) was last run at tt on the previous round's logic: PHE went from +0.332 UI into the window in 9 samples and held within -0.113 to +0.015 UI, with no misread, but twice left the ±0.085 UI window by one TDC step, at samples 19 to 21 and 45, each time as the fine code crossed 128 to 127 and the first-loop DAC's carry moved the phase by about -0.08 UI. It printed locked_full = 0, with 53.1 CPU minutes (signoff sim, lock_full bench at tt). It was not rerun in this round, since the DCO is unchanged.
+
+A second rework of the DCO is kept on the branch `dco-rework` and is not landed. On its own bench (schematic) it meets the range rows at every corner, its worst carry kick is 3.4, 3.5 and 3.0 ps at tt, ss_hot and ff_cold against -76 ps for the landed DCO, its pushing is -4.3, +3.5 and -6.3%/V, and its header mirror's noise is -102.6 dBc/Hz at 1 MHz at tt against -78.4 dBc/Hz in the first loop (noise bench). Started from the operating point with its filter's bypass open it runs 6% fast for about 2.4 us, and the loop bench with it ran past its 40-minute limit at tt (see the failure log and review B13).
 
 The first loop's figures, from the last landing's CI run on its own blocks and logic, were: locked 1 at tt, a reference spur of -48.9 dBc and 7.39 mW at tt, with 37.6 CPU minutes for the lock bench.
 
