@@ -6,6 +6,7 @@ import copy
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from statistics import median
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
@@ -523,27 +524,27 @@ class ModelRun:
     """
 
     def __init__(self, presets, start_phe, step_index, cycles, params):
-        self.cycles, self.step_index, self.shift = cycles, step_index, 0.0
+        self.cycles, self.step_index = cycles, step_index
         # a start exactly on zero would hide the aligning sample, and 1e-4 UI is a tenth of a picosecond
         if abs(start_phe) < 1e-4:
             start_phe = 1e-4
         self.arguments = ["lock", params, "--fcw", FCW, "--cycles", cycles + 40, *model_writes(presets),
                           "--start-phe", start_phe]
-        phe, _, self.cpu = model_cycles(loop.run_model(self.arguments))
+        phe, _, _ = model_cycles(loop.run_model(self.arguments))
         # PHE is read back through the host port one reference cycle after its sample
         self.aligned = next((index for index, value in enumerate(phe[1:]) if value != 0.0), None)
         if self.aligned is None:
             raise BenchError("the model did not align in its lock run")
 
-    def held(self, step):
-        """PHE and excess phase per sample from the aligning one, with the phase held at the start until it."""
-        arguments = self.arguments + ["--hold-cycles", self.aligned + 1, "--shift", self.shift]
+    def held(self, step, shift=0.0):
+        """PHE and excess phase per sample from the aligning one, with the phase held at the start until it and the
+        dco's frequency moved by the share shift after it."""
+        arguments = self.arguments + ["--hold-cycles", self.aligned + 1, "--shift", shift]
         if step:
             # the model's step delays the reference, the bench's advances it
             arguments += ["--step-ui", -STEP_UI, "--step-cycle", self.aligned + self.step_index]
         text = loop.run_model(arguments)
-        phe, excess, cpu = model_cycles(text)
-        self.cpu += cpu
+        phe, excess, _ = model_cycles(text)
         end = self.aligned + self.cycles
         return text, phe[1:][self.aligned:end], excess[self.aligned:end]
 
@@ -552,8 +553,8 @@ class ModelRun:
         _, _, excess = self.held(step=False)
         return excess_drift(excess, self.step_index)
 
-    def stepped(self, folder):
-        text, phe, excess = self.held(step=True)
+    def stepped(self, folder, shift):
+        text, phe, excess = self.held(step=True, shift=shift)
         (folder / "lock_model.log").write_text(text)
         return phe, excess
 
@@ -564,13 +565,12 @@ def excess_drift(excess, step_index):
     return (excess[step_index - 1] - excess[0]) / (step_index - 1)
 
 
-def converter_offset(data, corner):
+def converter_offset(data, corner, rises):
     """Where the first tap reads ckv, against fref: the delay from a fref rise to its sampling clock less the
     delay from a ckv rise to the tap, as medians over the run. The tap is the mean of its pair's crossings."""
     level = corner.vdd / 2
     fref = loop_deck.edge_times(data, "v(fref)", level)
     clock = loop_deck.edge_times(data, "v(xtdc.ck0)", level)
-    rises = loop_deck.edge_times(data, "v(ckv)", level)
     true = loop_deck.edge_times(data, "v(xtdc.a0)", level)
     complement = loop_deck.edge_times(data, "v(xtdc.b0)", level, falling=True)
     period = (rises[-1] - rises[0]) / max(len(rises) - 1, 1)
@@ -606,12 +606,6 @@ def pairs_within(first, second, limit):
             if abs(closest - edge) < limit:
                 pairs.append((edge, closest))
     return pairs
-
-
-def median(values):
-    ordered = sorted(values)
-    middle = len(ordered) // 2
-    return ordered[middle] if len(ordered) % 2 else 0.5 * (ordered[middle - 1] + ordered[middle])
 
 
 def ckv_phase(rises, time):
@@ -654,7 +648,7 @@ def model_comparison(corner, fit, data, checked, step_index, presets, periods, s
     rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2)
     edges = [row["fref"] for row in checked]
     transistor = excess_phases(rises, edges)
-    offset = converter_offset(data, corner)
+    offset = converter_offset(data, corner, rises)
     start = ckv_phase(rises, edges[0] + offset) % 1.0
     start_phe = (PHASE_OFFSET_UI - start + 0.5) % 1.0 - 0.5
 
@@ -662,8 +656,7 @@ def model_comparison(corner, fit, data, checked, step_index, presets, periods, s
     params.write_text(model_params(corner, fit, delay, settle_time))
     model = ModelRun(presets, start_phe, step_index, TRANSISTOR_CYCLES, params)
     shift = (excess_drift(transistor, step_index) - model.drift()) * REF_HZ
-    model.shift = shift / TARGET_HZ
-    model_phe, model_excess = model.stepped(corner.folder)
+    model_phe, model_excess = model.stepped(corner.folder, shift / TARGET_HZ)
 
     figure("model_error_pct", response_error(transistor, model_excess, step_index, STEP_UI))
     figure("model_phe_error_pct", response_error([row["phe"] for row in checked], model_phe, step_index, STEP_UI))
