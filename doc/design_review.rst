@@ -394,5 +394,17 @@ Findings made while building the repairs
      - The reworked DCO needs its filter bypassed after every start.
      - With park and bypass low from the operating point, as the sequencer's override mode leaves them and as the lock bench starts, the reworked DCO at tt ran 944 to 947 ps against 1004 ps settled, because the ring's start moves the filtered header gate by 8 to 11 mV and the gate settles in 2.4 us with the bypass open.
      - serious
-     - None yet. The logic must close the bypass for about 200 ns after every start, wake included, or the header must be cascoded so that vr no longer reaches its gate.
+     - Tried on the branch ``dco-land``: an override start keeps the bypass closed for its first 12 reference cycles and the lock bench aligns after 15. The gate then freezes a few millivolts off the bias's node, which is still settling after park's release, and the ring ran 36 MHz slow at tt and 25 MHz slow at ff_cold in the loop, and at ss_hot the loop prefix never aligned (CI's run of commit e0c5836). The bypass must stay closed until the gate has settled at every corner, wake included, or the header must be cascoded so that vr no longer reaches its gate.
+     - Listed with the DCO rework in ``signoff/pending``.
+   * - B14
+     - The whole loop's operating point fails with the reworked DCO.
+     - With the ring free at the operating point, its metastable level sits at the trip point of the output buffers and the five-stage pulse generator behind them. Gmin and source stepping failed at tt even with every code held by a source, the transient operating point had not finished after 18 minutes, and a 1 Tohm shunt on every node helped only with fixed codes. A start from zero with the supplies ramped left the ring dead for over 170 ns, because the filter capacitor carries the gate up with vdd and the bias then has to pull 17 pF down by about 0.8 V.
+     - serious
+     - On ``dco-land`` the co-simulation wrapper sends park and bias_en out inverted, and kit inverters restore them, so at the operating point, where every output of the wrapper is low, the bias is on and the ring is parked, as at reset. The operating point then converges through true gmin stepping.
+     - On ``dco-land``: the co-simulation smoke deck checks park and bias_en high at 0.1 ns and park low in acquisition, and the lock bench's loop prefix aligned at tt and ff_cold. Listed with the DCO rework in ``signoff/pending``.
+   * - B15
+     - Park's release kicks the reworked DCO's header gate.
+     - The gate moves about 33 mV when park releases and settles with a time constant of about 40 ns through the closed bypass (pd bench at ff_cold: the period was still 4% long 80 ns after the release). Band search starts as park releases, so its first counts see a slow ring.
+     - minor
+     - None in the sequencer yet. On ``dco-land`` the pd bench settles the DCO for 400 ns in a run of its own before its sweep, and the loop bench's code steps run 120 ns with the bypass closed before they measure.
      - Listed with the DCO rework in ``signoff/pending``.

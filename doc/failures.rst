@@ -90,7 +90,7 @@ Aperture fixture lost at ss_hot
 Reworked DCO
 ------------
 
-These failures were met while reworking the DCO. The first rework is in the project's history at commit 0d41684. The second, on the branch ``dco-rework``, meets the DCO rows on its own bench but is not the netlist in ``ip/`` yet (see ``signoff/pending``).
+These failures were met while reworking the DCO. The first rework is in the project's history at commit 0d41684. The second is on the branch ``dco-rework``, and its integration with the loop on the branch ``dco-land`` (commit e0c5836); neither is the netlist in ``ip/`` yet (see ``signoff/pending``). The entries from "Bypass opened while the bias settled" on were met during that integration, and their fixes are on ``dco-land``.
 
 Header in triode with a long ring
    With the 0.3 um ring, vr reached 1.5 to 1.6 V at 1.76 GHz and the header went into triode. The ring went to minimum length with a fixed MIM load per node, which puts vr at 1.28 to 1.39 V.
@@ -132,7 +132,40 @@ Filter capacitor short of 14 pF
    m=10 of 20 by 10 um gave 11.4 pF, not 16. It is m=15: 15.1 to 18.6 pF over the corners (.ac), with the resistor's 125 to 169 kOhm a corner of 51 to 84 kHz.
 
 Header gate moved by the ring's start
-   When the ring starts, vr falls from 1.70 V to about 1.35 V at tt, and through the header's gate-drain capacitance and the bias output the filtered gate moves 8 to 11 mV. It settles in about 40 ns through the closed bypass and about 2.4 us with it open, so a start from the operating point with the bypass open runs 6% fast (944 against 1004 ps at tt), the noise bench placed its kicks wrongly at 60 ns, and runs of the same bench disagree by 1 to 2%. Not mended: a cascoded header or more gate capacitance would cut it.
+   When the ring starts, vr falls from 1.70 V to about 1.35 V at tt, and through the header's gate-drain capacitance and the bias output the filtered gate moves 8 to 11 mV. It settles in about 40 ns through the closed bypass and about 2.4 us with it open, so a start from the operating point with the bypass open runs 6% fast (944 against 1004 ps at tt), the noise bench placed its kicks wrongly at 60 ns, and runs of the same bench disagree by 1 to 2%. On ``dco-land`` every bench starts the ring with the bypass closed and opens it once the gate has settled, and an override start of the logic keeps it closed for 12 reference cycles.
+
+Bypass opened while the bias settled
+   In a loop prefix at tt with the bypass opened after 10 reference cycles, the bias's node was still falling, and the gate kept a level 5.6 mV above it, so the ring ran 3% slow and drifted back over microseconds. The override start keeps the bypass closed for 12 cycles and the lock bench aligns after 15.
+
+Whole loop without an operating point
+   With the reworked DCO, gmin and source stepping failed for the whole loop, and the transient operating point had not finished after 18 minutes, because the free ring's metastable level sits at the trip point of the output buffers and of the five-stage pulse generator behind them. A 1 Tohm shunt on every node helped only with the codes held by sources. A start from zero with ramped supplies left the ring dead for over 170 ns, because the filter capacitor carries the gate up with vdd and the bias must then pull 17 pF down by about 0.8 V. The co-simulation wrapper now sends park and bias_en out inverted through kit inverters, so the operating point is the reset state, bias on and ring parked, and it converges through true gmin stepping.
+
+Kick at park's release
+   Park's release moves the header gate by about 33 mV, which settles with a time constant of about 40 ns through the closed bypass. At ff_cold the pd bench's sweep started 4% slow 80 ns after the release and drifted through the sweep. The pd bench now settles the DCO and bias for 400 ns in a run of their own and starts each sweep from their node voltages with park low.
+
+Snapshot without the supply
+   The pd bench's first snapshot left out vdd. The header gate sits on a capacitor to vdd, so its absolute level was restored while the front end pulled vdd a few mV lower, and the ring started 1.2% slow at ff_cold. The snapshot now includes vdd.
+
+Pilot window too short in the slowest band
+   At ss_hot the pd bench's pilot reported that ckv did not run in band 31 at fine 0: at a 3.04 ns period only two rises fitted its 8 ns window. The pilot holds each setting 20 ns and measures over 12 ns.
+
+Kicks planned on a drifting ring
+   With the bypass opened at 100 ns, the noise bench's ring still drifted 0.07% (0.16% at ss_hot), and doubled kicks landed up to 0.01 cycle from their single, on the steep side of the sensitivity, reading 2.24 to 2.25 times the single against 1.8 to 2.2. The bypass opens at 150 ns and the kicks follow the drift measured in the free-running run; doubled kicks then read 2.00 to 2.07 at every corner.
+
+Free-running run stopped at its end
+   The noise bench's free-running run stopped with "timestep too small" exactly at its end time after the bypass waveform changed. It runs 0.5 ns past its last point.
+
+Code steps before the gate settled
+   The loop bench's code steps opened the bypass 30 ns after the ring started, while the gate was still settling, and at ss_hot the DCO ran 1.7% fast and the 127 to 128 kick read +5.2 ps. The ring now runs 120 ns with the bypass closed first, and the kick reads +2.4 ps.
+
+Lower bits stepped in the fastest band
+   At ss_hot the band table's step of the seven lower bits (128 to 255) in band 0 left the frequency unchanged for 6 ns, so band 0 read lower at 255 than at 128 and the model refused its table. Codes now change only in each band group's slowest band.
+
+Stand-in's start phase lost at park
+   Once park was high at the operating point, the settling run's behavioural DCO restarted at phase zero when park fell, so the pilots' start phase had no effect and the pilots stopped after four attempts at every corner (first PHE -0.497, +0.443 and -0.435 UI whatever the start). The stand-in now leaves park at its start phase.
+
+Loop prefix at ss_hot without alignment
+   In CI's run of the branch, the lock bench's loop prefix at ss_hot never aligned in 19 reference cycles. Opening the bypass after 12 cycles freezes the header gate a few millivolts off the bias's node, which is still settling after park's release, so the ring ran 36 MHz slow at tt and 25 MHz slow at ff_cold against its bench, and more at ss_hot, where the count increments alternated between 9 and 10 at FCW 10 and the converter's window held an edge only every other cycle. Not mended: the bypass must stay closed until the gate has settled at every corner (about 250 to 400 ns), or the dco bench must measure the ring as the loop starts it.
 
 Counter
 -------
@@ -292,6 +325,9 @@ Transistor cycles at ss_hot and ff_cold
 
 Model error set by a converter step
    The lock bench compared the model's PHE with the transistors' from the transistor run's first reading, and printed 55.7% at ss_hot and 16.7% at ff_cold. PHE moves in converter steps of a sixth to a quarter of the 0.2 UI step, so where the start sat inside a step decided the figure: replaying the ff_cold traces with the model's start moved within one step gave 16.7 to 33.4%. The model's dco also ran at its bench frequency while the transistor dco ran 1 to 3.3 MHz below it in the loop before the step. The bench now compares ckv's excess phase at each fref edge, starts the model where the first tap reads the phase, and moves the model's dco by the drift measured before the step. At tt this gave 5.3%, with 33.9% on PHE for the same runs (lock bench run outside CI).
+
+Model start moved to the first reading
+   The model's first PHE read one converter step above the transistors' at all three corners in the last CI run. Moving the model's start by that step brought the ff_cold error from 23.2 to 3.9%, but raised tt's from 5.3 to 22.7% and ss_hot's from 7.9 to 31.9% (replays of that run's traces), so the start stays where the first tap reads the phase.
 
 Noise estimates
 ---------------
