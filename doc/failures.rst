@@ -167,6 +167,9 @@ Stand-in's start phase lost at park
 Loop prefix at ss_hot without alignment
    In CI's run of the branch, the lock bench's loop prefix at ss_hot never aligned in 19 reference cycles. Opening the bypass after 12 cycles freezes the header gate a few millivolts off the bias's node, which is still settling after park's release, so the ring ran 36 MHz slow at tt and 25 MHz slow at ff_cold against its bench, and more at ss_hot, where the count increments alternated between 9 and 10 at FCW 10 and the converter's window held an edge only every other cycle. Not mended: the bypass must stay closed until the gate has settled at every corner (about 250 to 400 ns), or the dco bench must measure the ring as the loop starts it.
 
+Fault caught only by a stop
+   With the DAC's bit weights taken from the measured bit currents, the planted MSB fault made the model's cold start fail, and the loop bench stopped. The sign-off counts a fault as caught only when a row goes from pass to fail, and a row left with no value does not count, so CI's run of the branch failed its fault check. Not mended: the loop bench must print a figure that fails, such as the cold start, when the model does not lock.
+
 Counter
 -------
 
