@@ -64,7 +64,7 @@ This round's `.ci/run` on a clean clone took 82.6 minutes of wall time and 461.6
 
 `make lock-full` (50 reference cycles with every block on transistors, from a 0.3 UI error) was last run at tt on the previous round's logic: PHE went from +0.332 UI into the window in 9 samples and held within -0.113 to +0.015 UI, with no misread, but twice left the ±0.085 UI window by one TDC step, at samples 19 to 21 and 45, each time as the fine code crossed 128 to 127 and the first-loop DAC's carry moved the phase by about -0.08 UI. It printed locked_full = 0, with 53.1 CPU minutes (signoff sim, lock_full bench at tt). It was not rerun in this round, since the DCO is unchanged.
 
-A second rework of the DCO is kept on the branch `dco-rework`, and its integration with the loop on the branch `dco-land` (commit e0c5836); neither is landed. In CI's run of that commit (schematic) its dco bench met the range rows at every corner, with a worst carry kick of 3.42, 2.52 and 2.95 ps at tt, ss_hot and ff_cold against -76 ps for the landed DCO and pushing of -4.3, +4.0 and -6.3%/V. The loop bench, with runs merged to fit its limit and the DAC's bit weights taken from the measured bit currents, gave a jitter estimate of 6.82, 7.93 and 6.10 ps (at tt 5.37 ps from the TDC floor, 3.63 ps from quantization and 1.90 ps from the header mirror, which gives 13.0 ps with the landed DCO) and met its bandwidth and peaking rows in 19.5, 18.3 and 25.0 CPU minutes, and the pd bench, with its frequencies side by side, read no misread at any corner. The lock bench failed at tt, where the transistor cycles aligned three samples late, at ss_hot, where the loop prefix never aligned, and at ff_cold, where the transistor cycles aligned one edge early and started outside the window: the logic's override start opens the filter's bypass before the header gate has settled after park's release, and the ring then runs 25 to 36 MHz or more below its bench frequency in the loop (review B13 to B15). `make lock-full` at tt on that branch started 36 MHz slow without an integrator preset, ran out to +1.42 UI and was back to +0.19 UI at the 48th sample (locked_full = 0, 45.3 CPU minutes).
+A second rework of the DCO is kept on the branch `dco-rework`, and its integration with the loop on the branch `dco-land` (commit e0c5836); neither is landed. In CI's run of that commit (schematic) its dco bench met the range rows at every corner, with a worst carry kick of 3.42, 2.52 and 2.95 ps at tt, ss_hot and ff_cold against -76 ps for the landed DCO and pushing of -4.3, +4.0 and -6.3%/V. The loop bench, with runs merged to fit its limit and the DAC's bit weights taken from the measured bit currents, gave a jitter estimate (model, with the block benches' schematic parameters) of 6.82, 7.93 and 6.10 ps (at tt 5.37 ps from the TDC floor, 3.63 ps from quantization and 1.90 ps from the header mirror, which gives 13.0 ps with the landed DCO) and met its bandwidth and peaking rows in 19.5, 18.3 and 25.0 CPU minutes, and the pd bench, with its frequencies side by side, read no misread at any corner. The lock bench failed at tt, where the transistor cycles aligned three samples late, at ss_hot, where the loop prefix never aligned, and at ff_cold, where the transistor cycles aligned one edge early and started outside the window: the logic's override start opens the filter's bypass before the header gate has settled after park's release, and the ring then runs 25 to 36 MHz or more below its bench frequency in the loop (review B13 to B15). `make lock-full` at tt on that branch started 36 MHz slow without an integrator preset, ran out to +1.42 UI and was back to +0.19 UI at the 48th sample (locked_full = 0, 45.3 CPU minutes).
 
 The first loop's figures, from the last landing's CI run on its own blocks and logic, were: locked 1 at tt, a reference spur of -48.9 dBc and 7.39 mW at tt, with 37.6 CPU minutes for the lock bench.
 
