@@ -39,6 +39,9 @@ OUTPUT_NODES = ([f"band{i}" for i in range(4, -1, -1)] + [f"fine{i}" for i in ra
                 + ["park", "bypass", "bias_en", "tdc_en", "refrx_low", "wide"]
                 + [f"open_at{i}" for i in range(3, -1, -1)] + ["locked"])
 
+# outputs that the wrapper sends inverted, restored by a kit inverter in place of a buffer
+INVERTED_OUTPUTS = {"bias_en"}
+
 MODE_BITS = ["run", "override"]
 MODE_RESET = {"run": True, "override": False}
 
@@ -112,7 +115,8 @@ def logic_instance(vpwr="vdd_logic", vgnd="vss_logic", vdd=1.8, prefix="logic", 
     output, and with 1.2 ns steps that ended in "timestep too small". The
     outputs band0..band4, fine0..fine7, park, bypass, bias_en, tdc_en,
     refrx_low, wide, open_at0..open_at3 and locked are driven by
-    sky130_fd_sc_hd__buf_2 cells on vpwr and vgnd. With load_inputs each
+    sky130_fd_sc_hd__buf_2 cells on vpwr and vgnd, and bias_en, which the
+    wrapper sends inverted, by a sky130_fd_sc_hd__inv_2. With load_inputs each
     input also drives a sky130_fd_sc_hd__inv_1 on the same supply.
     """
     digital_in = [f"{prefix}_d_{node}" for node in INPUT_NODES]
@@ -130,7 +134,8 @@ def logic_instance(vpwr="vdd_logic", vgnd="vss_logic", vdd=1.8, prefix="logic", 
         f"t_rise={edge:g} t_fall={edge:g}",
     ]
     for node, source in zip(OUTPUT_NODES, buffer_in):
-        lines.append(f"x{prefix}_buf_{node} {source} {vgnd} {vgnd} {vpwr} {vpwr} {node} sky130_fd_sc_hd__buf_2")
+        cell = "sky130_fd_sc_hd__inv_2" if node in INVERTED_OUTPUTS else "sky130_fd_sc_hd__buf_2"
+        lines.append(f"x{prefix}_buf_{node} {source} {vgnd} {vgnd} {vpwr} {vpwr} {node} {cell}")
     if load_inputs:
         for node in INPUT_NODES:
             lines.append(f"x{prefix}_load_{node} {node} {vgnd} {vgnd} {vpwr} {vpwr} {prefix}_load_{node}_y "

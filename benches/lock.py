@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Closed-loop lock at one corner: a settling run with behavioural DCO and counter, then 16 reference cycles on transistors."""
+"""Closed-loop lock at one corner: a settling run with behavioural DCO and counter, then ten samples on transistors
+started in lock."""
 
 import bisect
 import copy
@@ -14,6 +15,7 @@ import common
 from common import BenchError, figure, note
 import cosim
 import dco
+import lock_start
 import loop
 import loop_deck
 import tdc
@@ -27,29 +29,24 @@ STEP_UI = 0.2
 SETTLE_CYCLES = 26
 WINDOW_CYCLES = 10
 TRANSISTOR_CYCLES = 10
-RUN_CYCLES = 16
 SPUR_CYCLES = 6
-# the logic aligns once two count increments equal FCW and a code has an edge, about the fourth sample
-PILOT_CYCLES = 5
-PILOT_ATTEMPTS = 4
-PILOT_TOLERANCE_UI = 0.02
-FIRST_FREF = 2.5e-9
+# the logic aligns once two count increments equal FCW and a code has an edge: from the restored start that is
+# fref edge ALIGN_EDGE (counted from 0), and the step shows STEP_SAMPLE samples after it
+ALIGN_EDGE = 2
+STEP_SAMPLE = 2
+# the whole-transistor reference cycles of a corner, the lead run that places the reference included
+CYCLE_LIMIT = 15
+# the lead run goes this far past the fref edge that it reads, and the flops' outputs are read this long after it
+LEAD_TAIL = 1.0e-9
+CODE_SETTLE = 0.8e-9
+# a trace row is written at a ckr fall, half a reference period and the retimer's delay after its fref edge
+ROW_TAIL = 0.6 / REF_HZ
 MAX_STEP = 20e-12
 DCO_TICK_PS = 2.0
-CKV_LOAD = 40e-15
 CURVE_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 GAIN_STEP = 32
 OPEN_LEAD = 3
-START_SKIP = 2
-# The logic's outputs sit low for 0.4 ns at the operating point and every block starts at once. The fref
-# phase still moved by 0.16 to 0.3 UI a reference cycle over the first 80 ns at tt (receiver and dco
-# settling), so that alignment did not fall on the same edge in the loop prefix and in the transistor
-# cycles, and the dco's frequency was still rising by 4 MHz a reference cycle at 110 ns. The transistor runs
-# skip this many more samples, to about 140 ns, before aligning.
-ALIGN_DELAY = 12
-# ckv periods in each of the three runs that extrapolate the loop's settled frequency
-SETTLE_CHUNK = 10
-PREFIX_CYCLES = ALIGN_DELAY + START_SKIP + 4
+START_SKIP = 0
 MAX_JUMP_UI = 0.5
 PHASE_OFFSET_UI = 0.25
 # the first tap's clock and its chain pair, which place the converter's reading against fref and ckv
@@ -59,8 +56,9 @@ CONVERTER_PROBES = ["v(xtdc.ck0)", "v(xtdc.a0)", "v(xtdc.b0)"]
 class Fit:
     """What the lock runs need from the block benches at this corner."""
 
-    def __init__(self, band, points, duty, step_ps, table=None):
+    def __init__(self, band, points, duty, step_ps, table=None, chain_delay=0.0):
         self.band = band
+        self.chain_delay = chain_delay
         self.table = table or {}
         self.points = dict(sorted(points.items()))
         self.duty = duty
@@ -90,7 +88,7 @@ class Fit:
                 return low + (frequency - f_low) / (f_high - f_low) * (high - low)
         raise BenchError(f"band {self.band} does not reach {frequency / 1e9:.3f} GHz")
 
-    def presets(self, start_skip=START_SKIP, integral=None):
+    def presets(self, integral=None, start_skip=START_SKIP):
         integral = self.preset - 128 if integral is None else integral
         return {"loop_enable": True, "fcw": FCW, "band": self.band, "preset_fine": self.preset,
                 "preset_integral": integral, "dco_gain": REF_HZ / self.kdco,
@@ -118,8 +116,8 @@ def characterise(corner, folder):
     if "duty_pct" not in duty:
         raise BenchError("no duty cycle from the gain run")
 
-    step_ps = tdc.measure_step(corner, folder)
-    return Fit(band, points, float(duty["duty_pct"]) / 100, step_ps, table)
+    step_ps, chain_delay = tdc.chain_timing(corner, folder)
+    return Fit(band, points, float(duty["duty_pct"]) / 100, step_ps, table, chain_delay)
 
 
 def write_stand_in(folder, fit, phase):
@@ -128,16 +126,18 @@ def write_stand_in(folder, fit, phase):
     (Path(folder) / "behav_dco.txt").write_text(text)
 
 
-def settling_deck(corner, fit, libraries, phase, stop, name):
-    """Behavioural DCO and counter; receiver, retimer, TDC, bias and output buffer on transistors."""
+def settling_deck(corner, fit, libraries, phase, stop, name, state, currents):
+    """Behavioural DCO and counter; receiver, retimer, TDC, bias and output buffer on transistors, started from
+    the front end's and the bias's own settled node voltages."""
     write_stand_in(corner.folder, fit, phase)
-    cosim.write_preset(corner.folder, fit.presets())
+    # the stand-in's table is in whole codes, so the integrator starts at the code that holds the target
+    cosim.write_preset(corner.folder, fit.presets(fit.code_at(TARGET_HZ) - 128))
     logic = cosim.logic_instance(vpwr="vdd_logic", vgnd="0", vdd=corner.vdd)
     loop = Loop(corner, f"amphora-tick {name}: behavioural dco and vcount, other blocks on transistors",
                 {"dco", "vcount"}, logic, libraries)
     loop.add("* the dco and vcount are behavioural stand-ins fitted to this corner's dco bench;"
              " every other block is a transistor netlist")
-    loop.supplies()
+    loop.supplies(currents)
     loop.wires()
     loop.reference_sine()
     loop.refrx()
@@ -150,7 +150,27 @@ def settling_deck(corner, fit, libraries, phase, stop, name):
     loop.add("xibias_load ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=50")
     loop.outbuf()
     probes = ["v(ckv)", "v(fref)", "v(ckr)", "v(clk_out)", "i(vip)", "i(vlogic)"]
-    return loop.text(stop, MAX_STEP, probes, f"{name}.dat")
+    # the stand-ins' nodes are not the transistor blocks'
+    start = {node: value for node, value in state.items() if not node.startswith(("xdco.", "xvcount."))}
+    return loop.text(stop, MAX_STEP, probes, f"{name}.dat", initial=start)
+
+
+class Start:
+    """The loop's start at this corner: the logic's levels after reset, the front end's operating point and
+    receiver delays, the dco side's settled state, and the state that joins them."""
+
+    def __init__(self, corner, fit):
+        folder = Path(corner.folder)
+        self.levels = lock_start.logic_levels(corner, folder, fit.presets())
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            front = pool.submit(lock_start.front_end, corner, cycles_corner(corner).folder, self.levels)
+            self.dco_state, self.dco_hz = lock_start.settle_dco(corner, folder, self.levels)
+            self.front_state, self.receiver, self.tree = front.result()
+        self.state, self.currents = lock_start.joined_state(corner, self.dco_state, self.front_state)
+        # the converter reads ckv this long after fref: its clock tree less the chain's delay to tap 0
+        self.sampling = self.tree - fit.chain_delay
+        note(f"start: the first tap reads ckv {self.sampling * 1e12:.1f} ps after fref (clock tree "
+             f"{self.tree * 1e12:.1f} ps, chain {fit.chain_delay * 1e12:.1f} ps)")
 
 
 def stop_after(first_fref, cycles):
@@ -181,70 +201,33 @@ def summary(rows):
     return " ".join(f"{row['phe']:+.3f}" for row in rows)
 
 
-def receiver_delay(fref):
-    """Receiver delay from the sine's rising zero crossing, folded into one reference period (the sine starts at 0)."""
-    delays = [edge % (1 / REF_HZ) for edge in fref[2:]]
-    if not delays:
-        raise BenchError("too few reference edges for the receiver delay")
-    return sum(delays) / len(delays)
+def stand_in_phase(fit, start, offset, error):
+    """Start phase of the behavioural dco that puts the converter's reading of the aligning edge error UI ahead of
+    the lock point. The sine starts at time zero, the converter reads offset UI past fref's phase (from the lead
+    run), and the stand-in runs at the preset's frequency from its start phase, counted in periods from its last
+    rise. Its ckv comes later by the co-simulation's output delay, half the bridge's edge, and the slower ring of
+    fine code 0 while the logic's outputs sit low before their first event; a kit inverter adds a few tens of ps
+    more, which is left in the start error."""
+    fref = ALIGN_EDGE / REF_HZ + start.receiver[ALIGN_EDGE]
+    lag = (loop_deck.COSIM_DELAY + loop_deck.EDGE / 2) * fit.f_preset \
+        + lock_start.OUTPUTS_LOW * (fit.f_preset - fit.frequency(0))
+    return (PHASE_OFFSET_UI - error - offset - fref * fit.f_preset + lag) % 1.0
 
 
-def pilot(corner, fit, libraries, error=START_ERROR_UI, attempts=PILOT_ATTEMPTS):
-    """A few cycles of the settling deck, to find the stand-in's start phase that gives the wanted first PHE.
-
-    PHE falls as the stand-in starts later in its period, one UI for one period, except near a ckv edge, where
-    the converter's taps are uneven, so a second pilot corrects the first.
-    """
-    stop = stop_after(1 / REF_HZ, PILOT_CYCLES)
-    phase, cpu, tried = 0.0, 0.0, []
-    # PHE is read in TDC steps, so half a step is as close as a start can be told apart
-    tolerance = max(PILOT_TOLERANCE_UI, 0.5 * fit.step_ui)
-    for attempt in range(attempts):
-        data, rows, fref, minutes = run(corner, "lock_pilot",
-                                        settling_deck(corner, fit, libraries, phase, stop, "lock_pilot"))
-        cpu += minutes
-        first = loop_deck.aligned(rows)
-        if not first or not fref:
-            raise BenchError("pilot run: the logic never aligned")
-        note(f"pilot run lock_pilot {attempt + 1}: start phase {phase % 1:.4f}, first aligned PHE "
-             f"{first[0]['phe']:+.4f} UI, {minutes:.2f} CPU minutes")
-        miss = first[0]["phe"] - error
-        if abs(miss) <= tolerance:
-            return phase, receiver_delay(fref), fref[0], cpu
-        tried.append((phase, first[0]["phe"]))
-        phase = next_pilot_phase(tried, error, fit.step_ui)
-    raise BenchError(f"the pilot runs did not bring the first PHE within {tolerance:.4f} UI of {error} UI "
-                     f"in {attempts} attempts (last {first[0]['phe']:+.4f} UI)")
-
-
-def next_pilot_phase(tried, error, step_ui):
-    """The stand-in's next start phase from the pilots so far, (phase, first aligned PHE) in order.
-
-    PHE falls by about one UI for one period of later start, except near a ckv edge, where the converter's taps
-    are uneven. After two pilots the secant of the last two is used where it falls; a move that left the reading
-    unchanged is followed by one of at least a TDC step.
-    """
-    phase, phe = tried[-1]
-    miss = phe - error
-    if len(tried) >= 2:
-        earlier_phase, earlier_phe = tried[-2]
-        slope = (phe - earlier_phe) / (phase - earlier_phase) if phase != earlier_phase else 0.0
-        if slope < -0.2:
-            return phase - miss / slope
-    return phase + (1 if miss > 0 else -1) * max(abs(miss), step_ui)
-
-
-def settle(corner, fit, libraries, phase, first_fref):
-    stop = stop_after(first_fref, SETTLE_CYCLES)
-    data, rows, fref, cpu = run(corner, "lock_settle", settling_deck(corner, fit, libraries, phase, stop, "lock_settle"))
+def settle(corner, fit, libraries, start, offset):
+    stop = stop_after(start.receiver[0], SETTLE_CYCLES)
+    phase = stand_in_phase(fit, start, offset, START_ERROR_UI)
+    deck = settling_deck(corner, fit, libraries, phase, stop, "lock_settle", start.state, start.currents)
+    data, rows, fref, cpu = run(corner, "lock_settle", deck)
     track = loop_deck.aligned(rows)
     faults = settling_verdict(track, fit.window_ui)
     for fault in faults:
         note(f"settling run lock_settle: {fault}")
     locked = not faults
-    note(f"settling run lock_settle: start PHE {track[0]['phe']:+.3f} UI, lock window +-{fit.window_ui:.4f} UI, "
-         f"PHE {summary(track)}")
-    note(f"settling run lock_settle: fine codes {' '.join(str(row['fine']) for row in track)}")
+    if track:
+        note(f"settling run lock_settle: stand-in start phase {phase:.4f}, start PHE {track[0]['phe']:+.3f} UI, "
+             f"lock window +-{fit.window_ui:.4f} UI, PHE {summary(track)}")
+        note(f"settling run lock_settle: fine codes {' '.join(str(row['fine']) for row in track)}")
     return locked, cpu
 
 
@@ -257,95 +240,74 @@ def cycles_corner(corner):
     return apart
 
 
-def loop_prefix(corner, fit, receiver, name="lock_prefix"):
-    """The transistor loop from the start, with the reference undelayed, up to PREFIX_CYCLES reference cycles.
+def wrap(ui):
+    return (ui + 0.5) % 1.0 - 0.5
 
-    Returns the first aligned sample, its fref edge and ckr, and the ckv rises before that ckr.
+
+def in_lock_start(corner, fit, start, error=0.0):
+    """Integrator preset and the sine's delay that start the loop error UI from lock at the aligning edge.
+
+    The rehearsal gives ckv's edges from the joined state with the logic driving the codes, and the reference is
+    placed on them. The front end's own activity then moves the ring by a few MHz, and the converter reads the
+    phase about 0.05 UI later than its clock tree less its chain predicts (its flops' apertures), so a lead run of
+    the whole loop from the same state goes on until one code has been read. That code, read as the logic reads
+    it, against fref's phase in the waveform gives the reading's offset, and ckv's frequency in the lead run
+    carries the phase on to the aligning edge. The integrator is preset from that frequency.
     """
-    stop = first_reference(receiver) + PREFIX_CYCLES / REF_HZ + 2.5e-9
-    deck = transistor_deck(corner, fit.presets(START_SKIP + ALIGN_DELAY), 0.0, None, stop, name, 0.0)
-    data, rows, fref, cpu = run(corner, name, deck)
-    track = loop_deck.aligned(rows)
-    if not track or track[0]["fref"] is None:
-        raise BenchError(f"the logic did not align within {PREFIX_CYCLES} reference cycles of the loop prefix")
-    aligned_fref, ckr = track[0]["fref"], track[0]["time"]
-    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=aligned_fref - 4 / REF_HZ, stop=ckr)
-    if len(rises) < 3 * SETTLE_CHUNK + 1:
-        raise BenchError("too few ckv rises in the loop prefix")
-    return track[0], rises, receiver_delay(fref), cpu
+    rises = lock_start.rehearse(corner, corner.folder, fit.presets(), start.dco_state)
+    rises, period = lock_start.extend(rises, (ALIGN_EDGE + 2) / REF_HZ)
+    placed = lock_start.reference_delay(rises, PHASE_OFFSET_UI - error, ALIGN_EDGE, start.receiver, start.sampling)
+    note(f"rehearsal lock_rehearsal: ckv at {1e-9 / period:.5f} GHz with the codes from the logic "
+         f"({(1 / period - fit.f_preset) / 1e6:+.2f} MHz from the dco bench at the fine preset), the dco alone "
+         f"{(start.dco_hz - fit.f_preset) / 1e6:+.2f} MHz; sine delayed {placed * 1e9:.4f} ns")
+
+    # The lead run stops just after the converter has read the fref edge before the aligning one: codes are taken
+    # from the flops' outputs, since the trace row that carries a sample comes a reference cycle later. The first
+    # windows open where the restored counter puts them, so the later of the two edges that holds an edge is read.
+    last = ALIGN_EDGE - 1
+    stop = placed + last / REF_HZ + start.receiver[last] + LEAD_TAIL
+    taps = [f"v(q{tap})" for tap in range(32)]
+    deck = transistor_deck(corner, fit.presets(), placed, None, stop, "lock_lead", 0.0, start, taps)
+    data, _, fref, cpu = run(corner, "lock_lead", deck)
+    planned = [placed + index / REF_HZ + start.receiver[index] for index in range(ALIGN_EDGE)]
+    if len(fref) != len(planned) or any(abs(got - want) > 1e-9 for got, want in zip(fref, planned)):
+        raise BenchError(f"lead run lock_lead: fref edges at {' '.join(f'{edge * 1e9:.3f}' for edge in fref)} ns, "
+                         f"planned at {' '.join(f'{edge * 1e9:.3f}' for edge in planned)}")
+    codes = [converter_code(data, corner, edge + CODE_SETTLE) for edge in fref]
+    readable = [index for index, code in enumerate(codes) if has_edge(code)]
+    if not readable:
+        raise BenchError(f"lead run lock_lead: the converter read {' '.join(f'{code:08x}' for code in codes)}")
+    read = readable[-1]
+    phases = loop_deck.fref_phases(data, corner.vdd / 2)
+    near = [time for time in phases if abs(time - fref[read]) < 0.2e-9]
+    if not near:
+        raise BenchError(f"lead run lock_lead: no ckv phase at the fref edge {fref[read] * 1e9:.3f} ns")
+    phase = phases[near[0]]
+    code = codes[read]
+    offset = wrap(lock_start.rise_age(code, fit.high_steps) * fit.step_ui - phase)
+
+    # the ring runs a few MHz faster once the front end works, so its period is taken over the last reference cycle
+    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=fref[-1] - 1 / REF_HZ, stop=fref[-1])
+    if len(rises) < 6:
+        raise BenchError("lead run lock_lead: too few ckv rises in the last reference cycle")
+    lead_period = (rises[-1] - rises[0]) / (len(rises) - 1)
+    span = (ALIGN_EDGE - read) / REF_HZ + start.receiver[ALIGN_EDGE] - start.receiver[read]
+    predicted = wrap(PHASE_OFFSET_UI - phase - span / lead_period - offset)
+    delay = (placed + (predicted - error) * lead_period) % lead_period
+    integral = fit.preset - 128 - (1 / lead_period - TARGET_HZ) / fit.kdco
+    note(f"lead run lock_lead: the converter read fref edge {read} as {code:08x}, {offset:+.4f} UI past its phase in "
+         f"the waveform, ckv at {1e-9 / lead_period:.5f} GHz, PHE {predicted:+.4f} UI expected at the aligning "
+         f"edge; sine delayed {delay * 1e9:.4f} ns, integrator preset {integral:.2f} codes, {stop * REF_HZ:.2f} "
+         f"reference cycles, {cpu:.2f} CPU minutes")
+    return delay, integral, stop * REF_HZ, offset
 
 
-def reference_delay(phe, period):
-    """Delay of the reference that brings a PHE read at alignment to zero.
-
-    A later fref reads a smaller PHE, one UI for one ckv period. A negative PHE is taken through the next
-    rise, because the alignment that follows removes the whole UI.
-    """
-    return (phe % 1.0) * period
-
-
-def settled_frequency(rises, chunk=SETTLE_CHUNK):
-    """The frequency that ckv settles to, from its mean over three runs of chunk periods that end at the last rise.
-
-    The dco and bias are still settling when the logic aligns (at tt the frequency rose 12, 8 and 4 MHz over the
-    last three reference cycles before it), so a geometric approach is extrapolated to its end. Differences that
-    do not shrink give the last run's frequency.
-    """
-    if len(rises) < 3 * chunk + 1:
-        raise BenchError(f"{len(rises)} ckv rises, {3 * chunk + 1} needed to extrapolate the frequency")
-    ends = [len(rises) - 1 - 3 * chunk + k * chunk for k in range(4)]
-    first, second, third = (chunk / (rises[b] - rises[a]) for a, b in zip(ends, ends[1:]))
-    earlier, later = second - first, third - second
-    ratio = later / earlier if earlier else 0.0
-    if not 0.0 < ratio < 0.9:
-        return third
-    return third + later * ratio / (1 - ratio)
-
-
-def start_settings(fit, rises, aligned, error=0.0):
-    """Reference delay and integrator preset that start the loop in lock at the aligned fref edge.
-
-    The reference is moved by the epsilon that the converter read in the loop prefix, while the sine still
-    starts at its mean. The dco runs off its own bench's frequency in the loop and is still settling when the
-    logic aligns, so the integrator is preset from the frequency that the loop's own ckv settles to.
-    """
-    latest = (rises[-1] - rises[-6]) / 5
-    delay = reference_delay(aligned["phe"] - error, latest)
-    settled = settled_frequency(rises)
-    integral = fit.preset - 128 - (settled - TARGET_HZ) / fit.kdco
-    note(f"loop prefix: aligned at {aligned['time'] * 1e9:.2f} ns with PHE {aligned['phe']:+.4f} UI, ckv period "
-         f"{latest * 1e12:.1f} ps, settling to {settled / 1e9:.5f} GHz ({(settled - fit.f_preset) / 1e6:+.2f} MHz "
-         f"from the dco bench at the fine preset), reference delayed {delay * 1e12:.1f} ps, integrator preset "
-         f"{integral:.2f} codes")
-    return delay, integral
-
-
-def settled_start(corner, fit, receiver, error=0.0):
-    """Integrator preset, reference delay, receiver delay and first aligned fref edge, for a first aligned PHE of
-    error UI.
-
-    The dco starts from the loop's own operating point. Holding the ring and bias at a snapshot of a free-running
-    dco made that operating point fail at ss_hot and ff_cold, and the alignment waits for the dco to settle.
-    """
-    aligned, rises, receiver, cpu = loop_prefix(corner, fit, receiver)
-    delay, integral = start_settings(fit, rises, aligned, error)
-    return integral, delay, receiver, aligned["fref"] + delay, cpu
-
-
-def first_reference(receiver):
-    """The first fref rise no earlier than FIRST_FREF, with the sine starting at time zero."""
-    edge = receiver % (1 / REF_HZ)
-    while edge < FIRST_FREF:
-        edge += 1 / REF_HZ
-    return edge
-
-
-def transistor_deck(corner, presets, delay, step_at, stop, name, step_ui):
-    """Every block on transistors, from the loop's operating point."""
+def transistor_deck(corner, presets, delay, step_at, stop, name, step_ui, start, extra=()):
+    """Every block on transistors, from the joined start state with uic and no operating point."""
     cosim.write_preset(corner.folder, presets)
     logic = cosim.logic_instance(vpwr="vdd_logic", vgnd="0", vdd=corner.vdd)
     loop = Loop(corner, f"amphora-tick {name}: every block on transistors", (), logic, {})
-    loop.supplies()
+    loop.supplies(start.currents)
     loop.wires()
     loop.reference_sine(delay, step_ui=step_ui, step_at=step_at, ckv_hz=TARGET_HZ)
     loop.refrx()
@@ -355,26 +317,36 @@ def transistor_deck(corner, presets, delay, step_at, stop, name, step_ui):
     loop.dco()
     loop.bias()
     loop.outbuf()
-    probes = ["v(ckv)", "v(fref)", "v(ckr)", "v(clk_out)", "i(vip)", "i(vlogic)", *CONVERTER_PROBES]
-    return loop.text(stop, MAX_STEP, probes, f"{name}.dat")
+    probes = ["v(ckv)", "v(fref)", "v(ckr)", "v(clk_out)", "i(vip)", "i(vlogic)", *CONVERTER_PROBES, *extra]
+    return loop.text(stop, MAX_STEP, probes, f"{name}.dat", initial=start.state)
 
 
-def transistor_cycles(corner, fit, receiver):
-    integral, delay, receiver, aligned_fref, start_cpu = settled_start(corner, fit, receiver)
+def transistor_cycles(corner, fit, start, lead):
+    delay, integral, lead_cycles, _ = lead
+    presets = fit.presets(integral)
 
-    # the step ramps in 1.5 ns after the zero crossing that makes the aligned fref, so the second sample has it
-    step_at = aligned_fref - receiver % (0.5 / REF_HZ) + 1.5e-9
-    deck = transistor_deck(corner, fit.presets(START_SKIP + ALIGN_DELAY, integral), delay, step_at,
-                           stop_after(aligned_fref, RUN_CYCLES), "lock_cycles", STEP_UI)
+    # the step ramps in over 2 ns from 1 ns after the fref edge before the one that must show it, while the sine
+    # is far from a crossing
+    before = ALIGN_EDGE + STEP_SAMPLE - 1
+    step_at = delay + before / REF_HZ + start.receiver[min(before, len(start.receiver) - 1)] + 1e-9
+    # the row that carries the last checked sample is written at the fall of the ckr after the next fref edge
+    stop = delay + start.receiver[0] + (ALIGN_EDGE + TRANSISTOR_CYCLES) / REF_HZ + ROW_TAIL
+    cycles = lead_cycles + stop * REF_HZ
+    figure("transistor_cycles", cycles, 4)
+    if cycles > CYCLE_LIMIT:
+        raise BenchError(f"the whole-transistor runs would take {cycles:.2f} reference cycles, {CYCLE_LIMIT} at most")
+    deck = transistor_deck(corner, presets, delay, step_at, stop, "lock_cycles", STEP_UI, start)
     data, rows, fref, cpu = run(corner, "lock_cycles", deck)
     track = loop_deck.aligned(rows)
-    if len(track) < RUN_CYCLES:
-        raise BenchError(f"transistor cycles: {len(track)} aligned samples, {RUN_CYCLES} expected")
+    if len(track) < TRANSISTOR_CYCLES:
+        raise BenchError(f"transistor cycles: {len(track)} aligned samples, {TRANSISTOR_CYCLES} expected "
+                         f"(PHE {summary(rows)})")
     if track[0]["fref"] is None:
         raise BenchError("transistor cycles: the first aligned sample has no fref edge")
-    if abs(track[0]["fref"] - aligned_fref) > 1e-9:
+    planned = delay + ALIGN_EDGE / REF_HZ + start.receiver[ALIGN_EDGE]
+    if abs(track[0]["fref"] - planned) > 1e-9:
         note(f"transistor cycles lock_cycles: the logic aligned on the fref edge at {track[0]['fref'] * 1e9:.3f} ns, "
-             f"not at {aligned_fref * 1e9:.3f} ns as planned")
+             f"not at {planned * 1e9:.3f} ns as planned")
     phases = loop_deck.fref_phases(data, corner.vdd / 2)
     near = [time for time in phases if abs(time - track[0]["fref"]) < 0.2e-9]
     if near:
@@ -382,8 +354,18 @@ def transistor_cycles(corner, fit, receiver):
              f"{phases[near[0]]:.4f} of the ckv period after a rise")
     note(f"transistor cycles lock_cycles: PHE {summary(track)}; fine {' '.join(str(row['fine']) for row in track)}; "
          f"counts {' '.join(str(row['count']) for row in track)}")
-    return data, track, cpu + start_cpu, step_at, fit.presets(START_SKIP + ALIGN_DELAY, integral)
+    return data, track, cpu, step_at, presets
 
+
+def converter_code(data, corner, time):
+    """The converter's code at time, from its flops' outputs q0 to q31 in the waveform (tap 0 the LSB)."""
+    table = loop_deck.read_table(data)
+    times, columns = table
+    missing = [tap for tap in range(32) if f"v(q{tap})" not in columns]
+    if missing:
+        raise BenchError(f"the waveform has no converter output q{missing[0]}")
+    levels = loop_deck.values_at(times, columns, time)
+    return sum(1 << tap for tap in range(32) if levels[f"v(q{tap})"] > corner.vdd / 2)
 
 
 def has_edge(code):
@@ -699,17 +681,20 @@ def body(corner):
     note("settling run lock_settle: the dco and vcount are behavioural stand-ins fitted to this corner's block "
          "benches; refrx, retimer, tdc, bias and outbuf are transistors, the logic is co-simulated")
 
-    # The pilot finds the stand-in's start phase and the receiver's delay; the settling run and the transistor
-    # runs then go side by side, one ngspice each, in folders of their own.
+    # the start state and the lead run are made once; the settling run and the transistor cycles then go side by
+    # side, one ngspice each, in folders of their own
     libraries = {name: loop_deck.build_behavioural(folder, name) for name in ("dco", "vcount")}
-    phase, receiver, first_fref, pilot_cpu = pilot(corner, fit, libraries)
+    before = common.cpu_seconds()
+    start = Start(corner, fit)
+    figure("start_cpu_minutes", (common.cpu_seconds() - before) / 60, 3)
+    apart = cycles_corner(corner)
+    lead = in_lock_start(apart, fit, start)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        settling = pool.submit(settle, corner, fit, libraries, phase, first_fref)
+        settling = pool.submit(settle, corner, fit, libraries, start, lead[3])
         try:
-            data, track, cycles_cpu, step_at, presets = transistor_cycles(cycles_corner(corner), fit, receiver)
+            data, track, cycles_cpu, step_at, presets = transistor_cycles(apart, fit, start, lead)
         finally:
             settle_locked, settle_cpu = settling.result()
-    settle_cpu += pilot_cpu
 
     checked = track[:TRANSISTOR_CYCLES]
     after = [index for index, row in enumerate(checked) if row["fref"] is not None and row["fref"] > step_at]
@@ -734,8 +719,8 @@ def body(corner):
     note(f"settle_locked: settling run lock_settle, schematic, {corner.name}, behavioural dco and vcount, "
          f"{SETTLE_CYCLES} reference cycles from a {START_ERROR_UI} UI phase error")
     note(f"transistor_checks: transistor cycles lock_cycles, schematic, {corner.name}, every block on transistors, "
-         f"the first {TRANSISTOR_CYCLES} samples with a {STEP_UI} UI step before the second; start_phe_ui is "
-         f"the first sample")
+         f"started in lock from restored node voltages with uic, the first {TRANSISTOR_CYCLES} samples from the "
+         f"aligning one with a {STEP_UI} UI step before sample {STEP_SAMPLE}; start_phe_ui is the first sample")
     report_model(corner, fit, data, checked, step_index, presets, (period_before, period_after), settle_cpu)
     if not locked:
         note("spur and power are read only from a locked run, so neither is printed")
@@ -744,8 +729,8 @@ def body(corner):
     # spur and power windows are whole nominal reference periods from the aligned fref edge, since the
     # received edges wander by a few ps
     aligned_fref = track[0]["fref"]
-    spur_from = aligned_fref + (RUN_CYCLES - SPUR_CYCLES) / REF_HZ
-    end = aligned_fref + RUN_CYCLES / REF_HZ
+    spur_from = aligned_fref + (TRANSISTOR_CYCLES - SPUR_CYCLES) / REF_HZ
+    end = aligned_fref + TRANSISTOR_CYCLES / REF_HZ
     spur = common.measure("spur", data, "v(clk_out)", "--level", corner.vdd / 2, "--fref", REF_HZ,
                           "--from", spur_from, "--to", end)
     power = common.measure("power", data, "i(vip)", "--vdd", corner.vdd, "--from", aligned_fref, "--to", end)
@@ -758,9 +743,9 @@ def body(corner):
     figure("ref_spur_dbc", float(spur["ref_spur_dbc"]))
     figure("power_mw", float(power["power_mw"]))
     figure("logic_buffer_mw", float(logic_power["power_mw"]))
-    note(f"ref_spur_dbc: clk_out in lock_cycles over the last {SPUR_CYCLES} of {RUN_CYCLES} reference periods "
+    note(f"ref_spur_dbc: clk_out in lock_cycles over the last {SPUR_CYCLES} of {TRANSISTOR_CYCLES} reference periods "
          f"({spur_from * 1e9:.3f} to {end * 1e9:.3f} ns), schematic, {corner.name}")
-    note(f"power_mw: ip supply in lock_cycles over {RUN_CYCLES} whole reference periods from the aligned sample, "
+    note(f"power_mw: ip supply in lock_cycles over {TRANSISTOR_CYCLES} whole reference periods from the aligned sample, "
          f"schematic, {corner.name}; logic_buffer_mw: the kit buffers' own supply over the same periods")
 
 

@@ -20,12 +20,12 @@ def body(corner):
     note(f"block benches at {corner.name}: band {fit.band}, preset fine {fit.preset}, "
          f"K_DCO {fit.kdco / 1e6:.4f} MHz a code, TDC step {fit.step_ps:.2f} ps")
 
-    # the prefix measures the receiver's delay itself, and the guess only sets where its run ends
-    _, delay, _, aligned_fref, _ = lock.settled_start(corner, fit, 0.0, lock.START_ERROR_UI)
+    start_state = lock.Start(corner, fit)
+    delay, integral, _, _ = lock.in_lock_start(corner, fit, start_state, lock.START_ERROR_UI)
     note(f"preparation: {(common.cpu_seconds() - start) / 60:.2f} CPU minutes")
 
-    deck = lock.transistor_deck(corner, fit.presets(lock.START_SKIP + lock.ALIGN_DELAY), delay, None,
-                                lock.stop_after(aligned_fref, FULL_CYCLES), "lock_full", 0.0)
+    stop = lock.stop_after(delay + start_state.receiver[0], lock.ALIGN_EDGE + FULL_CYCLES)
+    deck = lock.transistor_deck(corner, fit.presets(integral), delay, None, stop, "lock_full", 0.0, start_state)
     _, rows, _, cpu = lock.run(corner, "lock_full", deck)
     track = loop_deck.aligned(rows)
     faults = lock.settling_verdict(track, fit.window_ui)

@@ -1,5 +1,6 @@
 """Closed-loop decks shared by the lock benches: blocks on transistors or behavioural, the logic, stimulus and probes."""
 
+import bisect
 import math
 import re
 import shutil
@@ -16,6 +17,8 @@ EDGE = 60e-12
 WIRE = 20e-15
 OUT_LOAD = 0.5e-12
 DECOUPLING = 200e-12
+# output delay of the behavioural stand-ins
+COSIM_DELAY = 25e-12
 
 # d_cosim instances need distinct irreversible values, else ngspice crashes on the second one;
 # the logic's instance keeps the default of 1
@@ -122,7 +125,8 @@ class Loop:
         model = f"behav_{name}"
         library = self.libraries[name]
         self.add(f"a_{name} [{' '.join(n + '_b' for n in inputs)}] [{' '.join(n + '_d' for n in outputs)}] {model}",
-                 f".model {model} d_cosim simulation=\"{library}\" delay=25p irreversible={IRREVERSIBLE[name]}")
+                 f".model {model} d_cosim simulation=\"{library}\" delay={COSIM_DELAY:g} "
+                 f"irreversible={IRREVERSIBLE[name]}")
         for net in inputs:
             self.add(f"a_{name}_{net} [{net}] [{net}_b] to_bit")
 
@@ -206,19 +210,27 @@ class Loop:
         self.instance("outbuf")
         self.add(f"cout clk_out 0 {OUT_LOAD:.3g}")
 
-    def supplies(self):
-        self.add(f"vip vip_src 0 {self.vdd:.4g}", "rip vip_src vip_r 1", "lip vip_r vdd 1n",
+    def supplies(self, currents=None):
+        """Both supplies through 1 ohm and 1 nH to on-chip decoupling. currents gives the inductors' starting
+        currents (A, into the chip) for a start from restored node voltages."""
+        currents = currents or {}
+        start = {name: f" ic={currents[name]:.6e}" if name in currents else "" for name in ("vip", "vlogic")}
+        self.add(f"vip vip_src 0 {self.vdd:.4g}", "rip vip_src vip_r 1", f"lip vip_r vdd 1n{start['vip']}",
                  f"cip vdd 0 {DECOUPLING:.3g}",
-                 f"vlogic vlogic_src 0 {self.vdd:.4g}", "rlogic vlogic_src vlogic_r 1", "llogic vlogic_r vdd_logic 1n",
-                 f"clogic vdd_logic 0 {DECOUPLING:.3g}")
+                 f"vlogic vlogic_src 0 {self.vdd:.4g}", "rlogic vlogic_src vlogic_r 1",
+                 f"llogic vlogic_r vdd_logic 1n{start['vlogic']}", f"clogic vdd_logic 0 {DECOUPLING:.3g}")
 
-    def wires(self):
-        for net in ("ckv", "fref", "ckr"):
+    def wires(self, nets=("ckv", "fref", "ckr")):
+        for net in nets:
             self.add(f"cw_{net} {net} 0 {WIRE:.3g}")
 
-    def text(self, stop, max_step, probes, data_file, start=0.0):
+    def text(self, stop, max_step, probes, data_file, start=0.0, initial=None, before=()):
+        """The deck. initial maps node names to voltages: the run then starts from them with uic and no operating
+        point. before holds control lines that run ahead of the transient."""
         head = [f"* {self.title}", self.corner.includes(kit_cells=True)]
         head += [".option method=trap klu", *self.bridges()]
+        if initial:
+            head += initial_conditions(initial)
         saved = [probe[2:-1] + "#branch" if probe.startswith("i(") else probe for probe in probes]
         control = [
             ".control",
@@ -227,13 +239,84 @@ class Loop:
             "set xtrtol=7",
             "set wr_singlescale",
             "set wr_vecnames",
+            *before,
             f"save {' '.join(saved)}",
-            f"tran {max_step:.4g} {stop:.6e} {start:.6e} {max_step:.4g}",
+            f"tran {max_step:.4g} {stop:.6e} {start:.6e} {max_step:.4g}{' uic' if initial else ''}",
             f"wrdata {data_file} {' '.join(probes)}",
             "quit",
             ".endc",
         ]
         return "\n".join(head + [self.logic_text] + self.lines + control + [".end", ""])
+
+
+def node_voltages(values):
+    """The circuit's nodes among saved vectors: no time, no branch current and no device-internal node (m.*),
+    which ngspice's .ic does not reach ("IC on non-existent node"). Cell nets may carry # in their names
+    (a_27_47#)."""
+    return {name: value for name, value in values.items()
+            if name != "time" and not name.endswith("#branch") and not name.startswith("m.")}
+
+
+def initial_conditions(voltages, per_line=8):
+    """.ic lines for node voltages."""
+    items = [f"v({name})={value:.6g}" for name, value in sorted(node_voltages(voltages).items())]
+    return [".ic " + " ".join(items[k:k + per_line]) for k in range(0, len(items), per_line)]
+
+
+def read_voltages(path):
+    """Node voltages written by ngspice's 'print all' after an operating point, keyed by node name.
+    Branch currents (name#branch) are kept under their own names."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"no operating point in {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            values[name.strip().lower()] = float(value)
+        except ValueError:
+            raise BenchError(f"garbled operating-point line in {path.name}: {line}") from None
+        if not equals:
+            raise BenchError(f"garbled operating-point line in {path.name}: {line}")
+    if not values:
+        raise BenchError(f"no node voltages in {path}")
+    return values
+
+
+def read_table(path):
+    """A wrdata table with vector names and one time scale: (times, {name: values})."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"no waveform {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"waveform {path.name} has no rows")
+    names = [name.lower() for name in lines[0].split()]
+    if not names or names[0] != "time":
+        raise BenchError(f"waveform {path.name} has no time column")
+    columns = [[] for _ in names]
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise BenchError(f"garbled row in {path.name}: {line[:80]}")
+        try:
+            for column, field in zip(columns, fields):
+                column.append(float(field))
+        except ValueError:
+            raise BenchError(f"garbled row in {path.name}: {line[:80]}") from None
+    return columns[0], {name: column for name, column in zip(names[1:], columns[1:]) if name != "time"}
+
+
+def values_at(times, columns, when):
+    """Every column of a table at one time, interpolated between the timepoints around it."""
+    if not times[0] <= when <= times[-1]:
+        raise BenchError(f"{when * 1e9:.3f} ns is outside the table's {times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns")
+    index = min(max(bisect.bisect_right(times, when) - 1, 0), len(times) - 2)
+    span = times[index + 1] - times[index]
+    share = (when - times[index]) / span if span > 0 else 0.0
+    return {name: values[index] + share * (values[index + 1] - values[index]) for name, values in columns.items()}
 
 
 def edge_times(data, signal, level, falling=False, start=None, stop=None):

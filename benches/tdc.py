@@ -103,7 +103,7 @@ def chain_deck(corner, name, with_fref):
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {name}.txt " + " ".join(f"dd{i}" for i in range(TAPS))
-        + " " + " ".join(f"v(x1.ck{leaf})" for leaf in range(LEAVES + 1)) + " v(fref)",
+        + " " + " ".join(f"v(x1.ck{leaf})" for leaf in range(LEAVES + 1)) + " v(fref) v(ckv)",
         *[f"meas tran level{i} find v(q{i}) at={stop - 2e-12:.4g}" for i in range(TAPS) if with_fref],
         ".endc",
         ".end",
@@ -149,8 +149,14 @@ def code_edges(edges, wrong):
 
 def measure_step(corner, folder):
     """Mean TDC step in ps at the corner, from one chain transient."""
-    crossings, _, _ = tap_crossings(corner, folder, "tdc_step", with_fref=False)
-    return (crossings[-1] - crossings[0]) / (TAPS - 1) * 1e12
+    return chain_timing(corner, folder)[0]
+
+
+def chain_timing(corner, folder):
+    """Mean TDC step in ps and the delay (s) from a ckv rise at the converter's input to tap 0's crossing."""
+    crossings, table, _ = tap_crossings(corner, folder, "tdc_step", with_fref=False)
+    step_ps = (crossings[-1] - crossings[0]) / (TAPS - 1) * 1e12
+    return step_ps, crossings[0] - single_edge(table, "v(ckv)", corner.vdd / 2)
 
 
 def fixture_deck(corner, latency, step):

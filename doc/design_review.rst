@@ -408,3 +408,73 @@ Findings made while building the repairs
      - minor
      - None in the sequencer yet. On ``dco-land`` the pd bench settles the DCO for 400 ns in a run of its own before its sweep, and the loop bench's code steps run 120 ns with the bypass closed before they measure.
      - Listed with the DCO rework in ``signoff/pending``.
+
+Review of the calibrated loop
+-----------------------------
+
+The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read against the specification and the plan by one reviewer who had no part in them, and checked by hand and by short difference equations of the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The model has no header-gate state, so the relock row cannot fail.
+     - A wake that leaves 5.6 mV on the filtered gate when the bypass opens gives a 3% frequency error that relaxes with a time constant of 2.4 us, longer than the 2 us window, and PHE is still -0.096 UI 1.5 us after the opening. The model's DCO restarts at the right frequency whatever the gate does.
+     - serious
+     - A first-order gate state in the model, driven by park and bypass and fitted from the dco bench at each corner. Not built yet.
+     - Listed as header_gate_model in ``signoff/pending``, with the relock row.
+   * - D2
+     - Wake settling is measured into the wrong load.
+     - The bias bench's wake_us (0.08 to 0.13 us) is taken into a small diode, while the reworked DCO hangs 15.7 pF on its gate, so the gate needs about 0.25 to 0.3 us after a long standby.
+     - serious
+     - The dco bench must measure the time from park's release until the gate is within 0.5 mV of its settled value, with the filter in place, and the sequencer must keep the bypass closed for it. Not built yet.
+     - Listed as wake_settling in ``signoff/pending``.
+   * - D3
+     - CI does not fit its budget.
+     - CI took 82.6 minutes and 461.6 CPU minutes on 8 cores, and its lock bench ran an 18-cycle loop prefix, pilots and a rerun, about 48 whole-transistor cycles and 55 to 76 CPU minutes a corner.
+     - serious
+     - The transistor cycles start in lock from node voltages restored with uic: the DCO and bias settle alone with the filter bypassed, the front end takes its own operating point with ckv held low, a rehearsal of the DCO side and a 1.6-cycle lead run of the whole loop place the reference, and 13.2 cycles follow, 14.84 in all at tt (``benches/lock_start.py``). No pilot and no loop prefix is run.
+     - Every bench prints its CPU minutes; the lock bench also prints transistor_cycles and fails above 15. CI's wall time and CPU minutes are recorded in the README.
+   * - D4
+     - The band step in lock is measured too coarsely.
+     - Two 16-cycle counts leave the step to the neighbouring band off by up to 12.5 MHz, so a band change in lock throws PHE to about 0.5 UI for 65 cycles.
+     - serious
+     - Measure the step to within about 3 codes. Not built yet.
+     - Listed as band_step_in_lock in ``signoff/pending``, with temperature_tracking.
+   * - D5
+     - The reworked DCO is not in the project.
+     - The DCO that met the carry-kick, pushing and jitter budgets existed only on a branch, which did not survive, so its figures cannot be rerun from the repository.
+     - serious
+     - The rework is rebuilt from its recorded design, and every attempt is recorded by a commit on main.
+     - CI on main with the reworked DCO; until it passes, dco_rework in ``signoff/pending``.
+   * - D6
+     - Calibration reads the slow part of K_DCO.
+     - The header's gate-drain coupling relaxes each fine step with the filter's time constant, so the landed calibration timing reads K_DCO at about 0.95 of its static value, and the 10% budget of R8 is assumed, not shown.
+     - minor
+     - Print the calibrated K_DCO beside the dco bench's static and fast gains. Not built yet.
+     - Listed as calibration_gain_check in ``signoff/pending``.
+   * - D7
+     - The release after band search is timed for a closed bypass.
+     - The release state's 16 cycles are 0.07 of the gate's time constant with the bypass open, and the last band switch lands one ckr before the bypass opens.
+     - minor
+     - Keep the bypass closed for the measured wake settling, counted from the last code change. Not built yet.
+     - Listed as wake_settling in ``signoff/pending``.
+   * - D8
+     - The lock and pd benches cannot be opened as decks.
+     - The benches write every deck as Python strings, with an import circle between pd, tdc and vcount.
+     - minor
+     - Not built yet: the decks are still written by the bench scripts.
+     - Listed as bench_decks in ``signoff/pending``.
+   * - D9
+     - The model takes the DAC's delay in whole ckv periods.
+     - The lock bench reads the DAC's settling as the first ckv period that moved half way, 226 ps at tt and 1302 ps at ff_cold, and the loop sits at fine codes away from where K_DCO was measured, so the model overshoots the step at ff_cold (23.2% against 20).
+     - serious
+     - Read the delay below a period and give the model K_DCO at the code the loop sits at. Not built yet.
+     - model_agreement at every corner, pending.

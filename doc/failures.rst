@@ -332,6 +332,18 @@ Model error set by a converter step
 Model start moved to the first reading
    The model's first PHE read one converter step above the transistors' at all three corners in the last CI run. Moving the model's start by that step brought the ff_cold error from 23.2 to 3.9%, but raised tt's from 5.3 to 22.7% and ss_hot's from 7.9 to 31.9% (replays of that run's traces), so the start stays where the first tap reads the phase.
 
+Operating point of the front end with park left open
+   The front end's own operating point (receiver, retimer, converter and counter with ckv held low) failed with a singular matrix, because park reaches the retimer as well as the DCO and had no driver in that deck. The front-end run holds park through its kit buffer, like the logic's other outputs.
+
+Fine code at zero until the first ckr
+   Started from the DCO's settled node voltages, the loop ran 83 MHz slow (tt), because the filter's fine register is loaded only on a ckr and held 0 until the first one. The co-simulation wrapper sets that register to the preset at time zero, as after the first ckr of an override start.
+
+Bias switched off by the bridges' first event
+   Every co-simulated output sits low for about 0.4 ns, until the logic's first output event, so bias_en fell and the ring drifted by 2% over the following 60 ns (tt). bias_en now leaves the wrapper inverted, and a kit inverter restores it, so the low state keeps the bias on.
+
+Start in lock read 0.11 UI off
+   With the reference placed on the rehearsal's ckv edges (the DCO side alone, driven by the logic), the first aligned PHE was -0.113 UI at tt against a window of 0.085 UI. The front end's activity from the first fref edge on made the ring run about 0.3% faster than in the rehearsal (62 ps by the aligning edge), and the converter read the phase about 0.05 UI later than its clock tree less its chain predicts. A lead run of the whole loop now reads one code, and the reference is moved by the offset and the frequency that it shows. A falling start of the sine, which would make the first fref edge half a reference period sooner, left fref rising from mid-rail with no clean first edge, so the sine still starts rising.
+
 Noise estimates
 ---------------
 

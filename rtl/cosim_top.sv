@@ -28,7 +28,9 @@ module cosim_top (
     /* verilator lint_on UNUSEDSIGNAL */
 
     assign {ckr, tdc_q, parity, cnt} = pins_in;
-    assign pins_out = {band, fine, park, bypass, bias_en, tdc_en, refrx_low, wide, open_at, locked};
+    // bias_en leaves inverted and a kit inverter restores it, so the bridges' low state before the first
+    // output event keeps the bias on
+    assign pins_out = {band, fine, park, bypass, ~bias_en, tdc_en, refrx_low, wide, open_at, locked};
 
     amphora_logic dut (
         .ckr, .rstb(1'b1), .tdc_q, .parity, .cnt,
@@ -67,6 +69,10 @@ module cosim_top (
         dut.settings.open_lead = preset[10][3:0];
         dut.settings.start_skip = preset[11][3:0];
         dut.settings.gains_written = 4'b1111;
+
+        // The fine code stands at the preset from time zero, as after the first ckr of an override start. A run
+        // that starts from the dco's settled node voltages would otherwise see code 0 until its first ckr.
+        dut.filter.fine = preset[3][7:0];
     end
 
     // One line per ckr rise, written at the next fall when the registered

@@ -90,55 +90,6 @@ class CyclesVerdict(unittest.TestCase):
         self.assertNotEqual(lock.cycles_verdict(track([0.0]), 1, WINDOW, KDCO, 1e-9, 1e-9), [])
 
 
-class SettledFrequency(unittest.TestCase):
-
-    @staticmethod
-    def rises(frequency_at):
-        times = [0.0]
-        for _ in range(60):
-            times.append(times[-1] + 1 / frequency_at(times[-1]))
-        return times
-
-    def test_geometric_approach_is_extrapolated(self):
-        import math
-        rises = self.rises(lambda t: 1.0e9 - 20e6 * math.exp(-t / 20e-9))
-        self.assertAlmostEqual(lock.settled_frequency(rises) / 1e9, 1.0, delta=0.0005)
-        self.assertLess(rises and 1 / (rises[-1] - rises[-2]), 0.9995e9)
-
-    def test_a_settled_oscillator_reads_its_frequency(self):
-        rises = self.rises(lambda t: 1.0e9)
-        self.assertAlmostEqual(lock.settled_frequency(rises) / 1e9, 1.0, places=6)
-
-    def test_differences_that_grow_give_the_last_run(self):
-        rises = self.rises(lambda t: 1.0e9 + 1e6 * (t / 10e-9) ** 2)
-        last = 10 / (rises[-1] - rises[-11])
-        self.assertAlmostEqual(lock.settled_frequency(rises), last, delta=1.0)
-
-    def test_too_few_rises_fail(self):
-        with self.assertRaises(lock.BenchError):
-            lock.settled_frequency([0.0, 1e-9, 2e-9])
-
-
-class NextPilotPhase(unittest.TestCase):
-
-    def test_first_correction_moves_by_the_miss(self):
-        self.assertAlmostEqual(lock.next_pilot_phase([(0.0, 0.058)], 0.3, 0.043), -0.242)
-        self.assertAlmostEqual(lock.next_pilot_phase([(0.0, 0.35)], 0.3, 0.043), 0.05)
-
-    def test_a_small_miss_still_moves_a_whole_step(self):
-        self.assertAlmostEqual(lock.next_pilot_phase([(0.5, 0.31)], 0.3, 0.043), 0.543)
-        self.assertAlmostEqual(lock.next_pilot_phase([(0.5, 0.29)], 0.3, 0.043), 0.457)
-
-    def test_secant_of_the_last_two(self):
-        # a slope of -0.5 UI a period: 0.3745 at 0.7579 and 0.3315 at 0.8439 give 0.3 at 0.9069
-        phase = lock.next_pilot_phase([(0.7579, 0.3745), (0.8439, 0.3315)], 0.3, 0.033)
-        self.assertAlmostEqual(phase, 0.9069, places=4)
-
-    def test_an_unchanged_reading_is_followed_by_a_step(self):
-        phase = lock.next_pilot_phase([(0.8665, 0.3315), (0.8980, 0.3315)], 0.3, 0.0334)
-        self.assertAlmostEqual(phase, 0.8980 + 0.0334, places=4)
-
-
 class SettlingVerdict(unittest.TestCase):
 
     def test_settled_track_is_lock(self):
@@ -157,19 +108,6 @@ class SettlingVerdict(unittest.TestCase):
 
     def test_too_few_samples_fail(self):
         self.assertNotEqual(lock.settling_verdict(track([0.0] * 5), WINDOW), [])
-
-
-class ReferenceDelay(unittest.TestCase):
-
-    def test_positive_phe_delays_by_its_share_of_the_period(self):
-        self.assertAlmostEqual(lock.reference_delay(0.3, 1e-9), 0.3e-9, delta=1e-15)
-
-    def test_negative_phe_goes_through_the_next_rise(self):
-        self.assertAlmostEqual(lock.reference_delay(-0.2, 1e-9), 0.8e-9, delta=1e-15)
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class ResponseError(unittest.TestCase):
@@ -252,3 +190,7 @@ class ConverterOffset(unittest.TestCase):
     def test_median(self):
         self.assertEqual(lock.median([3.0, 1.0, 2.0]), 2.0)
         self.assertEqual(lock.median([4.0, 1.0, 2.0, 3.0]), 2.5)
+
+
+if __name__ == "__main__":
+    unittest.main()
