@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop figures from the model, with its parameters measured by this corner's block benches."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import common
 import loop_deck
+import noise
 from common import BenchError, figure, note
 
 MODEL = common.ROOT / "build" / "bin" / "amphora_model"
@@ -17,6 +19,28 @@ LOGIC_DELAY_PS = 300
 REF_HZ = 100e6
 BANDS = 32
 DAC_BITS = 8
+FINE_MID = 128
+FINE_MAX = 255
+FINE_STEP = 32
+CKV_LOAD_FF = 40
+
+# dco decks
+START_NS = 80.0
+CODE_SETTLE_NS = 12.0
+SETTLE_PERIODS = 2.0
+# three whole periods of the dco bench's period bound, so that every window holds three rises
+WINDOW_PERIODS = 3.05
+# time steps in the fastest cycle of a deck: 25 steps in the dco bench's period bound read 0.03 to 0.08% below
+# 50 steps in a band table at tt, where a fine step is 0.06%
+STEPS_PER_CYCLE = 30
+BAND_STEPS_PER_CYCLE = 25
+# frequency headroom of a deck's time step over the fastest frequency measured for it before
+MARGIN = 1.1
+STEP_CODES = (127, 128, 127, 96, 160)
+MEASURED_BITS = (7, 6, 5, 4)
+# upward, so that each pair a code apart follows a small step: the ring creeps back for tens of nanoseconds
+# after a code step, and at tt fine 64 read 1.4 MHz below fine 63 when it came straight from 255
+WEIGHT_CODES = (0, 15, 16, 31, 32, 63, 64, 255)
 SCALARS = ["tempco_ppm_per_c", "pushing_pct_per_v", "carry_kick_ps", "tdc_step_ps", "duty", "retimer_delay_ps",
            "dac_settle_ps", "ring_pn_dbc_1mhz", "ring_flicker_corner_hz", "mirror_pn_dbc_1mhz",
            "mirror_flicker_corner_hz", "refrx_jitter_fs"]
@@ -64,6 +88,8 @@ def model_figures(text):
     return figures
 
 
+# reference cycles that the model runs on after a cold start that did not lock
+START_CYCLES = 4000
 FIGURES = ["bw_fcw7_mhz", "peaking_fcw7_db", "bw_fcw11_mhz", "peaking_fcw11_db", "coldstart_us", "jitter_ps",
            "jitter_ring_ps", "jitter_mirror_ps", "jitter_tdc_ps", "jitter_quantization_ps", "jitter_refrx_ps"]
 
@@ -110,35 +136,257 @@ def dac_settle(data, corner, change, period_before, period_after):
     raise BenchError("the ckv period did not move after the code change")
 
 
-def code_steps(corner, folder, dco, band):
-    """Worst phase kick (ps) of the fine DAC's 127/128 carry, both ways, and the settling time (ps) of a 64-code
-    step from the code sources' edge, each through kit buffers."""
-    window = dco.window_ns(band)
-    hold = dco.CODE_SETTLE_NS + 3 * window
-    codes = [127, 128, 127, 96, 160]
-    settings = [(band, code, hold, window) for code in codes]
-    max_step_ps = 1e12 / (dco.STEPS_PER_CYCLE * dco.fastest_hz(band))
-    text, windows = dco.deck(corner, settings, max_step_ps, "code_steps.dat")
-    common.ngspice(folder, "code_steps", text)
-    data = folder / "code_steps.dat"
-    edges = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2)
+def window_frequencies(edges, windows):
+    """Frequency (Hz) from the rising edges inside each window (s), first to last."""
+    frequencies = []
+    for start, stop in windows:
+        inside = [edge for edge in edges if start <= edge <= stop]
+        if len(inside) < 3:
+            raise BenchError(f"{len(inside)} ckv rises between {start * 1e9:.2f} and {stop * 1e9:.2f} ns, 3 needed")
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return frequencies
+
+
+def dac_weights(frequencies, measured=MEASURED_BITS):
+    """Fine DAC bit weights (Hz) from the frequencies at codes 0, 2**k - 1, 2**k and 2**(k+1) - 1 of each measured
+    bit k, from the MSB down; the bits below them split their share as binary.
+
+    Bit k against the bits below it is read from both ends of its range, f(2**k) - f(0) + f(2**(k+1) - 1) -
+    f(2**k - 1) against f(2**k - 1) - f(0) + f(2**(k+1) - 1) - f(2**k), so a bend of the frequency that is
+    quadratic in the current cancels. The weights add up to f(255) - f(0).
+    """
+    top = 2 ** DAC_BITS - 1
+    needed = sorted({0, top} | {code for bit in measured for code in (2 ** bit - 1, 2 ** bit)})
+    missing = [code for code in needed if code not in frequencies]
+    if missing:
+        raise BenchError("no frequency at fine " + ", ".join(map(str, missing)))
+    span = frequencies[top] - frequencies[0]
+    if span <= 0:
+        raise BenchError(f"fine 255 runs {span / 1e6:.2f} MHz from fine 0, so the dac does not raise the frequency")
+    weights = [0.0] * DAC_BITS
+    for bit in sorted(measured, reverse=True):
+        if bit != DAC_BITS - 1 and bit + 1 not in measured:
+            raise BenchError(f"bit {bit} is measured without the bit above it")
+        low, high, end = 2 ** bit - 1, 2 ** bit, 2 ** (bit + 1) - 1
+        own = frequencies[high] - frequencies[0] + frequencies[end] - frequencies[low]
+        rest = frequencies[low] - frequencies[0] + frequencies[end] - frequencies[high]
+        if own <= 0 or rest <= 0:
+            raise BenchError(f"bit {bit} reads {own / 2e6:.3f} MHz against {rest / 2e6:.3f} MHz for the bits below")
+        weights[bit] = span * own / (own + rest)
+        span -= weights[bit]
+    lowest = min(measured)
+    for bit in range(lowest):
+        weights[bit] = span * 2 ** bit / (2 ** lowest - 1)
+    return weights
+
+
+def input_sequences(ports, settings):
+    """Levels (0 or 1) of every dco control input at each setting (band, code, bypass, hold, window)."""
+    sequences = {}
+    for port in ports:
+        if re.fullmatch(r"band[0-4]", port):
+            sequences[port] = [band >> int(port[4]) & 1 for band, *_ in settings]
+        elif re.fullmatch(r"fine[0-7]", port):
+            sequences[port] = [code >> int(port[4]) & 1 for _, code, *_ in settings]
+        elif port == "bypass":
+            sequences[port] = [bypass for _, _, bypass, *_ in settings]
+        elif port == "park":
+            sequences[port] = [0 for _ in settings]
+        elif port not in ("ibias", "ckv", "vdd", "vss"):
+            raise BenchError(f"dco port {port} is not known to the loop bench")
+    return sequences
+
+
+def shared_inputs(sequences, separate=()):
+    """Buffer groups: inputs that step through the same levels share one kit buffer, except those named in
+    separate, which keep their own so that the skew between bits is that of the logic's own drivers."""
+    groups = {}
+    for port, levels in sequences.items():
+        key = (port,) if port in separate else tuple(levels)
+        groups.setdefault(key, []).append(port)
+    return list(groups.values())
+
+
+def oscillator_deck(corner, ports, title, settings, step_ps, probes, data, vdd=None, temp=None, separate=()):
+    """A dco with its bias through the package stepped through settings (band, code, bypass, hold_ns,
+    window_ns), the first hold after the start. Returns the deck and each setting's window (s)."""
+    import dco
+
+    vdd = corner.vdd if vdd is None else vdd
+    starts, windows, time = [], [], 0.0
+    for index, (_, _, _, hold, window) in enumerate(settings):
+        starts.append(time)
+        time += hold + (START_NS if index == 0 else 0.0)
+        windows.append(((time - window) * 1e-9, time * 1e-9))
+    sequences = input_sequences(ports, settings)
+    sequences["enable"] = [1] * len(settings)
+    nets, sources = {}, []
+    for index, group in enumerate(shared_inputs(sequences, separate)):
+        node = f"in{index}"
+        sources.append(noise.logic_input(node, node, sequences[group[0]], starts, vdd))
+        nets.update({port: node for port in group})
+    instance = ["0" if port == "vss" else nets.get(port, port) for port in ports]
+    temperature = f".temp {temp:g}" if temp is not None else ""
+    newline = "\n"
+    text = f"""* {title}
+{corner.includes(kit_cells=True)}
+{dco.bias_include(corner)}
+{temperature}
+.option method=trap
+
+* supply through the package to on-chip decoupling
+vsup supply 0 {vdd:.6g}
+rsup supply pkg 1
+lsup pkg vdd 1n
+cdecouple vdd 0 1n
+vlogic vlogic 0 {vdd:.6g}
+
+* codes and controls through kit buffers, one for the inputs that step alike
+{newline.join(sources)}
+xbias {nets["enable"]} ibias vdd 0 bias
+xdco {" ".join(instance)} dco
+
+* tdc, retimer, counter and output buffer inputs with wire
+cload ckv 0 {CKV_LOAD_FF}f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {" ".join(probes)}
+tran 1p {time + 0.1:.3f}n 0 {step_ps:.2f}p
+wrdata {data} {" ".join(probes)}
+.endc
+.end
+"""
+    return text, windows
+
+
+def oscillator_run(corner, folder, ports, name, settings, step_ps, vdd=None, temp=None, separate=(), probes=(),
+                   steps=STEPS_PER_CYCLE):
+    """Frequencies (Hz) of each setting, the ckv rises and the windows; every measured cycle must hold steps
+    time steps."""
+    data = Path(folder) / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    vectors = ["v(ckv)", *probes]
+    text, windows = oscillator_deck(corner, ports, f"dco {name}", settings, step_ps, vectors, data.name, vdd, temp,
+                                    separate)
+    common.ngspice(folder, name, text)
+    if not data.exists():
+        raise BenchError(f"{name} wrote no waveform")
+    edges = loop_deck.edge_times(data, "v(ckv)", (corner.vdd if vdd is None else vdd) / 2)
+    frequencies = window_frequencies(edges, windows)
+    fastest = max(frequencies)
+    if fastest * step_ps * 1e-12 * steps > 1.0:
+        raise BenchError(f"{name}: {fastest / 1e9:.4f} GHz runs faster than a {step_ps:.2f} ps step allows")
+    return frequencies, edges, windows
+
+
+def band_table(corner, folder, ports):
+    """Frequencies (Hz) at fine 0, 128 and 255 of every band, one transient a group of bands.
+
+    Each group goes down at fine 0 and up at 128 and 255, and the code changes only in the group's slowest
+    band, where the ring is slowest against the code buffers and the dac.
+    """
+    import dco
+
+    table = {}
+    for index, group in enumerate(dco.BAND_GROUPS):
+        slowest = group[-1]
+
+        def setting(band, code, after_code=False):
+            hold = (CODE_SETTLE_NS if after_code else SETTLE_PERIODS * dco.period_ns(band)) + window_ns(band)
+            return (band, code, 1, hold, window_ns(band))
+
+        settings = [setting(band, 0) for band in group]
+        for code in (FINE_MID, FINE_MAX):
+            settings.append(setting(slowest, code, after_code=True))
+            settings += [setting(band, code) for band in reversed(group[:-1])]
+        step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * dco.fastest_hz(group[0]))
+        frequencies, _, _ = oscillator_run(corner, folder, ports, f"bands{index}", settings, step_ps,
+                                           steps=BAND_STEPS_PER_CYCLE)
+        for (band, code, *_), frequency in zip(settings, frequencies):
+            table.setdefault(band, {})[code] = frequency
+    bands = {band: (codes[0], codes[FINE_MID], codes[FINE_MAX]) for band, codes in table.items()}
+    for band, (low, middle, high) in sorted(bands.items()):
+        note(f"band {band:2d} {low / 1e9:.4f} {middle / 1e9:.4f} {high / 1e9:.4f} GHz")
+    return bands
+
+
+def code_steps(corner, folder, ports, band, fastest_hz, supply_node):
+    """Phase kicks of the 127/128 carry both ways, the settling of a 64-code step, the frequencies at the codes
+    that weigh the DAC's upper bits, and at 96, 128 and 160 for K_DCO, from one transient in the band.
+
+    Returns the worst kick (ps), the settling time (ps), the frequencies by code (Hz) and the mean ring supply
+    (V) at 96, 128 and 160. The fine bits keep a kit buffer each. A dco with a bypass port starts with it
+    closed and opens it at the first step, as the logic does before it calibrates.
+    """
+    hold = CODE_SETTLE_NS + 3 * window_ns(band)
+    steps = [(band, code, 0, hold, window_ns(band)) for code in STEP_CODES]
+    steps[0] = (band, STEP_CODES[0], 1, hold, window_ns(band))
+    weighed = [(band, code, 0, CODE_SETTLE_NS + 2 * window_ns(band), 2 * window_ns(band)) for code in WEIGHT_CODES]
+    settings = steps + weighed
+    step_ps = 1e12 / (STEPS_PER_CYCLE * MARGIN * fastest_hz)
+    separate = [f"fine{bit}" for bit in range(DAC_BITS)]
+    probe = f"v(xdco.{supply_node})"
+    frequencies, edges, windows = oscillator_run(corner, folder, ports, "code_steps", settings, step_ps,
+                                                 separate=separate, probes=[probe])
     kicks = [phase_kick(edges, windows[index], windows[index + 1], windows[index][1]) for index in (0, 1)]
 
     def period(bounds):
         inside = [edge for edge in edges if bounds[0] <= edge <= bounds[1]]
         return line_fit(range(len(inside)), inside)[1]
 
+    data = Path(folder) / "code_steps.dat"
     settle = dac_settle(data, corner, windows[3][1], period(windows[3]), period(windows[4]))
+    by_code = {}
+    for (_, code, *_), frequency in zip(settings, frequencies):
+        by_code.setdefault(code, []).append(frequency)
+    by_code = {code: sum(values) / len(values) for code, values in by_code.items()}
+
+    columns = noise.read_columns(data)
+    times, supply = noise.column(columns, "time"), noise.column(columns, probe)
+    supplies = []
+    for index in (3, 1, 4):
+        inside = [value for time, value in zip(times, supply) if windows[index][0] <= time <= windows[index][1]]
+        supplies.append(sum(inside) / len(inside))
     note(f"code steps at band {band}: 127 to 128 {kicks[0] * 1e12:+.2f} ps, 128 to 127 {kicks[1] * 1e12:+.2f} ps of "
          f"kick; 96 to 160 half settled {settle * 1e12:.0f} ps after the source's edge")
-    return max(kicks, key=abs) * 1e12, settle * 1e12
+    note("fine codes at band " + str(band) + ": " + ", ".join(f"{code} {value / 1e9:.5f}"
+                                                               for code, value in sorted(by_code.items())) + " GHz")
+    return max(kicks, key=abs) * 1e12, settle * 1e12, by_code, supplies
+
+
+def static_frequency(corner, folder, ports, name, band, code, frequency_hz, vdd=None, temp=None):
+    """Frequency (Hz) of one static setting, with the deck's data file."""
+    settings = [(band, code, 1, CODE_SETTLE_NS + window_ns(band), window_ns(band))]
+    step_ps = 1e12 / (STEPS_PER_CYCLE * MARGIN * frequency_hz)
+    frequencies, _, _ = oscillator_run(corner, folder, ports, name, settings, step_ps, vdd, temp)
+    return frequencies[0]
+
+
+def window_ns(band):
+    import dco
+
+    return WINDOW_PERIODS * dco.period_ns(band)
+
+
+def cut_transient(text, stop_ns):
+    """A deck whose one .tran line stops at stop_ns."""
+    text, count = re.subn(r"^\.tran (\S+) (\S+)n ", lambda match: f".tran {match.group(1)} {stop_ns:g}n ", text,
+                          flags=re.M)
+    if count != 1:
+        raise BenchError(f"the deck has {count} .tran lines to cut, one needed")
+    return text
 
 
 def retimer_delay_ps(corner, folder, step_ps):
-    """Mean delay from a ckv fall to ckr, from the retimer bench's deck."""
+    """Mean delay from a ckv fall to ckr, from the retimer bench's deck cut after its sliding part."""
     import retimer
 
-    common.ngspice(folder, "retimer", retimer.deck(corner))
+    # the park sequence after the sliding part is the retimer bench's own check and adds nothing to the delay
+    text = cut_transient(retimer.deck(corner), retimer.RETIME_END_NS + retimer.FREF_NS)
+    common.ngspice(folder, "retimer", text)
     data = folder / "retimer.dat"
     level = corner.vdd / 2
     _, _, delays = retimer.retime_check(retimer.edges(data, "v(fref)", level),
@@ -152,79 +400,127 @@ def retimer_delay_ps(corner, folder, step_ps):
 
 def oscillator_parameters(corner, folder):
     """Band table at fine 0, 128 and 255, the DAC weights, temperature coefficient, pushing, duty and the carry
-    kick, from the dco bench's own decks at this corner."""
-    import copy
+    kick, and the dco's operating point near 1.0 GHz for the noise estimate."""
     import dco
 
-    table = dco.measure_bands(corner, folder)
-    middle = {}
-    for index, group in enumerate(dco.BAND_GROUPS):
-        settings = [(band, 128, 2 * dco.period_ns(band) + dco.window_ns(band), dco.window_ns(band)) for band in group]
-        frequencies, _ = dco.run(corner, folder, f"bands_mid{index}", settings)
-        middle.update(zip(group, frequencies))
-    bands = {band: (table[band][0], middle[band], table[band][1]) for band in range(BANDS)}
+    ports, body = noise.subcircuit(corner.netlist, "dco")
+    _, supply_node = noise.ring_devices(body)
+    bands = band_table(corner, folder, ports)
+    band = dco.choose_band({band: (low, high) for band, (low, _, high) in bands.items()})
+    low, mid, high = bands[band]
 
-    # the dac is taken as binary over the measured range of the band that holds 1.0 GHz
-    band = dco.choose_band(table)
-    low, high = table[band]
-    weights = [(high - low) / 255 * 2 ** bit for bit in range(DAC_BITS)]
+    kick, settle, by_code, supplies = code_steps(corner, folder, ports, band, high, supply_node)
+    weights = dac_weights(by_code)
+    note(f"dac bit weights at band {band}: " + " ".join(f"{weight / 1e6:.4f}" for weight in weights)
+         + " MHz, bit 0 first; " + f"the MSB is {weights[-1] / sum(weights[:-1]):.4f} of the bits below it")
 
-    hot = dco.fine_curve(corner, folder, band, [128], temp=corner.temp + dco.TEMP_STEP)[0]
-    cold = dco.fine_curve(corner, folder, band, [128], temp=corner.temp - dco.TEMP_STEP)[0]
-    supplies = []
-    for scale in (0.95, 1.05):
-        shifted = copy.copy(corner)
-        shifted.vdd = corner.vdd * scale
-        supplies.append(dco.fine_curve(shifted, folder, band, [128], name=f"supply_{scale:g}")[0])
-    mid = middle[band]
-    data = folder / f"fine_b{band}_t{corner.temp + dco.TEMP_STEP:g}.dat"
+    hot = static_frequency(corner, folder, ports, "temp_hot", band, FINE_MID, mid, temp=corner.temp + dco.TEMP_STEP)
+    cold = static_frequency(corner, folder, ports, "temp_cold", band, FINE_MID, mid, temp=corner.temp - dco.TEMP_STEP)
+    supplies_hz = [static_frequency(corner, folder, ports, f"supply_{scale:g}", band, FINE_MID, mid,
+                                    vdd=corner.vdd * scale) for scale in (0.95, 1.05)]
+    data = folder / "temp_hot.dat"
     end = float(data.read_text().rstrip().rsplit("\n", 1)[-1].split()[0])
     duty = common.measure("duty", data, "v(ckv)", "--level", corner.vdd / 2, "--from", end - 3e-9, "--to", end)
     if "duty_pct" not in duty:
         raise BenchError("no duty cycle from the temperature run")
     scalars = {
         "tempco_ppm_per_c": (hot - cold) / (2 * dco.TEMP_STEP) / mid * 1e6,
-        "pushing_pct_per_v": (supplies[1] - supplies[0]) / (0.1 * corner.vdd) / mid * 100,
+        "pushing_pct_per_v": (supplies_hz[1] - supplies_hz[0]) / (0.1 * corner.vdd) / mid * 100,
         "duty": float(duty["duty_pct"]) / 100,
+        "carry_kick_ps": kick,
+        "dac_settle_ps": settle + LOGIC_DELAY_PS,
     }
-    scalars["carry_kick_ps"], scalars["dac_settle_ps"] = code_steps(corner, folder, dco, band)
-    scalars["dac_settle_ps"] += LOGIC_DELAY_PS
     note(f"band {band} holds 1.0 GHz: {low / 1e9:.4f} to {high / 1e9:.4f} GHz; mid code {mid / 1e9:.5f} GHz, "
-         f"{cold / 1e9:.5f} and {hot / 1e9:.5f} GHz at -+{dco.TEMP_STEP:g} C, {supplies[0] / 1e9:.5f} and "
-         f"{supplies[1] / 1e9:.5f} GHz at -+5% supply")
-    return bands, weights, scalars
+         f"{cold / 1e9:.5f} and {hot / 1e9:.5f} GHz at -+{dco.TEMP_STEP:g} C, {supplies_hz[0] / 1e9:.5f} and "
+         f"{supplies_hz[1] / 1e9:.5f} GHz at -+5% supply")
+
+    codes = [FINE_MID - FINE_STEP, FINE_MID, FINE_MID + FINE_STEP]
+    fine = [by_code[code] for code in codes]
+    point = {"band": band, "code": noise.target_code(codes, fine), "kdco": (fine[2] - fine[0]) / (2 * FINE_STEP),
+             "codes": codes, "freqs": fine, "supplies": supplies}
+    return bands, weights, scalars, point
 
 
 def block_parameters(corner, folder):
-    """Everything the model takes, from this corner's block benches."""
-    import noise
+    """Everything the model takes, from this corner's block benches, and the noise part's CPU minutes."""
     import tdc
 
-    bands, weights, scalars = oscillator_parameters(corner, folder)
+    bands, weights, scalars, point = oscillator_parameters(corner, folder)
     scalars["tdc_step_ps"] = tdc.measure_step(corner, folder)
     scalars["retimer_delay_ps"] = retimer_delay_ps(corner, folder, scalars["tdc_step_ps"])
-    noise_figures = noise.noise_parameters(corner, folder)
+    before = common.cpu_seconds()
+    noise_figures = noise.noise_parameters(corner, folder, point)
+    noise_minutes = (common.cpu_seconds() - before) / 60
     scalars.update({key: noise_figures[key] for key in SCALARS if key in noise_figures})
-    return bands, weights, scalars
+    return bands, weights, scalars, noise_minutes
+
+
+def cold_start_record(text):
+    """Time (us) of the first record that is locked out of park, or None, and the last record's time (us), from
+    the model's start listing."""
+    locked, last = None, None
+    for line in text.splitlines():
+        if not line.startswith("cycle "):
+            continue
+        fields = line.split()
+        if len(fields) != 13:
+            raise BenchError(f"garbled start record: {line}")
+        try:
+            time, park, lock = float(fields[2]), int(fields[3]), int(fields[10])
+        except ValueError:
+            raise BenchError(f"garbled start record: {line}") from None
+        if locked is None and lock and not park:
+            locked = time
+        last = time
+    if last is None:
+        raise BenchError("the model's start listing holds no record")
+    return locked, last
+
+
+def unlocked_figures(params):
+    """Cold start of a loop that the model could not lock: the model runs START_CYCLES more reference cycles
+    after it stopped, and a loop still out of lock is printed with the run's length, which fails the row."""
+    text = run_model(["start", params, "--fcw", 10, "--after", START_CYCLES])
+    locked, last = cold_start_record(text)
+    if locked is None:
+        note(f"the model did not lock from a cold start in {last:.2f} us; coldstart_us is the run's length")
+        return {"coldstart_us": last}
+    note(f"the model locked from a cold start after {locked:.2f} us only after a restart")
+    return {"coldstart_us": locked}
 
 
 def body(corner):
     folder = corner.folder
-    bands, weights, scalars = block_parameters(corner, folder)
+    bands, weights, scalars, noise_minutes = block_parameters(corner, folder)
     params = folder / f"model_{corner.name}.params"
     params.write_text(params_text(corner.name, bands, weights, scalars))
     note(f"model parameters from this corner's dco, tdc and noise benches: {params}")
 
-    text = run_model(["figures", params, "--csv", folder / f"phase_noise_{corner.name}.csv"])
-    (folder / "model.log").write_text(text)
-    figures = model_figures(text)
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise BenchError("the model printed no " + ", ".join(missing))
+    # a loop that does not lock must fail a row rather than stop the bench, so its cold start is printed
+    try:
+        text = run_model(["figures", params, "--csv", folder / f"phase_noise_{corner.name}.csv"])
+    except BenchError as error:
+        if "lock" not in str(error) and "cold start" not in str(error):
+            raise
+        note(f"model figures stopped: {error}")
+        text = None
+    if text is None:
+        figures = unlocked_figures(params)
+    else:
+        (folder / "model.log").write_text(text)
+        figures = model_figures(text)
+        missing = [name for name in FIGURES if name not in figures]
+        if missing:
+            raise BenchError("the model printed no " + ", ".join(missing))
     for name in FIGURES:
-        figure(name, figures[name])
+        if name in figures:
+            figure(name, figures[name])
+    figure("noise_cpu_minutes", noise_minutes, 3)
     note(f"every loop figure comes from the model with parameters from the schematic block benches at "
          f"{corner.name}; jitter is an estimate from simulated sensitivities and device noise")
+    if text is None:
+        note("no bandwidth, peaking or jitter without a locked loop: "
+             + ", ".join(name for name in FIGURES if name not in figures))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,8 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 here is an estimate built from simulated sensitivities and .noise of the devices at frozen bias
-points. The loop bench imports noise_parameters(corner, folder).
+points. The loop bench imports noise_parameters(corner, folder, point) and hands it the operating point it
+has measured.
 """
 
 import math
@@ -32,7 +33,7 @@ SUPPLY_KICKS = 4
 KICK_FC = 2.0
 KICK_EDGE_PS = 5.0
 KICK_FLAT_PS = 10.0
-KICK_SETTLE_NS = {"n1": 6.0, "n2": 6.0, "n3": 6.0, "vr": 12.0}
+KICK_SETTLE_NS = {"n1": 4.0, "n2": 4.0, "n3": 4.0, "vr": 8.0}
 KICK_FIT_NS = 5.0
 ISF_START_NS = 60.0
 PERIOD_WINDOW_NS = 10.0
@@ -601,6 +602,16 @@ def settled_once(frequencies, name):
     return frequencies[1:]
 
 
+def target_code(codes, frequencies, target=TARGET_HZ):
+    """Fine code for the target, interpolated in the first segment between measured codes that spans it, or the
+    measured code nearest it in frequency when none does."""
+    for (low, high), (f_low, f_high) in zip(zip(codes, codes[1:]), zip(frequencies, frequencies[1:])):
+        if f_low != f_high and min(f_low, f_high) <= target <= max(f_low, f_high):
+            code = round(low + (target - f_low) * (high - low) / (f_high - f_low))
+            return min(max(code, 0), FINE_MAX)
+    return min(zip(codes, frequencies), key=lambda pair: abs(pair[1] - target))[0]
+
+
 def operating_point(corner, folder, ports):
     """Band, fine code and K_DCO near 1.0 GHz, with the fine curve used for the current gain."""
     bands = list(range(0, BANDS, 4)) + [BANDS - 1]
@@ -622,10 +633,7 @@ def operating_point(corner, folder, ports):
     kdco = (fine_freqs[2] - fine_freqs[0]) / (codes[2] - codes[0])
     if kdco <= 0:
         raise BenchError(f"the fine code does not raise the frequency (K_DCO {kdco / 1e6:.3f} MHz)")
-    segment = 0 if TARGET_HZ < fine_freqs[1] else 1
-    slope = (fine_freqs[segment + 1] - fine_freqs[segment]) / FINE_STEP
-    code = round(codes[segment] + (TARGET_HZ - fine_freqs[segment]) / slope)
-    code = min(max(code, 0), FINE_MAX)
+    code = target_code(codes, fine_freqs)
     note(f"band {band}, fine {' '.join(map(str, codes))}: " + " ".join(f"{f / 1e9:.5f}" for f in fine_freqs)
          + " GHz, ring supply " + " ".join(f"{v:.4f}" for v in supplies) + " V")
     return {"band": band, "code": code, "kdco": kdco, "codes": codes, "freqs": fine_freqs, "supplies": supplies}
@@ -929,8 +937,12 @@ def worst_edge(jitter):
     return max(jitter.values())
 
 
-def noise_parameters(corner, folder):
-    """Phase-noise estimates of the DCO at the band and fine code nearest 1.0 GHz, and receiver jitter."""
+def noise_parameters(corner, folder, point=None):
+    """Phase-noise estimates of the DCO at the band and fine code nearest 1.0 GHz, and receiver jitter.
+
+    point: the band, the fine code for 1.0 GHz, K_DCO, and the frequencies and ring supply at three fine codes
+    (keys band, code, kdco, codes, freqs, supplies), when a bench has measured them already.
+    """
     folder = Path(folder)
     ports, body = subcircuit(corner.netlist, "dco")
     by_node, supply_node = ring_devices(body)
@@ -943,7 +955,7 @@ def noise_parameters(corner, folder):
     jitter = receiver_jitter(corner, folder)
 
     # operating point
-    point = operating_point(corner, folder, ports)
+    point = dict(point) if point else operating_point(corner, folder, ports)
     point["period"] = free_period(corner, folder, ports, point)
     note(f"period before the kicks {point['period'] * 1e12:.2f} ps, the fine search expected "
          f"{1e12 / (point['freqs'][1] + point['kdco'] * (point['code'] - FINE_MID)):.2f} ps")
@@ -1043,8 +1055,8 @@ def noise_parameters(corner, folder):
         raise BenchError("charge into the ring supply does not advance the phase")
     lsb_current = abs(currents[2] - currents[0]) / (point["codes"][2] - point["codes"][0])
     note(f"cross-check from the fine steps: K_DCO {point['kdco'] / 1e6:.3f} MHz over an LSB of "
-         f"{lsb_current * 1e9:.1f} nA, {point['kdco'] / lsb_current / 1e12:.4f} MHz/uA, read while the "
-         "header filter was still settling")
+         f"{lsb_current * 1e9:.1f} nA, {point['kdco'] / max(lsb_current, 1e-15) / 1e12:.4f} MHz/uA, read while "
+         "the header filter was still settling")
     mirror_at_offset = log_interpolate(mirror_grid, mirror_psd, OFFSET_HZ)
     mirror_floor = white_floor(mirror_grid, mirror_psd)
     mirror_pn = current_noise_dbc(current_gain, mirror_floor, OFFSET_HZ)

@@ -7,6 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import loop
 from common import BenchError
 
+CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "loop"
+
 
 def inputs():
     bands = {band: (1.6e9 - 30e6 * band, 1.7e9 - 30e6 * band, 1.8e9 - 30e6 * band) for band in range(32)}
@@ -64,10 +66,6 @@ class ModelFigures(unittest.TestCase):
             loop.model_figures("bw_fcw7_mhz = seven\n")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class PhaseKick(unittest.TestCase):
 
     def train(self, kick, before=1.000e-9, after=0.990e-9, step=50.2e-9):
@@ -102,3 +100,119 @@ class LineFit(unittest.TestCase):
     def test_two_points_fail(self):
         with self.assertRaises(BenchError):
             loop.line_fit([0, 1], [0.0, 1e-9])
+
+
+def dac_frequencies(msb_units=128, start=0.9e9, slope=0.6e6, bend=-400.0):
+    """Frequency at every fine code of a dac whose MSB carries msb_units LSBs, bent quadratically in its current."""
+    frequencies = {}
+    for code in range(256):
+        units = (code & 127) + (msb_units if code & 128 else 0)
+        frequencies[code] = start + slope * units + bend * units * units
+    return frequencies
+
+
+class DacWeights(unittest.TestCase):
+
+    def test_binary_dac_reads_binary_through_a_bend(self):
+        frequencies = dac_frequencies()
+        weights = loop.dac_weights(frequencies)
+        span = frequencies[255] - frequencies[0]
+        for bit, weight in enumerate(weights):
+            self.assertAlmostEqual(weight / span, 2 ** bit / 255, delta=1e-9, msg=bit)
+
+    def test_msb_at_half_weight(self):
+        weights = loop.dac_weights(dac_frequencies(msb_units=64))
+        self.assertAlmostEqual(weights[7] / sum(weights[:7]), 64 / 127, delta=1e-9)
+        self.assertAlmostEqual(weights[6] / sum(weights[:6]), 64 / 63, delta=1e-9)
+
+    def test_heavy_msb_is_not_read_light(self):
+        weights = loop.dac_weights(dac_frequencies(msb_units=256))
+        self.assertAlmostEqual(weights[7] / sum(weights[:7]), 256 / 127, delta=1e-9)
+
+    def test_missing_code_fails(self):
+        frequencies = dac_frequencies()
+        del frequencies[63]
+        with self.assertRaises(BenchError):
+            loop.dac_weights(frequencies)
+
+    def test_dead_msb_fails(self):
+        with self.assertRaises(BenchError):
+            loop.dac_weights(dac_frequencies(msb_units=0))
+
+    def test_falling_dac_fails(self):
+        with self.assertRaises(BenchError):
+            loop.dac_weights(dac_frequencies(slope=-0.6e6, bend=0.0))
+
+
+class WindowFrequencies(unittest.TestCase):
+
+    def test_known_frequencies(self):
+        edges = [index * 1e-9 for index in range(20)] + [20e-9 + index * 1.25e-9 for index in range(20)]
+        frequencies = loop.window_frequencies(edges, [(2.5e-9, 9.5e-9), (30e-9, 40e-9)])
+        self.assertAlmostEqual(frequencies[0], 1e9, delta=1)
+        self.assertAlmostEqual(frequencies[1], 0.8e9, delta=1)
+
+    def test_two_rises_fail(self):
+        with self.assertRaises(BenchError):
+            loop.window_frequencies([0.0, 1e-9, 2e-9, 3e-9], [(0.5e-9, 2.5e-9)])
+
+
+class Inputs(unittest.TestCase):
+    PORTS = [f"band{bit}" for bit in range(5)] + [f"fine{bit}" for bit in range(8)] + ["park", "bypass", "ibias",
+                                                                                        "ckv", "vdd", "vss"]
+
+    def test_levels(self):
+        sequences = loop.input_sequences(self.PORTS, [(5, 128, 1, 10, 3), (6, 127, 0, 10, 3)])
+        self.assertEqual([sequences[f"band{bit}"] for bit in range(3)], [[1, 0], [0, 1], [1, 1]])
+        self.assertEqual(sequences["fine7"], [1, 0])
+        self.assertEqual(sequences["fine0"], [0, 1])
+        self.assertEqual(sequences["bypass"], [1, 0])
+        self.assertEqual(sequences["park"], [0, 0])
+
+    def test_alike_inputs_share_a_buffer(self):
+        sequences = loop.input_sequences(self.PORTS, [(5, 128, 1, 10, 3), (6, 127, 1, 10, 3)])
+        groups = {port: index for index, group in enumerate(loop.shared_inputs(sequences)) for port in group}
+        self.assertEqual({groups[f"fine{bit}"] for bit in range(7)}, {groups["band1"]})
+        self.assertNotEqual(groups["fine7"], groups["fine0"])
+        self.assertEqual(groups["park"], groups["band4"])
+        separate = loop.shared_inputs(sequences, separate=[f"fine{bit}" for bit in range(8)])
+        for bit in range(8):
+            self.assertIn([f"fine{bit}"], separate)
+
+    def test_unknown_port_fails(self):
+        with self.assertRaises(BenchError):
+            loop.input_sequences(self.PORTS + ["trim0"], [(5, 128, 1, 10, 3)])
+
+
+class ColdStart(unittest.TestCase):
+
+    def test_locked_out_of_park(self):
+        locked, last = loop.cold_start_record((CASES / "start_locked.txt").read_text())
+        self.assertEqual(locked, 0.040)
+        self.assertEqual(last, 0.050)
+
+    def test_unlocked_gives_the_run_length(self):
+        locked, last = loop.cold_start_record((CASES / "start_unlocked.txt").read_text())
+        self.assertIsNone(locked)
+        self.assertEqual(last, 40.030)
+
+    def test_garbled_and_empty_fail(self):
+        with self.assertRaises(BenchError):
+            loop.cold_start_record((CASES / "start_garbled.txt").read_text())
+        with self.assertRaises(BenchError):
+            loop.cold_start_record("no lock after 0.000 us\n")
+
+
+class CutTransient(unittest.TestCase):
+
+    def test_stop_moves(self):
+        text = loop.cut_transient("* deck\n.tran 2p 942.0n 0 20p\n.end\n", 272)
+        self.assertIn(".tran 2p 272n 0 20p", text)
+
+    def test_no_transient_fails(self):
+        with self.assertRaises(BenchError):
+            loop.cut_transient("* deck\n.op\n.end\n", 272)
+
+
+if __name__ == "__main__":
+    unittest.main()

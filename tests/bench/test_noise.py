@@ -251,6 +251,14 @@ class Sensitivity(unittest.TestCase):
         self.assertEqual(noise.nearest_band(list(reversed(bands)), list(reversed(measured))), exact)
         self.assertEqual(noise.nearest_band(bands, measured, target=frequency(20)), 20)
 
+    def test_target_code(self):
+        self.assertEqual(noise.target_code([96, 128, 160], [0.98e9, 0.99e9, 1.01e9]), 144)
+        self.assertEqual(noise.target_code([96, 128, 160], [0.99e9, 1.01e9, 1.03e9]), 112)
+        # a dac that falls at its carry still gives a code, in the first segment that spans the target
+        self.assertEqual(noise.target_code([96, 128, 160], [1.02e9, 0.98e9, 1.02e9]), 112)
+        self.assertEqual(noise.target_code([96, 128, 160], [1.02e9, 1.03e9, 1.04e9]), 96)
+        self.assertEqual(noise.target_code([96, 128, 160], [0.96e9, 0.97e9, 0.98e9]), 160)
+
     def test_rms_and_dc(self):
         phases = sorted((index * 0.618034) % 1.0 for index in range(15))
         values = [0.3 + 0.5 * math.cos(2 * math.pi * phase) for phase in phases]
