@@ -36,7 +36,8 @@ STEPS_PER_CYCLE = 30
 BAND_STEPS_PER_CYCLE = 25
 # frequency headroom of a deck's time step over the fastest frequency measured for it before
 MARGIN = 1.1
-STEP_CODES = (127, 128, 127, 96, 160)
+# the 96 and 160 steps repeat, because the ring's phase at a step moves the half-settled period by up to a cycle
+STEP_CODES = (127, 128, 127, 96, 160, 96, 160, 96)
 MEASURED_BITS = (7, 6, 5, 4)
 # upward, so that each pair a code apart follows a small step: the ring creeps back for tens of nanoseconds
 # after a code step, and at tt fine 64 read 1.4 MHz below fine 63 when it came straight from 255
@@ -314,7 +315,7 @@ def band_table(corner, folder, ports):
 
 
 def code_steps(corner, folder, ports, band, fastest_hz, supply_node):
-    """Phase kicks of the 127/128 carry both ways, the settling of a 64-code step, the frequencies at the codes
+    """Phase kicks of the 127/128 carry both ways, the mean settling of 64-code steps, the frequencies at the codes
     that weigh the DAC's upper bits, and at 96, 128 and 160 for K_DCO, from one transient in the band.
 
     Returns the worst kick (ps), the settling time (ps), the frequencies by code (Hz) and the mean ring supply
@@ -338,7 +339,9 @@ def code_steps(corner, folder, ports, band, fastest_hz, supply_node):
         return line_fit(range(len(inside)), inside)[1]
 
     data = Path(folder) / "code_steps.dat"
-    settle = dac_settle(data, corner, windows[3][1], period(windows[3]), period(windows[4]))
+    settles = [dac_settle(data, corner, windows[index][1], period(windows[index]), period(windows[index + 1]))
+               for index in range(3, len(STEP_CODES) - 1)]
+    settle = sum(settles) / len(settles)
     by_code = {}
     for (_, code, *_), frequency in zip(settings, frequencies):
         by_code.setdefault(code, []).append(frequency)
@@ -351,7 +354,8 @@ def code_steps(corner, folder, ports, band, fastest_hz, supply_node):
         inside = [value for time, value in zip(times, supply) if windows[index][0] <= time <= windows[index][1]]
         supplies.append(sum(inside) / len(inside))
     note(f"code steps at band {band}: 127 to 128 {kicks[0] * 1e12:+.2f} ps, 128 to 127 {kicks[1] * 1e12:+.2f} ps of "
-         f"kick; 96 to 160 half settled {settle * 1e12:.0f} ps after the source's edge")
+         f"kick; steps between 96 and 160 half settled " + " ".join(f"{value * 1e12:.0f}" for value in settles)
+         + f" ps after the source's edge, {settle * 1e12:.0f} ps on average")
     note("fine codes at band " + str(band) + ": " + ", ".join(f"{code} {value / 1e9:.5f}"
                                                                for code, value in sorted(by_code.items())) + " GHz")
     return max(kicks, key=abs) * 1e12, settle * 1e12, by_code, supplies

@@ -203,6 +203,21 @@ class ColdStart(unittest.TestCase):
             loop.cold_start_record("no lock after 0.000 us\n")
 
 
+class DacSettle(unittest.TestCase):
+    CORNER = type("Corner", (), {"vdd": 1.8})
+
+    def test_up_and_down_steps(self):
+        data = CASES / "ckv_steps.txt"
+        faster = loop.dac_settle(data, self.CORNER, 20.3e-9, 1.0e-9, 0.96e-9)
+        slower = loop.dac_settle(data, self.CORNER, 39.9e-9, 0.96e-9, 1.0e-9)
+        self.assertAlmostEqual(faster, 0.7e-9, delta=1e-12)
+        self.assertAlmostEqual(slower, 0.3e-9, delta=1e-12)
+
+    def test_unmoved_period_fails(self):
+        with self.assertRaises(BenchError):
+            loop.dac_settle(CASES / "ckv_steps.txt", self.CORNER, 2.3e-9, 1.0e-9, 0.96e-9)
+
+
 class CutTransient(unittest.TestCase):
 
     def test_stop_moves(self):
