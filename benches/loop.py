@@ -320,18 +320,20 @@ def code_steps(corner, folder, ports, band, fastest_hz, supply_node):
 
     Returns the worst kick (ps), the settling time (ps), the frequencies by code (Hz) and the mean ring supply
     (V) at 96, 128 and 160. The fine bits keep a kit buffer each. A dco with a bypass port starts with it
-    closed and opens it at the first step, as the logic does before it calibrates.
+    closed and opens it one hold before the first step, as the logic does before it calibrates.
     """
     hold = CODE_SETTLE_NS + 3 * window_ns(band)
+    opening = [(band, STEP_CODES[0], 1, CODE_SETTLE_NS, window_ns(band))] if "bypass" in ports else []
     steps = [(band, code, 0, hold, window_ns(band)) for code in STEP_CODES]
-    steps[0] = (band, STEP_CODES[0], 1, hold, window_ns(band))
     weighed = [(band, code, 0, CODE_SETTLE_NS + 2 * window_ns(band), 2 * window_ns(band)) for code in WEIGHT_CODES]
-    settings = steps + weighed
+    settings = opening + steps + weighed
     step_ps = 1e12 / (STEPS_PER_CYCLE * MARGIN * fastest_hz)
     separate = [f"fine{bit}" for bit in range(DAC_BITS)]
     probe = f"v(xdco.{supply_node})"
     frequencies, edges, windows = oscillator_run(corner, folder, ports, "code_steps", settings, step_ps,
                                                  separate=separate, probes=[probe])
+    frequencies, windows = frequencies[len(opening):], windows[len(opening):]
+    settings = settings[len(opening):]
     kicks = [phase_kick(edges, windows[index], windows[index + 1], windows[index][1]) for index in (0, 1)]
 
     def period(bounds):
