@@ -26,6 +26,8 @@ CKV_LOAD_FF = 40
 
 # dco decks
 START_NS = 80.0
+# the header gate settles through the closed bypass with a time constant of about 40 ns after the ring starts
+BYPASS_OPEN_NS = 120.0
 CODE_SETTLE_NS = 12.0
 SETTLE_PERIODS = 2.0
 # three whole periods of the dco bench's period bound, so that every window holds three rises
@@ -91,6 +93,7 @@ def model_figures(text):
 
 # reference cycles that the model runs on after a cold start that did not lock
 START_CYCLES = 4000
+COLD_START_FCW = 10
 FIGURES = ["bw_fcw7_mhz", "peaking_fcw7_db", "bw_fcw11_mhz", "peaking_fcw11_db", "coldstart_us", "jitter_ps",
            "jitter_ring_ps", "jitter_mirror_ps", "jitter_tdc_ps", "jitter_quantization_ps", "jitter_refrx_ps"]
 
@@ -320,10 +323,11 @@ def code_steps(corner, folder, ports, band, fastest_hz, supply_node):
 
     Returns the worst kick (ps), the settling time (ps), the frequencies by code (Hz) and the mean ring supply
     (V) at 96, 128 and 160. The fine bits keep a kit buffer each. A dco with a bypass port starts with it
-    closed and opens it one hold before the first step, as the logic does before it calibrates.
+    closed for BYPASS_OPEN_NS and opens it one hold before the first step, as the logic does before it
+    calibrates.
     """
     hold = CODE_SETTLE_NS + 3 * window_ns(band)
-    opening = [(band, STEP_CODES[0], 1, CODE_SETTLE_NS, window_ns(band))] if "bypass" in ports else []
+    opening = [(band, STEP_CODES[0], 1, BYPASS_OPEN_NS - START_NS, window_ns(band))] if "bypass" in ports else []
     steps = [(band, code, 0, hold, window_ns(band)) for code in STEP_CODES]
     weighed = [(band, code, 0, CODE_SETTLE_NS + 2 * window_ns(band), 2 * window_ns(band)) for code in WEIGHT_CODES]
     settings = opening + steps + weighed
@@ -462,36 +466,40 @@ def block_parameters(corner, folder):
 
 
 def cold_start_record(text):
-    """Time (us) of the first record that is locked out of park, or None, and the last record's time (us), from
-    the model's start listing."""
-    locked, last = None, None
+    """Time (us) from reset to lock, or None, and the last record's time (us), from the model's start listing."""
+    last, ending = None, None
     for line in text.splitlines():
-        if not line.startswith("cycle "):
-            continue
-        fields = line.split()
-        if len(fields) != 13:
-            raise BenchError(f"garbled start record: {line}")
-        try:
-            time, park, lock = float(fields[2]), int(fields[3]), int(fields[10])
-        except ValueError:
-            raise BenchError(f"garbled start record: {line}") from None
-        if locked is None and lock and not park:
-            locked = time
-        last = time
-    if last is None:
-        raise BenchError("the model's start listing holds no record")
-    return locked, last
+        if line.startswith("cycle "):
+            fields = line.split()
+            try:
+                if len(fields) != 13:
+                    raise ValueError
+                last = float(fields[2])
+            except ValueError:
+                raise BenchError(f"garbled start record: {line}") from None
+        elif re.fullmatch(r"(locked|failed|no lock) after \S+ us", line.strip()):
+            ending = line.split()
+    if last is None or ending is None:
+        raise BenchError("the model's start listing holds no record or no ending")
+    if ending[0] != "locked":
+        return None, last
+    try:
+        return float(ending[2]), last
+    except ValueError:
+        raise BenchError(f"garbled start ending: {' '.join(ending)}") from None
 
 
 def unlocked_figures(params):
-    """Cold start of a loop that the model could not lock: the model runs START_CYCLES more reference cycles
-    after it stopped, and a loop still out of lock is printed with the run's length, which fails the row."""
-    text = run_model(["start", params, "--fcw", 10, "--after", START_CYCLES])
+    """Cold start of a loop whose model figures stopped at a cold start that did not lock. The cold start is
+    taken at FCW 10, as the model's figures take it, and a loop still out of lock START_CYCLES reference cycles
+    after the model's own stop is printed with the run's length, which fails the row."""
+    text = run_model(["start", params, "--fcw", COLD_START_FCW, "--after", START_CYCLES])
     locked, last = cold_start_record(text)
     if locked is None:
-        note(f"the model did not lock from a cold start in {last:.2f} us; coldstart_us is the run's length")
+        note(f"the model did not lock from a cold start at FCW {COLD_START_FCW} in {last:.2f} us; coldstart_us "
+             "is the run's length")
         return {"coldstart_us": last}
-    note(f"the model locked from a cold start after {locked:.2f} us only after a restart")
+    note(f"the model locked from a cold start at FCW {COLD_START_FCW} after {locked:.2f} us")
     return {"coldstart_us": locked}
 
 

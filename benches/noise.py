@@ -35,6 +35,7 @@ KICK_EDGE_PS = 5.0
 KICK_FLAT_PS = 10.0
 KICK_SETTLE_NS = {"n1": 6.0, "n2": 6.0, "n3": 6.0, "vr": 12.0}
 KICK_FIT_NS = 5.0
+KICK_OFFSETS = (0.0, 0.5)
 ISF_START_NS = 60.0
 PERIOD_WINDOW_NS = 10.0
 ISF_STEP_PS = 8.0
@@ -49,6 +50,8 @@ RECEIVER_WINDOW_NS = (40.0, 80.0)
 RECEIVER_BAND_HZ = (10e3, 10e9)
 RECEIVER_STAGES = ("y", "z", "fref")
 SLOPE_SPAN_V = 0.02
+TRIP_RANGE = (0.2, 0.8)
+TRIP_STEP_MV = 2
 
 
 # waveform files and crossings
@@ -603,13 +606,18 @@ def settled_once(frequencies, name):
 
 
 def target_code(codes, frequencies, target=TARGET_HZ):
-    """Fine code for the target, interpolated in the first segment between measured codes that spans it, or the
-    measured code nearest it in frequency when none does."""
-    for (low, high), (f_low, f_high) in zip(zip(codes, codes[1:]), zip(frequencies, frequencies[1:])):
+    """Fine code for the target, interpolated in the first segment between measured codes that spans it, else
+    extrapolated along the rising segment at the measured code nearest it, else that code."""
+    pairs = list(zip(codes, frequencies))
+    for (low, f_low), (high, f_high) in zip(pairs, pairs[1:]):
         if f_low != f_high and min(f_low, f_high) <= target <= max(f_low, f_high):
-            code = round(low + (target - f_low) * (high - low) / (f_high - f_low))
-            return min(max(code, 0), FINE_MAX)
-    return min(zip(codes, frequencies), key=lambda pair: abs(pair[1] - target))[0]
+            return min(max(round(low + (target - f_low) * (high - low) / (f_high - f_low)), 0), FINE_MAX)
+    nearest = min(range(len(pairs)), key=lambda index: abs(pairs[index][1] - target))
+    first = min(nearest, len(pairs) - 2)
+    (low, f_low), (high, f_high) = pairs[first:first + 2]
+    if f_high <= f_low:
+        return pairs[nearest][0]
+    return min(max(round(low + (target - f_low) * (high - low) / (f_high - f_low)), 0), FINE_MAX)
 
 
 def operating_point(corner, folder, ports):
@@ -639,21 +647,22 @@ def operating_point(corner, folder, ports):
     return {"band": band, "code": code, "kdco": kdco, "codes": codes, "freqs": fine_freqs, "supplies": supplies}
 
 
-def kick_plan(period):
-    """(time (s), node, charge (C)) of each kick, each at its own share of a cycle after the last settled."""
+def kick_plan(period, offset=0.0):
+    """(time (s), node, charge (C)) of each kick, each at its own share of a cycle after the last settled;
+    offset moves every phase by that share of a kick's slot."""
 
     # one node at a time, so that a small error in the period shifts its phases alike and they
     # still cover the cycle
     plan = []
     for node in RING:
         for index in range(KICKS_PER_NODE):
-            plan.append((node, (index + 0.5) / KICKS_PER_NODE, KICK_FC))
+            plan.append((node, (index + 0.5 + offset) / KICKS_PER_NODE, KICK_FC))
 
             # a doubled kick one slot later lands within a hundredth of a cycle of the single one
             if node == RING[0]:
-                plan.append((node, (index + 0.5) / KICKS_PER_NODE, 2 * KICK_FC))
+                plan.append((node, (index + 0.5 + offset) / KICKS_PER_NODE, 2 * KICK_FC))
     for index in range(SUPPLY_KICKS):
-        plan.append((SUPPLY, (index + 0.25) / SUPPLY_KICKS, KICK_FC))
+        plan.append((SUPPLY, (index + 0.25 + offset) / SUPPLY_KICKS, KICK_FC))
 
     kicks, earliest = [], ISF_START_NS * 1e-9
     origin = earliest
@@ -713,15 +722,15 @@ def window_period(times, values, start, stop):
     return 1.0 / frequency(times, values, (max(inside) + min(inside)) / 2, start, stop)
 
 
-def isf_run(corner, folder, ports, point, by_node):
+def isf_run(corner, folder, ports, point, by_node, offset=0.0, name="isf"):
     """One transient of a kicked DCO beside an equal one left alone; returns the waveforms and the kicks."""
-    kicks, stop = kick_plan(point["period"])
+    kicks, stop = kick_plan(point["period"], offset)
     devices = [device for node in RING for device in by_node[node]]
     vectors = ([f"v(xdco.{RING[0]})", f"v(xdco_ref.{SUPPLY})"] + [f"v(xdco_ref.{node})" for node in RING]
                + [current_vector(device) for device in devices])
     control = (f"save {' '.join(vectors)}\n"
                f"tran 1p {stop * 1e9:.3f}n 0 {ISF_STEP_PS}p\n"
-               f"wrdata isf.dat {' '.join(vectors)}")
+               f"wrdata {name}.dat {' '.join(vectors)}")
     # bypass stays high, so the header gate settles in nanoseconds; at the kick's frequencies the gate
     # is held by the filter capacitor either way
     setting = [(point["band"], point["code"])]
@@ -730,8 +739,8 @@ def isf_run(corner, folder, ports, point, by_node):
     text = dco_deck(corner, "dco impulse sensitivity", copies,
                     ".option method=trap\n* charge kicks into the ring nodes and the ring supply\n"
                     + kick_sources(kicks), control)
-    ngspice(folder, "isf", text)
-    return read_columns(Path(folder) / "isf.dat"), kicks, stop
+    ngspice(folder, name, text)
+    return read_columns(Path(folder) / f"{name}.dat"), kicks, stop
 
 
 def ring_noise_deck(corner, folder, by_node, supply_node, biases):
@@ -878,8 +887,10 @@ def receiver_jitter(corner, folder):
     sine = "vref{index} src{index} 0 sin(0 %g %g)" % (RECEIVER_AMPLITUDE, RECEIVER_HZ)
     quiet = "vref{index} src{index} 0 dc 0 ac 1"
     instances = [receiver_instance(1, quiet, "y"), receiver_instance(2, quiet, "z")]
-    control = (f"dc vheld2 0 {corner.vdd} 1m\nwrdata trip_z.dat v(fref2)\n"
-               f"dc vheld1 0 {corner.vdd} 1m\nwrdata trip_y.dat v(xrx1.z)")
+    # every point of these sweeps needs gmin stepping at ff_cold, so they cover the middle of the rail alone
+    low, high = (share * corner.vdd for share in TRIP_RANGE)
+    control = (f"dc vheld2 {low:.4f} {high:.4f} {TRIP_STEP_MV}m\nwrdata trip_z.dat v(fref2)\n"
+               f"dc vheld1 {low:.4f} {high:.4f} {TRIP_STEP_MV}m\nwrdata trip_y.dat v(xrx1.z)")
     ngspice(folder, "receiver_trip", receiver_deck(corner, "refrx trip levels", instances, control,
                                                    f".option sparse\n.param held1=0 held2=0"))
     middle = corner.vdd / 2
@@ -960,54 +971,65 @@ def noise_parameters(corner, folder, point=None):
     note(f"period before the kicks {point['period'] * 1e12:.2f} ps, the fine search expected "
          f"{1e12 / (point['freqs'][1] + point['kdco'] * (point['code'] - FINE_MID)):.2f} ps")
 
-    # impulse sensitivity
-    columns, kicks, stop = isf_run(corner, folder, ports, point, by_node)
-    times = column(columns, "time")
-    node_waves = {node: column(columns, f"v(xdco_ref.{node})") for node in RING}
-    supply_wave = column(columns, f"v(xdco_ref.{SUPPLY})")
-    middle = len(kicks) // 2
-    window = (kicks[middle][0] - KICK_FIT_NS * 1e-9, kicks[middle][0])
-    inside = [value for time, value in zip(times, node_waves[RING[0]]) if window[0] <= time <= window[1]]
-    level = (max(inside) + min(inside)) / 2
-    reference = crossings(times, node_waves[RING[0]], level)
-    kicked = crossings(times, column(columns, f"v(xdco.{RING[0]})"), level)
-    settle = {node: value * 1e-9 for node, value in KICK_SETTLE_NS.items()}
-    start = kicks[0][0] - KICK_FIT_NS * 1e-9
-    steps = kick_steps([edge for edge in reference if edge > start - 2e-9],
-                       [edge for edge in kicked if edge > start - 2e-9], kicks, settle, start, stop)
-    samples = sensitivities(steps, kicks)
-    worst_residual = max(step[3] for step in steps)
-    largest = max(abs(step[0]) for step in steps)
-    note(f"largest shift {largest * 1e15:.1f} fs, worst residual settling {worst_residual * 1e15:.2f} fs")
-    if worst_residual > 0.05 * largest:
-        raise BenchError("kicks have not settled before the next one")
+    # impulse sensitivity; at ss_hot one kick once left the ring running 40 ppm off until the next kick, so a
+    # run that fails its checks is repeated once with every kick half a slot later
+    for attempt, offset in enumerate(KICK_OFFSETS):
+        try:
+            columns, kicks, stop = isf_run(corner, folder, ports, point, by_node, offset, f"isf{attempt or ''}")
+            times = column(columns, "time")
+            node_waves = {node: column(columns, f"v(xdco_ref.{node})") for node in RING}
+            supply_wave = column(columns, f"v(xdco_ref.{SUPPLY})")
+            middle = len(kicks) // 2
+            window = (kicks[middle][0] - KICK_FIT_NS * 1e-9, kicks[middle][0])
+            inside = [value for time, value in zip(times, node_waves[RING[0]])
+                      if window[0] <= time <= window[1]]
+            level = (max(inside) + min(inside)) / 2
+            reference = crossings(times, node_waves[RING[0]], level)
+            kicked = crossings(times, column(columns, f"v(xdco.{RING[0]})"), level)
+            settle = {node: value * 1e-9 for node, value in KICK_SETTLE_NS.items()}
+            start = kicks[0][0] - KICK_FIT_NS * 1e-9
+            steps = kick_steps([edge for edge in reference if edge > start - 2e-9],
+                               [edge for edge in kicked if edge > start - 2e-9], kicks, settle, start, stop)
+            samples = sensitivities(steps, kicks)
+            worst_residual = max(step[3] for step in steps)
+            largest = max(abs(step[0]) for step in steps)
+            note(f"largest shift {largest * 1e15:.1f} fs, worst residual settling {worst_residual * 1e15:.2f} fs")
+            if worst_residual > 0.05 * largest:
+                raise BenchError("kicks have not settled before the next one")
 
-    # noise bias points and charge swing from one cycle of the reference copy, mid-run
-    cycle = [edge for edge in reference if window[0] <= edge <= window[1]][-2:]
-    if len(cycle) < 2:
-        raise BenchError("no whole reference cycle before the middle kick")
-    cycle_start, cycle_stop = cycle
-    period = cycle_stop - cycle_start
-    q_max = {}
-    for node in RING:
-        pmos, nmos = sorted(by_node[node], key=lambda device: "nfet" in device[5])
-        source = column(columns, current_vector(pmos))
-        sink = column(columns, current_vector(nmos))
-        swing, residue = charge_swing(times, [p - n for p, n in zip(source, sink)], cycle_start, cycle_stop)
-        if abs(residue) > 0.05 * swing:
-            raise BenchError(f"node {node}: charge over a cycle does not close ({residue / swing:.2f} of the swing)")
-        q_max[node] = swing
+            # noise bias points and charge swing from one cycle of the reference copy, mid-run
+            cycle = [edge for edge in reference if window[0] <= edge <= window[1]][-2:]
+            if len(cycle) < 2:
+                raise BenchError("no whole reference cycle before the middle kick")
+            cycle_start, cycle_stop = cycle
+            period = cycle_stop - cycle_start
+            q_max = {}
+            for node in RING:
+                pmos, nmos = sorted(by_node[node], key=lambda device: "nfet" in device[5])
+                source = column(columns, current_vector(pmos))
+                sink = column(columns, current_vector(nmos))
+                swing, residue = charge_swing(times, [p - n for p, n in zip(source, sink)], cycle_start, cycle_stop)
+                if abs(residue) > 0.05 * swing:
+                    raise BenchError(f"node {node}: charge over a cycle does not close "
+                                     f"({residue / swing:.2f} of the swing)")
+                q_max[node] = swing
 
-    # linearity
-    single = [sample for sample in samples if sample[3] == KICK_FC * 1e-15]
-    doubled = [sample for sample in samples if sample[3] != KICK_FC * 1e-15]
-    measured = {node: ([s[1] for s in single if s[0] == node], [s[2] for s in single if s[0] == node])
-                for node in RING + (SUPPLY,)}
-    ratios = linearity_ratios(measured, doubled)
-    note("doubled kicks shift " + " ".join(f"{r:.3f}" for r in ratios) + f" times the single kick, judged at "
-         f"{len(ratios)} of {len(doubled)} phases where the sensitivity is large and flat")
-    if not all(LINEARITY_RANGE[0] <= ratio <= LINEARITY_RANGE[1] for ratio in ratios):
-        raise BenchError("doubled kicks do not double the shift")
+            # linearity
+            single = [sample for sample in samples if sample[3] == KICK_FC * 1e-15]
+            doubled = [sample for sample in samples if sample[3] != KICK_FC * 1e-15]
+            measured = {node: ([s[1] for s in single if s[0] == node], [s[2] for s in single if s[0] == node])
+                        for node in RING + (SUPPLY,)}
+            ratios = linearity_ratios(measured, doubled)
+            note("doubled kicks shift " + " ".join(f"{r:.3f}" for r in ratios) + f" times the single kick, judged at "
+                 f"{len(ratios)} of {len(doubled)} phases where the sensitivity is large and flat")
+            if not all(LINEARITY_RANGE[0] <= ratio <= LINEARITY_RANGE[1] for ratio in ratios):
+                raise BenchError("doubled kicks do not double the shift")
+            break
+        except BenchError as error:
+            if attempt + 1 == len(KICK_OFFSETS):
+                raise
+            note(f"impulse sensitivity run {attempt + 1}: {error}; repeated with the kicks moved by "
+                 f"{KICK_OFFSETS[attempt + 1]:g} of a slot")
 
     stats = {}
     for node in RING:

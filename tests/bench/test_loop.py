@@ -201,6 +201,11 @@ class ColdStart(unittest.TestCase):
             loop.cold_start_record((CASES / "start_garbled.txt").read_text())
         with self.assertRaises(BenchError):
             loop.cold_start_record("no lock after 0.000 us\n")
+        record = (CASES / "start_locked.txt").read_text()
+        with self.assertRaises(BenchError):
+            loop.cold_start_record(record.replace("locked after 0.040 us", "locked after soon us"))
+        with self.assertRaises(BenchError):
+            loop.cold_start_record(record.replace("locked after 0.040 us", ""))
 
 
 class DacSettle(unittest.TestCase):

@@ -183,6 +183,14 @@ class Sensitivity(unittest.TestCase):
                 self.assertAlmostEqual(cycles, round(cycles), delta=1e-6)
                 self.assertLess(cycles, 15)
 
+    def test_kick_plan_offset(self):
+        # half a slot later, the kicks of a node fall on whole sevenths of the cycle
+        kicks, _ = noise.kick_plan(self.period, 0.5)
+        for time, node, _ in kicks:
+            if node == "n2":
+                slots = (time - noise.ISF_START_NS * 1e-9) / self.period % 1.0 * 7
+                self.assertAlmostEqual(abs(slots - round(slots)), 0.0, delta=1e-6)
+
     def test_kick_plan_with_period_error(self):
         # a node's kicks still cover the cycle when the period drifts 0.1 % during the run
         kicks, _ = noise.kick_plan(self.period)
@@ -256,8 +264,9 @@ class Sensitivity(unittest.TestCase):
         self.assertEqual(noise.target_code([96, 128, 160], [0.99e9, 1.01e9, 1.03e9]), 112)
         # a dac that falls at its carry still gives a code, in the first segment that spans the target
         self.assertEqual(noise.target_code([96, 128, 160], [1.02e9, 0.98e9, 1.02e9]), 112)
-        self.assertEqual(noise.target_code([96, 128, 160], [1.02e9, 1.03e9, 1.04e9]), 96)
-        self.assertEqual(noise.target_code([96, 128, 160], [0.96e9, 0.97e9, 0.98e9]), 160)
+        self.assertEqual(noise.target_code([96, 128, 160], [1.02e9, 1.03e9, 1.04e9]), 32)
+        self.assertEqual(noise.target_code([96, 128, 160], [0.96e9, 0.97e9, 0.98e9]), 224)
+        self.assertEqual(noise.target_code([96, 128, 160], [1.05e9, 1.03e9, 1.02e9]), 160)
 
     def test_rms_and_dc(self):
         phases = sorted((index * 0.618034) % 1.0 for index in range(15))
