@@ -26,7 +26,7 @@ CKV_LOAD_FF = 40
 
 # dco decks
 START_NS = 80.0
-# the header gate settles through the closed bypass with a time constant of about 40 ns after the ring starts
+# the header gate settles through the closed bypass with a time constant of 40 to 50 ns after the ring starts
 BYPASS_OPEN_NS = 120.0
 CODE_SETTLE_NS = 12.0
 SETTLE_PERIODS = 2.0

@@ -37,6 +37,9 @@ KICK_SETTLE_NS = {"n1": 6.0, "n2": 6.0, "n3": 6.0, "vr": 12.0}
 KICK_FIT_NS = 5.0
 KICK_OFFSETS = (0.0, 0.5)
 ISF_START_NS = 60.0
+# a dco with a header filter settles its gate through the closed bypass with a time constant of 40 to 50 ns,
+# and kicks planned on a ring still drifting land away from their doubles
+BYPASS_ISF_START_NS = 150.0
 PERIOD_WINDOW_NS = 10.0
 ISF_STEP_PS = 8.0
 LINEARITY_RANGE = (1.8, 2.2)
@@ -647,9 +650,9 @@ def operating_point(corner, folder, ports):
     return {"band": band, "code": code, "kdco": kdco, "codes": codes, "freqs": fine_freqs, "supplies": supplies}
 
 
-def kick_plan(period, offset=0.0):
-    """(time (s), node, charge (C)) of each kick, each at its own share of a cycle after the last settled;
-    offset moves every phase by that share of a kick's slot."""
+def kick_plan(period, offset=0.0, start_ns=ISF_START_NS):
+    """(time (s), node, charge (C)) of each kick from start_ns, each at its own share of a cycle after the last
+    settled; offset moves every phase by that share of a kick's slot."""
 
     # one node at a time, so that a small error in the period shifts its phases alike and they
     # still cover the cycle
@@ -664,7 +667,7 @@ def kick_plan(period, offset=0.0):
     for index in range(SUPPLY_KICKS):
         plan.append((SUPPLY, (index + 0.25 + offset) / SUPPLY_KICKS, KICK_FC))
 
-    kicks, earliest = [], ISF_START_NS * 1e-9
+    kicks, earliest = [], start_ns * 1e-9
     origin = earliest
     for node, phase, charge in plan:
         cycles = math.ceil((earliest - origin) / period - phase)
@@ -696,6 +699,10 @@ def current_vector(device, instance="xdco_ref"):
     return f"@m.{instance}.{name}.m{model.lower()}[id]"
 
 
+def isf_start(ports):
+    return BYPASS_ISF_START_NS if "bypass" in ports else ISF_START_NS
+
+
 def free_period(corner, folder, ports, point):
     """Period (s) of the DCO as the impulse sensitivity run sets it up, over the cycles before the first kick.
 
@@ -704,14 +711,14 @@ def free_period(corner, folder, ports, point):
     """
     setting = [(point["band"], point["code"])]
     control = (f"save v(xdco.{RING[0]})\n"
-               f"tran 1p {ISF_START_NS:.3f}n 0 {ISF_STEP_PS}p\n"
+               f"tran 1p {isf_start(ports):.3f}n 0 {ISF_STEP_PS}p\n"
                f"wrdata free_period.dat v(xdco.{RING[0]})")
     copy = dco_copy(corner, ports, "", setting, [0.0], 1, True)
     text = dco_deck(corner, "dco period before the kicks", [copy], ".option method=trap", control)
     ngspice(folder, "free_period", text)
     columns = read_columns(Path(folder) / "free_period.dat")
     return window_period(column(columns, "time"), column(columns, f"v(xdco.{RING[0]})"),
-                         (ISF_START_NS - PERIOD_WINDOW_NS) * 1e-9, ISF_START_NS * 1e-9)
+                         (isf_start(ports) - PERIOD_WINDOW_NS) * 1e-9, isf_start(ports) * 1e-9)
 
 
 def window_period(times, values, start, stop):
@@ -724,7 +731,7 @@ def window_period(times, values, start, stop):
 
 def isf_run(corner, folder, ports, point, by_node, offset=0.0, name="isf"):
     """One transient of a kicked DCO beside an equal one left alone; returns the waveforms and the kicks."""
-    kicks, stop = kick_plan(point["period"], offset)
+    kicks, stop = kick_plan(point["period"], offset, isf_start(ports))
     devices = [device for node in RING for device in by_node[node]]
     vectors = ([f"v(xdco.{RING[0]})", f"v(xdco_ref.{SUPPLY})"] + [f"v(xdco_ref.{node})" for node in RING]
                + [current_vector(device) for device in devices])
