@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Phase-detector transfer testbench: receiver, retimer, TDC with parity and counter on transistors."""
 
+import concurrent.futures
 import shutil
 import statistics
 import subprocess
@@ -27,6 +28,10 @@ WIRE = 20e-15
 PILOT_LOAD = 60e-15
 DECOUPLING = 200e-12
 MAX_STEP = 30e-12
+# the sweep runs at a looser truncation tolerance and a longer step than the default and 30 ps, which took
+# twice the time; its figures stay within a tdc step of those (see the failure log)
+TRUNCATION = 25
+SWEEP_STEP = 50e-12
 
 PILOT_SETTINGS = ((0, 255), (0, FINE_MID), (8, FINE_MID), (16, FINE_MID), (24, FINE_MID), (31, FINE_MID),
                   (31, 0))
@@ -36,17 +41,19 @@ PILOT_WINDOW = 8e-9
 
 # each sweep slips fref by 1/SWEEP_SAMPLES of a ckv period a reference cycle, with two cycles more than a
 # whole period for the change of reference frequency at its start and the last ckr fall at its end.
-# The ring's period comes within 0.1% of its final value 50 ns after start-up and 10 ns after a band
-# change at every corner. A drift of 0.01% during a sweep already costs 2% of its coverage, so the settling
-# times keep some margin over that.
+# The ring's period comes within 0.1% of its final value 50 ns after start-up at every corner, so the bias,
+# dco and receiver settle for SETTLE_RUN in a small run of their own, and each sweep starts from that state.
+# The front end then settles for START_SETTLE before the period is measured. A drift of 0.01% during a sweep
+# already costs 2% of its coverage.
 SWEEP_SAMPLES = 16
 EXTRA_CYCLES = 2
-FIRST_SETTLE = 80e-9
-SETTLE = 20e-9
+SETTLE_RUN = 100e-9
+START_SETTLE = 12e-9
 MEASURE_PERIODS = 6
 PARK_RELEASE = 1e-9
 RESET_RELEASE = 4e-9
 MISREAD_UI = 0.5
+RUNS = 1
 
 
 def code_source(name, net, changes, vdd):
@@ -97,15 +104,14 @@ def supplies(vdd):
             f"clogic vdd_logic 0 {DECOUPLING:.3g}"]
 
 
-def start_state(vdd):
-    """Nodesets for ckv low and the tdc chain at its logic levels, and the reference phase at zero."""
+def chain_levels(vdd):
+    """The tdc chain at its logic levels, so that no keeper pair starts balanced."""
     levels = ("0", f"{vdd:.4g}")
-    lines = [f".nodeset v(ckv)=0 v(xtdc.g)={vdd:.4g} v(xtdc.fb)={vdd:.4g} "
-             f"v(xtdc.fr)=0 v(xtdc.fbr0)={vdd:.4g} v(xtdc.fbr1)={vdd:.4g}"]
+    pairs = [f"v(xtdc.g)={vdd:.4g}", f"v(xtdc.fb)={vdd:.4g}", "v(xtdc.fr)=0", f"v(xtdc.fbr0)={vdd:.4g}",
+             f"v(xtdc.fbr1)={vdd:.4g}"]
     for j, node in enumerate(tdc.CHAIN_NODES):
-        lines.append(f".nodeset v(xtdc.a{node})={levels[j % 2]} v(xtdc.b{node})={levels[(j + 1) % 2]}")
-    lines.append(".nodeset " + " ".join(f"v(xtdc.ck{leaf})=0" for leaf in range(10)))
-    return lines + [".ic v(phase)=0 v(ckv)=0 v(fref)=0"]
+        pairs += [f"v(xtdc.a{node})={levels[j % 2]}", f"v(xtdc.b{node})={levels[(j + 1) % 2]}"]
+    return pairs
 
 
 def pilot_deck(corner, schedule, stop, data, includes=()):
@@ -124,54 +130,154 @@ def pilot_deck(corner, schedule, stop, data, includes=()):
     return "\n".join(lines)
 
 
-def sweep_deck(corner, schedule, segments, stop, probes, data, first_rate):
-    """Every front-end block on ckv from the dco, with fref from a sine whose frequency is set at run time.
+def static_codes(corner, band, fine, park="code_low"):
+    """Dco port nets for one setting: every static code on one kit buffer for each level."""
+    nets = {"vss": "0", "ckv": "ckv", "ibias": "ibias", "vdd": "vdd"}
+    for port in dco_ports(corner):
+        if port.startswith("band"):
+            nets[port] = ("code_low", "code_high")[band >> int(port[4:]) & 1]
+        elif port.startswith("fine"):
+            nets[port] = ("code_low", "code_high")[fine >> int(port[4:]) & 1]
+        elif port == "bypass":
+            nets[port] = "code_high"
+        elif port == "park":
+            nets[port] = park
+    return nets
 
-    The sine's phase is the voltage of an integrator, so the reference frequency can be changed at a stop
-    without a phase step. Each segment measures the ckv period once its band has settled, then sets the
-    reference period to FCW plus a fraction of a ckv period, so that fref slides across one whole period.
+
+def front_shared(corner, band, fine, rate, park="code_low"):
+    """Supplies, static codes, bias, dco and receiver with the reference, shared by the settling and sweep decks.
+
+    The reference's phase is the voltage of an integrator in cycles, so that its frequency can be changed at a
+    stop without a phase step, and so that a sweep can carry on the settling run's phase.
+    """
+    vdd = corner.vdd
+    nets = static_codes(corner, band, fine, park)
+    lines = supplies(vdd)
+    lines += code_source("code_high", "code_high", [(0.0, 1)], vdd)
+    lines += code_source("code_low", "code_low", [(0.0, 0)], vdd)
+    lines += ["* reference: phase integrator in cycles, rate in MHz",
+              f"vrate rate 0 {rate:.6f}", "bphase 0 phase i = v(rate)*1e-3", "cphase phase 0 1e-9",
+              "rphase phase 0 1e12",
+              f"bref ref_src 0 v = {REF_AMPLITUDE}*sin(2*3.141592653589793*v(phase))", "rref ref_src ref_in 50"]
+    netlist = corner.netlist
+    lines += [loop_deck.instance_line(netlist, "bias", {"en": "code_high"}),
+              f"xdco {' '.join(nets.get(port, port) for port in dco_ports(corner))} dco",
+              loop_deck.instance_line(netlist, "refrx", {"low": "code_low"}),
+              "xoutbuf_in ckv 0 0 vdd vdd outbuf_y sky130_fd_sc_hd__inv_2",
+              f"cw_ckv ckv 0 {WIRE:.3g}", f"cw_fref fref 0 {WIRE:.3g}"]
+    return lines
+
+
+def settle_deck(corner, band, fine, rate, raw):
+    """Bias, dco and receiver alone for SETTLE_RUN, parked through the operating point; the state at its end
+    starts a sweep. The tdc's and retimer's inputs stand in as kit inverters on ckv and fref."""
+    lines = ["* pd settling: bias, dco and receiver", corner.includes(kit_cells=True), ".option method=trap klu"]
+    lines += front_shared(corner, band, fine, rate, park="park")
+    lines += code_source("park", "park", [(0.0, 1), (PARK_RELEASE, 0)], corner.vdd)
+    lines += ["xckv_load ckv 0 0 vdd vdd ckv_load_y sky130_fd_sc_hd__inv_2", f"cckv_load ckv 0 {PILOT_LOAD:.3g}",
+              "xfref_load fref 0 0 vdd vdd fref_load_y sky130_fd_sc_hd__inv_2",
+              ".ic v(phase)=0",
+              ".control", "set num_threads=1", "set filetype=ascii",
+              f"tran 1p {SETTLE_RUN:.6e} {SETTLE_RUN - 0.1e-9:.6e} {MAX_STEP:.4g}", f"write {raw}", "quit",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_raw_end(path):
+    """Node voltages and branch currents at the last point of an ascii raw file."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path.name} is not an ascii raw file") from None
+    fields = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(fields) < count or len(fields) % count:
+        raise BenchError(f"{path.name} holds a partial point")
+    try:
+        last = [float(field) for field in fields[-count:]]
+    except ValueError:
+        raise BenchError(f"garbled value in {path.name}") from None
+    return dict(zip(names, last))
+
+
+# nets whose settled state a sweep takes over; the code nets are set by their buffers
+CARRIED = ("vdd", "vdd_logic", "vip_r", "vlogic_r", "ckv", "ibias", "fref", "ref_in")
+CARRIED_BLOCKS = ("xdco.", "xbias.", "xrefrx.")
+
+
+def initial_state(state, vdd):
+    """.ic values of the sweep from the settled state: every carried net, the phase's fraction, and the
+    supply inductors' currents; the front end starts at its logic levels."""
+    values = {}
+    for name, value in state.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node in CARRIED or node.startswith(CARRIED_BLOCKS):
+            values[node] = value
+    missing = [net for net in CARRIED if net not in values]
+    if missing or not any(node.startswith("xdco.") for node in values):
+        raise BenchError(f"the settled state lacks {', '.join(missing) or 'the dco'}")
+    phase = next((state[name] for name in ("phase", "v(phase)") if name in state), None)
+    currents = {}
+    for name, value in state.items():
+        lower = name.lower()
+        if lower.startswith("i(") and lower.endswith(")"):
+            currents[lower[2:-1]] = value
+        elif lower.endswith("#branch"):
+            currents[lower[:-7]] = value
+    if phase is None or "lip" not in currents or "llogic" not in currents:
+        raise BenchError("the settled state lacks the reference phase or a supply current")
+    values["phase"] = phase % 1.0
+    values["code_high"], values["code_low"] = vdd, 0.0
+    pairs = [f"v({node})={value:.9g}" for node, value in sorted(values.items())]
+    lines = [".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    levels = chain_levels(vdd)
+    lines += [".ic " + " ".join(levels[k:k + 8]) for k in range(0, len(levels), 8)]
+    return lines, currents
+
+
+def sweep_deck(corner, segment, state, probes, data):
+    """Every front-end block on ckv from the dco, started with uic from the settled bias, dco and receiver.
+
+    The run measures the ckv period once the front end has settled, then sets the reference period to FCW
+    plus a fraction of a ckv period, so that fref slides across one whole period.
     """
     vdd = corner.vdd
     half = vdd / 2
     lines = ["* pd sweep: receiver, retimer, tdc and counter on the dco", corner.includes(kit_cells=True),
-             ".option method=trap klu"]
-    lines += supplies(vdd) + dco_codes(corner, schedule)
-    for net, level in (("bias_en", 1), ("refrx_low", 0), ("tdc_en", 1), ("wide", 1)):
-        lines += code_source(net, net, [(0.0, level)], vdd)
-    for bit in range(BITS):
-        lines += code_source(f"open_at{bit}", f"open_at{bit}", [(0.0, 0)], vdd)
+             f".option method=trap klu trtol={TRUNCATION}"]
+    lines += front_shared(corner, segment["band"], segment["fine"], segment["first_rate"])
+    ic_lines, currents = initial_state(state, vdd)
+    lines = [f"{line} ic={currents['lip']:.9g}" if line.startswith("lip ") else
+             f"{line} ic={currents['llogic']:.9g}" if line.startswith("llogic ") else line for line in lines]
     lines += code_source("rstb", "rstb", [(0.0, 0), (RESET_RELEASE, 1)], vdd)
 
-    lines += ["* reference: phase integrator in cycles, rate in MHz",
-              f"vrate rate 0 {first_rate:.6f}", "bphase 0 phase i = v(rate)*1e-3", "cphase phase 0 1e-9", "rphase phase 0 1e12",
-              f"bref ref_src 0 v = {REF_AMPLITUDE}*sin(2*3.141592653589793*v(phase))", "rref ref_src ref_in 50"]
-
     netlist = corner.netlist
-    lines += [loop_deck.instance_line(netlist, "bias", {"en": "bias_en"}),
-              loop_deck.instance_line(netlist, "dco"),
-              loop_deck.instance_line(netlist, "refrx", {"low": "refrx_low"}),
-              loop_deck.instance_line(netlist, "retimer"),
-              loop_deck.instance_line(netlist, "tdc", {"en": "tdc_en"}),
-              loop_deck.instance_line(netlist, "vcount")]
-
-    # the output buffer is not in this netlist, so a kit inverter of about its input stands in on ckv
-    lines += ["xoutbuf_in ckv 0 0 vdd vdd outbuf_y sky130_fd_sc_hd__inv_2",
-              f"cw_ckv ckv 0 {WIRE:.3g}", f"cw_fref fref 0 {WIRE:.3g}", f"cw_ckr ckr 0 {WIRE:.3g}"]
+    lines += [loop_deck.instance_line(netlist, "retimer", {"park": "code_low"}),
+              loop_deck.instance_line(netlist, "tdc", {"en": "code_high"}),
+              loop_deck.instance_line(netlist, "vcount", {"wide": "code_high",
+                                                          **{f"open_at{bit}": "code_low" for bit in range(BITS)}}),
+              f"cw_ckr ckr 0 {WIRE:.3g}"]
+    # each output into one kit input, the logic's register
     for net in [f"q{k}" for k in range(TAPS)] + ["parity", "ckr"] + [f"cnt{bit}" for bit in range(BITS)]:
-        lines.append(f"x{net}_load {net} 0 0 vdd_logic vdd_logic {net}_y sky130_fd_sc_hd__buf_1")
-    lines += start_state(vdd)
+        lines.append(f"x{net}_load {net} 0 0 vdd_logic vdd_logic {net}_y sky130_fd_sc_hd__inv_1")
+    lines += ic_lines
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"save {' '.join(probes)}"]
-    for index, segment in enumerate(segments):
-        control.append(f"stop when time > {segment['measure_to']:.6e}")
-        control.append(f"tran 1p {stop:.6e} 0 {MAX_STEP:.4g}" if index == 0 else "resume")
-        control += [f"meas tran per{index} trig v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise=1 "
-                    f"targ v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise={MEASURE_PERIODS + 1}",
-                    f"let rate = 1e-6 / (per{index} / {MEASURE_PERIODS} * ({segment['fcw']} + 1 / {SWEEP_SAMPLES}))",
-                    f"echo segment {index} period $&per{index} rate $&rate", "alter vrate = $&rate", "delete all"]
-    control += ["resume", f"wrdata {data} {' '.join(probes)}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines + control)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
+              f"stop when time > {segment['measure_to']:.6e}",
+              f"tran 1p {segment['end']:.6e} 0 {SWEEP_STEP:.4g} uic",
+              f"meas tran per0 trig v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise=1 "
+              f"targ v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise={MEASURE_PERIODS + 1}",
+              f"let rate = 1e-6 / (per0 / {MEASURE_PERIODS} * ({segment['fcw']} + 1 / {SWEEP_SAMPLES}))",
+              "echo segment 0 period $&per0 rate $&rate", "alter vrate = $&rate", "delete all",
+              "resume", f"wrdata {data} {' '.join(probes)}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 # waveform helpers
@@ -379,19 +485,18 @@ def choose(pilot_result, target):
 
 
 def plan(pilot_result):
-    """Code schedule and segment times; the sweeps' lengths allow 3% on the pilot's period."""
-    segments, schedule = [], []
-    at = 0.0
-    for index, (target, fcw) in enumerate(TARGETS):
+    """One sweep for each target, each on its own time axis; the sweep's length allows 3% on the pilot's period."""
+    segments = []
+    for target, fcw in TARGETS:
         band, fine, period = choose(pilot_result, target)
-        schedule.append((at, band, fine))
-        measure_from = at + (FIRST_SETTLE if index == 0 else SETTLE)
+        measure_from = START_SETTLE
         measure_to = measure_from + (MEASURE_PERIODS + 1.5) * period * 1.3
         end = measure_to + (SWEEP_SAMPLES + EXTRA_CYCLES) * (fcw + 1 / SWEEP_SAMPLES) * period * 1.03
-        segments.append({"target": target, "fcw": fcw, "band": band, "fine": fine, "period": period, "start": at,
+        # the reference runs from the start at the pilot's estimate
+        segments.append({"target": target, "fcw": fcw, "band": band, "fine": fine, "period": period,
+                         "first_rate": 1e-6 / (period * (fcw + 1 / SWEEP_SAMPLES)),
                          "measure_from": measure_from, "measure_to": measure_to, "end": end})
-        at = end
-    return schedule, segments, at
+    return segments
 
 
 def probes():
@@ -401,18 +506,19 @@ def probes():
                "v(xtdc.xfpar.outp)", "v(xtdc.xfpar.outn)", "v(xretimer.clk)", "v(xretimer.frefb)"])
 
 
-def sweep(corner, folder, pilot_result):
-    schedule, segments, stop = plan(pilot_result)
-    data = Path(folder) / "pd_sweep.txt"
+def sweep(corner, folder, segment):
+    """The settling run and the sweep of one target; the segment gains its reference period."""
+    tag = f"{segment['target'] / 1e9:.1f}ghz"
+    raw = Path(folder) / f"pd_settle_{tag}.raw"
+    raw.unlink(missing_ok=True)
+    common.ngspice(folder, f"pd_settle_{tag}",
+                   settle_deck(corner, segment["band"], segment["fine"], segment["first_rate"], raw.name))
+    state = read_raw_end(raw)
+    data = Path(folder) / f"pd_sweep_{tag}.txt"
     data.unlink(missing_ok=True)
-    # the reference runs from the start at the pilot's estimate, as a receiver without a signal sits at mid-rail
-    first = segments[0]
-    first_rate = 1e-6 / (first["period"] * (first["fcw"] + 1 / SWEEP_SAMPLES))
-    text = sweep_deck(corner, schedule, segments, stop, probes(), data.name, first_rate)
-    log = common.ngspice(folder, "pd_sweep", text)
-    for segment, rate in zip(segments, segment_rates(log, segments)):
-        segment["ref_period"] = 1 / rate
-    return read_table(data), segments
+    log = common.ngspice(folder, f"pd_sweep_{tag}", sweep_deck(corner, segment, state, probes(), data.name))
+    segment["ref_period"] = 1 / segment_rates(log, [segment])[0]
+    return read_table(data)
 
 
 def segment_rates(log, segments):
@@ -624,16 +730,18 @@ def body(corner):
     pilot_result = pilot(corner, folder)
     note("pilot periods: " + ", ".join(f"band {band} fine {fine} {period * 1e12:.1f} ps"
                                        for (band, fine), period in pilot_result.items()))
-    table, segments = sweep(corner, folder, pilot_result)
-    waves = waveforms(table, corner.vdd)
+    segments = plan(pilot_result)
+    # the targets run side by side, RUNS at a time, each with its own settling run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS) as pool:
+        tables = list(pool.map(lambda segment: sweep(corner, folder, segment), segments))
     have_replay = (ROOT / "benches" / "pd_replay.sv").exists()
 
     total_misreads, worst, duty, gaps, leads, decisions, margins, coverage = 0, 0.0, [], [], [], [], [], []
     lsb_times, parity_clocks = [], []
-    for segment in segments:
+    for segment, table in zip(segments, tables):
         fcw = segment["fcw"]
         tag = f"{segment['target'] / 1e9:.1f} GHz"
-        samples, truth, timing = analyse(table, corner.vdd, segment, waves)
+        samples, truth, timing = analyse(table, corner.vdd, segment, waveforms(table, corner.vdd))
         sample_file = Path(folder) / f"pd_samples_{segment['target'] / 1e9:.1f}ghz.txt"
         write_samples(sample_file, samples)
 

@@ -242,6 +242,63 @@ class Samples(unittest.TestCase):
             pd.logic_misreads([None] * 26, truth, FCW)
 
 
+class SettledState(unittest.TestCase):
+    def test_last_point(self):
+        state = pd.read_raw_end(CASES / "settled_raw.txt")
+        self.assertEqual(state["v(ckv)"], 0.2)
+        self.assertEqual(state["v(phase)"], 17.25)
+        self.assertEqual(state["llogic#branch"], 5.0e-08)
+        self.assertEqual(state["time"], 1.0e-07)
+
+    def test_partial_garbled_or_missing_raw_fails(self):
+        for name in ("settled_partial_raw.txt", "settled_garbled_raw.txt", "no_such.raw", "table_good.txt"):
+            with self.assertRaises(BenchError, msg=name):
+                pd.read_raw_end(CASES / name)
+
+    @staticmethod
+    def state():
+        state = {f"v({net})": 1.0 + k / 100 for k, net in enumerate(pd.CARRIED)}
+        state.update({"v(xdco.n1)": 1.5, "v(xtdc.a0)": 0.3, "v(m.xdco.xm1.msky130_fd_pr__nfet_01v8#body)": 0.1,
+                      "v(phase)": 17.25, "i(lip)": 1.3e-3, "llogic#branch": 5e-8, "i(bref)": 1e-6})
+        return state
+
+    def test_initial_conditions(self):
+        lines, currents = pd.initial_state(self.state(), 1.8)
+        text = " ".join(lines)
+        self.assertIn("v(xdco.n1)=1.5 ", text)
+        self.assertIn("v(phase)=0.25 ", text)
+        self.assertIn("v(code_high)=1.8 ", text)
+        self.assertIn("v(ckv)=1.04 ", text)
+        self.assertNotIn("v(xtdc.a0)=0.3", text)
+        self.assertNotIn("#body", text)
+        # the chain starts at alternating levels
+        self.assertIn("v(xtdc.a0)=0 v(xtdc.b0)=1.8", text)
+        self.assertEqual(currents["lip"], 1.3e-3)
+        self.assertEqual(currents["llogic"], 5e-8)
+
+    def test_incomplete_state_fails(self):
+        for name in ("v(vdd)", "v(xdco.n1)", "v(phase)", "i(lip)", "llogic#branch"):
+            state = self.state()
+            del state[name]
+            with self.assertRaises(BenchError, msg=name):
+                pd.initial_state(state, 1.8)
+
+
+class StaticCodes(unittest.TestCase):
+    class Corner:
+        netlist = CASES / "dco_bypass.spice"
+
+    def test_bits_and_levels(self):
+        nets = pd.static_codes(self.Corner(), 5, 130)
+        self.assertEqual([nets[f"band{bit}"] for bit in range(5)],
+                         ["code_high", "code_low", "code_high", "code_low", "code_low"])
+        self.assertEqual([nets[f"fine{bit}"] for bit in range(8)],
+                         ["code_low", "code_high"] + ["code_low"] * 5 + ["code_high"])
+        self.assertEqual(nets["bypass"], "code_high")
+        self.assertEqual(nets["park"], "code_low")
+        self.assertEqual(pd.static_codes(self.Corner(), 5, 130, park="park")["park"], "park")
+
+
 class TdcCodeEdges(unittest.TestCase):
     def test_wrong_tap_leaves_an_empty_bin(self):
         edges = [10.0 * k for k in range(32)]
