@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Phase-detector transfer testbench: receiver, retimer, TDC with parity and counter on transistors."""
+"""Phase-detector transfer testbench: receiver, retimer, TDC with parity and counter on transistors.
+
+The sweep is the deck benches/pd.cir and its settling run benches/pd_settle.cir. This driver writes their
+includes for each target, runs them and reads their tables and echo lines.
+"""
 
 import concurrent.futures
 import shutil
@@ -12,10 +16,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import common
 import loop_deck
-import tdc
 from common import BenchError, figure, note
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 # fastest first, so that the bands are taken in rising order
 TARGETS = ((1.1e9, 11), (1.0e9, 10), (0.7e9, 7))
 TAPS = 32
@@ -24,14 +28,9 @@ BANDS = 32
 FINE_MID = 128
 REF_AMPLITUDE = 0.5
 EDGE = 60e-12
-WIRE = 20e-15
 PILOT_LOAD = 60e-15
 DECOUPLING = 200e-12
 MAX_STEP = 30e-12
-# the sweep runs at a looser truncation tolerance and a longer step than the default and 30 ps, which took
-# twice the time; its figures stay within a tdc step of those (see the failure log)
-TRUNCATION = 25
-SWEEP_STEP = 50e-12
 
 PILOT_SETTINGS = ((0, 255), (0, FINE_MID), (8, FINE_MID), (16, FINE_MID), (24, FINE_MID), (31, FINE_MID),
                   (31, 0))
@@ -43,17 +42,24 @@ PILOT_WINDOW = 8e-9
 # whole period for the change of reference frequency at its start and the last ckr fall at its end.
 # The ring's period comes within 0.1% of its final value 50 ns after start-up at every corner, so the bias,
 # dco and receiver settle for SETTLE_RUN in a small run of their own, and each sweep starts from that state.
-# The front end then settles for START_SETTLE before the period is measured. A drift of 0.01% during a sweep
-# already costs 2% of its coverage.
+# The front end then settles for START_SETTLE, after the counter's reset at 4 ns in the deck, before the period
+# is measured. A drift of 0.01% during a sweep already costs 2% of its coverage, and the sweep's step beats with
+# the ckv period, which moves the mean of a few periods by up to 0.1%. The period over the first half of the
+# sweep therefore sets the rate of its second half, so that the whole sweep slips by its planned share.
 SWEEP_SAMPLES = 16
 EXTRA_CYCLES = 2
 SETTLE_RUN = 100e-9
-START_SETTLE = 12e-9
+START_SETTLE = 6e-9
 MEASURE_PERIODS = 6
 PARK_RELEASE = 1e-9
-RESET_RELEASE = 4e-9
 MISREAD_UI = 0.5
-RUNS = 1
+
+# columns of the sweep's table that the analysis reads
+PROBES = (["v(ckv)", "v(fref)", "v(ckr)", "v(parity)"] + [f"v(cnt{bit})" for bit in range(BITS)]
+          + [f"v(q{k})" for k in range(TAPS)]
+          + ["v(xtdc.ck0)", "v(xtdc.ckpar)", "v(xtdc.a0)", "v(xtdc.b0)", "v(xtdc.pa1)", "v(xtdc.pb1)",
+             "v(xtdc.xfpar.outp)", "v(xtdc.xfpar.outn)", "v(xretimer.clk)", "v(xretimer.frefb)"])
+RUNS = 2
 
 
 def code_source(name, net, changes, vdd):
@@ -104,16 +110,6 @@ def supplies(vdd):
             f"clogic vdd_logic 0 {DECOUPLING:.3g}"]
 
 
-def chain_levels(vdd):
-    """The tdc chain at its logic levels, so that no keeper pair starts balanced."""
-    levels = ("0", f"{vdd:.4g}")
-    pairs = [f"v(xtdc.g)={vdd:.4g}", f"v(xtdc.fb)={vdd:.4g}", "v(xtdc.fr)=0", f"v(xtdc.fbr0)={vdd:.4g}",
-             f"v(xtdc.fbr1)={vdd:.4g}"]
-    for j, node in enumerate(tdc.CHAIN_NODES):
-        pairs += [f"v(xtdc.a{node})={levels[j % 2]}", f"v(xtdc.b{node})={levels[(j + 1) % 2]}"]
-    return pairs
-
-
 def pilot_deck(corner, schedule, stop, data, includes=()):
     vdd = corner.vdd
     lines = ["* pd pilot: dco settings", corner.includes(kit_cells=True), *includes,
@@ -145,45 +141,6 @@ def static_codes(corner, band, fine, park="code_low"):
     return nets
 
 
-def front_shared(corner, band, fine, rate, park="code_low"):
-    """Supplies, static codes, bias, dco and receiver with the reference, shared by the settling and sweep decks.
-
-    The reference's phase is the voltage of an integrator in cycles, so that its frequency can be changed at a
-    stop without a phase step, and so that a sweep can carry on the settling run's phase.
-    """
-    vdd = corner.vdd
-    nets = static_codes(corner, band, fine, park)
-    lines = supplies(vdd)
-    lines += code_source("code_high", "code_high", [(0.0, 1)], vdd)
-    lines += code_source("code_low", "code_low", [(0.0, 0)], vdd)
-    lines += ["* reference: phase integrator in cycles, rate in MHz",
-              f"vrate rate 0 {rate:.6f}", "bphase 0 phase i = v(rate)*1e-3", "cphase phase 0 1e-9",
-              "rphase phase 0 1e12",
-              f"bref ref_src 0 v = {REF_AMPLITUDE}*sin(2*3.141592653589793*v(phase))", "rref ref_src ref_in 50"]
-    netlist = corner.netlist
-    lines += [loop_deck.instance_line(netlist, "bias", {"en": "code_high"}),
-              f"xdco {' '.join(nets.get(port, port) for port in dco_ports(corner))} dco",
-              loop_deck.instance_line(netlist, "refrx", {"low": "code_low"}),
-              "xoutbuf_in ckv 0 0 vdd vdd outbuf_y sky130_fd_sc_hd__inv_2",
-              f"cw_ckv ckv 0 {WIRE:.3g}", f"cw_fref fref 0 {WIRE:.3g}"]
-    return lines
-
-
-def settle_deck(corner, band, fine, rate, raw):
-    """Bias, dco and receiver alone for SETTLE_RUN, parked through the operating point; the state at its end
-    starts a sweep. The tdc's and retimer's inputs stand in as kit inverters on ckv and fref."""
-    lines = ["* pd settling: bias, dco and receiver", corner.includes(kit_cells=True), ".option method=trap klu"]
-    lines += front_shared(corner, band, fine, rate, park="park")
-    lines += code_source("park", "park", [(0.0, 1), (PARK_RELEASE, 0)], corner.vdd)
-    lines += ["xckv_load ckv 0 0 vdd vdd ckv_load_y sky130_fd_sc_hd__inv_2", f"cckv_load ckv 0 {PILOT_LOAD:.3g}",
-              "xfref_load fref 0 0 vdd vdd fref_load_y sky130_fd_sc_hd__inv_2",
-              ".ic v(phase)=0",
-              ".control", "set num_threads=1", "set filetype=ascii",
-              f"tran 1p {SETTLE_RUN:.6e} {SETTLE_RUN - 0.1e-9:.6e} {MAX_STEP:.4g}", f"write {raw}", "quit",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def read_raw_end(path):
     """Node voltages and branch currents at the last point of an ascii raw file."""
     path = Path(path)
@@ -213,8 +170,8 @@ CARRIED_BLOCKS = ("xdco.", "xbias.", "xrefrx.")
 
 
 def initial_state(state, vdd):
-    """.ic values of the sweep from the settled state: every carried net, the phase's fraction, and the
-    supply inductors' currents; the front end starts at its logic levels."""
+    """.ic lines of a sweep from the settled state (every carried net and the phase's fraction), and the supply
+    inductors' currents."""
     values = {}
     for name, value in state.items():
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
@@ -237,47 +194,34 @@ def initial_state(state, vdd):
     values["code_high"], values["code_low"] = vdd, 0.0
     pairs = [f"v({node})={value:.9g}" for node, value in sorted(values.items())]
     lines = [".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
-    levels = chain_levels(vdd)
-    lines += [".ic " + " ".join(levels[k:k + 8]) for k in range(0, len(levels), 8)]
     return lines, currents
 
 
-def sweep_deck(corner, segment, state, probes, data):
-    """Every front-end block on ckv from the dco, started with uic from the settled bias, dco and receiver.
+def corner_include(corner):
+    return "\n".join([f"* corner {corner.name}", corner.includes(kit_cells=True), ""])
 
-    The run measures the ckv period once the front end has settled, then sets the reference period to FCW
-    plus a fraction of a ckv period, so that fref slides across one whole period.
-    """
-    vdd = corner.vdd
-    half = vdd / 2
-    lines = ["* pd sweep: receiver, retimer, tdc and counter on the dco", corner.includes(kit_cells=True),
-             f".option method=trap klu trtol={TRUNCATION}"]
-    lines += front_shared(corner, segment["band"], segment["fine"], segment["first_rate"])
+
+def run_include(corner, segment):
+    """Run-time settings of one sweep: the reference's first rate, the dco's codes and the control times."""
+    nets = static_codes(corner, segment["band"], segment["fine"], park="park")
+    settings = {"settle_stop": SETTLE_RUN, "measure_from": segment["measure_from"],
+                "measure_to": segment["measure_to"], "correct_at": segment["correct_at"],
+                "sweep_stop": segment["end"], "half": corner.vdd / 2, "periods": MEASURE_PERIODS,
+                "rises": MEASURE_PERIODS + 1, "long_periods": segment["long_periods"],
+                "long_rises": segment["long_periods"] + 1, "fcw": segment["fcw"], "samples": SWEEP_SAMPLES}
+    lines = [f"* {segment['target'] / 1e9:.1f} GHz: band {segment['band']} fine {segment['fine']}",
+             f".param first_rate={segment['first_rate']:.6f} ref_amplitude={REF_AMPLITUDE}",
+             f"xdco {' '.join(nets.get(port, port) for port in dco_ports(corner))} dco",
+             ".control"]
+    lines += [f"set {name} = {value:.9g}" for name, value in settings.items()]
+    return "\n".join(lines + [".endc", ""])
+
+
+def state_include(state, vdd):
     ic_lines, currents = initial_state(state, vdd)
-    lines = [f"{line} ic={currents['lip']:.9g}" if line.startswith("lip ") else
-             f"{line} ic={currents['llogic']:.9g}" if line.startswith("llogic ") else line for line in lines]
-    lines += code_source("rstb", "rstb", [(0.0, 0), (RESET_RELEASE, 1)], vdd)
-
-    netlist = corner.netlist
-    lines += [loop_deck.instance_line(netlist, "retimer", {"park": "code_low"}),
-              loop_deck.instance_line(netlist, "tdc", {"en": "code_high"}),
-              loop_deck.instance_line(netlist, "vcount", {"wide": "code_high",
-                                                          **{f"open_at{bit}": "code_low" for bit in range(BITS)}}),
-              f"cw_ckr ckr 0 {WIRE:.3g}"]
-    # each output into one kit input, the logic's register
-    for net in [f"q{k}" for k in range(TAPS)] + ["parity", "ckr"] + [f"cnt{bit}" for bit in range(BITS)]:
-        lines.append(f"x{net}_load {net} 0 0 vdd_logic vdd_logic {net}_y sky130_fd_sc_hd__inv_1")
-    lines += ic_lines
-
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}",
-              f"stop when time > {segment['measure_to']:.6e}",
-              f"tran 1p {segment['end']:.6e} 0 {SWEEP_STEP:.4g} uic",
-              f"meas tran per0 trig v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise=1 "
-              f"targ v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise={MEASURE_PERIODS + 1}",
-              f"let rate = 1e-6 / (per0 / {MEASURE_PERIODS} * ({segment['fcw']} + 1 / {SWEEP_SAMPLES}))",
-              "echo segment 0 period $&per0 rate $&rate", "alter vrate = $&rate", "delete all",
-              "resume", f"wrdata {data} {' '.join(probes)}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(["* settled bias, dco and receiver; the front end starts at its logic levels",
+                      f".param ip_current={currents['lip']:.9g} logic_current={currents['llogic']:.9g}",
+                      *ic_lines, ""])
 
 
 # waveform helpers
@@ -492,33 +436,40 @@ def plan(pilot_result):
         measure_from = START_SETTLE
         measure_to = measure_from + (MEASURE_PERIODS + 1.5) * period * 1.3
         end = measure_to + (SWEEP_SAMPLES + EXTRA_CYCLES) * (fcw + 1 / SWEEP_SAMPLES) * period * 1.03
+        correct_at = (measure_to + end) / 2
         # the reference runs from the start at the pilot's estimate
         segments.append({"target": target, "fcw": fcw, "band": band, "fine": fine, "period": period,
                          "first_rate": 1e-6 / (period * (fcw + 1 / SWEEP_SAMPLES)),
-                         "measure_from": measure_from, "measure_to": measure_to, "end": end})
+                         "measure_from": measure_from, "measure_to": measure_to, "end": end,
+                         "correct_at": correct_at, "long_periods": int((correct_at - measure_to) / period / 1.1)})
     return segments
 
 
-def probes():
-    return (["v(ckv)", "v(fref)", "v(ckr)", "v(parity)"] + [f"v(cnt{bit})" for bit in range(BITS)]
-            + [f"v(q{k})" for k in range(TAPS)]
-            + ["v(xtdc.ck0)", "v(xtdc.ckpar)", "v(xtdc.a0)", "v(xtdc.b0)", "v(xtdc.pa1)", "v(xtdc.pb1)",
-               "v(xtdc.xfpar.outp)", "v(xtdc.xfpar.outn)", "v(xretimer.clk)", "v(xretimer.frefb)"])
-
-
 def sweep(corner, folder, segment):
-    """The settling run and the sweep of one target; the segment gains its reference period."""
-    tag = f"{segment['target'] / 1e9:.1f}ghz"
-    raw = Path(folder) / f"pd_settle_{tag}.raw"
-    raw.unlink(missing_ok=True)
-    common.ngspice(folder, f"pd_settle_{tag}",
-                   settle_deck(corner, segment["band"], segment["fine"], segment["first_rate"], raw.name))
-    state = read_raw_end(raw)
-    data = Path(folder) / f"pd_sweep_{tag}.txt"
-    data.unlink(missing_ok=True)
-    log = common.ngspice(folder, f"pd_sweep_{tag}", sweep_deck(corner, segment, state, probes(), data.name))
-    segment["ref_period"] = 1 / segment_rates(log, [segment])[0]
-    return read_table(data)
+    """The settling run and the sweep of one target, each a deck of benches/ run in a folder of its own with the
+    includes written for it; the segment gains its reference period."""
+    work = Path(folder) / f"pd_{segment['target'] / 1e9:.1f}ghz"
+    work.mkdir(exist_ok=True)
+    for name in ("pd_settled.raw", "pd_sweep.txt", "pd_state.inc"):
+        (work / name).unlink(missing_ok=True)
+    (work / "pd_front.inc").write_text((BENCHES / "pd_front.inc").read_text())
+    (work / "pd_corner.inc").write_text(corner_include(corner))
+    (work / "pd_run.inc").write_text(run_include(corner, segment))
+    start = common.thread_ngspice_seconds()
+    common.ngspice(work, "pd_settle", (BENCHES / "pd_settle.cir").read_text())
+    settled = common.thread_ngspice_seconds()
+    (work / "pd_state.inc").write_text(state_include(read_raw_end(work / "pd_settled.raw"), corner.vdd))
+    log = common.ngspice(work, "pd", (BENCHES / "pd.cir").read_text())
+    rate = segment_rates(log, [segment])[0]
+    segment["ref_period"] = 1 / rate
+    note(f"{segment['target'] / 1e9:.1f} GHz: reference at {rate / 1e6:.4f} and then "
+         f"{corrected_rate(log, segment, rate) / 1e6:.4f} MHz; settling run and sweep took "
+         f"{(settled - start) / 60:.2f} and {(common.thread_ngspice_seconds() - settled) / 60:.2f} CPU minutes")
+    table = read_table(work / "pd_sweep.txt")
+    missing = [name for name in PROBES if name not in table]
+    if missing:
+        raise BenchError(f"pd_sweep.txt lacks {', '.join(missing)}")
+    return table
 
 
 def segment_rates(log, segments):
@@ -552,6 +503,31 @@ def segment_rates(log, segments):
             raise BenchError(f"segment {index} set {rate / 1e6:.4f} MHz for a period that needs {expected / 1e6:.4f} MHz")
         rates.append(rate)
     return rates
+
+
+def corrected_rate(log, segment, rate):
+    """Reference frequency (Hz) of the sweep's second half, from its echo line, checked against the period over
+    the first half that it carries: the second half slips by twice the planned share less what the first slipped."""
+    lines = [line.split() for line in log.splitlines() if line.startswith("correction")]
+    if len(lines) != 1:
+        raise BenchError(f"the sweep printed {len(lines)} rate corrections")
+    words = lines[0]
+    try:
+        if len(words) != 5 or words[1] != "period" or words[3] != "rate":
+            raise ValueError
+        period, second = float(words[2]) / segment["long_periods"], float(words[4]) * 1e6
+    except ValueError:
+        raise BenchError(f"unreadable correction line: {' '.join(words)}") from None
+    first_period = 1 / (rate * (segment["fcw"] + 1 / SWEEP_SAMPLES))
+    if abs(period / first_period - 1) > 0.01:
+        raise BenchError(f"the ckv period moved from {first_period * 1e12:.1f} to {period * 1e12:.1f} ps "
+                         "during the sweep")
+    slipped = (1 / rate - segment["fcw"] * period) / period
+    slip = 2 / SWEEP_SAMPLES - slipped
+    expected = 1 / (period * (segment["fcw"] + slip))
+    if abs(second / expected - 1) > 1e-4:
+        raise BenchError(f"the correction set {second / 1e6:.4f} MHz where {expected / 1e6:.4f} MHz was due")
+    return second
 
 
 def parity_margin(clock, read_at, next_clock, decided, level, vdd):

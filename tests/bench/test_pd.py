@@ -189,7 +189,7 @@ class SegmentRates(unittest.TestCase):
     @staticmethod
     def line(index, period, fcw):
         rate = 1e-6 / (period * (fcw + 1 / 16))
-        return f"segment {index} period {6 * period:.6e} rate {rate:.6g}"
+        return f"segment {index} period {pd.MEASURE_PERIODS * period:.6e} rate {rate:.6g}"
 
     def test_rates_from_the_log(self):
         log = "\n".join(["noise", self.line(0, 0.9e-9, 11), "per1 = 6e-09", self.line(1, 1.02e-9, 10)])
@@ -200,7 +200,7 @@ class SegmentRates(unittest.TestCase):
     def test_stale_rate_fails(self):
         # a failed measurement leaves the previous segment's rate beside the new period
         stale = self.line(0, 0.9e-9, 11).split(" rate ")[1]
-        log = "\n".join([self.line(0, 0.9e-9, 11), f"segment 1 period {6 * 1.02e-9:.6e} rate {stale}"])
+        log = "\n".join([self.line(0, 0.9e-9, 11), f"segment 1 period {pd.MEASURE_PERIODS * 1.02e-9:.6e} rate {stale}"])
         with self.assertRaises(BenchError):
             pd.segment_rates(log, self.SEGMENTS)
 
@@ -264,15 +264,12 @@ class SettledState(unittest.TestCase):
 
     def test_initial_conditions(self):
         lines, currents = pd.initial_state(self.state(), 1.8)
-        text = " ".join(lines)
-        self.assertIn("v(xdco.n1)=1.5 ", text)
-        self.assertIn("v(phase)=0.25 ", text)
-        self.assertIn("v(code_high)=1.8 ", text)
-        self.assertIn("v(ckv)=1.04 ", text)
-        self.assertNotIn("v(xtdc.a0)=0.3", text)
-        self.assertNotIn("#body", text)
-        # the chain starts at alternating levels
-        self.assertIn("v(xtdc.a0)=0 v(xtdc.b0)=1.8", text)
+        self.assertTrue(all(line.startswith(".ic ") for line in lines))
+        words = set(" ".join(lines).split())
+        for word in ("v(xdco.n1)=1.5", "v(phase)=0.25", "v(code_high)=1.8", "v(code_low)=0", "v(ckv)=1.04"):
+            self.assertIn(word, words)
+        self.assertNotIn("v(xtdc.a0)=0.3", words)
+        self.assertFalse(any("#body" in word for word in words))
         self.assertEqual(currents["lip"], 1.3e-3)
         self.assertEqual(currents["llogic"], 5e-8)
 
@@ -297,6 +294,72 @@ class StaticCodes(unittest.TestCase):
         self.assertEqual(nets["bypass"], "code_high")
         self.assertEqual(nets["park"], "code_low")
         self.assertEqual(pd.static_codes(self.Corner(), 5, 130, park="park")["park"], "park")
+
+
+class CorrectedRate(unittest.TestCase):
+    SEGMENT = {"fcw": 11, "long_periods": 90}
+    PERIOD = 0.91e-9
+
+    def line(self, period, rate):
+        return f"correction period {90 * period:.6e} rate {rate / 1e6:.9g}"
+
+    def test_first_half_slow_speeds_the_second(self):
+        # the first half ran at the planned slip, on a period read 0.1% short
+        rate = 1 / (self.PERIOD * 0.999 * (11 + 1 / 16))
+        slipped = (1 / rate - 11 * self.PERIOD) / self.PERIOD
+        second = 1 / (self.PERIOD * (11 + 2 / 16 - slipped))
+        found = pd.corrected_rate(self.line(self.PERIOD, second), self.SEGMENT, rate)
+        self.assertAlmostEqual(found, second, delta=1.0)
+        self.assertLess(found, rate)
+        # no error: the same rate again
+        exact = 1 / (self.PERIOD * (11 + 1 / 16))
+        self.assertAlmostEqual(pd.corrected_rate(self.line(self.PERIOD, exact), self.SEGMENT, exact), exact, delta=1.0)
+
+    def test_wrong_sign_fails(self):
+        rate = 1 / (self.PERIOD * 0.999 * (11 + 1 / 16))
+        slipped = (1 / rate - 11 * self.PERIOD) / self.PERIOD
+        wrong = 1 / (self.PERIOD * (11 + slipped))
+        with self.assertRaises(BenchError):
+            pd.corrected_rate(self.line(self.PERIOD, wrong), self.SEGMENT, rate)
+
+    def test_moved_period_missing_or_garbled_line_fails(self):
+        rate = 1 / (self.PERIOD * (11 + 1 / 16))
+        for log in (self.line(1.02 * self.PERIOD, rate), "", "correction period $&per1 rate 98.7",
+                    self.line(self.PERIOD, rate) + "\n" + self.line(self.PERIOD, rate)):
+            with self.assertRaises(BenchError, msg=log):
+                pd.corrected_rate(log, self.SEGMENT, rate)
+
+
+class RunIncludes(unittest.TestCase):
+    class Corner:
+        netlist = CASES / "dco_bypass.spice"
+        vdd = 1.8
+
+    SEGMENT = {"target": 1.1e9, "fcw": 11, "band": 5, "fine": 130, "first_rate": 99.1728, "measure_from": 12e-9,
+               "measure_to": 20.9e-9, "end": 207.8e-9, "correct_at": 114.35e-9, "long_periods": 93}
+
+    def test_settings(self):
+        text = pd.run_include(self.Corner(), self.SEGMENT)
+        self.assertIn(".param first_rate=99.172800 ", text)
+        self.assertIn("xdco code_high code_low code_high code_low code_low code_low code_high code_low code_low code_low "
+                      "code_low code_low code_high park code_high ibias ckv vdd 0 dco", text)
+        for line in ("set fcw = 11", "set samples = 16", "set periods = 6", "set rises = 7", "set half = 0.9",
+                     "set long_periods = 93", "set long_rises = 94", "set correct_at = 1.1435e-07",
+                     "set measure_from = 1.2e-08", "set measure_to = 2.09e-08", "set sweep_stop = 2.078e-07"):
+            self.assertIn(line, text.splitlines())
+
+    def test_state(self):
+        text = pd.state_include(SettledState.state(), 1.8)
+        self.assertIn(".param ip_current=0.0013 logic_current=5e-08", text)
+        self.assertIn("v(phase)=0.25", text)
+
+    def test_deck_writes_what_the_bench_reads(self):
+        deck = (ROOT / "benches" / "pd.cir").read_text().replace("\n+", " ")
+        written = next(line for line in deck.splitlines() if line.startswith("wrdata pd_sweep.txt"))
+        saved = next(line for line in deck.splitlines() if line.startswith("save "))
+        for name in pd.PROBES:
+            self.assertIn(f" {name}", written)
+            self.assertIn(f" {name}", saved)
 
 
 class TdcCodeEdges(unittest.TestCase):
