@@ -3,8 +3,8 @@
 .include pd_run.inc
 .include pd_front.inc
 .include pd_state.inc
-* trtol 25 and a 60 ps longest step halve the time of the default and 30 ps at tt, with the figures within a
-* tdc step; at ff_cold they save little and move the parity flop's point by more than a step (see the failure log)
+* trtol 25 and a 60 ps longest step halve the time of the default tolerance at tt, where they move the parity
+* flop's point at 1.1 GHz by 42 ps against a 45 ps tdc step; at ff_cold they save little (see the failure log)
 .option method=trap klu trtol=25
 
 * supplies through their bond wires, carrying the settled currents
