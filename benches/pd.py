@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-"""Phase-detector transfer testbench: receiver, retimer, TDC with parity and counter on transistors."""
+"""Phase-detector transfer testbench: receiver, retimer, TDC with parity and counter on transistors.
 
+The sweep is the deck benches/pd.cir and its settling run benches/pd_settle.cir. This driver writes their
+includes for each target, runs them and reads their tables and echo lines.
+"""
+
+import concurrent.futures
 import shutil
 import statistics
 import subprocess
@@ -11,10 +16,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import common
 import loop_deck
-import tdc
 from common import BenchError, figure, note
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 # fastest first, so that the bands are taken in rising order
 TARGETS = ((1.1e9, 11), (1.0e9, 10), (0.7e9, 7))
 TAPS = 32
@@ -23,7 +28,6 @@ BANDS = 32
 FINE_MID = 128
 REF_AMPLITUDE = 0.5
 EDGE = 60e-12
-WIRE = 20e-15
 PILOT_LOAD = 60e-15
 DECOUPLING = 200e-12
 MAX_STEP = 30e-12
@@ -36,17 +40,26 @@ PILOT_WINDOW = 8e-9
 
 # each sweep slips fref by 1/SWEEP_SAMPLES of a ckv period a reference cycle, with two cycles more than a
 # whole period for the change of reference frequency at its start and the last ckr fall at its end.
-# The ring's period comes within 0.1% of its final value 50 ns after start-up and 10 ns after a band
-# change at every corner. A drift of 0.01% during a sweep already costs 2% of its coverage, so the settling
-# times keep some margin over that.
+# The ring's period comes within 0.1% of its final value 50 ns after start-up at every corner, so the bias,
+# dco and receiver settle for SETTLE_RUN in a small run of their own, and each sweep starts from that state.
+# The front end then settles for START_SETTLE, after the counter's reset at 4 ns in the deck, before the period
+# is measured. A drift of 0.01% during a sweep already costs 2% of its coverage, and the sweep's step beats with
+# the ckv period, which moves the mean of a few periods by up to 0.1%. The period over the first half of the
+# sweep therefore sets the rate of its second half, so that the whole sweep slips by its planned share.
 SWEEP_SAMPLES = 16
 EXTRA_CYCLES = 2
-FIRST_SETTLE = 80e-9
-SETTLE = 20e-9
+SETTLE_RUN = 100e-9
+START_SETTLE = 6e-9
 MEASURE_PERIODS = 6
 PARK_RELEASE = 1e-9
-RESET_RELEASE = 4e-9
 MISREAD_UI = 0.5
+
+# columns of the sweep's table that the analysis reads
+PROBES = (["v(ckv)", "v(fref)", "v(ckr)", "v(parity)"] + [f"v(cnt{bit})" for bit in range(BITS)]
+          + [f"v(q{k})" for k in range(TAPS)]
+          + ["v(xtdc.ck0)", "v(xtdc.ckpar)", "v(xtdc.a0)", "v(xtdc.b0)", "v(xtdc.pa1)", "v(xtdc.pb1)",
+             "v(xtdc.xfpar.outp)", "v(xtdc.xfpar.outn)", "v(xretimer.clk)", "v(xretimer.frefb)"])
+RUNS = 2
 
 
 def code_source(name, net, changes, vdd):
@@ -97,17 +110,6 @@ def supplies(vdd):
             f"clogic vdd_logic 0 {DECOUPLING:.3g}"]
 
 
-def start_state(vdd):
-    """Nodesets for ckv low and the tdc chain at its logic levels, and the reference phase at zero."""
-    levels = ("0", f"{vdd:.4g}")
-    lines = [f".nodeset v(ckv)=0 v(xtdc.g)={vdd:.4g} v(xtdc.fb)={vdd:.4g} "
-             f"v(xtdc.fr)=0 v(xtdc.fbr0)={vdd:.4g} v(xtdc.fbr1)={vdd:.4g}"]
-    for j, node in enumerate(tdc.CHAIN_NODES):
-        lines.append(f".nodeset v(xtdc.a{node})={levels[j % 2]} v(xtdc.b{node})={levels[(j + 1) % 2]}")
-    lines.append(".nodeset " + " ".join(f"v(xtdc.ck{leaf})=0" for leaf in range(10)))
-    return lines + [".ic v(phase)=0 v(ckv)=0 v(fref)=0"]
-
-
 def pilot_deck(corner, schedule, stop, data, includes=()):
     vdd = corner.vdd
     lines = ["* pd pilot: dco settings", corner.includes(kit_cells=True), *includes,
@@ -124,54 +126,102 @@ def pilot_deck(corner, schedule, stop, data, includes=()):
     return "\n".join(lines)
 
 
-def sweep_deck(corner, schedule, segments, stop, probes, data, first_rate):
-    """Every front-end block on ckv from the dco, with fref from a sine whose frequency is set at run time.
+def static_codes(corner, band, fine, park="code_low"):
+    """Dco port nets for one setting: every static code on one kit buffer for each level."""
+    nets = {"vss": "0", "ckv": "ckv", "ibias": "ibias", "vdd": "vdd"}
+    for port in dco_ports(corner):
+        if port.startswith("band"):
+            nets[port] = ("code_low", "code_high")[band >> int(port[4:]) & 1]
+        elif port.startswith("fine"):
+            nets[port] = ("code_low", "code_high")[fine >> int(port[4:]) & 1]
+        elif port == "bypass":
+            nets[port] = "code_high"
+        elif port == "park":
+            nets[port] = park
+    return nets
 
-    The sine's phase is the voltage of an integrator, so the reference frequency can be changed at a stop
-    without a phase step. Each segment measures the ckv period once its band has settled, then sets the
-    reference period to FCW plus a fraction of a ckv period, so that fref slides across one whole period.
-    """
-    vdd = corner.vdd
-    half = vdd / 2
-    lines = ["* pd sweep: receiver, retimer, tdc and counter on the dco", corner.includes(kit_cells=True),
-             ".option method=trap klu"]
-    lines += supplies(vdd) + dco_codes(corner, schedule)
-    for net, level in (("bias_en", 1), ("refrx_low", 0), ("tdc_en", 1), ("wide", 1)):
-        lines += code_source(net, net, [(0.0, level)], vdd)
-    for bit in range(BITS):
-        lines += code_source(f"open_at{bit}", f"open_at{bit}", [(0.0, 0)], vdd)
-    lines += code_source("rstb", "rstb", [(0.0, 0), (RESET_RELEASE, 1)], vdd)
 
-    lines += ["* reference: phase integrator in cycles, rate in MHz",
-              f"vrate rate 0 {first_rate:.6f}", "bphase 0 phase i = v(rate)*1e-3", "cphase phase 0 1e-9", "rphase phase 0 1e12",
-              f"bref ref_src 0 v = {REF_AMPLITUDE}*sin(2*3.141592653589793*v(phase))", "rref ref_src ref_in 50"]
+def read_raw_end(path):
+    """Node voltages and branch currents at the last point of an ascii raw file."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path.name} is not an ascii raw file") from None
+    fields = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(fields) < count or len(fields) % count:
+        raise BenchError(f"{path.name} holds a partial point")
+    try:
+        last = [float(field) for field in fields[-count:]]
+    except ValueError:
+        raise BenchError(f"garbled value in {path.name}") from None
+    return dict(zip(names, last))
 
-    netlist = corner.netlist
-    lines += [loop_deck.instance_line(netlist, "bias", {"en": "bias_en"}),
-              loop_deck.instance_line(netlist, "dco"),
-              loop_deck.instance_line(netlist, "refrx", {"low": "refrx_low"}),
-              loop_deck.instance_line(netlist, "retimer"),
-              loop_deck.instance_line(netlist, "tdc", {"en": "tdc_en"}),
-              loop_deck.instance_line(netlist, "vcount")]
 
-    # the output buffer is not in this netlist, so a kit inverter of about its input stands in on ckv
-    lines += ["xoutbuf_in ckv 0 0 vdd vdd outbuf_y sky130_fd_sc_hd__inv_2",
-              f"cw_ckv ckv 0 {WIRE:.3g}", f"cw_fref fref 0 {WIRE:.3g}", f"cw_ckr ckr 0 {WIRE:.3g}"]
-    for net in [f"q{k}" for k in range(TAPS)] + ["parity", "ckr"] + [f"cnt{bit}" for bit in range(BITS)]:
-        lines.append(f"x{net}_load {net} 0 0 vdd_logic vdd_logic {net}_y sky130_fd_sc_hd__buf_1")
-    lines += start_state(vdd)
+# nets whose settled state a sweep takes over; the code nets are set by their buffers
+CARRIED = ("vdd", "vdd_logic", "vip_r", "vlogic_r", "ckv", "ibias", "fref", "ref_in")
+CARRIED_BLOCKS = ("xdco.", "xbias.", "xrefrx.")
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               f"save {' '.join(probes)}"]
-    for index, segment in enumerate(segments):
-        control.append(f"stop when time > {segment['measure_to']:.6e}")
-        control.append(f"tran 1p {stop:.6e} 0 {MAX_STEP:.4g}" if index == 0 else "resume")
-        control += [f"meas tran per{index} trig v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise=1 "
-                    f"targ v(ckv) val={half:.4g} td={segment['measure_from']:.6e} rise={MEASURE_PERIODS + 1}",
-                    f"let rate = 1e-6 / (per{index} / {MEASURE_PERIODS} * ({segment['fcw']} + 1 / {SWEEP_SAMPLES}))",
-                    f"echo segment {index} period $&per{index} rate $&rate", "alter vrate = $&rate", "delete all"]
-    control += ["resume", f"wrdata {data} {' '.join(probes)}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines + control)
+
+def initial_state(state, vdd):
+    """.ic lines of a sweep from the settled state (every carried net and the phase's fraction), and the supply
+    inductors' currents."""
+    values = {}
+    for name, value in state.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node in CARRIED or node.startswith(CARRIED_BLOCKS):
+            values[node] = value
+    missing = [net for net in CARRIED if net not in values]
+    if missing or not any(node.startswith("xdco.") for node in values):
+        raise BenchError(f"the settled state lacks {', '.join(missing) or 'the dco'}")
+    phase = next((state[name] for name in ("phase", "v(phase)") if name in state), None)
+    currents = {}
+    for name, value in state.items():
+        lower = name.lower()
+        if lower.startswith("i(") and lower.endswith(")"):
+            currents[lower[2:-1]] = value
+        elif lower.endswith("#branch"):
+            currents[lower[:-7]] = value
+    if phase is None or "lip" not in currents or "llogic" not in currents:
+        raise BenchError("the settled state lacks the reference phase or a supply current")
+    values["phase"] = phase % 1.0
+    values["code_high"], values["code_low"] = vdd, 0.0
+    pairs = [f"v({node})={value:.9g}" for node, value in sorted(values.items())]
+    lines = [".ic " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return lines, currents
+
+
+def corner_include(corner):
+    return "\n".join([f"* corner {corner.name}", corner.includes(kit_cells=True), ""])
+
+
+def run_include(corner, segment):
+    """Run-time settings of one sweep: the reference's first rate, the dco's codes and the control times."""
+    nets = static_codes(corner, segment["band"], segment["fine"], park="park")
+    settings = {"settle_stop": SETTLE_RUN, "measure_from": segment["measure_from"],
+                "measure_to": segment["measure_to"], "correct_at": segment["correct_at"],
+                "sweep_stop": segment["end"], "half": corner.vdd / 2, "periods": MEASURE_PERIODS,
+                "rises": MEASURE_PERIODS + 1, "long_periods": segment["long_periods"],
+                "long_rises": segment["long_periods"] + 1, "fcw": segment["fcw"], "samples": SWEEP_SAMPLES}
+    lines = [f"* {segment['target'] / 1e9:.1f} GHz: band {segment['band']} fine {segment['fine']}",
+             f".param first_rate={segment['first_rate']:.6f} ref_amplitude={REF_AMPLITUDE}",
+             f"xdco {' '.join(nets.get(port, port) for port in dco_ports(corner))} dco",
+             ".control"]
+    lines += [f"set {name} = {value:.9g}" for name, value in settings.items()]
+    return "\n".join(lines + [".endc", ""])
+
+
+def state_include(state, vdd):
+    ic_lines, currents = initial_state(state, vdd)
+    return "\n".join(["* settled bias, dco and receiver; the front end starts at its logic levels",
+                      f".param ip_current={currents['lip']:.9g} logic_current={currents['llogic']:.9g}",
+                      *ic_lines, ""])
 
 
 # waveform helpers
@@ -379,40 +429,47 @@ def choose(pilot_result, target):
 
 
 def plan(pilot_result):
-    """Code schedule and segment times; the sweeps' lengths allow 3% on the pilot's period."""
-    segments, schedule = [], []
-    at = 0.0
-    for index, (target, fcw) in enumerate(TARGETS):
+    """One sweep for each target, each on its own time axis; the sweep's length allows 3% on the pilot's period."""
+    segments = []
+    for target, fcw in TARGETS:
         band, fine, period = choose(pilot_result, target)
-        schedule.append((at, band, fine))
-        measure_from = at + (FIRST_SETTLE if index == 0 else SETTLE)
+        measure_from = START_SETTLE
         measure_to = measure_from + (MEASURE_PERIODS + 1.5) * period * 1.3
         end = measure_to + (SWEEP_SAMPLES + EXTRA_CYCLES) * (fcw + 1 / SWEEP_SAMPLES) * period * 1.03
-        segments.append({"target": target, "fcw": fcw, "band": band, "fine": fine, "period": period, "start": at,
-                         "measure_from": measure_from, "measure_to": measure_to, "end": end})
-        at = end
-    return schedule, segments, at
+        correct_at = (measure_to + end) / 2
+        # the reference runs from the start at the pilot's estimate
+        segments.append({"target": target, "fcw": fcw, "band": band, "fine": fine, "period": period,
+                         "first_rate": 1e-6 / (period * (fcw + 1 / SWEEP_SAMPLES)),
+                         "measure_from": measure_from, "measure_to": measure_to, "end": end,
+                         "correct_at": correct_at, "long_periods": int((correct_at - measure_to) / period / 1.1)})
+    return segments
 
 
-def probes():
-    return (["v(ckv)", "v(fref)", "v(ckr)", "v(parity)"] + [f"v(cnt{bit})" for bit in range(BITS)]
-            + [f"v(q{k})" for k in range(TAPS)]
-            + ["v(xtdc.ck0)", "v(xtdc.ckpar)", "v(xtdc.a0)", "v(xtdc.b0)", "v(xtdc.pa1)", "v(xtdc.pb1)",
-               "v(xtdc.xfpar.outp)", "v(xtdc.xfpar.outn)", "v(xretimer.clk)", "v(xretimer.frefb)"])
-
-
-def sweep(corner, folder, pilot_result):
-    schedule, segments, stop = plan(pilot_result)
-    data = Path(folder) / "pd_sweep.txt"
-    data.unlink(missing_ok=True)
-    # the reference runs from the start at the pilot's estimate, as a receiver without a signal sits at mid-rail
-    first = segments[0]
-    first_rate = 1e-6 / (first["period"] * (first["fcw"] + 1 / SWEEP_SAMPLES))
-    text = sweep_deck(corner, schedule, segments, stop, probes(), data.name, first_rate)
-    log = common.ngspice(folder, "pd_sweep", text)
-    for segment, rate in zip(segments, segment_rates(log, segments)):
-        segment["ref_period"] = 1 / rate
-    return read_table(data), segments
+def sweep(corner, folder, segment):
+    """The settling run and the sweep of one target, each a deck of benches/ run in a folder of its own with the
+    includes written for it; the segment gains its reference period."""
+    work = Path(folder) / f"pd_{segment['target'] / 1e9:.1f}ghz"
+    work.mkdir(exist_ok=True)
+    for name in ("pd_settled.raw", "pd_sweep.txt", "pd_state.inc"):
+        (work / name).unlink(missing_ok=True)
+    (work / "pd_front.inc").write_text((BENCHES / "pd_front.inc").read_text())
+    (work / "pd_corner.inc").write_text(corner_include(corner))
+    (work / "pd_run.inc").write_text(run_include(corner, segment))
+    start = common.thread_ngspice_seconds()
+    common.ngspice(work, "pd_settle", (BENCHES / "pd_settle.cir").read_text())
+    settled = common.thread_ngspice_seconds()
+    (work / "pd_state.inc").write_text(state_include(read_raw_end(work / "pd_settled.raw"), corner.vdd))
+    log = common.ngspice(work, "pd", (BENCHES / "pd.cir").read_text())
+    rate = segment_rates(log, [segment])[0]
+    segment["ref_period"] = 1 / rate
+    note(f"{segment['target'] / 1e9:.1f} GHz: reference at {rate / 1e6:.4f} and then "
+         f"{corrected_rate(log, segment, rate) / 1e6:.4f} MHz; settling run and sweep took "
+         f"{(settled - start) / 60:.2f} and {(common.thread_ngspice_seconds() - settled) / 60:.2f} CPU minutes")
+    table = read_table(work / "pd_sweep.txt")
+    missing = [name for name in PROBES if name not in table]
+    if missing:
+        raise BenchError(f"pd_sweep.txt lacks {', '.join(missing)}")
+    return table
 
 
 def segment_rates(log, segments):
@@ -446,6 +503,31 @@ def segment_rates(log, segments):
             raise BenchError(f"segment {index} set {rate / 1e6:.4f} MHz for a period that needs {expected / 1e6:.4f} MHz")
         rates.append(rate)
     return rates
+
+
+def corrected_rate(log, segment, rate):
+    """Reference frequency (Hz) of the sweep's second half, from its echo line, checked against the period over
+    the first half that it carries: the second half slips by twice the planned share less what the first slipped."""
+    lines = [line.split() for line in log.splitlines() if line.startswith("correction")]
+    if len(lines) != 1:
+        raise BenchError(f"the sweep printed {len(lines)} rate corrections")
+    words = lines[0]
+    try:
+        if len(words) != 5 or words[1] != "period" or words[3] != "rate":
+            raise ValueError
+        period, second = float(words[2]) / segment["long_periods"], float(words[4]) * 1e6
+    except ValueError:
+        raise BenchError(f"unreadable correction line: {' '.join(words)}") from None
+    first_period = 1 / (rate * (segment["fcw"] + 1 / SWEEP_SAMPLES))
+    if abs(period / first_period - 1) > 0.01:
+        raise BenchError(f"the ckv period moved from {first_period * 1e12:.1f} to {period * 1e12:.1f} ps "
+                         "during the sweep")
+    slipped = (1 / rate - segment["fcw"] * period) / period
+    slip = 2 / SWEEP_SAMPLES - slipped
+    expected = 1 / (period * (segment["fcw"] + slip))
+    if abs(second / expected - 1) > 1e-4:
+        raise BenchError(f"the correction set {second / 1e6:.4f} MHz where {expected / 1e6:.4f} MHz was due")
+    return second
 
 
 def parity_margin(clock, read_at, next_clock, decided, level, vdd):
@@ -624,16 +706,18 @@ def body(corner):
     pilot_result = pilot(corner, folder)
     note("pilot periods: " + ", ".join(f"band {band} fine {fine} {period * 1e12:.1f} ps"
                                        for (band, fine), period in pilot_result.items()))
-    table, segments = sweep(corner, folder, pilot_result)
-    waves = waveforms(table, corner.vdd)
+    segments = plan(pilot_result)
+    # the targets run side by side, RUNS at a time, each with its own settling run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS) as pool:
+        tables = list(pool.map(lambda segment: sweep(corner, folder, segment), segments))
     have_replay = (ROOT / "benches" / "pd_replay.sv").exists()
 
     total_misreads, worst, duty, gaps, leads, decisions, margins, coverage = 0, 0.0, [], [], [], [], [], []
     lsb_times, parity_clocks = [], []
-    for segment in segments:
+    for segment, table in zip(segments, tables):
         fcw = segment["fcw"]
         tag = f"{segment['target'] / 1e9:.1f} GHz"
-        samples, truth, timing = analyse(table, corner.vdd, segment, waves)
+        samples, truth, timing = analyse(table, corner.vdd, segment, waveforms(table, corner.vdd))
         sample_file = Path(folder) / f"pd_samples_{segment['target'] / 1e9:.1f}ghz.txt"
         write_samples(sample_file, samples)
 
