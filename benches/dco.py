@@ -23,14 +23,18 @@ SUPPLY_RAMP_NS = 2.0
 CARRIES = (31, 63, 127, 191, 223)
 
 # every run starts with the bypass closed. The ring's start moves the gate by about 8 mV and park's release
-# by about 40 mV, and the gate then settles with a time constant of about 70 ns at tt, longer at ss_hot
-START_NS = 280.0
-PARKED_START_NS = 300.0
+# by about 40 mV, and the gate then settles with a time constant of 50 to 105 ns over the corners, so runs
+# that cannot read it first open the bypass after 3.7 of the longest
+START_NS = 390.0
+PARKED_START_NS = 260.0
 CODE_STEP_NS = 100.0
 BAND_STEPS_PER_CYCLE = 20
-DAC_STEPS_PER_CYCLE = 30
-# the dac run opens the bypass after this many of the gate's time constants, read from the band run
-SETTLE_TIME_CONSTANTS = 3.5
+DAC_STEPS_PER_CYCLE = 25
+# the dac run opens the bypass after this many of the gate's time constants, read from the band run. The
+# temperature runs keep the bypass closed and are read sooner, since both start alike and only their
+# difference is used
+SETTLE_TIME_CONSTANTS = 3.7
+STATIC_TIME_CONSTANTS = 2.5
 PARK_RELEASE_NS = 2.0
 BYPASS_OPEN_NS = 3.0
 CODE_SETTLE_NS = 4.0
@@ -556,10 +560,11 @@ def carry_settings(band, period, fast_band, slow_band, fast_period, slow_period)
     settings = [(band, code, BYPASS_OPEN_NS + 3 * period + CODE_SETTLE_NS + window, window)
                 for code in (FINE_MID - KDCO_STEP, FINE_MID + KDCO_STEP, FINE_MID)]
     steps = []
+    lead = (3 + KICK_BEFORE + 1) * period
     for code in CARRIES:
         for before, after in ((code, code + 1), (code + 1, code)):
             if settings[-1][1] != before:
-                settings.append((band, before, hold, 0.0))
+                settings.append((band, before, lead, 0.0))
             settings.append((band, after, hold, 0.0))
             steps.append((before, after, len(settings) - 1))
     toggles = []
@@ -649,11 +654,11 @@ def wake_settle(corner, folder):
     return end + tau * math.log(abs(last - final) / GATE_SETTLED_V) - release, tau
 
 
-def static_frequency(corner, folder, band, code, name, start_ns, temp=None):
+def static_frequency(corner, folder, band, code, name, start_ns, temp=None, supply=None):
     """Frequency (Hz) at one code with the bypass closed, start_ns after the ring's start."""
     window = 3.6 * period_ns(band)
     frequencies, _ = run(corner, folder, name, [(band, code, window, window)], temp, probes=("v(ckv)",),
-                         bypass_open=False, start_ns=start_ns)
+                         bypass_open=False, start_ns=start_ns, supply=supply)
     return frequencies[0]
 
 
@@ -678,12 +683,16 @@ def body(corner):
     (kick_from, kick_to), kick = worst_kick(dac["kicks"])
     note(f"worst carry {kick_from} to {kick_to}")
 
-    hot = static_frequency(corner, folder, band, FINE_MID, "hot", start_ns, temp=corner.temp + TEMP_STEP)
-    cold = static_frequency(corner, folder, band, FINE_MID, "cold", start_ns, temp=corner.temp - TEMP_STEP)
-    supplies = dac["supplied"][1:]
+    static_ns = STATIC_TIME_CONSTANTS * tau * 1e9
+    hot = static_frequency(corner, folder, band, FINE_MID, "hot", static_ns, temp=corner.temp + TEMP_STEP)
+    cold = static_frequency(corner, folder, band, FINE_MID, "cold", static_ns, temp=corner.temp - TEMP_STEP)
+    supplies = [static_frequency(corner, folder, band, FINE_MID, f"supply_{scale:g}", static_ns,
+                                 supply=corner.vdd * scale) for scale in (1 - SUPPLY_STEP, 1 + SUPPLY_STEP)]
+    stepped = dac["supplied"][1:]
     note(f"band {band} holds 1.0 GHz: {low / 1e9:.4f} to {high / 1e9:.4f} GHz, mid code {dac['mid'] / 1e9:.5f} GHz; "
          f"{cold / 1e9:.5f} and {hot / 1e9:.5f} GHz at -+{TEMP_STEP:g} C, {supplies[0] / 1e9:.5f} and "
-         f"{supplies[1] / 1e9:.5f} GHz at -+{100 * SUPPLY_STEP:g}% supply with the bypass open")
+         f"{supplies[1] / 1e9:.5f} GHz at -+{100 * SUPPLY_STEP:g}% supply in runs of their own, "
+         f"{stepped[0] / 1e9:.5f} and {stepped[1] / 1e9:.5f} GHz on supply steps with the bypass open")
     note(f"bands in use at 0.7 and 1.1 GHz: {slow_band} and {fast_band}; closed bypass time constant "
          f"{tau * 1e9:.1f} ns, so the dac run opened the bypass at {start_ns:.0f} ns")
 
@@ -695,7 +704,8 @@ def body(corner):
     figure("tc_ppm_per_c", relative_change(cold, hot) / (2 * TEMP_STEP) * 1e6, 3)
     figure("power_mw", dac["power"])
     figure("carry_kick_ps", abs(kick) * 1e12)
-    figure("pushing_pct_per_v", dac["pushing"])
+    figure("pushing_pct_per_v", 100.0 * relative_change(*supplies) / (2 * SUPPLY_STEP * corner.vdd))
+    figure("pushing_open_pct_per_v", dac["pushing"])
     figure("retime_margin_ps", min(dac["margins"].values()) * 1e12)
     figure("wake_settle_us", wake * 1e6)
     figure("gate_tau_closed_ns", tau * 1e9)
