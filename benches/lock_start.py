@@ -25,8 +25,6 @@ TAIL = 20e-9
 SETTLED_SHARE = 2e-4
 REHEARSAL = 60e-9
 FRONT_DELAY = 2.5e-9
-# the co-simulated outputs sit low until the logic's first output event, its delay and the bridge's edge
-OUTPUTS_LOW = 0.4e-9
 FRONT_CYCLES = 5
 # the logic's outputs on the dco side; the others belong to the front end
 DCO_OUTPUTS = ["band", "fine", "park", "bypass", "bias_en"]

@@ -440,8 +440,8 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - CI does not fit its budget.
      - CI took 82.6 minutes and 461.6 CPU minutes on 8 cores, and its lock bench ran an 18-cycle loop prefix, pilots and a rerun, about 48 whole-transistor cycles and 55 to 76 CPU minutes a corner.
      - serious
-     - The transistor cycles start in lock from node voltages restored with uic: the DCO and bias settle alone with the filter bypassed, the front end takes its own operating point with ckv held low, a rehearsal of the DCO side and a 1.6-cycle lead run of the whole loop place the reference, and 13.2 cycles follow, 14.84 in all at tt (``benches/lock_start.py``). No pilot and no loop prefix is run.
-     - Every bench prints its CPU minutes; the lock bench also prints transistor_cycles and fails above 15. CI's wall time and CPU minutes are recorded in the README.
+     - The transistor cycles start in lock from node voltages restored with uic: the DCO and bias settle alone with the filter bypassed, the front end takes its own operating point with ckv held low, a rehearsal of the DCO side and a 1.6-cycle lead run of the whole loop place the reference, and 19.2 cycles in lock follow, 20.8 in all, against the plan's 15, because the spur must be read after the step's correction (``benches/lock_start.py``). No pilot, no loop prefix and no operating point of the whole loop is run.
+     - Every bench prints its CPU minutes, and the lock bench also prints transistor_cycles. CI's wall time and CPU minutes are recorded in the README; the misses are listed as lock_cycles, pd_bench_cpu and ci_wall_time in ``signoff/pending``.
    * - D4
      - The band step in lock is measured too coarsely.
      - Two 16-cycle counts leave the step to the neighbouring band off by up to 12.5 MHz, so a band change in lock throws PHE to about 0.5 UI for 65 cycles.
@@ -470,8 +470,8 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - The lock and pd benches cannot be opened as decks.
      - The benches write every deck as Python strings, with an import circle between pd, tdc and vcount.
      - minor
-     - Not built yet: the decks are still written by the bench scripts.
-     - Listed as bench_decks in ``signoff/pending``.
+     - The pd bench is a plain ngspice deck (``benches/pd.cir`` with its includes) and a thin driver, and it no longer imports the tdc bench. The lock bench's decks are still written by its script, and shared deck pieces are in ``benches/loop_deck.py`` and ``benches/lock_start.py``.
+     - ``ngspice benches/pd.cir`` runs after ``make`` with its committed tt include. The rest is listed as bench_decks in ``signoff/pending``.
    * - D9
      - The model takes the DAC's delay in whole ckv periods.
      - The lock bench reads the DAC's settling as the first ckv period that moved half way, 226 ps at tt and 1302 ps at ff_cold, and the loop sits at fine codes away from where K_DCO was measured, so the model overshoots the step at ff_cold (23.2% against 20).

@@ -90,7 +90,7 @@ Aperture fixture lost at ss_hot
 Reworked DCO
 ------------
 
-These failures were met while reworking the DCO. The first rework is in the project's history at commit 0d41684. The second is on the branch ``dco-rework``, and its integration with the loop on the branch ``dco-land`` (commit e0c5836); neither is the netlist in ``ip/`` yet (see ``signoff/pending``). The entries from "Bypass opened while the bias settled" on were met during that integration, and their fixes are on ``dco-land``.
+These failures were met while reworking the DCO. The first rework is in the project's history at commit 0d41684. The second was kept on the branches ``dco-rework`` and ``dco-land`` (commit e0c5836), which did not survive, so its netlist and the fixes named below from "Bypass opened while the bias settled" on are known only from these entries and the figures recorded with them (see ``signoff/pending``).
 
 Header in triode with a long ring
    With the 0.3 um ring, vr reached 1.5 to 1.6 V at 1.76 GHz and the header went into triode. The ring went to minimum length with a fixed MIM load per node, which puts vr at 1.28 to 1.39 V.
@@ -344,8 +344,26 @@ Bias switched off by the bridges' first event
 Start in lock read 0.11 UI off
    With the reference placed on the rehearsal's ckv edges (the DCO side alone, driven by the logic), the first aligned PHE was -0.113 UI at tt against a window of 0.085 UI. The front end's activity from the first fref edge on made the ring run about 0.3% faster than in the rehearsal (62 ps by the aligning edge), and the converter read the phase about 0.05 UI later than its clock tree less its chain predicts. A lead run of the whole loop now reads one code, and the reference is moved by the offset and the frequency that it shows. A falling start of the sine, which would make the first fref edge half a reference period sooner, left fref rising from mid-rail with no clean first edge, so the sine still starts rising.
 
+Spur read inside the step's correction again
+   With the transistor cycles cut to the ten samples that the verdict reads, the spur window fell inside the 0.2 UI step's correction and read -33.4 dBc at tt. The cycles run on to 16 samples from alignment and the spur is read over the last 6, as before, so the whole-transistor runs take 20.8 reference cycles against the plan's 15.
+
+Settling run's tail at ff_cold
+   With the integrator preset at the fractional code that holds 1.0 GHz, the settling run at ff_cold ended with two samples at -0.0674 UI against a window of 0.0668 UI (two TDC steps), because the 0.3 UI start winds the integrator up by about 1.2 codes and ρ unwinds it by 0.04 codes a cycle. The preset is the whole code again, as in the earlier runs that stayed inside.
+
+Stand-in's start phase
+   Placed from its table alone, the behavioural DCO started the settling run at -0.497 UI instead of +0.3 UI at tt, because its ckv comes about 0.18 of a period late (the co-simulation's delay, the bridge's edge, the kit inverter, and fine code 0 before the logic's first output). The settling deck now runs its first 2 ns once, with the stand-in half a period from a rise, to measure that lag.
+
 Noise estimates
 ---------------
+
+Loop bench over its CPU budget
+   The loop bench took 18.9 to 20.9 CPU minutes a corner in CI. Every DCO deck ran at its maximum step through an 80 ns start-up, each code input had a kit buffer of its own, the retimer deck ran its whole park sequence, and the noise part repeated the band and fine search. The band table now runs fine 0, 128 and 255 of a band group in one deck at 25 steps a cycle of the DCO's frequency bound, one code-step deck carries the carry kicks, the settling steps, the weighing codes and the noise part's operating point, and the retimer deck is cut after its sliding part: 5.1 to 6.6 CPU minutes a corner outside CI.
+
+Impulse sensitivity not settled at ss_hot
+   In one kick plan at ss_hot a ring-node kick left the kicked ring 40 ppm off until the next kick (350 fs against 4.3 ps), and the noise part stopped. A failed kick run is repeated once with every kick half a slot later (4.55 fs left).
+
+Receiver trip sweep at ff_cold
+   Every point of the receiver's trip-level sweep needed gmin stepping at ff_cold, 91 to 122 s in all. The sweep covers 0.2 to 0.8 of the supply in 2 mV steps.
 
 Drift of one ring over a long run
    The bottom plates of off bank bits float, so one ring drifts by about 0.2% over 1 us. The noise bench runs a kicked copy and an unkicked reference copy in one transient, and pairs their edges by index.
