@@ -167,7 +167,7 @@ The first transistor loop was reviewed after it landed, from its netlists, logic
      - At tt they disagree over 90 to 152 ps (2.1 to 3.6 taps) against the two taps of the continuity rule. PHE reads +1 UI, the fine code jumps about 36 codes, and the 50-cycle whole-transistor lock at tt never locks.
      - serious
      - A 33rd sense-amplifier flop on the TDC's fref tree samples the counter's running LSB (parity). The count at fref is whichever of N and N - 1 has that LSB, and near a ckv rise tap 0 decides.
-     - The parity flop and the parity rule are built (``ip/tdc.spice``, ``rtl/phase_detector.sv``). RTL bench ``tb_override`` misreads by 1 to 2 UI with the parity rule or the tap-0 rule removed, and not with both. The pd bench (row phase_detector_misreads) still shows misreads, the lock bench's settling run misreads by +1 UI at the lock point at every corner (row lock_every_corner), and ``make lock-full`` has not been rerun.
+     - The parity flop and the parity rule are built (``ip/tdc.spice``, ``rtl/phase_detector.sv``). RTL bench ``tb_override`` misreads by 1 to 2 UI with the parity rule or the tap-0 rule removed, and not with both. The pd bench reads no misread at any corner and frequency (row phase_detector_misreads, CI), the lock bench locks at every corner (row lock_every_corner, CI), and ``make lock-full`` locked at tt in this round (locked_full = 1, 50 whole-transistor cycles from 0.289 UI, no misread).
    * - R2
      - The continuity rule and the alignment can lock a misread in.
      - A start or wake with epsilon near 0.45 (9 to 15% of start phases at tt) is read +1 UI, alignment puts that UI into PHR, and the loop slips once epsilon falls below the fall.
@@ -441,7 +441,7 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - CI took 82.6 minutes and 461.6 CPU minutes on 8 cores, and its lock bench ran an 18-cycle loop prefix, pilots and a rerun, about 48 whole-transistor cycles and 55 to 76 CPU minutes a corner.
      - serious
      - The transistor cycles start in lock from node voltages restored with uic: the DCO and bias settle alone with the filter bypassed, the front end takes its own operating point with ckv held low, a rehearsal of the DCO side and a 1.6-cycle lead run of the whole loop place the reference, and 19.2 cycles in lock follow, 20.8 in all, against the plan's 15, because the spur must be read after the step's correction (``benches/lock_start.py``). No pilot, no loop prefix and no operating point of the whole loop is run.
-     - Every bench prints its CPU minutes, and the lock bench also prints transistor_cycles. CI's wall time and CPU minutes are recorded in the README; the misses are listed as lock_cycles, pd_bench_cpu and ci_wall_time in ``signoff/pending``.
+     - Every bench prints its CPU minutes, and the lock bench also prints transistor_cycles. CI took 17.9 minutes of wall time and about 115 CPU minutes on 8 cores in this round, recorded in the README; the misses are listed as lock_cycles and pd_bench_cpu in ``signoff/pending``.
    * - D4
      - The band step in lock is measured too coarsely.
      - Two 16-cycle counts leave the step to the neighbouring band off by up to 12.5 MHz, so a band change in lock throws PHE to about 0.5 UI for 65 cycles.

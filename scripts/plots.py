@@ -54,9 +54,11 @@ def trace(path):
 def lock_transient(runs):
     folder = runs / "lock" / "tt"
     figure, (phase, code) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=False)
-    for name, label in (("lock_settle", "settling run (behavioural DCO and counter)"),
-                        ("lock_cycles", "transistor cycles (0.2 UI step at cycle 2)")):
-        rows = trace(folder / f"{name}_trace.txt")
+    # the transistor cycles run in a folder of their own, beside the settling run
+    for path, label in ((folder / "lock_settle_trace.txt", "settling run (behavioural DCO and counter)"),
+                        (folder / "cycles" / "lock_cycles_trace.txt",
+                         "transistor cycles (0.2 UI step before the third aligned sample)")):
+        rows = trace(path)
         cycles = range(len(rows))
         phase.plot(cycles, [row[1] for row in rows], marker=".", label=label)
         code.plot(cycles, [row[2] for row in rows], marker=".", label=label)

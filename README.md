@@ -17,7 +17,7 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The block figures come from `signoff sim` runs of each bench on the committed netlists, the same decks that CI runs. The loop rows are from this round's CI run. The lock figures and CI's wall time are recorded in the section below.
+Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The block figures come from `signoff sim` runs of each bench on the committed netlists, the same decks that CI runs. The loop, pd and lock rows are from this round's CI run, which printed the same figures as the runs of the same code outside it. The lock figures and CI's time are recorded in the sections below.
 
 | figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
@@ -27,8 +27,8 @@ Every figure below comes from the schematic (no block is drawn yet), with juncti
 | K_DCO near 1.0 GHz | 0.641 MHz/LSB | 0.524 MHz/LSB | 0.679 MHz/LSB | dco, schematic |
 | DCO temperature coefficient near 1.0 GHz | 279 ppm/C | 112 ppm/C | 626 ppm/C | dco, schematic |
 | DCO and bias power at 1.0 GHz | 2.09 mW | 1.89 mW | 2.31 mW | dco, schematic |
-| DCO pushing at mid code, supply +-5% | 18.8%/V | 39.2%/V | 12.9%/V | loop, schematic |
-| DAC carry kick, 128 to 127 | -77.1 ps | -76.4 ps | -66.0 ps | loop, schematic |
+| DCO pushing at mid code, supply +-5% | 18.4%/V | 39.1%/V | 13.0%/V | loop, schematic |
+| DAC carry kick, 128 to 127 | -76.3 ps | -78.3 ps | -64.4 ps | loop, schematic |
 | TDC step | 42.5 to 42.8 ps | | | tdc, schematic, 16 mismatch samples |
 | TDC DNL, untrimmed | 0.158 LSB worst of 16 samples | | | tdc, schematic |
 | bias current | 50.5 uA | 48.7 uA | 53.3 uA | bias, schematic |
@@ -39,34 +39,34 @@ Every figure below comes from the schematic (no block is drawn yet), with juncti
 | retimer delay, ckv fall to ckr | 368 ps | 486 ps | 283 ps | retimer, schematic |
 | fref duty error | 1.1% | 0.7% | 2.3% | refrx, schematic |
 | clk_out slower edge into 0.5 pF | 70.5 ps | 85.9 ps | 57.7 ps | outbuf, schematic |
-| closed-loop bandwidth, FCW 7 and 11 | 7.76 and 8.40 MHz | 7.77 and 7.11 MHz | 7.67 and 7.69 MHz | loop, model |
-| jitter peaking, FCW 7 and 11 | 0.90 and 0.82 dB | 1.13 and 0.79 dB | 0.92 and 0.88 dB | loop, model |
-| cold start, reset to lock | 7.33 us | 5.82 us | 5.99 us | loop, model |
-| integrated jitter, 10 kHz to 50 MHz, estimate | 14.53 ps | 13.67 ps | 15.60 ps | loop, model |
+| closed-loop bandwidth, FCW 7 and 11 | 8.15 and 8.54 MHz | 7.62 and 6.72 MHz | 7.60 and 7.75 MHz | loop, model |
+| jitter peaking, FCW 7 and 11 | 0.91 and 0.81 dB | 1.13 and 0.70 dB | 0.95 and 0.93 dB | loop, model |
+| cold start, reset to lock | 6.40 us | 5.81 us | 5.96 us | loop, model |
+| integrated jitter, 10 kHz to 50 MHz, estimate | 14.76 ps | 14.97 ps | 15.29 ps | loop, model |
 | phase detector misreads over a swept ckv period, 0.7 to 1.1 GHz | 0 | 0 | 0 | pd, schematic |
-| fref phase after a ckv rise from which parity holds the new count, at 1.1 GHz, and the fall | 137 and 355 ps | 188 and 366 ps | 138 and 349 ps | pd, schematic |
+| fref phase after a ckv rise from which parity holds the new count, at 1.1 GHz, and the fall | 95 and 354 ps | 139 and 369 ps | 75 and 347 ps | pd, schematic |
 
-The jitter estimate at tt splits into 13.0 ps from the header and bias mirror, 5.63 ps from the TDC floor, 3.20 ps from the fine-code quantization, 0.57 ps from the ring's own devices and 0.28 ps from the receiver (loop bench at tt in this round's CI run). The landed DCO is the first loop's, which has no header filter, so the new bias's noise (28.8 pA/rtHz at 1 MHz) reaches the ring. The noise bench's impulse sensitivity was reworked in this round (see the failure log), which let the loop bench run at ff_cold. `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source from the previous round's tt run and has not been redrawn. `doc/plots/dco_bands.png` and `doc/plots/lock_tt.png` were drawn from the first loop's CI run, with the first loop's bias, and have not been redrawn either. The logic's self-checking bench around the model passes 33 of 33 checks and the Icarus reset test finds no unknown output (logic bench).
+The jitter estimate at tt splits into 13.27 ps from the header and bias mirror, 5.57 ps from the TDC floor, 3.25 ps from the fine-code quantization, 0.59 ps from the ring's own devices and 0.28 ps from the receiver (loop bench at tt in this round's CI run). The loop bench now weighs the DAC's bits (the MSB reads 1.0069, 1.0098 and 1.0088 times the rest at tt, ss_hot and ff_cold, against 1.0079 for an exact binary DAC) and gives them to the model. With binary weights the same parameters gave 8.55 MHz at FCW 11 and tt, and a 0.1% change of one weight moves the model's bandwidth at FCW 7 by about 2%, so bandwidth_fcw11 at tt (8.54 MHz against 8.75) has little margin. The landed DCO is the first loop's, which has no header filter, so the new bias's noise (28.8 pA/rtHz at 1 MHz) reaches the ring. `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source from the previous round's tt run and has not been redrawn. `doc/plots/dco_bands.png` and `doc/plots/lock_tt.png` were redrawn by `scripts/plots.py` from this round's CI run folders. The logic's self-checking bench around the model passes 33 of 33 checks and the Icarus reset test finds no unknown output (logic bench).
 
-The pd rows' figures are from pd bench runs outside CI on the committed netlists (`signoff sim signoff/amphora_tick.toml pd` at each corner, 17 or 18 fref samples over one ckv period at each of 0.7, 1.0 and 1.1 GHz, decoded by the logic), and CI's run printed the same 0 misreads at every corner. The parity flop is now clocked about 135 ps behind its leaf at tt (171 ps at ss_hot, 107 ps at ff_cold), so the new count reaches it well before the ckv fall, after which the logic takes parity. Parity is settled at least 4.4 ns before the ckr fall that reads it. The previous round's CI run had one misread at ss_hot and 1.1 GHz, where the lsb reached the parity flop 359 ps after a rise, after the fall at 322 ps. The pd bench took 32.8, 27.8 and 46.9 CPU minutes at tt, ss_hot and ff_cold in the CI run.
+The pd rows come from this round's CI run (17 or 18 fref samples over one ckv period at each of 0.7, 1.0 and 1.1 GHz, decoded by the logic). The bench now starts each frequency from a bias, DCO and receiver settled in a run of their own, with no operating point of the whole bench, and runs at ngspice's trtol of 25 with a 60 ps longest step. That setting moves its own figures: at tt the TDC step reads 48 to 50 ps against 45.5 and the parity flop's point at 1.1 GHz 95 ps against 138 ps at the default setting (a check run of the 1.1 GHz sweep by hand), just under one TDC step. At ff_cold the 75 ps is what the bench reads at either setting. Parity is settled at least 4.4 ns before the ckr fall that reads it at every corner.
 
 The dco, vcount, retimer, refrx and outbuf benches ran once, outside CI, at two crossings of the ranges: ss at -40 C and 1.71 V with low resistors and capacitors, and ff at 125 C and 1.71 V with high ones (`signoff sim` of a scratch configuration that adds the two corners). Every row was met. The DCO spans 0.526 to 1.467 GHz and 0.323 to 1.275 GHz with a worst band overlap of 48.8% and 59.9%, K_DCO is 0.302 and 0.666 MHz/LSB and the temperature coefficient 677 and -641 ppm/C. The counter's hold margin is 140.9 and 276.2 ps, the retimer's delay 473 and 356 ps, the fref duty error 2.2% and 0.8%, and the slower clk_out edge 85.3 and 72.2 ps. At the first crossing the dco bench first stopped because the slowest band started 57 ns after the supply, and the counter bench because its run ended before the last ckr (see the failure log). The bias bench ran at both crossings earlier (45.2 and 50.5 uA, 0.65 and 0.61%/V, 50.5 and 63.8 mV of headroom). The tdc bench's mismatch samples and the pd bench were not run at the crossings.
 
 ### Lock
 
-The lock bench of this round's code ran at each corner in this round's CI run, and once before it outside CI (`signoff sim signoff/amphora_tick.toml lock --corner C`, schematic), with the same figures. The settling run (behavioural DCO and counter, every other block on transistors, the logic co-simulated) went from +0.289, +0.276 and +0.298 UI into the lock window (±0.085, ±0.111 and ±0.067 UI) in 7, 6 and 6 samples at tt, ss_hot and ff_cold, and stayed there to the end of its 26 cycles. The transistor cycles (every block on transistors) started at -0.028, -0.056 and -0.000 UI, showed the 0.2 UI step as +0.186, +0.167 and +0.200 UI, corrected it with the fine code and the ckv period moving the right way, and were back at +0.015, -0.000 and -0.000 UI by the tenth sample, with no misread: locked 1 at every corner. The reference spur was -46.45, -45.66 and -43.98 dBc, and the ip supply drew 7.64, 6.98 and 8.99 mW.
+The lock bench runs two runs side by side at each corner, one ngspice each, after a start that both share (`benches/lock_start.py`). No operating point of the whole loop is solved. The DCO, bias and output buffer settle alone for 400 ns with their codes held by kit buffers and the header filter bypassed, and the front end (receiver, retimer, converter and counter) takes its own operating point with ckv held low. Their node voltages, joined at a moment when ckv is low, start every closed-loop run with uic. A short rehearsal of the DCO side, driven by the co-simulated logic, places the reference on ckv's edges, and a lead run of the whole loop (1.6 reference cycles) reads one converter code against fref's phase in the waveform, which gives the reading's offset (its flops' apertures) and the ring's frequency once the front end works. The transistor cycles then start in lock through the logic's override, align on the third fref edge, take the 0.2 UI step before their third sample and run 16 samples, the verdict reading the first ten and the spur and power the last six and all sixteen. The settling run (behavioural DCO and counter, every other block on transistors) starts 0.3 UI from lock, with the stand-in's output lag measured in the first 2 ns of its own deck.
 
-The model, run from the same start on the same step, is compared with the transistors on ckv's excess phase at each fref edge. It starts where the transistor converter's first tap reads the phase (its clock 48 to 51 ps behind fref, from the same run) and its DCO runs at the frequency that the transistor DCO had in the loop before the step (2.4, 3.3 and 1.1 MHz below its bench). The largest difference was 5.3% of the step at tt, 7.9% at ss_hot and 23.2% at ff_cold, where the model corrects the step faster than the transistors (+0.227 against +0.181 UI at the ninth sample), so the model_agreement row stays open at ff_cold. On PHE, which moves in converter steps of a sixth to a quarter of the step, the same runs differ by 33.9, 28.7 and 16.7%.
+In this round's CI run, and in runs of the same code outside it with the same figures (`signoff sim signoff/amphora_tick.toml lock --corner tt,ss_hot,ff_cold`, schematic), the settling run went from +0.332 UI into the lock window (±0.085, ±0.111 and ±0.067 UI) in 5, 4 and 4 samples at tt, ss_hot and ff_cold and stayed there to the end of its 26 cycles. The transistor cycles started at +0.015, -0.000 and -0.000 UI, showed the step as +0.186, +0.222 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at +0.058, +0.055 and -0.000 UI by the tenth sample, with no misread: locked 1 at every corner. After the ten judged samples PHE wandered to +0.101 UI at tt (samples 12 to 15, outside the window and not judged), +0.055 at ss_hot and -0.034 at ff_cold. The reference spur over the last six samples was -45.89, -43.96 and -43.38 dBc and the ip supply drew 7.65, 6.98 and 8.98 mW. The whole-transistor runs took 20.84, 20.85 and 20.74 reference cycles against the plan's 15, because the spur must be read after the step's correction (inside it, -33.4 dBc at tt). The lock bench took 12.7, 11.9 and 13.7 CPU minutes in CI, and 21.6, 20.5 and 23.0 in the runs outside it, which shared the machine with three other benches: there about 3.5 went to the block measurements, 2.2 to 2.6 to the start, 0.6 to 0.7 to the lead run, 7.8 to 8.9 to the settling run and 6.5 to 7.4 to the transistor cycles.
 
-The lock bench took 59.7, 56.8 and 75.6 CPU minutes at tt, ss_hot and ff_cold in the CI run, with every other bench running beside it (ff_cold needed four pilots): about 8 for the block measurements, about 4 for each of two pilots, about 15 for the settling run and 25 to 30 for the transistor runs (the settling and transistor runs go side by side, one ngspice each).
+The model is compared with the transistors on ckv's excess phase at each fref edge, from the same start and on the same step. With the first-loop DCO the ring runs about 0.3% faster once the front end works (3.4 MHz at tt in the lead run), a drift that is still going on when the step comes, so the largest difference was 48.1%, 20.6% and 21.9% of the step at tt, ss_hot and ff_cold, against 5.3%, 7.9% and 23.2% with the earlier start, which ran an 18-cycle loop prefix first. The model_agreement row stays open.
 
-This round's `.ci/run` on a clean clone took 82.6 minutes of wall time and 461.6 CPU minutes on this machine's 8 cores. Both configurations ended SIGNOFF OPEN, every open row being one listed in `signoff/pending`.
+`make lock-full` (50 reference cycles with every block on transistors, from the same start 0.3 UI from lock) ran at tt in this round (`signoff sim signoff/amphora_tick.toml lock_full --corner tt`, schematic): PHE went from +0.289 UI into the window in 6 samples, spent samples 12 to 17 and 28 to 29 at +0.101 UI outside it as the fine code crossed 127 and 128, and held within +0.015 to +0.058 UI over the last ten samples, with no misread: locked_full = 1, in 22.2 CPU minutes (17.0 for the 50-cycle run).
 
-`make lock-full` (50 reference cycles with every block on transistors, from a 0.3 UI error) was last run at tt on the previous round's logic: PHE went from +0.332 UI into the window in 9 samples and held within -0.113 to +0.015 UI, with no misread, but twice left the ±0.085 UI window by one TDC step, at samples 19 to 21 and 45, each time as the fine code crossed 128 to 127 and the first-loop DAC's carry moved the phase by about -0.08 UI. It printed locked_full = 0, with 53.1 CPU minutes (signoff sim, lock_full bench at tt). It was not rerun in this round, since the DCO is unchanged.
+A third rework of the DCO, rebuilt from the recorded design of the second (whose branches did not survive), is in the history at merge 30b8bac and was taken back in a8ba4dc, because it has not been through the loop, lock, pd, noise and vcount benches. On its own dco bench (schematic) it meets the range rows at tt, ss_hot and ff_cold, with pushing of 2.2, 7.5 and 0.8%/V settled, a worst carry kick of 4.06, 5.35 and 4.37 ps against 5 ps, and 6.8 to 7.7 CPU minutes a corner (see `signoff/pending`).
 
-A second rework of the DCO is kept on the branch `dco-rework`, and its integration with the loop on the branch `dco-land` (commit e0c5836); neither is landed. In CI's run of that commit (schematic) its dco bench met the range rows at every corner, with a worst carry kick of 3.42, 2.52 and 2.95 ps at tt, ss_hot and ff_cold against -76 ps for the landed DCO and pushing of -4.3, +4.0 and -6.3%/V. The loop bench, with runs merged to fit its limit and the DAC's bit weights taken from the measured bit currents, gave a jitter estimate (model, with the block benches' schematic parameters) of 6.82, 7.93 and 6.10 ps (at tt 5.37 ps from the TDC floor, 3.63 ps from quantization and 1.90 ps from the header mirror, which gives 13.0 ps with the landed DCO) and met its bandwidth and peaking rows in 19.5, 18.3 and 25.0 CPU minutes, and the pd bench, with its frequencies side by side, read no misread at any corner. The lock bench failed at tt, where the transistor cycles aligned three samples late, at ss_hot, where the loop prefix never aligned, and at ff_cold, where the transistor cycles aligned one edge early and started outside the window: the logic's override start opens the filter's bypass before the header gate has settled after park's release, and the ring then runs 25 to 36 MHz or more below its bench frequency in the loop (review B13 to B15). `make lock-full` at tt on that branch started 36 MHz slow without an integrator preset, ran out to +1.42 UI and was back to +0.19 UI at the 48th sample (locked_full = 0, 45.3 CPU minutes).
+### CI
 
-The first loop's figures, from the last landing's CI run on its own blocks and logic, were: locked 1 at tt, a reference spur of -48.9 dBc and 7.39 mW at tt, with 37.6 CPU minutes for the lock bench.
+This round's `.ci/run` on a clean clone (commit f3e273f, with an empty HOME) took 17.9 minutes of wall time on this machine's 8 cores and exited 0, with both configurations ending SIGNOFF OPEN and every open row listed in `signoff/pending`. The sign-off of the loop's configuration took 13.1 minutes for its rows, 2.2 for its two faults and the DCO's configuration 2.1. The benches printed these CPU minutes (tt, ss_hot, ff_cold): lock 12.7, 11.9 and 13.7, pd 5.42, 4.97 and 12.1, loop 3.68, 4.69 and 4.06 (its noise part 1.66, 2.77 and 1.94), dco 2.24, 2.18 and 2.16, vcount 0.82, 0.57 and 0.71, retimer 0.52, 0.51 and 0.58, refrx and bias about 0.1 each, and tdc 10.6 over its 16 samples at tt, logic 0.63. They add up to about 95 CPU minutes for the rows; with the faults, which rerun the tdc and logic benches (about 11), the DCO's configuration (about 6.6) and the build and tests (under 2), the run took about 115 CPU minutes, a sum of the benches' own figures rather than a measurement of the whole run. The last recorded run before this round took 82.6 minutes and 461.6 CPU minutes.
 
 ## Blocks
 
@@ -128,10 +128,10 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 | tdc | tap crossing times of one ckv edge shifted by each flop's aperture offset, 16 mismatch samples | dnl_lsb, step_ps |
 | bias | operating points over temperature and supply, a 1 us supply ramp, `.noise` of ibias | bias_ua, bias_pct_per_v, bias_ppm_per_c, headroom_mv, startup_us, wake_us, standby_ua, ibias_noise_pa_1mhz |
 | vcount, retimer, refrx, outbuf | each block with its real neighbours | count_errors, setup_margin_ps, hold_margin_ps, retime_errors, runt_pulses, duty_error_pct, edge_ps |
-| pd | receiver, retimer, TDC and counter on transistors with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, codes decoded by the logic (`benches/pd_replay.sv`), parity judged at the ckr fall that reads it | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps, parity_settle_margin_ps |
+| pd | `benches/pd.cir`: receiver, retimer, TDC and counter on transistors, started from a settled bias, DCO and receiver, with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, one run each, codes decoded by the logic (`benches/pd_replay.sv`), parity judged at the ckr fall that reads it | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps, parity_settle_margin_ps |
 | noise | ring impulse sensitivity from small charge kicks, device noise from `.noise` at frozen bias points, header current noise, receiver edge jitter | ring_pn_dbc_1mhz, mirror_pn_dbc_1mhz, refrx_jitter_fs and their corners |
 | loop | the dco, tdc, retimer and noise measurements at the corner, then the model | bw_fcw7_mhz, bw_fcw11_mhz, peaking_fcw7_db, peaking_fcw11_db, coldstart_us, jitter_ps and jitter by source |
-| lock | a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 26 cycles from 0.3 UI), then every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start, compared on ckv's excess phase | locked, ref_spur_dbc, power_mw, model_error_pct |
+| lock | a start from node voltages of the DCO side and the front end settled apart, a rehearsal and a 1.6-cycle lead run that place the reference, then a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 26 cycles from 0.3 UI) beside 16 samples with every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start, compared on ckv's excess phase | locked, ref_spur_dbc, power_mw, model_error_pct, transistor_cycles |
 | logic | the model's self-checking bench of the logic and the Icarus reset test | failures, unknown_outputs |
 
 Block benches that no specification row names are judged by rows of the project's own configuration (`signoff/amphora_tick.toml`), because a `[[goal]]` in the installed sign-off sees only row figures and does not make a bench run.
