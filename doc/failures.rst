@@ -170,6 +170,9 @@ Loop prefix at ss_hot without alignment
 Fault caught only by a stop
    With the DAC's bit weights taken from the measured bit currents, the planted MSB fault made the model's cold start fail, and the loop bench stopped. The sign-off counts a fault as caught only when a row goes from pass to fail, and a row left with no value does not count, so CI's run of the branch failed its fault check. Not mended: the loop bench must print a figure that fails, such as the cold start, when the model does not lock.
 
+Reworked DCO through the loop's benches
+   A trial of the rebuilt DCO on main (commit aae93ff, taken back in a5d30aa) ran the lock, loop, pd and vcount benches at tt, ss_hot and ff_cold outside CI. The vcount bench passed, and the loop bench gave 7.03 ps of jitter at tt and 6.18 ps at ff_cold (model). Three benches stopped or failed. The pd bench's pilot holds a setting 14 ns and measures over 8 ns, which fits two rises of band 31 at ss_hot, and its 100 ns settling run leaves the filtered gate off by several millivolts (the closed-bypass time constant is 50 to 102 ns), so the ring moved from 892 to 839 ps during the tt sweep. The noise part starts its kicks 150 ns in, 1.5 time constants at ss_hot, and its doubled kicks failed there. The lock bench's settling run at ff_cold ended with five samples at -0.067 UI against a 0.0668 UI window, and its model comparison read 460% there, with the model's DCO moved by 20.8 MHz. None of these is mended yet.
+
 Counter
 -------
 

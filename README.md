@@ -62,7 +62,7 @@ The model is compared with the transistors on ckv's excess phase at each fref ed
 
 `make lock-full` (50 reference cycles with every block on transistors, from the same start 0.3 UI from lock) ran at tt in this round (`signoff sim signoff/amphora_tick.toml lock_full --corner tt`, schematic): PHE went from +0.289 UI into the window in 6 samples, spent samples 12 to 17 and 28 to 29 at +0.101 UI outside it as the fine code crossed 127 and 128, and held within +0.015 to +0.058 UI over the last ten samples, with no misread: locked_full = 1, in 22.2 CPU minutes (17.0 for the 50-cycle run).
 
-A third rework of the DCO, rebuilt from the recorded design of the second (whose branches did not survive), is in the history at merge 30b8bac and was taken back in a8ba4dc, because it has not been through the loop, lock, pd, noise and vcount benches. On its own dco bench (schematic) it meets the range rows at tt, ss_hot and ff_cold, with pushing of 2.2, 7.5 and 0.8%/V settled, a worst carry kick of 4.06, 5.35 and 4.37 ps against 5 ps, and 6.8 to 7.7 CPU minutes a corner (see `signoff/pending`).
+A third rework of the DCO, rebuilt from the recorded design of the second (whose branches did not survive), is in the history at merge 30b8bac and was taken back in a8ba4dc, before it had been through the loop's benches. Its trial on main (commit aae93ff, taken back in a5d30aa, runs outside CI) gave 7.03 ps of jitter at tt and 6.18 ps at ff_cold (loop bench, model) and locked at ss_hot, but the settling run at ff_cold, the pd bench at tt and ss_hot and the noise part at ss_hot did not pass (see the failure log). On its own dco bench (schematic) it meets the range rows at tt, ss_hot and ff_cold, with pushing of 2.2, 7.5 and 0.8%/V settled, a worst carry kick of 4.06, 5.35 and 4.37 ps against 5 ps, and 6.8 to 7.7 CPU minutes a corner (see `signoff/pending`).
 
 ### CI
 
