@@ -37,11 +37,11 @@ SPUR_CYCLES = 6
 # fref edge ALIGN_EDGE (counted from 0), and the step shows STEP_SAMPLE samples after it
 ALIGN_EDGE = 2
 STEP_SAMPLE = 2
-# the whole-transistor reference cycles of a corner, the lead run included; the plan's aim is 15, which leaves
+# the whole-transistor reference cycles of a corner, the reading run included; the plan's aim is 15, which leaves
 # no room for the spur's settled window
 CYCLE_LIMIT = 22
-# the lead run goes this far past the fref edge that it reads, and the flops' outputs are read this long after it
-LEAD_TAIL = 1.0e-9
+# the reading run goes this far past the fref edge that it reads, and the flops' outputs are read this long after it
+READING_TAIL = 1.0e-9
 CODE_SETTLE = 0.8e-9
 # a trace row is written at a ckr fall, half a reference period and the retimer's delay after its fref edge
 ROW_TAIL = 0.6 / REF_HZ
@@ -208,7 +208,7 @@ def summary(rows):
 
 def stand_in_phase(fit, start, offset, lag, error):
     """Start phase of the behavioural dco that puts the converter's reading of the aligning edge error UI ahead of
-    the lock point. The sine starts at time zero, the converter reads offset UI past fref's phase (from the lead
+    the lock point. The sine starts at time zero, the converter reads offset UI past fref's phase (from the reading
     run), and the stand-in runs at the preset's frequency from its start phase, counted in periods from its last
     rise, with its ckv lag UI late."""
     fref = ALIGN_EDGE / REF_HZ + start.receiver[ALIGN_EDGE]
@@ -264,9 +264,9 @@ def in_lock_start(corner, fit, start, error=0.0):
 
     The rehearsal gives ckv's edges from the joined state with the logic driving the codes, and the reference is
     placed on them. The front end's own activity then moves the ring by a few MHz, and the converter reads the
-    phase about 0.05 UI later than its clock tree less its chain predicts (its flops' apertures), so a lead run of
+    phase about 0.05 UI later than its clock tree less its chain predicts (its flops' apertures), so a reading run of
     the whole loop from the same state goes on until one code has been read. That code, read as the logic reads
-    it, against fref's phase in the waveform gives the reading's offset, and ckv's frequency in the lead run
+    it, against fref's phase in the waveform gives the reading's offset, and ckv's frequency in the reading run
     carries the phase on to the aligning edge. The integrator is preset from that frequency.
     """
     rises = lock_start.rehearse(corner, corner.folder, fit.presets(), start.dco_state)
@@ -276,27 +276,27 @@ def in_lock_start(corner, fit, start, error=0.0):
          f"({(1 / period - fit.f_preset) / 1e6:+.2f} MHz from the dco bench at the fine preset), the dco alone "
          f"{(start.dco_hz - fit.f_preset) / 1e6:+.2f} MHz; sine delayed {placed * 1e9:.4f} ns")
 
-    # The lead run stops just after the converter has read the fref edge before the aligning one: codes are taken
+    # The reading run stops just after the converter has read the fref edge before the aligning one: codes are taken
     # from the flops' outputs, since the trace row that carries a sample comes a reference cycle later. The first
     # windows open where the restored counter puts them, so the later of the two edges that holds an edge is read.
     last = ALIGN_EDGE - 1
-    stop = placed + last / REF_HZ + start.receiver[last] + LEAD_TAIL
+    stop = placed + last / REF_HZ + start.receiver[last] + READING_TAIL
     taps = [f"v(q{tap})" for tap in range(32)]
-    deck = transistor_deck(corner, fit.presets(), placed, None, stop, "lock_lead", 0.0, start, taps)
-    data, _, fref, cpu = run(corner, "lock_lead", deck)
+    deck = transistor_deck(corner, fit.presets(), placed, None, stop, "lock_reading", 0.0, start, taps)
+    data, _, fref, cpu = run(corner, "lock_reading", deck)
     planned = [placed + index / REF_HZ + start.receiver[index] for index in range(ALIGN_EDGE)]
     if len(fref) != len(planned) or any(abs(got - want) > 1e-9 for got, want in zip(fref, planned)):
-        raise BenchError(f"lead run lock_lead: fref edges at {' '.join(f'{edge * 1e9:.3f}' for edge in fref)} ns, "
+        raise BenchError(f"reading run lock_reading: fref edges at {' '.join(f'{edge * 1e9:.3f}' for edge in fref)} ns, "
                          f"planned at {' '.join(f'{edge * 1e9:.3f}' for edge in planned)}")
     codes = [converter_code(data, corner, edge + CODE_SETTLE) for edge in fref]
     readable = [index for index, code in enumerate(codes) if has_edge(code)]
     if not readable:
-        raise BenchError(f"lead run lock_lead: the converter read {' '.join(f'{code:08x}' for code in codes)}")
+        raise BenchError(f"reading run lock_reading: the converter read {' '.join(f'{code:08x}' for code in codes)}")
     read = readable[-1]
     phases = loop_deck.fref_phases(data, corner.vdd / 2)
     near = [time for time in phases if abs(time - fref[read]) < 0.2e-9]
     if not near:
-        raise BenchError(f"lead run lock_lead: no ckv phase at the fref edge {fref[read] * 1e9:.3f} ns")
+        raise BenchError(f"reading run lock_reading: no ckv phase at the fref edge {fref[read] * 1e9:.3f} ns")
     phase = phases[near[0]]
     code = codes[read]
     offset = wrap(lock_start.rise_age(code, fit.high_steps) * fit.step_ui - phase)
@@ -304,14 +304,14 @@ def in_lock_start(corner, fit, start, error=0.0):
     # the ring runs a few MHz faster once the front end works, so its period is taken over the last reference cycle
     rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=fref[-1] - 1 / REF_HZ, stop=fref[-1])
     if len(rises) < 6:
-        raise BenchError("lead run lock_lead: too few ckv rises in the last reference cycle")
-    lead_period = (rises[-1] - rises[0]) / (len(rises) - 1)
+        raise BenchError("reading run lock_reading: too few ckv rises in the last reference cycle")
+    reading_period = (rises[-1] - rises[0]) / (len(rises) - 1)
     span = (ALIGN_EDGE - read) / REF_HZ + start.receiver[ALIGN_EDGE] - start.receiver[read]
-    predicted = wrap(PHASE_OFFSET_UI - phase - span / lead_period - offset)
-    delay = (placed + (predicted - error) * lead_period) % lead_period
-    integral = fit.preset - 128 - (1 / lead_period - TARGET_HZ) / fit.kdco
-    note(f"lead run lock_lead: the converter read fref edge {read} as {code:08x}, {offset:+.4f} UI past its phase in "
-         f"the waveform, ckv at {1e-9 / lead_period:.5f} GHz, PHE {predicted:+.4f} UI expected at the aligning "
+    predicted = wrap(PHASE_OFFSET_UI - phase - span / reading_period - offset)
+    delay = (placed + (predicted - error) * reading_period) % reading_period
+    integral = fit.preset - 128 - (1 / reading_period - TARGET_HZ) / fit.kdco
+    note(f"reading run lock_reading: the converter read fref edge {read} as {code:08x}, {offset:+.4f} UI past its phase in "
+         f"the waveform, ckv at {1e-9 / reading_period:.5f} GHz, PHE {predicted:+.4f} UI expected at the aligning "
          f"edge; sine delayed {delay * 1e9:.4f} ns, integrator preset {integral:.2f} codes, {stop * REF_HZ:.2f} "
          f"reference cycles, {cpu:.2f} CPU minutes")
     return delay, integral, stop * REF_HZ, offset
@@ -336,8 +336,8 @@ def transistor_deck(corner, presets, delay, step_at, stop, name, step_ui, start,
     return loop.text(stop, MAX_STEP, probes, f"{name}.dat", initial=start.state)
 
 
-def transistor_cycles(corner, fit, start, lead):
-    delay, integral, lead_cycles, _ = lead
+def transistor_cycles(corner, fit, start, opening):
+    delay, integral, reading_cycles, _ = opening
     presets = fit.presets(integral)
 
     # the step ramps in over 2 ns from 1 ns after the fref edge before the one that must show it, while the sine
@@ -346,7 +346,7 @@ def transistor_cycles(corner, fit, start, lead):
     step_at = delay + before / REF_HZ + start.receiver[min(before, len(start.receiver) - 1)] + 1e-9
     # the row that carries the last checked sample is written at the fall of the ckr after the next fref edge
     stop = delay + start.receiver[0] + (ALIGN_EDGE + RUN_CYCLES) / REF_HZ + ROW_TAIL
-    cycles = lead_cycles + stop * REF_HZ
+    cycles = reading_cycles + stop * REF_HZ
     figure("transistor_cycles", cycles, 4)
     if cycles > CYCLE_LIMIT:
         raise BenchError(f"the whole-transistor runs would take {cycles:.2f} reference cycles, {CYCLE_LIMIT} at most")
@@ -636,7 +636,7 @@ def model_comparison(corner, fit, data, checked, step_index, presets, periods, s
     """model_error_pct and the CPU ratio against the settling run, from the model run from the same start.
 
     The model starts where the transistor converter read the first sample: fref's phase after a ckv rise, moved
-    by the reading's offset that the lead run measured from a code, so both quantize the same phase. Its dco runs at the frequency that the
+    by the reading's offset that the reading run measured from a code, so both quantize the same phase. Its dco runs at the frequency that the
     transistor dco had in the loop before the step. The responses are compared on ckv's excess phase, since PHE
     moves in converter steps of a sixth to a quarter of the step.
     """
@@ -659,7 +659,7 @@ def model_comparison(corner, fit, data, checked, step_index, presets, periods, s
     figure("model_phe_error_pct", response_error([row["phe"] for row in checked], model_phe, step_index, STEP_UI))
     note(f"model_error_pct: ckv's excess phase in lock_model.log against lock_cycles, model with this bench's block "
          f"measurements (retimer delay {delay * 1e12:.0f} ps and dac settling {settle_time * 1e12:.0f} ps from "
-         f"lock_cycles), the converter reading {reading:+.4f} UI past fref's phase (lock_lead; its first tap's clock "
+         f"lock_cycles), the converter reading {reading:+.4f} UI past fref's phase (lock_reading; its first tap's clock "
          f"less its chain {offset * 1e12:.1f} ps), start PHE {start_phe:+.4f} UI, dco "
          f"{shift / 1e6:+.2f} MHz from its bench as in the loop before the step")
     note(f"excess phase from the sample before the step, transistor "
@@ -697,18 +697,18 @@ def body(corner):
     note("settling run lock_settle: the dco and vcount are behavioural stand-ins fitted to this corner's block "
          "benches; refrx, retimer, tdc, bias and outbuf are transistors, the logic is co-simulated")
 
-    # the start state and the lead run are made once; the settling run and the transistor cycles then go side by
+    # the start state and the reading run are made once; the settling run and the transistor cycles then go side by
     # side, one ngspice each, in folders of their own
     libraries = {name: loop_deck.build_behavioural(folder, name) for name in ("dco", "vcount")}
     before = common.cpu_seconds()
     start = Start(corner, fit)
     figure("start_cpu_minutes", (common.cpu_seconds() - before) / 60, 3)
     apart = cycles_corner(corner)
-    lead = in_lock_start(apart, fit, start)
+    opening = in_lock_start(apart, fit, start)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        settling = pool.submit(settle, corner, fit, libraries, start, lead[3])
+        settling = pool.submit(settle, corner, fit, libraries, start, opening[3])
         try:
-            data, track, cycles_cpu, step_at, presets = transistor_cycles(apart, fit, start, lead)
+            data, track, cycles_cpu, step_at, presets = transistor_cycles(apart, fit, start, opening)
         finally:
             settle_locked, settle_cpu = settling.result()
 
@@ -738,7 +738,7 @@ def body(corner):
          f"started in lock from restored node voltages with uic, the first {TRANSISTOR_CYCLES} samples from the "
          f"aligning one with a {STEP_UI} UI step before sample {STEP_SAMPLE}; start_phe_ui is the first sample")
     report_model(corner, fit, data, checked, step_index, presets, (period_before, period_after), settle_cpu,
-                 lead[3])
+                 opening[3])
     if not locked:
         note("spur and power are read only from a locked run, so neither is printed")
         return

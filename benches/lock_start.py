@@ -271,13 +271,13 @@ def reference_delay(rises, target, edge, receiver, sampling, earliest=0.0):
     (its clock tree less the chain's delay to tap 0). The earliest delay at or after `earliest` is taken: the
     sine must not start before time zero, where the front end's restored state has it at its mean.
     """
-    lead = edge / REF_HZ + receiver[edge] + sampling
+    ahead = edge / REF_HZ + receiver[edge] + sampling
     start = earliest
-    phase = phase_at(rises, start + lead)
+    phase = phase_at(rises, start + ahead)
     wanted = phase + ((target - phase) % 1.0)
     index = int(wanted)
     moment = rises[index] + (wanted - index) * (rises[index + 1] - rises[index])
-    return moment - lead
+    return moment - ahead
 
 
 def rise_age(code, high_steps, taps=32):

@@ -440,7 +440,7 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - CI does not fit its budget.
      - CI took 82.6 minutes and 461.6 CPU minutes on 8 cores, and its lock bench ran an 18-cycle loop prefix, pilots and a rerun, about 48 whole-transistor cycles and 55 to 76 CPU minutes a corner.
      - serious
-     - The transistor cycles start in lock from node voltages restored with uic: the DCO and bias settle alone with the filter bypassed, the front end takes its own operating point with ckv held low, a rehearsal of the DCO side and a 1.6-cycle lead run of the whole loop place the reference, and 19.2 cycles in lock follow, 20.8 in all, against the plan's 15, because the spur must be read after the step's correction (``benches/lock_start.py``). No pilot, no loop prefix and no operating point of the whole loop is run.
+     - The transistor cycles start in lock from node voltages restored with uic: the DCO and bias settle alone with the filter bypassed, the front end takes its own operating point with ckv held low, a rehearsal of the DCO side and a 1.6-cycle reading run of the whole loop place the reference, and 19.2 cycles in lock follow, 20.8 in all, against the plan's 15, because the spur must be read after the step's correction (``benches/lock_start.py``). No pilot, no loop prefix and no operating point of the whole loop is run.
      - Every bench prints its CPU minutes, and the lock bench also prints transistor_cycles. CI took 17.9 minutes of wall time and about 115 CPU minutes on 8 cores in this round, recorded in the README; the misses are listed as lock_cycles and pd_bench_cpu in ``signoff/pending``.
    * - D4
      - The band step in lock is measured too coarsely.

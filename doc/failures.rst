@@ -345,7 +345,7 @@ Bias switched off by the bridges' first event
    Every co-simulated output sits low for about 0.4 ns, until the logic's first output event, so bias_en fell and the ring drifted by 2% over the following 60 ns (tt). bias_en now leaves the wrapper inverted, and a kit inverter restores it, so the low state keeps the bias on.
 
 Start in lock read 0.11 UI off
-   With the reference placed on the rehearsal's ckv edges (the DCO side alone, driven by the logic), the first aligned PHE was -0.113 UI at tt against a window of 0.085 UI. The front end's activity from the first fref edge on made the ring run about 0.3% faster than in the rehearsal (62 ps by the aligning edge), and the converter read the phase about 0.05 UI later than its clock tree less its chain predicts. A lead run of the whole loop now reads one code, and the reference is moved by the offset and the frequency that it shows. A falling start of the sine, which would make the first fref edge half a reference period sooner, left fref rising from mid-rail with no clean first edge, so the sine still starts rising.
+   With the reference placed on the rehearsal's ckv edges (the DCO side alone, driven by the logic), the first aligned PHE was -0.113 UI at tt against a window of 0.085 UI. The front end's activity from the first fref edge on made the ring run about 0.3% faster than in the rehearsal (62 ps by the aligning edge), and the converter read the phase about 0.05 UI later than its clock tree less its chain predicts. A reading run of the whole loop now reads one code, and the reference is moved by the offset and the frequency that it shows. A falling start of the sine, which would make the first fref edge half a reference period sooner, left fref rising from mid-rail with no clean first edge, so the sine still starts rising.
 
 Spur read inside the step's correction again
    With the transistor cycles cut to the ten samples that the verdict reads, the spur window fell inside the 0.2 UI step's correction and read -33.4 dBc at tt. The cycles run on to 16 samples from alignment and the spur is read over the last 6, as before, so the whole-transistor runs take 20.8 reference cycles against the plan's 15.

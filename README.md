@@ -54,11 +54,11 @@ The dco, vcount, retimer, refrx and outbuf benches ran once, outside CI, at two 
 
 ### Lock
 
-The lock bench runs two runs side by side at each corner, one ngspice each, after a start that both share (`benches/lock_start.py`). No operating point of the whole loop is solved. The DCO, bias and output buffer settle alone for 400 ns with their codes held by kit buffers and the header filter bypassed, and the front end (receiver, retimer, converter and counter) takes its own operating point with ckv held low. Their node voltages, joined at a moment when ckv is low, start every closed-loop run with uic. A short rehearsal of the DCO side, driven by the co-simulated logic, places the reference on ckv's edges, and a lead run of the whole loop (1.6 reference cycles) reads one converter code against fref's phase in the waveform, which gives the reading's offset (its flops' apertures) and the ring's frequency once the front end works. The transistor cycles then start in lock through the logic's override, align on the third fref edge, take the 0.2 UI step before their third sample and run 16 samples, the verdict reading the first ten and the spur and power the last six and all sixteen. The settling run (behavioural DCO and counter, every other block on transistors) starts 0.3 UI from lock, with the stand-in's output lag measured in the first 2 ns of its own deck.
+The lock bench runs two runs side by side at each corner, one ngspice each, after a start that both share (`benches/lock_start.py`). No operating point of the whole loop is solved. The DCO, bias and output buffer settle alone for 400 ns with their codes held by kit buffers and the header filter bypassed, and the front end (receiver, retimer, converter and counter) takes its own operating point with ckv held low. Their node voltages, joined at a moment when ckv is low, start every closed-loop run with uic. A short rehearsal of the DCO side, driven by the co-simulated logic, places the reference on ckv's edges, and a reading run of the whole loop (1.6 reference cycles) reads one converter code against fref's phase in the waveform, which gives the reading's offset (its flops' apertures) and the ring's frequency once the front end works. The transistor cycles then start in lock through the logic's override, align on the third fref edge, take the 0.2 UI step before their third sample and run 16 samples, the verdict reading the first ten and the spur and power the last six and all sixteen. The settling run (behavioural DCO and counter, every other block on transistors) starts 0.3 UI from lock, with the stand-in's output lag measured in the first 2 ns of its own deck.
 
-In this round's CI run, and in runs of the same code outside it with the same figures (`signoff sim signoff/amphora_tick.toml lock --corner tt,ss_hot,ff_cold`, schematic), the settling run went from +0.332 UI into the lock window (±0.085, ±0.111 and ±0.067 UI) in 5, 4 and 4 samples at tt, ss_hot and ff_cold and stayed there to the end of its 26 cycles. The transistor cycles started at +0.015, -0.000 and -0.000 UI, showed the step as +0.186, +0.222 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at +0.058, +0.055 and -0.000 UI by the tenth sample, with no misread: locked 1 at every corner. After the ten judged samples PHE wandered to +0.101 UI at tt (samples 12 to 15, outside the window and not judged), +0.055 at ss_hot and -0.034 at ff_cold. The reference spur over the last six samples was -45.89, -43.96 and -43.38 dBc and the ip supply drew 7.65, 6.98 and 8.98 mW. The whole-transistor runs took 20.84, 20.85 and 20.74 reference cycles against the plan's 15, because the spur must be read after the step's correction (inside it, -33.4 dBc at tt). The lock bench took 12.7, 11.9 and 13.7 CPU minutes in CI, and 21.6, 20.5 and 23.0 in the runs outside it, which shared the machine with three other benches: there about 3.5 went to the block measurements, 2.2 to 2.6 to the start, 0.6 to 0.7 to the lead run, 7.8 to 8.9 to the settling run and 6.5 to 7.4 to the transistor cycles.
+In this round's CI run, and in runs of the same code outside it with the same figures (`signoff sim signoff/amphora_tick.toml lock --corner tt,ss_hot,ff_cold`, schematic), the settling run went from +0.332 UI into the lock window (±0.085, ±0.111 and ±0.067 UI) in 5, 4 and 4 samples at tt, ss_hot and ff_cold and stayed there to the end of its 26 cycles. The transistor cycles started at +0.015, -0.000 and -0.000 UI, showed the step as +0.186, +0.222 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at +0.058, +0.055 and -0.000 UI by the tenth sample, with no misread: locked 1 at every corner. After the ten judged samples PHE wandered to +0.101 UI at tt (samples 12 to 15, outside the window and not judged), +0.055 at ss_hot and -0.034 at ff_cold. The reference spur over the last six samples was -45.89, -43.96 and -43.38 dBc and the ip supply drew 7.65, 6.98 and 8.98 mW. The whole-transistor runs took 20.84, 20.85 and 20.74 reference cycles against the plan's 15, because the spur must be read after the step's correction (inside it, -33.4 dBc at tt). The lock bench took 12.7, 11.9 and 13.7 CPU minutes in CI, and 21.6, 20.5 and 23.0 in the runs outside it, which shared the machine with three other benches: there about 3.5 went to the block measurements, 2.2 to 2.6 to the start, 0.6 to 0.7 to the reading run, 7.8 to 8.9 to the settling run and 6.5 to 7.4 to the transistor cycles.
 
-The model is compared with the transistors on ckv's excess phase at each fref edge, from the same start and on the same step. With the first-loop DCO the ring runs about 0.3% faster once the front end works (3.4 MHz at tt in the lead run), a drift that is still going on when the step comes, so the largest difference was 48.1%, 20.6% and 21.9% of the step at tt, ss_hot and ff_cold, against 5.3%, 7.9% and 23.2% with the earlier start, which ran an 18-cycle loop prefix first. The model_agreement row stays open.
+The model is compared with the transistors on ckv's excess phase at each fref edge, from the same start and on the same step. With the first-loop DCO the ring runs about 0.3% faster once the front end works (3.4 MHz at tt in the reading run), a drift that is still going on when the step comes, so the largest difference was 48.1%, 20.6% and 21.9% of the step at tt, ss_hot and ff_cold, against 5.3%, 7.9% and 23.2% with the earlier start, which ran an 18-cycle loop prefix first. The model_agreement row stays open.
 
 `make lock-full` (50 reference cycles with every block on transistors, from the same start 0.3 UI from lock) ran at tt in this round (`signoff sim signoff/amphora_tick.toml lock_full --corner tt`, schematic): PHE went from +0.289 UI into the window in 6 samples, spent samples 12 to 17 and 28 to 29 at +0.101 UI outside it as the fine code crossed 127 and 128, and held within +0.015 to +0.058 UI over the last ten samples, with no misread: locked_full = 1, in 22.2 CPU minutes (17.0 for the 50-cycle run).
 
@@ -131,7 +131,7 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 | pd | `benches/pd.cir`: receiver, retimer, TDC and counter on transistors, started from a settled bias, DCO and receiver, with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, one run each, codes decoded by the logic (`benches/pd_replay.sv`), parity judged at the ckr fall that reads it | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps, parity_settle_margin_ps |
 | noise | ring impulse sensitivity from small charge kicks, device noise from `.noise` at frozen bias points, header current noise, receiver edge jitter | ring_pn_dbc_1mhz, mirror_pn_dbc_1mhz, refrx_jitter_fs and their corners |
 | loop | the dco, tdc, retimer and noise measurements at the corner, then the model | bw_fcw7_mhz, bw_fcw11_mhz, peaking_fcw7_db, peaking_fcw11_db, coldstart_us, jitter_ps and jitter by source |
-| lock | a start from node voltages of the DCO side and the front end settled apart, a rehearsal and a 1.6-cycle lead run that place the reference, then a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 26 cycles from 0.3 UI) beside 16 samples with every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start, compared on ckv's excess phase | locked, ref_spur_dbc, power_mw, model_error_pct, transistor_cycles |
+| lock | a start from node voltages of the DCO side and the front end settled apart, a rehearsal and a 1.6-cycle reading run that place the reference, then a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 26 cycles from 0.3 UI) beside 16 samples with every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start, compared on ckv's excess phase | locked, ref_spur_dbc, power_mw, model_error_pct, transistor_cycles |
 | logic | the model's self-checking bench of the logic and the Icarus reset test | failures, unknown_outputs |
 
 Block benches that no specification row names are judged by rows of the project's own configuration (`signoff/amphora_tick.toml`), because a `[[goal]]` in the installed sign-off sees only row figures and does not make a bench run.
