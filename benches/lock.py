@@ -288,7 +288,7 @@ def in_lock_start(corner, fit, start, error=0.0):
     if len(fref) != len(planned) or any(abs(got - want) > 1e-9 for got, want in zip(fref, planned)):
         raise BenchError(f"reading run lock_reading: fref edges at {' '.join(f'{edge * 1e9:.3f}' for edge in fref)} ns, "
                          f"planned at {' '.join(f'{edge * 1e9:.3f}' for edge in planned)}")
-    codes = [converter_code(data, corner, edge + CODE_SETTLE) for edge in fref]
+    codes = converter_codes(data, corner, [edge + CODE_SETTLE for edge in fref])
     readable = [index for index, code in enumerate(codes) if has_edge(code)]
     if not readable:
         raise BenchError(f"reading run lock_reading: the converter read {' '.join(f'{code:08x}' for code in codes)}")
@@ -372,15 +372,17 @@ def transistor_cycles(corner, fit, start, opening):
     return data, track, cpu, step_at, presets
 
 
-def converter_code(data, corner, time):
-    """The converter's code at time, from its flops' outputs q0 to q31 in the waveform (tap 0 the LSB)."""
-    table = loop_deck.read_table(data)
-    times, columns = table
+def converter_codes(data, corner, moments):
+    """The converter's code at each moment, from its flops' outputs q0 to q31 in the waveform (tap 0 the LSB)."""
+    times, columns = loop_deck.read_table(data)
     missing = [tap for tap in range(32) if f"v(q{tap})" not in columns]
     if missing:
         raise BenchError(f"the waveform has no converter output q{missing[0]}")
-    levels = loop_deck.values_at(times, columns, time)
-    return sum(1 << tap for tap in range(32) if levels[f"v(q{tap})"] > corner.vdd / 2)
+    codes = []
+    for moment in moments:
+        levels = loop_deck.values_at(times, columns, moment)
+        codes.append(sum(1 << tap for tap in range(32) if levels[f"v(q{tap})"] > corner.vdd / 2))
+    return codes
 
 
 def has_edge(code):
@@ -647,7 +649,7 @@ def model_comparison(corner, fit, data, checked, step_index, presets, periods, s
     transistor = excess_phases(rises, edges)
     offset = converter_offset(data, corner, rises)
     start = (ckv_phase(rises, edges[0]) + reading) % 1.0
-    start_phe = (PHASE_OFFSET_UI - start + 0.5) % 1.0 - 0.5
+    start_phe = wrap(PHASE_OFFSET_UI - start)
 
     params = corner.folder / "lock_model.params"
     params.write_text(model_params(corner, fit, delay, settle_time))
@@ -688,12 +690,12 @@ def step_periods(data, corner, track, step_index):
 
 def body(corner):
     folder = corner.folder
-    start = common.cpu_seconds()
+    began = common.cpu_seconds()
     fit = characterise(corner, folder)
     note(f"block benches at {corner.name}: band {fit.band}, preset fine {fit.preset} "
          f"({fit.f_preset / 1e9:.5f} GHz), K_DCO {fit.kdco / 1e6:.4f} MHz a code, duty {100 * fit.duty:.1f} %, "
          f"TDC step {fit.step_ps:.2f} ps ({fit.step_ui:.4f} UI, high half period {fit.high_steps:.2f} steps)")
-    note(f"block measurements: {(common.cpu_seconds() - start) / 60:.2f} CPU minutes")
+    note(f"block measurements: {(common.cpu_seconds() - began) / 60:.2f} CPU minutes")
     note("settling run lock_settle: the dco and vcount are behavioural stand-ins fitted to this corner's block "
          "benches; refrx, retimer, tdc, bias and outbuf are transistors, the logic is co-simulated")
 

@@ -15,10 +15,11 @@ import cosim
 import loop_deck
 from common import BenchError, note
 from loop_deck import Loop, REF_HZ
+from pd import crossings
 
 MAX_STEP = 20e-12
-# the ring and its bias settle from their operating point with the filter bypassed in tens of ns (the header
-# gate's time constant through the closed bypass is about 50 ns for a filtered dco); the last TAIL is kept
+# the ring and its bias settle from their operating point with the filter bypassed (a filtered dco's gate has a
+# time constant of 50 to 102 ns through the closed bypass over the corners); the last TAIL is kept
 DCO_SETTLE = 400e-9
 TAIL = 20e-9
 # whether the dco has settled: its frequency over the first and second half of the tail
@@ -116,16 +117,6 @@ def settle_dco(corner, folder, levels):
     return voltages, late
 
 
-def crossings(times, values, level, falling=False):
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if (before < level <= after) if not falling else (before > level >= after):
-            share = (level - before) / (after - before)
-            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
-    return found
-
-
 def low_moment(rises, falls):
     """Middle of the last whole low half period: after a fall and before the rise that follows it."""
     for fall in reversed(falls):
@@ -206,12 +197,11 @@ def supply_currents(voltages):
         raise BenchError(f"no supply current {missing} in the saved state") from None
 
 
-def joined_state(corner, dco_state, front_state, drop_prefixes=()):
+def joined_state(corner, dco_state, front_state):
     """One start state for the loop: the front end's nodes, then the dco side's over them, the supplies'
     inductors carrying both sides' currents and vdd lowered by the sum through the 1 ohm feed."""
     state = loop_deck.node_voltages(front_state)
     state.update(loop_deck.node_voltages(dco_state))
-    state = {name: value for name, value in state.items() if not name.startswith(tuple(drop_prefixes))}
     dco_currents, front_currents = supply_currents(dco_state), supply_currents(front_state)
     currents = {name: dco_currents[name] + front_currents[name] for name in dco_currents}
     for source, node in (("vip", "vdd"), ("vlogic", "vdd_logic")):

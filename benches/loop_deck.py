@@ -273,13 +273,12 @@ def read_voltages(path):
     for line in path.read_text().splitlines():
         if not line.strip():
             continue
-        name, equals, value = line.partition(" = ")
+        # a line without " = " leaves an empty value, which float refuses
+        name, _, value = line.partition(" = ")
         try:
             values[name.strip().lower()] = float(value)
         except ValueError:
             raise BenchError(f"garbled operating-point line in {path.name}: {line}") from None
-        if not equals:
-            raise BenchError(f"garbled operating-point line in {path.name}: {line}")
     if not values:
         raise BenchError(f"no node voltages in {path}")
     return values
