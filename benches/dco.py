@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
-"""Ring DCO with its bias: band table, fine-tune gain, temperature coefficient and power.
+"""Ring DCO with its bias, driven by kit cells and loaded by the next stages' inputs on ckv.
 
-The lock bench imports two functions from here. Frequencies are in Hz, and every run is a
-transient at the corner's own temperature unless temp (degrees C) is given.
-
-    measure_bands(corner, folder) -> {band: (f_code0, f_code255)} for bands 0 to 31
-    fine_curve(corner, folder, band, codes, temp=None) -> [f at each fine code], in the order given
+The lock and loop benches import measure_bands, choose_band, fine_curve, run and deck. Frequencies are in
+Hz, and every run is a transient at the corner's own temperature unless temp (degrees C) is given.
 """
 
+import math
 import re
 from pathlib import Path
 
@@ -20,39 +18,69 @@ KDCO_STEP = 32
 TARGET_HZ = 1.0e9
 RANGE_HZ = (0.7e9, 1.1e9)
 TEMP_STEP = 20.0
+SUPPLY_STEP = 0.05
+SUPPLY_RAMP_NS = 2.0
+CARRIES = (31, 63, 127, 191, 223)
 
-# the slowest band starts 57 ns after the supply at ss, -40 C and 1.71 V
-START_NS = 80.0
-CODE_SETTLE_NS = 12.0
+# every run starts with the bypass closed. The ring's start moves the gate by about 8 mV and park's release
+# by about 40 mV, and the gate then settles with a time constant of 50 to 105 ns over the corners, so runs
+# that cannot read it first open the bypass after 3.7 of the longest
+START_NS = 390.0
+PARKED_START_NS = 260.0
+CODE_STEP_NS = 100.0
+BAND_STEPS_PER_CYCLE = 20
+DAC_STEPS_PER_CYCLE = 25
+# the dac run opens the bypass after this many of the gate's time constants, read from the band run. The
+# temperature runs keep the bypass closed and are read sooner, since both start alike and only their
+# difference is used
+SETTLE_TIME_CONSTANTS = 3.7
+STATIC_TIME_CONSTANTS = 2.5
+PARK_RELEASE_NS = 2.0
+BYPASS_OPEN_NS = 3.0
+CODE_SETTLE_NS = 4.0
 STEPS_PER_CYCLE = 50
-BAND_GROUPS = (range(0, 10), range(10, 21), range(21, 32))
+BAND_GROUPS = (range(0, 11), range(11, 22), range(22, 32))
 EDGE_PS = 60
-CKV_LOAD_FF = 40
+CKV_WIRE_FF = 20
+OUT_LOAD_PF = 0.5
+GATE_SETTLED_V = 0.5e-3
+
+# carry run: cycles fitted before and after each step, and cycles left out after it while the dac settles
+KICK_BEFORE = 5
+KICK_SKIP = 2
+KICK_AFTER = 5
+RETIME_TOGGLES = 2
+
+# the first stages of the retimer, counter and tdc, which are what ckv drives in each of them; the tdc's
+# window is shut, so its chain sees the nand alone
+NEXT_STAGES = """xret_p ret_clk ckv vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xret_n ret_clk ckv 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+cret ret_clk 0 15f
+xcnt_p cnt_ckvb ckv vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcnt_n cnt_ckvb ckv 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+ccnt cnt_ckvb 0 10f
+xtdc_p1 tdc_g ckv vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xtdc_p2 tdc_g quiet vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xtdc_n1 tdc_g ckv tdc_m 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtdc_n2 tdc_m quiet 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+ctdc tdc_g 0 10f"""
 
 
 def period_ns(band):
-    # a little above the ss_hot period, so that every window holds three whole periods
-    return 1.0 + 2.0 * band / (BANDS - 1)
+    # a little above the ss_hot period at fine code 0, so that every window holds its whole periods
+    return 1.1 + 2.4 * band / (BANDS - 1)
 
 
-def fastest_hz(band):
-    # above the ff_cold frequency at code 255; sets the time step of a run, and run() checks it
-    return 2.4e9 / (1 + 0.06 * band)
+PROCESS_FASTER = {"ss": 0.8, "tt": 1.0, "ff": 1.35}
+
+
+def fastest_hz(band, process="ff"):
+    # above the frequency at code 255 at the process's corner; sets the time step of a run, and run() checks it
+    return 1.75e9 * PROCESS_FASTER.get(process, 1.35) / (1 + 0.055 * band)
 
 
 def window_ns(band):
-    return 3.3 * period_ns(band)
-
-
-def code_source(name, node, levels, times, vdd):
-    """A PWL source stepping through levels (0 or 1) at the given times (ns), with real edges."""
-    points = [f"0 {levels[0] * vdd}"]
-    for level, previous, time in zip(levels[1:], levels, times[1:]):
-        if level != previous:
-            points += [f"{time}n {previous * vdd}", f"{time * 1000 + EDGE_PS}p {level * vdd}"]
-    return (f"v{name} {name}_src 0 pwl({' '.join(points)})\n"
-            f"r{name} {name}_src {name}_in 50\n"
-            f"x{name} {name}_in 0 0 vlogic vlogic {node} sky130_fd_sc_hd__buf_2")
+    return 2.6 * period_ns(band)
 
 
 def bias_include(corner):
@@ -62,131 +90,366 @@ def bias_include(corner):
     return f".include {ROOT / 'ip' / 'bias.spice'}"
 
 
-def deck(corner, settings, max_step_ps, data, temp=None):
-    """settings: list of (band, fine, hold_ns, window_ns). Returns the deck and each setting's window (s)."""
-    starts = []
-    windows = []
-    time = 0.0
-    for index, (band, fine, hold, window) in enumerate(settings):
-        starts.append(time)
-        time += hold + (START_NS if index == 0 else 0.0)
-        windows.append(((time - window) * 1e-9, time * 1e-9))
-    stop = time + 0.1
+def outbuf_include(corner):
+    if re.search(r"^\.subckt\s+outbuf\s", corner.netlist.read_text(), re.M | re.I):
+        return ""
+    return f".include {ROOT / 'ip' / 'outbuf.spice'}"
 
-    sources = []
-    for bit in range(5):
-        sources.append(code_source(f"band{bit}", f"band{bit}", [s[0] >> bit & 1 for s in settings], starts, corner.vdd))
-    for bit in range(8):
-        sources.append(code_source(f"fine{bit}", f"fine{bit}", [s[1] >> bit & 1 for s in settings], starts, corner.vdd))
+
+def pwl(levels, times, vdd):
+    points = [f"0 {levels[0] * vdd}"]
+    for level, previous, time in zip(levels[1:], levels, times[1:]):
+        if level != previous:
+            points += [f"{time}n {previous * vdd}", f"{time * 1000 + EDGE_PS}p {level * vdd}"]
+    return " ".join(points)
+
+
+def code_source(name, node, levels, times, vdd):
+    """A PWL source stepping through levels (0 or 1) at the given times (ns), through a kit buffer."""
+    return (f"v{name} {name}_src 0 pwl({pwl(levels, times, vdd)})\n"
+            f"r{name} {name}_src {name}_in 50\n"
+            f"x{name} {name}_in 0 0 vlogic vlogic {node} sky130_fd_sc_hd__buf_2")
+
+
+def shared_inputs(sequences):
+    """Groups of inputs whose level sequences are equal, each as (name, sequence, [inputs])."""
+    groups = {}
+    for port, levels in sequences.items():
+        groups.setdefault(tuple(levels), []).append(port)
+    return [(f"in{index}", list(levels), ports) for index, (levels, ports) in enumerate(groups.items())]
+
+
+def mux_levels(levels, times, side):
+    """Levels and their times (ns) for one input of a mux whose select takes setting k's parity: the input
+    holds the level of every setting of its parity and moves to the next one half way through the setting
+    between, while the other input is selected."""
+    held, changes = [levels[min(side, len(levels) - 1)]], [0.0]
+    for index in range(1, len(levels) - 1):
+        if (index + 1) % 2 == side:
+            held.append(levels[index + 1])
+            changes.append(times[index] + 0.5 * (times[index + 1] - times[index]))
+    return held, changes
+
+
+def input_sources(sequences, times, vdd, flops):
+    """Kit buffers for the dco's inputs, one for each group that steps alike. With flops, the fine codes are
+    launched by kit flops on a ckv fall into kit buffers, as the logic's register launches them on ckr. One
+    kit flop on the ckv fall takes the step, and kit muxes in front of the code flops pick the new code a
+    period ahead, so that every bit of a code moves on the same fall; the level that is not selected
+    changes half way through a setting."""
+    lines = []
+    nodes = {}
+    if flops:
+        lines += ["xckfall ckv 0 0 vlogic vlogic ckfall sky130_fd_sc_hd__inv_2",
+                  f"vselect select_src 0 pwl({pwl([index % 2 for index in range(len(times))], times, vdd)})",
+                  "rselect select_src select_in 50",
+                  "xselect ckfall select_in 0 0 vlogic vlogic select sky130_fd_sc_hd__dfxtp_1"]
+    for name, levels, ports in shared_inputs(sequences):
+        if flops and any(port.startswith("fine") for port in ports):
+            for side in (0, 1):
+                held, changes = mux_levels(levels, times, side)
+                lines += [f"v{name}_{side} {name}_{side}_src 0 pwl({pwl(held, changes, vdd)})",
+                          f"r{name}_{side} {name}_{side}_src {name}_{side} 50"]
+            lines += [f"x{name}_mux {name}_0 {name}_1 select 0 0 vlogic vlogic {name}_d sky130_fd_sc_hd__mux2_1",
+                      f"x{name}_q ckfall {name}_d 0 0 vlogic vlogic {name}_q sky130_fd_sc_hd__dfxtp_1",
+                      f"x{name} {name}_q 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_2"]
+        else:
+            lines.append(code_source(name, name, levels, times, vdd))
+        for port in ports:
+            nodes[port] = name
+    return "\n".join(lines), nodes
+
+
+def timeline(settings, start_ns=START_NS):
+    """Start of each setting and its measuring window (s). settings are (band, fine, hold, window) in ns, and
+    the first setting holds start_ns longer."""
+    starts, windows = [], []
+    time = 0.0
+    for index, (_, _, hold, window) in enumerate(settings):
+        starts.append(time)
+        time += hold + (start_ns if index == 0 else 0.0)
+        windows.append(((time - window) * 1e-9, time * 1e-9))
+    return starts, windows, time
+
+
+def deck(corner, settings, max_step_ps, data, temp=None, probes=("v(ckv)", "i(vsup)"), bypass_open=True,
+         flops=False, start_ns=START_NS, parked_start=False, supply=None, supply_steps=()):
+    """The testbench text and each setting's window (s). The bypass is closed for the first start_ns and, with
+    bypass_open, opens then. With parked_start the dco is parked at the operating point and released early.
+    supply_steps are (setting index, scale) pairs that ramp the dco and bias supply at those settings' starts."""
+    starts, windows, stop = timeline(settings, start_ns)
+    vdd = corner.vdd if supply is None else supply
+    opening = start_ns if bypass_open else None
+    times = list(starts)
+    sequences = {f"band{bit}": [s[0] >> bit & 1 for s in settings] for bit in range(5)}
+    sequences.update({f"fine{bit}": [s[1] >> bit & 1 for s in settings] for bit in range(8)})
+    sources, nodes = input_sources(sequences, times, vdd, flops)
+    control = []
+    control.append(code_source("bypass", "bypass", [1, 0] if opening else [1], [0.0, opening or 0.0], vdd))
+    control.append(code_source("park", "park", [1, 0] if parked_start else [0], [0.0, PARK_RELEASE_NS], vdd))
+    control.append(code_source("quiet", "quiet", [0], [0.0], vdd))
+    control.append(code_source("en", "en", [1], [0.0], vdd))
+    ports = " ".join(nodes[f"band{bit}"] for bit in range(5)) + " " + " ".join(nodes[f"fine{bit}"] for bit in range(8))
     temperature = f".temp {temp}" if temp is not None else ""
+    points = [f"0 {vdd}"]
+    level = vdd
+    for index, scale in supply_steps:
+        points += [f"{starts[index]}n {level}", f"{starts[index] + SUPPLY_RAMP_NS}n {vdd * scale}"]
+        level = vdd * scale
+    supply_source = f"pwl({' '.join(points)})" if supply_steps else f"{vdd}"
 
     text = f"""* dco testbench
 {corner.includes(kit_cells=True)}
 {bias_include(corner)}
+{outbuf_include(corner)}
 {temperature}
-.option method=trap
+.option method=trap klu itl1=1000
 
-* supply through the package to on-chip decoupling
-vsup supply 0 {corner.vdd}
+* dco and bias supply, and the next stages' supply, each through the package to on-chip decoupling
+vsup supply 0 {supply_source}
 rsup supply pkg 1
 lsup pkg vdd 1n
 cdecouple vdd 0 1n
+vsupl supply_load 0 {vdd}
+rsupl supply_load pkg_load 1
+lsupl pkg_load vdd_load 1n
+cdecouple_load vdd_load 0 1n
 
-* logic supply for the code buffers
-vlogic vlogic 0 {corner.vdd}
+* logic supply for the kit cells that drive the inputs
+vlogic vlogic 0 {vdd}
 
-* codes through kit buffers
-{chr(10).join(sources)}
-ven en_src 0 {corner.vdd}
-ren en_src en_in 50
-xen en_in 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
-vpark park_src 0 0
-rpark park_src park_in 50
-xpark park_in 0 0 vlogic vlogic park sky130_fd_sc_hd__buf_2
+* codes, bypass and park through kit cells
+{sources}
+{chr(10).join(control)}
 
 xbias en ibias vdd 0 bias
-xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 park ibias ckv vdd 0 dco
+xdco {ports} park bypass ibias ckv vdd 0 dco
 
-* tdc, retimer, counter and output buffer inputs with wire
-cload ckv 0 {CKV_LOAD_FF}f
+* next stages on ckv
+xout ckv clk_out vdd_load 0 outbuf
+cout clk_out 0 {OUT_LOAD_PF}p
+{NEXT_STAGES}
+cwire ckv 0 {CKV_WIRE_FF}f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.3f}n 0 {max_step_ps:.2f}p
-wrdata {data} v(ckv) i(vsup)
+save {' '.join(probes)}
+tran 1p {stop + 0.1:.3f}n 0 {max_step_ps:.2f}p
+wrdata {data} {' '.join(probes)}
+quit
 .endc
 .end
 """
     return text, windows
 
 
-def run(corner, folder, name, settings, temp=None, power_at=None):
+def read_columns(path):
+    """Columns of a wrdata file with vector names, by name; a missing or garbled file is a failure."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise BenchError(f"{path} holds no samples")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise BenchError(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not numeric") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise BenchError(f"no vector {name} in the waveform")
+    return columns[name]
+
+
+def crossings(times, values, level, rising=True):
+    """Times (s) where values cross level in the given direction, interpolated."""
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            fraction = (level - before) / (after - before)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+def cycle_means(times, values, edges):
+    """Mean of values over each period between consecutive edges, as (mid time, mean)."""
+    means = []
+    index = 0
+    for start, stop in zip(edges, edges[1:]):
+        while index < len(times) and times[index] < start:
+            index += 1
+        area = 0.0
+        position = index
+        while position + 1 < len(times) and times[position + 1] <= stop:
+            area += 0.5 * (values[position] + values[position + 1]) * (times[position + 1] - times[position])
+            position += 1
+        span = times[position] - times[index] if position > index else 0.0
+        if span > 0.5 * (stop - start):
+            means.append((0.5 * (start + stop), area / span))
+    return means
+
+
+def settled_value(samples, still=0.02e-3):
+    """Final value and time constant of an exponential from three equal parts of (time, value) samples
+    taken at its end; the last part's mean is taken as settled when the parts move by less than still."""
+    if len(samples) < 6:
+        raise BenchError("too few samples to judge settling")
+    third = len(samples) // 3
+    parts = [samples[index * third:(index + 1) * third] for index in range(3)]
+    means = [sum(value for _, value in part) / len(part) for part in parts]
+    spacing = (parts[2][0][0] - parts[0][0][0]) / 2
+    first, second = means[1] - means[0], means[2] - means[1]
+    if abs(second) < still:
+        return means[2], None
+    ratio = second / first if first else 0.0
+    if not 0.0 < ratio < 0.95:
+        raise BenchError(f"not an exponential settling: steps {first * 1e3:.3f} and {second * 1e3:.3f} mV")
+    return means[2] + second * ratio / (1 - ratio), -spacing / math.log(ratio)
+
+
+def settle_time(samples, final, tolerance, since):
+    """Time (s) from since until the samples stay within tolerance of final."""
+    late = [time for time, value in samples if abs(value - final) > tolerance]
+    if not late:
+        return 0.0
+    if late[-1] >= samples[-1][0]:
+        raise BenchError("still outside the tolerance at the end of the samples")
+    return late[-1] - since
+
+
+def run(corner, folder, name, settings, temp=None, power_at=None, probes=("v(ckv)", "i(vsup)"),
+        steps_per_cycle=STEPS_PER_CYCLE, **options):
     """Simulate the settings; return their frequencies (Hz) and, for index power_at, the supply power (mW)."""
     folder = Path(folder)
-    max_step_ps = 1e12 / (STEPS_PER_CYCLE * fastest_hz(min(band for band, _, _, _ in settings)))
+    max_step_ps = 1e12 / (steps_per_cycle * fastest_hz(min(s[0] for s in settings), corner.process))
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
-    text, windows = deck(corner, settings, max_step_ps, data.name, temp)
+    probes = tuple(probes) + tuple(probe for probe in ("v(xdco.vg)",) if probe not in probes)
+    text, windows = deck(corner, settings, max_step_ps, data.name, temp, probes, **options)
     ngspice(folder, name, text)
     if not data.exists():
         raise BenchError(f"{name} wrote no waveform")
+    supply = options.get("supply") or corner.vdd
 
     frequencies = []
-    for (band, fine, _, _), (start, stop) in zip(settings, windows):
-        result = measure("freq", data, "v(ckv)", "--level", corner.vdd / 2, "--from", start, "--to", stop)
+    for (band, fine, _, window), (start, stop) in zip(settings, windows):
+        if window <= 0:
+            frequencies.append(None)
+            continue
+        result = measure("freq", data, "v(ckv)", "--level", supply / 2, "--from", start, "--to", stop)
         if "freq_hz" not in result or int(float(result.get("edges", 0))) < 3:
             raise BenchError(f"{name}: no frequency at band {band} fine {fine}")
         frequencies.append(float(result["freq_hz"]))
-        if frequencies[-1] * max_step_ps * 1e-12 * STEPS_PER_CYCLE > 1.0:
+        if frequencies[-1] * max_step_ps * 1e-12 * steps_per_cycle > 1.0:
             raise BenchError(f"{name}: band {band} fine {fine} runs faster than the time step allows")
+
+    if options.get("bypass_open", True):
+        check_gate(corner, data, name, options.get("start_ns", START_NS) * 1e-9, supply)
 
     power = None
     if power_at is not None:
         start, stop = windows[power_at]
-        result = measure("power", data, "i(vsup)", "--vdd", corner.vdd, "--from", start, "--to", stop)
+        result = measure("power", data, "i(vsup)", "--vdd", supply, "--from", start, "--to", stop)
         if "power_mw" not in result:
             raise BenchError(f"{name}: no power")
         power = float(result["power_mw"])
     return frequencies, power
 
 
+def gate_samples(data, supply, start, stop):
+    columns = read_columns(data)
+    times = column(columns, "time")
+    edges = [edge for edge in crossings(times, column(columns, "v(ckv)"), supply / 2) if start <= edge <= stop]
+    return cycle_means(times, column(columns, "v(xdco.vg)"), edges)
+
+
+def check_gate(corner, data, name, opening, supply):
+    """The gate must be within GATE_SETTLED_V of its final value when the bypass opens."""
+    samples = gate_samples(data, supply, opening - 45e-9, opening)
+    final, _ = settled_value(samples)
+    residual = abs(samples[-1][1] - final)
+    if residual > GATE_SETTLED_V:
+        raise BenchError(f"{name}: the header gate was {residual * 1e3:.2f} mV from its settled value when "
+                         "the bypass opened")
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency (Hz) over the whole periods between start and stop (s)."""
+    inside = [edge for edge in edges if start <= edge <= stop]
+    if len(inside) < 2:
+        raise BenchError(f"fewer than two ckv rises between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def band_settings():
+    """Down the bands at code 0 and back up at code 255, so that one step alone changes the fine code; the
+    gate takes about 5% of that step and needs a few of its time constants. Each window holds two rises at
+    ss_hot."""
+    settings = [(band, 0, 0.3 * period_ns(band) + 2.3 * period_ns(band), 2.3 * period_ns(band))
+                for band in range(BANDS)]
+    settings += [(band, FINE_MAX, (CODE_STEP_NS if band == BANDS - 1 else 0.3 * period_ns(band))
+                  + 2.3 * period_ns(band), 2.3 * period_ns(band)) for band in reversed(range(BANDS))]
+    return settings
+
+
 def measure_bands(corner, folder):
-    """Frequencies (Hz) at fine codes 0 and 255 of every band, from one transient a group of bands."""
+    """Frequencies (Hz) at fine codes 0 and 255 of every band, from one transient with the bypass closed, as
+    band search runs after park's release. The time step is set for 20 steps in the fastest band's period, which reads its
+    frequency about 0.15% low against 50 steps (tt, 1.57 GHz)."""
+    settings = band_settings()
+    max_step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * fastest_hz(0, corner.process))
+    data = Path(folder) / "bands.dat"
+    data.unlink(missing_ok=True)
+    text, windows = deck(corner, settings, max_step_ps, data.name, probes=("v(ckv)", "v(xdco.vg)"),
+                         bypass_open=False, parked_start=True, start_ns=PARKED_START_NS)
+    ngspice(folder, "bands", text)
+    columns = read_columns(data)
+    edges = crossings(column(columns, "time"), column(columns, "v(ckv)"), corner.vdd / 2)
     table = {}
-    for index, group in enumerate(BAND_GROUPS):
-        # down the group at code 0 and back up at code 255, so that all but one step change the band alone
-        settings = [(band, 0, 2 * period_ns(band) + window_ns(band), window_ns(band)) for band in group]
-        settings += [(band, FINE_MAX, (CODE_SETTLE_NS if band == group[-1] else 2 * period_ns(band)) + window_ns(band),
-                      window_ns(band)) for band in reversed(group)]
-        frequencies, _ = run(corner, folder, f"bands{index}", settings)
-        for (band, code, _, _), frequency in zip(settings, frequencies):
-            low, high = table.get(band, (None, None))
-            table[band] = (frequency, high) if code == 0 else (low, frequency)
+    for (band, code, _, _), (start, stop) in zip(settings, windows):
+        frequency = window_frequency(edges, start, stop)
+        if frequency * max_step_ps * 1e-12 * BAND_STEPS_PER_CYCLE > 1.0:
+            raise BenchError(f"bands: band {band} fine {code} runs faster than the time step allows")
+        low, high = table.get(band, (None, None))
+        table[band] = (frequency, high) if code == 0 else (low, frequency)
     return table
 
 
-def fine_curve(corner, folder, band, codes, temp=None, power_at=None, name=None):
-    """Frequencies (Hz) at the given fine codes of one band; with power_at, also the power (mW) there."""
+def fine_curve(corner, folder, band, codes, temp=None, power_at=None, name=None, **options):
+    """Frequencies (Hz) at the given fine codes of one band, with the bypass open once the gate has settled;
+    with power_at, also the power (mW) there."""
     window = window_ns(band)
     settings = [(band, code, CODE_SETTLE_NS + window, window) for code in codes]
     label = name or f"fine_b{band}" + ("" if temp is None else f"_t{temp:g}")
-    frequencies, power = run(corner, folder, label, settings, temp, power_at)
+    frequencies, power = run(corner, folder, label, settings, temp, power_at, **options)
     return (frequencies, power) if power_at is not None else frequencies
 
 
-def choose_band(table):
+def choose_band(table, target=TARGET_HZ):
     """The band that puts the target nearest mid fine code, from a straight line through codes 0 and 255."""
     best = None
     for band, (low, high) in table.items():
-        if not low < TARGET_HZ < high:
+        if not low < target < high:
             continue
-        code = FINE_MAX * (TARGET_HZ - low) / (high - low)
+        code = FINE_MAX * (target - low) / (high - low)
         if best is None or abs(code - FINE_MID) < best[1]:
             best = (band, abs(code - FINE_MID))
     if best is None:
-        raise BenchError("no band holds 1.0 GHz")
+        raise BenchError(f"no band holds {target / 1e9:g} GHz")
     return best[0]
 
 
@@ -205,32 +468,247 @@ def worst_overlap(table):
     return worst
 
 
+def relative_change(low, high):
+    return (high - low) / (0.5 * (high + low))
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting for the small normal equations of phase_kick."""
+    size = len(vector)
+    rows = [list(row) + [value] for row, value in zip(matrix, vector)]
+    for column_index in range(size):
+        pivot = max(range(column_index, size), key=lambda row: abs(rows[row][column_index]))
+        if abs(rows[pivot][column_index]) < 1e-30:
+            raise BenchError("phase fit is singular")
+        rows[column_index], rows[pivot] = rows[pivot], rows[column_index]
+        for row in range(column_index + 1, size):
+            factor = rows[row][column_index] / rows[column_index][column_index]
+            for index in range(column_index, size + 1):
+                rows[row][index] -= factor * rows[column_index][index]
+    result = [0.0] * size
+    for row in reversed(range(size)):
+        result[row] = (rows[row][size] - sum(rows[row][index] * result[index]
+                                            for index in range(row + 1, size))) / rows[row][row]
+    return result
+
+
+def phase_kick(edges, switch, before=KICK_BEFORE, skip=KICK_SKIP, after=KICK_AFTER):
+    """Phase error (s) that a code step leaves against an ideal frequency step, at the first ckv rise after
+    switch (the dac's switching). Edges are ckv rise times (s). One fit takes both sides: a common quadratic
+    drift, and after the step its own offset and period; the offset is the kick, positive when the edges come
+    late."""
+    edges = sorted(edges)
+    later = [index for index, time in enumerate(edges) if time > switch]
+    if not later:
+        raise BenchError(f"no ckv edge after the step at {switch:.4e} s")
+    step = later[0]
+    if step < before or step + skip + after > len(edges):
+        raise BenchError(f"too few ckv edges around the step at {switch:.4e} s")
+    period = (edges[step] - edges[step - before]) / before
+    rows, values = [], []
+    for index in list(range(step - before, step + 1)) + list(range(step + skip, step + skip + after)):
+        cycle = index - step
+        late = 1.0 if cycle > 0 else 0.0
+        rows.append([1.0, cycle, cycle * cycle, late, late * cycle])
+        values.append((edges[index] - edges[step]) / period)
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(5)] for i in range(5)]
+    right = [sum(row[i] * value for row, value in zip(rows, values)) for i in range(5)]
+    return solve(normal, right)[3] * period
+
+
+def worst_kick(kicks):
+    """The carry step whose kick has the largest magnitude, and that kick."""
+    if not kicks:
+        raise BenchError("no carry kicks")
+    return max(kicks.items(), key=lambda item: abs(item[1]))
+
+
+def retime_margins(arrivals, pulses):
+    """Time (s) between each code arrival and the nearer of the retiming pulses around it. pulses are (start,
+    end) pairs; an arrival inside a pulse gives a negative margin."""
+    if not arrivals:
+        raise BenchError("no code arrival to judge")
+    pulses = sorted(pulses)
+    margins = []
+    for arrival in arrivals:
+        before = [end for start, end in pulses if start <= arrival]
+        after = [start for start, _ in pulses if start > arrival]
+        if not before or not after:
+            raise BenchError(f"no retiming pulse on both sides of the arrival at {arrival:.4e} s")
+        margins.append(min(arrival - before[-1], after[0] - arrival))
+    return margins
+
+
+def pulse_windows(times, values, level):
+    rises = crossings(times, values, level)
+    falls = crossings(times, values, level, rising=False)
+    windows = []
+    for rise in rises:
+        ends = [fall for fall in falls if fall > rise]
+        if ends:
+            windows.append((rise, ends[0]))
+    return windows
+
+
+def carry_settings(band, period, fast_band, slow_band, fast_period, slow_period):
+    """Gain codes, then each carry up and back, then code toggles in the fastest and slowest bands in use;
+    each setting is (band, fine, hold, window) in ns."""
+    window = 3.6 * period
+    hold = (KICK_BEFORE + KICK_SKIP + KICK_AFTER + 2) * period
+    # a code reaches the dac three ckv falls after its source steps: the select flop, the code flop and the
+    # retiming pulse
+    settings = [(band, code, BYPASS_OPEN_NS + 3 * period + CODE_SETTLE_NS + window, window)
+                for code in (FINE_MID - KDCO_STEP, FINE_MID + KDCO_STEP, FINE_MID)]
+    steps = []
+    lead = (3 + KICK_BEFORE + 1) * period
+    for code in CARRIES:
+        for before, after in ((code, code + 1), (code + 1, code)):
+            if settings[-1][1] != before:
+                settings.append((band, before, lead, 0.0))
+            settings.append((band, after, hold, 0.0))
+            steps.append((before, after, len(settings) - 1))
+    toggles = []
+    for other, other_period in ((fast_band, fast_period), (slow_band, slow_period)):
+        settings.append((other, FINE_MID, 4 * other_period, 0.0))
+        for count in range(RETIME_TOGGLES):
+            settings.append((other, FINE_MID - 1 if count % 2 == 0 else FINE_MID, 4 * other_period, 0.0))
+            toggles.append(len(settings) - 1)
+    # the supply steps with the bypass open, so the gate follows vdd through the filter capacitor and the
+    # bias's own change stays behind the filter
+    supplies = []
+    for scale in (1.0, 1 - SUPPLY_STEP, 1 + SUPPLY_STEP):
+        settings.append((band, FINE_MID, (SUPPLY_RAMP_NS if scale != 1.0 else 3 * period) + CODE_SETTLE_NS
+                         + 2 * period + window, window))
+        supplies.append((len(settings) - 1, scale))
+    return settings, steps, toggles, supplies
+
+
+def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_ns):
+    """One run at the band that holds 1.0 GHz: K_DCO, power, the carry kicks, and the retiming margin there and
+    in the fastest and slowest bands in use, with codes through kit flops on the ckv fall."""
+    period = period_s * 1e9
+    fast_period = 1e9 / table[fast_band][0]
+    slow_period = 1e9 / table[slow_band][0]
+    settings, steps, toggles, supplies = carry_settings(band, period, fast_band, slow_band, fast_period, slow_period)
+    probes = ["v(ckv)", "i(vsup)", "v(xdco.pulse)"] + [f"v(xdco.i{bit})" for bit in range(8)]
+    name = f"dac_b{band}"
+    gain = settings[:3]
+    frequencies, power = run(corner, folder, name, settings, power_at=2, probes=probes, flops=True,
+                             start_ns=start_ns, steps_per_cycle=DAC_STEPS_PER_CYCLE,
+                             supply_steps=[step for step in supplies if step[1] != 1.0])
+    supplied = [frequencies[index] for index, _ in supplies]
+    frequencies = frequencies[:len(gain)]
+    data = Path(folder) / f"{name}.dat"
+    columns = read_columns(data)
+    times = column(columns, "time")
+    level = corner.vdd / 2
+    edges = crossings(times, column(columns, "v(ckv)"), level)
+    pulses = pulse_windows(times, column(columns, "v(xdco.pulse)"), level)
+    starts, _, _ = timeline(settings, start_ns)
+
+    def arrivals(index):
+        """Times (s) at which the code of setting index reaches the pass gates, one for each bit that moves."""
+        source = starts[index] * 1e-9
+        stop = (starts[index + 1] * 1e-9) if index + 1 < len(starts) else times[-1]
+        found = []
+        for bit in range(8):
+            if (settings[index][1] ^ settings[index - 1][1]) >> bit & 1:
+                moved = [time for time in crossings(times, column(columns, f"v(xdco.i{bit})"), level)
+                         + crossings(times, column(columns, f"v(xdco.i{bit})"), level, rising=False)
+                         if source < time < stop]
+                if not moved:
+                    raise BenchError(f"{name}: bit {bit} did not reach the dco after setting {index}")
+                found.append(min(moved))
+        return found
+
+    kicks = {}
+    margins = {}
+    for before, after, index in steps:
+        arrived = arrivals(index)
+        taken = [start for start, _ in pulses if start > max(arrived)]
+        if not taken:
+            raise BenchError(f"{name}: no retiming pulse after the step {before} to {after}")
+        kicks[(before, after)] = phase_kick(edges, taken[0])
+        margins.setdefault(band, []).extend(retime_margins(arrived, pulses))
+    for index in toggles:
+        margins.setdefault(settings[index][0], []).extend(retime_margins(arrivals(index), pulses))
+    kdco = (frequencies[1] - frequencies[0]) / (2 * KDCO_STEP)
+    pushing = 100.0 * relative_change(supplied[1], supplied[2]) / (2 * SUPPLY_STEP * corner.vdd)
+    return {"kdco": kdco, "mid": frequencies[2], "power": power, "kicks": kicks, "supplied": supplied,
+            "pushing": pushing, "margins": {key: min(values) for key, values in margins.items()}}
+
+
+def wake_settle(corner, folder):
+    """Time (s) from park's release until the header gate stays within GATE_SETTLED_V of its settled value, and
+    the closed bypass's time constant (s), from the start of the band run. A gate still outside at the band
+    table's start is carried on along the exponential fitted to its tail."""
+    data = Path(folder) / "bands.dat"
+    release = PARK_RELEASE_NS * 1e-9
+    samples = gate_samples(data, corner.vdd, release, PARKED_START_NS * 1e-9)
+    final, tau = settled_value(samples[len(samples) // 2:])
+    if tau is None:
+        raise BenchError("the gate's time constant could not be read from the band run")
+    end, last = samples[-1]
+    if abs(last - final) <= GATE_SETTLED_V:
+        return settle_time(samples, final, GATE_SETTLED_V, release), tau
+    return end + tau * math.log(abs(last - final) / GATE_SETTLED_V) - release, tau
+
+
+def static_frequency(corner, folder, band, code, name, start_ns, temp=None, supply=None):
+    """Frequency (Hz) at one code with the bypass closed, start_ns after the ring's start."""
+    window = 3.6 * period_ns(band)
+    frequencies, _ = run(corner, folder, name, [(band, code, window, window)], temp, probes=("v(ckv)",),
+                         bypass_open=False, start_ns=start_ns, supply=supply)
+    return frequencies[0]
+
+
 def body(corner):
     folder = corner.folder
     table = measure_bands(corner, folder)
     for band in range(BANDS):
         low, high = table[band]
         note(f"band {band:2d} {low / 1e9:.4f} {high / 1e9:.4f} GHz")
+    wake, tau = wake_settle(corner, folder)
 
     band = choose_band(table)
-    # equal upward steps, so the mirror's settling tail is alike at every point
-    codes = [FINE_MID - 2 * KDCO_STEP, FINE_MID - KDCO_STEP, FINE_MID, FINE_MID + KDCO_STEP, FINE_MID + 2 * KDCO_STEP]
-    curve, power = fine_curve(corner, folder, band, codes, power_at=2)
-    low_step, mid, high_step = curve[1:4]
-    note(f"chosen band {band}, fine codes {' '.join(map(str, codes))}: "
-         + " ".join(f"{f / 1e9:.5f}" for f in curve) + " GHz")
+    fast_band = choose_band(table, RANGE_HZ[1])
+    slow_band = choose_band(table, RANGE_HZ[0])
+    low, high = table[band]
+    start_ns = SETTLE_TIME_CONSTANTS * tau * 1e9
+    dac = dac_run(corner, folder, band, 2.0 / (low + high), fast_band, slow_band, table, start_ns)
+    for (before, after), kick in dac["kicks"].items():
+        note(f"carry {before} to {after}: {kick * 1e12:+.2f} ps")
+    for other, margin in dac["margins"].items():
+        note(f"band {other}: smallest retiming margin {margin * 1e12:.0f} ps")
+    (kick_from, kick_to), kick = worst_kick(dac["kicks"])
+    note(f"worst carry {kick_from} to {kick_to}")
 
-    hot = fine_curve(corner, folder, band, [FINE_MID], temp=corner.temp + TEMP_STEP)[0]
-    cold = fine_curve(corner, folder, band, [FINE_MID], temp=corner.temp - TEMP_STEP)[0]
-    note(f"band {band} mid code at {corner.temp - TEMP_STEP:g} and {corner.temp + TEMP_STEP:g} C: "
-         f"{cold / 1e9:.5f} {hot / 1e9:.5f} GHz")
+    static_ns = STATIC_TIME_CONSTANTS * tau * 1e9
+    hot = static_frequency(corner, folder, band, FINE_MID, "hot", static_ns, temp=corner.temp + TEMP_STEP)
+    cold = static_frequency(corner, folder, band, FINE_MID, "cold", static_ns, temp=corner.temp - TEMP_STEP)
+    supplies = [static_frequency(corner, folder, band, FINE_MID, f"supply_{scale:g}", static_ns,
+                                 supply=corner.vdd * scale) for scale in (1 - SUPPLY_STEP, 1 + SUPPLY_STEP)]
+    stepped = dac["supplied"][1:]
+    note(f"band {band} holds 1.0 GHz: {low / 1e9:.4f} to {high / 1e9:.4f} GHz, mid code {dac['mid'] / 1e9:.5f} GHz; "
+         f"{cold / 1e9:.5f} and {hot / 1e9:.5f} GHz at -+{TEMP_STEP:g} C, {supplies[0] / 1e9:.5f} and "
+         f"{supplies[1] / 1e9:.5f} GHz at -+{100 * SUPPLY_STEP:g}% supply in runs of their own, "
+         f"{stepped[0] / 1e9:.5f} and {stepped[1] / 1e9:.5f} GHz on supply steps with the bypass open")
+    note(f"bands in use at 0.7 and 1.1 GHz: {slow_band} and {fast_band}; closed bypass time constant "
+         f"{tau * 1e9:.1f} ns, so the dac run opened the bypass at {start_ns:.0f} ns")
 
     figure("fmin_ghz", table[BANDS - 1][0] / 1e9)
     figure("fmax_ghz", table[0][1] / 1e9)
     figure("overlap_pct", worst_overlap(table), 3)
-    figure("kdco_mhz", (high_step - low_step) / (2 * KDCO_STEP) / 1e6)
-    figure("tc_ppm_per_c", (hot - cold) / (2 * TEMP_STEP) / mid * 1e6, 3)
-    figure("power_mw", power)
+    figure("fine_range_pct", 100.0 * relative_change(low, high), 3)
+    figure("kdco_mhz", dac["kdco"] / 1e6)
+    figure("tc_ppm_per_c", relative_change(cold, hot) / (2 * TEMP_STEP) * 1e6, 3)
+    figure("power_mw", dac["power"])
+    figure("carry_kick_ps", abs(kick) * 1e12)
+    figure("pushing_pct_per_v", 100.0 * relative_change(*supplies) / (2 * SUPPLY_STEP * corner.vdd))
+    figure("pushing_open_pct_per_v", dac["pushing"])
+    figure("retime_margin_ps", min(dac["margins"].values()) * 1e12)
+    figure("wake_settle_us", wake * 1e6)
+    figure("gate_tau_closed_ns", tau * 1e9)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,244 @@
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dco  # noqa: E402
+from common import BenchError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "dco"
+
+
+def clock(count=40, period=1.0e-9, step_at=20, new_period=0.999e-9, kick=5e-12, drift=0.0):
+    """Rising edges (s): the period changes after edge step_at, and every later edge is kick late."""
+    edges, time = [], 1.0e-9
+    for index in range(count):
+        edges.append(time + (kick if index > step_at else 0.0))
+        time += (period if index < step_at else new_period) + drift * index
+    return edges
+
+
+class PhaseKick(unittest.TestCase):
+    def test_known_late_kick(self):
+        edges = clock()
+        self.assertAlmostEqual(dco.phase_kick(edges, edges[20] - 0.1e-9), 5e-12, delta=0.05e-12)
+
+    def test_known_early_kick(self):
+        edges = clock(kick=-2e-12)
+        self.assertAlmostEqual(dco.phase_kick(edges, edges[20] - 0.1e-9), -2e-12, delta=0.05e-12)
+
+    def test_frequency_step_alone_is_no_kick(self):
+        edges = clock(kick=0.0, new_period=0.99e-9)
+        self.assertAlmostEqual(dco.phase_kick(edges, edges[20] - 0.1e-9), 0.0, delta=0.05e-12)
+
+    def test_drift_is_not_a_kick(self):
+        edges = clock(kick=3e-12, drift=0.02e-12)
+        self.assertAlmostEqual(dco.phase_kick(edges, edges[20] - 0.1e-9), 3e-12, delta=0.1e-12)
+
+    def test_too_few_edges(self):
+        edges = clock(count=25)
+        with self.assertRaises(BenchError):
+            dco.phase_kick(edges, edges[20] - 0.1e-9)
+
+    def test_no_edge_after_switch(self):
+        edges = clock()
+        with self.assertRaises(BenchError):
+            dco.phase_kick(edges, edges[-1] + 1e-9)
+
+
+class WorstKick(unittest.TestCase):
+    def test_largest_magnitude_either_order(self):
+        kicks = {(127, 128): 2e-12, (128, 127): -4e-12, (31, 32): 1e-12}
+        self.assertEqual(dco.worst_kick(kicks), ((128, 127), -4e-12))
+        self.assertEqual(dco.worst_kick(dict(reversed(list(kicks.items())))), ((128, 127), -4e-12))
+        kicks[(31, 32)] = 6e-12
+        self.assertEqual(dco.worst_kick(kicks), ((31, 32), 6e-12))
+
+    def test_empty(self):
+        with self.assertRaises(BenchError):
+            dco.worst_kick({})
+
+
+class RetimeMargins(unittest.TestCase):
+    pulses = [(1.00e-9, 1.10e-9), (2.00e-9, 2.10e-9), (3.00e-9, 3.10e-9)]
+
+    def test_known_margins(self):
+        # 300 ps after a pulse's end, and 100 ps before the next pulse's start
+        margins = dco.retime_margins([1.40e-9, 2.90e-9], self.pulses)
+        self.assertAlmostEqual(margins[0], 0.30e-9, delta=1e-15)
+        self.assertAlmostEqual(margins[1], 0.10e-9, delta=1e-15)
+
+    def test_smallest_either_order(self):
+        forward = min(dco.retime_margins([1.40e-9, 2.90e-9], self.pulses))
+        backward = min(dco.retime_margins([2.90e-9, 1.40e-9], list(reversed(self.pulses))))
+        self.assertAlmostEqual(forward, 0.10e-9, delta=1e-15)
+        self.assertAlmostEqual(backward, forward, delta=1e-15)
+
+    def test_arrival_inside_a_pulse_is_negative(self):
+        self.assertLess(dco.retime_margins([2.05e-9], self.pulses)[0], 0.0)
+
+    def test_no_pulse_after(self):
+        with self.assertRaises(BenchError):
+            dco.retime_margins([3.50e-9], self.pulses)
+
+    def test_no_arrival(self):
+        with self.assertRaises(BenchError):
+            dco.retime_margins([], self.pulses)
+
+    def test_pulse_windows(self):
+        times = [0.0, 1e-9, 1.1e-9, 1.2e-9, 2e-9]
+        values = [0.0, 0.0, 1.8, 0.0, 0.0]
+        windows = dco.pulse_windows(times, values, 0.9)
+        self.assertEqual(len(windows), 1)
+        self.assertAlmostEqual(windows[0][0], 1.05e-9, delta=1e-15)
+        self.assertAlmostEqual(windows[0][1], 1.15e-9, delta=1e-15)
+
+
+class GateSettling(unittest.TestCase):
+    def test_known_settling(self):
+        # 8 mV decaying with 40 ns reaches 0.5 mV after 40 ns * ln(16) = 110.9 ns
+        samples = dco.gate_samples(CASES / "settling_gate.txt", 1.8, 0.0, 200e-9)
+        final, tau = dco.settled_value(samples[len(samples) // 2:])
+        self.assertAlmostEqual(final, 0.68, delta=0.02e-3)
+        self.assertAlmostEqual(tau, 40e-9, delta=1e-9)
+        self.assertAlmostEqual(dco.settle_time(samples, final, 0.5e-3, 0.0), 110.9e-9, delta=1.5e-9)
+
+    def test_settled_gate(self):
+        samples = [(index * 1e-9, 0.7 + (1e-6 if index % 2 else 0.0)) for index in range(30)]
+        final, tau = dco.settled_value(samples)
+        self.assertAlmostEqual(final, 0.7, delta=2e-6)
+        self.assertIsNone(tau)
+
+    def test_rising_gate_either_direction(self):
+        falling = [(index * 1e-9, 0.7 + 5e-3 * 0.9 ** index) for index in range(30)]
+        rising = [(time, 1.4 - value) for time, value in falling]
+        self.assertAlmostEqual(dco.settled_value(falling)[0], 0.7, delta=1e-6)
+        self.assertAlmostEqual(dco.settled_value(rising)[0], 0.7, delta=1e-6)
+
+    def test_not_settling(self):
+        ramp = [(index * 1e-9, 0.7 + 1e-3 * index) for index in range(30)]
+        with self.assertRaises(BenchError):
+            dco.settled_value(ramp)
+
+    def test_outside_at_the_end(self):
+        samples = [(index * 1e-9, 0.7 + 1e-3 * 0.9 ** index) for index in range(10)]
+        with self.assertRaises(BenchError):
+            dco.settle_time(samples, 0.69, 0.5e-3, 0.0)
+
+    def test_garbled_waveform(self):
+        with self.assertRaises(BenchError):
+            dco.gate_samples(CASES / "settling_gate_garbled.txt", 1.8, 0.0, 200e-9)
+
+    def test_missing_waveform(self):
+        with self.assertRaises(BenchError):
+            dco.gate_samples(CASES / "no_such_file.txt", 1.8, 0.0, 200e-9)
+
+
+class SharedInputs(unittest.TestCase):
+    def test_equal_sequences_share_a_buffer(self):
+        sequences = {"fine0": [1, 0, 1], "fine1": [1, 0, 1], "fine7": [0, 1, 0], "band0": [0, 0, 0]}
+        groups = dco.shared_inputs(sequences)
+        self.assertEqual(sorted(sorted(ports) for _, _, ports in groups),
+                         [["band0"], ["fine0", "fine1"], ["fine7"]])
+        for _, levels, ports in groups:
+            for port in ports:
+                self.assertEqual(levels, sequences[port])
+
+    def test_carry_codes_group_the_low_bits(self):
+        codes = [31, 32, 31, 63, 64, 63, 127, 128, 127, 191, 192, 191, 223, 224, 223]
+        sequences = {f"fine{bit}": [code >> bit & 1 for code in codes] for bit in range(8)}
+        groups = dco.shared_inputs(sequences)
+        self.assertEqual(len(groups), 4)
+        self.assertIn(["fine0", "fine1", "fine2", "fine3", "fine4"], [ports for _, _, ports in groups])
+
+
+class MuxLevels(unittest.TestCase):
+    def test_selected_input_follows_the_settings(self):
+        levels = [0, 1, 0, 1, 1, 0]
+        times = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0]
+        for time in (5.0, 12.0, 18.0, 22.0, 28.0, 33.0, 38.0, 45.0, 55.0):
+            setting = max(index for index, start in enumerate(times) if start <= time)
+            held, changes = dco.mux_levels(levels, times, setting % 2)
+            level = held[max(index for index, change in enumerate(changes) if change <= time)]
+            self.assertEqual(level, levels[setting], f"at {time} ns")
+
+    def test_changes_only_while_the_other_input_is_selected(self):
+        levels = [0, 1, 0, 1, 1, 0]
+        times = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0]
+        for side in (0, 1):
+            _, changes = dco.mux_levels(levels, times, side)
+            for change in changes[1:]:
+                setting = max(index for index, start in enumerate(times) if start <= change)
+                self.assertNotEqual(setting % 2, side)
+
+
+class Bands(unittest.TestCase):
+    @staticmethod
+    def table(steps):
+        """32 bands from 1.5 GHz down, each fine range 18% of its low end, with the given band steps."""
+        table, low = {}, 1.5e9
+        for band in range(dco.BANDS):
+            table[band] = (low, low * 1.18)
+            low *= 1.0 - steps.get(band, 0.04)
+        return table
+
+    def test_overlap_worst_either_order(self):
+        for band in (12, 18):
+            table = self.table({band: 0.10})
+            slower, faster = table[band + 1], table[band]
+            expected = 100.0 * (slower[1] - faster[0]) / (slower[1] - slower[0])
+            self.assertAlmostEqual(dco.worst_overlap(table), expected, places=6)
+
+    def test_choose_band_for_a_target(self):
+        table = {0: (0.80e9, 1.02e9), 1: (0.90e9, 1.10e9), 2: (0.95e9, 1.20e9)}
+        self.assertEqual(dco.choose_band(table), 1)
+        self.assertEqual(dco.choose_band(dict(reversed(list(table.items())))), 1)
+        self.assertEqual(dco.choose_band(table, 1.15e9), 2)
+        with self.assertRaises(BenchError):
+            dco.choose_band(table, 0.7e9)
+
+
+class WindowFrequency(unittest.TestCase):
+    def test_known_frequency(self):
+        edges = [index * 1.25e-9 for index in range(10)]
+        self.assertAlmostEqual(dco.window_frequency(edges, 2.0e-9, 6.3e-9), 0.8e9, delta=1.0)
+
+    def test_one_edge_fails(self):
+        with self.assertRaises(BenchError):
+            dco.window_frequency([1e-9, 3e-9], 0.5e-9, 2e-9)
+
+    def test_band_windows_hold_a_period(self):
+        settings = dco.band_settings()
+        self.assertEqual(len(settings), 2 * dco.BANDS)
+        self.assertEqual([code for _, code, _, _ in settings].count(0), dco.BANDS)
+        for band, _, hold, window in settings:
+            self.assertGreater(window, 2 * dco.period_ns(band))
+            self.assertGreater(hold, window)
+        codes = [code for _, code, _, _ in settings]
+        self.assertEqual(sum(1 for before, after in zip(codes, codes[1:]) if before != after), 1)
+
+
+class Carries(unittest.TestCase):
+    def test_every_carry_both_ways(self):
+        settings, steps, toggles, supplies = dco.carry_settings(10, 1.0, 4, 20, 0.9, 1.4)
+        pairs = [(before, after) for before, after, _ in steps]
+        for code in dco.CARRIES:
+            self.assertIn((code, code + 1), pairs)
+            self.assertIn((code + 1, code), pairs)
+        for before, after, index in steps:
+            self.assertEqual(settings[index][1], after)
+            self.assertEqual(settings[index - 1][1], before)
+        self.assertEqual(sorted({settings[index][0] for index in toggles}), [4, 20])
+        for index in toggles:
+            self.assertNotEqual(settings[index][1], settings[index - 1][1])
+            self.assertEqual(settings[index][0], settings[index - 1][0])
+        self.assertEqual([scale for _, scale in supplies], [1.0, 1 - dco.SUPPLY_STEP, 1 + dco.SUPPLY_STEP])
+        for index, _ in supplies:
+            self.assertEqual(settings[index][:2], (10, dco.FINE_MID))
+            self.assertGreater(settings[index][3], 3 * 1.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
