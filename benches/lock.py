@@ -136,7 +136,8 @@ def settling_deck(corner, fit, libraries, phase, stop, name, state, currents):
     """Behavioural DCO and counter; receiver, retimer, TDC, bias and output buffer on transistors, started from
     the front end's and the bias's own settled node voltages."""
     write_stand_in(corner.folder, fit, phase)
-    cosim.write_preset(corner.folder, fit.presets())
+    # the integrator starts at the stand-in's own code for the target, so the run starts with the phase error alone
+    cosim.write_preset(corner.folder, fit.presets(fit.code_at(TARGET_HZ) - 128))
     logic = cosim.logic_instance(vpwr="vdd_logic", vgnd="0", vdd=corner.vdd)
     loop = Loop(corner, f"amphora-tick {name}: behavioural dco and vcount, other blocks on transistors",
                 {"dco", "vcount"}, logic, libraries)
@@ -458,20 +459,41 @@ MODEL_REGISTERS = ["Fcw", "Mode", "OverrideBand", "PresetFine", "PresetIntegral"
 def model_params(corner, fit, retimer_delay, dac_settle):
     """The model's parameter file for the lock comparison, from the lock bench's own block measurements.
 
-    Only the band in use is run, so the other bands carry their measured ends and a straight middle. The DAC is
-    taken as binary over the band's measured fine range, and noise, pushing and temperature are off in this run.
+    Only the band in use is run, so the other bands carry their measured ends and a straight middle. The band in
+    use is the parabola through the codes the gain was measured at, so the model has the frequency and K_DCO of
+    the code the loop sits at (review D9). The DAC is taken as binary, and noise, pushing and temperature are off
+    in this run.
     """
     bands = {}
     for band, (low, high) in fit.table.items():
         bands[band] = (low, 0.5 * (low + high), high)
-    bands[fit.band] = (fit.frequency(0), fit.frequency(128), fit.frequency(255))
-    span = fit.frequency(255) - fit.frequency(0)
+    bands[fit.band] = local_row(fit)
+    span = bands[fit.band][2] - bands[fit.band][0]
     weights = [span / 255 * 2 ** bit for bit in range(8)]
     scalars = {key: 0.0 for key in loop.SCALARS}
     scalars.update(tdc_step_ps=fit.step_ps, duty=fit.duty, retimer_delay_ps=retimer_delay * 1e12,
                    dac_settle_ps=dac_settle * 1e12, ring_pn_dbc_1mhz=-200, mirror_pn_dbc_1mhz=-200,
                    ring_flicker_corner_hz=1, mirror_flicker_corner_hz=1)
     return loop.params_text(corner.name, bands, weights, scalars)
+
+
+def local_row(fit):
+    """Frequencies at codes 0, 128 and 255 of the parabola through the gain's codes around the preset."""
+    # the measured codes nearest the gain's, since the preset can move by a code once they are added
+    wanted = (max(0, fit.preset - GAIN_STEP), fit.preset, min(255, fit.preset + GAIN_STEP))
+    codes = sorted({min(fit.points, key=lambda code: abs(code - target)) for target in wanted})
+    if len(codes) < 3:
+        raise BenchError(f"the preset {fit.preset} leaves no room for the gain's codes")
+    points = [(code, fit.frequency(code)) for code in codes]
+
+    def parabola(x):
+        total = 0.0
+        for index, (code, value) in enumerate(points):
+            others = [other for position, (other, _) in enumerate(points) if position != index]
+            total += value * (x - others[0]) * (x - others[1]) / ((code - others[0]) * (code - others[1]))
+        return total
+
+    return parabola(0), parabola(128), parabola(255)
 
 
 def retimer_delay(data, corner):

@@ -18,9 +18,10 @@ from loop_deck import Loop, REF_HZ
 from pd import crossings
 
 MAX_STEP = 20e-12
-# the ring and its bias settle from their operating point with the filter bypassed (a filtered dco's gate has a
-# time constant of 50 to 102 ns through the closed bypass over the corners); the last TAIL is kept
-DCO_SETTLE = 400e-9
+# the ring and its bias settle from their operating point with the filter bypassed: the filtered dco's gate has a
+# time constant of 50 to 102 ns through the closed bypass over the corners, so six of the slowest; the last TAIL
+# is kept
+DCO_SETTLE = 600e-9
 TAIL = 20e-9
 # whether the dco has settled: its frequency over the first and second half of the tail
 SETTLED_SHARE = 2e-4

@@ -268,11 +268,8 @@ void Simulator::on_reference_rise(double time)
     fref_ = true;
     auto& top = logic_->top();
 
-    if (slaved_ && running_) {
-        double phase = dco_phase(time);
-        anchor_phase_ = std::round(phase - slave_offset_) + slave_offset_;
-        anchor_time_ = time;
-    }
+    if (slaved_ && running_)
+        pin_phase(time);
 
     if (tdc_en_) {
         double step = params_.tdc_step_ps * 1e-12;
@@ -331,6 +328,28 @@ void Simulator::on_reference_fall(double time)
         retimer_state_ = false;
         pending_ckr_.push_back({time + params_.retimer_delay_ps * 1e-12, false});
     }
+}
+
+// The phase moves to the slave offset as if the DCO had run there: the
+// chain's edges move with it, and edges that the move crosses take place in
+// the moved past, so the count and the converter read the pinned phase at
+// once. A move back never crosses an edge, because an edge cannot be undone.
+void Simulator::pin_phase(double time)
+{
+    double phase = dco_phase(time);
+    double target = std::round(phase - slave_offset_) + slave_offset_;
+    double last_edge = next_edge_rise_ ? next_edge_phase_ - 1.0 + params_.duty : std::floor(next_edge_phase_);
+    if (target <= last_edge)
+        target += 1.0;
+    double moved = (target - phase) / frequency_;
+    for (Edge& edge : chain_)
+        edge.time -= moved;
+    while (next_edge_phase_ <= target)
+        on_dco_edge(time - (target - next_edge_phase_) / frequency_);
+    for (CkrChange& change : pending_ckr_)
+        change.time = std::max(change.time, time);
+    anchor_phase_ = target;
+    anchor_time_ = time;
 }
 
 void Simulator::on_dco_edge(double time)

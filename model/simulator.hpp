@@ -94,6 +94,7 @@ private:
     void on_reference_rise(double time);
     void on_reference_fall(double time);
     void on_dco_edge(double time);
+    void pin_phase(double time);
     void on_ckr(double time, bool level);
 
     Params params_;

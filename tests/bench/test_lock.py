@@ -6,6 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
 import lock
 
+ROOT = Path(__file__).resolve().parents[2]
+
 WINDOW = 0.05
 FCW = 10
 KDCO = 0.65e6
@@ -194,3 +196,58 @@ class ConverterOffset(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class LocalRow(unittest.TestCase):
+    @staticmethod
+    def fit(curve):
+        # the gain's codes are added around the preset, as the bench adds them
+        rough = lock.Fit(3, {code: curve(code) for code in lock.CURVE_CODES}, 0.5, 30.0)
+        codes = set(lock.CURVE_CODES) | {rough.preset - 32, rough.preset, rough.preset + 32}
+        return lock.Fit(3, {code: curve(code) for code in codes}, 0.5, 30.0)
+
+    def test_parabola_is_kept_whole(self):
+        curve = lambda code: 0.9e9 + 1.0e6 * code - 1.5e3 * code * code
+        fit = self.fit(curve)
+        row = lock.local_row(fit)
+        for got, code in zip(row, (0, 128, 255)):
+            self.assertAlmostEqual(got / curve(code), 1.0, places=3)
+
+    def test_slope_is_taken_at_the_preset(self):
+        # a steep lower half and a shallow upper half, which the ends alone average
+        curve = lambda code: 0.9e9 + (2.0e6 * code if code < 128 else 256e6 + 0.5e6 * (code - 128))
+        fit = self.fit(curve)
+        low, middle, high = lock.local_row(fit)
+        slope = (high - low) / 255
+        ends = (curve(255) - curve(0)) / 255
+        self.assertGreater(abs(slope - ends) / ends, 0.2)
+
+    def test_preset_at_an_end_fails(self):
+        fit = self.fit(lambda code: 0.9e9 + 1.0e6 * code)
+        fit.preset = 0
+        with self.assertRaises(lock.BenchError):
+            lock.local_row(fit)
+
+
+class SlavedStart(unittest.TestCase):
+    """The model's phase pinned at the start, from a ckv phase just short of a rise, so the pin crosses the rise.
+
+    The registers are those the lock bench wrote at ff_cold; the held sample must read the start phase."""
+
+    PRESETS = {"Fcw": 10, "OverrideBand": 11, "PresetFine": 133, "PresetIntegral": 1104, "OverrideDcoGain": 16120,
+               "OverrideTdcNorm": 2189, "OverrideHighHalf": 224, "OverrideLowHalf": 255, "PhaseOffset": 1024,
+               "OpenLead": 3, "StartSkip": 0}
+
+    def run_model(self, start_phe):
+        writes = [argument for name, value in self.PRESETS.items() for argument in ("--set", f"{name}:{value}")]
+        params = ROOT / "tests" / "cases" / "model" / "lock_ff_cold.params"
+        text = lock.loop.run_model(["lock", params, "--fcw", 10, "--cycles", 4, *writes, "--set", "Mode:3",
+                                    "--start-phe", start_phe, "--hold-cycles", 1])
+        rows = [line.split() for line in text.splitlines() if line.startswith("cycle")]
+        return [float(row[2]) for row in rows], [float(row[5]) for row in rows]
+
+    def test_held_sample_reads_the_start(self):
+        phe, excess = self.run_model(0.0049)
+        self.assertLess(abs(phe[1] - 0.0049), 0.034)
+        # a pin undone by the crossed rise shows as a quarter-UI jump when the hold ends
+        self.assertLess(abs(excess[1] - excess[0]), 0.05)
