@@ -25,8 +25,9 @@ FCW = 10
 TARGET_HZ = FCW * REF_HZ
 START_ERROR_UI = 0.3
 STEP_UI = 0.2
-# the loop settled from 0.3 UI within 6 to 9 samples at every corner, and the last WINDOW_CYCLES are judged
-SETTLE_CYCLES = 26
+# the loop takes out 0.3 UI within 6 to 9 samples, and the integrator's overshoot then leaves a tail of up to
+# 0.05 UI that decays with alpha/rho, 28 cycles; the last WINDOW_CYCLES are judged
+SETTLE_CYCLES = 36
 WINDOW_CYCLES = 10
 TRANSISTOR_CYCLES = 10
 # spur and power are read over the last SPUR_CYCLES of RUN_CYCLES samples from the aligning one, once the step's
