@@ -351,7 +351,13 @@ Spur read inside the step's correction again
    With the transistor cycles cut to the ten samples that the verdict reads, the spur window fell inside the 0.2 UI step's correction and read -33.4 dBc at tt. The cycles run on to 16 samples from alignment and the spur is read over the last 6, as before, so the whole-transistor runs take 20.8 reference cycles against the plan's 15.
 
 Settling run's tail at ff_cold
-   With the integrator preset at the fractional code that holds 1.0 GHz, the settling run at ff_cold ended with two samples at -0.0674 UI against a window of 0.0668 UI (two TDC steps), because the 0.3 UI start winds the integrator up by about 1.2 codes and ρ unwinds it by 0.04 codes a cycle. The preset is the whole code again, as in the earlier runs that stayed inside.
+   With the integrator preset at the fractional code that holds 1.0 GHz, the settling run at ff_cold ended with two samples at -0.0674 UI against a window of 0.0668 UI (two TDC steps), because the 0.3 UI start winds the integrator up by about 1.2 codes and ρ unwinds it by 0.04 codes a cycle. The preset was made the whole code again, which stayed inside with the first-loop DCO. With the reworked DCO the whole-code preset left six samples at -0.067 UI (samples 9 to 14 and 18 to 19), and the fractional preset one (sample 14), in runs of 26 cycles at ff_cold (lock bench outside CI). The tail is the PI loop's own: its zero sits at ρ/α of the reference rate, so the overshoot decays over about 28 cycles, and 26 cycles cannot show it settled where two TDC steps are 0.067 UI. The settling run now takes 36 cycles with the fractional preset, which starts it with the phase error alone, and the last ten of them are judged. At ff_cold they read -0.034 to -0.000 UI (locked 1, 7.2 CPU minutes for the settling run).
+
+Alignment two samples late at tt
+   With the reworked DCO the transistor cycles at tt aligned on the fifth fref edge instead of the third, so the 0.2 UI step came before alignment and the run had 14 aligned samples against 16. An override start went straight to the narrow chain window, whose first placements come from the counter's reset value, so the fourth sample had no code. Its parity was stale and its count was read one low, and both increments around it failed the ready condition. At ff_cold the same sample's count happened to be even and read right. The chain now stays wide from an override start until alignment, as it is during calibration ahead of a cold start's acquisition, so every sample before alignment has a code and a parity (tb_override checks the window at 44 start phases).
+
+Model's slaved start undone by a crossed edge
+   At ff_cold with the reworked DCO the model comparison read 460%. The model's lock run pins the DCO's phase to the start at each fref by moving its anchor, and there the move crossed the next ckv rise, which then fired at once and put the anchor back on the rise. The pin never held, the logic aligned on a stale converter code, and the model started 0.25 UI from the transistors' phase. The pin now moves the converter's chain with the phase and lets a crossed edge take place in the moved past, counting it, and a move back never crosses an edge (test_lock, SlavedStart, on the parameters of that run). The same run then read 46.8%.
 
 Stand-in's start phase
    Placed from its table alone, the behavioural DCO started the settling run at -0.497 UI instead of +0.3 UI at tt, because its ckv comes about 0.18 of a period late (the co-simulation's delay, the bridge's edge, the kit inverter, and fine code 0 before the logic's first output). The settling deck now runs its first 2 ns once, with the stand-in half a period from a rise, to measure that lag.

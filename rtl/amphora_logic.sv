@@ -67,6 +67,7 @@ module amphora_logic (
     logic        aligned;
     /* verilator lint_on UNUSEDSIGNAL */
     logic        tracking;
+    logic        sequence_wide;
     logic [15:0] phe_last;
 
     logic [15:0] integral_status;
@@ -203,9 +204,14 @@ module amphora_logic (
         .locked_detect, .lost, .integral(integral_status), .dco_gain,
         .state, .band, .search_start, .calibration_start,
         .calibrating, .acquiring, .presetting,
-        .park, .bypass, .wide, .tdc_en, .locked, .failed,
+        .park, .bypass, .wide(sequence_wide), .tdc_en, .locked, .failed,
         .band_shift, .shift_integral
     );
+
+    // An override start has no calibration ahead of it, so the chain stays
+    // open until alignment: every sample then has a code and a parity, and the
+    // window that follows comes from counts read right.
+    assign wide = sequence_wide || (override && !tracking);
 
     // codes held until the loop runs
     always_comb begin

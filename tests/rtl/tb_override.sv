@@ -72,14 +72,27 @@ module tb_override;
         real last;
         real worst_step;
         bit  started;
+        int  aligned_at;
+        bit  narrow_before;
+        bit  wide_after;
 
         start(seed, offset);
         started = 1'b0;
         worst_step = 0.0;
         locked_at = -1;
+        aligned_at = -1;
+        narrow_before = 1'b0;
+        wide_after = 1'b0;
         for (int k = 0; k < SampleLimit && (locked_at < 0 || k < locked_at + 40); k++) begin
             @(negedge ckr);
             #1;
+            // the chain stays open until alignment and follows the count after it
+            if (dut.phe_valid && aligned_at < 0)
+                aligned_at = k;
+            if (aligned_at < 0 && !wide)
+                narrow_before = 1'b1;
+            if (aligned_at >= 0 && k >= aligned_at + 2 && wide)
+                wide_after = 1'b1;
             if (dut.phe_valid) begin
                 if (started && (phe_ui() - last) ** 2 > worst_step ** 2)
                     worst_step = phe_ui() - last;
@@ -90,6 +103,8 @@ module tb_override;
                 locked_at = k;
         end
         check(started, $sformatf("seed %0d: never aligned", seed));
+        check(!narrow_before, $sformatf("seed %0d: chain window narrow before alignment", seed));
+        check(!wide_after, $sformatf("seed %0d: chain still wide two samples after alignment", seed));
         check(worst_step < 0.5 && worst_step > -0.5,
               $sformatf("seed %0d: PHE stepped %+.3f UI between samples", seed, worst_step));
         check(locked_at > 0, $sformatf("seed %0d: no lock within %0d samples", seed, SampleLimit));
