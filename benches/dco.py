@@ -23,11 +23,11 @@ SUPPLY_RAMP_NS = 2.0
 CARRIES = (31, 63, 127, 191, 223)
 
 # every run starts with the bypass closed. The ring's start moves the gate by about 8 mV and park's release
-# by about 40 mV, and the gate then settles with a time constant of 50 to 105 ns over the corners, so runs
+# by about 45 mV, and the gate then settles with a time constant of 40 to 64 ns over the corners, so runs
 # that cannot read it first open the bypass after 3.7 of the longest
-START_NS = 390.0
-PARKED_START_NS = 260.0
-CODE_STEP_NS = 100.0
+START_NS = 240.0
+PARKED_START_NS = 165.0
+CODE_STEP_NS = 65.0
 BAND_STEPS_PER_CYCLE = 20
 DAC_STEPS_PER_CYCLE = 25
 # the dac run opens the bypass after this many of the gate's time constants, read from the band run. The
@@ -44,6 +44,9 @@ EDGE_PS = 60
 CKV_WIRE_FF = 20
 OUT_LOAD_PF = 0.5
 GATE_SETTLED_V = 0.5e-3
+# time steps of the runs after the band table are set for this much above the highest code-255 frequency of the
+# bands they use, which covers the supply and temperature steps
+FASTEST_MARGIN = 1.1
 
 # carry run: cycles fitted before and after each step, and cycles left out after it while the dac settles
 KICK_BEFORE = 5
@@ -331,11 +334,21 @@ def settle_time(samples, final, tolerance, since):
     return late[-1] - since
 
 
+def step_ps(settings, process, steps_per_cycle, fastest=None):
+    """Longest time step (ps) for steps_per_cycle steps in a period at fastest (Hz), or at the bound of
+    fastest_hz for the fastest band in the settings."""
+    bound = fastest if fastest is not None else fastest_hz(min(band for band, *_ in settings), process)
+    if bound <= 0:
+        raise BenchError(f"no frequency bound for the time step: {bound}")
+    return 1e12 / (steps_per_cycle * bound)
+
+
 def run(corner, folder, name, settings, temp=None, power_at=None, probes=("v(ckv)", "i(vsup)"),
-        steps_per_cycle=STEPS_PER_CYCLE, **options):
-    """Simulate the settings; return their frequencies (Hz) and, for index power_at, the supply power (mW)."""
+        steps_per_cycle=STEPS_PER_CYCLE, fastest=None, **options):
+    """Simulate the settings; return their frequencies (Hz) and, for index power_at, the supply power (mW). The
+    time step is set by fastest (Hz), a bound taken from the band table, or else by fastest_hz."""
     folder = Path(folder)
-    max_step_ps = 1e12 / (steps_per_cycle * fastest_hz(min(s[0] for s in settings), corner.process))
+    max_step_ps = step_ps(settings, corner.process, steps_per_cycle, fastest)
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     probes = tuple(probes) + tuple(probe for probe in ("v(xdco.vg)",) if probe not in probes)
@@ -539,9 +552,38 @@ def retime_margins(arrivals, pulses):
     return margins
 
 
-def pulse_windows(times, values, level):
-    rises = crossings(times, values, level)
-    falls = crossings(times, values, level, rising=False)
+def joined_windows(first, second):
+    """The union of two lists of (start, end) windows (s), overlapping ones joined."""
+    joined = []
+    for start, end in sorted(first + second):
+        if joined and start <= joined[-1][1]:
+            joined[-1] = (joined[-1][0], max(joined[-1][1], end))
+        else:
+            joined.append((start, end))
+    return joined
+
+
+def retime_coverage(margins, toggled, targets=RANGE_HZ, tolerance=0.1):
+    """For each target frequency (Hz), the band whose code toggles ran nearest it, that frequency and the band's
+    smallest retiming margin (s). margins and toggled map a band to its margin and its frequency during the
+    toggles; a target with no toggles within tolerance of it is a failure."""
+    covered = {}
+    for target in targets:
+        near = [(abs(frequency - target), band) for band, frequency in toggled.items()
+                if abs(frequency - target) <= tolerance * target]
+        if not near:
+            raise BenchError(f"no code toggles ran within {100 * tolerance:g}% of {target / 1e9:g} GHz")
+        band = min(near)[1]
+        if band not in margins:
+            raise BenchError(f"band {band} toggled but has no retiming margin")
+        covered[target] = (band, toggled[band], margins[band])
+    return covered
+
+
+def pulse_windows(times, values, level, low=False):
+    """(start, end) times (s) of the pulses in values, high ones or, with low, low ones."""
+    rises = crossings(times, values, level, rising=not low)
+    falls = crossings(times, values, level, rising=low)
     windows = []
     for rise in rises:
         ends = [fall for fall in falls if fall > rise]
@@ -590,11 +632,12 @@ def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_n
     fast_period = 1e9 / table[fast_band][0]
     slow_period = 1e9 / table[slow_band][0]
     settings, steps, toggles, supplies = carry_settings(band, period, fast_band, slow_band, fast_period, slow_period)
-    probes = ["v(ckv)", "i(vsup)", "v(xdco.pulse)"] + [f"v(xdco.i{bit})" for bit in range(8)]
+    probes = ["v(ckv)", "i(vsup)", "v(xdco.pulse)", "v(xdco.pulseb)"] + [f"v(xdco.i{bit})" for bit in range(8)]
     name = f"dac_b{band}"
     gain = settings[:3]
+    fastest = FASTEST_MARGIN * max(table[other][1] for other in (band, fast_band, slow_band))
     frequencies, power = run(corner, folder, name, settings, power_at=2, probes=probes, flops=True,
-                             start_ns=start_ns, steps_per_cycle=DAC_STEPS_PER_CYCLE,
+                             start_ns=start_ns, steps_per_cycle=DAC_STEPS_PER_CYCLE, fastest=fastest,
                              supply_steps=[step for step in supplies if step[1] != 1.0])
     supplied = [frequencies[index] for index, _ in supplies]
     frequencies = frequencies[:len(gain)]
@@ -603,7 +646,9 @@ def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_n
     times = column(columns, "time")
     level = corner.vdd / 2
     edges = crossings(times, column(columns, "v(ckv)"), level)
-    pulses = pulse_windows(times, column(columns, "v(xdco.pulse)"), level)
+    # the pass gates conduct while either line is on, and the pmos line lags by its inverter
+    pulses = joined_windows(pulse_windows(times, column(columns, "v(xdco.pulse)"), level),
+                            pulse_windows(times, column(columns, "v(xdco.pulseb)"), level, low=True))
     starts, _, _ = timeline(settings, start_ns)
 
     def arrivals(index):
@@ -630,12 +675,17 @@ def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_n
             raise BenchError(f"{name}: no retiming pulse after the step {before} to {after}")
         kicks[(before, after)] = phase_kick(edges, taken[0])
         margins.setdefault(band, []).extend(retime_margins(arrived, pulses))
+    toggled = {}
     for index in toggles:
-        margins.setdefault(settings[index][0], []).extend(retime_margins(arrivals(index), pulses))
+        other = settings[index][0]
+        margins.setdefault(other, []).extend(retime_margins(arrivals(index), pulses))
+        toggled.setdefault(other, []).append(window_frequency(edges, starts[index] * 1e-9,
+                                                              (starts[index] + settings[index][2]) * 1e-9))
     kdco = (frequencies[1] - frequencies[0]) / (2 * KDCO_STEP)
     pushing = 100.0 * relative_change(supplied[1], supplied[2]) / (2 * SUPPLY_STEP * corner.vdd)
     return {"kdco": kdco, "mid": frequencies[2], "power": power, "kicks": kicks, "supplied": supplied,
-            "pushing": pushing, "margins": {key: min(values) for key, values in margins.items()}}
+            "pushing": pushing, "margins": {key: min(values) for key, values in margins.items()},
+            "toggled": {key: sum(values) / len(values) for key, values in toggled.items()}}
 
 
 def wake_settle(corner, folder):
@@ -654,11 +704,13 @@ def wake_settle(corner, folder):
     return end + tau * math.log(abs(last - final) / GATE_SETTLED_V) - release, tau
 
 
-def static_frequency(corner, folder, band, code, name, start_ns, temp=None, supply=None):
-    """Frequency (Hz) at one code with the bypass closed, start_ns after the ring's start."""
+def static_frequency(corner, folder, band, code, name, start_ns, fastest, temp=None, supply=None):
+    """Frequency (Hz) at one code with the bypass closed, start_ns after the ring's start, at a time step for
+    fastest (Hz). Only differences of these runs are used, so they share the dac run's steps a cycle."""
     window = 3.6 * period_ns(band)
     frequencies, _ = run(corner, folder, name, [(band, code, window, window)], temp, probes=("v(ckv)",),
-                         bypass_open=False, start_ns=start_ns, supply=supply)
+                         steps_per_cycle=DAC_STEPS_PER_CYCLE, fastest=fastest, bypass_open=False,
+                         start_ns=start_ns, supply=supply)
     return frequencies[0]
 
 
@@ -680,13 +732,17 @@ def body(corner):
         note(f"carry {before} to {after}: {kick * 1e12:+.2f} ps")
     for other, margin in dac["margins"].items():
         note(f"band {other}: smallest retiming margin {margin * 1e12:.0f} ps")
+    for target, (other, frequency, margin) in retime_coverage(dac["margins"], dac["toggled"]).items():
+        note(f"codes toggled at {frequency / 1e9:.3f} GHz (band {other}, for {target / 1e9:g} GHz): smallest "
+             f"retiming margin {margin * 1e12:.0f} ps")
     (kick_from, kick_to), kick = worst_kick(dac["kicks"])
     note(f"worst carry {kick_from} to {kick_to}")
 
     static_ns = STATIC_TIME_CONSTANTS * tau * 1e9
-    hot = static_frequency(corner, folder, band, FINE_MID, "hot", static_ns, temp=corner.temp + TEMP_STEP)
-    cold = static_frequency(corner, folder, band, FINE_MID, "cold", static_ns, temp=corner.temp - TEMP_STEP)
-    supplies = [static_frequency(corner, folder, band, FINE_MID, f"supply_{scale:g}", static_ns,
+    fastest = FASTEST_MARGIN * high
+    hot = static_frequency(corner, folder, band, FINE_MID, "hot", static_ns, fastest, temp=corner.temp + TEMP_STEP)
+    cold = static_frequency(corner, folder, band, FINE_MID, "cold", static_ns, fastest, temp=corner.temp - TEMP_STEP)
+    supplies = [static_frequency(corner, folder, band, FINE_MID, f"supply_{scale:g}", static_ns, fastest,
                                  supply=corner.vdd * scale) for scale in (1 - SUPPLY_STEP, 1 + SUPPLY_STEP)]
     stepped = dac["supplied"][1:]
     note(f"band {band} holds 1.0 GHz: {low / 1e9:.4f} to {high / 1e9:.4f} GHz, mid code {dac['mid'] / 1e9:.5f} GHz; "

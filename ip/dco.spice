@@ -18,10 +18,10 @@ cw_vg vg vss 20f $ wire estimate, gate line along the header and the dac
 * filter bypass
 * the dummies are half size on the vg side and switch in antiphase, so the channel charge of the
 * switch lands on them instead of vg when bypass falls
-xbn ibias bypass vg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the bias diode, a time constant of about 70 ns on the filter capacitor at tt
-xbp ibias bypassb vg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vg sits about 1.1 v below vdd, so the pmos half keeps the switch on at ss
-xbnd vg bypassb vg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy of xbn
-xbpd vg bypass vg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-size dummy of xbp
+xbn ibias bypass vg vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide, so the bias diode's own 1/gm sets most of the closed time constant
+xbp ibias bypassb vg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ vg sits about 1.1 v below vdd, so the pmos half keeps the switch on at ss
+xbnd vg bypassb vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy of xbn
+xbpd vg bypass vg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half-size dummy of xbp
 xbip bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbin bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -37,22 +37,22 @@ cw_vsf vsf vss 15f $ wire estimate, switched supply across the dac
 * fine dac units
 * each unit is switched at its source, so no drain floats. arm a feeds vr and arm b vss, one on while
 * the other is off, which keeps the units' charge on vg alike at every code
-xua0 vr vg sa0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.53 ua, so 255 units give a fine range of about 18% of the band
-xua1 vr vg sa1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=2 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua2 vr vg sa2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=4 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua3 vr vg sa3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=8 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua4 vr vg sa4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=16 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua5 vr vg sa5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=32 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua6 vr vg sa6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=64 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua7 vr vg sa7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=128 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub0 vss vg sb0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xub1 vss vg sb1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=2 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub2 vss vg sb2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=4 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub3 vss vg sb3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=8 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub4 vss vg sb4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=16 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub5 vss vg sb5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=32 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub6 vss vg sb6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=64 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub7 vss vg sb7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 m=128 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua0 vr vg sa0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.5 ua, so 255 units give a fine range of 17 to 19.5% of the band
+xua1 vr vg sa1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=2 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua2 vr vg sa2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=4 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua3 vr vg sa3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=8 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua4 vr vg sa4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=16 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua5 vr vg sa5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=32 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua6 vr vg sa6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=64 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua7 vr vg sa7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=128 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub0 vss vg sb0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub1 vss vg sb1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=2 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub2 vss vg sb2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=4 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub3 vss vg sb3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=8 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub4 vss vg sb4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=16 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub5 vss vg sb5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=32 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub6 vss vg sb6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=64 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub7 vss vg sb7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=128 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
 
 * arm switches
 * inverters on vsf whose outputs are the units' sources. a unit conducts only with its source within
@@ -152,18 +152,23 @@ xy7p y7 x7 vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 p
 xy7n y7 x7 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * pulse generator on the ckv fall
+* the nand's own low is too short and shallow to open the pmos pass gates, which left a rising x at about
+* 1.0 v after the pulse and needing two or three more pulses, so both pass-gate lines are full-swing
+* inverters behind it
 xd1p d1 ckvb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three minimum stages set the pulse width, about 140 ps at tt
 xd1n d1 ckvb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpgp1 pulseb ckvb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nand of ckvb and its delayed inverse, drives the pmos pass gates
-xpgp2 pulseb d3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpgn1 pulseb ckvb pm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgp1 pulsen ckvb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nand of ckvb and its delayed inverse
+xpgp2 pulsen d3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgn1 pulsen ckvb pm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpgn2 pm d3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpip pulse pulseb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the nmos pass gates, about 45 ff with their wire
-xpin pulse pulseb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xpip pulse pulsen vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the nmos pass gates and the pmos line's inverter, about 60 ff with their wire
+xpin pulse pulsen vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xpbp pulseb pulse vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives the pmos pass gates, about 35 ff with their wire
+xpbn pulseb pulse vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 cw_pulse pulse vss 10f $ wire estimate, pulse line along the eight bits
 cw_pulseb pulseb vss 10f $ wire estimate, pulse line along the eight bits
 
@@ -265,6 +270,7 @@ cw_d1 d1 vss 1f
 cw_d2 d2 vss 1f
 cw_d3 d3 vss 1f
 cw_pm pm vss 1f
+cw_pulsen pulsen vss 2f
 cw_vsd vsd vss 1f
 cw_bypassb bypassb vss 1f
 cw_ibias ibias vss 5f $ from the bias block's edge to the diode and the filter

@@ -87,6 +87,24 @@ class RetimeMargins(unittest.TestCase):
         with self.assertRaises(BenchError):
             dco.retime_margins([], self.pulses)
 
+    def test_low_pulse_windows(self):
+        times = [0.0, 1e-9, 1.1e-9, 1.2e-9, 2e-9]
+        values = [1.8, 1.8, 0.0, 1.8, 1.8]
+        windows = dco.pulse_windows(times, values, 0.9, low=True)
+        self.assertEqual(len(windows), 1)
+        self.assertAlmostEqual(windows[0][0], 1.05e-9, delta=1e-15)
+        self.assertAlmostEqual(windows[0][1], 1.15e-9, delta=1e-15)
+        self.assertEqual(dco.pulse_windows(times, values, 0.9), [])
+
+    def test_joined_windows(self):
+        high = [(1.00e-9, 1.10e-9), (2.00e-9, 2.10e-9)]
+        low = [(1.03e-9, 1.14e-9), (2.02e-9, 2.08e-9), (3.00e-9, 3.10e-9)]
+        expected = [(1.00e-9, 1.14e-9), (2.00e-9, 2.10e-9), (3.00e-9, 3.10e-9)]
+        self.assertEqual(dco.joined_windows(high, low), expected)
+        self.assertEqual(dco.joined_windows(list(reversed(low)), high), expected)
+        margins = dco.retime_margins([1.40e-9], dco.joined_windows(high, low))
+        self.assertAlmostEqual(margins[0], 0.26e-9, delta=1e-15)
+
     def test_pulse_windows(self):
         times = [0.0, 1e-9, 1.1e-9, 1.2e-9, 2e-9]
         values = [0.0, 0.0, 1.8, 0.0, 0.0]
@@ -238,6 +256,52 @@ class Carries(unittest.TestCase):
         for index, _ in supplies:
             self.assertEqual(settings[index][:2], (10, dco.FINE_MID))
             self.assertGreater(settings[index][3], 3 * 1.0)
+
+
+class TimeStep(unittest.TestCase):
+    def test_bound_from_the_band_table(self):
+        settings = [(6, 128, 10.0, 5.0), (4, 127, 10.0, 0.0)]
+        self.assertAlmostEqual(dco.step_ps(settings, "tt", 25, fastest=1.25e9), 32.0, delta=1e-9)
+
+    def test_bound_from_the_fastest_band(self):
+        settings = [(6, 128, 10.0, 5.0), (4, 127, 10.0, 0.0)]
+        expected = 1e12 / (25 * dco.fastest_hz(4, "ss"))
+        self.assertAlmostEqual(dco.step_ps(settings, "ss", 25), expected, delta=1e-9)
+        self.assertGreater(dco.step_ps(settings, "ss", 25), dco.step_ps(settings, "ff", 25))
+
+    def test_no_bound(self):
+        with self.assertRaises(BenchError):
+            dco.step_ps([(6, 128, 10.0, 5.0)], "tt", 25, fastest=0.0)
+
+
+class RetimeCoverage(unittest.TestCase):
+    margins = {3: 113e-12, 1: 119e-12, 10: 95e-12}
+    toggled = {1: 1.08e9, 10: 0.71e9}
+
+    def test_each_target_takes_its_nearest_band(self):
+        covered = dco.retime_coverage(self.margins, self.toggled)
+        self.assertEqual(covered[1.1e9], (1, 1.08e9, 119e-12))
+        self.assertEqual(covered[0.7e9], (10, 0.71e9, 95e-12))
+        backward = dco.retime_coverage(dict(reversed(list(self.margins.items()))),
+                                       dict(reversed(list(self.toggled.items()))))
+        self.assertEqual(backward, covered)
+
+    def test_nearer_band_wins(self):
+        toggled = {**self.toggled, 2: 1.02e9}
+        margins = {**self.margins, 2: 50e-12}
+        self.assertEqual(dco.retime_coverage(margins, toggled)[1.1e9][0], 1)
+        toggled[2] = 1.095e9
+        self.assertEqual(dco.retime_coverage(margins, toggled)[1.1e9], (2, 1.095e9, 50e-12))
+
+    def test_missing_frequency_fails(self):
+        with self.assertRaises(BenchError):
+            dco.retime_coverage(self.margins, {1: 1.08e9})
+        with self.assertRaises(BenchError):
+            dco.retime_coverage(self.margins, {1: 1.08e9, 10: 0.9e9})
+
+    def test_band_without_margin_fails(self):
+        with self.assertRaises(BenchError):
+            dco.retime_coverage({3: 113e-12, 1: 119e-12}, self.toggled)
 
 
 if __name__ == "__main__":
