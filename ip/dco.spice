@@ -31,6 +31,8 @@ xmk n1 park vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xmpf vsf park vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ the dac's own switch, so the arms' switching charge stays off the header's source
 xmkh vsh park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the cut header source, so nothing floats while parked
 xmkr vr park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds vr while parked
+xmk2 n2 park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with vr grounded the ring's pmos are off too, so n2, n3 and the output stage behind them would float while parked
+xmk3 n3 park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_vsh vsh vss 5f $ wire estimate
 cw_vsf vsf vss 15f $ wire estimate, switched supply across the dac
 
