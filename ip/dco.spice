@@ -157,7 +157,7 @@ xy7n y7 x7 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.9
 * the nand's own low is too short and shallow to open the pmos pass gates, which left a rising x at about
 * 1.0 v after the pulse and needing two or three more pulses, so both pass-gate lines are full-swing
 * inverters behind it
-xd1p d1 ckvb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three minimum stages set the pulse width, about 140 ps at tt
+xd1p d1 ckvb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three minimum stages set the pulse width, about 215 ps at tt and 160 to 310 ps over the corners
 xd1n d1 ckvb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
