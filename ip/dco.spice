@@ -100,7 +100,7 @@ xi0p i0 fine0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xi0n i0 fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xt0n i0 pulse x0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xt0p i0 pulseb x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xr0 i0 x0 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ about 1.1 mohm bleed, sets x at the operating point, where the pulse is undefined, and moves it by under 1% between pulses
+xr0 i0 x0 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ about 1.1 mohm bleed that sets x at the operating point, where the pulse is undefined, and moves it by about 0.1 v before the pulse that takes a new code (ss_hot, 1.0 ghz)
 xy0p y0 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xy0n y0 x0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi1p i1 fine1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
