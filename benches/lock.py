@@ -30,17 +30,16 @@ STEP_UI = 0.2
 SETTLE_CYCLES = 36
 WINDOW_CYCLES = 10
 TRANSISTOR_CYCLES = 10
-# spur and power are read over the last SPUR_CYCLES of RUN_CYCLES samples from the aligning one, once the step's
-# correction has settled (inside it the spur read -33.4 dBc at tt)
-RUN_CYCLES = 16
+# spur and power are read over the last SPUR_CYCLES of the RUN_CYCLES samples from the aligning one; they still
+# hold the tail of the step's correction, whose code steps the spur then carries too
+RUN_CYCLES = TRANSISTOR_CYCLES
 SPUR_CYCLES = 6
 # the logic aligns once two count increments equal FCW and a code has an edge: from the restored start that is
 # fref edge ALIGN_EDGE (counted from 0), and the step shows STEP_SAMPLE samples after it
 ALIGN_EDGE = 2
 STEP_SAMPLE = 2
-# the whole-transistor reference cycles of a corner, the reading run included; the plan's aim is 15, which leaves
-# no room for the spur's settled window
-CYCLE_LIMIT = 22
+# the whole-transistor reference cycles of a corner, the reading run included
+CYCLE_LIMIT = 15
 # the reading run goes this far past the fref edge that it reads, and the flops' outputs are read this long after it
 READING_TAIL = 1.0e-9
 CODE_SETTLE = 0.8e-9
