@@ -26,8 +26,14 @@ CKV_LOAD_FF = 40
 
 # dco decks
 START_NS = 80.0
-# the header gate settles through the closed bypass with a time constant of 40 to 50 ns after the ring starts
-BYPASS_OPEN_NS = 120.0
+# the ring's start moves the header gate by several millivolts, which settle through the closed bypass with a
+# time constant read from the first band deck. The code-step deck opens the bypass after OPEN_TIME_CONSTANTS of
+# it, and the static decks read their window after STATIC_TIME_CONSTANTS, since they are used in pairs
+OPEN_TIME_CONSTANTS = 3.0
+STATIC_TIME_CONSTANTS = 2.5
+# a dco without a header filter settles in nanoseconds
+UNFILTERED_OPEN_NS = 120.0
+GATE_PROBE = "v(xdco.vg)"
 CODE_SETTLE_NS = 12.0
 SETTLE_PERIODS = 2.0
 # three whole periods of the dco bench's period bound, so that every window holds three rises
@@ -44,6 +50,9 @@ MEASURED_BITS = (7, 6, 5, 4)
 # upward, so that each pair a code apart follows a small step: the ring creeps back for tens of nanoseconds
 # after a code step, and at tt fine 64 read 1.4 MHz below fine 63 when it came straight from 255
 WEIGHT_CODES = (0, 15, 16, 31, 32, 63, 64, 255)
+# the settled part of a code step: periods within this share of the step from the mean of the last ones
+SETTLED_SHARE = 0.02
+LAST_PERIODS = 3
 SCALARS = ["tempco_ppm_per_c", "pushing_pct_per_v", "carry_kick_ps", "tdc_step_ps", "duty", "retimer_delay_ps",
            "dac_settle_ps", "ring_pn_dbc_1mhz", "ring_flicker_corner_hz", "mirror_pn_dbc_1mhz",
            "mirror_flicker_corner_hz", "refrx_jitter_fs"]
@@ -130,14 +139,40 @@ def phase_kick(edges, before, after, step):
 
 
 def dac_settle(data, corner, change, period_before, period_after):
-    """Time from the ckr rise that registers a code to the first ckv period that has moved half way to its new
-    value, from the transistor run."""
-    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=change, stop=change + 1 / REF_HZ)
-    half = 0.5 * (period_after - period_before)
-    for earlier, later in zip(rises, rises[1:]):
-        if abs(later - earlier - period_before) > abs(half):
-            return earlier - change
-    raise BenchError("the ckv period did not move after the code change")
+    """Delay (s) from the ckr rise that registers a code to the moment at which straight lines through ckv's rises
+    before the change and after the ring has settled meet, from the transistor run. A pure delay of this length,
+    with the new period taken at once, leaves ckv's phase where the ring's own settling leaves it."""
+    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=change - 1 / REF_HZ, stop=change + 1 / REF_HZ)
+    return phase_lines_meet(rises, change, period_before, period_after)
+
+
+def phase_lines_meet(rises, change, period_before, period_after):
+    """Time (s) after change at which the lines through the rises before it and through the settled rises after
+    it meet. The periods before and after give the step's direction and size; the settled rises are those from
+    which every period stays within SETTLED_SHARE of the step from the last periods' mean."""
+    before = [rise for rise in rises if rise <= change]
+    after = [rise for rise in rises if rise > change]
+    if len(before) < 3 or len(after) < LAST_PERIODS + 2:
+        raise BenchError(f"{len(before)} ckv rises before and {len(after)} after the code change at "
+                         f"{change * 1e9:.3f} ns")
+    step = period_after - period_before
+    periods = [later - earlier for earlier, later in zip(after, after[1:])]
+    final = sum(periods[-LAST_PERIODS:]) / LAST_PERIODS
+    start_early, period_early = line_fit(range(len(before)), before)
+    moved = final - period_early
+    if step == 0 or moved / step < 0.5:
+        raise BenchError(f"the ckv period did not move after the code change at {change * 1e9:.3f} ns: "
+                         f"{moved * 1e15:+.0f} fs against {step * 1e15:+.0f} fs")
+    first = len(periods)
+    while first > 0 and abs(periods[first - 1] - final) <= SETTLED_SHARE * abs(moved):
+        first -= 1
+    settled = after[first:]
+    if len(settled) < 3:
+        raise BenchError(f"the ckv period had not settled {(after[-1] - change) * 1e9:.2f} ns after the code change")
+    indices = range(len(before) + first, len(before) + first + len(settled))
+    start_late, period_late = line_fit(indices, settled)
+    meeting = start_early + period_early * (start_late - start_early) / (period_early - period_late)
+    return meeting - change
 
 
 def window_frequencies(edges, windows):
@@ -286,15 +321,16 @@ def oscillator_run(corner, folder, ports, name, settings, step_ps, vdd=None, tem
     return frequencies, edges, windows
 
 
-def band_table(corner, folder, ports):
-    """Frequencies (Hz) at fine 0, 128 and 255 of every band, one transient a group of bands.
+def band_table(corner, folder, ports, filtered=False):
+    """Frequencies (Hz) at fine 0, 128 and 255 of every band, one transient a group of bands, and with a
+    filtered header the gate's time constant (s) through the closed bypass, from the first deck's start.
 
     Each group goes down at fine 0 and up at 128 and 255, and the code changes only in the group's slowest
     band, where the ring is slowest against the code buffers and the dac.
     """
     import dco
 
-    table = {}
+    table, tau = {}, None
     for index, group in enumerate(dco.BAND_GROUPS):
         slowest = group[-1]
 
@@ -307,27 +343,41 @@ def band_table(corner, folder, ports):
             settings.append(setting(slowest, code, after_code=True))
             settings += [setting(band, code) for band in reversed(group[:-1])]
         step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * dco.fastest_hz(group[0]))
-        frequencies, _, _ = oscillator_run(corner, folder, ports, f"bands{index}", settings, step_ps,
-                                           steps=BAND_STEPS_PER_CYCLE)
+        probes = [GATE_PROBE] if filtered and index == 0 else []
+        frequencies, _, windows = oscillator_run(corner, folder, ports, f"bands{index}", settings, step_ps,
+                                                 steps=BAND_STEPS_PER_CYCLE, probes=probes)
         for (band, code, *_), frequency in zip(settings, frequencies):
             table.setdefault(band, {})[code] = frequency
+        if probes:
+            # the second half of the first setting, which the ring's start alone disturbs
+            tau = noise.gate_time_constant(Path(folder) / "bands0.dat", "v(ckv)", GATE_PROBE, corner.vdd / 2,
+                                           START_NS / 2 * 1e-9, windows[0][1])
+            note(f"header gate through the closed bypass: time constant {tau * 1e9:.1f} ns, from bands0 between "
+                 f"{START_NS / 2:g} and {windows[0][1] * 1e9:.1f} ns")
     bands = {band: (codes[0], codes[FINE_MID], codes[FINE_MAX]) for band, codes in table.items()}
     for band, (low, middle, high) in sorted(bands.items()):
         note(f"band {band:2d} {low / 1e9:.4f} {middle / 1e9:.4f} {high / 1e9:.4f} GHz")
-    return bands
+    return bands, tau
 
 
-def code_steps(corner, folder, ports, band, fastest_hz, supply_node):
-    """Phase kicks of the 127/128 carry both ways, the mean settling of 64-code steps, the frequencies at the codes
+def opening_ns(tau):
+    """When a dco deck opens the bypass (ns from its start), from the gate's time constant (s) or without one."""
+    return UNFILTERED_OPEN_NS if tau is None else OPEN_TIME_CONSTANTS * tau * 1e9
+
+
+def code_steps(corner, folder, ports, band, fastest_hz, supply_node, tau=None):
+    """Phase kicks of the 127/128 carry both ways, the mean delay of 64-code steps, the frequencies at the codes
     that weigh the DAC's upper bits, and at 96, 128 and 160 for K_DCO, from one transient in the band.
 
-    Returns the worst kick (ps), the settling time (ps), the frequencies by code (Hz) and the mean ring supply
-    (V) at 96, 128 and 160. The fine bits keep a kit buffer each. A dco with a bypass port starts with it
-    closed for BYPASS_OPEN_NS and opens it one hold before the first step, as the logic does before it
-    calibrates.
+    Returns the worst kick (ps), the delay (ps), the frequencies by code (Hz) and the mean ring supply (V) at 96,
+    128 and 160. The fine bits keep a kit buffer each. A dco with a bypass port starts with it closed for
+    OPEN_TIME_CONSTANTS of the gate's time constant tau (s) and opens it one hold before the first step, as the
+    logic does before it calibrates.
     """
     hold = CODE_SETTLE_NS + 3 * window_ns(band)
-    opening = [(band, STEP_CODES[0], 1, BYPASS_OPEN_NS - START_NS, window_ns(band))] if "bypass" in ports else []
+    opening = []
+    if "bypass" in ports:
+        opening = [(band, STEP_CODES[0], 1, max(opening_ns(tau) - START_NS, CODE_SETTLE_NS), window_ns(band))]
     steps = [(band, code, 0, hold, window_ns(band)) for code in STEP_CODES]
     weighed = [(band, code, 0, CODE_SETTLE_NS + 2 * window_ns(band), 2 * window_ns(band)) for code in WEIGHT_CODES]
     settings = opening + steps + weighed
@@ -360,16 +410,20 @@ def code_steps(corner, folder, ports, band, fastest_hz, supply_node):
         inside = [value for time, value in zip(times, supply) if windows[index][0] <= time <= windows[index][1]]
         supplies.append(sum(inside) / len(inside))
     note(f"code steps at band {band}: 127 to 128 {kicks[0] * 1e12:+.2f} ps, 128 to 127 {kicks[1] * 1e12:+.2f} ps of "
-         f"kick; steps between 96 and 160 half settled " + " ".join(f"{value * 1e12:.0f}" for value in settles)
+         f"kick; the phase lines of steps between 96 and 160 meet " + " ".join(f"{value * 1e12:.0f}" for value in settles)
          + f" ps after the source's edge, {settle * 1e12:.0f} ps on average")
     note("fine codes at band " + str(band) + ": " + ", ".join(f"{code} {value / 1e9:.5f}"
                                                                for code, value in sorted(by_code.items())) + " GHz")
     return max(kicks, key=abs) * 1e12, settle * 1e12, by_code, supplies
 
 
-def static_frequency(corner, folder, ports, name, band, code, frequency_hz, vdd=None, temp=None):
-    """Frequency (Hz) of one static setting, with the deck's data file."""
-    settings = [(band, code, 1, CODE_SETTLE_NS + window_ns(band), window_ns(band))]
+def static_frequency(corner, folder, ports, name, band, code, frequency_hz, vdd=None, temp=None, tau=None):
+    """Frequency (Hz) of one static setting with the bypass closed, read STATIC_TIME_CONSTANTS of the gate's time
+    constant tau (s) after the start."""
+    hold = CODE_SETTLE_NS + window_ns(band)
+    if tau is not None:
+        hold = max(hold, STATIC_TIME_CONSTANTS * tau * 1e9 - START_NS)
+    settings = [(band, code, 1, hold, window_ns(band))]
     step_ps = 1e12 / (STEPS_PER_CYCLE * MARGIN * frequency_hz)
     frequencies, _, _ = oscillator_run(corner, folder, ports, name, settings, step_ps, vdd, temp)
     return frequencies[0]
@@ -415,19 +469,21 @@ def oscillator_parameters(corner, folder):
 
     ports, body = noise.subcircuit(corner.netlist, "dco")
     _, supply_node = noise.ring_devices(body)
-    bands = band_table(corner, folder, ports)
+    bands, tau = band_table(corner, folder, ports, filtered="bypass" in ports)
     band = dco.choose_band({band: (low, high) for band, (low, _, high) in bands.items()})
     low, mid, high = bands[band]
 
-    kick, settle, by_code, supplies = code_steps(corner, folder, ports, band, high, supply_node)
+    kick, settle, by_code, supplies = code_steps(corner, folder, ports, band, high, supply_node, tau)
     weights = dac_weights(by_code)
     note(f"dac bit weights at band {band}: " + " ".join(f"{weight / 1e6:.4f}" for weight in weights)
          + " MHz, bit 0 first; " + f"the MSB is {weights[-1] / sum(weights[:-1]):.4f} of the bits below it")
 
-    hot = static_frequency(corner, folder, ports, "temp_hot", band, FINE_MID, mid, temp=corner.temp + dco.TEMP_STEP)
-    cold = static_frequency(corner, folder, ports, "temp_cold", band, FINE_MID, mid, temp=corner.temp - dco.TEMP_STEP)
+    hot = static_frequency(corner, folder, ports, "temp_hot", band, FINE_MID, mid, temp=corner.temp + dco.TEMP_STEP,
+                           tau=tau)
+    cold = static_frequency(corner, folder, ports, "temp_cold", band, FINE_MID, mid, temp=corner.temp - dco.TEMP_STEP,
+                            tau=tau)
     supplies_hz = [static_frequency(corner, folder, ports, f"supply_{scale:g}", band, FINE_MID, mid,
-                                    vdd=corner.vdd * scale) for scale in (0.95, 1.05)]
+                                    vdd=corner.vdd * scale, tau=tau) for scale in (0.95, 1.05)]
     data = folder / "temp_hot.dat"
     end = float(data.read_text().rstrip().rsplit("\n", 1)[-1].split()[0])
     duty = common.measure("duty", data, "v(ckv)", "--level", corner.vdd / 2, "--from", end - 3e-9, "--to", end)
@@ -447,7 +503,7 @@ def oscillator_parameters(corner, folder):
     codes = [FINE_MID - FINE_STEP, FINE_MID, FINE_MID + FINE_STEP]
     fine = [by_code[code] for code in codes]
     point = {"band": band, "code": noise.target_code(codes, fine), "kdco": (fine[2] - fine[0]) / (2 * FINE_STEP),
-             "codes": codes, "freqs": fine, "supplies": supplies}
+             "codes": codes, "freqs": fine, "supplies": supplies, "gate_tau": tau}
     return bands, weights, scalars, point
 
 

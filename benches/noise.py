@@ -11,6 +11,7 @@ import math
 import re
 from pathlib import Path
 
+import loop_deck
 from common import BenchError, figure, main, ngspice, note
 
 TARGET_HZ = 1.0e9
@@ -36,10 +37,16 @@ KICK_FLAT_PS = 10.0
 KICK_SETTLE_NS = {"n1": 6.0, "n2": 6.0, "n3": 6.0, "vr": 12.0}
 KICK_FIT_NS = 5.0
 KICK_OFFSETS = (0.0, 0.5)
-ISF_START_NS = 60.0
-# a dco with a header filter settles its gate through the closed bypass with a time constant of 40 to 50 ns,
-# and kicks planned on a ring still drifting land away from their doubles
-BYPASS_ISF_START_NS = 150.0
+# the kicked runs start from node voltages taken once the dco has settled. A dco with a header filter settles
+# with the bypass closed for SETTLE_TIME_CONSTANTS of the gate's time constant, which the loop bench reads, and
+# the state is taken OPEN_SETTLE_NS after the bypass opens, since the kicks run with it open, as in lock
+UNFILTERED_SETTLE_NS = 60.0
+SETTLE_TIME_CONSTANTS = 3.0
+OPEN_SETTLE_NS = 10.0
+STATE_TAIL_NS = 4.0
+SETTLE_STEPS_PER_CYCLE = 30
+KICK_LEAD_NS = 8.0
+GATE_STILL_RATIO = 20.0
 PERIOD_WINDOW_NS = 10.0
 ISF_STEP_PS = 8.0
 LINEARITY_RANGE = (1.8, 2.2)
@@ -484,8 +491,10 @@ def dco_instance(ports, suffix="", levels=None):
     for port in ports:
         if port == "vss":
             nodes.append("0")
-        elif re.fullmatch(r"band[0-4]|fine[0-7]|park|bypass", port):
-            nodes.append(port + suffix if levels is None else ("high" if levels[port] else "low") + suffix)
+        elif port == "bypass" or levels is None and re.fullmatch(r"band[0-4]|fine[0-7]|park", port):
+            nodes.append(port + suffix)
+        elif re.fullmatch(r"band[0-4]|fine[0-7]|park", port):
+            nodes.append(("high" if levels[port] else "low") + suffix)
         elif port in ("ibias", "ckv", "vdd"):
             nodes.append(port + suffix)
         else:
@@ -500,23 +509,30 @@ def input_levels(ports, band, code, bypass):
     return {port: level for port, level in levels.items() if port in ports}
 
 
-def dco_copy(corner, ports, suffix, settings, times, bypass, shared):
+def dco_copy(corner, ports, suffix, settings, times, bypass, shared, opening_ns=None, supply_current=None):
     """One DCO with its bias, package supply and ckv load; settings (band, fine) are stepped at times (ns).
 
-    With shared set, the codes are static and every input of one level hangs on one kit buffer.
+    With shared set, the codes are static and every input of one level hangs on one kit buffer, except the
+    bypass, which keeps its own and opens at opening_ns when that is given. supply_current (A) starts the
+    package inductor for a run from restored node voltages.
     """
     vdd = corner.vdd
+    start = "" if supply_current is None else f" ic={supply_current:.6e}"
     lines = ["* supply through the package to on-chip decoupling",
              f"vsup{suffix} supply{suffix} 0 {vdd}",
              f"rsup{suffix} supply{suffix} pkg{suffix} 1",
-             f"lsup{suffix} pkg{suffix} vdd{suffix} 1n",
+             f"lsup{suffix} pkg{suffix} vdd{suffix} 1n{start}",
              f"cdecouple{suffix} vdd{suffix} 0 1n",
              "* codes and controls through kit buffers"]
     if shared:
         # fifteen idle buffers more than doubled the run time, so static inputs share one buffer per level
         levels = input_levels(ports, *settings[0], bypass)
+        levels.pop("bypass", None)
         lines.append(logic_input(f"high{suffix}", f"high{suffix}", [1], [0], vdd))
         lines.append(logic_input(f"low{suffix}", f"low{suffix}", [0], [0], vdd))
+        if "bypass" in ports:
+            steps = ([1, 0], [0.0, opening_ns]) if opening_ns is not None else ([bypass], [0.0])
+            lines.append(logic_input(f"bypass{suffix}", f"bypass{suffix}", *steps, vdd))
         lines.append(f"xbias{suffix} high{suffix} ibias{suffix} vdd{suffix} 0 bias")
         lines.append(dco_instance(ports, suffix, levels))
     else:
@@ -536,8 +552,10 @@ def dco_copy(corner, ports, suffix, settings, times, bypass, shared):
     return "\n".join(lines)
 
 
-def dco_deck(corner, title, copies, extra, control):
+def dco_deck(corner, title, copies, extra, control, initial=None):
+    """A deck of dco copies; initial maps node names to the voltages that a run with uic starts from."""
     newline = "\n"
+    conditions = newline.join(loop_deck.initial_conditions(initial)) if initial else ""
     return f"""* {title}
 {corner.includes(kit_cells=True)}
 vlogic vlogic 0 {corner.vdd}
@@ -545,6 +563,7 @@ vlogic vlogic 0 {corner.vdd}
 {(newline + newline).join(copies)}
 
 {extra}
+{conditions}
 .control
 set num_threads=1
 set wr_singlescale
@@ -555,14 +574,15 @@ set wr_vecnames
 """
 
 
-def search_run(corner, folder, ports, name, settings, windows):
+def search_run(corner, folder, ports, name, settings, windows, probes=()):
     """Frequencies (Hz) and mean ring supply (V) in each window (ns) of a stepped run."""
     times = [0.0] + [windows[index][1] for index in range(len(settings) - 1)]
     stop = windows[-1][1] + 0.1
     step = 1e3 / (SEARCH_STEPS_PER_CYCLE * 2.4)
-    control = (f"save v(ckv) v(xdco.vr)\n"
+    vectors = " ".join(["v(ckv)", "v(xdco.vr)", *probes])
+    control = (f"save {vectors}\n"
                f"tran 1p {stop:.2f}n 0 {step:.2f}p\n"
-               f"wrdata {name}.dat v(ckv) v(xdco.vr)")
+               f"wrdata {name}.dat {vectors}")
     copy = dco_copy(corner, ports, "", settings, times, 1, False)
     # no device bypass: with it the oscillator drifted for tens of nanoseconds and settled 30% slow
     text = dco_deck(corner, f"dco frequency search {name}", [copy], ".option method=trap", control)
@@ -600,6 +620,22 @@ def nearest_band(bands, frequencies, target=TARGET_HZ):
     return min(estimates, key=lambda band: abs(estimates[band] - target))
 
 
+def gate_time_constant(data, clock, gate, level, start, stop):
+    """Time constant (s) of the header gate's settling between start and stop (s), from its mean over each period
+    of the clock. A gate that is already still there is taken to have settled by GATE_STILL_RATIO over the
+    window, which bounds its time constant."""
+    import dco
+
+    columns = read_columns(data)
+    times = column(columns, "time")
+    edges = crossings(times, column(columns, clock), level, True, start, stop)
+    samples = dco.cycle_means(times, column(columns, gate), edges)
+    _, tau = dco.settled_value(samples)
+    if tau is None:
+        return (stop - start) / math.log(GATE_STILL_RATIO)
+    return tau
+
+
 def settled_once(frequencies, name):
     """Drop a run's warm-up setting, which is repeated last, after checking that the two agree."""
     if abs(frequencies[0] / frequencies[-1] - 1) > SETTLED_SHARE:
@@ -628,9 +664,16 @@ def operating_point(corner, folder, ports):
     bands = list(range(0, BANDS, 4)) + [BANDS - 1]
     settings = [(bands[0], FINE_MID)] + [(band, FINE_MID) for band in bands]
     windows = stepped_windows([1.0 + 2.0 * band / (BANDS - 1) for band, _ in settings])
+    gate = ["v(xdco.vg)"] if "bypass" in ports else []
     band_freqs, _ = search_run(corner, folder, ports, "search_bands", settings + [settings[0]],
-                               windows + stepped_windows([1.0], windows[-1][1])[:1])
+                               windows + stepped_windows([1.0], windows[-1][1])[:1], gate)
     band_freqs = settled_once(band_freqs, "search_bands")[:-1]
+    tau = None
+    if gate:
+        # the second half of the first setting, which the ring's start alone disturbs
+        tau = gate_time_constant(Path(folder) / "search_bands.dat", "v(ckv)", gate[0], corner.vdd / 2,
+                                 START_NS / 2 * 1e-9, windows[0][1] * 1e-9)
+        note(f"header gate through the closed bypass: time constant {tau * 1e9:.1f} ns")
     note("fine " + str(FINE_MID) + " by band: " + ", ".join(f"{band} {value / 1e9:.4f}"
                                                            for band, value in zip(bands, band_freqs)) + " GHz")
     band = nearest_band(bands, band_freqs)
@@ -647,10 +690,11 @@ def operating_point(corner, folder, ports):
     code = target_code(codes, fine_freqs)
     note(f"band {band}, fine {' '.join(map(str, codes))}: " + " ".join(f"{f / 1e9:.5f}" for f in fine_freqs)
          + " GHz, ring supply " + " ".join(f"{v:.4f}" for v in supplies) + " V")
-    return {"band": band, "code": code, "kdco": kdco, "codes": codes, "freqs": fine_freqs, "supplies": supplies}
+    return {"band": band, "code": code, "kdco": kdco, "codes": codes, "freqs": fine_freqs, "supplies": supplies,
+            "gate_tau": tau}
 
 
-def kick_plan(period, offset=0.0, start_ns=ISF_START_NS):
+def kick_plan(period, offset=0.0, start_ns=KICK_LEAD_NS):
     """(time (s), node, charge (C)) of each kick from start_ns, each at its own share of a cycle after the last
     settled; offset moves every phase by that share of a kick's slot."""
 
@@ -699,26 +743,80 @@ def current_vector(device, instance="xdco_ref"):
     return f"@m.{instance}.{name}.m{model.lower()}[id]"
 
 
-def isf_start(ports):
-    return BYPASS_ISF_START_NS if "bypass" in ports else ISF_START_NS
+def copy_state(state, suffix):
+    """Node voltages of a dco copy built with no suffix, renamed for the copy with suffix; vlogic is shared."""
+    renamed = {}
+    for name, value in state.items():
+        head, dot, rest = name.partition(".")
+        if dot:
+            renamed[f"{head}{suffix}.{rest}"] = value
+        elif name == "vlogic":
+            renamed[name] = value
+        elif name.endswith(("_src", "_in")):
+            base, _, tail = name.rpartition("_")
+            renamed[f"{base}{suffix}_{tail}"] = value
+        else:
+            renamed[name + suffix] = value
+    return renamed
 
 
-def free_period(corner, folder, ports, point):
-    """Period (s) of the DCO as the impulse sensitivity run sets it up, over the cycles before the first kick.
+def low_moment(times, values, level):
+    """Middle of the last whole low half period of a clock: after a fall and before the rise that follows it."""
+    rises = crossings(times, values, level)
+    for fall in reversed(crossings(times, values, level, rising=False)):
+        later = [rise for rise in rises if rise > fall]
+        if later:
+            return 0.5 * (fall + later[0])
+    raise BenchError("no whole low half period of ckv")
+
+
+def settled_state(corner, folder, ports, point):
+    """Node voltages of the dco at the noise point once it has settled, and the package inductor's current.
+
+    A dco with a header filter runs with the bypass closed for SETTLE_TIME_CONSTANTS of the gate's time constant
+    (point's gate_tau, s), then with it open for OPEN_SETTLE_NS. The state is taken in a low half period of
+    ckv, so that the ring's fast edges are not split between two timepoints.
+    """
+    if "bypass" in ports:
+        if not point.get("gate_tau"):
+            raise BenchError("a dco with a header filter needs its gate's time constant to settle")
+        opening = SETTLE_TIME_CONSTANTS * point["gate_tau"] * 1e9
+        stop = opening + OPEN_SETTLE_NS
+    else:
+        opening, stop = None, UNFILTERED_SETTLE_NS
+    step = 1e12 / (SETTLE_STEPS_PER_CYCLE * 1.1 * max(point["freqs"]))
+    copy = dco_copy(corner, ports, "", [(point["band"], point["code"])], [0.0], 1, True, opening_ns=opening)
+    control = (f"save all\ntran 1p {stop:.3f}n {stop - STATE_TAIL_NS:.3f}n {step:.2f}p\n"
+               f"wrdata settle_state.txt all")
+    ngspice(folder, "settle_state", dco_deck(corner, "dco settling before the kicks", [copy], ".option method=trap",
+                                             control))
+    times, columns = loop_deck.read_table(Path(folder) / "settle_state.txt")
+    if "ckv" not in columns or "vsup#branch" not in columns:
+        raise BenchError("the settling run saved no ckv or no supply current")
+    moment = low_moment(times, columns["ckv"], corner.vdd / 2)
+    values = loop_deck.values_at(times, columns, moment)
+    note(f"dco settled for {stop:.1f} ns" + (f", the bypass opened at {opening:.1f} ns" if opening else "")
+         + f"; state taken at {moment * 1e9:.3f} ns with ckv low")
+    return loop_deck.node_voltages(values), -values["vsup#branch"]
+
+
+def free_period(corner, folder, ports, point, state, current):
+    """Period (s) of the DCO from its settled state, as the impulse sensitivity run starts, at that run's step.
 
     The fine search drives the codes through other buffers and interpolates between codes. Its period
     came out 0.3 % off, which bunched every kick of a node into a quarter of the cycle.
     """
     setting = [(point["band"], point["code"])]
+    stop = KICK_LEAD_NS + PERIOD_WINDOW_NS
     control = (f"save v(xdco.{RING[0]})\n"
-               f"tran 1p {isf_start(ports):.3f}n 0 {ISF_STEP_PS}p\n"
+               f"tran 1p {stop:.3f}n 0 {ISF_STEP_PS}p uic\n"
                f"wrdata free_period.dat v(xdco.{RING[0]})")
-    copy = dco_copy(corner, ports, "", setting, [0.0], 1, True)
-    text = dco_deck(corner, "dco period before the kicks", [copy], ".option method=trap", control)
+    copy = dco_copy(corner, ports, "", setting, [0.0], 0, True, supply_current=current)
+    text = dco_deck(corner, "dco period before the kicks", [copy], ".option method=trap", control, state)
     ngspice(folder, "free_period", text)
     columns = read_columns(Path(folder) / "free_period.dat")
     return window_period(column(columns, "time"), column(columns, f"v(xdco.{RING[0]})"),
-                         (isf_start(ports) - PERIOD_WINDOW_NS) * 1e-9, isf_start(ports) * 1e-9)
+                         (stop - PERIOD_WINDOW_NS) * 1e-9, stop * 1e-9)
 
 
 def window_period(times, values, start, stop):
@@ -729,23 +827,25 @@ def window_period(times, values, start, stop):
     return 1.0 / frequency(times, values, (max(inside) + min(inside)) / 2, start, stop)
 
 
-def isf_run(corner, folder, ports, point, by_node, offset=0.0, name="isf"):
-    """One transient of a kicked DCO beside an equal one left alone; returns the waveforms and the kicks."""
-    kicks, stop = kick_plan(point["period"], offset, isf_start(ports))
+def isf_run(corner, folder, ports, point, by_node, state, current, offset=0.0, name="isf"):
+    """One transient of a kicked DCO beside an equal one left alone, both from the settled state; returns the
+    waveforms and the kicks."""
+    kicks, stop = kick_plan(point["period"], offset)
     devices = [device for node in RING for device in by_node[node]]
     vectors = ([f"v(xdco.{RING[0]})", f"v(xdco_ref.{SUPPLY})"] + [f"v(xdco_ref.{node})" for node in RING]
                + [current_vector(device) for device in devices])
     control = (f"save {' '.join(vectors)}\n"
-               f"tran 1p {stop * 1e9:.3f}n 0 {ISF_STEP_PS}p\n"
+               f"tran 1p {stop * 1e9:.3f}n 0 {ISF_STEP_PS}p uic\n"
                f"wrdata {name}.dat {' '.join(vectors)}")
-    # bypass stays high, so the header gate settles in nanoseconds; at the kick's frequencies the gate
-    # is held by the filter capacitor either way
+    # the bypass is open, as in lock: a kick's pull on the header gate stays on the filter capacitor for
+    # microseconds and shows as a change of period, which the line after the kick takes up
     setting = [(point["band"], point["code"])]
-    copies = [dco_copy(corner, ports, "", setting, [0.0], 1, True),
-              dco_copy(corner, ports, "_ref", setting, [0.0], 1, True)]
+    copies = [dco_copy(corner, ports, "", setting, [0.0], 0, True, supply_current=current),
+              dco_copy(corner, ports, "_ref", setting, [0.0], 0, True, supply_current=current)]
+    initial = {**copy_state(state, ""), **copy_state(state, "_ref")}
     text = dco_deck(corner, "dco impulse sensitivity", copies,
                     ".option method=trap\n* charge kicks into the ring nodes and the ring supply\n"
-                    + kick_sources(kicks), control)
+                    + kick_sources(kicks), control, initial)
     ngspice(folder, name, text)
     return read_columns(Path(folder) / f"{name}.dat"), kicks, stop
 
@@ -974,7 +1074,8 @@ def noise_parameters(corner, folder, point=None):
 
     # operating point
     point = dict(point) if point else operating_point(corner, folder, ports)
-    point["period"] = free_period(corner, folder, ports, point)
+    state, current = settled_state(corner, folder, ports, point)
+    point["period"] = free_period(corner, folder, ports, point, state, current)
     note(f"period before the kicks {point['period'] * 1e12:.2f} ps, the fine search expected "
          f"{1e12 / (point['freqs'][1] + point['kdco'] * (point['code'] - FINE_MID)):.2f} ps")
 
@@ -982,7 +1083,8 @@ def noise_parameters(corner, folder, point=None):
     # run that fails its checks is repeated once with every kick half a slot later
     for attempt, offset in enumerate(KICK_OFFSETS):
         try:
-            columns, kicks, stop = isf_run(corner, folder, ports, point, by_node, offset, f"isf{attempt or ''}")
+            columns, kicks, stop = isf_run(corner, folder, ports, point, by_node, state, current, offset,
+                                           f"isf{attempt or ''}")
             times = column(columns, "time")
             node_waves = {node: column(columns, f"v(xdco_ref.{node})") for node in RING}
             supply_wave = column(columns, f"v(xdco_ref.{SUPPLY})")

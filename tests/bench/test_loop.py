@@ -1,3 +1,4 @@
+import math
 import sys
 import unittest
 from pathlib import Path
@@ -221,6 +222,67 @@ class DacSettle(unittest.TestCase):
     def test_unmoved_period_fails(self):
         with self.assertRaises(BenchError):
             loop.dac_settle(CASES / "ckv_steps.txt", self.CORNER, 2.3e-9, 1.0e-9, 0.96e-9)
+
+
+def settling_rises(period_before, period_after, change, delay, tau, stop=20e-9):
+    """ckv rises whose frequency moves from its old to its new value along an exponential of time constant tau
+    that starts delay after change."""
+    old, new = 1 / period_before, 1 / period_after
+    start = change + delay
+
+    def phase(time):
+        if time <= start:
+            return old * time
+        late = time - start
+        return old * start + new * late + (old - new) * tau * (1 - math.exp(-late / tau))
+
+    rises, time = [], 0.0
+    for count in range(1, 100000):
+        low, high = time, time + 2 * max(period_before, period_after)
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if phase(middle) < count else (low, middle)
+        time = 0.5 * (low + high)
+        if time > stop:
+            return rises
+        rises.append(time)
+    return rises
+
+
+class PhaseLines(unittest.TestCase):
+
+    def test_lines_meet_a_delay_and_a_time_constant_later(self):
+        # a first-order settling leaves the phase where a pure delay of delay + tau would
+        faster = settling_rises(1.0e-9, 0.96e-9, 10.3e-9, 0.3e-9, 0.5e-9)
+        self.assertAlmostEqual(loop.phase_lines_meet(faster, 10.3e-9, 1.0e-9, 0.96e-9), 0.8e-9, delta=10e-12)
+        slower = settling_rises(0.96e-9, 1.0e-9, 10.3e-9, 0.7e-9, 0.2e-9)
+        self.assertAlmostEqual(loop.phase_lines_meet(slower, 10.3e-9, 0.96e-9, 1.0e-9), 0.9e-9, delta=10e-12)
+
+    def test_no_settling_meets_at_the_delay(self):
+        rises = settling_rises(1.0e-9, 0.98e-9, 10.3e-9, 1.4e-9, 1e-15)
+        self.assertAlmostEqual(loop.phase_lines_meet(rises, 10.3e-9, 1.0e-9, 0.98e-9), 1.4e-9, delta=2e-12)
+
+    def test_step_the_wrong_way_fails(self):
+        rises = settling_rises(1.0e-9, 0.96e-9, 10.3e-9, 0.3e-9, 0.5e-9)
+        with self.assertRaises(BenchError):
+            loop.phase_lines_meet(rises, 10.3e-9, 0.96e-9, 1.0e-9)
+
+    def test_unmoved_or_unsettled_period_fails(self):
+        steady = [index * 1e-9 for index in range(21)]
+        with self.assertRaises(BenchError):
+            loop.phase_lines_meet(steady, 10.3e-9, 1.0e-9, 0.96e-9)
+        slow = settling_rises(1.0e-9, 0.96e-9, 10.3e-9, 0.3e-9, 20e-9)
+        with self.assertRaises(BenchError):
+            loop.phase_lines_meet(slow, 10.3e-9, 1.0e-9, 0.96e-9)
+
+    def test_too_few_rises_fail(self):
+        rises = settling_rises(1.0e-9, 0.96e-9, 10.3e-9, 0.3e-9, 0.5e-9)
+        with self.assertRaises(BenchError):
+            loop.phase_lines_meet([rise for rise in rises if rise > 8.5e-9], 10.3e-9, 1.0e-9, 0.96e-9)
+
+    def test_missing_waveform_fails(self):
+        with self.assertRaises(BenchError):
+            loop.dac_settle(CASES / "no_such_file.txt", DacSettle.CORNER, 20.3e-9, 1.0e-9, 0.96e-9)
 
 
 class CutTransient(unittest.TestCase):

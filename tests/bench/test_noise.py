@@ -1,5 +1,6 @@
 import math
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -169,7 +170,7 @@ class Sensitivity(unittest.TestCase):
         self.assertTrue(20 <= len(kicks) <= 50)
         for (time, node, _), (later, _, _) in zip(kicks, kicks[1:]):
             self.assertGreater(later - time, (noise.KICK_SETTLE_NS[node] + noise.KICK_FIT_NS) * 1e-9 - 1e-15)
-        phases = sorted((time - noise.ISF_START_NS * 1e-9) / self.period % 1.0
+        phases = sorted((time - noise.KICK_LEAD_NS * 1e-9) / self.period % 1.0
                         for time, node, charge in kicks if node == "n2")
         self.assertAlmostEqual(phases[0], 0.5 / 7, delta=1e-6)
         self.assertAlmostEqual(phases[-1], 6.5 / 7, delta=1e-6)
@@ -188,13 +189,13 @@ class Sensitivity(unittest.TestCase):
         kicks, _ = noise.kick_plan(self.period, 0.5)
         for time, node, _ in kicks:
             if node == "n2":
-                slots = (time - noise.ISF_START_NS * 1e-9) / self.period % 1.0 * 7
+                slots = (time - noise.KICK_LEAD_NS * 1e-9) / self.period % 1.0 * 7
                 self.assertAlmostEqual(abs(slots - round(slots)), 0.0, delta=1e-6)
 
     def test_kick_plan_with_period_error(self):
         # a node's kicks still cover the cycle when the period drifts 0.1 % during the run
         kicks, _ = noise.kick_plan(self.period)
-        origin = noise.ISF_START_NS * 1e-9
+        origin = noise.KICK_LEAD_NS * 1e-9
         single = noise.KICK_FC * 1e-15
         for error in (0.999, 1.001):
             for node in noise.RING + (noise.SUPPLY,):
@@ -384,6 +385,50 @@ class Jitter(unittest.TestCase):
         self.assertAlmostEqual(noise.slope_at(times, ramp, 0.9, True, centre) / 4e9, 1.0, places=3)
         with self.assertRaises(BenchError):
             noise.slope_at(times, ramp, 0.9, True, centre - 1e-12)
+
+
+class Settling(unittest.TestCase):
+
+    def test_gate_time_constant(self):
+        tau = noise.gate_time_constant(CASES / "gate_settling.txt", "v(ckv)", "v(xdco.vg)", 0.9, 40e-9, 90e-9)
+        self.assertAlmostEqual(tau, 100e-9, delta=3e-9)
+        later = noise.gate_time_constant(CASES / "gate_settling.txt", "v(ckv)", "v(xdco.vg)", 0.9, 100e-9, 200e-9)
+        self.assertAlmostEqual(later, 100e-9, delta=5e-9)
+
+    def test_still_gate_gives_its_bound(self):
+        times = [index * 0.1e-9 for index in range(1001)]
+        rows = ["time v(ckv) v(xdco.vg)"] + [f"{time:.6e} {0.9 + 0.9 * math.sin(3.1e9 * time + 0.3):.6e} 0.72"
+                                              for time in times]
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "still.txt"
+            path.write_text("\n".join(rows) + "\n")
+            bound = noise.gate_time_constant(path, "v(ckv)", "v(xdco.vg)", 0.9, 40e-9, 90e-9)
+        self.assertAlmostEqual(bound, 50e-9 / math.log(noise.GATE_STILL_RATIO), delta=1e-12)
+
+    def test_garbled_or_missing_waveform_fails(self):
+        with self.assertRaises(BenchError):
+            noise.gate_time_constant(CASES / "gate_settling_garbled.txt", "v(ckv)", "v(xdco.vg)", 0.9, 40e-9, 90e-9)
+        with self.assertRaises(BenchError):
+            noise.gate_time_constant(CASES / "no_such_file.txt", "v(ckv)", "v(xdco.vg)", 0.9, 40e-9, 90e-9)
+        with self.assertRaises(BenchError):
+            noise.gate_time_constant(CASES / "gate_settling.txt", "v(ckv)", "v(xdco.vr)", 0.9, 40e-9, 90e-9)
+
+    def test_copy_state_renames_every_copy_node(self):
+        state = {"xdco.n1": 0.4, "xdco.xs3_2.a": 1.1, "xhigh.a_27_47#": 0.2, "high_src": 1.8, "bypass_in": 0.0,
+                 "ibias": 0.7, "vdd": 1.79, "vlogic": 1.8}
+        copied = noise.copy_state(state, "_ref")
+        self.assertEqual(copied, {"xdco_ref.n1": 0.4, "xdco_ref.xs3_2.a": 1.1, "xhigh_ref.a_27_47#": 0.2,
+                                  "high_ref_src": 1.8, "bypass_ref_in": 0.0, "ibias_ref": 0.7, "vdd_ref": 1.79,
+                                  "vlogic": 1.8})
+        self.assertEqual(noise.copy_state(state, ""), state)
+
+    def test_low_moment(self):
+        # a 1 ns clock high from 0.2 to 0.6 ns of each period: the last whole low half is 9.6 to 10.2 ns
+        times = [index * 1e-12 for index in range(10501)]
+        clock = [1.8 if 0.2 <= (time * 1e9) % 1.0 < 0.6 else 0.0 for time in times]
+        self.assertAlmostEqual(noise.low_moment(times, clock, 0.9), 9.9e-9, delta=2e-12)
+        with self.assertRaises(BenchError):
+            noise.low_moment(times[:300], clock[:300], 0.9)
 
 
 if __name__ == "__main__":
