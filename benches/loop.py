@@ -44,6 +44,8 @@ STEPS_PER_CYCLE = 30
 BAND_STEPS_PER_CYCLE = 25
 # frequency headroom of a deck's time step over the fastest frequency measured for it before
 MARGIN = 1.1
+# codes besides 0, 128 and 255 that give the model the curve of the band in use
+CURVE_CODES = (32, 64, 96, 160)
 # the 96 and 160 steps repeat, because the ring's phase at a step moves the half-settled period by up to a cycle
 STEP_CODES = (127, 128, 127, 96, 160, 96, 160, 96)
 MEASURED_BITS = (7, 6, 5, 4)
@@ -58,8 +60,9 @@ SCALARS = ["tempco_ppm_per_c", "pushing_pct_per_v", "carry_kick_ps", "tdc_step_p
            "mirror_flicker_corner_hz", "refrx_jitter_fs"]
 
 
-def params_text(corner_name, bands, weights, scalars):
-    """The model's parameter file: bands maps each band to its frequencies at fine 0, 128 and 255 (Hz)."""
+def params_text(corner_name, bands, weights, scalars, points=None):
+    """The model's parameter file: bands maps each band to its frequencies at fine 0, 128 and 255 (Hz), and
+    points, where given, maps a band to its frequencies (Hz) at further fine codes, by code."""
     if sorted(bands) != list(range(BANDS)):
         raise BenchError(f"band table has bands {sorted(bands)}, 0 to {BANDS - 1} needed")
     if len(weights) != DAC_BITS:
@@ -73,6 +76,13 @@ def params_text(corner_name, bands, weights, scalars):
         if len(frequencies) != 3 or not all(value > 0 for value in frequencies):
             raise BenchError(f"band {band} has frequencies {frequencies}")
         lines.append(f"band {band} " + " ".join(f"{value:.6e}" for value in frequencies))
+    for band, by_code in sorted((points or {}).items()):
+        if band not in bands:
+            raise BenchError(f"fine points for band {band}, which has no row")
+        for code, frequency in sorted(by_code.items()):
+            if code in (0, FINE_MID, FINE_MAX) or not 0 < code < FINE_MAX or not frequency > 0:
+                raise BenchError(f"fine point {code} at {frequency} Hz in band {band}")
+            lines.append(f"fine_point {band} {code} {frequency:.6e}")
     lines += [f"dac_weight {bit} {weight:.6e}" for bit, weight in enumerate(weights)]
     lines += [f"{key} {float(scalars[key]):.6g}" for key in SCALARS]
     return "\n".join(lines) + "\n"
@@ -100,9 +110,6 @@ def model_figures(text):
     return figures
 
 
-# reference cycles that the model runs on after a cold start that did not lock
-START_CYCLES = 4000
-COLD_START_FCW = 10
 FIGURES = ["bw_fcw7_mhz", "peaking_fcw7_db", "bw_fcw11_mhz", "peaking_fcw11_db", "coldstart_us", "jitter_ps",
            "jitter_ring_ps", "jitter_mirror_ps", "jitter_tdc_ps", "jitter_quantization_ps", "jitter_refrx_ps"]
 
@@ -500,97 +507,59 @@ def oscillator_parameters(corner, folder):
          f"{cold / 1e9:.5f} and {hot / 1e9:.5f} GHz at -+{dco.TEMP_STEP:g} C, {supplies_hz[0] / 1e9:.5f} and "
          f"{supplies_hz[1] / 1e9:.5f} GHz at -+5% supply")
 
+    # the band in use takes its curve from the code-step deck, which runs with the gate settled and the bypass
+    # open as in lock, so the model's gain at the loop's code is the one measured there
+    bands = dict(bands)
+    bands[band] = (by_code[0], by_code[FINE_MID], by_code[FINE_MAX])
+    points = {band: {code: by_code[code] for code in CURVE_CODES}}
+    note(f"band {band} in the model: fine " + ", ".join(f"{code} {by_code[code] / 1e9:.5f}"
+                                                        for code in sorted({0, FINE_MID, FINE_MAX, *CURVE_CODES}))
+         + " GHz from the code-step deck")
+
     codes = [FINE_MID - FINE_STEP, FINE_MID, FINE_MID + FINE_STEP]
     fine = [by_code[code] for code in codes]
     point = {"band": band, "code": noise.target_code(codes, fine), "kdco": (fine[2] - fine[0]) / (2 * FINE_STEP),
              "codes": codes, "freqs": fine, "supplies": supplies, "gate_tau": tau}
-    return bands, weights, scalars, point
+    return bands, weights, scalars, points, point
 
 
 def block_parameters(corner, folder):
-    """Everything the model takes, from this corner's block benches, and the noise part's CPU minutes."""
+    """Everything the model takes, from this corner's block benches (band rows, DAC weights, scalars and the fine
+    points of the band in use), and the noise part's CPU minutes."""
     import tdc
 
-    bands, weights, scalars, point = oscillator_parameters(corner, folder)
+    bands, weights, scalars, points, point = oscillator_parameters(corner, folder)
     scalars["tdc_step_ps"] = tdc.measure_step(corner, folder)
     scalars["retimer_delay_ps"] = retimer_delay_ps(corner, folder, scalars["tdc_step_ps"])
     before = common.cpu_seconds()
     noise_figures = noise.noise_parameters(corner, folder, point)
     noise_minutes = (common.cpu_seconds() - before) / 60
     scalars.update({key: noise_figures[key] for key in SCALARS if key in noise_figures})
-    return bands, weights, scalars, noise_minutes
-
-
-def cold_start_record(text):
-    """Time (us) from reset to lock, or None, and the last record's time (us), from the model's start listing."""
-    last, ending = None, None
-    for line in text.splitlines():
-        if line.startswith("cycle "):
-            fields = line.split()
-            try:
-                if len(fields) != 13:
-                    raise ValueError
-                last = float(fields[2])
-            except ValueError:
-                raise BenchError(f"garbled start record: {line}") from None
-        elif re.fullmatch(r"(locked|failed|no lock) after \S+ us", line.strip()):
-            ending = line.split()
-    if last is None or ending is None:
-        raise BenchError("the model's start listing holds no record or no ending")
-    if ending[0] != "locked":
-        return None, last
-    try:
-        return float(ending[2]), last
-    except ValueError:
-        raise BenchError(f"garbled start ending: {' '.join(ending)}") from None
-
-
-def unlocked_figures(params):
-    """Cold start of a loop whose model figures stopped at a cold start that did not lock. The cold start is
-    taken at FCW 10, as the model's figures take it, and a loop still out of lock START_CYCLES reference cycles
-    after the model's own stop is printed with the run's length, which fails the row."""
-    text = run_model(["start", params, "--fcw", COLD_START_FCW, "--after", START_CYCLES])
-    locked, last = cold_start_record(text)
-    if locked is None:
-        note(f"the model did not lock from a cold start at FCW {COLD_START_FCW} in {last:.2f} us; coldstart_us "
-             "is the run's length")
-        return {"coldstart_us": last}
-    note(f"the model locked from a cold start at FCW {COLD_START_FCW} after {locked:.2f} us")
-    return {"coldstart_us": locked}
+    return bands, weights, scalars, points, noise_minutes
 
 
 def body(corner):
     folder = corner.folder
-    bands, weights, scalars, noise_minutes = block_parameters(corner, folder)
+    bands, weights, scalars, points, noise_minutes = block_parameters(corner, folder)
     params = folder / f"model_{corner.name}.params"
-    params.write_text(params_text(corner.name, bands, weights, scalars))
+    params.write_text(params_text(corner.name, bands, weights, scalars, points))
     note(f"model parameters from this corner's dco, tdc and noise benches: {params}")
 
-    # a loop that does not lock must fail a row rather than stop the bench, so its cold start is printed
-    try:
-        text = run_model(["figures", params, "--csv", folder / f"phase_noise_{corner.name}.csv"])
-    except BenchError as error:
-        if "lock" not in str(error) and "cold start" not in str(error):
-            raise
-        note(f"model figures stopped: {error}")
-        text = None
-    if text is None:
-        figures = unlocked_figures(params)
-    else:
-        (folder / "model.log").write_text(text)
-        figures = model_figures(text)
-        missing = [name for name in FIGURES if name not in figures]
-        if missing:
-            raise BenchError("the model printed no " + ", ".join(missing))
+    # a loop that does not lock is measured as it stands, so that its figures fail their rows
+    text = run_model(["figures", params, "--csv", folder / f"phase_noise_{corner.name}.csv"])
+    (folder / "model.log").write_text(text)
+    for line in text.splitlines():
+        if line.startswith("note: "):
+            note("model: " + line[len("note: "):])
+    figures = model_figures(text)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise BenchError("the model printed no " + ", ".join(missing))
     for name in FIGURES:
-        if name in figures:
-            figure(name, figures[name])
+        figure(name, figures[name])
     figure("noise_cpu_minutes", noise_minutes, 3)
     note(f"every loop figure comes from the model with parameters from the schematic block benches at "
          f"{corner.name}; jitter is an estimate from simulated sensitivities and device noise")
-    if text is None:
-        note("no bandwidth, peaking or jitter without a locked loop: "
-             + ", ".join(name for name in FIGURES if name not in figures))
 
 
 if __name__ == "__main__":

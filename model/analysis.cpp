@@ -1,6 +1,8 @@
 #include "analysis.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 namespace amphora {
@@ -46,6 +48,17 @@ BandwidthResult bandwidth(const std::function<double(double)>& magnitude_db, dou
     const int points = 4000;
     const double ratio = std::pow(high_hz / low_hz, 1.0 / points);
     double peak = magnitude_db(low_hz);
+
+    // a loop that does not hold the reference's phase within 3 dB at low_hz has no bandwidth above it
+    if (!(peak > -3.0)) {
+        double highest = -std::numeric_limits<double>::infinity();
+        for (int i = 0; i <= points; ++i) {
+            double db = magnitude_db(low_hz * std::pow(ratio, i));
+            if (std::isfinite(db))
+                highest = std::max(highest, db);
+        }
+        return {0.0, std::max(highest, 0.0)};
+    }
     double previous_hz = low_hz;
     double previous_db = peak;
     for (int i = 1; i <= points; ++i) {

@@ -29,7 +29,9 @@ struct BandwidthResult {
 };
 
 // -3 dB bandwidth and peaking of |H| between low_hz and high_hz; throws when
-// the response never falls to -3 dB inside that span
+// the response never falls to -3 dB inside that span. A response already at
+// or below -3 dB at low_hz, which a loop that does not track gives, has a
+// bandwidth of zero and the peaking of its highest point.
 BandwidthResult bandwidth(const std::function<double(double)>& magnitude_db, double low_hz, double high_hz);
 
 // rms jitter in seconds of a single-sideband phase noise L(f) (linear, 1/Hz)

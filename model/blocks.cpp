@@ -1,7 +1,9 @@
 #include "blocks.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
+#include <string>
 
 namespace amphora {
 
@@ -9,11 +11,29 @@ DcoTable::DcoTable(const Params& params) : params_(params)
 {
     for (double weight : params.dac_weights)
         dac_total_ += weight;
+    for (int band = 0; band < 32; ++band) {
+        if (params.fine_points[band].empty())
+            continue;
+        const BandRow& row = params.bands[band];
+        auto& nodes = nodes_[band];
+        nodes = {{0.0, row.f0}, {shaped_code(128), row.f128}, {255.0, row.f255}};
+        for (const FinePoint& point : params.fine_points[band])
+            nodes.emplace_back(shaped_code(point.code), point.hz);
+        std::sort(nodes.begin(), nodes.end());
+
+        // the DAC's current, not its code, orders the points
+        for (std::size_t k = 1; k < nodes.size(); ++k)
+            if (!(nodes[k].first > nodes[k - 1].first && nodes[k].second > nodes[k - 1].second))
+                throw ParamError("band " + std::to_string(band) + " does not rise with the DAC's current between " +
+                                 std::to_string(nodes[k - 1].first) + " and " + std::to_string(nodes[k].first) +
+                                 " codes of it");
+    }
 }
 
 // The DAC's measured bit weights give its INL in codes against a straight
-// line between codes 0 and 255. The band curve through F0, F128 and F255 is
-// then read at the code the DAC actually produces.
+// line between codes 0 and 255. The band curve runs through F0, F128 and
+// F255 placed at the current that codes 0, 128 and 255 give, and through a
+// band's fine points likewise, and is read at the current of the code.
 double DcoTable::shaped_code(double code) const
 {
     if (code <= 0)
@@ -34,13 +54,24 @@ double DcoTable::shaped_code(double code) const
     return low + fraction * (high - low);
 }
 
+// a quadratic through the band row, or straight lines between the nodes of
+// a band with fine points, carried on past the ends
 double DcoTable::curve(int band, double code) const
 {
-    const BandRow& row = params_.bands[band];
-    const double x0 = 0.0, x1 = 128.0, x2 = 255.0;
-    return row.f0 * (code - x1) * (code - x2) / ((x0 - x1) * (x0 - x2))
-         + row.f128 * (code - x0) * (code - x2) / ((x1 - x0) * (x1 - x2))
-         + row.f255 * (code - x0) * (code - x1) / ((x2 - x0) * (x2 - x1));
+    const auto& nodes = nodes_[band];
+    if (nodes.empty()) {
+        const BandRow& row = params_.bands[band];
+        const double x0 = 0.0, x1 = shaped_code(128), x2 = 255.0;
+        return row.f0 * (code - x1) * (code - x2) / ((x0 - x1) * (x0 - x2))
+             + row.f128 * (code - x0) * (code - x2) / ((x1 - x0) * (x1 - x2))
+             + row.f255 * (code - x0) * (code - x1) / ((x2 - x0) * (x2 - x1));
+    }
+    std::size_t k = 1;
+    while (k + 1 < nodes.size() && code > nodes[k].first)
+        ++k;
+    const auto& [x0, f0] = nodes[k - 1];
+    const auto& [x1, f1] = nodes[k];
+    return f0 + (f1 - f0) * (code - x0) / (x1 - x0);
 }
 
 double DcoTable::frequency(int band, double code) const
@@ -50,10 +81,7 @@ double DcoTable::frequency(int band, double code) const
 
 double DcoTable::gain(int band, double code) const
 {
-    const BandRow& row = params_.bands[band];
-    double a = (row.f255 - row.f0) / 255.0;
-    double curvature = ((row.f255 - row.f128) / 127.0 - (row.f128 - row.f0) / 128.0) / 127.5;
-    return a + curvature * (code - 127.5);
+    return curve(band, code + 0.5) - curve(band, code - 0.5);
 }
 
 double DcoTable::code_for(int band, double hz) const

@@ -2,9 +2,11 @@
 
 #include "params.hpp"
 
+#include <array>
 #include <cstdint>
 #include <deque>
 #include <random>
+#include <utility>
 #include <vector>
 
 namespace amphora {
@@ -15,16 +17,22 @@ public:
 
     // frequency at nominal temperature and supply
     double frequency(int band, double code) const;
+    // slope of the band's curve over one code of the DAC's current, and the code that the curve puts at hz,
+    // both in the DAC's current counted in codes
     double gain(int band, double code) const;
     double code_for(int band, double hz) const;
     int band_nearest_middle(double hz) const;
 
-private:
+    // the DAC's current at a fine code, in codes of its whole range
     double shaped_code(double code) const;
+
+private:
     double curve(int band, double code) const;
 
     const Params& params_;
     double dac_total_ = 0.0;
+    // each band's curve as (current in codes, Hz), where it has fine points
+    std::array<std::vector<std::pair<double, double>>, 32> nodes_{};
 };
 
 struct Edge {

@@ -55,11 +55,12 @@ ColdStart cold_start(const Params& params, const LoopSetup& setup)
 LockedLoop start_loop(const Params& params, const LoopSetup& setup)
 {
     ColdStart start = cold_start(params, setup);
-    if (!start.result.locked)
+    if (!start.result.locked && setup.require_lock)
         throw std::runtime_error(std::string("the loop did not lock from a cold start (") +
                                  (start.result.failed ? "failure reported" : "cycle limit reached") + ")");
     LockedLoop loop;
     loop.simulator = std::move(start.simulator);
+    loop.locked = start.result.locked;
     if (setup.gain_scale != 1.0)
         loop.simulator->scale_gain(setup.gain_scale);
     return loop;
@@ -89,9 +90,11 @@ PhaseTrace phase_trace(const Simulator& simulator, int fcw)
 // the noise sources dither both quantizers, so that what remains is the
 // loop's own response.
 std::vector<double> step_response(const Params& params, const LoopSetup& setup, double step_ui, int settle_cycles,
-                                  int response_cycles)
+                                  int response_cycles, int* unlocked)
 {
-    const int points = 32;
+    const int points = response_points;
+    if (unlocked)
+        *unlocked = 0;
     const int edges = 128;
     const int before = 8;
     std::vector<double> sum(static_cast<std::size_t>(response_cycles), 0.0);
@@ -100,7 +103,10 @@ std::vector<double> step_response(const Params& params, const LoopSetup& setup, 
         LoopSetup shifted = setup;
         shifted.delta_temp_c = setup.delta_temp_c + 2.5 * point;
         shifted.seed = setup.seed + static_cast<std::uint64_t>(point);
+        shifted.require_lock = setup.require_lock && !unlocked;
         LockedLoop loop = start_loop(params, shifted);
+        if (!loop.locked)
+            ++*unlocked;
         Simulator& simulator = *loop.simulator;
         const std::int64_t first = simulator.next_reference_index() + settle_cycles;
         std::vector<std::pair<std::int64_t, double>> moves;
@@ -140,7 +146,9 @@ std::vector<double> step_response(const Params& params, const LoopSetup& setup, 
 LoopFigures loop_figures(const Params& params, const LoopSetup& setup)
 {
     LoopFigures figures;
-    figures.response = step_response(params, setup, 0.15, 200, 128);
+    figures.points = response_points;
+    figures.response = step_response(params, setup, 0.15, 200, 128,
+                                     setup.require_lock ? nullptr : &figures.unlocked_points);
     Transfer transfer(figures.response, params.ref_hz, 80);
     figures.band = bandwidth([&](double hz) { return transfer.magnitude_db(hz); }, 0.1e6, 0.5 * params.ref_hz);
     return figures;

@@ -21,11 +21,14 @@ struct LoopSetup {
     double frequency_offset = 0.0;
     double start_phase = 0.5;
     std::int64_t lock_limit = 4000;
+    // a loop whose cold start does not lock is a failure, unless its figures are to be taken as it stands
+    bool require_lock = true;
 };
 
-// a loop taken into lock by its own band search and calibration
+// a loop after its own band search, calibration and acquisition; locked unless the setup allowed otherwise
 struct LockedLoop {
     std::unique_ptr<Simulator> simulator;
+    bool locked = true;
 };
 
 // first reference cycle at which the logic reports lock, or failure
@@ -47,13 +50,19 @@ struct PhaseTrace {
 };
 PhaseTrace phase_trace(const Simulator& simulator, int fcw);
 
-// reference phase steps of +-step_ui in lock, averaged over operating points
+// operating points of a step response, 2.5 C apart
+constexpr int response_points = 32;
+
+// reference phase steps of +-step_ui after the cold start, averaged over operating points; unlocked, when
+// given, counts the points whose cold start did not lock
 std::vector<double> step_response(const Params& params, const LoopSetup& setup, double step_ui, int settle_cycles,
-                                  int response_cycles);
+                                  int response_cycles, int* unlocked = nullptr);
 
 struct LoopFigures {
     BandwidthResult band;
     std::vector<double> response;
+    int points = 0;
+    int unlocked_points = 0;
 };
 LoopFigures loop_figures(const Params& params, const LoopSetup& setup);
 

@@ -74,12 +74,22 @@ int figures(Arguments& arguments)
             throw std::runtime_error("unknown option " + option);
     }
 
+    // a loop that does not lock is measured as it stands after its cold start, so that its figures fail their
+    // rows instead of going unprinted
+    auto unlocked_note = [](int fcw, const LoopFigures& result) {
+        if (result.unlocked_points > 0)
+            std::printf("note: at FCW %d the cold start locked at %d of %d operating points; the response is the "
+                        "loop's as its cold start left it, locked or not\n",
+                        fcw, result.points - result.unlocked_points, result.points);
+    };
     std::cout << "model figures from " << params.corner << " parameters\n";
     for (int fcw : {7, 11}) {
         LoopSetup setup;
         setup.fcw = fcw;
         setup.seed = seed;
+        setup.require_lock = false;
         LoopFigures result = loop_figures(params, setup);
+        unlocked_note(fcw, result);
         std::printf("bw_fcw%d_mhz = %.3f\n", fcw, result.band.bandwidth_hz / 1e6);
         std::printf("peaking_fcw%d_db = %.3f\n", fcw, result.band.peaking_db);
     }
@@ -88,7 +98,9 @@ int figures(Arguments& arguments)
     LoopSetup setup;
     setup.fcw = 10;
     setup.seed = seed;
+    setup.require_lock = false;
     LoopFigures loop = loop_figures(params, setup);
+    unlocked_note(10, loop);
     Transfer transfer(loop.response, params.ref_hz, 80);
     DcoTable table(params);
     const double carrier = 10 * params.ref_hz;
@@ -142,10 +154,24 @@ int figures(Arguments& arguments)
     start_setup.fcw = 10;
     start_setup.seed = seed;
     ColdStart start = cold_start(params, start_setup);
-    if (!start.result.locked)
-        throw std::runtime_error(start.result.failed ? "cold start reported failure"
-                                                     : "cold start did not lock within 4000 reference cycles");
-    std::printf("coldstart_us = %.3f\n", start.result.microseconds);
+    if (start.result.locked) {
+        std::printf("coldstart_us = %.3f\n", start.result.microseconds);
+    } else {
+        // a start that reports failure is run on to the cycle limit, and one that never locks takes at least
+        // the whole run
+        Simulator& simulator = *start.simulator;
+        bool locked = false;
+        if (start.result.failed)
+            locked = simulator.run(start_setup.lock_limit - start.result.cycle,
+                                   [](const CycleRecord& record) { return record.locked && !record.park; });
+        const auto& records = simulator.records();
+        double end = records.empty() ? 0.0 : (records.back().fref_time - simulator.reset_release_time()) * 1e6;
+        std::printf("note: the cold start at FCW 10 %s after %.3f us and %s\n",
+                    start.result.failed ? "reported failure" : "had not locked", start.result.microseconds,
+                    locked ? "locked later; coldstart_us is the time of that lock"
+                           : "had not locked when the run ended; coldstart_us is the run's length");
+        std::printf("coldstart_us = %.3f\n", end);
+    }
     return 0;
 }
 

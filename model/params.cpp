@@ -1,5 +1,6 @@
 #include "params.hpp"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -94,6 +95,25 @@ Params parse_params(const std::string& text, const std::string& source)
             row.f255 = number(words[4], where);
             if (!(row.f0 > 0 && row.f0 < row.f128 && row.f128 < row.f255))
                 throw ParamError(where + ": band " + words[1] + " frequencies must be positive and rise with the code");
+            continue;
+        }
+        if (key == "fine_point") {
+            if (words.size() != 4)
+                throw ParamError(where + ": fine_point needs 'fine_point B CODE HZ'");
+            int band = index(words[1], 32, where);
+            int code = index(words[2], 255, where);
+            if (code == 0 || code == 128)
+                throw ParamError(where + ": fine_point " + words[2] + " is a code of the band row");
+            auto& points = params.fine_points[band];
+            for (const FinePoint& point : points)
+                if (point.code == code)
+                    throw ParamError(where + ": fine_point " + words[1] + " " + words[2] + " given twice");
+            double hz = number(words[3], where);
+            if (!(hz > 0))
+                throw ParamError(where + ": fine_point frequency must be positive");
+            points.push_back({code, hz});
+            std::sort(points.begin(), points.end(),
+                      [](const FinePoint& a, const FinePoint& b) { return a.code < b.code; });
             continue;
         }
         if (key == "dac_weight") {

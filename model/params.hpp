@@ -3,6 +3,7 @@
 #include <array>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 namespace amphora {
 
@@ -11,6 +12,7 @@ namespace amphora {
 //   corner NAME
 //   ref_hz HZ
 //   band B F0 F128 F255            32 lines, Hz at fine codes 0, 128 and 255
+//   fine_point B CODE HZ           optional, Hz at a further fine code of band B, 1 to 254
 //   dac_weight K HZ                8 lines, fine bit K at the band nearest 1.0 GHz
 //   tempco_ppm_per_c X
 //   pushing_pct_per_v X
@@ -30,10 +32,17 @@ struct BandRow {
     double f255 = 0.0;
 };
 
+struct FinePoint {
+    int code = 0;
+    double hz = 0.0;
+};
+
 struct Params {
     std::string corner;
     double ref_hz = 0.0;
     std::array<BandRow, 32> bands{};
+    // sorted by code
+    std::array<std::vector<FinePoint>, 32> fine_points{};
     std::array<double, 8> dac_weights{};
     double tempco_ppm_per_c = 0.0;
     double pushing_pct_per_v = 0.0;

@@ -50,6 +50,23 @@ class ParamsText(unittest.TestCase):
         with self.assertRaises(BenchError):
             loop.params_text("tt", bands, weights, scalars)
 
+    def test_fine_points_are_written_by_band_and_code(self):
+        bands, weights, scalars = inputs()
+        text = loop.params_text("tt", bands, weights, scalars, {3: {160: 1.05e9, 32: 0.93e9}})
+        lines = [line for line in text.splitlines() if line.startswith("fine_point")]
+        self.assertEqual(lines, ["fine_point 3 32 9.300000e+08", "fine_point 3 160 1.050000e+09"])
+        self.assertNotIn("fine_point", loop.params_text("tt", bands, weights, scalars))
+
+    def test_fine_point_on_a_row_code_or_outside_fails(self):
+        bands, weights, scalars = inputs()
+        for code in (0, 128, 255, 300):
+            with self.assertRaises(BenchError):
+                loop.params_text("tt", bands, weights, scalars, {3: {code: 1e9}})
+        with self.assertRaises(BenchError):
+            loop.params_text("tt", bands, weights, scalars, {3: {32: 0.0}})
+        with self.assertRaises(BenchError):
+            loop.params_text("tt", bands, weights, scalars, {40: {32: 1e9}})
+
     def test_short_weight_list_fails(self):
         bands, weights, scalars = inputs()
         with self.assertRaises(BenchError):
@@ -183,30 +200,6 @@ class Inputs(unittest.TestCase):
     def test_unknown_port_fails(self):
         with self.assertRaises(BenchError):
             loop.input_sequences(self.PORTS + ["trim0"], [(5, 128, 1, 10, 3)])
-
-
-class ColdStart(unittest.TestCase):
-
-    def test_locked_out_of_park(self):
-        locked, last = loop.cold_start_record((CASES / "start_locked.txt").read_text())
-        self.assertEqual(locked, 0.040)
-        self.assertEqual(last, 0.050)
-
-    def test_unlocked_gives_the_run_length(self):
-        locked, last = loop.cold_start_record((CASES / "start_unlocked.txt").read_text())
-        self.assertIsNone(locked)
-        self.assertEqual(last, 40.030)
-
-    def test_garbled_and_empty_fail(self):
-        with self.assertRaises(BenchError):
-            loop.cold_start_record((CASES / "start_garbled.txt").read_text())
-        with self.assertRaises(BenchError):
-            loop.cold_start_record("no lock after 0.000 us\n")
-        record = (CASES / "start_locked.txt").read_text()
-        with self.assertRaises(BenchError):
-            loop.cold_start_record(record.replace("locked after 0.040 us", "locked after soon us"))
-        with self.assertRaises(BenchError):
-            loop.cold_start_record(record.replace("locked after 0.040 us", ""))
 
 
 class DacSettle(unittest.TestCase):

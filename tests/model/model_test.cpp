@@ -6,6 +6,7 @@
 #include <complex>
 #include <cstdio>
 #include <functional>
+#include <limits>
 #include <string>
 
 using namespace amphora;
@@ -175,6 +176,93 @@ void bandwidth_tests()
     }(), "flat response fails");
 }
 
+void empty_response_tests()
+{
+    // a loop that does not track: no bandwidth, and the peaking of its highest point
+    BandwidthResult result = bandwidth([](double) { return -std::numeric_limits<double>::infinity(); }, 0.1e6, 50e6);
+    near(result.bandwidth_hz, 0.0, 0.0, "silent response has no bandwidth");
+    near(result.peaking_db, 0.0, 0.0, "silent response has no peaking");
+    result = bandwidth([](double hz) { return hz < 5e6 ? -6.0 : 1.5; }, 0.1e6, 50e6);
+    near(result.bandwidth_hz, 0.0, 0.0, "response under -3 dB at the low end has no bandwidth");
+    near(result.peaking_db, 1.5, 1e-12, "its peaking is its highest point");
+    std::vector<double> zero(256, 0.0);
+    Transfer still(zero, 100e6);
+    result = bandwidth([&](double hz) { return still.magnitude_db(hz); }, 0.1e6, 50e6);
+    near(result.bandwidth_hz, 0.0, 0.0, "zero step response has no bandwidth");
+}
+
+std::string file_text(const std::string& name)
+{
+    std::FILE* file = std::fopen((cases + "/" + name).c_str(), "r");
+    std::string text;
+    if (!file)
+        return text;
+    char buffer[4096];
+    std::size_t count;
+    while ((count = std::fread(buffer, 1, sizeof buffer, file)) > 0)
+        text.append(buffer, count);
+    std::fclose(file);
+    return text;
+}
+
+std::string table_error(const std::string& text)
+{
+    try {
+        Params params = parse_params(text, "case");
+        DcoTable table(params);
+    } catch (const ParamError& error) {
+        return error.what();
+    }
+    return "";
+}
+
+void table_tests()
+{
+    const std::string base = file_text("tt.params");
+    check(!base.empty(), "tt.params read");
+
+    // binary weights: the row's codes are its nodes
+    Params params = parse_params(base, "tt");
+    DcoTable binary(params);
+    near(binary.frequency(10, 0), params.bands[10].f0, 1e-3, "binary dac, fine 0");
+    near(binary.frequency(10, 128), params.bands[10].f128, 1e-3, "binary dac, fine 128");
+    near(binary.frequency(10, 255), params.bands[10].f255, 1e-3, "binary dac, fine 255");
+
+    // the MSB at half weight: 191 units over the range, and the row read at codes 0, 128 (64 units) and 255
+    const double unit = 0.65e6, start = 0.95e9;
+    Params half = params;
+    for (int bit = 0; bit < 7; ++bit)
+        half.dac_weights[bit] = unit * (1 << bit);
+    half.dac_weights[7] = 64 * unit;
+    half.bands[10] = {start, start + 64 * unit, start + 191 * unit};
+    DcoTable folded(half);
+    near(folded.shaped_code(128), 64.0 / 191.0 * 255.0, 1e-9, "half-weight MSB's current at fine 128");
+    near(folded.frequency(10, 128), start + 64 * unit, 1.0, "half-weight MSB, fine 128 on its row");
+    near(folded.frequency(10, 127), start + 127 * unit, 2e4, "half-weight MSB, fine 127 above fine 128");
+    near(folded.frequency(10, 192), start + 128 * unit, 2e4, "half-weight MSB, fine 192");
+    check(folded.frequency(10, 127) > folded.frequency(10, 128) + 60 * unit, "the carry into the MSB falls");
+
+    // fine points: straight lines between them, and the gain of the segment at the code
+    const std::string points = base + "fine_point 10 64 9.4e8\nfine_point 10 192 1.03e9\n";
+    Params pointed = parse_params(points, "points");
+    check(pointed.fine_points[10].size() == 2 && pointed.fine_points[10][0].code == 64, "fine points read in order");
+    DcoTable curve(pointed);
+    near(curve.frequency(10, 64), 9.4e8, 1.0, "fine point 64");
+    near(curve.frequency(10, 192), 1.03e9, 1.0, "fine point 192");
+    near(curve.frequency(10, 96), 9.4e8 + (pointed.bands[10].f128 - 9.4e8) / 2, 1.0, "between fine points");
+    near(curve.gain(10, 160), (1.03e9 - pointed.bands[10].f128) / 64, 1.0, "gain of the segment at 160");
+    near(curve.frequency(9, 64), DcoTable(params).frequency(9, 64), 1e-3, "a band without points keeps its row");
+
+    check(contains(table_error(base + "fine_point 10 128 1e9\n"), "row"), "fine point on the row's code fails");
+    check(contains(table_error(base + "fine_point 10 64 9.4e8\nfine_point 10 64 9.5e8\n"), "twice"),
+          "fine point given twice fails");
+    check(contains(table_error(base + "fine_point 10 64 9.4x8\n"), "not a number"), "garbled fine point fails");
+    check(contains(table_error(base + "fine_point 10 300 9.4e8\n"), "index"), "fine point past 255 fails");
+    check(contains(table_error(base + "fine_point 10 64 1.2e9\n"), "does not rise"),
+          "fine point above the next node fails");
+    check(table_error(points).empty(), "rising fine points pass");
+}
+
 }
 
 int main(int argc, char** argv)
@@ -188,6 +276,8 @@ int main(int argc, char** argv)
     tdc_tests();
     jitter_tests();
     bandwidth_tests();
+    empty_response_tests();
+    table_tests();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 && passed > 0 ? 0 : 1;
 }
