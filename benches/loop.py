@@ -349,7 +349,7 @@ def band_table(corner, folder, ports, filtered=False):
         for code in (FINE_MID, FINE_MAX):
             settings.append(setting(slowest, code, after_code=True))
             settings += [setting(band, code) for band in reversed(group[:-1])]
-        step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * dco.fastest_hz(group[0]))
+        step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * dco.fastest_hz(group[0], corner.process))
         probes = [GATE_PROBE] if filtered and index == 0 else []
         frequencies, _, windows = oscillator_run(corner, folder, ports, f"bands{index}", settings, step_ps,
                                                  steps=BAND_STEPS_PER_CYCLE, probes=probes)

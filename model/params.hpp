@@ -20,7 +20,8 @@ namespace amphora {
 //   tdc_step_ps X
 //   duty X                         ckv high time over its period
 //   retimer_delay_ps X             ckv fall to ckr
-//   dac_settle_ps X                ckr to the new fine code in the ring
+//   dac_settle_ps X                ckr to where the ckv phase lines before and after a code change meet,
+//                                  the pure delay of the new fine code in the ring
 //   ring_pn_dbc_1mhz X             open-loop phase noise at 1 MHz offset, ring devices
 //   ring_flicker_corner_hz X       1/f^3 corner of the same
 //   mirror_pn_dbc_1mhz X           header and bias mirror, after the header filter
