@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop figures from the model, with its parameters measured by this corner's block benches."""
 
+import math
 import re
 import subprocess
 import sys
@@ -54,6 +55,7 @@ MEASURED_BITS = (7, 6, 5, 4)
 WEIGHT_CODES = (0, 15, 16, 31, 32, 63, 64, 255)
 # the settled part of a code step: periods within this share of the step from the mean of the last ones
 SETTLED_SHARE = 0.02
+NOISE_WIDTHS = 3.0
 LAST_PERIODS = 3
 SCALARS = ["tempco_ppm_per_c", "pushing_pct_per_v", "carry_kick_ps", "tdc_step_ps", "duty", "retimer_delay_ps",
            "dac_settle_ps", "ring_pn_dbc_1mhz", "ring_flicker_corner_hz", "mirror_pn_dbc_1mhz",
@@ -156,7 +158,8 @@ def dac_settle(data, corner, change, period_before, period_after):
 def phase_lines_meet(rises, change, period_before, period_after):
     """Time (s) after change at which the lines through the rises before it and through the settled rises after
     it meet. The periods before and after give the step's direction and size; the settled rises are those from
-    which every period stays within SETTLED_SHARE of the step from the last periods' mean."""
+    which every period stays within SETTLED_SHARE of the step, or NOISE_WIDTHS of the periods' own scatter before
+    the change, from the last periods' mean."""
     before = [rise for rise in rises if rise <= change]
     after = [rise for rise in rises if rise > change]
     if len(before) < 3 or len(after) < LAST_PERIODS + 2:
@@ -170,8 +173,16 @@ def phase_lines_meet(rises, change, period_before, period_after):
     if step == 0 or moved / step < 0.5:
         raise BenchError(f"the ckv period did not move after the code change at {change * 1e9:.3f} ns: "
                          f"{moved * 1e15:+.0f} fs against {step * 1e15:+.0f} fs")
+    # in the closed loop the front end's load moves every period by a picosecond or so, in a pattern that repeats
+    # each reference cycle
+    early = [later - earlier for earlier, later in zip(before, before[1:])]
+    scatter = math.sqrt(sum((value - period_early) ** 2 for value in early) / len(early))
+    if abs(moved) <= scatter:
+        raise BenchError(f"the ckv period moved {moved * 1e15:+.0f} fs after the code change at {change * 1e9:.3f} ns, "
+                         f"within its own scatter of {scatter * 1e15:.0f} fs")
+    tolerance = max(SETTLED_SHARE * abs(moved), NOISE_WIDTHS * scatter)
     first = len(periods)
-    while first > 0 and abs(periods[first - 1] - final) <= SETTLED_SHARE * abs(moved):
+    while first > 0 and abs(periods[first - 1] - final) <= tolerance:
         first -= 1
     settled = after[first:]
     if len(settled) < 3:

@@ -255,6 +255,20 @@ class PhaseLines(unittest.TestCase):
         rises = settling_rises(1.0e-9, 0.98e-9, 10.3e-9, 1.4e-9, 1e-15)
         self.assertAlmostEqual(loop.phase_lines_meet(rises, 10.3e-9, 1.0e-9, 0.98e-9), 1.4e-9, delta=2e-12)
 
+    def test_pattern_of_the_reference_cycle(self):
+        # every period moved by a pattern of up to 1.5 ps that repeats each ten periods, as the front end's load
+        # gives in the closed loop: a 4 ps step still reads its delay, and a 0.4 ps one fails
+        pattern = [0.0, 0.9e-12, 1.5e-12, 0.4e-12, -0.6e-12, -1.2e-12, 0.2e-12, 1.1e-12, -0.3e-12, 0.7e-12]
+
+        def patterned(rises):
+            return [rise + pattern[index % 10] for index, rise in enumerate(rises)]
+
+        rises = patterned(settling_rises(1.0e-9, 0.996e-9, 10.3e-9, 1.0e-9, 0.3e-9))
+        self.assertAlmostEqual(loop.phase_lines_meet(rises, 10.3e-9, 1.0e-9, 0.996e-9), 1.3e-9, delta=0.3e-9)
+        small = patterned(settling_rises(1.0e-9, 0.9996e-9, 10.3e-9, 1.0e-9, 0.3e-9))
+        with self.assertRaises(BenchError):
+            loop.phase_lines_meet(small, 10.3e-9, 1.0e-9, 0.9996e-9)
+
     def test_step_the_wrong_way_fails(self):
         rises = settling_rises(1.0e-9, 0.96e-9, 10.3e-9, 0.3e-9, 0.5e-9)
         with self.assertRaises(BenchError):
