@@ -1186,8 +1186,7 @@ def noise_parameters(corner, folder, point=None):
         raise BenchError("charge into the ring supply does not advance the phase")
     lsb_current = abs(currents[2] - currents[0]) / (point["codes"][2] - point["codes"][0])
     note(f"cross-check from the fine steps: K_DCO {point['kdco'] / 1e6:.3f} MHz over an LSB of "
-         f"{lsb_current * 1e9:.1f} nA, {point['kdco'] / max(lsb_current, 1e-15) / 1e12:.4f} MHz/uA, read while "
-         "the header filter was still settling")
+         f"{lsb_current * 1e9:.1f} nA, {point['kdco'] / max(lsb_current, 1e-15) / 1e12:.4f} MHz/uA")
     mirror_at_offset = log_interpolate(mirror_grid, mirror_psd, OFFSET_HZ)
     mirror_floor = white_floor(mirror_grid, mirror_psd)
     mirror_pn = current_noise_dbc(current_gain, mirror_floor, OFFSET_HZ)
