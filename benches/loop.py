@@ -53,8 +53,9 @@ MEASURED_BITS = (7, 6, 5, 4)
 # upward, so that each pair a code apart follows a small step: the ring creeps back for tens of nanoseconds
 # after a code step, and at tt fine 64 read 1.4 MHz below fine 63 when it came straight from 255
 WEIGHT_CODES = (0, 15, 16, 31, 32, 63, 64, 255)
-# the settled part of a code step: periods within this share of the step from the mean of the last ones
-SETTLED_SHARE = 0.02
+# the settled part of a code step: from a period after the first within this share of the step of the mean of
+# the last ones
+SETTLED_SHARE = 0.1
 NOISE_WIDTHS = 3.0
 LAST_PERIODS = 3
 SCALARS = ["tempco_ppm_per_c", "pushing_pct_per_v", "carry_kick_ps", "tdc_step_ps", "duty", "retimer_delay_ps",
@@ -157,9 +158,9 @@ def dac_settle(data, corner, change, period_before, period_after):
 
 def phase_lines_meet(rises, change, period_before, period_after):
     """Time (s) after change at which the lines through the rises before it and through the settled rises after
-    it meet. The periods before and after give the step's direction and size; the settled rises are those from
-    which every period stays within SETTLED_SHARE of the step, or NOISE_WIDTHS of the periods' own scatter before
-    the change, from the last periods' mean."""
+    it meet. The periods before and after give the step's direction and size. The settled rises start one period
+    after the first that comes within SETTLED_SHARE of the step, or NOISE_WIDTHS of the periods' own scatter before
+    the change, of the last periods' mean."""
     before = [rise for rise in rises if rise <= change]
     after = [rise for rise in rises if rise > change]
     if len(before) < 3 or len(after) < LAST_PERIODS + 2:
@@ -181,9 +182,10 @@ def phase_lines_meet(rises, change, period_before, period_after):
         raise BenchError(f"the ckv period moved {moved * 1e15:+.0f} fs after the code change at {change * 1e9:.3f} ns, "
                          f"within its own scatter of {scatter * 1e15:.0f} fs")
     tolerance = max(SETTLED_SHARE * abs(moved), NOISE_WIDTHS * scatter)
-    first = len(periods)
-    while first > 0 and abs(periods[first - 1] - final) <= tolerance:
-        first -= 1
+    inside = [index for index, period in enumerate(periods) if abs(period - final) <= tolerance]
+    if not inside:
+        raise BenchError(f"no ckv period after the code change at {change * 1e9:.3f} ns comes near its last ones")
+    first = inside[0] + 1
     settled = after[first:]
     if len(settled) < 3:
         raise BenchError(f"the ckv period had not settled {(after[-1] - change) * 1e9:.2f} ns after the code change")
