@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop figures from the model, with its parameters measured by this corner's block benches."""
 
+import math
 import re
 import subprocess
 import sys
@@ -26,8 +27,14 @@ CKV_LOAD_FF = 40
 
 # dco decks
 START_NS = 80.0
-# the header gate settles through the closed bypass with a time constant of 40 to 50 ns after the ring starts
-BYPASS_OPEN_NS = 120.0
+# the ring's start moves the header gate by several millivolts, which settle through the closed bypass with a
+# time constant read from the first band deck. The code-step deck opens the bypass after OPEN_TIME_CONSTANTS of
+# it, and the static decks read their window after STATIC_TIME_CONSTANTS, since they are used in pairs
+OPEN_TIME_CONSTANTS = 3.0
+STATIC_TIME_CONSTANTS = 2.5
+# a dco without a header filter settles in nanoseconds
+UNFILTERED_OPEN_NS = 120.0
+GATE_PROBE = "v(xdco.vg)"
 CODE_SETTLE_NS = 12.0
 SETTLE_PERIODS = 2.0
 # three whole periods of the dco bench's period bound, so that every window holds three rises
@@ -38,19 +45,27 @@ STEPS_PER_CYCLE = 30
 BAND_STEPS_PER_CYCLE = 25
 # frequency headroom of a deck's time step over the fastest frequency measured for it before
 MARGIN = 1.1
+# codes besides 0, 128 and 255 that give the model the curve of the band in use
+CURVE_CODES = (32, 64, 96, 160)
 # the 96 and 160 steps repeat, because the ring's phase at a step moves the half-settled period by up to a cycle
 STEP_CODES = (127, 128, 127, 96, 160, 96, 160, 96)
 MEASURED_BITS = (7, 6, 5, 4)
 # upward, so that each pair a code apart follows a small step: the ring creeps back for tens of nanoseconds
 # after a code step, and at tt fine 64 read 1.4 MHz below fine 63 when it came straight from 255
 WEIGHT_CODES = (0, 15, 16, 31, 32, 63, 64, 255)
+# the settled part of a code step: from a period after the first within this share of the step of the mean of
+# the last ones
+SETTLED_SHARE = 0.1
+NOISE_WIDTHS = 3.0
+LAST_PERIODS = 3
 SCALARS = ["tempco_ppm_per_c", "pushing_pct_per_v", "carry_kick_ps", "tdc_step_ps", "duty", "retimer_delay_ps",
            "dac_settle_ps", "ring_pn_dbc_1mhz", "ring_flicker_corner_hz", "mirror_pn_dbc_1mhz",
            "mirror_flicker_corner_hz", "refrx_jitter_fs"]
 
 
-def params_text(corner_name, bands, weights, scalars):
-    """The model's parameter file: bands maps each band to its frequencies at fine 0, 128 and 255 (Hz)."""
+def params_text(corner_name, bands, weights, scalars, points=None):
+    """The model's parameter file: bands maps each band to its frequencies at fine 0, 128 and 255 (Hz), and
+    points, where given, maps a band to its frequencies (Hz) at further fine codes, by code."""
     if sorted(bands) != list(range(BANDS)):
         raise BenchError(f"band table has bands {sorted(bands)}, 0 to {BANDS - 1} needed")
     if len(weights) != DAC_BITS:
@@ -64,6 +79,13 @@ def params_text(corner_name, bands, weights, scalars):
         if len(frequencies) != 3 or not all(value > 0 for value in frequencies):
             raise BenchError(f"band {band} has frequencies {frequencies}")
         lines.append(f"band {band} " + " ".join(f"{value:.6e}" for value in frequencies))
+    for band, by_code in sorted((points or {}).items()):
+        if band not in bands:
+            raise BenchError(f"fine points for band {band}, which has no row")
+        for code, frequency in sorted(by_code.items()):
+            if code in (0, FINE_MID, FINE_MAX) or not 0 < code < FINE_MAX or not frequency > 0:
+                raise BenchError(f"fine point {code} at {frequency} Hz in band {band}")
+            lines.append(f"fine_point {band} {code} {frequency:.6e}")
     lines += [f"dac_weight {bit} {weight:.6e}" for bit, weight in enumerate(weights)]
     lines += [f"{key} {float(scalars[key]):.6g}" for key in SCALARS]
     return "\n".join(lines) + "\n"
@@ -91,9 +113,6 @@ def model_figures(text):
     return figures
 
 
-# reference cycles that the model runs on after a cold start that did not lock
-START_CYCLES = 4000
-COLD_START_FCW = 10
 FIGURES = ["bw_fcw7_mhz", "peaking_fcw7_db", "bw_fcw11_mhz", "peaking_fcw11_db", "coldstart_us", "jitter_ps",
            "jitter_ring_ps", "jitter_mirror_ps", "jitter_tdc_ps", "jitter_quantization_ps", "jitter_refrx_ps"]
 
@@ -130,14 +149,50 @@ def phase_kick(edges, before, after, step):
 
 
 def dac_settle(data, corner, change, period_before, period_after):
-    """Time from the ckr rise that registers a code to the first ckv period that has moved half way to its new
-    value, from the transistor run."""
-    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=change, stop=change + 1 / REF_HZ)
-    half = 0.5 * (period_after - period_before)
-    for earlier, later in zip(rises, rises[1:]):
-        if abs(later - earlier - period_before) > abs(half):
-            return earlier - change
-    raise BenchError("the ckv period did not move after the code change")
+    """Delay (s) from the ckr rise that registers a code to the moment at which straight lines through ckv's rises
+    before the change and after the ring has settled meet, from the transistor run. A pure delay of this length,
+    with the new period taken at once, leaves ckv's phase where the ring's own settling leaves it."""
+    rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2, start=change - 1 / REF_HZ, stop=change + 1 / REF_HZ)
+    return phase_lines_meet(rises, change, period_before, period_after)
+
+
+def phase_lines_meet(rises, change, period_before, period_after):
+    """Time (s) after change at which the lines through the rises before it and through the settled rises after
+    it meet. The periods before and after give the step's direction and size. The settled rises start one period
+    after the first that comes within SETTLED_SHARE of the step, or NOISE_WIDTHS of the periods' own scatter before
+    the change, of the last periods' mean."""
+    before = [rise for rise in rises if rise <= change]
+    after = [rise for rise in rises if rise > change]
+    if len(before) < 3 or len(after) < LAST_PERIODS + 2:
+        raise BenchError(f"{len(before)} ckv rises before and {len(after)} after the code change at "
+                         f"{change * 1e9:.3f} ns")
+    step = period_after - period_before
+    periods = [later - earlier for earlier, later in zip(after, after[1:])]
+    final = sum(periods[-LAST_PERIODS:]) / LAST_PERIODS
+    start_early, period_early = line_fit(range(len(before)), before)
+    moved = final - period_early
+    if step == 0 or moved / step < 0.5:
+        raise BenchError(f"the ckv period did not move after the code change at {change * 1e9:.3f} ns: "
+                         f"{moved * 1e15:+.0f} fs against {step * 1e15:+.0f} fs")
+    # in the closed loop the front end's load moves every period by a picosecond or so, in a pattern that repeats
+    # each reference cycle
+    early = [later - earlier for earlier, later in zip(before, before[1:])]
+    scatter = math.sqrt(sum((value - period_early) ** 2 for value in early) / len(early))
+    if abs(moved) <= scatter:
+        raise BenchError(f"the ckv period moved {moved * 1e15:+.0f} fs after the code change at {change * 1e9:.3f} ns, "
+                         f"within its own scatter of {scatter * 1e15:.0f} fs")
+    tolerance = max(SETTLED_SHARE * abs(moved), NOISE_WIDTHS * scatter)
+    inside = [index for index, period in enumerate(periods) if abs(period - final) <= tolerance]
+    if not inside:
+        raise BenchError(f"no ckv period after the code change at {change * 1e9:.3f} ns comes near its last ones")
+    first = inside[0] + 1
+    settled = after[first:]
+    if len(settled) < 3:
+        raise BenchError(f"the ckv period had not settled {(after[-1] - change) * 1e9:.2f} ns after the code change")
+    indices = range(len(before) + first, len(before) + first + len(settled))
+    start_late, period_late = line_fit(indices, settled)
+    meeting = start_early + period_early * (start_late - start_early) / (period_early - period_late)
+    return meeting - change
 
 
 def window_frequencies(edges, windows):
@@ -286,15 +341,16 @@ def oscillator_run(corner, folder, ports, name, settings, step_ps, vdd=None, tem
     return frequencies, edges, windows
 
 
-def band_table(corner, folder, ports):
-    """Frequencies (Hz) at fine 0, 128 and 255 of every band, one transient a group of bands.
+def band_table(corner, folder, ports, filtered=False):
+    """Frequencies (Hz) at fine 0, 128 and 255 of every band, one transient a group of bands, and with a
+    filtered header the gate's time constant (s) through the closed bypass, from the first deck's start.
 
     Each group goes down at fine 0 and up at 128 and 255, and the code changes only in the group's slowest
     band, where the ring is slowest against the code buffers and the dac.
     """
     import dco
 
-    table = {}
+    table, tau = {}, None
     for index, group in enumerate(dco.BAND_GROUPS):
         slowest = group[-1]
 
@@ -306,28 +362,42 @@ def band_table(corner, folder, ports):
         for code in (FINE_MID, FINE_MAX):
             settings.append(setting(slowest, code, after_code=True))
             settings += [setting(band, code) for band in reversed(group[:-1])]
-        step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * dco.fastest_hz(group[0]))
-        frequencies, _, _ = oscillator_run(corner, folder, ports, f"bands{index}", settings, step_ps,
-                                           steps=BAND_STEPS_PER_CYCLE)
+        step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * dco.fastest_hz(group[0], corner.process))
+        probes = [GATE_PROBE] if filtered and index == 0 else []
+        frequencies, _, windows = oscillator_run(corner, folder, ports, f"bands{index}", settings, step_ps,
+                                                 steps=BAND_STEPS_PER_CYCLE, probes=probes)
         for (band, code, *_), frequency in zip(settings, frequencies):
             table.setdefault(band, {})[code] = frequency
+        if probes:
+            # the second half of the first setting, which the ring's start alone disturbs
+            tau = noise.gate_time_constant(Path(folder) / "bands0.dat", "v(ckv)", GATE_PROBE, corner.vdd / 2,
+                                           START_NS / 2 * 1e-9, windows[0][1])
+            note(f"header gate through the closed bypass: time constant {tau * 1e9:.1f} ns, from bands0 between "
+                 f"{START_NS / 2:g} and {windows[0][1] * 1e9:.1f} ns")
     bands = {band: (codes[0], codes[FINE_MID], codes[FINE_MAX]) for band, codes in table.items()}
     for band, (low, middle, high) in sorted(bands.items()):
         note(f"band {band:2d} {low / 1e9:.4f} {middle / 1e9:.4f} {high / 1e9:.4f} GHz")
-    return bands
+    return bands, tau
 
 
-def code_steps(corner, folder, ports, band, fastest_hz, supply_node):
-    """Phase kicks of the 127/128 carry both ways, the mean settling of 64-code steps, the frequencies at the codes
+def opening_ns(tau):
+    """When a dco deck opens the bypass (ns from its start), from the gate's time constant (s) or without one."""
+    return UNFILTERED_OPEN_NS if tau is None else OPEN_TIME_CONSTANTS * tau * 1e9
+
+
+def code_steps(corner, folder, ports, band, fastest_hz, supply_node, tau=None):
+    """Phase kicks of the 127/128 carry both ways, the mean delay of 64-code steps, the frequencies at the codes
     that weigh the DAC's upper bits, and at 96, 128 and 160 for K_DCO, from one transient in the band.
 
-    Returns the worst kick (ps), the settling time (ps), the frequencies by code (Hz) and the mean ring supply
-    (V) at 96, 128 and 160. The fine bits keep a kit buffer each. A dco with a bypass port starts with it
-    closed for BYPASS_OPEN_NS and opens it one hold before the first step, as the logic does before it
-    calibrates.
+    Returns the worst kick (ps), the delay (ps), the frequencies by code (Hz) and the mean ring supply (V) at 96,
+    128 and 160. The fine bits keep a kit buffer each. A dco with a bypass port starts with it closed for
+    OPEN_TIME_CONSTANTS of the gate's time constant tau (s) and opens it one hold before the first step, as the
+    logic does before it calibrates.
     """
     hold = CODE_SETTLE_NS + 3 * window_ns(band)
-    opening = [(band, STEP_CODES[0], 1, BYPASS_OPEN_NS - START_NS, window_ns(band))] if "bypass" in ports else []
+    opening = []
+    if "bypass" in ports:
+        opening = [(band, STEP_CODES[0], 1, max(opening_ns(tau) - START_NS, CODE_SETTLE_NS), window_ns(band))]
     steps = [(band, code, 0, hold, window_ns(band)) for code in STEP_CODES]
     weighed = [(band, code, 0, CODE_SETTLE_NS + 2 * window_ns(band), 2 * window_ns(band)) for code in WEIGHT_CODES]
     settings = opening + steps + weighed
@@ -360,16 +430,20 @@ def code_steps(corner, folder, ports, band, fastest_hz, supply_node):
         inside = [value for time, value in zip(times, supply) if windows[index][0] <= time <= windows[index][1]]
         supplies.append(sum(inside) / len(inside))
     note(f"code steps at band {band}: 127 to 128 {kicks[0] * 1e12:+.2f} ps, 128 to 127 {kicks[1] * 1e12:+.2f} ps of "
-         f"kick; steps between 96 and 160 half settled " + " ".join(f"{value * 1e12:.0f}" for value in settles)
+         f"kick; the phase lines of steps between 96 and 160 meet " + " ".join(f"{value * 1e12:.0f}" for value in settles)
          + f" ps after the source's edge, {settle * 1e12:.0f} ps on average")
     note("fine codes at band " + str(band) + ": " + ", ".join(f"{code} {value / 1e9:.5f}"
                                                                for code, value in sorted(by_code.items())) + " GHz")
     return max(kicks, key=abs) * 1e12, settle * 1e12, by_code, supplies
 
 
-def static_frequency(corner, folder, ports, name, band, code, frequency_hz, vdd=None, temp=None):
-    """Frequency (Hz) of one static setting, with the deck's data file."""
-    settings = [(band, code, 1, CODE_SETTLE_NS + window_ns(band), window_ns(band))]
+def static_frequency(corner, folder, ports, name, band, code, frequency_hz, vdd=None, temp=None, tau=None):
+    """Frequency (Hz) of one static setting with the bypass closed, read STATIC_TIME_CONSTANTS of the gate's time
+    constant tau (s) after the start."""
+    hold = CODE_SETTLE_NS + window_ns(band)
+    if tau is not None:
+        hold = max(hold, STATIC_TIME_CONSTANTS * tau * 1e9 - START_NS)
+    settings = [(band, code, 1, hold, window_ns(band))]
     step_ps = 1e12 / (STEPS_PER_CYCLE * MARGIN * frequency_hz)
     frequencies, _, _ = oscillator_run(corner, folder, ports, name, settings, step_ps, vdd, temp)
     return frequencies[0]
@@ -415,19 +489,21 @@ def oscillator_parameters(corner, folder):
 
     ports, body = noise.subcircuit(corner.netlist, "dco")
     _, supply_node = noise.ring_devices(body)
-    bands = band_table(corner, folder, ports)
+    bands, tau = band_table(corner, folder, ports, filtered="bypass" in ports)
     band = dco.choose_band({band: (low, high) for band, (low, _, high) in bands.items()})
     low, mid, high = bands[band]
 
-    kick, settle, by_code, supplies = code_steps(corner, folder, ports, band, high, supply_node)
+    kick, settle, by_code, supplies = code_steps(corner, folder, ports, band, high, supply_node, tau)
     weights = dac_weights(by_code)
     note(f"dac bit weights at band {band}: " + " ".join(f"{weight / 1e6:.4f}" for weight in weights)
          + " MHz, bit 0 first; " + f"the MSB is {weights[-1] / sum(weights[:-1]):.4f} of the bits below it")
 
-    hot = static_frequency(corner, folder, ports, "temp_hot", band, FINE_MID, mid, temp=corner.temp + dco.TEMP_STEP)
-    cold = static_frequency(corner, folder, ports, "temp_cold", band, FINE_MID, mid, temp=corner.temp - dco.TEMP_STEP)
+    hot = static_frequency(corner, folder, ports, "temp_hot", band, FINE_MID, mid, temp=corner.temp + dco.TEMP_STEP,
+                           tau=tau)
+    cold = static_frequency(corner, folder, ports, "temp_cold", band, FINE_MID, mid, temp=corner.temp - dco.TEMP_STEP,
+                            tau=tau)
     supplies_hz = [static_frequency(corner, folder, ports, f"supply_{scale:g}", band, FINE_MID, mid,
-                                    vdd=corner.vdd * scale) for scale in (0.95, 1.05)]
+                                    vdd=corner.vdd * scale, tau=tau) for scale in (0.95, 1.05)]
     data = folder / "temp_hot.dat"
     end = float(data.read_text().rstrip().rsplit("\n", 1)[-1].split()[0])
     duty = common.measure("duty", data, "v(ckv)", "--level", corner.vdd / 2, "--from", end - 3e-9, "--to", end)
@@ -444,97 +520,59 @@ def oscillator_parameters(corner, folder):
          f"{cold / 1e9:.5f} and {hot / 1e9:.5f} GHz at -+{dco.TEMP_STEP:g} C, {supplies_hz[0] / 1e9:.5f} and "
          f"{supplies_hz[1] / 1e9:.5f} GHz at -+5% supply")
 
+    # the band in use takes its curve from the code-step deck, which runs with the gate settled and the bypass
+    # open as in lock, so the model's gain at the loop's code is the one measured there
+    bands = dict(bands)
+    bands[band] = (by_code[0], by_code[FINE_MID], by_code[FINE_MAX])
+    points = {band: {code: by_code[code] for code in CURVE_CODES}}
+    note(f"band {band} in the model: fine " + ", ".join(f"{code} {by_code[code] / 1e9:.5f}"
+                                                        for code in sorted({0, FINE_MID, FINE_MAX, *CURVE_CODES}))
+         + " GHz from the code-step deck")
+
     codes = [FINE_MID - FINE_STEP, FINE_MID, FINE_MID + FINE_STEP]
     fine = [by_code[code] for code in codes]
     point = {"band": band, "code": noise.target_code(codes, fine), "kdco": (fine[2] - fine[0]) / (2 * FINE_STEP),
-             "codes": codes, "freqs": fine, "supplies": supplies}
-    return bands, weights, scalars, point
+             "codes": codes, "freqs": fine, "supplies": supplies, "gate_tau": tau}
+    return bands, weights, scalars, points, point
 
 
 def block_parameters(corner, folder):
-    """Everything the model takes, from this corner's block benches, and the noise part's CPU minutes."""
+    """Everything the model takes, from this corner's block benches (band rows, DAC weights, scalars and the fine
+    points of the band in use), and the noise part's CPU minutes."""
     import tdc
 
-    bands, weights, scalars, point = oscillator_parameters(corner, folder)
+    bands, weights, scalars, points, point = oscillator_parameters(corner, folder)
     scalars["tdc_step_ps"] = tdc.measure_step(corner, folder)
     scalars["retimer_delay_ps"] = retimer_delay_ps(corner, folder, scalars["tdc_step_ps"])
     before = common.cpu_seconds()
     noise_figures = noise.noise_parameters(corner, folder, point)
     noise_minutes = (common.cpu_seconds() - before) / 60
     scalars.update({key: noise_figures[key] for key in SCALARS if key in noise_figures})
-    return bands, weights, scalars, noise_minutes
-
-
-def cold_start_record(text):
-    """Time (us) from reset to lock, or None, and the last record's time (us), from the model's start listing."""
-    last, ending = None, None
-    for line in text.splitlines():
-        if line.startswith("cycle "):
-            fields = line.split()
-            try:
-                if len(fields) != 13:
-                    raise ValueError
-                last = float(fields[2])
-            except ValueError:
-                raise BenchError(f"garbled start record: {line}") from None
-        elif re.fullmatch(r"(locked|failed|no lock) after \S+ us", line.strip()):
-            ending = line.split()
-    if last is None or ending is None:
-        raise BenchError("the model's start listing holds no record or no ending")
-    if ending[0] != "locked":
-        return None, last
-    try:
-        return float(ending[2]), last
-    except ValueError:
-        raise BenchError(f"garbled start ending: {' '.join(ending)}") from None
-
-
-def unlocked_figures(params):
-    """Cold start of a loop whose model figures stopped at a cold start that did not lock. The cold start is
-    taken at FCW 10, as the model's figures take it, and a loop still out of lock START_CYCLES reference cycles
-    after the model's own stop is printed with the run's length, which fails the row."""
-    text = run_model(["start", params, "--fcw", COLD_START_FCW, "--after", START_CYCLES])
-    locked, last = cold_start_record(text)
-    if locked is None:
-        note(f"the model did not lock from a cold start at FCW {COLD_START_FCW} in {last:.2f} us; coldstart_us "
-             "is the run's length")
-        return {"coldstart_us": last}
-    note(f"the model locked from a cold start at FCW {COLD_START_FCW} after {locked:.2f} us")
-    return {"coldstart_us": locked}
+    return bands, weights, scalars, points, noise_minutes
 
 
 def body(corner):
     folder = corner.folder
-    bands, weights, scalars, noise_minutes = block_parameters(corner, folder)
+    bands, weights, scalars, points, noise_minutes = block_parameters(corner, folder)
     params = folder / f"model_{corner.name}.params"
-    params.write_text(params_text(corner.name, bands, weights, scalars))
+    params.write_text(params_text(corner.name, bands, weights, scalars, points))
     note(f"model parameters from this corner's dco, tdc and noise benches: {params}")
 
-    # a loop that does not lock must fail a row rather than stop the bench, so its cold start is printed
-    try:
-        text = run_model(["figures", params, "--csv", folder / f"phase_noise_{corner.name}.csv"])
-    except BenchError as error:
-        if "lock" not in str(error) and "cold start" not in str(error):
-            raise
-        note(f"model figures stopped: {error}")
-        text = None
-    if text is None:
-        figures = unlocked_figures(params)
-    else:
-        (folder / "model.log").write_text(text)
-        figures = model_figures(text)
-        missing = [name for name in FIGURES if name not in figures]
-        if missing:
-            raise BenchError("the model printed no " + ", ".join(missing))
+    # a loop that does not lock is measured as it stands, so that its figures fail their rows
+    text = run_model(["figures", params, "--csv", folder / f"phase_noise_{corner.name}.csv"])
+    (folder / "model.log").write_text(text)
+    for line in text.splitlines():
+        if line.startswith("note: "):
+            note("model: " + line[len("note: "):])
+    figures = model_figures(text)
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise BenchError("the model printed no " + ", ".join(missing))
     for name in FIGURES:
-        if name in figures:
-            figure(name, figures[name])
+        figure(name, figures[name])
     figure("noise_cpu_minutes", noise_minutes, 3)
     note(f"every loop figure comes from the model with parameters from the schematic block benches at "
          f"{corner.name}; jitter is an estimate from simulated sensitivities and device noise")
-    if text is None:
-        note("no bandwidth, peaking or jitter without a locked loop: "
-             + ", ".join(name for name in FIGURES if name not in figures))
 
 
 if __name__ == "__main__":

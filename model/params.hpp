@@ -3,6 +3,7 @@
 #include <array>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 namespace amphora {
 
@@ -11,6 +12,7 @@ namespace amphora {
 //   corner NAME
 //   ref_hz HZ
 //   band B F0 F128 F255            32 lines, Hz at fine codes 0, 128 and 255
+//   fine_point B CODE HZ           optional, Hz at a further fine code of band B, 1 to 254
 //   dac_weight K HZ                8 lines, fine bit K at the band nearest 1.0 GHz
 //   tempco_ppm_per_c X
 //   pushing_pct_per_v X
@@ -18,7 +20,8 @@ namespace amphora {
 //   tdc_step_ps X
 //   duty X                         ckv high time over its period
 //   retimer_delay_ps X             ckv fall to ckr
-//   dac_settle_ps X                ckr to the new fine code in the ring
+//   dac_settle_ps X                ckr to where the ckv phase lines before and after a code change meet,
+//                                  the pure delay of the new fine code in the ring
 //   ring_pn_dbc_1mhz X             open-loop phase noise at 1 MHz offset, ring devices
 //   ring_flicker_corner_hz X       1/f^3 corner of the same
 //   mirror_pn_dbc_1mhz X           header and bias mirror, after the header filter
@@ -30,10 +33,17 @@ struct BandRow {
     double f255 = 0.0;
 };
 
+struct FinePoint {
+    int code = 0;
+    double hz = 0.0;
+};
+
 struct Params {
     std::string corner;
     double ref_hz = 0.0;
     std::array<BandRow, 32> bands{};
+    // sorted by code
+    std::array<std::vector<FinePoint>, 32> fine_points{};
     std::array<double, 8> dac_weights{};
     double tempco_ppm_per_c = 0.0;
     double pushing_pct_per_v = 0.0;

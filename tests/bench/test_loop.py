@@ -1,3 +1,4 @@
+import math
 import sys
 import unittest
 from pathlib import Path
@@ -48,6 +49,23 @@ class ParamsText(unittest.TestCase):
         bands[3] = (1e9, 0.0, 1.1e9)
         with self.assertRaises(BenchError):
             loop.params_text("tt", bands, weights, scalars)
+
+    def test_fine_points_are_written_by_band_and_code(self):
+        bands, weights, scalars = inputs()
+        text = loop.params_text("tt", bands, weights, scalars, {3: {160: 1.05e9, 32: 0.93e9}})
+        lines = [line for line in text.splitlines() if line.startswith("fine_point")]
+        self.assertEqual(lines, ["fine_point 3 32 9.300000e+08", "fine_point 3 160 1.050000e+09"])
+        self.assertNotIn("fine_point", loop.params_text("tt", bands, weights, scalars))
+
+    def test_fine_point_on_a_row_code_or_outside_fails(self):
+        bands, weights, scalars = inputs()
+        for code in (0, 128, 255, 300):
+            with self.assertRaises(BenchError):
+                loop.params_text("tt", bands, weights, scalars, {3: {code: 1e9}})
+        with self.assertRaises(BenchError):
+            loop.params_text("tt", bands, weights, scalars, {3: {32: 0.0}})
+        with self.assertRaises(BenchError):
+            loop.params_text("tt", bands, weights, scalars, {40: {32: 1e9}})
 
     def test_short_weight_list_fails(self):
         bands, weights, scalars = inputs()
@@ -184,30 +202,6 @@ class Inputs(unittest.TestCase):
             loop.input_sequences(self.PORTS + ["trim0"], [(5, 128, 1, 10, 3)])
 
 
-class ColdStart(unittest.TestCase):
-
-    def test_locked_out_of_park(self):
-        locked, last = loop.cold_start_record((CASES / "start_locked.txt").read_text())
-        self.assertEqual(locked, 0.040)
-        self.assertEqual(last, 0.050)
-
-    def test_unlocked_gives_the_run_length(self):
-        locked, last = loop.cold_start_record((CASES / "start_unlocked.txt").read_text())
-        self.assertIsNone(locked)
-        self.assertEqual(last, 40.030)
-
-    def test_garbled_and_empty_fail(self):
-        with self.assertRaises(BenchError):
-            loop.cold_start_record((CASES / "start_garbled.txt").read_text())
-        with self.assertRaises(BenchError):
-            loop.cold_start_record("no lock after 0.000 us\n")
-        record = (CASES / "start_locked.txt").read_text()
-        with self.assertRaises(BenchError):
-            loop.cold_start_record(record.replace("locked after 0.040 us", "locked after soon us"))
-        with self.assertRaises(BenchError):
-            loop.cold_start_record(record.replace("locked after 0.040 us", ""))
-
-
 class DacSettle(unittest.TestCase):
     CORNER = type("Corner", (), {"vdd": 1.8})
 
@@ -221,6 +215,81 @@ class DacSettle(unittest.TestCase):
     def test_unmoved_period_fails(self):
         with self.assertRaises(BenchError):
             loop.dac_settle(CASES / "ckv_steps.txt", self.CORNER, 2.3e-9, 1.0e-9, 0.96e-9)
+
+
+def settling_rises(period_before, period_after, change, delay, tau, stop=20e-9):
+    """ckv rises whose frequency moves from its old to its new value along an exponential of time constant tau
+    that starts delay after change."""
+    old, new = 1 / period_before, 1 / period_after
+    start = change + delay
+
+    def phase(time):
+        if time <= start:
+            return old * time
+        late = time - start
+        return old * start + new * late + (old - new) * tau * (1 - math.exp(-late / tau))
+
+    rises, time = [], 0.0
+    for count in range(1, 100000):
+        low, high = time, time + 2 * max(period_before, period_after)
+        for _ in range(80):
+            middle = 0.5 * (low + high)
+            low, high = (middle, high) if phase(middle) < count else (low, middle)
+        time = 0.5 * (low + high)
+        if time > stop:
+            return rises
+        rises.append(time)
+    return rises
+
+
+class PhaseLines(unittest.TestCase):
+
+    def test_lines_meet_a_delay_and_a_time_constant_later(self):
+        # a first-order settling leaves the phase where a pure delay of delay + tau would
+        faster = settling_rises(1.0e-9, 0.96e-9, 10.3e-9, 0.3e-9, 0.5e-9)
+        self.assertAlmostEqual(loop.phase_lines_meet(faster, 10.3e-9, 1.0e-9, 0.96e-9), 0.8e-9, delta=10e-12)
+        slower = settling_rises(0.96e-9, 1.0e-9, 10.3e-9, 0.7e-9, 0.2e-9)
+        self.assertAlmostEqual(loop.phase_lines_meet(slower, 10.3e-9, 0.96e-9, 1.0e-9), 0.9e-9, delta=10e-12)
+
+    def test_no_settling_meets_at_the_delay(self):
+        rises = settling_rises(1.0e-9, 0.98e-9, 10.3e-9, 1.4e-9, 1e-15)
+        self.assertAlmostEqual(loop.phase_lines_meet(rises, 10.3e-9, 1.0e-9, 0.98e-9), 1.4e-9, delta=2e-12)
+
+    def test_pattern_of_the_reference_cycle(self):
+        # every period moved by a pattern of up to 1.5 ps that repeats each ten periods, as the front end's load
+        # gives in the closed loop: a 4 ps step still reads its delay, and a 0.4 ps one fails
+        pattern = [0.0, 0.9e-12, 1.5e-12, 0.4e-12, -0.6e-12, -1.2e-12, 0.2e-12, 1.1e-12, -0.3e-12, 0.7e-12]
+
+        def patterned(rises):
+            return [rise + pattern[index % 10] for index, rise in enumerate(rises)]
+
+        rises = patterned(settling_rises(1.0e-9, 0.996e-9, 10.3e-9, 1.0e-9, 0.3e-9))
+        self.assertAlmostEqual(loop.phase_lines_meet(rises, 10.3e-9, 1.0e-9, 0.996e-9), 1.3e-9, delta=0.3e-9)
+        small = patterned(settling_rises(1.0e-9, 0.9996e-9, 10.3e-9, 1.0e-9, 0.3e-9))
+        with self.assertRaises(BenchError):
+            loop.phase_lines_meet(small, 10.3e-9, 1.0e-9, 0.9996e-9)
+
+    def test_step_the_wrong_way_fails(self):
+        rises = settling_rises(1.0e-9, 0.96e-9, 10.3e-9, 0.3e-9, 0.5e-9)
+        with self.assertRaises(BenchError):
+            loop.phase_lines_meet(rises, 10.3e-9, 0.96e-9, 1.0e-9)
+
+    def test_unmoved_or_unsettled_period_fails(self):
+        steady = [index * 1e-9 for index in range(21)]
+        with self.assertRaises(BenchError):
+            loop.phase_lines_meet(steady, 10.3e-9, 1.0e-9, 0.96e-9)
+        slow = settling_rises(1.0e-9, 0.96e-9, 10.3e-9, 0.3e-9, 20e-9)
+        with self.assertRaises(BenchError):
+            loop.phase_lines_meet(slow, 10.3e-9, 1.0e-9, 0.96e-9)
+
+    def test_too_few_rises_fail(self):
+        rises = settling_rises(1.0e-9, 0.96e-9, 10.3e-9, 0.3e-9, 0.5e-9)
+        with self.assertRaises(BenchError):
+            loop.phase_lines_meet([rise for rise in rises if rise > 8.5e-9], 10.3e-9, 1.0e-9, 0.96e-9)
+
+    def test_missing_waveform_fails(self):
+        with self.assertRaises(BenchError):
+            loop.dac_settle(CASES / "no_such_file.txt", DacSettle.CORNER, 20.3e-9, 1.0e-9, 0.96e-9)
 
 
 class CutTransient(unittest.TestCase):
