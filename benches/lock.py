@@ -460,40 +460,23 @@ def model_params(corner, fit, retimer_delay, dac_settle):
     """The model's parameter file for the lock comparison, from the lock bench's own block measurements.
 
     Only the band in use is run, so the other bands carry their measured ends and a straight middle. The band in
-    use is the parabola through the codes the gain was measured at, so the model has the frequency and K_DCO of
-    the code the loop sits at (review D9). The DAC is taken as binary, and noise, pushing and temperature are off
-    in this run.
+    use carries every code the bench measured, the gain's codes around the preset among them, so the model has
+    the K_DCO of the code the loop sits at (review D9). The DAC is taken as binary, and noise, pushing and
+    temperature are off in this run.
     """
     bands = {}
     for band, (low, high) in fit.table.items():
         bands[band] = (low, 0.5 * (low + high), high)
-    bands[fit.band] = local_row(fit)
-    span = bands[fit.band][2] - bands[fit.band][0]
+    ends = (0, 128, 255)
+    bands[fit.band] = tuple(fit.frequency(code) for code in ends)
+    points = {fit.band: {code: value for code, value in fit.points.items() if code not in ends}}
+    span = fit.frequency(255) - fit.frequency(0)
     weights = [span / 255 * 2 ** bit for bit in range(8)]
     scalars = {key: 0.0 for key in loop.SCALARS}
     scalars.update(tdc_step_ps=fit.step_ps, duty=fit.duty, retimer_delay_ps=retimer_delay * 1e12,
                    dac_settle_ps=dac_settle * 1e12, ring_pn_dbc_1mhz=-200, mirror_pn_dbc_1mhz=-200,
                    ring_flicker_corner_hz=1, mirror_flicker_corner_hz=1)
-    return loop.params_text(corner.name, bands, weights, scalars)
-
-
-def local_row(fit):
-    """Frequencies at codes 0, 128 and 255 of the parabola through the gain's codes around the preset."""
-    # the measured codes nearest the gain's, since the preset can move by a code once they are added
-    wanted = (max(0, fit.preset - GAIN_STEP), fit.preset, min(255, fit.preset + GAIN_STEP))
-    codes = sorted({min(fit.points, key=lambda code: abs(code - target)) for target in wanted})
-    if len(codes) < 3:
-        raise BenchError(f"the preset {fit.preset} leaves no room for the gain's codes")
-    points = [(code, fit.frequency(code)) for code in codes]
-
-    def parabola(x):
-        total = 0.0
-        for index, (code, value) in enumerate(points):
-            others = [other for position, (other, _) in enumerate(points) if position != index]
-            total += value * (x - others[0]) * (x - others[1]) / ((code - others[0]) * (code - others[1]))
-        return total
-
-    return parabola(0), parabola(128), parabola(255)
+    return loop.params_text(corner.name, bands, weights, scalars, points)
 
 
 def retimer_delay(data, corner):
@@ -656,7 +639,7 @@ def model_cycles_arguments(params, presets):
             "--start-phe", START_ERROR_UI]
 
 
-def model_comparison(corner, fit, data, checked, step_index, presets, periods, settle_cpu, reading):
+def model_comparison(corner, fit, data, checked, step_index, presets, settle_cpu, reading):
     """model_error_pct and the CPU ratio against the settling run, from the model run from the same start.
 
     The model starts where the transistor converter read the first sample: fref's phase after a ckv rise, moved
@@ -665,7 +648,11 @@ def model_comparison(corner, fit, data, checked, step_index, presets, periods, s
     moves in converter steps of a sixth to a quarter of the step.
     """
     delay = retimer_delay(data, corner)
-    settle_time = loop.dac_settle(data, corner, checked[step_index]["time"], *periods)
+    # the DAC's delay is read where the step moved the code most, since a code that moves by one is lost in
+    # the periods' own scatter
+    moved = max(range(step_index, min(step_index + 3, len(checked))),
+                key=lambda index: abs(checked[index]["fine"] - checked[index - 1]["fine"]))
+    settle_time = loop.dac_settle(data, corner, checked[moved]["time"], *step_periods(data, corner, checked, moved))
     rises = loop_deck.edge_times(data, "v(ckv)", corner.vdd / 2)
     edges = [row["fref"] for row in checked]
     transistor = excess_phases(rises, edges)
@@ -761,7 +748,7 @@ def body(corner):
     note(f"transistor_checks: transistor cycles lock_cycles, schematic, {corner.name}, every block on transistors, "
          f"started in lock from restored node voltages with uic, the first {TRANSISTOR_CYCLES} samples from the "
          f"aligning one with a {STEP_UI} UI step before sample {STEP_SAMPLE}; start_phe_ui is the first sample")
-    report_model(corner, fit, data, checked, step_index, presets, (period_before, period_after), settle_cpu,
+    report_model(corner, fit, data, checked, step_index, presets, settle_cpu,
                  opening[3])
     if not locked:
         note("spur and power are read only from a locked run, so neither is printed")
@@ -790,10 +777,10 @@ def body(corner):
          f"schematic, {corner.name}; logic_buffer_mw: the kit buffers' own supply over the same periods")
 
 
-def report_model(corner, fit, data, checked, step_index, presets, periods, settle_cpu, reading):
+def report_model(corner, fit, data, checked, step_index, presets, settle_cpu, reading):
     # a failed comparison leaves model_error_pct unprinted, so its row fails, and keeps the lock figures
     try:
-        model_comparison(corner, fit, data, checked, step_index, presets, periods, settle_cpu, reading)
+        model_comparison(corner, fit, data, checked, step_index, presets, settle_cpu, reading)
     except BenchError as error:
         note(f"model comparison failed: {error}")
 

@@ -198,37 +198,6 @@ if __name__ == "__main__":
     unittest.main()
 
 
-class LocalRow(unittest.TestCase):
-    @staticmethod
-    def fit(curve):
-        # the gain's codes are added around the preset, as the bench adds them
-        rough = lock.Fit(3, {code: curve(code) for code in lock.CURVE_CODES}, 0.5, 30.0)
-        codes = set(lock.CURVE_CODES) | {rough.preset - 32, rough.preset, rough.preset + 32}
-        return lock.Fit(3, {code: curve(code) for code in codes}, 0.5, 30.0)
-
-    def test_parabola_is_kept_whole(self):
-        curve = lambda code: 0.9e9 + 1.0e6 * code - 1.5e3 * code * code
-        fit = self.fit(curve)
-        row = lock.local_row(fit)
-        for got, code in zip(row, (0, 128, 255)):
-            self.assertAlmostEqual(got / curve(code), 1.0, places=3)
-
-    def test_slope_is_taken_at_the_preset(self):
-        # a steep lower half and a shallow upper half, which the ends alone average
-        curve = lambda code: 0.9e9 + (2.0e6 * code if code < 128 else 256e6 + 0.5e6 * (code - 128))
-        fit = self.fit(curve)
-        low, middle, high = lock.local_row(fit)
-        slope = (high - low) / 255
-        ends = (curve(255) - curve(0)) / 255
-        self.assertGreater(abs(slope - ends) / ends, 0.2)
-
-    def test_preset_at_an_end_fails(self):
-        fit = self.fit(lambda code: 0.9e9 + 1.0e6 * code)
-        fit.preset = 0
-        with self.assertRaises(lock.BenchError):
-            lock.local_row(fit)
-
-
 class SlavedStart(unittest.TestCase):
     """The model's phase pinned at the start, from a ckv phase just short of a rise, so the pin crosses the rise.
 
