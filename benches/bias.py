@@ -18,6 +18,8 @@ SETTLE_TOLERANCE = 0.01
 FINAL_WINDOW_US = 0.5
 NEVER_STARTED_US = 1000.0
 NOISE_FREQUENCIES = (1e4, 1e6)
+FALLBACK_STARTS = ("starting dynamic gmin stepping", "starting true gmin stepping", "starting source stepping",
+                   "transient op started")
 
 # switches, the enable inverter and the start-up branch are meant to leave saturation
 NOT_SATURATED = {"xme", "xsw", "xgd", "xip", "xin", "xmu", "xmt", "xms", "xms2"}
@@ -159,6 +161,27 @@ def worst_headroom(points, devices):
     return worst
 
 
+def stepped_operating_points(log):
+    """Operating points of an ngspice log that plain Newton iteration did not reach.
+
+    Every such point opens one chain of fallbacks (dynamic gmin, true gmin, source stepping, transient op), and a
+    start that follows a failed method belongs to the chain already counted.
+    """
+    if "circuit:" not in log.lower():
+        raise BenchError("not an ngspice log")
+    count, chained = 0, False
+    for line in log.splitlines():
+        lower = line.strip().lower()
+        if lower.endswith(FALLBACK_STARTS):
+            count += not chained
+            chained = False
+        elif lower.endswith("stepping failed"):
+            chained = True
+        elif lower.endswith("completed"):
+            chained = False
+    return count
+
+
 def read_columns(path, count):
     """Rows of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -267,6 +290,7 @@ def bias_parameters(corner, folder):
     keys = probes(devices)
     log = ngspice(folder, "bias_op", operating_deck(corner, conditions, devices))
     points = parse_conditions(log, [condition.name for condition in conditions], keys)
+    stepped = stepped_operating_points(log)
 
     def load_current(name):
         return points[name][LOAD_CURRENT]
@@ -290,7 +314,7 @@ def bias_parameters(corner, folder):
     results["standby_ua"] = -points["standby"]["i(vsup)"] * 1e6
 
     data = "bias_startup.dat"
-    ngspice(folder, "bias_startup", startup_deck(corner, data))
+    stepped += stepped_operating_points(ngspice(folder, "bias_startup", startup_deck(corner, data)))
     rows = read_columns(folder / data, 3)
     start = [row for row in rows if row[0] < STANDBY_AT_US * 1e-6]
     results["startup_us"] = settling_us([row[0] for row in start], [row[1] for row in start], nominal,
@@ -300,7 +324,8 @@ def bias_parameters(corner, folder):
                                      nominal, FINAL_WINDOW_US * 1e-6)
 
     data = "bias_noise.dat"
-    ngspice(folder, "bias_noise", noise_deck(corner, data))
+    stepped += stepped_operating_points(ngspice(folder, "bias_noise", noise_deck(corner, data)))
+    results["op_stepped"] = stepped
     rows = read_columns(folder / data, 2)
     results["ibias_noise_pa_10khz"] = density_at(rows, NOISE_FREQUENCIES[0]) * 1e12
     results["ibias_noise_pa_1mhz"] = density_at(rows, NOISE_FREQUENCIES[1]) * 1e12
@@ -316,8 +341,11 @@ def body(corner):
         note("the bias did not start from the supply ramp")
     if results["wake_us"] >= NEVER_STARTED_US:
         note("the bias did not return from standby")
+    note(f"operating points that needed gmin or source stepping: {results['op_stepped']} of "
+         f"{len(operating_conditions(corner)) + 2}")
     for name in ("bias_ua", "bias_pct_per_v", "bias_ppm_per_c", "headroom_mv", "startup_us", "wake_us",
-                 "startup_leak_na", "supply_ua", "standby_ua", "ibias_noise_pa_1mhz", "ibias_noise_pa_10khz"):
+                 "startup_leak_na", "supply_ua", "standby_ua", "ibias_noise_pa_1mhz", "ibias_noise_pa_10khz",
+                 "op_stepped"):
         figure(name, results[name])
 
 

@@ -39,6 +39,29 @@ class OperatingPoints(unittest.TestCase):
             bias.parse_conditions((CASES / "op_cut.log").read_text(), ["corner"], KEYS)
 
 
+class Stepping(unittest.TestCase):
+    def test_chains_counted_once(self):
+        self.assertEqual(bias.stepped_operating_points((CASES / "op_stepped.log").read_text()), 3)
+
+    def test_plain_points(self):
+        self.assertEqual(bias.stepped_operating_points((CASES / "op.log").read_text()), 0)
+
+    def test_back_to_back_points(self):
+        log = "Circuit: * x\nNote: Starting dynamic gmin stepping\nNote: Starting dynamic gmin stepping\n"
+        self.assertEqual(bias.stepped_operating_points(log), 2)
+
+    def test_source_stepping_alone(self):
+        log = "Circuit: * x\nNote: Starting source stepping\nNote: Source stepping completed\n" \
+              "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+        self.assertEqual(bias.stepped_operating_points(log), 2)
+
+    def test_not_a_log(self):
+        with self.assertRaises(BenchError):
+            bias.stepped_operating_points((CASES / "noise.dat").read_text())
+        with self.assertRaises(BenchError):
+            bias.stepped_operating_points("")
+
+
 class Devices(unittest.TestCase):
     def test_bias_subcircuit_only(self):
         devices = bias.bias_devices(CASES / "netlist.spice")
