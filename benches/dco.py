@@ -52,14 +52,21 @@ FASTEST_MARGIN = 1.1
 KICK_BEFORE = 5
 KICK_SKIP = 2
 KICK_AFTER = 5
-RETIME_TOGGLES = 2
+
+# code launch as the logic does it. The reference rises at each setting's start, and the register inputs move
+# CODE_LEAD_NS ahead of it. In the fastest and slowest bands in use the codes toggle FREF_PHASES times, each
+# toggle 1/FREF_PHASES of a period longer than TOGGLE_PERIODS, so the reference edges step across ckv's phase
+FIRST_FREF_NS = 4.0
+CODE_LEAD_NS = 1.0
+FREF_PHASES = 4
+TOGGLE_PERIODS = 3
 
 # the first stages of the retimer, counter and tdc, which are what ckv drives in each of them; the tdc's
 # window is shut, so its chain sees the nand alone
-NEXT_STAGES = """xret_p ret_clk ckv vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+RETIMER_INPUT = """xret_p ret_clk ckv vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xret_n ret_clk ckv 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-cret ret_clk 0 15f
-xcnt_p cnt_ckvb ckv vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+cret ret_clk 0 15f"""
+NEXT_STAGES = """xcnt_p cnt_ckvb ckv vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xcnt_n cnt_ckvb ckv 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 ccnt cnt_ckvb 0 10f
 xtdc_p1 tdc_g ckv vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -67,6 +74,12 @@ xtdc_p2 tdc_g quiet vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.
 xtdc_n1 tdc_g ckv tdc_m 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtdc_n2 tdc_m quiet 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 ctdc tdc_g 0 10f"""
+
+# ckr's loads besides the register: the counter's ckr buffer, with what it drives, and the wire
+CKR_LOAD = """xcnt_ckr_p cnt_ckrb ckr vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcnt_ckr_n cnt_ckrb ckr 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+ccnt_ckr cnt_ckrb 0 10f
+cw_ckr ckr 0 20f"""
 
 
 def period_ns(band):
@@ -86,17 +99,20 @@ def window_ns(band):
     return 2.6 * period_ns(band)
 
 
+def schematic_include(corner, cell):
+    """The cell's schematic, for a configuration whose netlist lacks it."""
+    if re.search(rf"^\.subckt\s+{cell}\s", corner.netlist.read_text(), re.M | re.I):
+        return ""
+    return f".include {ROOT / 'ip' / f'{cell}.spice'}"
+
+
 def bias_include(corner):
     """The bias schematic, for a configuration that lists the dco alone and judges its bias as schematic."""
-    if re.search(r"^\.subckt\s+bias\s", corner.netlist.read_text(), re.M | re.I):
-        return ""
-    return f".include {ROOT / 'ip' / 'bias.spice'}"
+    return schematic_include(corner, "bias")
 
 
 def outbuf_include(corner):
-    if re.search(r"^\.subckt\s+outbuf\s", corner.netlist.read_text(), re.M | re.I):
-        return ""
-    return f".include {ROOT / 'ip' / 'outbuf.spice'}"
+    return schematic_include(corner, "outbuf")
 
 
 def pwl(levels, times, vdd):
@@ -122,44 +138,57 @@ def shared_inputs(sequences):
     return [(f"in{index}", list(levels), ports) for index, (levels, ports) in enumerate(groups.items())]
 
 
-def mux_levels(levels, times, side):
-    """Levels and their times (ns) for one input of a mux whose select takes setting k's parity: the input
-    holds the level of every setting of its parity and moves to the next one half way through the setting
-    between, while the other input is selected."""
-    held, changes = [levels[min(side, len(levels) - 1)]], [0.0]
-    for index in range(1, len(levels) - 1):
-        if (index + 1) % 2 == side:
-            held.append(levels[index + 1])
-            changes.append(times[index] + 0.5 * (times[index + 1] - times[index]))
+def fref_levels(starts):
+    """Levels and times (ns) of a reference that rises at each setting start after the first, and at FIRST_FREF_NS
+    in the first, and falls half way to the next rise."""
+    rises = [FIRST_FREF_NS] + list(starts[1:])
+    if any(later <= earlier for earlier, later in zip(rises, rises[1:])):
+        raise BenchError("the reference edges are not in order: the first setting is shorter than FIRST_FREF_NS")
+    levels, times = [0], [0.0]
+    for rise, following in zip(rises, rises[1:] + [None]):
+        levels += [1, 0] if following is not None else [1]
+        times += [rise, 0.5 * (rise + following)] if following is not None else [rise]
+    return levels, times
+
+
+def launch_levels(levels, starts):
+    """Levels and times (ns) of a register input that must hold setting k's level at the reference rise of setting
+    k: it moves CODE_LEAD_NS ahead of that rise."""
+    held, changes = [levels[0]], [0.0]
+    for level, start in zip(levels[1:], starts[1:]):
+        if level != held[-1]:
+            held.append(level)
+            changes.append(start - CODE_LEAD_NS)
     return held, changes
 
 
 def input_sources(sequences, times, vdd, flops):
     """Kit buffers for the dco's inputs, one for each group that steps alike. With flops, the fine codes are
-    launched by kit flops on a ckv fall into kit buffers, as the logic's register launches them on ckr. One
-    kit flop on the ckv fall takes the step, and kit muxes in front of the code flops pick the new code a
-    period ahead, so that every bit of a code moves on the same fall; the level that is not selected
-    changes half way through a setting."""
+    launched as the logic launches them: fref from a kit buffer, ckr from the retimer netlist on ckv, and each bit
+    registered on ckr's rise by its own kit flop into its own kit buffer. The retimer sits on the next stages'
+    supply, which the power figure leaves out."""
     lines = []
     nodes = {}
     if flops:
-        lines += ["xckfall ckv 0 0 vlogic vlogic ckfall sky130_fd_sc_hd__inv_2",
-                  f"vselect select_src 0 pwl({pwl([index % 2 for index in range(len(times))], times, vdd)})",
-                  "rselect select_src select_in 50",
-                  "xselect ckfall select_in 0 0 vlogic vlogic select sky130_fd_sc_hd__dfxtp_1"]
+        levels, changes = fref_levels(times)
+        lines += [code_source("fref", "fref", levels, changes, vdd),
+                  f"cw_fref fref 0 {CKV_WIRE_FF}f",
+                  "xretimer fref ckv park ckr vdd_load 0 retimer",
+                  CKR_LOAD]
     for name, levels, ports in shared_inputs(sequences):
-        if flops and any(port.startswith("fine") for port in ports):
-            for side in (0, 1):
-                held, changes = mux_levels(levels, times, side)
-                lines += [f"v{name}_{side} {name}_{side}_src 0 pwl({pwl(held, changes, vdd)})",
-                          f"r{name}_{side} {name}_{side}_src {name}_{side} 50"]
-            lines += [f"x{name}_mux {name}_0 {name}_1 select 0 0 vlogic vlogic {name}_d sky130_fd_sc_hd__mux2_1",
-                      f"x{name}_q ckfall {name}_d 0 0 vlogic vlogic {name}_q sky130_fd_sc_hd__dfxtp_1",
-                      f"x{name} {name}_q 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_2"]
-        else:
+        fine = [port for port in ports if port.startswith("fine")]
+        if flops and fine:
+            held, changes = launch_levels(levels, times)
+            lines += [f"v{name} {name}_src 0 pwl({pwl(held, changes, vdd)})", f"r{name} {name}_src {name}_d 50"]
+            for port in fine:
+                lines += [f"x{port}_q ckr {name}_d 0 0 vlogic vlogic {port}_q sky130_fd_sc_hd__dfxtp_1",
+                          f"x{port} {port}_q 0 0 vlogic vlogic {port} sky130_fd_sc_hd__buf_2"]
+                nodes[port] = port
+        others = [port for port in ports if not (flops and fine and port in fine)]
+        if others:
             lines.append(code_source(name, name, levels, times, vdd))
-        for port in ports:
-            nodes[port] = name
+            for port in others:
+                nodes[port] = name
     return "\n".join(lines), nodes
 
 
@@ -205,6 +234,8 @@ def deck(corner, settings, max_step_ps, data, temp=None, probes=("v(ckv)", "i(vs
 {corner.includes(kit_cells=True)}
 {bias_include(corner)}
 {outbuf_include(corner)}
+{schematic_include(corner, "saff") if flops else ""}
+{schematic_include(corner, "retimer") if flops else ""}
 {temperature}
 .option method=trap klu itl1=1000
 
@@ -232,6 +263,7 @@ xdco {ports} park bypass ibias ckv vdd 0 dco
 xout ckv clk_out vdd_load 0 outbuf
 cout clk_out 0 {OUT_LOAD_PF}p
 {NEXT_STAGES}
+{"" if flops else RETIMER_INPUT}
 cwire ckv 0 {CKV_WIRE_FF}f
 
 .control
@@ -552,6 +584,23 @@ def retime_margins(arrivals, pulses):
     return margins
 
 
+def launch(rise, ckr_rises, falls):
+    """The phase of a reference rise after the ckv fall before it, as a share of that period, and the ckv fall that
+    took it: the last fall before the ckr rise that follows. A rise just after a fall can still be taken by that
+    fall, inside the retimer's aperture, so it may be the fall before the rise or either of the two after it."""
+    before = [fall for fall in falls if fall <= rise]
+    after = [fall for fall in falls if fall > rise]
+    made = [time for time in ckr_rises if time > rise]
+    if not before or len(after) < 2:
+        raise BenchError(f"ckv falls do not bracket the reference rise at {rise:.4e} s")
+    if not made:
+        raise BenchError(f"no ckr rise followed the reference rise at {rise:.4e} s")
+    taken = [fall for fall in falls if fall < made[0]][-1]
+    if taken not in (before[-1], *after[:2]):
+        raise BenchError(f"the ckr rise at {made[0]:.4e} s came from no fall near the reference rise")
+    return (rise - before[-1]) / (after[0] - before[-1]), taken
+
+
 def joined_windows(first, second):
     """The union of two lists of (start, end) windows (s), overlapping ones joined."""
     joined = []
@@ -597,8 +646,8 @@ def carry_settings(band, period, fast_band, slow_band, fast_period, slow_period)
     each setting is (band, fine, hold, window) in ns."""
     window = 3.6 * period
     hold = (KICK_BEFORE + KICK_SKIP + KICK_AFTER + 2) * period
-    # a code reaches the dac three ckv falls after its source steps: the select flop, the code flop and the
-    # retiming pulse
+    # a code reaches the dac within three ckv periods of the reference rise: the fall that takes the rise, the
+    # register and its buffer, and the retiming pulse
     settings = [(band, code, BYPASS_OPEN_NS + 3 * period + CODE_SETTLE_NS + window, window)
                 for code in (FINE_MID - KDCO_STEP, FINE_MID + KDCO_STEP, FINE_MID)]
     steps = []
@@ -611,9 +660,10 @@ def carry_settings(band, period, fast_band, slow_band, fast_period, slow_period)
             steps.append((before, after, len(settings) - 1))
     toggles = []
     for other, other_period in ((fast_band, fast_period), (slow_band, slow_period)):
-        settings.append((other, FINE_MID, 4 * other_period, 0.0))
-        for count in range(RETIME_TOGGLES):
-            settings.append((other, FINE_MID - 1 if count % 2 == 0 else FINE_MID, 4 * other_period, 0.0))
+        settings.append((other, FINE_MID, TOGGLE_PERIODS * other_period, 0.0))
+        for count in range(FREF_PHASES):
+            settings.append((other, FINE_MID - 1 if count % 2 == 0 else FINE_MID,
+                             (TOGGLE_PERIODS + 1.0 / FREF_PHASES) * other_period, 0.0))
             toggles.append(len(settings) - 1)
     # the supply steps with the bypass open, so the gate follows vdd through the filter capacitor and the
     # bias's own change stays behind the filter
@@ -627,12 +677,13 @@ def carry_settings(band, period, fast_band, slow_band, fast_period, slow_period)
 
 def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_ns):
     """One run at the band that holds 1.0 GHz: K_DCO, power, the carry kicks, and the retiming margin there and
-    in the fastest and slowest bands in use, with codes through kit flops on the ckv fall."""
+    in the fastest and slowest bands in use, with the codes launched as the logic launches them."""
     period = period_s * 1e9
-    fast_period = 1e9 / table[fast_band][0]
-    slow_period = 1e9 / table[slow_band][0]
+    fast_period = 2e9 / sum(table[fast_band])
+    slow_period = 2e9 / sum(table[slow_band])
     settings, steps, toggles, supplies = carry_settings(band, period, fast_band, slow_band, fast_period, slow_period)
-    probes = ["v(ckv)", "i(vsup)", "v(xdco.pulse)", "v(xdco.pulseb)"] + [f"v(xdco.i{bit})" for bit in range(8)]
+    probes = (["v(ckv)", "i(vsup)", "v(fref)", "v(ckr)", "v(xdco.pulse)", "v(xdco.pulseb)"]
+              + [f"v(xdco.i{bit})" for bit in range(8)])
     name = f"dac_b{band}"
     gain = settings[:3]
     fastest = FASTEST_MARGIN * max(table[other][1] for other in (band, fast_band, slow_band))
@@ -646,6 +697,9 @@ def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_n
     times = column(columns, "time")
     level = corner.vdd / 2
     edges = crossings(times, column(columns, "v(ckv)"), level)
+    falls = crossings(times, column(columns, "v(ckv)"), level, rising=False)
+    fref_rises = crossings(times, column(columns, "v(fref)"), level)
+    ckr_rises = crossings(times, column(columns, "v(ckr)"), level)
     # the pass gates conduct while either line is on, and the pmos line lags by its inverter
     pulses = joined_windows(pulse_windows(times, column(columns, "v(xdco.pulse)"), level),
                             pulse_windows(times, column(columns, "v(xdco.pulseb)"), level, low=True))
@@ -676,16 +730,24 @@ def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_n
         kicks[(before, after)] = phase_kick(edges, taken[0])
         margins.setdefault(band, []).extend(retime_margins(arrived, pulses))
     toggled = {}
+    launches = []
     for index in toggles:
         other = settings[index][0]
-        margins.setdefault(other, []).extend(retime_margins(arrivals(index), pulses))
+        arrived = arrivals(index)
+        margin = min(retime_margins(arrived, pulses))
+        margins.setdefault(other, []).append(margin)
+        rise = [time for time in fref_rises if time >= starts[index] * 1e-9]
+        if not rise:
+            raise BenchError(f"{name}: no reference rise at setting {index}")
+        phase, fall = launch(rise[0], ckr_rises, falls)
+        launches.append((other, phase, max(arrived) - fall, margin))
         toggled.setdefault(other, []).append(window_frequency(edges, starts[index] * 1e-9,
                                                               (starts[index] + settings[index][2]) * 1e-9))
     kdco = (frequencies[1] - frequencies[0]) / (2 * KDCO_STEP)
     pushing = 100.0 * relative_change(supplied[1], supplied[2]) / (2 * SUPPLY_STEP * corner.vdd)
     return {"kdco": kdco, "mid": frequencies[2], "power": power, "kicks": kicks, "supplied": supplied,
             "pushing": pushing, "margins": {key: min(values) for key, values in margins.items()},
-            "toggled": {key: sum(values) / len(values) for key, values in toggled.items()}}
+            "toggled": {key: sum(values) / len(values) for key, values in toggled.items()}, "launches": launches}
 
 
 def wake_settle(corner, folder):
@@ -735,6 +797,9 @@ def body(corner):
     for target, (other, frequency, margin) in retime_coverage(dac["margins"], dac["toggled"]).items():
         note(f"codes toggled at {frequency / 1e9:.3f} GHz (band {other}, for {target / 1e9:g} GHz): smallest "
              f"retiming margin {margin * 1e12:.0f} ps")
+    for other, phase, delay, margin in dac["launches"]:
+        note(f"band {other}, fref {phase:.2f} of a period after a ckv fall: codes at the pass gates "
+             f"{delay * 1e12:.0f} ps after the fall that made ckr, margin {margin * 1e12:.0f} ps")
     (kick_from, kick_to), kick = worst_kick(dac["kicks"])
     note(f"worst carry {kick_from} to {kick_to}")
 
@@ -763,6 +828,7 @@ def body(corner):
     figure("pushing_pct_per_v", 100.0 * relative_change(*supplies) / (2 * SUPPLY_STEP * corner.vdd))
     figure("pushing_open_pct_per_v", dac["pushing"])
     figure("retime_margin_ps", min(dac["margins"].values()) * 1e12)
+    figure("code_arrival_ps", max(delay for _, _, delay, _ in dac["launches"]) * 1e12)
     figure("wake_settle_us", wake * 1e6)
     figure("gate_tau_closed_ns", tau * 1e9)
 

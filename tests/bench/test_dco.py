@@ -172,24 +172,67 @@ class SharedInputs(unittest.TestCase):
         self.assertIn(["fine0", "fine1", "fine2", "fine3", "fine4"], [ports for _, _, ports in groups])
 
 
-class MuxLevels(unittest.TestCase):
-    def test_selected_input_follows_the_settings(self):
-        levels = [0, 1, 0, 1, 1, 0]
-        times = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0]
-        for time in (5.0, 12.0, 18.0, 22.0, 28.0, 33.0, 38.0, 45.0, 55.0):
-            setting = max(index for index, start in enumerate(times) if start <= time)
-            held, changes = dco.mux_levels(levels, times, setting % 2)
-            level = held[max(index for index, change in enumerate(changes) if change <= time)]
-            self.assertEqual(level, levels[setting], f"at {time} ns")
+class Launch(unittest.TestCase):
+    falls = [1.0e-9, 2.0e-9, 3.0e-9, 4.0e-9, 5.0e-9]
 
-    def test_changes_only_while_the_other_input_is_selected(self):
-        levels = [0, 1, 0, 1, 1, 0]
-        times = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0]
-        for side in (0, 1):
-            _, changes = dco.mux_levels(levels, times, side)
-            for change in changes[1:]:
-                setting = max(index for index, start in enumerate(times) if start <= change)
-                self.assertNotEqual(setting % 2, side)
+    def test_known_phase_and_fall(self):
+        # a rise 0.3 of a period after a fall, taken by the next fall, ckr 0.45 ns after it
+        phase, fall = dco.launch(2.3e-9, [0.5e-9, 3.45e-9, 6.0e-9], self.falls)
+        self.assertAlmostEqual(phase, 0.3, delta=1e-9)
+        self.assertEqual(fall, 3.0e-9)
+
+    def test_rise_inside_the_aperture_is_taken_by_the_fall_before(self):
+        phase, fall = dco.launch(2.02e-9, [2.5e-9], self.falls)
+        self.assertAlmostEqual(phase, 0.02, delta=1e-9)
+        self.assertEqual(fall, 2.0e-9)
+
+    def test_rise_taken_one_fall_late(self):
+        self.assertEqual(dco.launch(2.98e-9, [4.4e-9], self.falls)[1], 4.0e-9)
+
+    def test_ckr_from_a_far_fall_fails(self):
+        with self.assertRaises(BenchError):
+            dco.launch(1.5e-9, [4.5e-9], self.falls)
+
+    def test_no_ckr_fails(self):
+        with self.assertRaises(BenchError):
+            dco.launch(2.3e-9, [1.5e-9], self.falls)
+
+    def test_falls_must_bracket(self):
+        with self.assertRaises(BenchError):
+            dco.launch(0.5e-9, [1.4e-9], self.falls)
+
+
+class LaunchSources(unittest.TestCase):
+    starts = [0.0, 100.0, 115.0, 130.0]
+
+    def test_reference_rises_at_each_setting(self):
+        levels, times = dco.fref_levels(self.starts)
+        rises = [time for level, time in zip(levels, times) if level == 1]
+        falls = [time for level, time in zip(levels[1:], times[1:]) if level == 0]
+        self.assertEqual(rises, [dco.FIRST_FREF_NS, 100.0, 115.0, 130.0])
+        self.assertEqual(falls, [0.5 * (dco.FIRST_FREF_NS + 100.0), 107.5, 122.5])
+        self.assertEqual(levels[0], 0)
+
+    def test_first_setting_too_short(self):
+        with self.assertRaises(BenchError):
+            dco.fref_levels([0.0, dco.FIRST_FREF_NS / 2, 30.0])
+
+    def test_register_input_leads_the_reference(self):
+        held, changes = dco.launch_levels([0, 1, 1, 0], self.starts)
+        self.assertEqual(held, [0, 1, 0])
+        self.assertEqual(changes, [0.0, 100.0 - dco.CODE_LEAD_NS, 130.0 - dco.CODE_LEAD_NS])
+
+    def test_every_fine_bit_has_its_own_flop_and_buffer(self):
+        sequences = {"fine0": [1, 0, 1, 1], "fine1": [1, 0, 1, 1], "band0": [1, 0, 1, 1], "fine7": [0, 1, 0, 0]}
+        text, nodes = dco.input_sources(sequences, self.starts, 1.8, True)
+        self.assertEqual(nodes["fine0"], "fine0")
+        self.assertEqual(nodes["fine1"], "fine1")
+        self.assertNotIn(nodes["band0"], ("fine0", "fine1", "fine7"))
+        for port in ("fine0", "fine1", "fine7"):
+            self.assertIn(f"x{port}_q ckr ", text)
+            self.assertIn(f"x{port} {port}_q 0 0 vlogic vlogic {port} sky130_fd_sc_hd__buf_2", text)
+        self.assertIn("xretimer fref ckv park ckr", text)
+        self.assertNotIn("dfxtp_1", dco.input_sources(sequences, self.starts, 1.8, False)[0])
 
 
 class Bands(unittest.TestCase):
@@ -249,9 +292,12 @@ class Carries(unittest.TestCase):
             self.assertEqual(settings[index][1], after)
             self.assertEqual(settings[index - 1][1], before)
         self.assertEqual(sorted({settings[index][0] for index in toggles}), [4, 20])
+        self.assertEqual(len(toggles), 2 * dco.FREF_PHASES)
         for index in toggles:
             self.assertNotEqual(settings[index][1], settings[index - 1][1])
             self.assertEqual(settings[index][0], settings[index - 1][0])
+            period = 0.9 if settings[index][0] == 4 else 1.4
+            self.assertAlmostEqual(settings[index][2], (dco.TOGGLE_PERIODS + 1 / dco.FREF_PHASES) * period)
         self.assertEqual([scale for _, scale in supplies], [1.0, 1 - dco.SUPPLY_STEP, 1 + dco.SUPPLY_STEP])
         for index, _ in supplies:
             self.assertEqual(settings[index][:2], (10, dco.FINE_MID))
