@@ -145,27 +145,45 @@ xt6p i6 pulseb x6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xr6 i6 x6 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ about 1.1 mohm bleed
 xy6p y6 x6 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xy6n y6 x6 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xi7p i7 fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ driven hard enough to move x fully within one pulse
-xi7n i7 fine7 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xh7ap h7a fine7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ taper to the input inverter, so the logic's kit buffer drives 3.75 um instead of 24 um and bit 7's slower edge reaches i7 about 40 ps sooner at ss_hot
+xh7an h7a fine7 vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xh7bp h7b h7a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xh7bn h7b h7a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xi7p i7 h7b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ driven hard enough to move x fully within one pulse
+xi7n i7 h7b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xt7n i7 pulse x7 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xt7p i7 pulseb x7 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xr7 i7 x7 vss sky130_fd_pr__res_xhigh_po_0p35 l=200 $ about 1.1 mohm bleed
 xy7p y7 x7 vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 nf=2 ad=0.928 as=1.856 pd=6.98 ps=13.96
 xy7n y7 x7 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
-* pulse generator on the ckv fall
+* pulse delay after the ckv fall
+* the logic registers a code on the ckr that a ckv fall makes, and the code reaches i 0.5 to 1.1 ns after
+* that fall over the corners. The pulse is held back so that it has closed before the code arrives and the
+* next fall's pulse opens only after it, even at 1.1 ghz. The delay follows the corners as the retimer, the
+* kit flop and the kit buffer do, which keeps both sides clear at every corner
+xe1p e1 ckvb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ with the driver, holds the pulse back by about 0.2 ns at tt and 0.16 to 0.28 ns over the corners, so the pass gates conduct from 0.25 to 0.5 ns after a ckv fall at tt
+xe1n e1 ckvb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xe2p e2 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xe2n e2 e1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xe3p e3 e2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xe3n e3 e2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xe4p ckd e3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the nand and the width stages, about 12 ff
+xe4n ckd e3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pulse generator on the delayed fall
 * the nand's own low is too short and shallow to open the pmos pass gates, which left a rising x at about
 * 1.0 v after the pulse and needing two or three more pulses, so both pass-gate lines are full-swing
 * inverters behind it
-xd1p d1 ckvb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three minimum stages set the pulse width, about 215 ps at tt and 160 to 310 ps over the corners
-xd1n d1 ckvb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1p d1 ckd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three minimum stages set the pulse width, about 215 ps at tt and 160 to 310 ps over the corners
+xd1n d1 ckd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xd3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpgp1 pulsen ckvb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nand of ckvb and its delayed inverse
+xpgp1 pulsen ckd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nand of ckd and its delayed inverse
 xpgp2 pulsen d3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpgn1 pulsen ckvb pm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpgn1 pulsen ckd pm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpgn2 pm d3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpip pulse pulsen vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ drives the nmos pass gates and the pmos line's inverter, about 60 ff with their wire
 xpin pulse pulsen vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
@@ -225,7 +243,7 @@ xb1n ckvb n3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xb1p ckvb n3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xb2n ckv ckvb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xb2p ckv ckvb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ outbuf, tdc, retimer and vcount inputs with their wire
-cw_ckvb ckvb vss 4f $ wire estimate, to the output stage and the pulse generator
+cw_ckvb ckvb vss 4f $ wire estimate, to the output stage and the pulse delay
 
 * wire estimates of the dac, retiming and bank nets, which grow with the bit's span
 cw_sa0 sa0 vss 1.15f
@@ -268,6 +286,12 @@ cw_sb7 sb7 vss 20.2f
 cw_i7 i7 vss 7.4f
 cw_x7 x7 vss 7.4f
 cw_y7 y7 vss 7.4f
+cw_e1 e1 vss 1f
+cw_e2 e2 vss 1f
+cw_e3 e3 vss 1f
+cw_ckd ckd vss 2f
+cw_h7a h7a vss 1.4f
+cw_h7b h7b vss 2f
 cw_d1 d1 vss 1f
 cw_d2 d2 vss 1f
 cw_d3 d3 vss 1f
