@@ -116,6 +116,7 @@ echo correction period $&per1 rate $&second
 alter vrate = $&second
 delete all
 resume
+rusage tranpoints traniter rejected
 wrdata pd_sweep.txt v(ckv) v(fref) v(ckr) v(parity) v(cnt0) v(cnt1) v(cnt2) v(cnt3)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Phase-detector transfer testbench: receiver, retimer, TDC with parity and counter on transistors.
 
-The sweep is the deck benches/pd.cir and its settling run benches/pd_settle.cir. This driver writes their
-includes for each target, runs them and reads their tables and echo lines.
+The sweep is the deck benches/pd.cir, its settling run benches/pd_settle.cir and its pilot benches/pd_pilot.cir.
+This driver writes their includes for each target, runs them and reads their tables and echo lines.
 """
 
 import concurrent.futures
+import math
 import shutil
 import statistics
 import subprocess
@@ -27,32 +28,38 @@ BITS = 4
 BANDS = 32
 FINE_MID = 128
 REF_AMPLITUDE = 0.5
-EDGE = 60e-12
-PILOT_LOAD = 60e-15
-DECOUPLING = 200e-12
 MAX_STEP = 30e-12
 
 PILOT_SETTINGS = ((0, 255), (0, FINE_MID), (8, FINE_MID), (16, FINE_MID), (24, FINE_MID), (31, FINE_MID),
                   (31, 0))
-PILOT_START = 30e-9
-PILOT_HOLD = 14e-9
-PILOT_WINDOW = 8e-9
+# the pilot counts ckv rises, so its windows hold whole periods in every band. Its first setting runs in blocks
+# until two blocks agree within PILOT_SETTLED, and the blocks give the gate's time constant; every further
+# setting skips PILOT_SKIP rises and measures over PILOT_WINDOW. PILOT_LIMIT only ends a stopped ring.
+PILOT_START = 2e-9
+PILOT_BLOCK = 48
+PILOT_MIN_BLOCKS = 5
+PILOT_MAX_BLOCKS = 20
+PILOT_SETTLED = 2e-3
+PILOT_SKIP = 24
+PILOT_WINDOW = 9
+PILOT_LIMIT = 6e-6
 
 # each sweep slips fref by 1/SWEEP_SAMPLES of a ckv period a reference cycle, with two cycles more than a
 # whole period for the change of reference frequency at its start and the last ckr fall at its end.
-# The ring's period comes within 0.1% of its final value 50 ns after start-up at every corner, so the bias,
-# dco and receiver settle for SETTLE_RUN in a small run of their own, and each sweep starts from that state.
+# The header gate settles through the closed bypass with a time constant of 50 to 100 ns after park's release,
+# so the bias, dco and receiver settle in a small run of their own until the ring's period is within
+# SETTLED_SHARE of its final value by the pilot's fit, and each sweep starts from that state.
 # The front end then settles for START_SETTLE, after the counter's reset at 4 ns in the deck, before the period
 # is measured. A drift of 0.01% during a sweep already costs 2% of its coverage, and the sweep's step beats with
 # the ckv period, which moves the mean of a few periods by up to 0.1%. The period over the first half of the
 # sweep therefore sets the rate of its second half, so that the whole sweep slips by its planned share.
 SWEEP_SAMPLES = 16
 EXTRA_CYCLES = 2
-SETTLE_RUN = 100e-9
+SETTLED_SHARE = 1e-4
 START_SETTLE = 6e-9
 MEASURE_PERIODS = 6
-PARK_RELEASE = 1e-9
 MISREAD_UI = 0.5
+CLOSE = 0.005
 
 # columns of the sweep's table that the analysis reads
 PROBES = (["v(ckv)", "v(fref)", "v(ckr)", "v(parity)"] + [f"v(cnt{bit})" for bit in range(BITS)]
@@ -60,18 +67,6 @@ PROBES = (["v(ckv)", "v(fref)", "v(ckr)", "v(parity)"] + [f"v(cnt{bit})" for bit
           + ["v(xtdc.ck0)", "v(xtdc.ckpar)", "v(xtdc.a0)", "v(xtdc.b0)", "v(xtdc.pa1)", "v(xtdc.pb1)",
              "v(xtdc.xfpar.outp)", "v(xtdc.xfpar.outn)", "v(xretimer.clk)", "v(xretimer.frefb)"])
 RUNS = 2
-
-
-def code_source(name, net, changes, vdd):
-    """A logic output through 50 ohm and a kit buffer, stepping through (time, level) changes with real edges."""
-    level = changes[0][1]
-    points = [f"0 {level * vdd:.4g}"]
-    for at, new in changes[1:]:
-        if new != level:
-            points += [f"{at:.6e} {level * vdd:.4g}", f"{at + EDGE:.6e} {new * vdd:.4g}"]
-            level = new
-    return [f"v{name} {name}_src 0 pwl({' '.join(points)})", f"r{name} {name}_src {name}_in 50",
-            f"x{name}_buf {name}_in 0 0 vdd_logic vdd_logic {net} sky130_fd_sc_hd__buf_2"]
 
 
 def dco_ports(corner, includes=()):
@@ -83,47 +78,106 @@ def dco_ports(corner, includes=()):
     return loop_deck.subckt_ports(corner.netlist, "dco")
 
 
-def dco_codes(corner, schedule, includes=()):
-    """Every dco code port driven from the logic supply, read from the netlist so that new ports are driven too.
-
-    schedule is a list of (time, band, fine). The header filter stays bypassed, as in band search, and the
-    ring is parked through the operating point and released at PARK_RELEASE.
-    """
-    lines = []
-    for port in dco_ports(corner, includes):
-        if port.startswith("band"):
-            bit = int(port[4:])
-            lines += code_source(port, port, [(at, band >> bit & 1) for at, band, _ in schedule], corner.vdd)
-        elif port.startswith("fine"):
-            bit = int(port[4:])
-            lines += code_source(port, port, [(at, fine >> bit & 1) for at, _, fine in schedule], corner.vdd)
-        elif port == "bypass":
-            lines += code_source(port, port, [(0.0, 1)], corner.vdd)
-        elif port == "park":
-            lines += code_source(port, port, [(0.0, 1), (PARK_RELEASE, 0)], corner.vdd)
-    return lines
-
-
-def supplies(vdd):
-    return [f"vip vip_src 0 {vdd:.4g}", "rip vip_src vip_r 1", "lip vip_r vdd 1n", f"cip vdd 0 {DECOUPLING:.3g}",
-            f"vlogic vlogic_src 0 {vdd:.4g}", "rlogic vlogic_src vlogic_r 1", "llogic vlogic_r vdd_logic 1n",
-            f"clogic vdd_logic 0 {DECOUPLING:.3g}"]
-
-
-def pilot_deck(corner, schedule, stop, data, includes=()):
+def pilot_include(corner, settings, settle_time=PILOT_START, block=PILOT_BLOCK, blocks=(PILOT_MIN_BLOCKS,
+                  PILOT_MAX_BLOCKS), settled=PILOT_SETTLED, skip=PILOT_SKIP, window=PILOT_WINDOW, includes=()):
+    """Settings of benches/pd_pilot.cir: the corner, the dco's instance and the (band, fine) list with the
+    pilot's counts. settle_time is when the first setting's blocks start."""
+    if not settings or window < 3 or block < 3:
+        raise BenchError("the pilot needs a setting and at least three rises a window")
+    nets = {"vss": "0", "ckv": "ckv", "ibias": "ibias", "vdd": "vdd", "bypass": "code_high", "park": "park"}
+    ports = dco_ports(corner, includes)
+    unknown = [port for port in ports if port not in nets and not port.startswith(("band", "fine"))]
+    if unknown:
+        raise BenchError(f"the pilot has no driver for the dco's {', '.join(unknown)}")
     vdd = corner.vdd
-    lines = ["* pd pilot: dco settings", corner.includes(kit_cells=True), *includes,
-             ".option method=trap klu"]
-    lines += supplies(vdd) + dco_codes(corner, schedule, includes)
-    lines += code_source("bias_en", "bias_en", [(0.0, 1)], vdd)
-    lines += ["xbias bias_en ibias vdd 0 bias",
-              f"xdco {' '.join({'vss': '0'}.get(port, port) for port in dco_ports(corner, includes))} dco",
-              "xoutbuf_in ckv 0 0 vdd vdd outbuf_y sky130_fd_sc_hd__inv_2",
-              f"cload ckv 0 {PILOT_LOAD:.3g}"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.6e} 0 {MAX_STEP / 2:.4g}", f"wrdata {data} v(ckv)", "quit", ".endc",
-              ".end", ""]
+    settings_text = {"vdd": vdd, "half": vdd / 2, "low": 0.3 * vdd, "settle_time": settle_time,
+                     "pilot_limit": PILOT_LIMIT, "max_step": MAX_STEP / 2, "block_rises": block,
+                     "min_blocks": blocks[0], "max_blocks": blocks[1], "settled_share": settled,
+                     "skip_rises": skip, "window_rises": window}
+    lines = [f"* pilot settings (band/fine): {' '.join(f'{band}/{fine}' for band, fine in settings)}", *includes,
+             f"xdco {' '.join(nets.get(port, port) for port in ports)} dco", ".control"]
+    lines += [f"set {name} = {value:.9g}" for name, value in settings_text.items()]
+    # each list ends in an unused entry, because ngspice cannot index a vector of one
+    lines += [f"set settings = {len(settings)}",
+              "compose bands values " + " ".join(str(band) for band, _ in settings) + " 0",
+              "compose fines values " + " ".join(str(fine) for _, fine in settings) + " 0", ".endc", ""]
     return "\n".join(lines)
+
+
+def pilot_readings(log, settings):
+    """(period, high) in s for each setting and the first setting's blocks as (start, period), from the
+    pilot's echo lines."""
+    found, blocks = {}, []
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] not in (["setting"], ["block"]):
+            continue
+        try:
+            if words[0] == "block":
+                if len(words) != 8 or words[2] != "time" or words[4] != "period" or words[6] != "high":
+                    raise ValueError
+                blocks.append((float(words[3]), float(words[5])))
+                continue
+            if len(words) != 10 or words[2:9:2] != ["band", "fine", "period", "high"]:
+                raise ValueError
+            index, band, fine = int(words[1]), int(float(words[3])), int(float(words[5]))
+            period, high = float(words[7]), float(words[9])
+        except ValueError:
+            raise BenchError(f"unreadable pilot line: {line}") from None
+        if index >= len(settings) or settings[index] != (band, fine) or index in found:
+            raise BenchError(f"the pilot printed a stray setting: {line}")
+        if not 0 < high < period:
+            raise BenchError(f"pilot band {band} fine {fine}: a high time of {high * 1e12:.1f} ps in a "
+                             f"{period * 1e12:.1f} ps period")
+        found[index] = (period, high)
+    if sorted(found) != list(range(len(settings))):
+        raise BenchError(f"the pilot measured {len(found)} of {len(settings)} settings")
+    if not blocks:
+        raise BenchError("the pilot printed no block of its first setting")
+    return {settings[index]: value for index, value in found.items()}, blocks
+
+
+def settling_fit(blocks, rises):
+    """Final period (s), its exponential's amplitude at time zero (s) and time constant (s), fitted to the
+    first setting's block periods after the first block; each block is placed at its middle rise."""
+    points = [(start + (rises - 1) / 2 * period, period) for start, period in blocks[1:]]
+    if len(points) < 3:
+        raise BenchError(f"the pilot's first setting ran {len(blocks)} blocks, too few for its time constant")
+    periods = [period for _, period in points]
+    if max(periods) - min(periods) <= SETTLED_SHARE * min(periods):
+        return statistics.mean(periods), 0.0, 0.0
+    times = [at for at, _ in points]
+    span = times[-1] - times[0]
+
+    def fitted(tau):
+        basis = [math.exp(-(at - times[0]) / tau) for at in times]
+        mean_basis, mean_period = statistics.mean(basis), statistics.mean(periods)
+        spread = sum((b - mean_basis) ** 2 for b in basis)
+        amplitude = sum((b - mean_basis) * (p - mean_period) for b, p in zip(basis, periods)) / spread
+        final = mean_period - amplitude * mean_basis
+        error = sum((final + amplitude * b - p) ** 2 for b, p in zip(basis, periods))
+        return error, final, amplitude * math.exp(times[0] / tau)
+
+    # time constants from span / 20 to 500 spans, on a coarse grid and then a fine one around its best
+    grid = [span / 20 * 10 ** (step / 100) for step in range(401)]
+    best = min(range(len(grid)), key=lambda step: fitted(grid[step])[0])
+    if best in (0, len(grid) - 1):
+        raise BenchError(f"the pilot's blocks give no time constant between {grid[0] * 1e9:.1f} and "
+                         f"{grid[-1] * 1e9:.0f} ns")
+    fine = [grid[best - 1] * (grid[best + 1] / grid[best - 1]) ** (step / 200) for step in range(201)]
+    tau = min(fine, key=lambda value: fitted(value)[0])
+    _, final, amplitude = fitted(tau)
+    if not 0 < final:
+        raise BenchError("the pilot's blocks give no final period")
+    return final, amplitude, tau
+
+
+def settle_length(final, amplitude, tau, share=SETTLED_SHARE, least=0.0):
+    """Time (s) from zero until the fitted period is within share of its final value, at least least."""
+    start = abs(amplitude) / final
+    if start <= share:
+        return least
+    return max(least, tau * math.log(start / share))
 
 
 def static_codes(corner, band, fine, park="code_low"):
@@ -204,7 +258,7 @@ def corner_include(corner):
 def run_include(corner, segment):
     """Run-time settings of one sweep: the reference's first rate, the dco's codes and the control times."""
     nets = static_codes(corner, segment["band"], segment["fine"], park="park")
-    settings = {"settle_stop": SETTLE_RUN, "measure_from": segment["measure_from"],
+    settings = {"settle_stop": segment["settle"], "measure_from": segment["measure_from"],
                 "measure_to": segment["measure_to"], "correct_at": segment["correct_at"],
                 "sweep_stop": segment["end"], "half": corner.vdd / 2, "periods": MEASURE_PERIODS,
                 "rises": MEASURE_PERIODS + 1, "long_periods": segment["long_periods"],
@@ -372,54 +426,60 @@ def window_gaps(parity_point, retime_window, period, step):
 
 # runs
 
+def run_pilot(corner, work, settings, **options):
+    """Readings of benches/pd_pilot.cir at the settings, run in work (see pilot_readings)."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "pd_corner.inc").write_text(corner_include(corner))
+    (work / "pd_pilot.inc").write_text(pilot_include(corner, settings, **options))
+    log = common.ngspice(work, "pd_pilot", (BENCHES / "pd_pilot.cir").read_text())
+    return pilot_readings(log, settings)
+
+
 def pilot(corner, folder):
-    """Period (s) at each pilot setting, from one dco transient."""
-    schedule, windows = [], []
-    at = 0.0
-    for index, (band, fine) in enumerate(PILOT_SETTINGS):
-        schedule.append((at, band, fine))
-        at += PILOT_HOLD + (PILOT_START if index == 0 else 0.0)
-        windows.append((at - PILOT_WINDOW, at))
-    data = Path(folder) / "pd_pilot.txt"
-    data.unlink(missing_ok=True)
-    common.ngspice(folder, "pd_pilot", pilot_deck(corner, schedule, at, data.name))
-    table = read_table(data)
-    rises = crossings(table["time"], table["v(ckv)"], corner.vdd / 2)
-    result = {}
-    for setting, (start, stop) in zip(PILOT_SETTINGS, windows):
-        inside = [t for t in rises if start < t <= stop]
-        if len(inside) < 3:
-            raise BenchError(f"pilot band {setting[0]} fine {setting[1]}: ckv did not run")
-        result[setting] = (inside[-1] - inside[0]) / (len(inside) - 1)
-    return result
+    """Period (s) at each pilot setting, and the settling run's length (s) from the first setting's blocks."""
+    readings, blocks = run_pilot(corner, Path(folder) / "pd_pilot", PILOT_SETTINGS)
+    final, amplitude, tau = settling_fit(blocks, PILOT_BLOCK)
+    settle = settle_length(final, amplitude, tau, least=max(2 * tau, blocks[1][0]))
+    note(f"pilot: band {PILOT_SETTINGS[0][0]} fine {PILOT_SETTINGS[0][1]} settled from "
+         f"{blocks[0][1] * 1e12:.1f} to {blocks[-1][1] * 1e12:.1f} ps in {len(blocks)} blocks, fitted "
+         f"{final * 1e12:.1f} ps with a time constant of {tau * 1e9:.1f} ns, so each settling run takes "
+         f"{settle * 1e9:.0f} ns")
+    return {setting: period for setting, (period, _) in readings.items()}, settle
 
 
 def candidates(pilot_result):
-    """(band, fine, period) on straight lines between the pilot settings: every band at mid code,
-    and the fine range beyond it in the fastest and slowest bands."""
+    """(band, fine, period) for every band and fine code: the mid-code period on straight lines between the
+    pilot's bands, scaled by the fine code's share of the period, on a straight line from mid code to the pilot
+    setting beyond it (the fastest band's above mid code, the slowest band's below)."""
     def between(a, b, share):
         return a + share * (b - a)
 
     middle = sorted(band for band, fine in pilot_result if fine == FINE_MID)
-    found = []
+    periods = {}
     for band in range(BANDS):
         for low, high in zip(middle, middle[1:]):
             if low <= band <= high:
-                found.append((band, FINE_MID, between(pilot_result[low, FINE_MID], pilot_result[high, FINE_MID],
-                                                      (band - low) / (high - low))))
+                periods[band] = between(pilot_result[low, FINE_MID], pilot_result[high, FINE_MID],
+                                        (band - low) / (high - low))
                 break
+    shares = {FINE_MID: 1.0}
     for (band, fine), value in pilot_result.items():
         if fine == FINE_MID:
             continue
         for code in range(min(fine, FINE_MID), max(fine, FINE_MID) + 1):
-            found.append((band, code, between(pilot_result[band, FINE_MID], value,
-                                              (code - FINE_MID) / (fine - FINE_MID))))
-    return found
+            shares[code] = between(1.0, value / pilot_result[band, FINE_MID], (code - FINE_MID) / (fine - FINE_MID))
+    return [(band, code, period * share) for band, period in periods.items() for code, share in shares.items()]
 
 
 def choose(pilot_result, target):
-    """The setting whose frequency is nearest the target."""
-    band, fine, period = min(candidates(pilot_result), key=lambda c: abs(1 / c[2] - target))
+    """The setting nearest mid code among those within CLOSE of the target, else the nearest in frequency."""
+    found = candidates(pilot_result)
+    close = [c for c in found if abs(1 / c[2] - target) <= CLOSE * target]
+    if close:
+        band, fine, period = min(close, key=lambda c: (abs(c[1] - FINE_MID), abs(1 / c[2] - target)))
+    else:
+        band, fine, period = min(found, key=lambda c: abs(1 / c[2] - target))
     if abs(1 / period - target) > 0.2 * target:
         raise BenchError(f"no dco setting within 20% of {target / 1e9:.1f} GHz")
     if abs(1 / period - target) > 0.02 * target:
@@ -462,14 +522,31 @@ def sweep(corner, folder, segment):
     log = common.ngspice(work, "pd", (BENCHES / "pd.cir").read_text())
     rate = segment_rates(log, [segment])[0]
     segment["ref_period"] = 1 / rate
+    points, iterations = solver_counts(log)
     note(f"{segment['target'] / 1e9:.1f} GHz: reference at {rate / 1e6:.4f} and then "
          f"{corrected_rate(log, segment, rate) / 1e6:.4f} MHz; settling run and sweep took "
-         f"{(settled - start) / 60:.2f} and {(common.thread_ngspice_seconds() - settled) / 60:.2f} CPU minutes")
+         f"{(settled - start) / 60:.2f} and {(common.thread_ngspice_seconds() - settled) / 60:.2f} CPU minutes, "
+         f"the sweep {points} timepoints at {iterations / points:.1f} Newton iterations each")
     table = read_table(work / "pd_sweep.txt")
     missing = [name for name in PROBES if name not in table]
     if missing:
         raise BenchError(f"pd_sweep.txt lacks {', '.join(missing)}")
     return table
+
+
+def solver_counts(log):
+    """Timepoints and Newton iterations of a transient, from ngspice's rusage lines."""
+    found = {}
+    for line in log.splitlines():
+        for key, name in (("Transient timepoints", "points"), ("Transient iterations", "iterations")):
+            if line.startswith(key + " ="):
+                try:
+                    found[name] = int(line.split("=")[1])
+                except ValueError:
+                    raise BenchError(f"unreadable solver line: {line}") from None
+    if sorted(found) != ["iterations", "points"] or found["points"] <= 0:
+        raise BenchError("the sweep printed no timepoint and iteration counts")
+    return found["points"], found["iterations"]
 
 
 def segment_rates(log, segments):
@@ -703,10 +780,12 @@ def logic_misreads(phe, truth, fcw):
 
 def body(corner):
     folder = corner.folder
-    pilot_result = pilot(corner, folder)
+    pilot_result, settle = pilot(corner, folder)
     note("pilot periods: " + ", ".join(f"band {band} fine {fine} {period * 1e12:.1f} ps"
                                        for (band, fine), period in pilot_result.items()))
     segments = plan(pilot_result)
+    for segment in segments:
+        segment["settle"] = settle
     # the targets run side by side, RUNS at a time, each with its own settling run
     with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS) as pool:
         tables = list(pool.map(lambda segment: sweep(corner, folder, segment), segments))

@@ -15,7 +15,8 @@ from common import BenchError, figure, note
 ROOT = Path(__file__).resolve().parent.parent
 FASTEST = (0, 255)
 DCO_SETTLE = 50e-9
-DCO_WINDOW = 10e-9
+# 14 rises span about 10 ns in the fastest band at tt
+DCO_RISES = 14
 SLOWEST_GHZ = 0.7
 POWER_GHZ = 1.0
 REF_PERIOD = 10e-9
@@ -114,21 +115,12 @@ def missing_cells(corner, cells):
 
 
 def dco_clock(corner, includes):
-    """Frequency (Hz) and duty of the dco's fastest setting at this corner, loaded as in the loop."""
-    folder = corner.folder
-    data = Path(folder) / "vcount_dco.txt"
-    data.unlink(missing_ok=True)
-    stop = DCO_SETTLE + DCO_WINDOW
-    common.ngspice(folder, "vcount_dco", pd.pilot_deck(corner, [(0.0, *FASTEST)], stop, data.name, includes))
-    table = pd.read_table(data)
-    half = corner.vdd / 2
-    rises = [t for t in pd.crossings(table["time"], table["v(ckv)"], half) if t > DCO_SETTLE]
-    falls = [t for t in pd.crossings(table["time"], table["v(ckv)"], half, falling=True) if t > rises[0]]
-    if len(rises) < 4 or len(falls) < 3:
-        raise BenchError("the dco did not run at its fastest setting")
-    period = (rises[-1] - rises[0]) / (len(rises) - 1)
-    highs = [fall - rise for rise, fall in zip(rises, falls)]
-    return 1 / period, sum(highs) / len(highs) / period
+    """Frequency (Hz) and duty of the dco's fastest setting at this corner, loaded as in the loop, from the pilot
+    deck benches/pd_pilot.cir: DCO_RISES rises from DCO_SETTLE on."""
+    readings, _ = pd.run_pilot(corner, corner.folder / "vcount_dco", [FASTEST], settle_time=DCO_SETTLE,
+                               block=DCO_RISES, blocks=(1, 1), includes=includes)
+    period, high = readings[FASTEST]
+    return 1 / period, high / period
 
 
 def deck(corner, name, stim, data, includes):

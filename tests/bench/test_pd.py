@@ -335,7 +335,7 @@ class RunIncludes(unittest.TestCase):
         netlist = CASES / "dco_bypass.spice"
         vdd = 1.8
 
-    SEGMENT = {"target": 1.1e9, "fcw": 11, "band": 5, "fine": 130, "first_rate": 99.1728, "measure_from": 12e-9,
+    SEGMENT = {"target": 1.1e9, "fcw": 11, "settle": 350e-9, "band": 5, "fine": 130, "first_rate": 99.1728, "measure_from": 12e-9,
                "measure_to": 20.9e-9, "end": 207.8e-9, "correct_at": 114.35e-9, "long_periods": 93}
 
     def test_settings(self):
@@ -345,7 +345,7 @@ class RunIncludes(unittest.TestCase):
                       "code_low code_low code_high park code_high ibias ckv vdd 0 dco", text)
         for line in ("set fcw = 11", "set samples = 16", "set periods = 6", "set rises = 7", "set half = 0.9",
                      "set long_periods = 93", "set long_rises = 94", "set correct_at = 1.1435e-07",
-                     "set measure_from = 1.2e-08", "set measure_to = 2.09e-08", "set sweep_stop = 2.078e-07"):
+                     "set measure_from = 1.2e-08", "set settle_stop = 3.5e-07", "set measure_to = 2.09e-08", "set sweep_stop = 2.078e-07"):
             self.assertIn(line, text.splitlines())
 
     def test_state(self):
@@ -360,6 +360,121 @@ class RunIncludes(unittest.TestCase):
         for name in pd.PROBES:
             self.assertIn(f" {name}", written)
             self.assertIn(f" {name}", saved)
+
+
+class Pilot(unittest.TestCase):
+    SETTINGS = [(0, 255), (0, 128), (31, 0)]
+
+    class Corner:
+        netlist = CASES / "dco_bypass.spice"
+        vdd = 1.8
+        name = "tt"
+
+        @staticmethod
+        def includes(kit_cells=False):
+            return ".include header.spice"
+
+    def test_readings(self):
+        readings, blocks = pd.pilot_readings((CASES / "pilot.log").read_text(), self.SETTINGS)
+        self.assertEqual(readings[0, 255], (7.85e-10, 3.04e-10))
+        self.assertEqual(readings[31, 0], (2.58e-9, 1.0e-9))
+        self.assertEqual(blocks[1], (4.05e-08, 7.9e-10))
+        self.assertEqual(len(blocks), 3)
+
+    def test_missing_stray_or_garbled_readings_fail(self):
+        log = (CASES / "pilot.log").read_text()
+        broken = [log.replace("setting 1 band 0 fine 128 period 8.30000e-10 high 3.20000e-10\n", ""),
+                  log.replace("band 31 fine 0", "band 30 fine 0"),
+                  log.replace("period 2.58000e-09", "period $&period"),
+                  log.replace("high 1.00000e-09", "high 3.00000e-09"),
+                  "\n".join(line for line in log.splitlines() if not line.startswith("block")),
+                  log + "setting 2 band 31 fine 0 period 2.58000e-09 high 1.00000e-09\n", ""]
+        for text in broken:
+            with self.assertRaises(BenchError):
+                pd.pilot_readings(text, self.SETTINGS)
+
+    @staticmethod
+    def blocks(final, amplitude, tau, rises=48, count=8):
+        found, at = [], 2e-9
+        for _ in range(count):
+            middle = at + (rises - 1) / 2 * final
+            found.append((at, final + amplitude * math.exp(-middle / tau)))
+            at += (rises - 1) * found[-1][1] + 0.3e-9
+        return found
+
+    def test_fit_gives_the_time_constant_and_final_period(self):
+        for tau in (70e-9, 140e-9):
+            for amplitude in (60e-12, -30e-12):
+                final, fitted, fitted_tau = pd.settling_fit(self.blocks(800e-12, amplitude, tau), 48)
+                self.assertAlmostEqual(fitted_tau / tau, 1.0, delta=0.03)
+                self.assertAlmostEqual(final, 800e-12, delta=0.2e-12)
+                self.assertAlmostEqual(fitted / amplitude, 1.0, delta=0.05)
+
+    def test_fit_needs_blocks_and_a_drift(self):
+        with self.assertRaises(BenchError):
+            pd.settling_fit(self.blocks(800e-12, 60e-12, 70e-9, count=3), 48)
+        final, amplitude, _ = pd.settling_fit(self.blocks(800e-12, 0.0, 70e-9), 48)
+        self.assertEqual((final, amplitude), (800e-12, 0.0))
+
+    def test_settle_length(self):
+        self.assertAlmostEqual(pd.settle_length(800e-12, 64e-12, 70e-9, share=1e-4), 70e-9 * math.log(800),
+                               delta=1e-12)
+        self.assertAlmostEqual(pd.settle_length(800e-12, -64e-12, 70e-9, share=1e-4), 70e-9 * math.log(800),
+                               delta=1e-12)
+        self.assertEqual(pd.settle_length(800e-12, 0.0, 70e-9, least=140e-9), 140e-9)
+        self.assertEqual(pd.settle_length(800e-12, 1e-12, 10e-9, least=140e-9), 140e-9)
+
+    def test_include(self):
+        text = pd.pilot_include(self.Corner(), self.SETTINGS)
+        lines = text.splitlines()
+        self.assertIn("xdco band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 park "
+                      "code_high ibias ckv vdd 0 dco", lines)
+        for line in ("compose bands values 0 0 31 0", "compose fines values 255 128 0 0", "set settings = 3", "set half = 0.9",
+                     "set window_rises = 9", "set min_blocks = 5"):
+            self.assertIn(line, lines)
+        with self.assertRaises(BenchError):
+            pd.pilot_include(self.Corner(), [])
+
+    def test_deck_prints_what_the_bench_reads(self):
+        deck = (ROOT / "benches" / "pd_pilot.cir").read_text()
+        self.assertIn("echo block $&block time $&t0 period $&period high $&high", deck)
+        self.assertEqual(deck.count("echo setting "), 2)
+        for name in ("vdd", "half", "low", "settle_time", "pilot_limit", "max_step", "block_rises", "min_blocks",
+                     "max_blocks", "settled_share", "skip_rises", "window_rises", "settings"):
+            self.assertIn(f"${name}", deck)
+            self.assertIn(f"set {name} = ", pd.pilot_include(self.Corner(), self.SETTINGS))
+
+
+class Choice(unittest.TestCase):
+    PILOT = {(0, 255): 700e-12, (0, 128): 800e-12, (8, 128): 1200e-12, (31, 128): 2400e-12, (31, 0): 2640e-12}
+
+    def test_fine_share_applies_to_every_band(self):
+        found = {(band, fine): period for band, fine, period in pd.candidates(self.PILOT)}
+        self.assertAlmostEqual(found[4, 128], 1000e-12, delta=1e-15)
+        self.assertAlmostEqual(found[4, 255], 1000e-12 * 700 / 800, delta=1e-15)
+        self.assertAlmostEqual(found[4, 0], 1000e-12 * 1.1, delta=1e-15)
+        self.assertAlmostEqual(found[8, 64], 1200e-12 * 1.05, delta=1e-15)
+
+    def test_choice_near_mid_code(self):
+        band, fine, period = pd.choose(self.PILOT, 1e9)
+        self.assertEqual((band, fine), (4, 128))
+        band, fine, period = pd.choose(self.PILOT, 1 / 1050e-12)
+        self.assertLessEqual(abs(period / 1050e-12 - 1), pd.CLOSE)
+        self.assertLessEqual(abs(fine - 128), 40)
+        with self.assertRaises(BenchError):
+            pd.choose(self.PILOT, 3e9)
+
+
+class SolverCounts(unittest.TestCase):
+    def test_counts(self):
+        log = "Transient iterations = 1556\n\nTransient timepoints = 779\n\nTransient iterations for the last time point = 0\n"
+        self.assertEqual(pd.solver_counts(log), (779, 1556))
+
+    def test_missing_or_garbled_counts_fail(self):
+        for log in ("", "Transient iterations = 1556\n", "Transient iterations = x\nTransient timepoints = 779\n",
+                    "Transient iterations = 5\nTransient timepoints = 0\n"):
+            with self.assertRaises(BenchError, msg=log):
+                pd.solver_counts(log)
 
 
 class TdcCodeEdges(unittest.TestCase):
