@@ -443,7 +443,7 @@ def pilot(corner, folder):
     settle = settle_length(final, amplitude, tau, least=max(2 * tau, blocks[1][0]))
     note(f"pilot: band {PILOT_SETTINGS[0][0]} fine {PILOT_SETTINGS[0][1]} settled from "
          f"{blocks[0][1] * 1e12:.1f} to {blocks[-1][1] * 1e12:.1f} ps in {len(blocks)} blocks, fitted "
-         f"{final * 1e12:.1f} ps with a time constant of {tau * 1e9:.1f} ns, so each settling run takes "
+         f"{final * 1e12:.1f} ps with a time constant of {tau * 1e9:.1f} ns, so the settling run takes "
          f"{settle * 1e9:.0f} ns")
     return {setting: period for setting, (period, _) in readings.items()}, settle
 
@@ -505,28 +505,42 @@ def plan(pilot_result):
     return segments
 
 
-def sweep(corner, folder, segment):
-    """The settling run and the sweep of one target, each a deck of benches/ run in a folder of its own with the
-    includes written for it; the segment gains its reference period."""
-    work = Path(folder) / f"pd_{segment['target'] / 1e9:.1f}ghz"
+def prepare(corner, work, segment):
+    """A run folder with the includes of one segment."""
+    work = Path(work)
     work.mkdir(exist_ok=True)
     for name in ("pd_settled.raw", "pd_sweep.txt", "pd_state.inc"):
         (work / name).unlink(missing_ok=True)
     (work / "pd_front.inc").write_text((BENCHES / "pd_front.inc").read_text())
     (work / "pd_corner.inc").write_text(corner_include(corner))
     (work / "pd_run.inc").write_text(run_include(corner, segment))
+    return work
+
+
+def settling_run(corner, folder, segment):
+    """The settled state of the bias, dco and receiver at a segment's codes, as the text of pd_state.inc."""
+    work = prepare(corner, Path(folder) / "pd_settle", segment)
     start = common.thread_ngspice_seconds()
     common.ngspice(work, "pd_settle", (BENCHES / "pd_settle.cir").read_text())
-    settled = common.thread_ngspice_seconds()
-    (work / "pd_state.inc").write_text(state_include(read_raw_end(work / "pd_settled.raw"), corner.vdd))
+    note(f"settling run at band {segment['band']} fine {segment['fine']}: {segment['settle'] * 1e9:.0f} ns in "
+         f"{(common.thread_ngspice_seconds() - start) / 60:.2f} CPU minutes")
+    return state_include(read_raw_end(work / "pd_settled.raw"), corner.vdd)
+
+
+def sweep(corner, folder, segment, state):
+    """The sweep of one target from the settled state, a deck of benches/ run in a folder of its own with the
+    includes written for it; the segment gains its reference period."""
+    work = prepare(corner, Path(folder) / f"pd_{segment['target'] / 1e9:.1f}ghz", segment)
+    (work / "pd_state.inc").write_text(state)
+    start = common.thread_ngspice_seconds()
     log = common.ngspice(work, "pd", (BENCHES / "pd.cir").read_text())
     rate = segment_rates(log, [segment])[0]
     segment["ref_period"] = 1 / rate
     points, iterations = solver_counts(log)
     note(f"{segment['target'] / 1e9:.1f} GHz: reference at {rate / 1e6:.4f} and then "
-         f"{corrected_rate(log, segment, rate) / 1e6:.4f} MHz; settling run and sweep took "
-         f"{(settled - start) / 60:.2f} and {(common.thread_ngspice_seconds() - settled) / 60:.2f} CPU minutes, "
-         f"the sweep {points} timepoints at {iterations / points:.1f} Newton iterations each")
+         f"{corrected_rate(log, segment, rate) / 1e6:.4f} MHz; the sweep took "
+         f"{(common.thread_ngspice_seconds() - start) / 60:.2f} CPU minutes, {points} timepoints at "
+         f"{iterations / points:.1f} Newton iterations each")
     table = read_table(work / "pd_sweep.txt")
     missing = [name for name in PROBES if name not in table]
     if missing:
@@ -786,9 +800,12 @@ def body(corner):
     segments = plan(pilot_result)
     for segment in segments:
         segment["settle"] = settle
-    # the targets run side by side, RUNS at a time, each with its own settling run
+    # one settling run at the first target's codes starts every sweep. After a change of codes the settled
+    # ring is within 0.02% of its new period from 25 ns on (1.1 to 0.7 GHz at tt), which each sweep's rate
+    # correction covers. The targets then run side by side, RUNS at a time
+    state = settling_run(corner, folder, segments[0])
     with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS) as pool:
-        tables = list(pool.map(lambda segment: sweep(corner, folder, segment), segments))
+        tables = list(pool.map(lambda segment: sweep(corner, folder, segment, state), segments))
     have_replay = (ROOT / "benches" / "pd_replay.sv").exists()
 
     total_misreads, worst, duty, gaps, leads, decisions, margins, coverage = 0, 0.0, [], [], [], [], [], []
