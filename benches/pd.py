@@ -79,9 +79,10 @@ def dco_ports(corner, includes=()):
 
 
 def pilot_include(corner, settings, settle_time=PILOT_START, block=PILOT_BLOCK, blocks=(PILOT_MIN_BLOCKS,
-                  PILOT_MAX_BLOCKS), settled=PILOT_SETTLED, skip=PILOT_SKIP, window=PILOT_WINDOW, includes=()):
-    """Settings of benches/pd_pilot.cir: the corner, the dco's instance and the (band, fine) list with the
-    pilot's counts. settle_time is when the first setting's blocks start."""
+                  PILOT_MAX_BLOCKS), settled=PILOT_SETTLED, skip=PILOT_SKIP, window=PILOT_WINDOW,
+                  step=MAX_STEP / 2, includes=()):
+    """Settings of benches/pd_pilot.cir: the dco's instance and the (band, fine) list with the pilot's counts
+    and longest step. settle_time is when the first setting's blocks start."""
     if not settings or window < 3 or block < 3:
         raise BenchError("the pilot needs a setting and at least three rises a window")
     nets = {"vss": "0", "ckv": "ckv", "ibias": "ibias", "vdd": "vdd", "bypass": "code_high", "park": "park"}
@@ -91,7 +92,7 @@ def pilot_include(corner, settings, settle_time=PILOT_START, block=PILOT_BLOCK, 
         raise BenchError(f"the pilot has no driver for the dco's {', '.join(unknown)}")
     vdd = corner.vdd
     settings_text = {"vdd": vdd, "half": vdd / 2, "low": 0.3 * vdd, "settle_time": settle_time,
-                     "pilot_limit": PILOT_LIMIT, "max_step": MAX_STEP / 2, "block_rises": block,
+                     "pilot_limit": PILOT_LIMIT, "max_step": step, "block_rises": block,
                      "min_blocks": blocks[0], "max_blocks": blocks[1], "settled_share": settled,
                      "skip_rises": skip, "window_rises": window}
     lines = [f"* pilot settings (band/fine): {' '.join(f'{band}/{fine}' for band, fine in settings)}", *includes,
@@ -438,7 +439,9 @@ def run_pilot(corner, work, settings, **options):
 
 def pilot(corner, folder):
     """Period (s) at each pilot setting, and the settling run's length (s) from the first setting's blocks."""
-    readings, blocks = run_pilot(corner, Path(folder) / "pd_pilot", PILOT_SETTINGS)
+    # the settling run's 30 ps longest step, against 15 ps, halves the pilot's time and moves its periods by
+    # under 0.15% at tt
+    readings, blocks = run_pilot(corner, Path(folder) / "pd_pilot", PILOT_SETTINGS, step=MAX_STEP)
     final, amplitude, tau = settling_fit(blocks, PILOT_BLOCK)
     settle = settle_length(final, amplitude, tau, least=max(2 * tau, blocks[1][0]))
     note(f"pilot: band {PILOT_SETTINGS[0][0]} fine {PILOT_SETTINGS[0][1]} settled from "

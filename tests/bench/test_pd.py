@@ -432,6 +432,8 @@ class Pilot(unittest.TestCase):
         for line in ("compose bands values 0 0 31 0", "compose fines values 255 128 0 0", "set settings = 3", "set half = 0.9",
                      "set window_rises = 9", "set min_blocks = 5"):
             self.assertIn(line, lines)
+        self.assertIn("set max_step = 1.5e-11", lines)
+        self.assertIn("set max_step = 3e-11", pd.pilot_include(self.Corner(), self.SETTINGS, step=3e-11).splitlines())
         with self.assertRaises(BenchError):
             pd.pilot_include(self.Corner(), [])
 
