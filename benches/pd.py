@@ -443,6 +443,9 @@ def pilot(corner, folder):
     # under 0.15% at tt
     readings, blocks = run_pilot(corner, Path(folder) / "pd_pilot", PILOT_SETTINGS, step=MAX_STEP)
     final, amplitude, tau = settling_fit(blocks, PILOT_BLOCK)
+    if len(blocks) >= PILOT_MAX_BLOCKS:
+        note(f"pilot: band {PILOT_SETTINGS[0][0]} fine {PILOT_SETTINGS[0][1]} had not settled within "
+             f"{PILOT_SETTLED:.0e} after {len(blocks)} blocks, so its later periods are read on a moving ring")
     settle = settle_length(final, amplitude, tau, least=max(2 * tau, blocks[1][0]))
     note(f"pilot: band {PILOT_SETTINGS[0][0]} fine {PILOT_SETTINGS[0][1]} settled from "
          f"{blocks[0][1] * 1e12:.1f} to {blocks[-1][1] * 1e12:.1f} ps in {len(blocks)} blocks, fitted "
