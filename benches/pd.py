@@ -352,7 +352,9 @@ def edges_in_code(code):
 
 
 def half_periods(codes):
-    """High and low half periods in taps, medians over every code that shows both edges."""
+    """High and low half periods in taps, means over every code that shows both edges, as the logic's
+    calibration takes them. A code's half period is a whole number of taps, one more or less with the sample's
+    phase, so a median is out by up to a tap where the mean over a swept period is not."""
     high, low = [], []
     for code in codes:
         rises, falls = edges_in_code(code)
@@ -363,7 +365,7 @@ def half_periods(codes):
                 high.append(rises[0] - falls[0])
     if not high or not low:
         raise BenchError("the sweep never showed a whole high and a whole low half period")
-    return statistics.median(high), statistics.median(low)
+    return statistics.mean(high), statistics.mean(low)
 
 
 def rise_age(code, high_taps, low_taps):

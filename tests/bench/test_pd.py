@@ -88,6 +88,14 @@ class Code(unittest.TestCase):
         self.assertAlmostEqual(high, HIGH, delta=0.5)
         self.assertAlmostEqual(low, PERIOD - HIGH, delta=0.5)
 
+    def test_half_periods_are_means(self):
+        # whole runs of 7, 8 and 8 taps high and 6, 6 and 9 low: medians would read 8 and 6
+        codes = [[0] * 2 + [1] * high + [0] * (30 - high) for high in (7, 8, 8)]
+        codes += [[1] * 3 + [0] * low + [1] * (29 - low) for low in (6, 6, 9)]
+        high, low = pd.half_periods(codes)
+        self.assertAlmostEqual(high, 23 / 3)
+        self.assertAlmostEqual(low, 7.0)
+
     def test_half_periods_need_both(self):
         with self.assertRaises(BenchError):
             pd.half_periods([[1] * 5 + [0] * 27])
