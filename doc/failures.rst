@@ -60,6 +60,9 @@ Device bypass with the new bias
 Slowest band late to start at a crossing
    At ss, -40 C and 1.71 V with low resistors and capacitors, the dco bench found no edge in its first window, because the slowest band group started 57 ns after the supply and the bench waited 40 ns. It now waits 80 ns. The counter bench there stopped for the same kind of reason: its last ckr fell after the run's end, as the retimer took 473 ps against the planned 350, so the run goes on 2 ns past the planned last ckr.
 
+Bias operating point needs gmin stepping
+   Plain Newton iteration fails at 11 to 13 of the bias bench's 14 operating points at tt, ss_hot and ff_cold, and at every point with the DCO on ibias (the bench prints op_stepped). With the cascodes removed and their gates held by sources it converges at every point of a 27-point grid of corners, temperatures and supplies, so the cause is the cascode network with its self-derived gate biases, with no single bad device. Newton's convergence region around the working point is under 150 mV on most nodes, and a partial state above about 100 nS of shunt conductance stalls ngspice's dynamic gmin stepping. Not mended: without cascodes the supply term rises to about 19.5%/V. The closed-loop runs start from restored node voltages with uic and need no operating point.
+
 TDC and sense-amplifier flop
 ----------------------------
 
@@ -74,6 +77,9 @@ Flop offset with a slow clock
 
 TDC operating point
    Every chain node settled at mid-rail and gmin stepping pulled vdd to 1.56 V. The bench sets ``.nodeset`` on the chain and the clock tree.
+
+TDC dummy flops metastable at the operating point
+   The TDC's end dummies xfd0 and xfd1 have their clocks tied to vss, so their output latches hold with no input and settle at the metastable point (0.85 V on both outputs), and the front end's operating point needs true gmin stepping (a deck of each front-end block alone, outside CI). Clocking them from vdd lets the TDC alone converge at its first dynamic gmin attempt, and the whole front end still needs true gmin stepping. Not mended.
 
 Aperture bracketing
    At ss_hot and in one mismatch sample some flops did not flip inside their bisection bracket, because the aperture moves with the corner and the latch had not decided by the stop time. Each parity is centred from a staggered run, the bracket is 16 ps each side, and the decision is read from the latch's own outputs.
@@ -108,7 +114,7 @@ Shared park switch
    The DAC switches drew their charge through the header's park switch and kicked the phase by 26 ps. The DAC has its own park switch.
 
 Carry split across two retiming edges
-   A code arriving at the local retiming edge split the 127 to 128 carry across two edges and gave one period at code 255. In the bench the fine bits come through kit flops on ckv, as the logic drives them, and the logic must keep its code changes clear of that edge.
+   A code arriving at the local retiming edge split the 127 to 128 carry across two edges and gave one period at code 255. The logic must keep its code changes clear of that edge (see "Codes from ckr inside the next pulse").
 
 Operating point with the flops mid-rail
    The ring's balance point left the retiming flops' outputs mid-rail, the DAC drivers drew about 0.3 A and gmin stepping ended with vdd at 1.47 V. The bench sets .ic on the ring and the flop outputs.
@@ -126,7 +132,7 @@ Late turn-on of a source-switched unit
    A source-switched unit conducts only with its source within about 0.15 V of the top, so it turns on late and off early. With an extra inverter stage the gaps were 60 to 180 ps and the kicks about +20 ps. The inverted bit is retimed, so the fast NMOS pass carries the turn-on, and the arm inverters are skewed (0.6 um PMOS against 0.05 um NMOS a unit). The worst carry kick is now 3.4 ps at tt, 3.5 ps at ss_hot and 3.0 ps at ff_cold (dco bench).
 
 Code change inside the pulse
-   With free-running code sources one 128 to 127 step split across two pulses and kicked -49 ps. The bench takes its codes through flops on the ckv fall, as the logic drives them.
+   With free-running code sources one 128 to 127 step split across two pulses and kicked -49 ps. The bench took its codes through flops on the ckv fall from then on, and now launches them as the loop does (see "Codes from ckr inside the next pulse").
 
 Filter capacitor short of 14 pF
    m=10 of 20 by 10 um gave 11.4 pF, not 16. It is m=15: 15.1 to 18.6 pF over the corners (.ac), with the resistor's 125 to 169 kOhm a corner of 51 to 84 kHz.
@@ -171,7 +177,28 @@ Fault caught only by a stop
    With the DAC's bit weights taken from the measured bit currents, the planted MSB fault made the model's cold start fail, and the loop bench stopped. The sign-off counts a fault as caught only when a row goes from pass to fail, and a row left with no value does not count, so CI's run of the branch failed its fault check. Not mended: the loop bench must print a figure that fails, such as the cold start, when the model does not lock.
 
 Reworked DCO through the loop's benches
-   A trial of the rebuilt DCO on main (commit aae93ff, taken back in a5d30aa) ran the lock, loop, pd and vcount benches at tt, ss_hot and ff_cold outside CI. The vcount bench passed, and the loop bench gave 7.03 ps of jitter at tt and 6.18 ps at ff_cold (model). Three benches stopped or failed. The pd bench's pilot holds a setting 14 ns and measures over 8 ns, which fits two rises of band 31 at ss_hot, and its 100 ns settling run leaves the filtered gate off by several millivolts (the closed-bypass time constant is 50 to 102 ns), so the ring moved from 892 to 839 ps during the tt sweep. The noise part starts its kicks 150 ns in, 1.5 time constants at ss_hot, and its doubled kicks failed there. The lock bench's settling run at ff_cold ended with five samples at -0.067 UI against a 0.0668 UI window, and its model comparison read 460% there, with the model's DCO moved by 20.8 MHz. None of these is mended yet.
+   A trial of the rebuilt DCO on main (commit aae93ff, taken back in a5d30aa) ran the lock, loop, pd and vcount benches at tt, ss_hot and ff_cold outside CI. The vcount bench passed, and the loop bench gave 7.03 ps of jitter at tt and 6.18 ps at ff_cold (model). Three benches stopped or failed. The pd bench's pilot holds a setting 14 ns and measures over 8 ns, which fits two rises of band 31 at ss_hot, and its 100 ns settling run leaves the filtered gate off by several millivolts (the closed-bypass time constant is 50 to 102 ns), so the ring moved from 892 to 839 ps during the tt sweep. The noise part starts its kicks 150 ns in, 1.5 time constants at ss_hot, and its doubled kicks failed there. The lock bench's settling run at ff_cold ended with five samples at -0.067 UI against a 0.0668 UI window, and its model comparison read 460% there, with the model's DCO moved by 20.8 MHz. Each is mended in the entries below and in "Settling run's tail at ff_cold" and "Model's slaved start undone by a crossed edge".
+
+Pass gates opened by half a pulse
+   The PMOS of each retiming pass gate took its gate straight from the pulse NAND, whose low lasts about three inverter delays and dips fully only briefly (back above 0.4 V 170 ps in at ss_hot). A rising bit then passed through the NMOS alone, stopped at about 1 V and needed two or three more pulses, so at ss_hot the 63 to 64 carry kicked 5.35 ps. Two full-swing inverters now drive the two pass-gate lines, and the worst kicks are 1.86, 1.77 and 2.24 ps at tt, ss_hot and ff_cold (dco bench).
+
+Bypass switch in the closed time constant
+   The 2 um bypass switch made about 40% of the closed-bypass time constant (67, 102 and 50 ns at tt, ss_hot and ff_cold). It is 8 um with 4 um half-size dummies, so the bias diode's own 1/gm sets most of it: 49, 64 and 40 ns.
+
+Ring floating while parked
+   With park high, two ring nodes, ckvb and the pulse generator were held by leakage alone, and the operating point converged at few settings. Two minimum NMOS hold them low while parked.
+
+Codes from ckr inside the next pulse
+   With the codes launched as the loop launches them (ckr from the retimer netlist on a ckv fall, a kit flop on ckr's rise and a kit buffer for each bit), they reached the pass gates 0.93 to 1.10 ns after the fall at ss_hot, inside the next fall's pulse at 1.12 GHz (margin -352 ps, the DAC run alone). The pulse is held back by three minimum inverters and a driver, so that its delay follows the same gate delays as the retimer and the flop over the corners, and bit 7's input is tapered. The dco bench launches every code step this way and reads margins of 186, 148 and 130 ps at tt, ss_hot and ff_cold at 0.7 and 1.1 GHz.
+
+Late ckr near a ckv fall
+   At ss_hot a fref rise up to about 75 ps after a ckv fall is still taken by that fall, and ckr's delay grows from 500 to 655 ps over the last 15 ps of that range (805 ps seen once, retimer sweep outside CI). At 1.1 GHz a code launched from such a ckr can reach the next pulse. Not mended. In lock fref sits far from the fall, and the flow must keep the code register's clock insertion under about 100 ps.
+
+Noise part on a settling gate
+   The noise part started its kicks 150 ns in with the bypass closed, on a gate still settling (time constant 106 ns at ss_hot with the DCO of that trial), and the kicks pulled the gate. The DCO now settles for three measured time constants with the bypass closed, the bypass opens as in lock, and both kicked copies start from that state (worst residual 11.3 fs of 5136 fs).
+
+Repeated kick run at ff_cold
+   At ff_cold one doubled kick reads 2.255 times its single against 2.2, on a steep flank of the sensitivity, so the noise part repeats its kick run every time and the loop bench took 15.0 CPU minutes against 10 (noise part 8.79 against 6). Not mended.
 
 Counter
 -------

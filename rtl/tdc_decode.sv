@@ -91,17 +91,17 @@ module tdc_decode (
     // Parity takes the new count only for fref some 110 to 190 ps after a
     // rise, so it still holds the count before the latest rise in the early
     // high half, and is right from the fall on. The retimer takes the
-    // fall that tap 0 has just seen as late as a few steps after it, so tap 0
-    // misjudges the count just after a fall. Tap 0 decides through the whole
-    // high half and the later half of the low half, parity in the earlier
-    // half of the low half.
+    // fall that tap 0 has just seen as late as a few steps after it (3.5
+    // steps of code at ss_hot and 1.1 GHz), so tap 0 misjudges the count
+    // just after a fall. Tap 0 decides through the whole high half and the
+    // last quarter of the low half, parity in the first three quarters.
     always_comb begin
         if (!first_found)
             near_rise = 1'b0;
         else if (level)
             near_rise = 1'b1;
         else if (halves_valid)
-            near_rise = {first_age, 1'b0} > {2'b00, low_half_period};
+            near_rise = {first_age, 2'b00} > 13'(low_half_period) * 13'd3;
         else
             near_rise = edge_tap >= 5'd6;
     end

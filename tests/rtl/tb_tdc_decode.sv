@@ -92,9 +92,9 @@ module tb_tdc_decode;
 
         // Tap 0 decides through the high half, where parity still holds the
         // count before the latest rise (the lsb reaches the parity flop 210 to
-        // 360 ps after a rise), and in the later half of the low half; parity
-        // decides in the earlier half of the low half, where the retimer may
-        // still take the fall that tap 0 has seen.
+        // 360 ps after a rise), and in the last quarter of the low half; parity
+        // decides in the first three quarters of the low half, where the
+        // retimer may still take the fall that tap 0 has seen.
         decode(rise_at(3));
         check(near_rise, "rise 3.5 steps old: tap 0 should decide");
         decode(rise_at(5));
@@ -106,7 +106,11 @@ module tb_tdc_decode;
         decode(~rise_at(6));
         check(!near_rise, "fall 6.5 steps old, before half the low half: parity should decide");
         decode(~rise_at(8));
-        check(near_rise, "fall 8.5 steps old: tap 0 should decide");
+        check(!near_rise, "fall 8.5 steps old, past half the low half: parity should decide");
+        decode(~rise_at(11));
+        check(near_rise, "fall 11.5 steps old, in the last quarter of the 14.5-step low half: tap 0 should decide");
+        decode(~rise_at(10));
+        check(!near_rise, "fall 10.5 steps old, just inside three quarters of the low half: parity should decide");
         halves_valid = 1'b0;
         decode(~rise_at(8));
         check(near_rise, "fall 8.5 steps old before calibration: tap 0 should decide");

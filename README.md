@@ -77,7 +77,7 @@ This round's `.ci/run` on a clean clone (commit f3e273f, with an empty HOME) too
 | retimer | `ip/retimer.spice` | samples fref on the ckv falling edge to make ckr; while parked, ckr follows fref and the changeover happens only while both inputs are low |
 | TDC | `ip/tdc.spice` | 32-stage pseudo-differential inverter chain, opened by `tdc_open`, sampled by 32 sense-amplifier flops on fref; a 33rd flop, clocked through four inverters behind a leaf timed like tap 0's, samples the counter's running LSB, brought as a pair that crosses at mid-rail, and gives `parity` |
 | variable-phase counter | `ip/vcount.spice` | 4-bit synchronous TSPC counter on ckv, count register on ckr, `tdc_open` window from `open_at` or `wide`, running LSB `lsb` |
-| DCO | `ip/dco.spice` | three-stage inverter ring with a PMOS header mirroring ibias, 8-bit binary PMOS current DAC, 5-bit binary MIM bank on each node, `park` (the first loop's netlist, see Open items) |
+| DCO | `ip/dco.spice` | three-stage minimum-length inverter ring with a PMOS header mirroring ibias through an RC low-pass on its gate (15.7 pF of PMOS to vdd) with a bypass switch and half-size dummies, 8-bit binary source-switched PMOS current DAC whose bits pass on a pulse held back from each ckv fall, 5-bit binary MIM bank on each node, `park` |
 | bias | `ip/bias.spice` | beta multiplier with a poly resistor, a triode element on its own gate node for temperature compensation, cascoded mirror, wide-swing output sink, start-up branch and a switched low-current state |
 | output buffer | `ip/outbuf.spice` | tapered inverter chain into 0.5 pF |
 | logic | `rtl/*.sv` | TDC decoding, parity phase detector, PI loop filter, sequencer, band search, calibration, lock detection, register block; `rtl/cosim_top.sv` wraps it for d_cosim |
@@ -124,14 +124,14 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 
 | bench | runs | figures |
 |---|---|---|
-| dco | band table, fine-code gain and temperature coefficient | fmin_ghz, fmax_ghz, overlap_pct, kdco_mhz, tc_ppm_per_c, power_mw |
+| dco | band table, fine-code gain, temperature coefficient, supply pushing, carry kicks and the header gate's settling, with codes launched as the loop launches them (ckr from the retimer, a kit flop and buffer for each bit) | fmin_ghz, fmax_ghz, overlap_pct, kdco_mhz, tc_ppm_per_c, power_mw, carry_kick_ps, pushing_pct_per_v, pushing_open_pct_per_v, retime_margin_ps, code_arrival_ps, wake_settle_us, gate_tau_closed_ns |
 | tdc | tap crossing times of one ckv edge shifted by each flop's aperture offset, 16 mismatch samples | dnl_lsb, step_ps |
-| bias | operating points over temperature and supply, a 1 us supply ramp, `.noise` of ibias | bias_ua, bias_pct_per_v, bias_ppm_per_c, headroom_mv, startup_us, wake_us, standby_ua, ibias_noise_pa_1mhz |
+| bias | operating points over temperature and supply, a 1 us supply ramp, `.noise` of ibias | bias_ua, bias_pct_per_v, bias_ppm_per_c, headroom_mv, startup_us, wake_us, standby_ua, ibias_noise_pa_1mhz, op_stepped |
 | vcount, retimer, refrx, outbuf | each block with its real neighbours | count_errors, setup_margin_ps, hold_margin_ps, retime_errors, runt_pulses, duty_error_pct, edge_ps |
-| pd | `benches/pd.cir`: receiver, retimer, TDC and counter on transistors, started from a settled bias, DCO and receiver, with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, one run each, codes decoded by the logic (`benches/pd_replay.sv`), parity judged at the ckr fall that reads it | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps, parity_settle_margin_ps |
+| pd | `benches/pd.cir` with its pilot `benches/pd_pilot.cir`: receiver, retimer, TDC and counter on transistors, started from a bias, DCO and receiver settled until the fitted period is within 1e-4 of its final value, with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, one run each, codes decoded by the logic (`benches/pd_replay.sv`), parity judged at the ckr fall that reads it | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps, parity_settle_margin_ps |
 | noise | ring impulse sensitivity from small charge kicks, device noise from `.noise` at frozen bias points, header current noise, receiver edge jitter | ring_pn_dbc_1mhz, mirror_pn_dbc_1mhz, refrx_jitter_fs and their corners |
 | loop | the dco, tdc, retimer and noise measurements at the corner, then the model | bw_fcw7_mhz, bw_fcw11_mhz, peaking_fcw7_db, peaking_fcw11_db, coldstart_us, jitter_ps and jitter by source |
-| lock | a start from node voltages of the DCO side and the front end settled apart, a rehearsal and a 1.6-cycle reading run that place the reference, then a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 26 cycles from 0.3 UI) beside 16 samples with every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start, compared on ckv's excess phase | locked, ref_spur_dbc, power_mw, model_error_pct, transistor_cycles |
+| lock | a start from node voltages of the DCO side and the front end settled apart, a rehearsal and a 1.6-cycle reading run that place the reference, then a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 36 cycles from 0.3 UI) beside 10 samples with every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start, compared on ckv's excess phase | locked, ref_spur_dbc, power_mw, model_error_pct, transistor_cycles |
 | logic | the model's self-checking bench of the logic and the Icarus reset test | failures, unknown_outputs |
 
 Block benches that no specification row names are judged by rows of the project's own configuration (`signoff/amphora_tick.toml`), because a `[[goal]]` in the installed sign-off sees only row figures and does not make a bench run.
