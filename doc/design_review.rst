@@ -340,8 +340,8 @@ Findings made while building the repairs
      - Codes from the logic can reach the DCO's local retiming edge.
      - With the fine bits retimed on a ckv rise inside the reworked DCO, codes arrive about 750 ps after a ckv fall at tt, which at 0.7 GHz is within about 40 ps of the retiming edge, and a carry split across two edges gave one period at code 255.
      - serious
-     - The bits pass through flops on ckv ahead of the DCO in its bench. The logic or the integration must keep code changes clear of the retiming edge before the reworked DCO lands.
-     - Listed with the DCO rework in ``signoff/pending``.
+     - The fine bits are retimed on a pulse held back from each ckv fall by three minimum inverters and a driver, so its delay follows the same gate delays as the retimer and the logic's flop over the corners. The dco bench launches its codes as the loop does: ckr from the retimer netlist on the ring's own ckv, a kit flop on ckr's rise and a kit buffer for each bit. A fref rise in the last few ps of the retimer's aperture at ss_hot can still make ckr late enough to reach the next pulse at 1.1 GHz.
+     - retime_margin row on the dco bench at every corner, at 0.7 and 1.1 GHz with fref stepped over four phases of ckv. The late-ckr tail is listed as late_ckr_near_fall in ``signoff/pending``.
    * - B5
      - The reworked DCO's fine steps settle slowly through the header gate.
      - vr couples into the filtered gate through the header's gate-drain capacitance, leaving about 5% of each fine step as a tail of 50 ns with the bypass closed and 2.4 us with it open, so K_DCO read soon after a step is low.
@@ -428,20 +428,20 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - The model has no header-gate state, so the relock row cannot fail.
      - A wake that leaves 5.6 mV on the filtered gate when the bypass opens gives a 3% frequency error that relaxes with a time constant of 2.4 us, longer than the 2 us window, and PHE is still -0.096 UI 1.5 us after the opening. The model's DCO restarts at the right frequency whatever the gate does.
      - serious
-     - A first-order gate state in the model, driven by park and bypass and fitted from the dco bench at each corner. Not built yet.
+     - A first-order gate state in the model, driven by park and bypass and fitted from the dco bench at each corner. The dco bench prints the closed-bypass time constant and wake settling; the model's state is not built yet.
      - Listed as header_gate_model in ``signoff/pending``, with the relock row.
    * - D2
      - Wake settling is measured into the wrong load.
      - The bias bench's wake_us (0.08 to 0.13 us) is taken into a small diode, while the reworked DCO hangs 15.7 pF on its gate, so the gate needs about 0.25 to 0.3 us after a long standby.
      - serious
-     - The dco bench must measure the time from park's release until the gate is within 0.5 mV of its settled value, with the filter in place, and the sequencer must keep the bypass closed for it. Not built yet.
+     - The dco bench measures the time from park's release until the gate is within 0.5 mV of its settled value, with the filter in place (wake_settle_us). The sequencer must keep the bypass closed for it; not built yet.
      - Listed as wake_settling in ``signoff/pending``.
    * - D3
      - CI does not fit its budget.
      - CI took 82.6 minutes and 461.6 CPU minutes on 8 cores, and its lock bench ran an 18-cycle loop prefix, pilots and a rerun, about 48 whole-transistor cycles and 55 to 76 CPU minutes a corner.
      - serious
-     - The transistor cycles start in lock from node voltages restored with uic: the DCO and bias settle alone with the filter bypassed, the front end takes its own operating point with ckv held low, a rehearsal of the DCO side and a 1.6-cycle reading run of the whole loop place the reference, and 19.2 cycles in lock follow, 20.8 in all, against the plan's 15, because the spur must be read after the step's correction (``benches/lock_start.py``). No pilot, no loop prefix and no operating point of the whole loop is run.
-     - Every bench prints its CPU minutes, and the lock bench also prints transistor_cycles. CI took 17.9 minutes of wall time and about 115 CPU minutes on 8 cores in this round, recorded in the README; the misses are listed as lock_cycles and pd_bench_cpu in ``signoff/pending``.
+     - The transistor cycles start in lock from node voltages restored with uic: the DCO and bias settle alone for 600 ns with the filter bypassed, the front end takes its own operating point with ckv held low, a rehearsal of the DCO side and a 1.6-cycle reading run of the whole loop place the reference, and the ten judged samples follow, about 14.8 reference cycles in all (``benches/lock_start.py``). With the reworked DCO the spur read inside the step's correction meets its row, so it is read over the last six of the ten. No pilot, no loop prefix and no operating point of the whole loop is run.
+     - Every bench prints its CPU minutes, and the lock bench also prints transistor_cycles. CI's wall time and CPU minutes by bench are recorded in the README; the benches over their budgets are listed as pd_bench_cpu and loop_bench_cpu in ``signoff/pending``.
    * - D4
      - The band step in lock is measured too coarsely.
      - Two 16-cycle counts leave the step to the neighbouring band off by up to 12.5 MHz, so a band change in lock throws PHE to about 0.5 UI for 65 cycles.
@@ -452,8 +452,8 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - The reworked DCO is not in the project.
      - The DCO that met the carry-kick, pushing and jitter budgets existed only on a branch, which did not survive, so its figures cannot be rerun from the repository.
      - serious
-     - The rework is rebuilt from its recorded design, and every attempt is recorded by a commit on main.
-     - CI on main with the reworked DCO; until it passes, dco_rework in ``signoff/pending``.
+     - The rework was rebuilt from its recorded design, every attempt recorded by a commit on main, and it is ip/dco.spice on main, with its pass gates driven at full swing, a wider bypass switch and the pulse held back for the loop's launch.
+     - CI on main with the reworked DCO; carry_kick, supply_pushing and retime_margin rows on the dco bench at every corner.
    * - D6
      - Calibration reads the slow part of K_DCO.
      - The header's gate-drain coupling relaxes each fine step with the filter's time constant, so the landed calibration timing reads K_DCO at about 0.95 of its static value, and the 10% budget of R8 is assumed, not shown.
@@ -470,11 +470,11 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - The lock and pd benches cannot be opened as decks.
      - The benches write every deck as Python strings, with an import circle between pd, tdc and vcount.
      - minor
-     - The pd bench is a plain ngspice deck (``benches/pd.cir`` with its includes) and a thin driver, and it no longer imports the tdc bench. The lock bench's decks are still written by its script, and shared deck pieces are in ``benches/loop_deck.py`` and ``benches/lock_start.py``.
+     - The pd bench and its pilot are plain ngspice decks (``benches/pd.cir``, ``benches/pd_pilot.cir`` with their includes) with a thin driver, and the vcount bench takes its ckv from the same pilot deck. The lock bench's decks are still written by its script, and shared deck pieces are in ``benches/loop_deck.py`` and ``benches/lock_start.py``.
      - ``ngspice benches/pd.cir`` runs after ``make`` with its committed tt include. The rest is listed as bench_decks in ``signoff/pending``.
    * - D9
      - The model takes the DAC's delay in whole ckv periods.
      - The lock bench reads the DAC's settling as the first ckv period that moved half way, 226 ps at tt and 1302 ps at ff_cold, and the loop sits at fine codes away from where K_DCO was measured, so the model overshoots the step at ff_cold (23.2% against 20).
      - serious
-     - Read the delay below a period and give the model K_DCO at the code the loop sits at. Not built yet.
-     - model_agreement at every corner, pending.
+     - The DAC's delay is where straight lines through ckv's rises before the code change and after the ring has settled meet, read at the sample whose code the step moved most, and the model's band in use carries every fine code the bench measured, so its gain is the one at the loop's code. The model's slaved start now holds the start phase where the pin crosses a ckv edge, which had undone it (460% at ff_cold).
+     - model_agreement at every corner, still pending with its attempts (test_lock, SlavedStart; test_loop for the phase-line delay).
