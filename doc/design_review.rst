@@ -358,14 +358,14 @@ Findings made while building the repairs
      - The parity rule took parity in the later high half, where the lsb has not yet reached the parity flop.
      - The lock point is 0.25 of a ckv period after a rise, and the lsb reaches the parity flop 210 to 360 ps after it (pd bench), so every settling run misread by +1 UI as it reached lock.
      - serious
-     - Tap 0 decides through the high half and the later half of the low half, parity only in the earlier half of the low half.
+     - Tap 0 decides through the high half and the last quarter of the low half, parity in the first three quarters of the low half (the boundary was half the low half until the pd bench misread at ss_hot and 1.1 GHz, see B8).
      - RTL benches with the measured parity and retimer timing (tb_override, tb_cold_start, tb_phase_detector, tb_tdc_decode; the previous rule fails 89 checks), the pd bench's replay of its sweeps through the logic, and the lock bench's settling runs at every corner.
    * - B8
      - The retimer takes a ckv fall later than tap 0 sees it, by 30 to 35 ps in the pd bench but by up to three TDC steps in the transistor loop at tt.
      - Replaying the transistor cycles against the waveforms, tap 0 low with the fall 1.5 to 3.5 steps old still went with a count register that held the fall's own cycle.
      - minor
-     - None in the circuit. The logic takes parity for the earlier half of the low half, which covers either figure. The difference between the two benches is not explained yet.
-     - RTL benches (retimer window centred 130 ps after tap 0's fall, 150 and 250 ps wide).
+     - None in the circuit. The logic takes parity for the first three quarters of the low half. With half, the pd bench at ss_hot and 1.1 GHz misread once with the reworked DCO, where the retimer took a fall that tap 0 had seen 3.5 steps of code earlier.
+     - RTL benches (retimer window centred 130 ps after tap 0's fall, 150 and 250 ps wide), tb_tdc_decode at the new boundary, and the pd bench at every corner.
    * - B9
      - The parity rule needs the lsb at the parity flop before the ckv fall.
      - At ss_hot and 1.1 GHz the lsb arrives 359 ps after a rise and the fall 322 ps after it (pd bench), so parity is stale just after the fall and one sample of the pd sweep misreads.

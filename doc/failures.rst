@@ -197,6 +197,9 @@ Late ckr near a ckv fall
 Noise part on a settling gate
    The noise part started its kicks 150 ns in with the bypass closed, on a gate still settling (time constant 106 ns at ss_hot with the DCO of that trial), and the kicks pulled the gate. The DCO now settles for three measured time constants with the bypass closed, the bypass opens as in lock, and both kicked copies start from that state (worst residual 11.3 fs of 5136 fs).
 
+MSB fault missed by the jitter row
+   In this round's first clean-clone CI run the MSB fault was planted against the jitter row, which it had failed at 14.51 ps with the DCO before its pulse was held back. With the final DCO the patched loop read 9.49 ps at tt, under the 12 ps limit, although the model locked at none of its 32 operating points at FCW 7 and the loop bench printed a bandwidth of 0 MHz at FCW 7 and 11. The fault is now planted against bandwidth_fcw7. Its check reruns the loop bench at three corners instead of one.
+
 Repeated kick run at ff_cold
    At ff_cold one doubled kick reads 2.255 times its single against 2.2, on a steep flank of the sensitivity, so the noise part repeats its kick run every time and the loop bench took 15.0 CPU minutes against 10 (noise part 8.79 against 6). Not mended.
 

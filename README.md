@@ -17,56 +17,59 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The block figures come from `signoff sim` runs of each bench on the committed netlists, the same decks that CI runs. The loop, pd and lock rows are from this round's CI run, which printed the same figures as the runs of the same code outside it. The lock figures and CI's time are recorded in the sections below.
+Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. All of them are from this round's first clean-clone CI run (commit 1f23299), whose benches run the same decks as `signoff sim` of each bench. The DCO is the reworked one: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring.
 
 | figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
-| DCO lowest frequency (slowest band, fine 0) | 0.445 GHz | 0.375 GHz | 0.538 GHz | dco, schematic |
-| DCO highest frequency (fastest band, fine 255) | 1.533 GHz | 1.380 GHz | 1.681 GHz | dco, schematic |
-| worst band overlap, share of the fine range | 70.2% | 51.8% | 77.7% | dco, schematic |
-| K_DCO near 1.0 GHz | 0.641 MHz/LSB | 0.524 MHz/LSB | 0.679 MHz/LSB | dco, schematic |
-| DCO temperature coefficient near 1.0 GHz | 279 ppm/C | 112 ppm/C | 626 ppm/C | dco, schematic |
-| DCO and bias power at 1.0 GHz | 2.09 mW | 1.89 mW | 2.31 mW | dco, schematic |
-| DCO pushing at mid code, supply +-5% | 18.4%/V | 39.1%/V | 13.0%/V | loop, schematic |
-| DAC carry kick, 128 to 127 | -76.3 ps | -78.3 ps | -64.4 ps | loop, schematic |
-| TDC step | 42.5 to 42.8 ps | | | tdc, schematic, 16 mismatch samples |
-| TDC DNL, untrimmed | 0.158 LSB worst of 16 samples | | | tdc, schematic |
+| DCO lowest frequency (slowest band, fine 0) | 0.409 GHz | 0.332 GHz | 0.519 GHz | dco, schematic |
+| DCO highest frequency (fastest band, fine 255) | 1.492 GHz | 1.277 GHz | 1.761 GHz | dco, schematic |
+| worst band overlap, share of the fine range | 68.4% | 62.0% | 76.1% | dco, schematic |
+| fine range, share of the band's frequency | 18.4% | 16.9% | 19.5% | dco, schematic |
+| K_DCO near 1.0 GHz | 0.690 MHz/LSB | 0.618 MHz/LSB | 0.750 MHz/LSB | dco, schematic |
+| DCO temperature coefficient near 1.0 GHz | 390 ppm/C | 172 ppm/C | 722 ppm/C | dco, schematic |
+| DCO and bias power at 1.0 GHz | 2.44 mW | 2.21 mW | 2.72 mW | dco, schematic |
+| DCO pushing at mid code, supply +-5%, gate settled | 1.97%/V | 7.03%/V | 0.56%/V | dco, schematic |
+| the same with the bypass open and the supply stepped | 10.97%/V | 16.48%/V | 9.22%/V | dco, schematic |
+| worst DAC carry kick, 31/32 to 223/224 both ways | 1.86 ps | 1.77 ps | 2.24 ps | dco, schematic |
+| code arrival after the ckv fall that made ckr, and its margin to the retiming pulses at 0.7 and 1.1 GHz | 794 and 186 ps | 1070 and 148 ps | 611 and 130 ps | dco, schematic |
+| header gate's closed-bypass time constant, and settling within 0.5 mV after park's release | 49.4 ns, 0.226 us | 63.8 ns, 0.299 us | 40.2 ns, 0.180 us | dco, schematic |
+| TDC step | 42.48 to 42.87 ps | | | tdc, schematic, 16 mismatch samples |
+| TDC DNL, untrimmed | 0.183 LSB worst of 16 samples | | | tdc, schematic |
 | bias current | 50.5 uA | 48.7 uA | 53.3 uA | bias, schematic |
 | bias supply sensitivity | 0.48%/V | 0.49%/V | 0.54%/V | bias, schematic |
 | bias temperature spread, -40 to 125 C | 234 ppm/C | 448 ppm/C | 375 ppm/C | bias, schematic |
 | smallest Vds - Vdsat of the bias, -40 to 125 C | 93.8 mV | 50.5 mV | 63.8 mV | bias, schematic |
-| count register setup and hold, fastest band | 412 and 155 ps | 512 and 13 ps | 324 and 213 ps | vcount, schematic |
+| count register setup and hold, fastest band | 489 and 153 ps | 639 and 102 ps | 382 and 181 ps | vcount, schematic |
 | retimer delay, ckv fall to ckr | 368 ps | 486 ps | 283 ps | retimer, schematic |
 | fref duty error | 1.1% | 0.7% | 2.3% | refrx, schematic |
 | clk_out slower edge into 0.5 pF | 70.5 ps | 85.9 ps | 57.7 ps | outbuf, schematic |
-| closed-loop bandwidth, FCW 7 and 11 | 8.15 and 8.54 MHz | 7.62 and 6.72 MHz | 7.60 and 7.75 MHz | loop, model |
-| jitter peaking, FCW 7 and 11 | 0.91 and 0.81 dB | 1.13 and 0.70 dB | 0.95 and 0.93 dB | loop, model |
-| cold start, reset to lock | 6.40 us | 5.81 us | 5.96 us | loop, model |
-| integrated jitter, 10 kHz to 50 MHz, estimate | 14.76 ps | 14.97 ps | 15.29 ps | loop, model |
+| closed-loop bandwidth, FCW 7 and 11 | 7.77 and 7.58 MHz | 7.48 and 8.06 MHz | 7.36 and 7.77 MHz | loop, model |
+| jitter peaking, FCW 7 and 11 | 1.16 and 1.16 dB | 1.35 and 0.53 dB | 0.99 and 1.32 dB | loop, model |
+| cold start, reset to lock | 5.87 us | 6.42 us | 6.40 us | loop, model |
+| integrated jitter, 10 kHz to 50 MHz, estimate | 6.87 ps | 8.21 ps | 6.12 ps | loop, model |
 | phase detector misreads over a swept ckv period, 0.7 to 1.1 GHz | 0 | 0 | 0 | pd, schematic |
-| fref phase after a ckv rise from which parity holds the new count, at 1.1 GHz, and the fall | 95 and 354 ps | 139 and 369 ps | 75 and 347 ps | pd, schematic |
+| lock, reference spur, power | locked, -39.89 dBc, 8.62 mW | locked, -42.93 dBc, 8.06 mW | locked, -42.42 dBc, 9.51 mW | lock, schematic |
+| model against the transistors on a 0.2 UI step | 21.5% | 99.4% | 8.4% | lock, model and schematic |
 
-The jitter estimate at tt splits into 13.27 ps from the header and bias mirror, 5.57 ps from the TDC floor, 3.25 ps from the fine-code quantization, 0.59 ps from the ring's own devices and 0.28 ps from the receiver (loop bench at tt in this round's CI run). The loop bench now weighs the DAC's bits (the MSB reads 1.0069, 1.0098 and 1.0088 times the rest at tt, ss_hot and ff_cold, against 1.0079 for an exact binary DAC) and gives them to the model. With binary weights the same parameters gave 8.55 MHz at FCW 11 and tt, and a 0.1% change of one weight moves the model's bandwidth at FCW 7 by about 2%, so bandwidth_fcw11 at tt (8.54 MHz against 8.75) has little margin. The landed DCO is the first loop's, which has no header filter, so the new bias's noise (28.8 pA/rtHz at 1 MHz) reaches the ring. `doc/plots/phase_noise_tt.png` shows the closed-loop phase noise by source from the previous round's tt run and has not been redrawn. `doc/plots/dco_bands.png` and `doc/plots/lock_tt.png` were redrawn by `scripts/plots.py` from this round's CI run folders. The logic's self-checking bench around the model passes 33 of 33 checks and the Icarus reset test finds no unknown output (logic bench).
+The jitter estimate at tt splits into 5.43 ps from the TDC floor, 3.70 ps from the fine-code quantization, 1.82 ps from the header and bias mirror behind the filter, 0.83 ps from the ring's own devices and 0.27 ps from the receiver (loop bench). The header mirror gave 13.27 ps with the first loop's unfiltered DCO. The loop bench reads the header gate's time constant from its first band deck, opens the bypass of its code-step deck after three of them, and gives the model the band in use from that deck's fine points. The MSB fault (the fine DAC's MSB at half weight, on a copy) leaves the model unlocked at all 32 operating points at FCW 7, and the loop bench prints a bandwidth of 0 MHz at FCW 7 and 11 (CI's fault run at tt). The logic's self-checking bench around the model passes its checks and the Icarus reset test finds no unknown output (logic bench).
 
-The pd rows come from this round's CI run (17 or 18 fref samples over one ckv period at each of 0.7, 1.0 and 1.1 GHz, decoded by the logic). The bench now starts each frequency from a bias, DCO and receiver settled in a run of their own, with no operating point of the whole bench, and runs at ngspice's trtol of 25 with a 60 ps longest step. That setting moves its own figures: at tt the TDC step reads 48 to 50 ps against 45.5 and the parity flop's point at 1.1 GHz 95 ps against 138 ps at the default setting (a check run of the 1.1 GHz sweep by hand), just under one TDC step. At ff_cold the 75 ps is what the bench reads at either setting. Parity is settled at least 4.4 ns before the ckr fall that reads it at every corner.
+The pd bench starts each frequency from a bias, DCO and receiver settled in a pilot deck of their own until the fitted period is within 1e-4 of its final value (the fit gives the gate's closed-bypass time constant), with no operating point of the whole bench. With the reworked DCO it read one misread at ss_hot and 1.1 GHz (a run outside CI), where the retimer took a ckv fall that tap 0 had seen 3.5 steps of code earlier. The logic now takes the count from parity over the first three quarters of the low half, and the bench reads no misread at any corner.
 
-The dco, vcount, retimer, refrx and outbuf benches ran once, outside CI, at two crossings of the ranges: ss at -40 C and 1.71 V with low resistors and capacitors, and ff at 125 C and 1.71 V with high ones (`signoff sim` of a scratch configuration that adds the two corners). Every row was met. The DCO spans 0.526 to 1.467 GHz and 0.323 to 1.275 GHz with a worst band overlap of 48.8% and 59.9%, K_DCO is 0.302 and 0.666 MHz/LSB and the temperature coefficient 677 and -641 ppm/C. The counter's hold margin is 140.9 and 276.2 ps, the retimer's delay 473 and 356 ps, the fref duty error 2.2% and 0.8%, and the slower clk_out edge 85.3 and 72.2 ps. At the first crossing the dco bench first stopped because the slowest band started 57 ns after the supply, and the counter bench because its run ended before the last ckr (see the failure log). The bias bench ran at both crossings earlier (45.2 and 50.5 uA, 0.65 and 0.61%/V, 50.5 and 63.8 mV of headroom). The tdc bench's mismatch samples and the pd bench were not run at the crossings.
+The dco, vcount, retimer, refrx and outbuf benches ran once, outside CI, at two crossings of the ranges with the first loop's DCO (ss at -40 C and 1.71 V with low resistors and capacitors, and ff at 125 C and 1.71 V with high ones), every row met. The reworked DCO has not been run at the crossings (see `signoff/pending`).
 
 ### Lock
 
-The lock bench runs two runs side by side at each corner, one ngspice each, after a start that both share (`benches/lock_start.py`). No operating point of the whole loop is solved. The DCO, bias and output buffer settle alone for 400 ns with their codes held by kit buffers and the header filter bypassed, and the front end (receiver, retimer, converter and counter) takes its own operating point with ckv held low. Their node voltages, joined at a moment when ckv is low, start every closed-loop run with uic. A short rehearsal of the DCO side, driven by the co-simulated logic, places the reference on ckv's edges, and a reading run of the whole loop (1.6 reference cycles) reads one converter code against fref's phase in the waveform, which gives the reading's offset (its flops' apertures) and the ring's frequency once the front end works. The transistor cycles then start in lock through the logic's override, align on the third fref edge, take the 0.2 UI step before their third sample and run 16 samples, the verdict reading the first ten and the spur and power the last six and all sixteen. The settling run (behavioural DCO and counter, every other block on transistors) starts 0.3 UI from lock, with the stand-in's output lag measured in the first 2 ns of its own deck.
+The lock bench runs two runs side by side at each corner, one ngspice each, after a start that both share (`benches/lock_start.py`). No operating point of the whole loop is solved. The DCO, bias and output buffer settle alone for 600 ns (six of the slowest closed-bypass time constants) with their codes held by kit buffers and the header filter bypassed, and the front end (receiver, retimer, converter and counter) takes its own operating point with ckv held low. Their node voltages, joined at a moment when ckv is low, start every closed-loop run with uic. A short rehearsal of the DCO side, driven by the co-simulated logic, places the reference on ckv's edges, and a reading run of the whole loop (1.6 reference cycles) reads one converter code against fref's phase in the waveform, which gives the reading's offset and the ring's frequency once the front end works. The transistor cycles then start in lock through the logic's override, whose chain window stays wide until alignment, align on the third fref edge, take the 0.2 UI step before their third sample and run the ten judged samples, the spur read over the last six and the power over all ten. The whole-transistor runs take 14.75 to 14.83 reference cycles a corner. The settling run (behavioural DCO and counter, every other block on transistors) starts 0.3 UI from lock with its integrator at the stand-in's code for 1.0 GHz and runs 36 cycles, because the PI loop's overshoot leaves a tail that decays over about 28 cycles.
 
-In this round's CI run, and in runs of the same code outside it with the same figures (`signoff sim signoff/amphora_tick.toml lock --corner tt,ss_hot,ff_cold`, schematic), the settling run went from +0.332 UI into the lock window (±0.085, ±0.111 and ±0.067 UI) in 5, 4 and 4 samples at tt, ss_hot and ff_cold and stayed there to the end of its 26 cycles. The transistor cycles started at +0.015, -0.000 and -0.000 UI, showed the step as +0.186, +0.222 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at +0.058, +0.055 and -0.000 UI by the tenth sample, with no misread: locked 1 at every corner. After the ten judged samples PHE wandered to +0.101 UI at tt (samples 12 to 15, outside the window and not judged), +0.055 at ss_hot and -0.034 at ff_cold. The reference spur over the last six samples was -45.89, -43.96 and -43.38 dBc and the ip supply drew 7.65, 6.98 and 8.98 mW. The whole-transistor runs took 20.84, 20.85 and 20.74 reference cycles against the plan's 15, because the spur must be read after the step's correction (inside it, -33.4 dBc at tt). The lock bench took 12.7, 11.9 and 13.7 CPU minutes in CI, and 21.6, 20.5 and 23.0 in the runs outside it, which shared the machine with three other benches: there about 3.5 went to the block measurements, 2.2 to 2.6 to the start, 0.6 to 0.7 to the reading run, 7.8 to 8.9 to the settling run and 6.5 to 7.4 to the transistor cycles.
+In this round's CI run the settling run went from +0.332 UI into the lock window (+-0.085, +-0.111 and +-0.067 UI) in 5, 4 and 4 samples at tt, ss_hot and ff_cold and its last ten samples stayed inside. The transistor cycles started at +0.015, -0.000 and -0.000 UI, showed the step as +0.229, +0.276 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at -0.028, -0.056 and -0.034 UI by the tenth sample, with no misread: locked 1 at every corner. The spur, read inside the tail of the step's correction, was -39.89, -42.93 and -42.42 dBc, and the ip supply drew 8.62, 8.06 and 9.51 mW. The lock bench took 21.3, 20.2 and 24.1 CPU minutes: about 3 for the start, 9.3 to 10.3 for the settling run and 4.2 to 5.3 for the transistor cycles, beside the block measurements.
 
-The model is compared with the transistors on ckv's excess phase at each fref edge, from the same start and on the same step. With the first-loop DCO the ring runs about 0.3% faster once the front end works (3.4 MHz at tt in the reading run), a drift that is still going on when the step comes, so the largest difference was 48.1%, 20.6% and 21.9% of the step at tt, ss_hot and ff_cold, against 5.3%, 7.9% and 23.2% with the earlier start, which ran an 18-cycle loop prefix first. The model_agreement row stays open.
+The model is compared with the transistors on ckv's excess phase at each fref edge, from the same start and on the same step, with the band in use carrying every fine code the bench measured and the DAC's delay read where ckv's phase lines before and after the code change meet. It read 21.5%, 99.4% and 8.4% at tt, ss_hot and ff_cold. At ss_hot the transistor loop drifts slow before the step while the model's curve runs fast at the same code, so the shift that matches their drifts leaves the model further from its balance and it corrects at half the transistors' rate. The model_agreement row stays open.
 
-`make lock-full` (50 reference cycles with every block on transistors, from the same start 0.3 UI from lock) ran at tt in this round (`signoff sim signoff/amphora_tick.toml lock_full --corner tt`, schematic): PHE went from +0.289 UI into the window in 6 samples, spent samples 12 to 17 and 28 to 29 at +0.101 UI outside it as the fine code crossed 127 and 128, and held within +0.015 to +0.058 UI over the last ten samples, with no misread: locked_full = 1, in 22.2 CPU minutes (17.0 for the 50-cycle run).
-
-A third rework of the DCO, rebuilt from the recorded design of the second (whose branches did not survive), is in the history at merge 30b8bac and was taken back in a8ba4dc, before it had been through the loop's benches. Its trial on main (commit aae93ff, taken back in a5d30aa, runs outside CI) gave 7.03 ps of jitter at tt and 6.18 ps at ff_cold (loop bench, model) and locked at ss_hot, but the settling run at ff_cold, the pd bench at tt and ss_hot and the noise part at ss_hot did not pass (see the failure log). On its own dco bench (schematic) it meets the range rows at tt, ss_hot and ff_cold, with pushing of 2.2, 7.5 and 0.8%/V settled, a worst carry kick of 4.06, 5.35 and 4.37 ps against 5 ps, and 6.8 to 7.7 CPU minutes a corner (see `signoff/pending`).
+`make lock-full` (50 reference cycles with every block on transistors, from the same start 0.3 UI from lock) ran at tt in this round with the reworked DCO before its pulse was held back and before the parity boundary moved (`signoff sim signoff/amphora_tick.toml lock_full --corner tt`, schematic): it locked (locked_full = 1), from +0.332 UI, with the last ten samples within 0.028 UI, in 22.1 CPU minutes (15.4 for the 50-cycle run). It has not been rerun since the pulse was held back.
 
 ### CI
 
-This round's `.ci/run` on a clean clone (commit f3e273f, with an empty HOME) took 17.9 minutes of wall time on this machine's 8 cores and exited 0, with both configurations ending SIGNOFF OPEN and every open row listed in `signoff/pending`. The sign-off of the loop's configuration took 13.1 minutes for its rows, 2.2 for its two faults and the DCO's configuration 2.1. The benches printed these CPU minutes (tt, ss_hot, ff_cold): lock 12.7, 11.9 and 13.7, pd 5.42, 4.97 and 12.1, loop 3.68, 4.69 and 4.06 (its noise part 1.66, 2.77 and 1.94), dco 2.24, 2.18 and 2.16, vcount 0.82, 0.57 and 0.71, retimer 0.52, 0.51 and 0.58, refrx and bias about 0.1 each, and tdc 10.6 over its 16 samples at tt, logic 0.63. They add up to about 95 CPU minutes for the rows; with the faults, which rerun the tdc and logic benches (about 11), the DCO's configuration (about 6.6) and the build and tests (under 2), the run took about 115 CPU minutes, a sum of the benches' own figures rather than a measurement of the whole run. The last recorded run before this round took 82.6 minutes and 461.6 CPU minutes.
+This round's first clean-clone `.ci/run` (commit 1f23299, empty HOME) took 53.9 minutes of wall time on this machine's 8 cores and exited 1, because the MSB fault, then planted against the jitter row, read 9.49 ps at tt and did not fail it; the fault now names bandwidth_fcw7. Its sign-off of the loop's configuration took 34.1 minutes for the rows and 11.1 for the three faults, and the DCO's configuration about 8 more. The benches printed these CPU minutes (tt, ss_hot, ff_cold): lock 21.3, 20.2 and 24.1, pd 10.6, 9.87 and 32.0, loop 9.96, 13.6 and 12.6 (its noise part 4.77, 9.04 and 5.84), dco 4.83, 4.71 and 6.42, vcount 0.92, 0.67 and 1.02, retimer 0.65, 0.57 and 0.67, refrx and bias about 0.1 each, tdc 11.2 over its 16 samples at tt and logic 0.67. They add up to about 187 CPU minutes for the rows. With the faults (about 23 then, and about 22 more now that the MSB fault reruns the loop bench at three corners), the DCO's configuration (about 16) and the build and tests (under 2), the run comes to about 250 CPU minutes, a sum of the benches' own figures rather than a measurement of the whole run. Both budgets, 40 minutes and 240 CPU minutes, are missed (ci_budget in `signoff/pending`). The final clean-clone run (commit 16bb89f, empty HOME) printed the same figures for every row, its rows taking 36.3 minutes of wall time, with the benches' CPU minutes 10 to 40% higher than in the first run because the first run's last configuration shared the machine with its start (lock 23.6, 22.9 and 24.9, pd 11.7, 11.1 and 30.0, loop 13.5, 17.6 and 15.8, dco 7.04, 5.22 and 7.66).
 
 ## Blocks
 
