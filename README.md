@@ -69,7 +69,7 @@ The model is compared with the transistors on ckv's excess phase at each fref ed
 
 ### CI
 
-This round's first clean-clone `.ci/run` (commit 1f23299, empty HOME) took 53.9 minutes of wall time on this machine's 8 cores and exited 1, because the MSB fault, then planted against the jitter row, read 9.49 ps at tt and did not fail it; the fault now names bandwidth_fcw7. Its sign-off of the loop's configuration took 34.1 minutes for the rows and 11.1 for the three faults, and the DCO's configuration about 8 more. The benches printed these CPU minutes (tt, ss_hot, ff_cold): lock 21.3, 20.2 and 24.1, pd 10.6, 9.87 and 32.0, loop 9.96, 13.6 and 12.6 (its noise part 4.77, 9.04 and 5.84), dco 4.83, 4.71 and 6.42, vcount 0.92, 0.67 and 1.02, retimer 0.65, 0.57 and 0.67, refrx and bias about 0.1 each, tdc 11.2 over its 16 samples at tt and logic 0.67. They add up to about 187 CPU minutes for the rows. With the faults (about 23 then, and about 22 more now that the MSB fault reruns the loop bench at three corners), the DCO's configuration (about 16) and the build and tests (under 2), the run comes to about 250 CPU minutes, a sum of the benches' own figures rather than a measurement of the whole run. Both budgets, 40 minutes and 240 CPU minutes, are missed (ci_budget in `signoff/pending`). The final clean-clone run (commit 16bb89f, empty HOME) printed the same figures for every row, its rows taking 36.3 minutes of wall time, with the benches' CPU minutes 10 to 40% higher than in the first run because the first run's last configuration shared the machine with its start (lock 23.6, 22.9 and 24.9, pd 11.7, 11.1 and 30.0, loop 13.5, 17.6 and 15.8, dco 7.04, 5.22 and 7.66).
+This round's first clean-clone `.ci/run` (commit 1f23299, empty HOME) took 53.9 minutes of wall time on this machine's 8 cores and exited 1, because the MSB fault, then planted against the jitter row, read 9.49 ps at tt and did not fail it; the fault now names bandwidth_fcw7. Its sign-off of the loop's configuration took 34.1 minutes for the rows and 11.1 for the three faults, and the DCO's configuration about 8 more. The benches printed these CPU minutes (tt, ss_hot, ff_cold): lock 21.3, 20.2 and 24.1, pd 10.6, 9.87 and 32.0, loop 9.96, 13.6 and 12.6 (its noise part 4.77, 9.04 and 5.84), dco 4.83, 4.71 and 6.42, vcount 0.92, 0.67 and 1.02, retimer 0.65, 0.57 and 0.67, refrx and bias about 0.1 each, tdc 11.2 over its 16 samples at tt and logic 0.67. They add up to about 187 CPU minutes for the rows. With the faults (about 23 then, and about 22 more now that the MSB fault reruns the loop bench at three corners), the DCO's configuration (about 16) and the build and tests (under 2), the run comes to about 250 CPU minutes, a sum of the benches' own figures rather than a measurement of the whole run. Both budgets, 40 minutes and 240 CPU minutes, are missed (ci_budget in `signoff/pending`). The final clean-clone run (commit 16bb89f, empty HOME) printed the same figures for every row, its rows taking 36.3 minutes of wall time and its three faults, all caught, 22.4 (the MSB fault read a bandwidth of 0 MHz at FCW 7 at every corner), ending SIGNOFF OPEN for the loop's configuration, with the benches' CPU minutes 10 to 40% higher than in the first run because the first run's last configuration shared the machine with its start (lock 23.6, 22.9 and 24.9, pd 11.7, 11.1 and 30.0, loop 13.5, 17.6 and 15.8, dco 7.04, 5.22 and 7.66).
 
 ## Blocks
 
