@@ -77,7 +77,11 @@ def ngspice(folder, name, deck, timeout_minutes=60):
         finally:
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
-    _thread_cpu.seconds = thread_ngspice_seconds() + usage.ru_utime + usage.ru_stime
+    run_seconds = usage.ru_utime + usage.ru_stime
+    _thread_cpu.seconds = thread_ngspice_seconds() + run_seconds
+    # each run's simulator time, for finding where a bench spends its budget
+    with open(folder / "cpu_seconds.txt", "a") as ledger:
+        ledger.write(f"{name} {run_seconds:.1f}\n")
     log = log_path.read_text(errors="replace") + error_path.read_text(errors="replace")
     log_path.write_text(log)
     error_path.unlink()
