@@ -66,6 +66,16 @@ def tap_nodesets():
     return "\n".join(lines)
 
 
+def latch_nodesets():
+    # one state for every flop's sr latch. Left open, gmin stepping leaves many of them at mid-rail, and as they
+    # fall out during the ckv edge their current moved the chain's crossings by up to 0.7 ps. fref's edge sets
+    # every latch before it is read
+    pairs = [(f"q{i}", f"x1.nq{i}") for i in range(TAPS)]
+    pairs += [(f"x1.qd{k}", f"x1.nqd{k}") for k in range(2)] + [("parity", "x1.nparity")]
+    pairs += [(f"x1.qpd{k}", f"x1.nqpd{k}") for k in range(3)]
+    return ".nodeset " + " ".join(f"v({low})=0 v({high})={{vdd}}" for low, high in pairs)
+
+
 def chain_deck(corner, name, with_fref):
     outputs = " ".join(f"q{i}" for i in range(TAPS))
     fref = f"pulse(0 {{vdd}} {FREF_AT} {EDGE} {EDGE} 5n 10n)" if with_fref else "0"
@@ -96,8 +106,12 @@ def chain_deck(corner, name, with_fref):
         "xloadp parity 0 0 vdd vdd qloadp sky130_fd_sc_hd__buf_1",
         "",
         tap_nodesets(),
+        latch_nodesets() if with_fref else "",
         ".option method=trap bypass=1 klu",
         ".control",
+        # with mismatch on, the transient ran 25 to 40% faster on the circuit that reset rebuilds than on the
+        # one first read, with the same time points and waveform
+        "reset" if with_fref else "",
         f"tran 1p {stop:.4g} 0 {MAX_STEP:.4g}",
         *[f"let dd{i} = v(x1.a{i}) - v(x1.b{i})" for i in range(TAPS)],
         "set wr_singlescale",
