@@ -5,8 +5,11 @@ The lock and loop benches import measure_bands, choose_band, fine_curve, run and
 Hz, and every run is a transient at the corner's own temperature unless temp (degrees C) is given.
 """
 
+import argparse
 import math
 import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from common import ROOT, BenchError, main, measure, figure, ngspice, note
@@ -776,12 +779,30 @@ def static_frequency(corner, folder, band, code, name, start_ns, fastest, temp=N
     return frequencies[0]
 
 
-def body(corner):
-    folder = corner.folder
-    table = measure_bands(corner, folder)
+def band_table(corner):
+    table = measure_bands(corner, corner.folder)
     for band in range(BANDS):
         low, high = table[band]
         note(f"band {band:2d} {low / 1e9:.4f} {high / 1e9:.4f} GHz")
+    return table
+
+
+def range_figures(table):
+    missing = [band for band in range(BANDS) if None in table.get(band, (None, None))]
+    if missing:
+        raise BenchError(f"the band table has no frequencies for bands {missing}")
+    figure("fmin_ghz", table[BANDS - 1][0] / 1e9)
+    figure("fmax_ghz", table[0][1] / 1e9)
+    figure("overlap_pct", worst_overlap(table), 3)
+
+
+def range_body(corner):
+    range_figures(band_table(corner))
+
+
+def body(corner):
+    folder = corner.folder
+    table = band_table(corner)
     wake, tau = wake_settle(corner, folder)
 
     band = choose_band(table)
@@ -789,7 +810,23 @@ def body(corner):
     slow_band = choose_band(table, RANGE_HZ[0])
     low, high = table[band]
     start_ns = SETTLE_TIME_CONSTANTS * tau * 1e9
-    dac = dac_run(corner, folder, band, 2.0 / (low + high), fast_band, slow_band, table, start_ns)
+    static_ns = STATIC_TIME_CONSTANTS * tau * 1e9
+    fastest = FASTEST_MARGIN * high
+
+    # the dac run and the four static runs are independent, so they run side by side, one ngspice each
+    def static_runs():
+        hot = static_frequency(corner, folder, band, FINE_MID, "hot", static_ns, fastest, temp=corner.temp + TEMP_STEP)
+        cold = static_frequency(corner, folder, band, FINE_MID, "cold", static_ns, fastest,
+                                temp=corner.temp - TEMP_STEP)
+        supplies = [static_frequency(corner, folder, band, FINE_MID, f"supply_{scale:g}", static_ns, fastest,
+                                     supply=corner.vdd * scale) for scale in (1 - SUPPLY_STEP, 1 + SUPPLY_STEP)]
+        return hot, cold, supplies
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        statics = pool.submit(static_runs)
+        dac = dac_run(corner, folder, band, 2.0 / (low + high), fast_band, slow_band, table, start_ns)
+        hot, cold, supplies = statics.result()
+
     for (before, after), kick in dac["kicks"].items():
         note(f"carry {before} to {after}: {kick * 1e12:+.2f} ps")
     for other, margin in dac["margins"].items():
@@ -803,12 +840,6 @@ def body(corner):
     (kick_from, kick_to), kick = worst_kick(dac["kicks"])
     note(f"worst carry {kick_from} to {kick_to}")
 
-    static_ns = STATIC_TIME_CONSTANTS * tau * 1e9
-    fastest = FASTEST_MARGIN * high
-    hot = static_frequency(corner, folder, band, FINE_MID, "hot", static_ns, fastest, temp=corner.temp + TEMP_STEP)
-    cold = static_frequency(corner, folder, band, FINE_MID, "cold", static_ns, fastest, temp=corner.temp - TEMP_STEP)
-    supplies = [static_frequency(corner, folder, band, FINE_MID, f"supply_{scale:g}", static_ns, fastest,
-                                 supply=corner.vdd * scale) for scale in (1 - SUPPLY_STEP, 1 + SUPPLY_STEP)]
     stepped = dac["supplied"][1:]
     note(f"band {band} holds 1.0 GHz: {low / 1e9:.4f} to {high / 1e9:.4f} GHz, mid code {dac['mid'] / 1e9:.5f} GHz; "
          f"{cold / 1e9:.5f} and {hot / 1e9:.5f} GHz at -+{TEMP_STEP:g} C, {supplies[0] / 1e9:.5f} and "
@@ -817,9 +848,7 @@ def body(corner):
     note(f"bands in use at 0.7 and 1.1 GHz: {slow_band} and {fast_band}; closed bypass time constant "
          f"{tau * 1e9:.1f} ns, so the dac run opened the bypass at {start_ns:.0f} ns")
 
-    figure("fmin_ghz", table[BANDS - 1][0] / 1e9)
-    figure("fmax_ghz", table[0][1] / 1e9)
-    figure("overlap_pct", worst_overlap(table), 3)
+    range_figures(table)
     figure("fine_range_pct", 100.0 * relative_change(low, high), 3)
     figure("kdco_mhz", dac["kdco"] / 1e6)
     figure("tc_ppm_per_c", relative_change(cold, hot) / (2 * TEMP_STEP) * 1e6, 3)
@@ -833,5 +862,12 @@ def body(corner):
     figure("gate_tau_closed_ns", tau * 1e9)
 
 
+def chosen_body(argv):
+    parser = argparse.ArgumentParser(prog="dco.py", description="dco testbench")
+    parser.add_argument("--range", action="store_true",
+                        help="the band table alone, for the range figures (fmin_ghz, fmax_ghz, overlap_pct)")
+    return range_body if parser.parse_args(argv).range else body
+
+
 if __name__ == "__main__":
-    main(body)
+    main(chosen_body(sys.argv[1:]))

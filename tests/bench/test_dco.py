@@ -1,3 +1,5 @@
+import contextlib
+import io
 import sys
 import unittest
 from pathlib import Path
@@ -352,3 +354,43 @@ class RetimeCoverage(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RangeFigures(unittest.TestCase):
+    @staticmethod
+    def printed(table):
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            dco.range_figures(table)
+        return dict(line.split(" = ") for line in output.getvalue().splitlines())
+
+    def test_known_range(self):
+        # band 0 is the fastest and band 31 the slowest
+        table = Bands.table({})
+        figures = self.printed(table)
+        self.assertAlmostEqual(float(figures["fmax_ghz"]), 1.77, delta=1e-4)
+        self.assertAlmostEqual(float(figures["fmin_ghz"]), 1.5 * 0.96 ** 31, delta=1e-4)
+        self.assertAlmostEqual(float(figures["overlap_pct"]), dco.worst_overlap(table), delta=0.1)
+        self.assertEqual(list(figures), ["fmin_ghz", "fmax_ghz", "overlap_pct"])
+
+    def test_missing_band_fails(self):
+        table = Bands.table({})
+        del table[7]
+        with self.assertRaises(BenchError):
+            dco.range_figures(table)
+        table = Bands.table({})
+        table[31] = (None, 0.4e9)
+        with self.assertRaises(BenchError):
+            dco.range_figures(table)
+
+
+class Arguments(unittest.TestCase):
+    def test_range_mode(self):
+        self.assertIs(dco.chosen_body(["--range"]), dco.range_body)
+        self.assertIs(dco.chosen_body([]), dco.body)
+
+    def test_unknown_argument_fails(self):
+        with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit) as stopped:
+            dco.chosen_body(["--ranges"])
+        self.assertNotEqual(stopped.exception.code, 0)
+
