@@ -109,8 +109,8 @@ def chain_deck(corner, name, with_fref):
         latch_nodesets() if with_fref else "",
         ".option method=trap bypass=1 klu",
         ".control",
-        # with mismatch on, the transient ran 25 to 40% faster on the circuit that reset rebuilds than on the
-        # one first read, with the same time points and waveform
+        # with mismatch on, the transient took 3 to 30% less CPU on the circuit that reset rebuilds than on the
+        # one first read (side by side, same time points and waveform)
         "reset" if with_fref else "",
         f"tran 1p {stop:.4g} 0 {MAX_STEP:.4g}",
         *[f"let dd{i} = v(x1.a{i}) - v(x1.b{i})" for i in range(TAPS)],
