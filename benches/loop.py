@@ -24,6 +24,8 @@ FINE_MID = 128
 FINE_MAX = 255
 FINE_STEP = 32
 CKV_LOAD_FF = 40
+# ngspice runs at once, each on one thread
+SIMULATORS = 3
 
 # dco decks
 START_NS = 80.0
@@ -341,39 +343,51 @@ def oscillator_run(corner, folder, ports, name, settings, step_ps, vdd=None, tem
     return frequencies, edges, windows
 
 
-def band_table(corner, folder, ports, filtered=False):
-    """Frequencies (Hz) at fine 0, 128 and 255 of every band, one transient a group of bands, and with a
-    filtered header the gate's time constant (s) through the closed bypass, from the first deck's start.
+def band_group(corner, folder, ports, index, gate):
+    """Frequencies (Hz) at fine 0, 128 and 255 of one group of bands, from one transient, and with gate the
+    header gate's time constant (s) through the closed bypass, from the deck's start.
 
-    Each group goes down at fine 0 and up at 128 and 255, and the code changes only in the group's slowest
-    band, where the ring is slowest against the code buffers and the dac.
+    The group goes down at fine 0 and up at 128 and 255, and the code changes only in the group's slowest band,
+    where the ring is slowest against the code buffers and the dac.
     """
     import dco
 
+    group = dco.BAND_GROUPS[index]
+    slowest = group[-1]
+
+    def setting(band, code, after_code=False):
+        hold = (CODE_SETTLE_NS if after_code else SETTLE_PERIODS * dco.period_ns(band)) + window_ns(band)
+        return (band, code, 1, hold, window_ns(band))
+
+    settings = [setting(band, 0) for band in group]
+    for code in (FINE_MID, FINE_MAX):
+        settings.append(setting(slowest, code, after_code=True))
+        settings += [setting(band, code) for band in reversed(group[:-1])]
+    step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * dco.fastest_hz(group[0], corner.process))
+    probes = [GATE_PROBE] if gate else []
+    name = f"bands{index}"
+    frequencies, _, windows = oscillator_run(corner, folder, ports, name, settings, step_ps,
+                                             steps=BAND_STEPS_PER_CYCLE, probes=probes)
+    table = {}
+    for (band, code, *_), frequency in zip(settings, frequencies):
+        table.setdefault(band, {})[code] = frequency
+    tau = None
+    if gate:
+        # the second half of the first setting, which the ring's start alone disturbs
+        tau = noise.gate_time_constant(Path(folder) / f"{name}.dat", "v(ckv)", GATE_PROBE, corner.vdd / 2,
+                                       START_NS / 2 * 1e-9, windows[0][1])
+        note(f"header gate through the closed bypass: time constant {tau * 1e9:.1f} ns, from {name} between "
+             f"{START_NS / 2:g} and {windows[0][1] * 1e9:.1f} ns")
+    return table, tau
+
+
+def band_table(groups):
+    """Frequencies (Hz) at fine 0, 128 and 255 of every band, and the gate's time constant (s), from the results
+    of band_group."""
     table, tau = {}, None
-    for index, group in enumerate(dco.BAND_GROUPS):
-        slowest = group[-1]
-
-        def setting(band, code, after_code=False):
-            hold = (CODE_SETTLE_NS if after_code else SETTLE_PERIODS * dco.period_ns(band)) + window_ns(band)
-            return (band, code, 1, hold, window_ns(band))
-
-        settings = [setting(band, 0) for band in group]
-        for code in (FINE_MID, FINE_MAX):
-            settings.append(setting(slowest, code, after_code=True))
-            settings += [setting(band, code) for band in reversed(group[:-1])]
-        step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * dco.fastest_hz(group[0], corner.process))
-        probes = [GATE_PROBE] if filtered and index == 0 else []
-        frequencies, _, windows = oscillator_run(corner, folder, ports, f"bands{index}", settings, step_ps,
-                                                 steps=BAND_STEPS_PER_CYCLE, probes=probes)
-        for (band, code, *_), frequency in zip(settings, frequencies):
-            table.setdefault(band, {})[code] = frequency
-        if probes:
-            # the second half of the first setting, which the ring's start alone disturbs
-            tau = noise.gate_time_constant(Path(folder) / "bands0.dat", "v(ckv)", GATE_PROBE, corner.vdd / 2,
-                                           START_NS / 2 * 1e-9, windows[0][1])
-            note(f"header gate through the closed bypass: time constant {tau * 1e9:.1f} ns, from bands0 between "
-                 f"{START_NS / 2:g} and {windows[0][1] * 1e9:.1f} ns")
+    for part, part_tau in groups:
+        table.update(part)
+        tau = part_tau if part_tau is not None else tau
     bands = {band: (codes[0], codes[FINE_MID], codes[FINE_MAX]) for band, codes in table.items()}
     for band, (low, middle, high) in sorted(bands.items()):
         note(f"band {band:2d} {low / 1e9:.4f} {middle / 1e9:.4f} {high / 1e9:.4f} GHz")
@@ -482,43 +496,50 @@ def retimer_delay_ps(corner, folder, step_ps):
     return sum(delays) / len(delays) * 1e12
 
 
-def oscillator_parameters(corner, folder):
-    """Band table at fine 0, 128 and 255, the DAC weights, temperature coefficient, pushing, duty and the carry
-    kick, and the dco's operating point near 1.0 GHz for the noise estimate."""
+def converter_timing(corner, folder):
+    """TDC step (ps) and retimer delay (ps)."""
+    import tdc
+
+    step = tdc.measure_step(corner, folder)
+    return step, retimer_delay_ps(corner, folder, step)
+
+
+def block_parameters(corner, folder):
+    """Everything the model takes, from this corner's block benches (band rows, DAC weights, scalars and the fine
+    points of the band in use), and the noise part's CPU minutes. Independent decks run side by side, at most
+    SIMULATORS at once, the chain from the band table to the impulse sensitivity first."""
+    runs = loop_deck.Runs(SIMULATORS)
+    try:
+        return measured_parameters(corner, folder, runs)
+    finally:
+        runs.stop()
+
+
+def measured_parameters(corner, folder, runs):
     import dco
 
     ports, body = noise.subcircuit(corner.netlist, "dco")
     _, supply_node = noise.ring_devices(body)
-    bands, tau = band_table(corner, folder, ports, filtered="bypass" in ports)
+    filtered = "bypass" in ports
+    groups = [runs.start(0, band_group, corner, folder, ports, index, filtered and index == 0)
+              for index in range(len(dco.BAND_GROUPS))]
+    converter = runs.start(3, converter_timing, corner, folder)
+    receiver = noise.start_receiver(runs, corner, folder)
+
+    bands, tau = band_table([group.result() for group in groups])
     band = dco.choose_band({band: (low, high) for band, (low, _, high) in bands.items()})
     low, mid, high = bands[band]
+    steps = runs.start(0, code_steps, corner, folder, ports, band, high, supply_node, tau)
+    statics = {name: runs.start(1, static_frequency, corner, folder, ports, name, band, FINE_MID, mid, vdd, temp, tau)
+               for name, vdd, temp in (("temp_hot", None, corner.temp + dco.TEMP_STEP),
+                                       ("temp_cold", None, corner.temp - dco.TEMP_STEP),
+                                       ("supply_0.95", corner.vdd * 0.95, None),
+                                       ("supply_1.05", corner.vdd * 1.05, None))}
 
-    kick, settle, by_code, supplies = code_steps(corner, folder, ports, band, high, supply_node, tau)
+    kick, settle, by_code, supplies = steps.result()
     weights = dac_weights(by_code)
     note(f"dac bit weights at band {band}: " + " ".join(f"{weight / 1e6:.4f}" for weight in weights)
          + " MHz, bit 0 first; " + f"the MSB is {weights[-1] / sum(weights[:-1]):.4f} of the bits below it")
-
-    hot = static_frequency(corner, folder, ports, "temp_hot", band, FINE_MID, mid, temp=corner.temp + dco.TEMP_STEP,
-                           tau=tau)
-    cold = static_frequency(corner, folder, ports, "temp_cold", band, FINE_MID, mid, temp=corner.temp - dco.TEMP_STEP,
-                            tau=tau)
-    supplies_hz = [static_frequency(corner, folder, ports, f"supply_{scale:g}", band, FINE_MID, mid,
-                                    vdd=corner.vdd * scale, tau=tau) for scale in (0.95, 1.05)]
-    data = folder / "temp_hot.dat"
-    end = float(data.read_text().rstrip().rsplit("\n", 1)[-1].split()[0])
-    duty = common.measure("duty", data, "v(ckv)", "--level", corner.vdd / 2, "--from", end - 3e-9, "--to", end)
-    if "duty_pct" not in duty:
-        raise BenchError("no duty cycle from the temperature run")
-    scalars = {
-        "tempco_ppm_per_c": (hot - cold) / (2 * dco.TEMP_STEP) / mid * 1e6,
-        "pushing_pct_per_v": (supplies_hz[1] - supplies_hz[0]) / (0.1 * corner.vdd) / mid * 100,
-        "duty": float(duty["duty_pct"]) / 100,
-        "carry_kick_ps": kick,
-        "dac_settle_ps": settle + LOGIC_DELAY_PS,
-    }
-    note(f"band {band} holds 1.0 GHz: {low / 1e9:.4f} to {high / 1e9:.4f} GHz; mid code {mid / 1e9:.5f} GHz, "
-         f"{cold / 1e9:.5f} and {hot / 1e9:.5f} GHz at -+{dco.TEMP_STEP:g} C, {supplies_hz[0] / 1e9:.5f} and "
-         f"{supplies_hz[1] / 1e9:.5f} GHz at -+5% supply")
 
     # the band in use takes its curve from the code-step deck, which runs with the gate settled and the bypass
     # open as in lock, so the model's gain at the loop's code is the one measured there
@@ -533,22 +554,28 @@ def oscillator_parameters(corner, folder):
     fine = [by_code[code] for code in codes]
     point = {"band": band, "code": noise.target_code(codes, fine), "kdco": (fine[2] - fine[0]) / (2 * FINE_STEP),
              "codes": codes, "freqs": fine, "supplies": supplies, "gate_tau": tau}
-    return bands, weights, scalars, points, point
+    noise_figures = noise.noise_parameters(corner, folder, point, runs, receiver)
 
-
-def block_parameters(corner, folder):
-    """Everything the model takes, from this corner's block benches (band rows, DAC weights, scalars and the fine
-    points of the band in use), and the noise part's CPU minutes."""
-    import tdc
-
-    bands, weights, scalars, points, point = oscillator_parameters(corner, folder)
-    scalars["tdc_step_ps"] = tdc.measure_step(corner, folder)
-    scalars["retimer_delay_ps"] = retimer_delay_ps(corner, folder, scalars["tdc_step_ps"])
-    before = common.cpu_seconds()
-    noise_figures = noise.noise_parameters(corner, folder, point)
-    noise_minutes = (common.cpu_seconds() - before) / 60
+    hot, cold = statics["temp_hot"].result(), statics["temp_cold"].result()
+    supplies_hz = [statics["supply_0.95"].result(), statics["supply_1.05"].result()]
+    data = folder / "temp_hot.dat"
+    end = float(data.read_text().rstrip().rsplit("\n", 1)[-1].split()[0])
+    duty = common.measure("duty", data, "v(ckv)", "--level", corner.vdd / 2, "--from", end - 3e-9, "--to", end)
+    if "duty_pct" not in duty:
+        raise BenchError("no duty cycle from the temperature run")
+    note(f"band {band} holds 1.0 GHz: {low / 1e9:.4f} to {high / 1e9:.4f} GHz; mid code {mid / 1e9:.5f} GHz, "
+         f"{cold / 1e9:.5f} and {hot / 1e9:.5f} GHz at -+{dco.TEMP_STEP:g} C, {supplies_hz[0] / 1e9:.5f} and "
+         f"{supplies_hz[1] / 1e9:.5f} GHz at -+5% supply")
+    scalars = {
+        "tempco_ppm_per_c": (hot - cold) / (2 * dco.TEMP_STEP) / mid * 1e6,
+        "pushing_pct_per_v": (supplies_hz[1] - supplies_hz[0]) / (0.1 * corner.vdd) / mid * 100,
+        "duty": float(duty["duty_pct"]) / 100,
+        "carry_kick_ps": kick,
+        "dac_settle_ps": settle + LOGIC_DELAY_PS,
+    }
+    scalars["tdc_step_ps"], scalars["retimer_delay_ps"] = converter.result()
     scalars.update({key: noise_figures[key] for key in SCALARS if key in noise_figures})
-    return bands, weights, scalars, points, noise_minutes
+    return bands, weights, scalars, points, runs.minutes("noise")
 
 
 def body(corner):

@@ -1,10 +1,14 @@
 """Closed-loop decks shared by the lock benches: blocks on transistors or behavioural, the logic, stimulus and probes."""
 
 import bisect
+import heapq
+import itertools
 import math
 import re
 import shutil
 import subprocess
+import threading
+from concurrent.futures import Future
 from pathlib import Path
 
 import common
@@ -247,6 +251,73 @@ class Loop:
             ".endc",
         ]
         return "\n".join(head + [self.logic_text] + self.lines + control + [".end", ""])
+
+
+class Runs:
+    """Pieces of work run side by side in threads, each holding one of slots while it runs, so that no more than
+    slots ngspice runs go at once when every piece runs its decks one after another. A waiting piece of lower
+    rank takes the next free slot first. The ngspice seconds of each piece are added to its group."""
+
+    def __init__(self, slots):
+        if slots < 1:
+            raise BenchError(f"{slots} simulator slots")
+        self.free = slots
+        self.waiting = []
+        self.order = itertools.count()
+        self.condition = threading.Condition()
+        self.pending = []
+        self.seconds = {}
+        self.stopped = False
+
+    def start(self, rank, function, *arguments, group=None):
+        """Run function(*arguments) once a slot is free; returns its future."""
+        future = Future()
+        ticket = (rank, next(self.order))
+        with self.condition:
+            heapq.heappush(self.waiting, ticket)
+        thread = threading.Thread(target=self._work, args=(ticket, future, function, arguments, group), daemon=True)
+        self.pending.append((thread, future))
+        thread.start()
+        return future
+
+    def _work(self, ticket, future, function, arguments, group):
+        with self.condition:
+            while not (self.free and self.waiting[0] == ticket):
+                self.condition.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            stopped = self.stopped
+        before = common.thread_ngspice_seconds()
+        result, failure = None, None
+        try:
+            if stopped:
+                raise BenchError("not run, as an earlier piece of the bench failed")
+            result = function(*arguments)
+        except BaseException as error:
+            failure = error
+
+        # the seconds are counted before the future resolves, so that a caller reading them after its results
+        # finds them all
+        spent = common.thread_ngspice_seconds() - before
+        with self.condition:
+            self.seconds[group] = self.seconds.get(group, 0.0) + spent
+            self.free += 1
+            self.condition.notify_all()
+        if failure is not None:
+            future.set_exception(failure)
+        else:
+            future.set_result(result)
+
+    def stop(self):
+        """Skip every piece that has not started and wait for those that have, so that no ngspice outlives the
+        bench."""
+        with self.condition:
+            self.stopped = True
+        for thread, _ in self.pending:
+            thread.join()
+
+    def minutes(self, group):
+        return self.seconds.get(group, 0.0) / 60
 
 
 def node_voltages(values):

@@ -46,6 +46,11 @@ OPEN_SETTLE_NS = 10.0
 STATE_TAIL_NS = 4.0
 SETTLE_STEPS_PER_CYCLE = 30
 KICK_LEAD_NS = 8.0
+# the kicks go to decks of their own by node, which run side by side. The first node's doubled kicks are judged
+# against its single ones, so they share a deck. Each deck keeps one kicked copy beside its reference, because
+# three kicked copies beside one reference took twice the simulator time a copy (tt)
+DECK_NODES = (RING[:1], RING[1:], (SUPPLY,))
+SIMULATORS = 3
 GATE_STILL_RATIO = 20.0
 PERIOD_WINDOW_NS = 10.0
 ISF_STEP_PS = 8.0
@@ -694,9 +699,8 @@ def operating_point(corner, folder, ports):
             "gate_tau": tau}
 
 
-def kick_plan(period, offset=0.0, start_ns=KICK_LEAD_NS):
-    """(time (s), node, charge (C)) of each kick from start_ns, each at its own share of a cycle after the last
-    settled; offset moves every phase by that share of a kick's slot."""
+def kick_items(offset=0.0):
+    """(node, phase, charge in fC) of every kick in order; offset moves every phase by that share of a slot."""
 
     # one node at a time, so that a small error in the period shifts its phases alike and they
     # still cover the cycle
@@ -710,15 +714,35 @@ def kick_plan(period, offset=0.0, start_ns=KICK_LEAD_NS):
                 plan.append((node, (index + 0.5 + offset) / KICKS_PER_NODE, 2 * KICK_FC))
     for index in range(SUPPLY_KICKS):
         plan.append((SUPPLY, (index + 0.25 + offset) / SUPPLY_KICKS, KICK_FC))
+    return plan
 
+
+def kick_room_ns(node):
+    return KICK_SETTLE_NS[node] + KICK_FIT_NS
+
+
+def place_kicks(items, period, start_ns=KICK_LEAD_NS):
+    """(time (s), node, charge (C)) of each item from start_ns, each at its own share of a cycle after the last
+    settled, and the end of the last one's room (s)."""
     kicks, earliest = [], start_ns * 1e-9
     origin = earliest
-    for node, phase, charge in plan:
+    for node, phase, charge in items:
         cycles = math.ceil((earliest - origin) / period - phase)
         time = origin + (cycles + phase) * period
         kicks.append((time, node, charge * 1e-15))
-        earliest = time + (KICK_SETTLE_NS[node] + KICK_FIT_NS) * 1e-9
+        earliest = time + kick_room_ns(node) * 1e-9
     return kicks, earliest
+
+
+def kick_plan(period, offset=0.0, start_ns=KICK_LEAD_NS):
+    """Every kick on one copy: (time (s), node, charge (C)) of each from start_ns, and the end of the last."""
+    return place_kicks(kick_items(offset), period, start_ns)
+
+
+def kick_layout(period, offset=0.0):
+    """The plan's kicks of each deck of DECK_NODES, each deck's from KICK_LEAD_NS, with the deck's stop (s)."""
+    items = kick_items(offset)
+    return [place_kicks([item for item in items if item[0] in nodes], period) for nodes in DECK_NODES]
 
 
 def kick_sources(kicks):
@@ -827,10 +851,9 @@ def window_period(times, values, start, stop):
     return 1.0 / frequency(times, values, (max(inside) + min(inside)) / 2, start, stop)
 
 
-def isf_run(corner, folder, ports, point, by_node, state, current, offset=0.0, name="isf"):
+def isf_run(corner, folder, ports, point, by_node, state, current, kicks, stop, name):
     """One transient of a kicked DCO beside an equal one left alone, both from the settled state; returns the
-    waveforms and the kicks."""
-    kicks, stop = kick_plan(point["period"], offset)
+    waveforms."""
     devices = [device for node in RING for device in by_node[node]]
     vectors = ([f"v(xdco.{RING[0]})", f"v(xdco_ref.{SUPPLY})"] + [f"v(xdco_ref.{node})" for node in RING]
                + [current_vector(device) for device in devices])
@@ -847,7 +870,78 @@ def isf_run(corner, folder, ports, point, by_node, state, current, offset=0.0, n
                     ".option method=trap\n* charge kicks into the ring nodes and the ring supply\n"
                     + kick_sources(kicks), control, initial)
     ngspice(folder, name, text)
-    return read_columns(Path(folder) / f"{name}.dat"), kicks, stop
+    return read_columns(Path(folder) / f"{name}.dat")
+
+
+def isf_deck(corner, folder, ports, point, by_node, state, current, index):
+    """Sensitivity samples (node, phase, rad/C, charge) of the single kicks of one impulse sensitivity deck, with
+    the reference copy's waveforms and the cycle before the deck's middle kick, in which the ring's charge swing
+    and noise bias points are read. A deck that fails its checks is repeated once with its kicks KICK_OFFSETS[1]
+    of a slot later: at ss_hot one kick once left the ring running 40 ppm off until the next kick, and a doubled
+    kick once read 2.22 times its single."""
+    for attempt, offset in enumerate(KICK_OFFSETS):
+        name = f"isf{index}" + ("_moved" if attempt else "")
+        try:
+            kicks, stop = kick_layout(point["period"], offset)[index]
+            columns = isf_run(corner, folder, ports, point, by_node, state, current, kicks, stop, name)
+            return isf_samples(columns, kicks, stop, by_node, name)
+        except BenchError as error:
+            if attempt + 1 == len(KICK_OFFSETS):
+                raise
+            note(f"impulse sensitivity deck {name}: {error}; repeated with the kicks moved by "
+                 f"{KICK_OFFSETS[attempt + 1]:g} of a slot")
+
+
+def isf_samples(columns, kicks, stop, by_node, name):
+    """Checks and sensitivity samples of one deck's waveforms; see isf_deck."""
+    times = column(columns, "time")
+    node_waves = {node: column(columns, f"v(xdco_ref.{node})") for node in RING}
+    supply_wave = column(columns, f"v(xdco_ref.{SUPPLY})")
+    middle = len(kicks) // 2
+    window = (kicks[middle][0] - KICK_FIT_NS * 1e-9, kicks[middle][0])
+    inside = [value for time, value in zip(times, node_waves[RING[0]]) if window[0] <= time <= window[1]]
+    level = (max(inside) + min(inside)) / 2
+    reference = crossings(times, node_waves[RING[0]], level)
+    kicked = crossings(times, column(columns, f"v(xdco.{RING[0]})"), level)
+    settle = {node: value * 1e-9 for node, value in KICK_SETTLE_NS.items()}
+    start = kicks[0][0] - KICK_FIT_NS * 1e-9
+    steps = kick_steps([edge for edge in reference if edge > start - 2e-9],
+                       [edge for edge in kicked if edge > start - 2e-9], kicks, settle, start, stop)
+    samples = sensitivities(steps, kicks)
+    worst_residual = max(step[3] for step in steps)
+    largest = max(abs(step[0]) for step in steps)
+    note(f"{name}: largest shift {largest * 1e15:.1f} fs, worst residual settling {worst_residual * 1e15:.2f} fs")
+    if worst_residual > 0.05 * largest:
+        raise BenchError("kicks have not settled before the next one")
+
+    # charge swing from one cycle of the reference copy, mid-run
+    cycle = [edge for edge in reference if window[0] <= edge <= window[1]][-2:]
+    if len(cycle) < 2:
+        raise BenchError("no whole reference cycle before the middle kick")
+    q_max = {}
+    for node in RING:
+        pmos, nmos = sorted(by_node[node], key=lambda device: "nfet" in device[5])
+        source = column(columns, current_vector(pmos))
+        sink = column(columns, current_vector(nmos))
+        swing, residue = charge_swing(times, [p - n for p, n in zip(source, sink)], *cycle)
+        if abs(residue) > 0.05 * swing:
+            raise BenchError(f"node {node}: charge over a cycle does not close ({residue / swing:.2f} of the swing)")
+        q_max[node] = swing
+
+    # linearity, in the deck that has the doubled kicks
+    single = [sample for sample in samples if sample[3] == KICK_FC * 1e-15]
+    doubled = [sample for sample in samples if sample[3] != KICK_FC * 1e-15]
+    if doubled:
+        nodes = sorted({sample[0] for sample in single})
+        measured = {node: ([s[1] for s in single if s[0] == node], [s[2] for s in single if s[0] == node])
+                    for node in nodes}
+        ratios = linearity_ratios(measured, doubled)
+        note("doubled kicks shift " + " ".join(f"{r:.3f}" for r in ratios) + f" times the single kick, judged at "
+             f"{len(ratios)} of {len(doubled)} phases where the sensitivity is large and flat")
+        if not all(LINEARITY_RANGE[0] <= ratio <= LINEARITY_RANGE[1] for ratio in ratios):
+            raise BenchError("doubled kicks do not double the shift")
+    return {"samples": single, "q_max": q_max, "cycle": tuple(cycle), "times": times, "node_waves": node_waves,
+            "supply_wave": supply_wave}
 
 
 def ring_noise_deck(corner, folder, by_node, supply_node, biases):
@@ -1055,11 +1149,24 @@ def worst_edge(jitter):
     return max(jitter.values())
 
 
-def noise_parameters(corner, folder, point=None):
+def ring_start(corner, folder, ports, point):
+    """The settled state, the package inductor's current and the period before the kicks."""
+    state, current = settled_state(corner, folder, ports, point)
+    return state, current, free_period(corner, folder, ports, point, state, current)
+
+
+def start_receiver(runs, corner, folder):
+    """The receiver's jitter as a piece of work of its own, which needs nothing else."""
+    return runs.start(2, receiver_jitter, corner, folder, group="noise")
+
+
+def noise_parameters(corner, folder, point=None, runs=None, receiver=None):
     """Phase-noise estimates of the DCO at the band and fine code nearest 1.0 GHz, and receiver jitter.
 
     point: the band, the fine code for 1.0 GHz, K_DCO, and the frequencies and ring supply at three fine codes
-    (keys band, code, kdco, codes, freqs, supplies), when a bench has measured them already.
+    (keys band, code, kdco, codes, freqs, supplies), when a bench has measured them already. runs: the bench's
+    side-by-side runs, which charge these decks to the group noise; receiver: the future of start_receiver, when
+    the bench has started it already.
     """
     folder = Path(folder)
     ports, body = subcircuit(corner.netlist, "dco")
@@ -1068,77 +1175,43 @@ def noise_parameters(corner, folder, point=None):
         raise BenchError(f"the ring supply is {supply_node}, not {SUPPLY}")
     note("estimate from simulated sensitivities and .noise at frozen bias points, as devices are silent in "
          f"transient; schematic, corner {corner.name}, dco {'with' if 'bypass' in ports else 'without'} bypass port")
+    own = runs is None
+    if own:
+        runs = loop_deck.Runs(SIMULATORS)
+    try:
+        return estimates(corner, folder, ports, by_node, point, runs, receiver)
+    finally:
+        if own:
+            runs.stop()
 
-    # receiver first, as its runs are short
-    jitter = receiver_jitter(corner, folder)
+
+def estimates(corner, folder, ports, by_node, point, runs, receiver):
+    if receiver is None:
+        receiver = start_receiver(runs, corner, folder)
 
     # operating point
-    point = dict(point) if point else operating_point(corner, folder, ports)
-    state, current = settled_state(corner, folder, ports, point)
-    point["period"] = free_period(corner, folder, ports, point, state, current)
+    if not point:
+        point = runs.start(0, operating_point, corner, folder, ports, group="noise").result()
+    point = dict(point)
+    state, current, point["period"] = runs.start(0, ring_start, corner, folder, ports, point, group="noise").result()
     note(f"period before the kicks {point['period'] * 1e12:.2f} ps, the fine search expected "
          f"{1e12 / (point['freqs'][1] + point['kdco'] * (point['code'] - FINE_MID)):.2f} ps")
 
-    # impulse sensitivity; at ss_hot one kick once left the ring running 40 ppm off until the next kick, so a
-    # run that fails its checks is repeated once with every kick half a slot later
-    for attempt, offset in enumerate(KICK_OFFSETS):
-        try:
-            columns, kicks, stop = isf_run(corner, folder, ports, point, by_node, state, current, offset,
-                                           f"isf{attempt or ''}")
-            times = column(columns, "time")
-            node_waves = {node: column(columns, f"v(xdco_ref.{node})") for node in RING}
-            supply_wave = column(columns, f"v(xdco_ref.{SUPPLY})")
-            middle = len(kicks) // 2
-            window = (kicks[middle][0] - KICK_FIT_NS * 1e-9, kicks[middle][0])
-            inside = [value for time, value in zip(times, node_waves[RING[0]])
-                      if window[0] <= time <= window[1]]
-            level = (max(inside) + min(inside)) / 2
-            reference = crossings(times, node_waves[RING[0]], level)
-            kicked = crossings(times, column(columns, f"v(xdco.{RING[0]})"), level)
-            settle = {node: value * 1e-9 for node, value in KICK_SETTLE_NS.items()}
-            start = kicks[0][0] - KICK_FIT_NS * 1e-9
-            steps = kick_steps([edge for edge in reference if edge > start - 2e-9],
-                               [edge for edge in kicked if edge > start - 2e-9], kicks, settle, start, stop)
-            samples = sensitivities(steps, kicks)
-            worst_residual = max(step[3] for step in steps)
-            largest = max(abs(step[0]) for step in steps)
-            note(f"largest shift {largest * 1e15:.1f} fs, worst residual settling {worst_residual * 1e15:.2f} fs")
-            if worst_residual > 0.05 * largest:
-                raise BenchError("kicks have not settled before the next one")
-
-            # noise bias points and charge swing from one cycle of the reference copy, mid-run
-            cycle = [edge for edge in reference if window[0] <= edge <= window[1]][-2:]
-            if len(cycle) < 2:
-                raise BenchError("no whole reference cycle before the middle kick")
-            cycle_start, cycle_stop = cycle
-            period = cycle_stop - cycle_start
-            q_max = {}
-            for node in RING:
-                pmos, nmos = sorted(by_node[node], key=lambda device: "nfet" in device[5])
-                source = column(columns, current_vector(pmos))
-                sink = column(columns, current_vector(nmos))
-                swing, residue = charge_swing(times, [p - n for p, n in zip(source, sink)], cycle_start, cycle_stop)
-                if abs(residue) > 0.05 * swing:
-                    raise BenchError(f"node {node}: charge over a cycle does not close "
-                                     f"({residue / swing:.2f} of the swing)")
-                q_max[node] = swing
-
-            # linearity
-            single = [sample for sample in samples if sample[3] == KICK_FC * 1e-15]
-            doubled = [sample for sample in samples if sample[3] != KICK_FC * 1e-15]
-            measured = {node: ([s[1] for s in single if s[0] == node], [s[2] for s in single if s[0] == node])
-                        for node in RING + (SUPPLY,)}
-            ratios = linearity_ratios(measured, doubled)
-            note("doubled kicks shift " + " ".join(f"{r:.3f}" for r in ratios) + f" times the single kick, judged at "
-                 f"{len(ratios)} of {len(doubled)} phases where the sensitivity is large and flat")
-            if not all(LINEARITY_RANGE[0] <= ratio <= LINEARITY_RANGE[1] for ratio in ratios):
-                raise BenchError("doubled kicks do not double the shift")
-            break
-        except BenchError as error:
-            if attempt + 1 == len(KICK_OFFSETS):
-                raise
-            note(f"impulse sensitivity run {attempt + 1}: {error}; repeated with the kicks moved by "
-                 f"{KICK_OFFSETS[attempt + 1]:g} of a slot")
+    # impulse sensitivity, the decks side by side
+    decks = [runs.start(0, isf_deck, corner, folder, ports, point, by_node, state, current, index, group="noise")
+             for index in range(len(DECK_NODES))]
+    results = [deck.result() for deck in decks]
+    samples = [sample for result in results for sample in result["samples"]]
+    measured = {node: ([s[1] for s in samples if s[0] == node], [s[2] for s in samples if s[0] == node])
+                for node in RING + (SUPPLY,)}
+    for node, (phases, _) in measured.items():
+        if len(phases) < 3:
+            raise BenchError(f"node {node} has {len(phases)} single kicks, 3 needed")
+    first = results[0]
+    q_max, times = first["q_max"], first["times"]
+    node_waves, supply_wave = first["node_waves"], first["supply_wave"]
+    cycle_start, cycle_stop = first["cycle"]
+    period = cycle_stop - cycle_start
 
     stats = {}
     for node in RING:
@@ -1161,7 +1234,12 @@ def noise_parameters(corner, folder, point=None):
         levels[SUPPLY] = sample(times, supply_wave, time)
         levels["vdd"] = corner.vdd
         biases.append(levels)
-    frequencies, devices = ring_noise_deck(corner, folder, by_node, SUPPLY, biases)
+    # header and bias mirror, beside the ring devices
+    supply_mean = [value for time, value in zip(times, supply_wave) if cycle_start <= time <= cycle_stop]
+    supply_mean = sum(supply_mean) / len(supply_mean)
+    header = runs.start(0, header_noise, corner, folder, ports, point, SUPPLY, supply_mean, group="noise")
+    frequencies, devices = runs.start(0, ring_noise_deck, corner, folder, by_node, SUPPLY, biases,
+                                      group="noise").result()
     on_grid = {node: [periodic_interpolate(*measured[node], phase) for phase in noise_phases]
                for node in RING + (SUPPLY,)}
     weighted = []
@@ -1176,10 +1254,7 @@ def noise_parameters(corner, folder, point=None):
     note(f"ring phase noise at 1 MHz with flicker: "
          f"{dbc_per_hz(phase_psd(white + log_interpolate(frequencies, flicker, OFFSET_HZ), OFFSET_HZ)):.2f} dBc/Hz")
 
-    # header and bias mirror
-    supply_mean = [value for time, value in zip(times, supply_wave) if cycle_start <= time <= cycle_stop]
-    supply_mean = sum(supply_mean) / len(supply_mean)
-    mirror_grid, mirror_psd, currents = header_noise(corner, folder, ports, point, SUPPLY, supply_mean)
+    mirror_grid, mirror_psd, currents = header.result()
     # the low-frequency gain from current into the ring supply to frequency is the dc of its sensitivity
     current_gain = isf_stats(*measured[SUPPLY])[1] / (2 * math.pi)
     if current_gain <= 0:
@@ -1201,7 +1276,7 @@ def noise_parameters(corner, folder, point=None):
         "ring_flicker_corner_hz": ring_corner,
         "mirror_pn_dbc_1mhz": mirror_pn,
         "mirror_flicker_corner_hz": mirror_corner,
-        "refrx_jitter_fs": worst_edge(jitter) * 1e15,
+        "refrx_jitter_fs": worst_edge(receiver.result()) * 1e15,
         "isf_rms": isf_rms,
         "isf_dc": isf_dc,
         "band": point["band"],

@@ -1,11 +1,14 @@
 import math
 import sys
+import threading
 import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 
+import common
 import loop
+import loop_deck
 from common import BenchError
 
 CASES = Path(__file__).resolve().parents[2] / "tests" / "cases" / "loop"
@@ -305,3 +308,84 @@ class CutTransient(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SideBySide(unittest.TestCase):
+    # a generous bound on a test's own wait, so that a fault in the runs fails instead of hanging
+    WAIT = 10
+
+    def test_lower_rank_goes_first(self):
+        runs = loop_deck.Runs(1)
+        release, order = threading.Event(), []
+        holding = runs.start(0, release.wait, self.WAIT)
+        later = [runs.start(rank, order.append, rank) for rank in (2, 0, 1, 0)]
+        release.set()
+        for future in [holding] + later:
+            future.result(self.WAIT)
+        self.assertEqual(order, [0, 0, 1, 2])
+        runs.stop()
+
+    def test_no_more_than_the_slots_at_once(self):
+        runs = loop_deck.Runs(2)
+        lock, active, most = threading.Lock(), [0], [0]
+        release = threading.Event()
+
+        def work():
+            with lock:
+                active[0] += 1
+                most[0] = max(most[0], active[0])
+            release.wait(self.WAIT)
+            with lock:
+                active[0] -= 1
+
+        futures = [runs.start(0, work) for _ in range(5)]
+        release.set()
+        for future in futures:
+            future.result(self.WAIT)
+        self.assertEqual(most[0], 2)
+        runs.stop()
+
+    def test_failure_reaches_the_caller(self):
+        runs = loop_deck.Runs(3)
+
+        def failing():
+            raise BenchError("deck failed")
+
+        with self.assertRaises(BenchError):
+            runs.start(0, failing).result(self.WAIT)
+        runs.stop()
+
+    def test_stopped_runs_start_nothing(self):
+        runs = loop_deck.Runs(1)
+        release, ran = threading.Event(), []
+        holding = runs.start(0, release.wait, self.WAIT)
+        waiting = runs.start(1, ran.append, 1)
+
+        # what stop does first, while the running piece still holds the slot
+        with runs.condition:
+            runs.stopped = True
+        release.set()
+        runs.stop()
+        self.assertTrue(holding.result(self.WAIT))
+        with self.assertRaises(BenchError):
+            waiting.result(self.WAIT)
+        self.assertEqual(ran, [])
+
+    def test_seconds_by_group(self):
+        runs = loop_deck.Runs(2)
+
+        def spend(seconds):
+            common._thread_cpu.seconds = common.thread_ngspice_seconds() + seconds
+
+        futures = [runs.start(0, spend, 30.0, group="noise"), runs.start(0, spend, 90.0, group="noise"),
+                   runs.start(0, spend, 12.0)]
+        for future in futures:
+            future.result(self.WAIT)
+        self.assertAlmostEqual(runs.minutes("noise"), 2.0)
+        self.assertAlmostEqual(runs.minutes(None), 0.2)
+        self.assertEqual(runs.minutes("bands"), 0.0)
+        runs.stop()
+
+    def test_no_slot_fails(self):
+        with self.assertRaises(BenchError):
+            loop_deck.Runs(0)

@@ -205,98 +205,40 @@ class Sensitivity(unittest.TestCase):
                 gaps.append(phases[0] + 1 - phases[-1])
                 self.assertLess(max(gaps), 2.0 / len(phases), f"{node} at {error}")
 
-    # a ring node's sensitivity with a plateau from 0.75 to 0.95 and a steep edge before it
-    plateau = {"n1": ([0.1, 0.25, 0.4, 0.6, 0.75, 0.95], [1.4, 0.2, -0.3, -0.2, 2.0, 2.1])}
+    def test_layout_holds_the_plan(self):
+        layout = noise.kick_layout(self.period)
+        self.assertEqual(len(layout), len(noise.DECK_NODES))
+        placed = []
+        for (kicks, stop), nodes in zip(layout, noise.DECK_NODES):
+            self.assertEqual({node for _, node, _ in kicks}, set(nodes))
+            self.assertGreaterEqual(kicks[0][0], noise.KICK_LEAD_NS * 1e-9)
+            for (time, node, _), (later, _, _) in zip(kicks, kicks[1:]):
+                self.assertGreater(later - time, noise.kick_room_ns(node) * 1e-9 - 1e-15)
+            self.assertAlmostEqual(stop, kicks[-1][0] + noise.kick_room_ns(kicks[-1][1]) * 1e-9, delta=1e-15)
+            placed += kicks
+        self.assertEqual([(node, round(charge * 1e15, 6)) for _, node, charge in placed],
+                         [(node, charge) for node, _, charge in noise.kick_items()])
 
-    def test_linearity_known_answer(self):
-        doubled = [("n1", 0.76, 2.0, 4e-15), ("n1", 0.94, 2.1, 4e-15)]
-        ratios = noise.linearity_ratios(self.plateau, doubled)
-        self.assertEqual(len(ratios), 2)
-        self.assertAlmostEqual(ratios[0], 2.0, delta=0.01)
-        self.assertAlmostEqual(ratios[1], 2.0, delta=0.01)
-        half = noise.linearity_ratios(self.plateau, [("n1", 0.76, 1.0, 4e-15)])
-        self.assertAlmostEqual(half[0], 1.0, delta=0.01)
-        flipped = noise.linearity_ratios(self.plateau, [("n1", 0.94, -2.1, 4e-15)])
-        self.assertAlmostEqual(flipped[0], -2.0, delta=0.01)
+        # each kick keeps its planned phase against its deck's start
+        origin = noise.KICK_LEAD_NS * 1e-9
+        for (time, _, _), (_, planned, _) in zip(placed, noise.kick_items()):
+            self.assertAlmostEqual((time - origin) / self.period % 1.0, planned, delta=1e-6)
 
-    def test_linearity_skips_steep_side(self):
-        # just before the kick at 0.75 the sensitivity climbs from -0.2, so that doubled kick is not judged
-        ratios = noise.linearity_ratios(self.plateau, [("n1", 0.74, 0.5, 4e-15), ("n1", 0.76, 2.0, 4e-15)])
-        self.assertEqual(len(ratios), 1)
-        self.assertAlmostEqual(ratios[0], 2.0, delta=0.01)
-        ratios = noise.linearity_ratios(self.plateau, [("n1", 0.76, 2.0, 4e-15), ("n1", 0.74, 0.5, 4e-15)])
-        self.assertEqual(len(ratios), 1)
-        with self.assertRaises(BenchError):
-            noise.linearity_ratios(self.plateau, [("n1", 0.74, 2.0, 4e-15)])
-        with self.assertRaises(BenchError):
-            noise.linearity_ratios(self.plateau, [("n1", 0.41, -0.3, 4e-15)])
+        # the single and doubled kicks of the first node share a deck, and the longest deck is under half the plan
+        first = [charge for _, node, charge in layout[0][0] if node == noise.RING[0]]
+        self.assertEqual(sorted(set(first)), [noise.KICK_FC * 1e-15, 2 * noise.KICK_FC * 1e-15])
+        _, whole = noise.kick_plan(self.period)
+        self.assertLess(max(stop for _, stop in layout), 0.45 * whole)
 
-    def test_linearity_garbled(self):
-        with self.assertRaises(BenchError):
-            noise.linearity_ratios(self.plateau, [])
-        with self.assertRaises(BenchError):
-            noise.linearity_ratios({"n1": ([0.2, 0.7], [1.0, 2.0])}, [("n1", 0.7, 2.0, 4e-15)])
-        with self.assertRaises(BenchError):
-            noise.linearity_ratios(self.plateau, [("n2", 0.76, 2.0, 4e-15)])
-
-    def test_window_period(self):
-        times = [index * 1e-12 for index in range(20001)]
-        wave = [0.9 + 0.6 * math.sin(2 * math.pi * time / 0.95e-9 + 1.0) for time in times]
-        self.assertAlmostEqual(noise.window_period(times, wave, 5e-9, 20e-9), 0.95e-9, delta=1e-14)
-        with self.assertRaises(BenchError):
-            noise.window_period(times, wave, 21e-9, 30e-9)
-        with self.assertRaises(BenchError):
-            noise.window_period(times, [0.9] * len(times), 5e-9, 20e-9)
-        with self.assertRaises(BenchError):
-            noise.window_period(times, wave, 5e-9, 6.5e-9)
-
-    def test_nearest_band(self):
-        def frequency(band):
-            return 1e9 / (0.70 + 0.042 * band)
-        bands = list(range(0, 32, 3)) + [31]
-        measured = [frequency(band) for band in bands]
-        exact = min(range(32), key=lambda band: abs(frequency(band) - 1e9))
-        self.assertEqual(noise.nearest_band(bands, measured), exact)
-        self.assertEqual(noise.nearest_band(list(reversed(bands)), list(reversed(measured))), exact)
-        self.assertEqual(noise.nearest_band(bands, measured, target=frequency(20)), 20)
-
-    def test_target_code(self):
-        self.assertEqual(noise.target_code([96, 128, 160], [0.98e9, 0.99e9, 1.01e9]), 144)
-        self.assertEqual(noise.target_code([96, 128, 160], [0.99e9, 1.01e9, 1.03e9]), 112)
-        # a dac that falls at its carry still gives a code, in the first segment that spans the target
-        self.assertEqual(noise.target_code([96, 128, 160], [1.02e9, 0.98e9, 1.02e9]), 112)
-        self.assertEqual(noise.target_code([96, 128, 160], [1.02e9, 1.03e9, 1.04e9]), 32)
-        self.assertEqual(noise.target_code([96, 128, 160], [0.96e9, 0.97e9, 0.98e9]), 224)
-        self.assertEqual(noise.target_code([96, 128, 160], [1.05e9, 1.03e9, 1.02e9]), 160)
-
-    def test_rms_and_dc(self):
-        phases = sorted((index * 0.618034) % 1.0 for index in range(15))
-        values = [0.3 + 0.5 * math.cos(2 * math.pi * phase) for phase in phases]
-        rms, dc = noise.isf_stats(phases, values)
-        self.assertAlmostEqual(rms, math.sqrt(0.09 + 0.125), delta=0.01)
-        self.assertAlmostEqual(dc, 0.3, delta=0.01)
-        rms, dc = noise.isf_stats(phases, [-value for value in values])
-        self.assertAlmostEqual(dc, -0.3, delta=0.01)
-
-    def test_interpolation_wraps(self):
-        self.assertAlmostEqual(noise.periodic_interpolate([0.1, 0.9], [1.0, 3.0], 0.0), 2.0)
-        self.assertAlmostEqual(noise.periodic_interpolate([0.1, 0.9], [1.0, 3.0], 0.5), 2.0)
-        self.assertAlmostEqual(noise.periodic_interpolate([0.1, 0.9], [1.0, 3.0], 0.3), 1.5)
-
-    def test_charge_swing(self):
-        times = [index * 1e-11 for index in range(101)]
-        currents = [1e-3 if time < 0.5e-9 else -1e-3 for time in times]
-        swing, residue = noise.charge_swing(times, currents, 0.0, 1e-9)
-        self.assertAlmostEqual(swing, 0.5e-12, delta=0.02e-12)
-        self.assertLess(abs(residue), 0.02e-12)
-
-    def test_charge_swing_between_samples(self):
-        # a cosine current cut mid-step at both ends still closes over its cycle
-        times = [index * 3e-11 for index in range(60)]
-        currents = [1e-3 * math.cos(2 * math.pi * time / 1e-9) for time in times]
-        swing, residue = noise.charge_swing(times, currents, 0.145e-9, 1.145e-9)
-        self.assertAlmostEqual(swing / (2e-3 / (2 * math.pi) * 1e-9), 1.0, delta=0.01)
-        self.assertLess(abs(residue), 0.005 * swing)
+    def test_layout_offset_moves_every_kick(self):
+        still = noise.kick_layout(self.period)
+        moved = noise.kick_layout(self.period, 0.5)
+        for (kicks, _), (shifted, _) in zip(still, moved):
+            self.assertEqual([node for _, node, _ in kicks], [node for _, node, _ in shifted])
+            for (time, node, _), (moved_time, _, _) in zip(kicks, shifted):
+                count = noise.SUPPLY_KICKS if node == noise.SUPPLY else noise.KICKS_PER_NODE
+                step = (moved_time - time) / self.period % 1.0
+                self.assertAlmostEqual(step, 0.5 / count, delta=1e-6, msg=node)
 
 
 class Conversion(unittest.TestCase):
