@@ -67,6 +67,10 @@ RECEIVER_STAGES = ("y", "z", "fref")
 SLOPE_SPAN_V = 0.02
 TRIP_RANGE = (0.2, 0.8)
 TRIP_STEP_MV = 2
+# every point of the trip sweeps needs gmin stepping at ff_cold, so each sweep finds its crossing on a coarse grid
+# first and then takes the fine grid, on the same origin, only around it
+TRIP_COARSE_MV = 10
+TRIP_WINDOW_MV = 16
 
 
 # waveform files and crossings
@@ -1076,6 +1080,18 @@ def sweep(path, name):
     return next(iter(columns.values())), column(columns, name)
 
 
+def trip_sweep(source, probe, level, low, high, data):
+    """Control lines of a dc sweep of source over low to high (V) on the TRIP_STEP_MV grid from low, written to
+    data, around the first fall of probe through level (a number or a $variable), found on the TRIP_COARSE_MV grid."""
+    step, window = TRIP_STEP_MV * 1e-3, TRIP_WINDOW_MV * 1e-3
+    return [f"dc {source} {low:.6f} {high:.6f} {TRIP_COARSE_MV * 1e-3:g}",
+            f"meas dc {source}_coarse when {probe}={level} fall=1",
+            f"let {source}_first = {low:.6f} + {step:g} * floor(({source}_coarse - {window:g} - {low:.6f}) / {step:g})",
+            f"let {source}_last = {source}_first + {2 * window + step:g}",
+            f"dc {source} $&{source}_first $&{source}_last {step:g}",
+            f"wrdata {data} {probe}"]
+
+
 def receiver_jitter(corner, folder):
     """Rms edge jitter (s) of fref's rising and falling edges, with the stage figures behind it."""
     _, body = subcircuit(corner.netlist, "refrx")
@@ -1088,13 +1104,14 @@ def receiver_jitter(corner, folder):
     sine = "vref{index} src{index} 0 sin(0 %g %g)" % (RECEIVER_AMPLITUDE, RECEIVER_HZ)
     quiet = "vref{index} src{index} 0 dc 0 ac 1"
     instances = [receiver_instance(1, quiet, "y"), receiver_instance(2, quiet, "z")]
-    # every point of these sweeps needs gmin stepping at ff_cold, so they cover the middle of the rail alone
+    # the sweeps cover the middle of the rail alone, as every point needs gmin stepping at ff_cold
     low, high = (share * corner.vdd for share in TRIP_RANGE)
-    control = (f"dc vheld2 {low:.4f} {high:.4f} {TRIP_STEP_MV}m\nwrdata trip_z.dat v(fref2)\n"
-               f"dc vheld1 {low:.4f} {high:.4f} {TRIP_STEP_MV}m\nwrdata trip_y.dat v(xrx1.z)")
+    middle = corner.vdd / 2
+    control = "\n".join(trip_sweep("vheld2", "v(fref2)", f"{middle:.6f}", low, high, "trip_z.dat")
+                         + [f"meas dc level_z when v(fref2)={middle:.6f} fall=1", "set level_z = $&level_z"]
+                         + trip_sweep("vheld1", "v(xrx1.z)", "$level_z", low, high, "trip_y.dat"))
     ngspice(folder, "receiver_trip", receiver_deck(corner, "refrx trip levels", instances, control,
                                                    f".option sparse\n.param held1=0 held2=0"))
-    middle = corner.vdd / 2
     sweep_z, trip_z = sweep(Path(folder) / "trip_z.dat", "v(fref2)")
     level_z = (crossings(sweep_z, trip_z, middle, False) or [None])[0]
     sweep_y, trip_y = sweep(Path(folder) / "trip_y.dat", "v(xrx1.z)")

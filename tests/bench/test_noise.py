@@ -241,6 +241,100 @@ class Sensitivity(unittest.TestCase):
                 self.assertAlmostEqual(step, 0.5 / count, delta=1e-6, msg=node)
 
 
+    # a ring node's sensitivity with a plateau from 0.75 to 0.95 and a steep edge before it
+    plateau = {"n1": ([0.1, 0.25, 0.4, 0.6, 0.75, 0.95], [1.4, 0.2, -0.3, -0.2, 2.0, 2.1])}
+
+    def test_linearity_known_answer(self):
+        doubled = [("n1", 0.76, 2.0, 4e-15), ("n1", 0.94, 2.1, 4e-15)]
+        ratios = noise.linearity_ratios(self.plateau, doubled)
+        self.assertEqual(len(ratios), 2)
+        self.assertAlmostEqual(ratios[0], 2.0, delta=0.01)
+        self.assertAlmostEqual(ratios[1], 2.0, delta=0.01)
+        half = noise.linearity_ratios(self.plateau, [("n1", 0.76, 1.0, 4e-15)])
+        self.assertAlmostEqual(half[0], 1.0, delta=0.01)
+        flipped = noise.linearity_ratios(self.plateau, [("n1", 0.94, -2.1, 4e-15)])
+        self.assertAlmostEqual(flipped[0], -2.0, delta=0.01)
+
+    def test_linearity_skips_steep_side(self):
+        # just before the kick at 0.75 the sensitivity climbs from -0.2, so that doubled kick is not judged
+        ratios = noise.linearity_ratios(self.plateau, [("n1", 0.74, 0.5, 4e-15), ("n1", 0.76, 2.0, 4e-15)])
+        self.assertEqual(len(ratios), 1)
+        self.assertAlmostEqual(ratios[0], 2.0, delta=0.01)
+        ratios = noise.linearity_ratios(self.plateau, [("n1", 0.76, 2.0, 4e-15), ("n1", 0.74, 0.5, 4e-15)])
+        self.assertEqual(len(ratios), 1)
+        with self.assertRaises(BenchError):
+            noise.linearity_ratios(self.plateau, [("n1", 0.74, 2.0, 4e-15)])
+        with self.assertRaises(BenchError):
+            noise.linearity_ratios(self.plateau, [("n1", 0.41, -0.3, 4e-15)])
+
+    def test_linearity_garbled(self):
+        with self.assertRaises(BenchError):
+            noise.linearity_ratios(self.plateau, [])
+        with self.assertRaises(BenchError):
+            noise.linearity_ratios({"n1": ([0.2, 0.7], [1.0, 2.0])}, [("n1", 0.7, 2.0, 4e-15)])
+        with self.assertRaises(BenchError):
+            noise.linearity_ratios(self.plateau, [("n2", 0.76, 2.0, 4e-15)])
+
+    def test_window_period(self):
+        times = [index * 1e-12 for index in range(20001)]
+        wave = [0.9 + 0.6 * math.sin(2 * math.pi * time / 0.95e-9 + 1.0) for time in times]
+        self.assertAlmostEqual(noise.window_period(times, wave, 5e-9, 20e-9), 0.95e-9, delta=1e-14)
+        with self.assertRaises(BenchError):
+            noise.window_period(times, wave, 21e-9, 30e-9)
+        with self.assertRaises(BenchError):
+            noise.window_period(times, [0.9] * len(times), 5e-9, 20e-9)
+        with self.assertRaises(BenchError):
+            noise.window_period(times, wave, 5e-9, 6.5e-9)
+
+    def test_nearest_band(self):
+        def frequency(band):
+            return 1e9 / (0.70 + 0.042 * band)
+        bands = list(range(0, 32, 3)) + [31]
+        measured = [frequency(band) for band in bands]
+        exact = min(range(32), key=lambda band: abs(frequency(band) - 1e9))
+        self.assertEqual(noise.nearest_band(bands, measured), exact)
+        self.assertEqual(noise.nearest_band(list(reversed(bands)), list(reversed(measured))), exact)
+        self.assertEqual(noise.nearest_band(bands, measured, target=frequency(20)), 20)
+
+    def test_target_code(self):
+        self.assertEqual(noise.target_code([96, 128, 160], [0.98e9, 0.99e9, 1.01e9]), 144)
+        self.assertEqual(noise.target_code([96, 128, 160], [0.99e9, 1.01e9, 1.03e9]), 112)
+        # a dac that falls at its carry still gives a code, in the first segment that spans the target
+        self.assertEqual(noise.target_code([96, 128, 160], [1.02e9, 0.98e9, 1.02e9]), 112)
+        self.assertEqual(noise.target_code([96, 128, 160], [1.02e9, 1.03e9, 1.04e9]), 32)
+        self.assertEqual(noise.target_code([96, 128, 160], [0.96e9, 0.97e9, 0.98e9]), 224)
+        self.assertEqual(noise.target_code([96, 128, 160], [1.05e9, 1.03e9, 1.02e9]), 160)
+
+    def test_rms_and_dc(self):
+        phases = sorted((index * 0.618034) % 1.0 for index in range(15))
+        values = [0.3 + 0.5 * math.cos(2 * math.pi * phase) for phase in phases]
+        rms, dc = noise.isf_stats(phases, values)
+        self.assertAlmostEqual(rms, math.sqrt(0.09 + 0.125), delta=0.01)
+        self.assertAlmostEqual(dc, 0.3, delta=0.01)
+        rms, dc = noise.isf_stats(phases, [-value for value in values])
+        self.assertAlmostEqual(dc, -0.3, delta=0.01)
+
+    def test_interpolation_wraps(self):
+        self.assertAlmostEqual(noise.periodic_interpolate([0.1, 0.9], [1.0, 3.0], 0.0), 2.0)
+        self.assertAlmostEqual(noise.periodic_interpolate([0.1, 0.9], [1.0, 3.0], 0.5), 2.0)
+        self.assertAlmostEqual(noise.periodic_interpolate([0.1, 0.9], [1.0, 3.0], 0.3), 1.5)
+
+    def test_charge_swing(self):
+        times = [index * 1e-11 for index in range(101)]
+        currents = [1e-3 if time < 0.5e-9 else -1e-3 for time in times]
+        swing, residue = noise.charge_swing(times, currents, 0.0, 1e-9)
+        self.assertAlmostEqual(swing, 0.5e-12, delta=0.02e-12)
+        self.assertLess(abs(residue), 0.02e-12)
+
+    def test_charge_swing_between_samples(self):
+        # a cosine current cut mid-step at both ends still closes over its cycle
+        times = [index * 3e-11 for index in range(60)]
+        currents = [1e-3 * math.cos(2 * math.pi * time / 1e-9) for time in times]
+        swing, residue = noise.charge_swing(times, currents, 0.145e-9, 1.145e-9)
+        self.assertAlmostEqual(swing / (2e-3 / (2 * math.pi) * 1e-9), 1.0, delta=0.01)
+        self.assertLess(abs(residue), 0.005 * swing)
+
+
 class Conversion(unittest.TestCase):
     grid = [10 ** (3 + index / 10) for index in range(61)]
 
@@ -301,6 +395,24 @@ class Conversion(unittest.TestCase):
 
 
 class Jitter(unittest.TestCase):
+    def test_trip_sweep_takes_the_fine_grid_around_the_coarse_crossing(self):
+        lines = noise.trip_sweep("vheld2", "v(fref2)", "0.945000", 0.378, 1.512, "trip_z.dat")
+        self.assertEqual(lines[0], "dc vheld2 0.378000 1.512000 0.01")
+        self.assertEqual(lines[1], "meas dc vheld2_coarse when v(fref2)=0.945000 fall=1")
+        self.assertEqual(lines[-2], "dc vheld2 $&vheld2_first $&vheld2_last 0.002")
+        self.assertEqual(lines[-1], "wrdata trip_z.dat v(fref2)")
+
+        # the window's first point lies on the 2 mV grid from the sweep's start, at least 16 mV below the coarse
+        # crossing, and its last at least 16 mV above it
+        first = lines[2].split(" = ", 1)[1].replace("vheld2_coarse", "0.8641").replace("floor", "math.floor")
+        last = lines[3].split(" = ", 1)[1].replace("vheld2_first", f"({first})")
+        first, last = eval(first), eval(last)
+        self.assertAlmostEqual(first, 0.848, delta=1e-9)
+        self.assertAlmostEqual((first - 0.378) / 0.002, round((first - 0.378) / 0.002), delta=1e-6)
+        self.assertLessEqual(first, 0.8641 - 0.016)
+        self.assertGreaterEqual(last, 0.8641 + 0.016)
+        self.assertLess(last - first, 0.04)
+
     def test_edge_jitter(self):
         # 1 mV over 10 V/ns and 2 mV over 5 V/ns: 100 fs and 400 fs in quadrature
         self.assertAlmostEqual(noise.edge_jitter([1e-3, 2e-3], [10e9, -5e9]), math.sqrt(0.01 + 0.16) * 1e-12)
