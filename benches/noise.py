@@ -3,8 +3,8 @@
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 here is an estimate built from simulated sensitivities and .noise of the devices at frozen bias
-points. The loop bench imports noise_parameters(corner, folder, point) and hands it the operating point it
-has measured.
+points. The loop bench imports noise_parameters(corner, folder, point, runs, receiver) and hands it the
+operating point it has measured, its side-by-side runs and the receiver's piece of work.
 """
 
 import math
@@ -736,11 +736,6 @@ def place_kicks(items, period, start_ns=KICK_LEAD_NS):
         kicks.append((time, node, charge * 1e-15))
         earliest = time + kick_room_ns(node) * 1e-9
     return kicks, earliest
-
-
-def kick_plan(period, offset=0.0, start_ns=KICK_LEAD_NS):
-    """Every kick on one copy: (time (s), node, charge (C)) of each from start_ns, and the end of the last."""
-    return place_kicks(kick_items(offset), period, start_ns)
 
 
 def kick_layout(period, offset=0.0):

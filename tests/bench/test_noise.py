@@ -164,7 +164,7 @@ class Sensitivity(unittest.TestCase):
             noise.match_edges(reference, [])
 
     def test_kick_plan(self):
-        kicks, stop = noise.kick_plan(self.period)
+        kicks, stop = noise.place_kicks(noise.kick_items(), self.period)
         counts = {node: sum(1 for kick in kicks if kick[1] == node) for node in noise.RING + (noise.SUPPLY,)}
         self.assertEqual(counts, {"n1": 14, "n2": 7, "n3": 7, "vr": 4})
         self.assertTrue(20 <= len(kicks) <= 50)
@@ -186,15 +186,15 @@ class Sensitivity(unittest.TestCase):
 
     def test_kick_plan_offset(self):
         # half a slot later, the kicks of a node fall on whole sevenths of the cycle
-        kicks, _ = noise.kick_plan(self.period, 0.5)
+        kicks, _ = noise.place_kicks(noise.kick_items(0.5), self.period)
         for time, node, _ in kicks:
             if node == "n2":
                 slots = (time - noise.KICK_LEAD_NS * 1e-9) / self.period % 1.0 * 7
                 self.assertAlmostEqual(abs(slots - round(slots)), 0.0, delta=1e-6)
 
     def test_kick_plan_with_period_error(self):
-        # a node's kicks still cover the cycle when the period drifts 0.1 % during the run
-        kicks, _ = noise.kick_plan(self.period)
+        # a node's kicks still cover the cycle when the period drifts 0.1 % during its deck
+        kicks = [kick for deck, _ in noise.kick_layout(self.period) for kick in deck]
         origin = noise.KICK_LEAD_NS * 1e-9
         single = noise.KICK_FC * 1e-15
         for error in (0.999, 1.001):
@@ -227,7 +227,7 @@ class Sensitivity(unittest.TestCase):
         # the single and doubled kicks of the first node share a deck, and the longest deck is under half the plan
         first = [charge for _, node, charge in layout[0][0] if node == noise.RING[0]]
         self.assertEqual(sorted(set(first)), [noise.KICK_FC * 1e-15, 2 * noise.KICK_FC * 1e-15])
-        _, whole = noise.kick_plan(self.period)
+        _, whole = noise.place_kicks(noise.kick_items(), self.period)
         self.assertLess(max(stop for _, stop in layout), 0.45 * whole)
 
     def test_layout_offset_moves_every_kick(self):
