@@ -164,7 +164,7 @@ class Sensitivity(unittest.TestCase):
             noise.match_edges(reference, [])
 
     def test_kick_plan(self):
-        kicks, stop = noise.kick_plan(self.period)
+        kicks, stop = noise.place_kicks(noise.kick_items(), self.period)
         counts = {node: sum(1 for kick in kicks if kick[1] == node) for node in noise.RING + (noise.SUPPLY,)}
         self.assertEqual(counts, {"n1": 14, "n2": 7, "n3": 7, "vr": 4})
         self.assertTrue(20 <= len(kicks) <= 50)
@@ -186,15 +186,15 @@ class Sensitivity(unittest.TestCase):
 
     def test_kick_plan_offset(self):
         # half a slot later, the kicks of a node fall on whole sevenths of the cycle
-        kicks, _ = noise.kick_plan(self.period, 0.5)
+        kicks, _ = noise.place_kicks(noise.kick_items(0.5), self.period)
         for time, node, _ in kicks:
             if node == "n2":
                 slots = (time - noise.KICK_LEAD_NS * 1e-9) / self.period % 1.0 * 7
                 self.assertAlmostEqual(abs(slots - round(slots)), 0.0, delta=1e-6)
 
     def test_kick_plan_with_period_error(self):
-        # a node's kicks still cover the cycle when the period drifts 0.1 % during the run
-        kicks, _ = noise.kick_plan(self.period)
+        # a node's kicks still cover the cycle when the period drifts 0.1 % during its deck
+        kicks = [kick for deck, _ in noise.kick_layout(self.period) for kick in deck]
         origin = noise.KICK_LEAD_NS * 1e-9
         single = noise.KICK_FC * 1e-15
         for error in (0.999, 1.001):
@@ -204,6 +204,42 @@ class Sensitivity(unittest.TestCase):
                 gaps = [later - earlier for earlier, later in zip(phases, phases[1:])]
                 gaps.append(phases[0] + 1 - phases[-1])
                 self.assertLess(max(gaps), 2.0 / len(phases), f"{node} at {error}")
+
+    def test_layout_holds_the_plan(self):
+        layout = noise.kick_layout(self.period)
+        self.assertEqual(len(layout), len(noise.DECK_NODES))
+        placed = []
+        for (kicks, stop), nodes in zip(layout, noise.DECK_NODES):
+            self.assertEqual({node for _, node, _ in kicks}, set(nodes))
+            self.assertGreaterEqual(kicks[0][0], noise.KICK_LEAD_NS * 1e-9)
+            for (time, node, _), (later, _, _) in zip(kicks, kicks[1:]):
+                self.assertGreater(later - time, noise.kick_room_ns(node) * 1e-9 - 1e-15)
+            self.assertAlmostEqual(stop, kicks[-1][0] + noise.kick_room_ns(kicks[-1][1]) * 1e-9, delta=1e-15)
+            placed += kicks
+        self.assertEqual([(node, round(charge * 1e15, 6)) for _, node, charge in placed],
+                         [(node, charge) for node, _, charge in noise.kick_items()])
+
+        # each kick keeps its planned phase against its deck's start
+        origin = noise.KICK_LEAD_NS * 1e-9
+        for (time, _, _), (_, planned, _) in zip(placed, noise.kick_items()):
+            self.assertAlmostEqual((time - origin) / self.period % 1.0, planned, delta=1e-6)
+
+        # the single and doubled kicks of the first node share a deck, and the longest deck is under half the plan
+        first = [charge for _, node, charge in layout[0][0] if node == noise.RING[0]]
+        self.assertEqual(sorted(set(first)), [noise.KICK_FC * 1e-15, 2 * noise.KICK_FC * 1e-15])
+        _, whole = noise.place_kicks(noise.kick_items(), self.period)
+        self.assertLess(max(stop for _, stop in layout), 0.45 * whole)
+
+    def test_layout_offset_moves_every_kick(self):
+        still = noise.kick_layout(self.period)
+        moved = noise.kick_layout(self.period, 0.5)
+        for (kicks, _), (shifted, _) in zip(still, moved):
+            self.assertEqual([node for _, node, _ in kicks], [node for _, node, _ in shifted])
+            for (time, node, _), (moved_time, _, _) in zip(kicks, shifted):
+                count = noise.SUPPLY_KICKS if node == noise.SUPPLY else noise.KICKS_PER_NODE
+                step = (moved_time - time) / self.period % 1.0
+                self.assertAlmostEqual(step, 0.5 / count, delta=1e-6, msg=node)
+
 
     # a ring node's sensitivity with a plateau from 0.75 to 0.95 and a steep edge before it
     plateau = {"n1": ([0.1, 0.25, 0.4, 0.6, 0.75, 0.95], [1.4, 0.2, -0.3, -0.2, 2.0, 2.1])}
@@ -359,6 +395,24 @@ class Conversion(unittest.TestCase):
 
 
 class Jitter(unittest.TestCase):
+    def test_trip_sweep_takes_the_fine_grid_around_the_coarse_crossing(self):
+        lines = noise.trip_sweep("vheld2", "v(fref2)", "0.945000", 0.378, 1.512, "trip_z.dat")
+        self.assertEqual(lines[0], "dc vheld2 0.378000 1.512000 0.01")
+        self.assertEqual(lines[1], "meas dc vheld2_coarse when v(fref2)=0.945000 fall=1")
+        self.assertEqual(lines[-2], "dc vheld2 $&vheld2_first $&vheld2_last 0.002")
+        self.assertEqual(lines[-1], "wrdata trip_z.dat v(fref2)")
+
+        # the window's first point lies on the 2 mV grid from the sweep's start, at least 16 mV below the coarse
+        # crossing, and its last at least 16 mV above it
+        first = lines[2].split(" = ", 1)[1].replace("vheld2_coarse", "0.8641").replace("floor", "math.floor")
+        last = lines[3].split(" = ", 1)[1].replace("vheld2_first", f"({first})")
+        first, last = eval(first), eval(last)
+        self.assertAlmostEqual(first, 0.848, delta=1e-9)
+        self.assertAlmostEqual((first - 0.378) / 0.002, round((first - 0.378) / 0.002), delta=1e-6)
+        self.assertLessEqual(first, 0.8641 - 0.016)
+        self.assertGreaterEqual(last, 0.8641 + 0.016)
+        self.assertLess(last - first, 0.04)
+
     def test_edge_jitter(self):
         # 1 mV over 10 V/ns and 2 mV over 5 V/ns: 100 fs and 400 fs in quadrature
         self.assertAlmostEqual(noise.edge_jitter([1e-3, 2e-3], [10e9, -5e9]), math.sqrt(0.01 + 0.16) * 1e-12)
