@@ -31,6 +31,7 @@ CARRIES = (31, 63, 127, 191, 223)
 START_NS = 240.0
 PARKED_START_NS = 165.0
 CODE_STEP_NS = 65.0
+BAND_RUNS = 2
 BAND_STEPS_PER_CYCLE = 20
 DAC_STEPS_PER_CYCLE = 25
 # the dac run opens the bypass after this many of the gate's time constants, read from the band run. The
@@ -460,6 +461,20 @@ def measure_bands(corner, folder):
     frequency about 0.15% low against 50 steps (tt, 1.57 GHz)."""
     settings = band_settings()
     max_step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * fastest_hz(0, corner.process))
+    # a ring that outruns its process's bound (slow and cold, say) is measured once more on a step set from
+    # the fastest frequency that the first run read
+    for attempt in range(BAND_RUNS):
+        table, fastest = band_run(corner, folder, settings, max_step_ps)
+        if fastest * max_step_ps * 1e-12 * BAND_STEPS_PER_CYCLE <= 1.0:
+            return table
+        note(f"bands: {fastest / 1e9:.3f} GHz runs faster than a {max_step_ps:.1f} ps step allows, so the band "
+             "run is repeated on a shorter step")
+        max_step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * fastest * FASTEST_MARGIN)
+    raise BenchError(f"bands: {fastest / 1e9:.3f} GHz still runs faster than the time step allows")
+
+
+def band_run(corner, folder, settings, max_step_ps):
+    """The band table (Hz by band, codes 0 and 255) of one band run, and its fastest frequency."""
     data = Path(folder) / "bands.dat"
     data.unlink(missing_ok=True)
     text, windows = deck(corner, settings, max_step_ps, data.name, probes=("v(ckv)", "v(xdco.vg)"),
@@ -470,11 +485,9 @@ def measure_bands(corner, folder):
     table = {}
     for (band, code, _, _), (start, stop) in zip(settings, windows):
         frequency = window_frequency(edges, start, stop)
-        if frequency * max_step_ps * 1e-12 * BAND_STEPS_PER_CYCLE > 1.0:
-            raise BenchError(f"bands: band {band} fine {code} runs faster than the time step allows")
         low, high = table.get(band, (None, None))
         table[band] = (frequency, high) if code == 0 else (low, frequency)
-    return table
+    return table, max(max(pair) for pair in table.values())
 
 
 def fine_curve(corner, folder, band, codes, temp=None, power_at=None, name=None, **options):

@@ -65,7 +65,7 @@ In this round's CI run the settling run went from +0.332 UI into the lock window
 
 The model is compared with the transistors on ckv's excess phase at each fref edge, from the same start and on the same step, with the band in use carrying every fine code the bench measured and the DAC's delay read where ckv's phase lines before and after the code change meet. It read 21.5%, 99.4% and 8.4% at tt, ss_hot and ff_cold. At ss_hot the transistor loop drifts slow before the step while the model's curve runs fast at the same code, so the shift that matches their drifts leaves the model further from its balance and it corrects at half the transistors' rate. The model_agreement row stays open.
 
-`make lock-full` (50 reference cycles with every block on transistors, from the same start 0.3 UI from lock) ran at tt in this round with the reworked DCO before its pulse was held back and before the parity boundary moved (`signoff sim signoff/amphora_tick.toml lock_full --corner tt`, schematic): it locked (locked_full = 1), from +0.332 UI, with the last ten samples within 0.028 UI, in 22.1 CPU minutes (15.4 for the 50-cycle run). It has not been rerun since the pulse was held back.
+`make lock-full` (50 reference cycles with every block on transistors, from the same start 0.3 UI from lock) ran at tt on the DCO and logic of commit e487dfb (`signoff sim signoff/amphora_tick.toml lock_full --corner tt -j 1`, schematic): it locked (locked_full = 1), from +0.332 UI, with the last ten samples within 0.028 UI, in 29.5 CPU minutes (20.7 for the 50-cycle run), with other benches sharing the machine.
 
 ### CI
 
