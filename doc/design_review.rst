@@ -478,3 +478,43 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - serious
      - The DAC's delay is where straight lines through ckv's rises before the code change and after the ring has settled meet, read at the sample whose code the step moved most, and the model's band in use carries every fine code the bench measured, so its gain is the one at the loop's code. The model's slaved start now holds the start phase where the pin crosses a ckv edge, which had undone it (460% at ff_cold).
      - model_agreement at every corner, still pending with its attempts (test_lock, SlavedStart; test_loop for the phase-line delay).
+
+Findings made while bringing CI to its budget
+---------------------------------------------
+
+These came from crossing runs of the reworked DCO's bench outside CI and from reading the benches' decks and waveforms while cutting their CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - The reworked DCO's header leaves saturation at the cold, slow, low-supply crossing.
+     - At ss, -40 C and 1.71 V the dco bench read a supply pushing of 60.9%/V (72.4%/V with the bypass open) against the project's 10, with band 10 at mid code at 0.935, 1.005 and 1.037 GHz for 1.62, 1.71 and 1.80 V.
+     - serious
+     - Not mended yet. The header must be given room at that crossing before the DCO is drawn.
+     - dco bench at the crossing, outside CI (listed as crossings in ``signoff/pending``).
+   * - E2
+     - The dco bench's gain run skips its first code at the hot, fast, low-supply crossing.
+     - At ff, 125 C and 1.71 V the codes at the DCO went 255, 160, 128, 31 where the plan had 96, 160, 128, so K_DCO read -1.14 MHz a code and the carry kick 5.60 ps on that launch, while a run with the codes held for 40 ns rose steadily over band 1.
+     - moderate
+     - Not mended yet.
+     - dco bench at the crossing, outside CI (listed as crossings).
+   * - E3
+     - The model's carry kick comes from a different launch than the dco bench's.
+     - The loop bench's code-step deck, whose fine bits come through kit buffers not timed to ckv, reads the 128 to 127 kick as -52.4 ps at tt and gives it to the model as carry_kick_ps, where the dco bench, launching the codes as the loop does, reads 1.86 ps.
+     - serious
+     - Not mended yet. The model should take the kick from codes launched as in the loop.
+     - Listed as model_carry_kick in ``signoff/pending``.
+   * - E4
+     - The band run's time step rested on a per-process constant.
+     - At ss, -40 C and 1.71 V band 0 ran at 1.649 GHz, past the bound that the constant gives for ss, and the dco bench stopped.
+     - moderate
+     - The band run repeats once on a step set from the fastest frequency that it read.
+     - dco bench at the crossing, outside CI.

@@ -203,6 +203,21 @@ MSB fault missed by the jitter row
 Repeated kick run at ff_cold
    At ff_cold one doubled kick reads 2.255 times its single against 2.2, on a steep flank of the sensitivity, so the noise part repeats its kick run every time and the loop bench took 15.0 CPU minutes against 10 (noise part 8.79 against 6). Not mended.
 
+Gain run with a skipped code at a hot crossing
+   At ff, 125 C and 1.71 V (a crossing run outside CI) the dco bench read K_DCO as -1.14 MHz a code and a carry kick of 5.60 ps. The gain run's waveform shows the codes at the DCO's inputs going 255, 160, 128 and 31 where the plan had 96, 160 and 128, so each gain window read a neighbouring setting. A run of band 1 with the codes held for 40 ns each rose steadily from 0.853 to 1.135 GHz, so the DCO itself is monotonic there. The launch is not mended yet and stays in the pending list.
+
+Band run outran its step at a cold crossing
+   At ss, -40 C and 1.71 V the dco bench stopped because band 0 ran at 1.649 GHz, past the step bound that a per-process constant gives (0.8 of the ff bound for ss). The band run now repeats once on a step set from the fastest frequency it read.
+
+Supply pushing at a cold crossing
+   At ss, -40 C and 1.71 V the reworked DCO's pushing read 60.9%/V (72.4%/V with the bypass open) against the project's 10, with band 10 at mid code at 0.935, 1.005 and 1.037 GHz for 1.62, 1.71 and 1.80 V. The header leaves saturation there. It is listed, and the header must be given room before the DCO is drawn.
+
+Device bypass in the dco bench
+   Device bypass saved about 22% of the dac run at ff_cold but moved band frequencies by up to 0.7% and left the header gate 4.59 mV from its settled value when the bypass opened, which the run's own check caught. Bypass skips devices whose terminals move slowly, which is exactly the gate's settling. It stays off in the dco bench.
+
+TDC flops mid-rail in the sampled chain run
+   The tdc bench's chain run with fref solved its operating point by gmin stepping, which left some sense-amplifier flops' output latches at mid-rail (3 in sample 1, most of them in samples 2, 3 and 7). Their fall during the ckv edge moved tap crossings by up to 0.7 ps. Nodesets now put every latch in one state and the run is reset before its transient; the operating point converges in 33 iterations without gmin stepping. The chain timing that the lock, loop and retimer benches take (tdc.chain_timing) still starts without them.
+
 Counter
 -------
 
@@ -415,3 +430,15 @@ Kick windows chosen on the reference copy
 
 Plot numbering after op runs
    A .noise plot's number follows the earlier op plots, so the bench read the wrong plot. It uses setplot previous.
+
+Three kicked copies in one deck
+   The impulse sensitivity with three kicked ring copies beside one reference took 419 s against 291 s at tt: the iteration count stayed the same, but the matrix load time grew from 14.2 to 73.7 s with 4,819 equations against 2,411. Each of the three decks (by node) keeps one kicked copy and its reference.
+
+Band decks sized from a pilot
+   Sizing the loop bench's band decks from a short pilot saved about 40 s at tt but moved band rows by up to 0.21%, and the model's peaking at FCW 11 went from 1.156 to 1.29 dB. The band decks keep their bound.
+
+Receiver trip sweep still stepping gmin
+   itl2 = 400 and KLU did not stop gmin stepping at each of the 1,136 points of the trip sweep. The sweep now finds the crossing on a 10 mV grid and takes the 2 mV grid only within 16 mV of it, with the same trip levels (0.8641 and 0.8637 V at ff_cold) in 7.8 s against 22 to 28 s.
+
+Noise tests lost in a rework
+   A rework of the noise part dropped ten unrelated tests (linearity, window period, nearest band, target code, rms and dc, interpolation and charge swing). They were restored.
