@@ -4,7 +4,8 @@
 .include pd_front.inc
 .include pd_state.inc
 * trtol 25 and a 60 ps longest step halve the time of the default tolerance at tt, where they move the parity
-* flop's point at 1.1 GHz by 42 ps against a 45 ps tdc step; at ff_cold they save little (see the failure log)
+* flop's point at 1.1 GHz by 42 ps against a 45 ps tdc step. Where the settling run shows the dco's retiming pulse
+* failing Newton at such steps (ff_cold), the bench sets a 20 ps longest step instead
 .option method=trap klu trtol=25
 
 * supplies through their bond wires, carrying the settled currents
@@ -97,7 +98,7 @@ save v(ckv) v(fref) v(ckr) v(parity) v(cnt0) v(cnt1) v(cnt2) v(cnt3)
 * the ckv period is measured once the front end has settled, and the reference period is then set to FCW
 * plus 1/samples of a ckv period, so that fref slides across one whole period
 stop when time > $measure_to
-tran 1p $sweep_stop 0 60p uic
+tran 1p $sweep_stop 0 $max_step uic
 meas tran per0 trig v(ckv) val=$half td=$measure_from rise=1 targ v(ckv) val=$half td=$measure_from rise=$rises
 let rate = 1e-6 / (per0 / $periods * ($fcw + 1 / $samples))
 echo segment 0 period $&per0 rate $&rate

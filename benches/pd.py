@@ -55,11 +55,21 @@ PILOT_LIMIT = 6e-6
 # sweep therefore sets the rate of its second half, so that the whole sweep slips by its planned share.
 SWEEP_SAMPLES = 16
 EXTRA_CYCLES = 2
+RETIME_PERIODS = 2
 SETTLED_SHARE = 1e-4
 START_SETTLE = 6e-9
 MEASURE_PERIODS = 6
 MISREAD_UI = 0.5
 CLOSE = 0.005
+# a Newton solve that fails costs at least 100 iterations of the whole circuit before ngspice cuts the step by 8.
+# At ff_cold the dco's retiming pulse generator fails about twice a ckv period at steps of 30 to 60 ps (the kit's
+# charge model at -40 C) and converges at 20 ps, the lock bench's step. The settling run, at 30 ps, shows it: where
+# it cut more than CUT_LIMIT steps a ckv period over its last COUNT_WINDOW, the sweeps take SHORT_STEP instead of
+# LONG_STEP
+LONG_STEP = 60e-12
+SHORT_STEP = 20e-12
+CUT_LIMIT = 0.2
+COUNT_WINDOW = 40e-9
 
 # columns of the sweep's table that the analysis reads
 PROBES = (["v(ckv)", "v(fref)", "v(ckr)", "v(parity)"] + [f"v(cnt{bit})" for bit in range(BITS)]
@@ -263,7 +273,8 @@ def run_include(corner, segment):
                 "measure_to": segment["measure_to"], "correct_at": segment["correct_at"],
                 "sweep_stop": segment["end"], "half": corner.vdd / 2, "periods": MEASURE_PERIODS,
                 "rises": MEASURE_PERIODS + 1, "long_periods": segment["long_periods"],
-                "long_rises": segment["long_periods"] + 1, "fcw": segment["fcw"], "samples": SWEEP_SAMPLES}
+                "long_rises": segment["long_periods"] + 1, "fcw": segment["fcw"], "samples": SWEEP_SAMPLES,
+                "max_step": segment.get("max_step", LONG_STEP), "count_window": COUNT_WINDOW}
     lines = [f"* {segment['target'] / 1e9:.1f} GHz: band {segment['band']} fine {segment['fine']}",
              f".param first_rate={segment['first_rate']:.6f} ref_amplitude={REF_AMPLITUDE}",
              f"xdco {' '.join(nets.get(port, port) for port in dco_ports(corner))} dco",
@@ -448,7 +459,7 @@ def pilot(corner, folder):
     if len(blocks) >= PILOT_MAX_BLOCKS:
         note(f"pilot: band {PILOT_SETTINGS[0][0]} fine {PILOT_SETTINGS[0][1]} had not settled within "
              f"{PILOT_SETTLED:.0e} after {len(blocks)} blocks, so its later periods are read on a moving ring")
-    settle = settle_length(final, amplitude, tau, least=max(2 * tau, blocks[1][0]))
+    settle = settle_length(final, amplitude, tau, least=max(2 * tau, blocks[1][0], 2 * COUNT_WINDOW))
     note(f"pilot: band {PILOT_SETTINGS[0][0]} fine {PILOT_SETTINGS[0][1]} settled from "
          f"{blocks[0][1] * 1e12:.1f} to {blocks[-1][1] * 1e12:.1f} ps in {len(blocks)} blocks, fitted "
          f"{final * 1e12:.1f} ps with a time constant of {tau * 1e9:.1f} ns, so the settling run takes "
@@ -503,7 +514,10 @@ def plan(pilot_result):
         band, fine, period = choose(pilot_result, target)
         measure_from = START_SETTLE
         measure_to = measure_from + (MEASURE_PERIODS + 1.5) * period * 1.3
-        end = measure_to + (SWEEP_SAMPLES + EXTRA_CYCLES) * (fcw + 1 / SWEEP_SAMPLES) * period * 1.03
+        # the retimer can hold the last sample's ckr fall back by up to a ckv period, so the run goes on for
+        # RETIME_PERIODS past the last edge that analyse takes
+        end = (measure_to + (SWEEP_SAMPLES + EXTRA_CYCLES) * (fcw + 1 / SWEEP_SAMPLES) * period * 1.03
+               + RETIME_PERIODS * period)
         correct_at = (measure_to + end) / 2
         # the reference runs from the start at the pilot's estimate
         segments.append({"target": target, "fcw": fcw, "band": band, "fine": fine, "period": period,
@@ -526,13 +540,24 @@ def prepare(corner, work, segment):
 
 
 def settling_run(corner, folder, segment):
-    """The settled state of the bias, dco and receiver at a segment's codes, as the text of pd_state.inc."""
+    """The settled state of the bias, dco and receiver at a segment's codes, as the text of pd_state.inc, and
+    the steps that the run cut."""
     work = prepare(corner, Path(folder) / "pd_settle", segment)
     start = common.thread_ngspice_seconds()
-    common.ngspice(work, "pd_settle", (BENCHES / "pd_settle.cir").read_text())
+    log = common.ngspice(work, "pd_settle", (BENCHES / "pd_settle.cir").read_text())
+    cuts = rejected_steps(log)
     note(f"settling run at band {segment['band']} fine {segment['fine']}: {segment['settle'] * 1e9:.0f} ns in "
-         f"{(common.thread_ngspice_seconds() - start) / 60:.2f} CPU minutes")
-    return state_include(read_raw_end(work / "pd_settled.raw"), corner.vdd)
+         f"{(common.thread_ngspice_seconds() - start) / 60:.2f} CPU minutes, {cuts} steps cut in its last "
+         f"{COUNT_WINDOW * 1e9:.0f} ns")
+    return state_include(read_raw_end(work / "pd_settled.raw"), corner.vdd), cuts
+
+
+def sweep_step(cuts, span, period):
+    """Longest step (s) of the sweeps from the steps that the settling run cut over span (s) of a ring at period
+    (s)."""
+    if not (span > 0 and period > 0) or cuts < 0:
+        raise BenchError("the sweep's step needs the settling run's length, its period and its cut steps")
+    return SHORT_STEP if cuts / (span / period) > CUT_LIMIT else LONG_STEP
 
 
 def sweep(corner, folder, segment, state):
@@ -554,6 +579,20 @@ def sweep(corner, folder, segment, state):
     if missing:
         raise BenchError(f"pd_sweep.txt lacks {', '.join(missing)}")
     return table
+
+
+def rejected_steps(log):
+    """Time steps that the settling run rejected or cut over its last COUNT_WINDOW, from its two rusage lines."""
+    found = [line for line in log.splitlines() if line.startswith("Rejected timepoints =")]
+    if len(found) != 2:
+        raise BenchError(f"the settling run printed {len(found)} counts of rejected time steps for 2")
+    try:
+        half_way, end = (int(line.split("=")[1]) for line in found)
+    except ValueError:
+        raise BenchError(f"unreadable solver lines: {'; '.join(found)}") from None
+    if end < half_way:
+        raise BenchError(f"the settling run's rejected steps fell from {half_way} to {end}")
+    return end - half_way
 
 
 def solver_counts(log):
@@ -664,7 +703,7 @@ def analyse(table, vdd, segment, waves):
     half = vdd / 2
     period_guess = segment["ref_period"] / (segment["fcw"] + 1 / SWEEP_SAMPLES)
     first = segment["measure_to"] + 0.5 * segment["ref_period"]
-    last = segment["end"] - 0.6 * segment["ref_period"]
+    last = segment["end"] - 0.6 * segment["ref_period"] - RETIME_PERIODS * segment["period"]
 
     def inside(times, margin=0.0):
         return [t for t in times if first - margin < t < last + margin]
@@ -811,7 +850,12 @@ def body(corner):
     # one settling run at the first target's codes starts every sweep. After a change of codes the settled
     # ring is within 0.02% of its new period from 25 ns on (1.1 to 0.7 GHz at tt), which each sweep's rate
     # correction covers. The targets then run side by side, RUNS at a time
-    state = settling_run(corner, folder, segments[0])
+    state, cuts = settling_run(corner, folder, segments[0])
+    step = sweep_step(cuts, COUNT_WINDOW, segments[0]["period"])
+    note(f"the settling run cut {cuts / (COUNT_WINDOW / segments[0]['period']):.2f} steps a ckv period, "
+         f"so the sweeps take a longest step of {step * 1e12:.0f} ps")
+    for segment in segments:
+        segment["max_step"] = step
     with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS) as pool:
         tables = list(pool.map(lambda segment: sweep(corner, folder, segment, state), segments))
     have_replay = (ROOT / "benches" / "pd_replay.sv").exists()

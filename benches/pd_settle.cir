@@ -2,7 +2,8 @@
 .include pd_corner.inc
 .include pd_run.inc
 .include pd_front.inc
-.option method=trap klu
+* the sweeps' trtol, so that steps cut here are the failed Newton solves of the dco and not truncation
+.option method=trap klu trtol=25
 
 * supplies through their bond wires
 vip vip_src 0 {vdd}
@@ -28,9 +29,15 @@ xfref_load fref 0 0 vdd vdd fref_load_y sky130_fd_sc_hd__inv_2
 .control
 set num_threads=1
 set filetype=ascii
-* only the last 0.1 ns is kept
-let keep_from = $settle_stop - 0.1e-9
+* only the last count_window is kept. The solver's counts at its start and at the end give the steps cut by the
+* running ring, without park's release; a stop is checked only at kept points
+let keep_from = $settle_stop - $count_window
+stop when time > $&keep_from
 tran 1p $settle_stop $&keep_from 30p
+rusage tranpoints traniter rejected
+delete all
+resume
+rusage tranpoints traniter rejected
 write pd_settled.raw
 quit
 .endc

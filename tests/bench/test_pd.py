@@ -351,6 +351,9 @@ class RunIncludes(unittest.TestCase):
         self.assertIn(".param first_rate=99.172800 ", text)
         self.assertIn("xdco code_high code_low code_high code_low code_low code_low code_high code_low code_low code_low "
                       "code_low code_low code_high park code_high ibias ckv vdd 0 dco", text)
+        self.assertIn("set max_step = 6e-11", text.splitlines())
+        self.assertIn("set count_window = 4e-08", text.splitlines())
+        self.assertIn("set max_step = 2e-11", pd.run_include(self.Corner(), dict(self.SEGMENT, max_step=20e-12)).splitlines())
         for line in ("set fcw = 11", "set samples = 16", "set periods = 6", "set rises = 7", "set half = 0.9",
                      "set long_periods = 93", "set long_rises = 94", "set correct_at = 1.1435e-07",
                      "set measure_from = 1.2e-08", "set settle_stop = 3.5e-07", "set measure_to = 2.09e-08", "set sweep_stop = 2.078e-07"):
@@ -485,6 +488,27 @@ class SolverCounts(unittest.TestCase):
                     "Transient iterations = 5\nTransient timepoints = 0\n"):
             with self.assertRaises(BenchError, msg=log):
                 pd.solver_counts(log)
+
+
+class SweepStep(unittest.TestCase):
+    def test_rejected_steps(self):
+        half = "Transient timepoints = 700\nTransient iterations = 6100\nRejected timepoints = 30\n"
+        end = "Transient timepoints = 1552\nTransient iterations = 13163\nRejected timepoints = 111\n"
+        self.assertEqual(pd.rejected_steps(half + end), 81)
+        for bad in (end, half + end + end, half + "Rejected timepoints = many\n", end + half):
+            with self.assertRaises(BenchError):
+                pd.rejected_steps(bad)
+
+    def test_step_follows_the_cut_steps(self):
+        # 40 ns of a 0.91 ns ring: tt and ss_hot cut none at 30 ps, ff_cold 81
+        self.assertEqual(pd.sweep_step(0, 40e-9, 0.91e-9), pd.LONG_STEP)
+        self.assertEqual(pd.sweep_step(81, 40e-9, 0.91e-9), pd.SHORT_STEP)
+        self.assertEqual(pd.sweep_step(8, 40e-9, 0.91e-9), pd.LONG_STEP)
+        self.assertEqual(pd.sweep_step(10, 40e-9, 0.91e-9), pd.SHORT_STEP)
+        self.assertLess(pd.SHORT_STEP, pd.LONG_STEP)
+        for cuts, span, period in ((-1, 40e-9, 1e-9), (0, 0.0, 1e-9), (0, 40e-9, 0.0)):
+            with self.assertRaises(BenchError):
+                pd.sweep_step(cuts, span, period)
 
 
 class TdcCodeEdges(unittest.TestCase):
