@@ -254,6 +254,15 @@ Reference rate kept from the previous segment
 Count register margins at ss_hot
    With ckr from the retimer netlist the count register had 7.6 ps of setup and 16.6 ps of hold in the fastest band at ss_hot (vcount bench), so its clock lands among the counter's output transitions. Not mended yet.
 
+Newton failures at ff_cold
+   The pd bench took about three times as long at ff_cold as at tt, at 16.7 Newton iterations a timepoint against 6.7. The DCO's retiming pulse generator and pass gates fail Newton on 30 to 60 ps steps under the kit's charge model at ff and -40 C, and each failed solve costs at least 100 iterations before the step is cut by 8. The smallest case is one inverter (PMOS 2 um, NMOS 1 um) into 2 fF from an 80 ps ramp. Nothing in the netlist was found unphysical, so the bench adapts: its settling run counts the steps it cut over its last 40 ns, and above 0.2 a ckv period the sweeps take a 20 ps longest step (5.6 iterations a timepoint at ff_cold, 60 ps kept at tt).
+
+Last ckr fall past the sweep's end
+   With the 20 ps step the 0.7 GHz sweep at ff_cold stopped, because the retimer can delay the last ckr fall by up to a ckv period. The sweep now runs two ckv periods past the last sample it reads.
+
+Device bypass in the pd sweep
+   Device bypass saved 24 to 29% on 20 ns pieces of the sweep but made the ckv period drift from 910.4 to 904.6 ps over 100 ns at tt, because it skips the header gate's slow settling, and the sweep covered 1.19 periods. It stays off.
+
 Reference receiver, retimer and output buffer
 ---------------------------------------------
 
