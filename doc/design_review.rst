@@ -518,3 +518,15 @@ These came from crossing runs of the reworked DCO's bench outside CI and from re
      - moderate
      - The band run repeats once on a step set from the fastest frequency that it read.
      - dco bench at the crossing, outside CI.
+   * - E5
+     - The retimed code nodes are pushed past the rails by charge injection.
+     - At ff_cold the pass gates' charge leaves ``x7`` at -0.17 V and ``x0`` at 1.92 V after a pulse, and the 1.1 Mohm bleed holds them there for about 30 ns (pd bench's settling run, traced by hand).
+     - minor
+     - Not mended. Half-size dummy devices on the pass gates, as on the filter's bypass switch, would cancel it.
+     - Listed as retimed_node_injection in ``signoff/pending``.
+   * - E6
+     - The kit's charge model fails Newton on the DCO's fast edges at ff_cold.
+     - The pd sweep took 16.7 Newton iterations a timepoint at ff_cold against 6.7 at tt; the pulse generator and pass gates fail to converge on 30 to 60 ps steps, and one inverter into 2 fF from an 80 ps ramp shows it alone.
+     - moderate
+     - The pd bench's settling run counts the steps that it cut and its sweeps then take a 20 ps longest step (5.6 iterations a timepoint). The other benches that run the DCO at ff_cold with longer steps were not checked.
+     - pd bench at ff_cold in CI, its CPU minutes listed as pd_bench_cpu.

@@ -127,13 +127,13 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 
 | bench | runs | figures |
 |---|---|---|
-| dco | band table, fine-code gain, temperature coefficient, supply pushing, carry kicks and the header gate's settling, with codes launched as the loop launches them (ckr from the retimer, a kit flop and buffer for each bit) | fmin_ghz, fmax_ghz, overlap_pct, kdco_mhz, tc_ppm_per_c, power_mw, carry_kick_ps, pushing_pct_per_v, pushing_open_pct_per_v, retime_margin_ps, code_arrival_ps, wake_settle_us, gate_tau_closed_ns |
-| tdc | tap crossing times of one ckv edge shifted by each flop's aperture offset, 16 mismatch samples | dnl_lsb, step_ps |
+| dco | band table, fine-code gain, temperature coefficient, supply pushing, carry kicks and the header gate's settling, with codes launched as the loop launches them (ckr from the retimer, a kit flop and buffer for each bit), its gain run and static runs side by side; with `--range` (the DCO's own configuration) the band table alone | fmin_ghz, fmax_ghz, overlap_pct, kdco_mhz, tc_ppm_per_c, power_mw, carry_kick_ps, pushing_pct_per_v, pushing_open_pct_per_v, retime_margin_ps, code_arrival_ps, wake_settle_us, gate_tau_closed_ns |
+| tdc | tap crossing times of one ckv edge shifted by each flop's aperture offset, 16 mismatch samples, the chain run started with every flop's latch in one state | dnl_lsb, step_ps |
 | bias | operating points over temperature and supply, a 1 us supply ramp, `.noise` of ibias | bias_ua, bias_pct_per_v, bias_ppm_per_c, headroom_mv, startup_us, wake_us, standby_ua, ibias_noise_pa_1mhz, op_stepped |
 | vcount, retimer, refrx, outbuf | each block with its real neighbours | count_errors, setup_margin_ps, hold_margin_ps, retime_errors, runt_pulses, duty_error_pct, edge_ps |
-| pd | `benches/pd.cir` with its pilot `benches/pd_pilot.cir`: receiver, retimer, TDC and counter on transistors, started from a bias, DCO and receiver settled until the fitted period is within 1e-4 of its final value, with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, one run each, codes decoded by the logic (`benches/pd_replay.sv`), parity judged at the ckr fall that reads it | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps, parity_settle_margin_ps |
+| pd | `benches/pd.cir` with its pilot `benches/pd_pilot.cir`: receiver, retimer, TDC and counter on transistors, started from a bias, DCO and receiver settled until the fitted period is within 1e-4 of its final value, with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, one run each, on a 20 ps longest step where the settling run had to cut its steps (ff_cold) and 60 ps elsewhere, codes decoded by the logic (`benches/pd_replay.sv`), parity judged at the ckr fall that reads it | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps, parity_settle_margin_ps |
 | noise | ring impulse sensitivity from small charge kicks, device noise from `.noise` at frozen bias points, header current noise, receiver edge jitter | ring_pn_dbc_1mhz, mirror_pn_dbc_1mhz, refrx_jitter_fs and their corners |
-| loop | the dco, tdc, retimer and noise measurements at the corner, then the model | bw_fcw7_mhz, bw_fcw11_mhz, peaking_fcw7_db, peaking_fcw11_db, coldstart_us, jitter_ps and jitter by source |
+| loop | the dco, tdc, retimer and noise measurements at the corner, up to three decks side by side, then the model | bw_fcw7_mhz, bw_fcw11_mhz, peaking_fcw7_db, peaking_fcw11_db, coldstart_us, jitter_ps and jitter by source |
 | lock | a start from node voltages of the DCO side and the front end settled apart, a rehearsal and a 1.6-cycle reading run that place the reference, then a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 36 cycles from 0.3 UI) beside 10 samples with every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start, compared on ckv's excess phase | locked, ref_spur_dbc, power_mw, model_error_pct, transistor_cycles |
 | logic | the model's self-checking bench of the logic and the Icarus reset test | failures, unknown_outputs |
 
