@@ -17,7 +17,7 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. All of them are from this round's first clean-clone CI run (commit 1f23299), whose benches run the same decks as `signoff sim` of each bench. The DCO is the reworked one: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring.
+Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. All of them are from the last clean-clone CI run (commit 53c0b97), whose benches run the same decks as `signoff sim` of each bench; the block figures equal those of the run before it (commit 1f23299), and the loop's moved by at most 0.2% in jitter and 0.02 dB in peaking with the impulse sensitivity taken in three decks. The DCO is the reworked one: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring.
 
 | figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
@@ -43,10 +43,10 @@ Every figure below comes from the schematic (no block is drawn yet), with juncti
 | retimer delay, ckv fall to ckr | 368 ps | 486 ps | 283 ps | retimer, schematic |
 | fref duty error | 1.1% | 0.7% | 2.3% | refrx, schematic |
 | clk_out slower edge into 0.5 pF | 70.5 ps | 85.9 ps | 57.7 ps | outbuf, schematic |
-| closed-loop bandwidth, FCW 7 and 11 | 7.77 and 7.58 MHz | 7.48 and 8.06 MHz | 7.36 and 7.77 MHz | loop, model |
-| jitter peaking, FCW 7 and 11 | 1.16 and 1.16 dB | 1.35 and 0.53 dB | 0.99 and 1.32 dB | loop, model |
+| closed-loop bandwidth, FCW 7 and 11 | 7.79 and 7.52 MHz | 7.44 and 8.04 MHz | 7.37 and 7.79 MHz | loop, model |
+| jitter peaking, FCW 7 and 11 | 1.15 and 1.15 dB | 1.36 and 0.53 dB | 0.99 and 1.34 dB | loop, model |
 | cold start, reset to lock | 5.87 us | 6.42 us | 6.40 us | loop, model |
-| integrated jitter, 10 kHz to 50 MHz, estimate | 6.87 ps | 8.21 ps | 6.12 ps | loop, model |
+| integrated jitter, 10 kHz to 50 MHz, estimate | 6.87 ps | 8.20 ps | 6.11 ps | loop, model |
 | phase detector misreads over a swept ckv period, 0.7 to 1.1 GHz | 0 | 0 | 0 | pd, schematic |
 | lock, reference spur, power | locked, -39.89 dBc, 8.62 mW | locked, -42.93 dBc, 8.06 mW | locked, -42.42 dBc, 9.51 mW | lock, schematic |
 | model against the transistors on a 0.2 UI step | 21.5% | 99.4% | 8.4% | lock, model and schematic |
@@ -69,7 +69,9 @@ The model is compared with the transistors on ckv's excess phase at each fref ed
 
 ### CI
 
-This round's first clean-clone `.ci/run` (commit 1f23299, empty HOME) took 53.9 minutes of wall time on this machine's 8 cores and exited 1, because the MSB fault, then planted against the jitter row, read 9.49 ps at tt and did not fail it; the fault now names bandwidth_fcw7. Its sign-off of the loop's configuration took 34.1 minutes for the rows and 11.1 for the three faults, and the DCO's configuration about 8 more. The benches printed these CPU minutes (tt, ss_hot, ff_cold): lock 21.3, 20.2 and 24.1, pd 10.6, 9.87 and 32.0, loop 9.96, 13.6 and 12.6 (its noise part 4.77, 9.04 and 5.84), dco 4.83, 4.71 and 6.42, vcount 0.92, 0.67 and 1.02, retimer 0.65, 0.57 and 0.67, refrx and bias about 0.1 each, tdc 11.2 over its 16 samples at tt and logic 0.67. They add up to about 187 CPU minutes for the rows. With the faults (about 23 then, and about 22 more now that the MSB fault reruns the loop bench at three corners), the DCO's configuration (about 16) and the build and tests (under 2), the run comes to about 250 CPU minutes, a sum of the benches' own figures rather than a measurement of the whole run. Both budgets, 40 minutes and 240 CPU minutes, are missed (ci_budget in `signoff/pending`). The final clean-clone run (commit 16bb89f, empty HOME) printed the same figures for every row, its rows taking 36.3 minutes of wall time and its three faults, all caught, 22.4 (the MSB fault read a bandwidth of 0 MHz at FCW 7 at every corner), ending SIGNOFF OPEN for the loop's configuration, with the benches' CPU minutes 10 to 40% higher than in the first run because the first run's last configuration shared the machine with its start (lock 23.6, 22.9 and 24.9, pd 11.7, 11.1 and 30.0, loop 13.5, 17.6 and 15.8, dco 7.04, 5.22 and 7.66).
+The last clean-clone `.ci/run` (commit 53c0b97, empty HOME, 8 cores) exited 0 in 40.5 minutes of wall time, against the plan's 40 (ci_budget in `signoff/pending`). The loop's configuration ended SIGNOFF OPEN, with every miss on the pending list: its rows took 28.0 minutes, set by the lock and pd benches at ff_cold, and its three faults 10.2 minutes, each caught by its row (the MSB fault read a bandwidth of 0 MHz at FCW 7 at every corner, tdc_odd_taps a DNL of 1.118 to 1.195 LSB, rho_unscaled one logic-bench failure). The DCO's configuration, which now runs the band table alone (`benches/dco.py --range`), took 1.7 minutes and ended SIGNOFF OPEN, its range rows waiting for the layout. The build and tests take under 1.5 minutes.
+
+The benches printed these CPU minutes (tt, ss_hot, ff_cold): lock 21.6, 20.3 and 24.5, pd 11.0, 10.1 and 22.7, loop 12.7, 13.6 and 15.0 (its noise part 5.58, 7.16 and 6.15), dco 5.96, 5.63 and 7.32, vcount 1.12, 0.83 and 1.04, retimer 0.61, 0.61 and 0.70, refrx, bias and outbuf about 0.1 each, tdc 12.2 over its 16 samples at tt and logic 0.73, so 188.5 for the rows. The faults took 43.0 (MSB fault 32.1, tdc_odd_taps 10.2, rho_unscaled 0.7) and the DCO's configuration 4.0, about 237 CPU minutes in all against 240, a sum of the benches' own figures rather than a measurement of the whole run. Against the previous round (53.9 and 70 minutes) the pd bench at ff_cold went from 32.0 to 22.7 CPU minutes with a step chosen from its settling run, the loop bench and the dco bench run their decks side by side, and the DCO's configuration no longer repeats the whole dco bench. The pd, loop and dco benches still miss their budgets of 10, 10 and 6 a corner at some corners (pd_bench_cpu, loop_bench_cpu and dco_bench_cpu).
 
 ## Blocks
 
