@@ -104,7 +104,17 @@ class Fit:
 
 def characterise(corner, folder):
     """Band, fine curve, K_DCO, duty and TDC step at this corner, from the dco and tdc benches' own decks."""
-    table = dco.measure_bands(corner, folder)
+    # the converter's chain shares nothing with the dco runs, so it runs beside them
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        chain = pool.submit(tdc.chain_timing, corner, folder)
+        table = dco.measure_bands(corner, folder)
+        fit = dco_fit(corner, folder, table)
+        step_ps, chain_delay = chain.result()
+    return Fit(fit.band, fit.points, fit.duty, step_ps, table, chain_delay)
+
+
+def dco_fit(corner, folder, table):
+    """Band, fine curve and duty at this corner, on a provisional TDC step."""
     band = dco.choose_band(table)
     curve = dco.fine_curve(corner, folder, band, CURVE_CODES, name="lock_curve")
     points = dict(zip(CURVE_CODES, curve))
@@ -122,8 +132,7 @@ def characterise(corner, folder):
     if "duty_pct" not in duty:
         raise BenchError("no duty cycle from the gain run")
 
-    step_ps, chain_delay = tdc.chain_timing(corner, folder)
-    return Fit(band, points, float(duty["duty_pct"]) / 100, step_ps, table, chain_delay)
+    return Fit(band, points, float(duty["duty_pct"]) / 100, 38.0, table)
 
 
 def write_stand_in(folder, fit, phase):
@@ -229,9 +238,8 @@ def stand_in_lag(corner, fit, libraries, start):
     return rises[0] * fit.f_preset - 0.5
 
 
-def settle(corner, fit, libraries, start, offset):
+def settle(corner, fit, libraries, start, offset, lag):
     stop = stop_after(start.receiver[0], SETTLE_CYCLES)
-    lag = stand_in_lag(corner, fit, libraries, start)
     phase = stand_in_phase(fit, start, offset, lag, START_ERROR_UI)
     deck = settling_deck(corner, fit, libraries, phase, stop, "lock_settle", start.state, start.currents)
     data, rows, fref, cpu = run(corner, "lock_settle", deck)
@@ -715,9 +723,12 @@ def body(corner):
     start = Start(corner, fit)
     figure("start_cpu_minutes", (common.cpu_seconds() - before) / 60, 3)
     apart = cycles_corner(corner)
-    opening = in_lock_start(apart, fit, start)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        settling = pool.submit(settle, corner, fit, libraries, start, opening[3])
+        lagging = pool.submit(stand_in_lag, corner, fit, libraries, start)
+        opening = in_lock_start(apart, fit, start)
+        lag = lagging.result()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(settle, corner, fit, libraries, start, opening[3], lag)
         try:
             data, track, cycles_cpu, step_at, presets = transistor_cycles(apart, fit, start, opening)
         finally:
