@@ -37,7 +37,7 @@ SPUR_CYCLES = 6
 # the logic aligns once two count increments equal FCW and a code has an edge: from the restored start that is
 # fref edge ALIGN_EDGE (counted from 0), and the step shows STEP_SAMPLE samples after it
 ALIGN_EDGE = 2
-STEP_SAMPLE = 2
+STEP_SAMPLE = 4
 # the whole-transistor reference cycles of a corner, the reading run included
 CYCLE_LIMIT = 15
 # the reading run goes this far past the fref edge that it reads, and the flops' outputs are read this long after it
@@ -323,7 +323,7 @@ def in_lock_start(corner, fit, start, error=0.0):
          f"the waveform, ckv at {1e-9 / reading_period:.5f} GHz, PHE {predicted:+.4f} UI expected at the aligning "
          f"edge; sine delayed {delay * 1e9:.4f} ns, integrator preset {integral:.2f} codes, {stop * REF_HZ:.2f} "
          f"reference cycles, {cpu:.2f} CPU minutes")
-    return delay, integral, stop * REF_HZ, offset
+    return delay, integral, stop * REF_HZ, offset, 1 / reading_period
 
 
 def transistor_deck(corner, presets, delay, step_at, stop, name, step_ui, start, extra=()):
@@ -346,7 +346,7 @@ def transistor_deck(corner, presets, delay, step_at, stop, name, step_ui, start,
 
 
 def transistor_cycles(corner, fit, start, opening):
-    delay, integral, reading_cycles, _ = opening
+    delay, integral, reading_cycles = opening[:3]
     presets = fit.presets(integral)
 
     # the step ramps in over 2 ns from 1 ns after the fref edge before the one that must show it, while the sine
@@ -560,21 +560,10 @@ class ModelRun:
         end = self.aligned + self.cycles
         return text, phe[1:][self.aligned:end], excess[self.aligned:end]
 
-    def drift(self):
-        """Excess phase gained a reference cycle before the step, in UI."""
-        _, _, excess = self.held(step=False)
-        return excess_drift(excess, self.step_index)
-
     def stepped(self, folder, shift):
         text, phe, excess = self.held(step=True, shift=shift)
         (folder / "lock_model.log").write_text(text)
         return phe, excess
-
-
-def excess_drift(excess, step_index):
-    if step_index < 2 or len(excess) < step_index:
-        raise BenchError("the drift before the step needs two samples ahead of it")
-    return (excess[step_index - 1] - excess[0]) / (step_index - 1)
 
 
 def converter_offset(data, corner, rises):
@@ -647,13 +636,14 @@ def model_cycles_arguments(params, presets):
             "--start-phe", START_ERROR_UI]
 
 
-def model_comparison(corner, fit, data, checked, step_index, presets, settle_cpu, reading):
+def model_comparison(corner, fit, data, checked, step_index, presets, settle_cpu, reading, ring_hz):
     """model_error_pct and the CPU ratio against the settling run, from the model run from the same start.
 
     The model starts where the transistor converter read the first sample: fref's phase after a ckv rise, moved
-    by the reading's offset that the reading run measured from a code, so both quantize the same phase. Its dco runs at the frequency that the
-    transistor dco had in the loop before the step. The responses are compared on ckv's excess phase, since PHE
-    moves in converter steps of a sixth to a quarter of the step.
+    by the reading's offset that the reading run measured from a code, so both quantize the same phase. Its dco is
+    moved off the bench's curve by the share that ring_hz, the ring's frequency in the reading run with the preset code
+    held, shows. The responses are compared on ckv's excess phase, since PHE moves in converter steps of a sixth to a
+    quarter of the step.
     """
     delay = retimer_delay(data, corner)
     # the DAC's delay is read where the step moved the code most, since a code that moves by one is lost in
@@ -671,8 +661,10 @@ def model_comparison(corner, fit, data, checked, step_index, presets, settle_cpu
     params = corner.folder / "lock_model.params"
     params.write_text(model_params(corner, fit, delay, settle_time))
     model = ModelRun(presets, start_phe, step_index, TRANSISTOR_CYCLES, params)
-    shift = (excess_drift(transistor, step_index) - model.drift()) * REF_HZ
-    model_phe, model_excess = model.stepped(corner.folder, shift / TARGET_HZ)
+    # the offset comes from a run with the code held, because a drift read from the samples before the step also
+    # carries whatever the code did there (review F1)
+    shift = ring_hz - fit.frequency(fit.preset)
+    model_phe, model_excess = model.stepped(corner.folder, shift / fit.frequency(fit.preset))
 
     figure("model_error_pct", response_error(transistor, model_excess, step_index, STEP_UI))
     figure("model_phe_error_pct", response_error([row["phe"] for row in checked], model_phe, step_index, STEP_UI))
@@ -680,7 +672,7 @@ def model_comparison(corner, fit, data, checked, step_index, presets, settle_cpu
          f"measurements (retimer delay {delay * 1e12:.0f} ps and dac settling {settle_time * 1e12:.0f} ps from "
          f"lock_cycles), the converter reading {reading:+.4f} UI past fref's phase (lock_reading; its first tap's clock "
          f"less its chain {offset * 1e12:.1f} ps), start PHE {start_phe:+.4f} UI, dco "
-         f"{shift / 1e6:+.2f} MHz from its bench as in the loop before the step")
+         f"{shift / 1e6:+.2f} MHz from its bench as in the reading run lock_reading with the preset code held")
     note(f"excess phase from the sample before the step, transistor "
          f"{' '.join(f'{value - transistor[step_index - 1]:+.3f}' for value in transistor)}, model "
          f"{' '.join(f'{value - model_excess[step_index - 1]:+.3f}' for value in model_excess)}")
@@ -759,8 +751,7 @@ def body(corner):
     note(f"transistor_checks: transistor cycles lock_cycles, schematic, {corner.name}, every block on transistors, "
          f"started in lock from restored node voltages with uic, the first {TRANSISTOR_CYCLES} samples from the "
          f"aligning one with a {STEP_UI} UI step before sample {STEP_SAMPLE}; start_phe_ui is the first sample")
-    report_model(corner, fit, data, checked, step_index, presets, settle_cpu,
-                 opening[3])
+    report_model(corner, fit, data, checked, step_index, presets, settle_cpu, opening[3], opening[4])
     if not locked:
         note("spur and power are read only from a locked run, so neither is printed")
         return
@@ -788,10 +779,10 @@ def body(corner):
          f"schematic, {corner.name}; logic_buffer_mw: the kit buffers' own supply over the same periods")
 
 
-def report_model(corner, fit, data, checked, step_index, presets, settle_cpu, reading):
+def report_model(corner, fit, data, checked, step_index, presets, settle_cpu, reading, ring_hz):
     # a failed comparison leaves model_error_pct unprinted, so its row fails, and keeps the lock figures
     try:
-        model_comparison(corner, fit, data, checked, step_index, presets, settle_cpu, reading)
+        model_comparison(corner, fit, data, checked, step_index, presets, settle_cpu, reading, ring_hz)
     except BenchError as error:
         note(f"model comparison failed: {error}")
 

@@ -170,11 +170,6 @@ class ExcessPhase(unittest.TestCase):
         self.assertAlmostEqual(excess[1] - excess[0], 0.101, delta=1e-3)
         self.assertAlmostEqual(excess[2] - excess[1], 0.101, delta=1e-3)
 
-    def test_drift_before_the_step(self):
-        self.assertAlmostEqual(lock.excess_drift([0.3, 0.2, 0.1, 0.5], 3), -0.1, delta=1e-12)
-        with self.assertRaises(lock.BenchError):
-            lock.excess_drift([0.3, 0.2], 1)
-
 
 class ConverterOffset(unittest.TestCase):
 
