@@ -36,6 +36,7 @@ module amphora_logic (
     logic [11:0] phase_offset;
     logic [3:0]  open_lead;
     logic [3:0]  start_skip;
+    logic [7:0]  bypass_hold;
     logic [3:0]  gains_written;
 
     logic [31:0] tdc_sample;
@@ -79,8 +80,9 @@ module amphora_logic (
     logic        search_start;
     logic        search_done;
     logic [4:0]  search_band;
-    logic [9:0]  count_chosen;
-    logic [9:0]  count_slower;
+    logic [11:0] count_faster;
+    logic [11:0] count_chosen;
+    logic [11:0] count_slower;
     logic        calibration_start;
     logic        calibration_done;
     logic        calibration_failed;
@@ -111,7 +113,7 @@ module amphora_logic (
         .measured_dco_gain, .measured_tdc_norm, .measured_high_half, .measured_low_half,
         .fcw, .mode, .override_band, .preset_fine, .preset_integral,
         .override_dco_gain, .override_tdc_norm, .override_high_half, .override_low_half,
-        .phase_offset, .open_lead, .start_skip, .gains_written
+        .phase_offset, .open_lead, .start_skip, .bypass_hold, .gains_written
     );
 
     // standby is not built yet, so the receiver and the bias stay on
@@ -177,7 +179,7 @@ module amphora_logic (
         .ckr, .rstb,
         .start(search_start), .fcw, .count(count_sample), .full_period,
         .band(search_band), .done(search_done),
-        .count_chosen, .count_slower
+        .count_faster, .count_chosen, .count_slower
     );
 
     calibration calibrate (
@@ -192,14 +194,14 @@ module amphora_logic (
 
     lock_detect detect (
         .ckr, .rstb,
-        .tracking, .restart(band_shift), .phe_valid, .phe, .tdc_norm_coarse(tdc_norm[15:3]), .saturated,
+        .tracking, .phe_valid, .phe, .tdc_norm_coarse(tdc_norm[15:3]), .saturated,
         .locked(locked_detect), .lost
     );
 
     sequencer control (
         .ckr, .rstb,
         .run(mode[0]), .override, .override_ready(&gains_written), .override_band,
-        .search_done, .search_band, .count_chosen, .count_slower,
+        .search_done, .search_band, .count_faster, .count_chosen, .count_slower, .bypass_hold,
         .calibration_done, .calibration_failed,
         .locked_detect, .lost, .integral(integral_status), .dco_gain,
         .state, .band, .search_start, .calibration_start,

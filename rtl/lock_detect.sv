@@ -2,7 +2,6 @@ module lock_detect (
     input  logic        ckr,
     input  logic        rstb,
     input  logic        tracking,
-    input  logic        restart,
     input  logic        phe_valid,
     input  logic [15:0] phe,
     input  logic [12:0] tdc_norm_coarse,
@@ -63,10 +62,8 @@ module lock_detect (
             else if (outside_run != 3'(LossCycles))
                 outside_run <= outside_run + 3'd1;
 
-            // a band step moves the phase as acquisition does
-            if (restart)
-                holdoff_left <= 7'(HoldoffCycles);
-            else if (holdoff_left != 7'd0)
+            // a band step in lock is judged like any other sample, so its transient can drop lock
+            if (holdoff_left != 7'd0)
                 holdoff_left <= holdoff_left - 7'd1;
         end
     end

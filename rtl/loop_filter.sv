@@ -33,6 +33,8 @@ module loop_filter (
     logic signed [12:0] code;
     logic [7:0]         fine_next;
     logic signed [26:0] shifted;
+    logic signed [16:0] shift_rounded;
+    logic signed [12:0] shifted_code;
 
     // PHE (Q4.12) times f_R/K_DCO (Q9.7) gives fine LSBs in Q13.19
     assign scaled = $signed(phe) * $signed({1'b0, dco_gain});
@@ -60,8 +62,11 @@ module loop_filter (
 
     assign fine_next = code > 13'sd255 ? 8'd255 : code < 13'sd0 ? 8'd0 : 8'(code);
 
-    // band step in lock
+    // Band step in lock. The code moves with the integrator in the same cycle, because a code left behind for
+    // one cycle at the new band is a whole band step of frequency error, about 0.5 UI by the next sample.
     assign shifted = 27'($signed(integral)) + 27'({{3{shift_integral[15]}}, shift_integral, 8'h00});
+    assign shift_rounded = 17'($signed(shift_integral)) + 17'sd128;
+    assign shifted_code = 13'({5'd0, fine}) + 13'(shift_rounded >>> 8);
 
     always_ff @(posedge ckr or negedge rstb) begin
         if (!rstb) begin
@@ -70,6 +75,7 @@ module loop_filter (
         end else if (shift) begin
             integral <= shifted > 27'(IntegralMax) ? IntegralMax
                       : shifted < 27'(IntegralMin) ? IntegralMin : 26'(shifted);
+            fine <= shifted_code > 13'sd255 ? 8'd255 : shifted_code < 13'sd0 ? 8'd0 : 8'(shifted_code);
         end else if (update) begin
             fine <= fine_next;
             integral <= integral_next;

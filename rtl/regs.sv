@@ -13,8 +13,9 @@
 | 9 | phase_offset | read/write | 1024 | 11:0 | fractional part of PHR, UI in Q0.12 |
 | 10 | open_lead | read/write | 3 | 3:0 | ckv cycles between the window opening and the count the logic expects at fref |
 | 11 | start_skip | read/write | 0 | 3:0 | reference cycles after acquisition starts before alignment may happen |
+| 12 | bypass_hold | read/write | 48 | 7:0 | reference cycles that the header filter's bypass stays closed after the last code change before acquisition |
 | 16 | status | read | | 6:0 | bit 0 locked, 1 failed, 2 tracking, 3 saturated, 4 no edge in the last code, 5 calibrated, 6 override gains written |
-| 17 | state | read | 0 | 3:0 | sequencer state: 0 idle, 1 bias settle, 2 band search, 3 bypass release, 4 calibration, 5 acquisition, 6 lock, 7 failed, 8 restart |
+| 17 | state | read | 0 | 3:0 | sequencer state: 0 idle, 1 bias settle, 2 band search, 3 band release, 4 calibration, 5 acquisition, 6 lock, 7 failed, 8 restart, 9 gate settle |
 | 18 | phe | read | 0 | 15:0 | last valid PHE, UI in signed Q4.12 |
 | 19 | fine | read | 128 | 7:0 | fine code |
 | 20 | integral | read | 0 | 15:0 | integrator, fine LSBs in signed Q8.8 |
@@ -56,6 +57,7 @@ module regs (
     output logic [11:0] phase_offset,
     output logic [3:0]  open_lead,
     output logic [3:0]  start_skip,
+    output logic [7:0]  bypass_hold,
     output logic [3:0]  gains_written
 );
 
@@ -71,6 +73,7 @@ module regs (
     localparam logic [4:0] AddressPhaseOffset = 5'd9;
     localparam logic [4:0] AddressOpenLead = 5'd10;
     localparam logic [4:0] AddressStartSkip = 5'd11;
+    localparam logic [4:0] AddressBypassHold = 5'd12;
     localparam logic [4:0] AddressStatus = 5'd16;
     localparam logic [4:0] AddressState = 5'd17;
     localparam logic [4:0] AddressPhe = 5'd18;
@@ -127,6 +130,7 @@ module regs (
             phase_offset <= 12'd1024;
             open_lead <= 4'd3;
             start_skip <= '0;
+            bypass_hold <= 8'd48;
             gains_written <= '0;
         end else if (write) begin
             case (address_sync)
@@ -154,6 +158,7 @@ module regs (
                 AddressPhaseOffset: phase_offset <= data_sync[11:0];
                 AddressOpenLead: open_lead <= data_sync[3:0];
                 AddressStartSkip: start_skip <= data_sync[3:0];
+                AddressBypassHold: bypass_hold <= data_sync[7:0];
                 default: ;
             endcase
         end
@@ -176,6 +181,7 @@ module regs (
             AddressPhaseOffset: host_read_data = {4'h0, phase_offset};
             AddressOpenLead: host_read_data = {12'h000, open_lead};
             AddressStartSkip: host_read_data = {12'h000, start_skip};
+            AddressBypassHold: host_read_data = {8'h00, bypass_hold};
             AddressStatus: host_read_data = {9'h000, status_flags};
             AddressState: host_read_data = {12'h000, status_state};
             AddressPhe: host_read_data = status_phe;

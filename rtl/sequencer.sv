@@ -7,8 +7,10 @@ module sequencer (
     input  logic [4:0]  override_band,
     input  logic        search_done,
     input  logic [4:0]  search_band,
-    input  logic [9:0]  count_chosen,
-    input  logic [9:0]  count_slower,
+    input  logic [11:0] count_faster,
+    input  logic [11:0] count_chosen,
+    input  logic [11:0] count_slower,
+    input  logic [7:0]  bypass_hold,
     input  logic        calibration_done,
     input  logic        calibration_failed,
     input  logic        locked_detect,
@@ -41,6 +43,7 @@ module sequencer (
     localparam logic [3:0] Lock = 4'd6;
     localparam logic [3:0] Failed = 4'd7;
     localparam logic [3:0] Restart = 4'd8;
+    localparam logic [3:0] GateSettle = 4'd9;
 
     localparam int BiasSettleCycles = 64;
     localparam int ReleaseCycles = 16;
@@ -52,22 +55,30 @@ module sequencer (
 
     logic [4:0]  band_held;
     logic        starting;
-    logic [6:0]  wait_left;
+    logic [7:0]  wait_left;
     logic        search_started;
     logic        calibration_started;
-    logic [9:0]  count_step;
+    logic [11:0] count_up;
+    logic [11:0] count_down;
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [25:0] step_product;
+    logic [27:0] up_product;
+    logic [27:0] down_product;
     /* verilator lint_on UNUSEDSIGNAL */
-    logic [15:0] band_step;
+    logic [15:0] step_up;
+    logic [15:0] step_down;
     logic        near_top;
+    logic        shift_faster;
     logic        near_bottom;
 
-    // band step in Q8.8 codes from the two bands the search measured
-    assign count_step = count_chosen - count_slower;
-    assign step_product = 26'(count_step) * 26'(dco_gain);
-    assign band_step = count_slower == '0 || count_step[9] ? DefaultStep
-                     : step_product[25:18] != '0 ? 16'h7f00 : step_product[18:3];
+    // band steps to the faster and the slower neighbour in Q8.8 codes, from the search's 128-cycle counts
+    assign count_up = count_faster - count_chosen;
+    assign count_down = count_chosen - count_slower;
+    assign up_product = 28'(count_up) * 28'(dco_gain);
+    assign down_product = 28'(count_down) * 28'(dco_gain);
+    assign step_up = count_faster == '0 || count_up[11] ? DefaultStep
+                   : up_product[27:21] != '0 ? 16'h7f00 : up_product[21:6];
+    assign step_down = count_slower == '0 || count_down[11] ? DefaultStep
+                     : down_product[27:21] != '0 ? 16'h7f00 : down_product[21:6];
 
     assign near_top = $signed(integral) >= EdgeCodes;
     assign near_bottom = $signed(integral) <= -EdgeCodes;
@@ -78,13 +89,16 @@ module sequencer (
     // An override start drives its codes before the first ckr, so a
     // co-simulated DCO starts at its preset band and keeps running.
     assign starting = state == Idle && override;
-    assign presetting = acquiring || starting;
+    assign presetting = acquiring || starting || state == GateSettle;
     assign band = starting ? override_band : state == Search ? search_band : band_held;
     assign search_start = state == Search && !search_started;
     assign calibration_start = state == Calibrate && !calibration_started;
 
     assign park = (state == Idle && !override) || state == BiasSettle;
-    assign bypass = (state == Idle && !override) || state == BiasSettle || state == Search;
+    // The bypass stays closed until bypass_hold cycles after the last code change, which covers the gate's
+    // settling after park's release or a step. An override start keeps it open, since its codes come preset.
+    assign bypass = (state == Idle && !override) || state == BiasSettle || state == Search || state == Release
+                  || state == Calibrate || state == GateSettle;
     assign wide = state == Search || state == Release || state == Calibrate;
     assign tdc_en = state != Idle || override;
     assign locked = state == Lock;
@@ -98,9 +112,14 @@ module sequencer (
             search_started <= 1'b0;
             calibration_started <= 1'b0;
             band_shift <= 1'b0;
+            shift_faster <= 1'b0;
             shift_integral <= '0;
         end else begin
             band_shift <= 1'b0;
+
+            // the band moves on the edge at which the filter takes the shift, so band and code change together
+            if (band_shift && state == Lock)
+                band_held <= shift_faster ? band_held - 5'd1 : band_held + 5'd1;
             search_started <= state == Search;
             calibration_started <= state == Calibrate;
 
@@ -114,13 +133,13 @@ module sequencer (
                             band_held <= override_band;
                         end else begin
                             state <= BiasSettle;
-                            wait_left <= 7'(BiasSettleCycles);
+                            wait_left <= 8'(BiasSettleCycles);
                         end
                     end
 
                     BiasSettle: begin
-                        if (wait_left != 7'd0)
-                            wait_left <= wait_left - 7'd1;
+                        if (wait_left != 8'd0)
+                            wait_left <= wait_left - 8'd1;
                         else
                             state <= Search;
                     end
@@ -129,21 +148,30 @@ module sequencer (
                         band_held <= search_band;
                         if (search_done) begin
                             state <= Release;
-                            wait_left <= 7'(ReleaseCycles);
+                            wait_left <= 8'(ReleaseCycles);
                         end
                     end
 
-                    // the bypass opens here, ahead of calibration, so its kick has settled
                     Release: begin
-                        if (wait_left != 7'd0)
-                            wait_left <= wait_left - 7'd1;
+                        if (wait_left != 8'd0)
+                            wait_left <= wait_left - 8'd1;
                         else
                             state <= Calibrate;
                     end
 
                     Calibrate: begin
-                        if (calibration_done)
-                            state <= calibration_failed ? Failed : Acquire;
+                        if (calibration_done) begin
+                            state <= calibration_failed ? Failed : GateSettle;
+                            wait_left <= bypass_hold;
+                        end
+                    end
+
+                    // the preset code lands on entry, and the count runs from there
+                    GateSettle: begin
+                        if (wait_left != 8'd0)
+                            wait_left <= wait_left - 8'd1;
+                        else
+                            state <= Acquire;
                     end
 
                     Acquire: begin
@@ -156,18 +184,18 @@ module sequencer (
                     Lock: begin
                         if (lost) begin
                             state <= Restart;
-                        end else if (wait_left != 7'd0) begin
-                            wait_left <= wait_left - 7'd1;
+                        end else if (wait_left != 8'd0) begin
+                            wait_left <= wait_left - 8'd1;
                         end else if (near_top && band_held != 5'd0) begin
-                            band_held <= band_held - 5'd1;
+                            shift_faster <= 1'b1;
                             band_shift <= 1'b1;
-                            shift_integral <= -band_step;
-                            wait_left <= 7'(StepHoldoffCycles);
+                            shift_integral <= -step_up;
+                            wait_left <= 8'(StepHoldoffCycles);
                         end else if (near_bottom && band_held != 5'd31) begin
-                            band_held <= band_held + 5'd1;
+                            shift_faster <= 1'b0;
                             band_shift <= 1'b1;
-                            shift_integral <= band_step;
-                            wait_left <= 7'(StepHoldoffCycles);
+                            shift_integral <= step_down;
+                            wait_left <= 8'(StepHoldoffCycles);
                         end
                     end
 

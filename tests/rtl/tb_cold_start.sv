@@ -130,6 +130,7 @@ module tb_cold_start;
         int cycles;
         int start_band;
         bit held;
+        real worst;
 
         start(fcw, scale, step_ns, 0.4, 21);
         wait_lock(cycles);
@@ -141,15 +142,20 @@ module tb_cold_start;
             frontend.top_ghz = frontend.top_ghz * (1.0 - DriftPerCycle);
             held = held && locked;
         end
+        worst = 0.0;
         repeat (200) begin
             @(posedge ckr);
+            #1;
             held = held && locked;
+            if ($itor($signed(dut.phe_last)) ** 2 > (worst * 4096.0) ** 2)
+                worst = $itor($signed(dut.phe_last)) / 4096.0;
         end
         check(band == 5'(start_band - 1), $sformatf("%s: band %0d after the drift, expected %0d", name, band,
                                                     start_band - 1));
         check(held, $sformatf("%s: lock lost across the band step", name));
-        $display("%s: band %0d to %0d, integrator %.1f codes, fine %0d", name, start_band, band,
-                 $itor($signed(dut.integral_status)) / 256.0, fine);
+        check(worst < 0.1 && worst > -0.1, $sformatf("%s: PHE peaks at %+.3f UI after the band step", name, worst));
+        $display("%s: band %0d to %0d, integrator %.1f codes, fine %0d, worst PHE %+.3f UI after the step", name,
+                 start_band, band, $itor($signed(dut.integral_status)) / 256.0, fine, worst);
     endtask
 
     initial begin

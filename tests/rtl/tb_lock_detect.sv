@@ -5,7 +5,6 @@ module tb_lock_detect;
     logic        ckr = 1'b0;
     logic        rstb = 1'b1;
     logic        tracking = 1'b0;
-    logic        restart = 1'b0;
     logic        phe_valid = 1'b1;
     logic [15:0] phe = '0;
     logic [12:0] tdc_norm_coarse;
@@ -106,7 +105,7 @@ module tb_lock_detect;
         check(lost_at == 4, $sformatf("loss of lock on outside cycle %0d, expected 4", lost_at));
         check(!locked, "locked after loss of lock");
 
-        // 0.24 UI never loses lock, and a band step restarts the hold-off
+        // 0.24 UI never loses lock, and past the hold-off 0.4 UI does after four samples
         tracking = 1'b0;
         tick();
         tracking = 1'b1;
@@ -117,14 +116,13 @@ module tb_lock_detect;
             check(!lost, "loss of lock at 0.24 UI");
             tick();
         end
-        restart = 1'b1;
-        tick();
-        restart = 1'b0;
         set_phe(0.4);
-        repeat (50) begin
-            check(!lost, "loss of lock inside the hold-off after a band step");
+        lost_at = -1;
+        for (int k = 1; k <= 10 && lost_at < 0; k++) begin
+            if (lost) lost_at = k;
             tick();
         end
+        check(lost_at == 4, $sformatf("loss of lock on outside cycle %0d at 0.4 UI, expected 4", lost_at));
 
         // a saturated integrator is loss of lock at once, hold-off or not
         tracking = 1'b0;

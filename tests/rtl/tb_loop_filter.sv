@@ -77,7 +77,7 @@ module tb_loop_filter;
         step(0.0, 150.0, 128, 20.0);
         check(!saturated, "saturated inside the range");
 
-        // hold keeps both, a band step moves the integrator alone
+        // hold keeps both, a band step moves the integrator and the code together
         hold = 1'b1;
         load_fine = 8'd3;
         tick();
@@ -86,7 +86,7 @@ module tb_loop_filter;
         shift = 1'b1;
         tick();
         shift = 1'b0;
-        check(integral_codes() == -44.0 && fine == 8'd148,
+        check(integral_codes() == -44.0 && fine == 8'd84,
               $sformatf("band step left integral %.2f and fine %0d", integral_codes(), fine));
         hold = 1'b0;
 
