@@ -1,8 +1,12 @@
 #include "experiments.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <map>
 #include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
 
 namespace amphora {
 
@@ -47,7 +51,7 @@ ColdStart cold_start(const Params& params, const LoopSetup& setup)
     start.simulator = std::make_unique<Simulator>(params, options_for(setup));
     Simulator& simulator = *start.simulator;
     simulator.write("Fcw", static_cast<unsigned>(setup.fcw));
-    simulator.idle_read("Phe");
+    simulator.idle_read(setup.idle_register);
     start.result = wait_for_lock(simulator, setup.lock_limit);
     return start;
 }
@@ -154,5 +158,199 @@ LoopFigures loop_figures(const Params& params, const LoopSetup& setup)
     return figures;
 }
 
+
+namespace {
+
+const unsigned AcquireState = 5;
+const unsigned LockState = 6;
+
+double phe_of(const CycleRecord& record)
+{
+    return static_cast<std::int16_t>(record.read_data) / 4096.0;
+}
+
+}
+
+// The ramp's steady phase error is r / (rho f_R), about 0.003 UI at 2 ppm a cycle.
+BandStep band_step(const Params& params, const LoopSetup& setup, int direction)
+{
+    const double ramp_per_cycle = 2e-6;
+    const std::int64_t ramp_limit = 200000;
+    const std::int64_t after_cycles = 200;
+
+    LockedLoop loop = start_loop(params, setup);
+    Simulator& simulator = *loop.simulator;
+    simulator.run(300);
+    BandStep result;
+    result.band_before = simulator.records().back().band;
+    simulator.set_offset(0.0, -direction * ramp_per_cycle);
+    const int before = result.band_before;
+    result.stepped = simulator.run(ramp_limit, [&](const CycleRecord& record) { return record.band != before; });
+    if (!result.stepped)
+        return result;
+
+    std::size_t from = simulator.records().size();
+    simulator.run(after_cycles);
+    const auto& records = simulator.records();
+    result.band_after = records[from - 1].band;
+    for (std::size_t i = from - 1; i < records.size(); ++i) {
+        result.peak_phe_ui = std::max(result.peak_phe_ui, std::fabs(phe_of(records[i])));
+        result.held = result.held && records[i].locked;
+    }
+    return result;
+}
+
+TemperatureRamp temperature_ramp(const Params& params, const LoopSetup& setup, std::int64_t cycles_each_way)
+{
+    const double cold = -40.0, hot = 125.0;
+    LoopSetup start = setup;
+    start.delta_temp_c = cold - params.temp_c;
+    LockedLoop loop = start_loop(params, start);
+    Simulator& simulator = *loop.simulator;
+    simulator.idle_read("Status");
+    simulator.run(10);
+
+    TemperatureRamp result;
+    std::size_t from = simulator.records().size();
+    const double rate = (hot - cold) / static_cast<double>(cycles_each_way);
+    simulator.set_temperature_ramp(rate);
+    simulator.run(cycles_each_way);
+    simulator.set_temperature_ramp(-rate);
+    simulator.run(cycles_each_way);
+    simulator.set_temperature_ramp(0.0);
+
+    const auto& records = simulator.records();
+    for (std::size_t i = from; i < records.size(); ++i) {
+        const CycleRecord& record = records[i];
+        if (records[i - 1].locked && !record.locked)
+            ++result.losses;
+        if (record.read_data & 0x8)
+            ++result.saturated_cycles;
+        if (record.band != records[i - 1].band)
+            ++result.band_steps;
+    }
+    return result;
+}
+
+unsigned read_register(Simulator& simulator, const std::string& name)
+{
+    simulator.idle_read(name);
+    simulator.run(4);
+    return simulator.records().back().read_data;
+}
+
+// A relock as the logic will make it after standby: codes and gains kept from
+// a cold start, acquisition started through the override with the bypass
+// open, and the gate left_mv from its running value at that moment. PHE is
+// read from 2 us later.
+GateOpening gate_opening(const Params& params, const LoopSetup& setup, double left_mv)
+{
+    const double after_us = 2.0;
+    const int samples = 8;
+    LockedLoop loop = start_loop(params, setup);
+    Simulator& locked = *loop.simulator;
+    locked.run(300);
+    std::vector<std::pair<std::string, unsigned>> kept = {
+        {"OverrideBand", read_register(locked, "Band")},
+        {"PresetFine", read_register(locked, "Fine")},
+        {"PresetIntegral", read_register(locked, "Integral")},
+        {"OverrideDcoGain", read_register(locked, "MeasuredDcoGain")},
+        {"OverrideTdcNorm", read_register(locked, "MeasuredTdcNorm")},
+        {"OverrideHighHalf", read_register(locked, "MeasuredHighHalf")},
+        {"OverrideLowHalf", read_register(locked, "MeasuredLowHalf")},
+    };
+
+    Params relock = params;
+    relock.gate_kick_mv = left_mv;
+    RunOptions options;
+    options.fcw = setup.fcw;
+    options.noise = setup.noise;
+    options.seed = setup.seed;
+    options.delta_temp_c = setup.delta_temp_c;
+    Simulator simulator(relock, options);
+    simulator.write("Mode", 0);
+    simulator.write("Fcw", static_cast<unsigned>(setup.fcw));
+    for (const auto& [name, value] : kept)
+        simulator.write(name, value);
+    simulator.write("Mode", 3);
+    simulator.idle_read("Phe");
+    for (int i = 0; i < 4000 && simulator.host_busy(); ++i)
+        simulator.run(1);
+    if (simulator.host_busy())
+        throw std::runtime_error("gate opening: host writes did not finish");
+
+    GateOpening result;
+    const auto& records = simulator.records();
+    std::size_t start = records.size();
+    simulator.run(50, [](const CycleRecord& record) { return !record.park; });
+    if (records.empty() || records.back().park)
+        throw std::runtime_error("gate opening: the override start never released park");
+    const double opening_time = records.back().fref_time;
+    result.opening_us = (opening_time - simulator.reset_release_time()) * 1e6;
+
+    const double period = simulator.reference_period();
+    const double target = opening_time + after_us * 1e-6;
+    simulator.run(static_cast<std::int64_t>(after_us * 1e-6 / period) + samples + 4);
+    double sum = 0.0;
+    int count = 0;
+    for (std::size_t i = start; i < records.size(); ++i)
+        if (records[i].fref_time >= target && count < samples) {
+            sum += phe_of(records[i]);
+            ++count;
+        }
+    if (count < samples)
+        throw std::runtime_error("gate opening: fewer than 8 samples 2 us after the opening");
+    result.phe_ui = sum / count;
+    return result;
+}
+
+// what is left of park's kick when the bypass opens on time
+double gate_left_on_time(const Params& params, Simulator& simulator)
+{
+    double hold = read_register(simulator, "BypassHold") * simulator.reference_period();
+    double tau = params.gate_tau_closed_ns * 1e-9;
+    return tau > 0 ? params.gate_kick_mv * std::exp(-hold / tau) : 0.0;
+}
+
+BypassTiming bypass_timing(const Simulator& simulator)
+{
+    BypassTiming result;
+    const auto& records = simulator.records();
+    std::size_t opening = 0;
+    for (std::size_t i = 1; i < records.size(); ++i)
+        if (records[i - 1].bypass && !records[i].bypass) {
+            opening = i;
+            break;
+        }
+    if (opening == 0)
+        return result;
+    result.opened = true;
+
+    std::size_t change = 0;
+    for (std::size_t i = opening; i > 0; --i)
+        if (records[i].band != records[i - 1].band || records[i].fine != records[i - 1].fine) {
+            change = i;
+            break;
+        }
+    result.closed_us = (records[opening].fref_time - records[change].fref_time) * 1e6;
+
+    result.open_before_acquisition = true;
+    for (const CycleRecord& record : records) {
+        unsigned state = record.read_data & 0xfu;
+        if ((state == AcquireState || state == LockState) && record.bypass)
+            result.open_before_acquisition = false;
+    }
+    return result;
+}
+
+double calibrated_gain(Simulator& simulator)
+{
+    simulator.idle_read("MeasuredDcoGain");
+    simulator.run(8);
+    unsigned value = simulator.records().back().read_data;
+    if (value == 0)
+        throw std::runtime_error("calibration left a zero gain register");
+    return 128.0 / (value * simulator.reference_period());
+}
 
 }

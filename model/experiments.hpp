@@ -23,6 +23,8 @@ struct LoopSetup {
     std::int64_t lock_limit = 4000;
     // a loop whose cold start does not lock is a failure, unless its figures are to be taken as it stands
     bool require_lock = true;
+    // register read back on every cycle
+    std::string idle_register = "Phe";
 };
 
 // a loop after its own band search, calibration and acquisition; locked unless the setup allowed otherwise
@@ -73,5 +75,45 @@ struct ColdStart {
     StartResult result;
 };
 ColdStart cold_start(const Params& params, const LoopSetup& setup);
+
+// A slow frequency ramp walks the locked loop's code to the end of its range
+// until the logic steps the band, faster for a positive direction.
+struct BandStep {
+    bool stepped = false;
+    bool held = true;
+    int band_before = 0;
+    int band_after = 0;
+    double peak_phe_ui = 0.0;
+};
+BandStep band_step(const Params& params, const LoopSetup& setup, int direction);
+
+// temperature from -40 to 125 C and back in lock
+struct TemperatureRamp {
+    int losses = 0;
+    int saturated_cycles = 0;
+    int band_steps = 0;
+    double peak_phe_ui = 0.0;
+};
+TemperatureRamp temperature_ramp(const Params& params, const LoopSetup& setup, std::int64_t cycles_each_way);
+
+// mean PHE over a few samples from 2 us after the gate is moved by left_mv in lock
+struct GateOpening {
+    double opening_us = 0.0;
+    double phe_ui = 0.0;
+};
+GateOpening gate_opening(const Params& params, const LoopSetup& setup, double left_mv);
+double gate_left_on_time(const Params& params, Simulator& simulator);
+
+// the bypass's closed time before it opens, counted from the last code change, and whether every acquisition
+// sample came after the opening
+struct BypassTiming {
+    bool opened = false;
+    double closed_us = 0.0;
+    bool open_before_acquisition = false;
+};
+BypassTiming bypass_timing(const Simulator& simulator);
+
+// f_R / K_DCO from calibration read back after a cold start, as K_DCO in Hz a code
+double calibrated_gain(Simulator& simulator);
 
 }

@@ -24,6 +24,7 @@ void usage()
                  "  amphora_model start PARAMS [--fcw N] [--phase P] [--delta-temp C] [--delta-vdd V]\n"
                  "                [--read REGISTER] [--after N]\n"
                  "  amphora_model step PARAMS [--fcw N] [--gain-scale X] [--seed N]\n"
+                 "  amphora_model events PARAMS [--seed N]\n"
                  "  amphora_model bench CASE_FOLDER\n";
 }
 
@@ -172,6 +173,73 @@ int figures(Arguments& arguments)
                            : "had not locked when the run ended; coldstart_us is the run's length");
         std::printf("coldstart_us = %.3f\n", end);
     }
+    return 0;
+}
+
+// band steps in lock, the temperature ramp, the bypass opening with the gate
+// settled or left off, and the calibrated gain
+int events(Arguments& arguments)
+{
+    Params params = read_params(arguments.take("events"));
+    std::uint64_t seed = 1;
+    while (arguments.more()) {
+        std::string option = arguments.take("option");
+        if (option == "--seed")
+            seed = static_cast<std::uint64_t>(to_number(arguments.take(option), option));
+        else
+            throw std::runtime_error("unknown option " + option);
+    }
+    const double left_mv = params.gate_kick_mv < 0 ? -5.0 : 5.0;
+    const std::int64_t ramp_cycles = 50000;
+
+    std::cout << "model events from " << params.corner << " parameters\n";
+    double band_worst = 0.0, late_worst = 0.0, settled_worst = 0.0;
+    int losses = 0, saturated = 0;
+    for (int fcw : {7, 11}) {
+        LoopSetup setup;
+        setup.fcw = fcw;
+        setup.seed = seed;
+        setup.noise = false;
+        for (int direction : {1, -1}) {
+            BandStep step = band_step(params, setup, direction);
+            if (!step.stepped)
+                throw std::runtime_error("no band step at FCW " + std::to_string(fcw) + " within the ramp's limit");
+            std::printf("note: FCW %d, band %d to %d in lock, peak PHE %.3f UI over 200 cycles, lock %s\n", fcw,
+                        step.band_before, step.band_after, step.peak_phe_ui, step.held ? "held" : "dropped");
+            band_worst = std::max(band_worst, step.held ? step.peak_phe_ui : std::max(step.peak_phe_ui, 1.0));
+        }
+
+        LoopSetup ramp_setup = setup;
+        ramp_setup.noise = true;
+        TemperatureRamp ramp = temperature_ramp(params, ramp_setup, ramp_cycles);
+        std::printf("note: FCW %d, -40 to 125 C and back over %lld cycles each way: %d band steps, %d lock losses, "
+                    "%d cycles with the integrator saturated\n",
+                    fcw, static_cast<long long>(ramp_cycles), ramp.band_steps, ramp.losses, ramp.saturated_cycles);
+        losses += ramp.losses;
+        saturated += ramp.saturated_cycles;
+
+        LockedLoop loop = start_loop(params, setup);
+        double on_time_mv = gate_left_on_time(params, *loop.simulator);
+        GateOpening settled = gate_opening(params, setup, on_time_mv);
+        GateOpening late = gate_opening(params, setup, left_mv);
+        std::printf("note: FCW %d, relock with kept codes, PHE 2 us after the bypass opens %+.3f UI with the gate "
+                    "%.4f mV off (park's kick after the hold), %+.3f UI with it %+.1f mV off\n",
+                    fcw, settled.phe_ui, on_time_mv, late.phe_ui, left_mv);
+        settled_worst = std::max(settled_worst, std::fabs(settled.phe_ui));
+        late_worst = std::max(late_worst, std::fabs(late.phe_ui));
+    }
+    std::printf("band_step_phe_ui = %.4f\n", band_worst);
+    std::printf("temperature_ramp_losses = %d\n", losses);
+    std::printf("temperature_ramp_saturated_cycles = %d\n", saturated);
+    std::printf("gate_settled_phe_ui = %.4f\n", settled_worst);
+    std::printf("gate_late_phe_ui = %.4f\n", late_worst);
+
+    LoopSetup start_setup;
+    start_setup.fcw = 10;
+    start_setup.seed = seed;
+    LockedLoop loop = start_loop(params, start_setup);
+    std::printf("kdco_calibrated_mhz = %.4f\n", calibrated_gain(*loop.simulator) / 1e6);
+    std::printf("cpu_seconds %.3f\n", cpu_seconds());
     return 0;
 }
 
@@ -354,6 +422,8 @@ int main(int argc, char** argv)
             return step(arguments);
         if (command == "lock")
             return lock(arguments);
+        if (command == "events")
+            return events(arguments);
         if (command == "bench")
             return run_logic_bench(arguments.take("bench"));
         usage();

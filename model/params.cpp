@@ -64,6 +64,12 @@ Params parse_params(const std::string& text, const std::string& source)
         {"mirror_pn_dbc_1mhz", &params.mirror_pn_dbc_1mhz},
         {"mirror_flicker_corner_hz", &params.mirror_flicker_corner_hz},
         {"refrx_jitter_fs", &params.refrx_jitter_fs},
+        {"temp_c", &params.temp_c},
+        {"gate_tau_closed_ns", &params.gate_tau_closed_ns},
+        {"gate_tau_open_us", &params.gate_tau_open_us},
+        {"gate_kick_mv", &params.gate_kick_mv},
+        {"gate_hz_per_mv", &params.gate_hz_per_mv},
+        {"gate_coupling", &params.gate_coupling},
     };
     std::set<std::string> seen;
     std::set<int> bands_seen;
@@ -174,6 +180,9 @@ Params parse_params(const std::string& text, const std::string& source)
     require(params.dac_settle_ps >= 0, "dac_settle_ps must not be negative");
     require(params.ring_flicker_corner_hz >= 0 && params.mirror_flicker_corner_hz >= 0, "flicker corners must not be negative");
     require(params.refrx_jitter_fs >= 0, "refrx_jitter_fs must not be negative");
+    require(params.gate_tau_closed_ns >= 0 && params.gate_tau_open_us >= 0, "gate time constants must not be negative");
+    require(params.gate_coupling >= 0 && params.gate_coupling < 0.5, "gate_coupling must lie from 0 to 0.5");
+    require(params.gate_coupling == 0 || params.gate_hz_per_mv != 0, "gate_coupling needs a nonzero gate_hz_per_mv");
     return params;
 }
 

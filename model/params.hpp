@@ -27,6 +27,13 @@ namespace amphora {
 //   mirror_pn_dbc_1mhz X           header and bias mirror, after the header filter
 //   mirror_flicker_corner_hz X
 //   refrx_jitter_fs X              rms edge jitter of fref
+//   temp_c X                       the corner's temperature
+//   gate_tau_closed_ns X           header gate's time constant through the closed bypass
+//   gate_tau_open_us X             the same through the filter resistor, bypass open
+//   gate_kick_mv X                 gate offset from its running value at park's release
+//   gate_hz_per_mv X               DCO frequency change for a gate offset of 1 mV
+//   gate_coupling X                share of each fine step that the gate takes back at once through the
+//                                  header's gate-drain capacitance, relaxing with the gate's time constant
 struct BandRow {
     double f0 = 0.0;
     double f128 = 0.0;
@@ -57,6 +64,12 @@ struct Params {
     double mirror_pn_dbc_1mhz = 0.0;
     double mirror_flicker_corner_hz = 0.0;
     double refrx_jitter_fs = 0.0;
+    double temp_c = 0.0;
+    double gate_tau_closed_ns = 0.0;
+    double gate_tau_open_us = 0.0;
+    double gate_kick_mv = 0.0;
+    double gate_hz_per_mv = 0.0;
+    double gate_coupling = 0.0;
 };
 
 class ParamError : public std::runtime_error {

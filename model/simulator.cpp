@@ -84,9 +84,10 @@ Simulator::Simulator(const Params& params, const RunOptions& options)
     scheduled_band_ = band_ = top.band;
     scheduled_fine_ = fine_ = top.fine;
     park_ = top.park;
+    bypass_ = top.bypass;
     running_ = !park_;
     draw_cycle();
-    frequency_ = nominal_frequency(band_, fine_) * (1.0 + cycle_error_);
+    frequency_ = running_frequency();
     anchor_time_ = 0.0;
     anchor_phase_ = options.start_phase - std::floor(options.start_phase);
     next_edge_phase_ = 1.0;
@@ -115,6 +116,39 @@ double Simulator::nominal_frequency(int band, int fine) const
          * (1.0 + params_.pushing_pct_per_v * 0.01 * options_.delta_vdd_v);
 }
 
+// The gate relaxes as dv/dt = -v / tau, with tau set by the bypass, and moves
+// the ring by gate_hz_per_mv. A time constant of zero settles at once.
+double Simulator::gate_tau() const
+{
+    return bypass_ ? params_.gate_tau_closed_ns * 1e-9 : params_.gate_tau_open_us * 1e-6;
+}
+
+void Simulator::settle_gate(double time)
+{
+    double elapsed = time - gate_time_;
+    if (elapsed > 0) {
+        double tau = gate_tau();
+        gate_mv_ = tau > 0 ? gate_mv_ * std::exp(-elapsed / tau) : 0.0;
+    }
+    gate_time_ = std::max(gate_time_, time);
+}
+
+double Simulator::running_frequency() const
+{
+    return nominal_frequency(band_, fine_) * (1.0 + cycle_error_) + params_.gate_hz_per_mv * gate_mv_;
+}
+
+void Simulator::move_gate(double mv)
+{
+    settle_gate(time_);
+    gate_mv_ += mv;
+    if (running_) {
+        anchor_phase_ = dco_phase(time_);
+        anchor_time_ = time_;
+        frequency_ = running_frequency();
+    }
+}
+
 void Simulator::draw_cycle()
 {
     if (!options_.noise) {
@@ -137,9 +171,17 @@ void Simulator::retune(double time, int band, int fine)
     anchor_phase_ = dco_phase(time);
     anchor_time_ = time;
     bool carry = ((fine ^ fine_) & 0x80) != 0;
+
+    // the gate takes back its share of a fine step at once
+    settle_gate(time);
+    if (fine != fine_ && params_.gate_coupling > 0) {
+        double step_hz = nominal_frequency(band, fine) - nominal_frequency(band, fine_);
+        gate_mv_ -= params_.gate_coupling * step_hz / params_.gate_hz_per_mv;
+    }
+
     band_ = band;
     fine_ = fine;
-    frequency_ = nominal_frequency(band_, fine_) * (1.0 + cycle_error_);
+    frequency_ = running_frequency();
     if (carry && running_)
         anchor_phase_ -= params_.carry_kick_ps * 1e-12 * frequency_;
 }
@@ -157,7 +199,8 @@ void Simulator::set_offset(double fraction, double per_cycle)
     anchor_time_ = time_;
     offset_ = fraction;
     offset_rate_ = per_cycle;
-    frequency_ = nominal_frequency(band_, fine_) * (1.0 + cycle_error_);
+    settle_gate(time_);
+    frequency_ = running_frequency();
 }
 
 void Simulator::chain_edge(double time, bool level)
@@ -207,6 +250,17 @@ void Simulator::after_evaluate(double time)
     tdc_en_ = top.tdc_en;
     open_at_ = top.open_at & 15u;
 
+    bool bypass = top.bypass;
+    if (bypass != bypass_) {
+        settle_gate(time);
+        bypass_ = bypass;
+        if (running_) {
+            anchor_phase_ = dco_phase(time);
+            anchor_time_ = time;
+            frequency_ = running_frequency();
+        }
+    }
+
     bool park = top.park;
     if (park != park_) {
         park_ = park;
@@ -224,8 +278,11 @@ void Simulator::after_evaluate(double time)
                 pending_ckr_.push_back({time + params_.retimer_delay_ps * 1e-12, fref_});
             }
         } else {
-            // first rise (1 - start_phase) of a period after park falls
+            // first rise (1 - start_phase) of a period after park falls, with the gate kicked
             running_ = true;
+            gate_mv_ = params_.gate_kick_mv;
+            gate_time_ = time;
+            frequency_ = running_frequency();
             next_edge_phase_ = std::floor(anchor_phase_) + 1.0;
             next_edge_rise_ = true;
             anchor_phase_ = next_edge_phase_ - 1.0 + (options_.start_phase - std::floor(options_.start_phase));
@@ -287,11 +344,13 @@ void Simulator::on_reference_rise(double time)
     }
     last_fref_time_ = time;
     last_fref_phase_ = dco_phase(time);
-    if (offset_rate_ != 0.0 && running_) {
+    if ((offset_rate_ != 0.0 || temperature_rate_ != 0.0) && running_) {
         anchor_phase_ = last_fref_phase_;
         anchor_time_ = time;
         offset_ += offset_rate_;
-        frequency_ = nominal_frequency(band_, fine_) * (1.0 + cycle_error_);
+        options_.delta_temp_c += temperature_rate_;
+        settle_gate(time);
+        frequency_ = running_frequency();
     }
 
     if (!reset_done_ && reference_index_ >= options_.reset_cycles) {
@@ -361,7 +420,8 @@ void Simulator::on_dco_edge(double time)
         counter_ = (counter_ + 1) & 15u;
         ++rises_;
         draw_cycle();
-        frequency_ = nominal_frequency(band_, fine_) * (1.0 + cycle_error_);
+        settle_gate(time);
+        frequency_ = running_frequency();
         if (window_) {
             chain_edge(time, true);
         } else if (!wide_) {
@@ -426,6 +486,9 @@ void Simulator::on_ckr(double time, bool level)
     record.locked = top.locked;
     record.failed = top.failed;
     record.park = park_;
+    record.bypass = bypass_;
+    settle_gate(time);
+    record.gate_mv = gate_mv_;
     records_.push_back(record);
 }
 

@@ -38,6 +38,8 @@ struct CycleRecord {
     bool locked = false;
     bool failed = false;
     bool park = false;
+    bool bypass = false;
+    double gate_mv = 0.0;
 };
 
 class LogicPorts;
@@ -75,6 +77,13 @@ public:
     // reference cycle
     void set_offset(double fraction, double per_cycle);
 
+    // temperature change a reference cycle on top of the run's own offset
+    void set_temperature_ramp(double c_per_cycle) { temperature_rate_ = c_per_cycle; }
+    double temperature_offset() const { return options_.delta_temp_c; }
+    // moves the header gate by mv now
+    void move_gate(double mv);
+    double gate_mv() const { return gate_mv_; }
+
     // reference phase steps add up, each from its own reference index on
     void schedule_step(std::int64_t index, double step_ui) { steps_.push_back({index, step_ui}); }
     std::int64_t next_reference_index() const { return reference_index_; }
@@ -84,6 +93,9 @@ private:
 
     double dco_phase(double time) const;
     double nominal_frequency(int band, int fine) const;
+    double gate_tau() const;
+    void settle_gate(double time);
+    double running_frequency() const;
     void retune(double time, int band, int fine);
     void draw_cycle();
     void chain_edge(double time, bool level);
@@ -141,6 +153,12 @@ private:
     double offset_ = 0.0;
     double offset_rate_ = 0.0;
     double slave_offset_ = 0.25;
+    double temperature_rate_ = 0.0;
+
+    // header gate, mV from its running value
+    double gate_mv_ = 0.0;
+    double gate_time_ = 0.0;
+    bool bypass_ = true;
 
     // counter, retimer and TDC
     unsigned counter_ = 0;

@@ -13,9 +13,9 @@
 | 9 | phase_offset | read/write | 1024 | 11:0 | fractional part of PHR, UI in Q0.12 |
 | 10 | open_lead | read/write | 3 | 3:0 | ckv cycles between the window opening and the count the logic expects at fref |
 | 11 | start_skip | read/write | 0 | 3:0 | reference cycles after acquisition starts before alignment may happen |
-| 12 | bypass_hold | read/write | 48 | 7:0 | reference cycles that the header filter's bypass stays closed after the last code change before acquisition |
+| 12 | bypass_hold | read/write | 48 | 7:0 | reference cycles that the header filter's bypass stays closed after band search's last band switch |
 | 16 | status | read | | 6:0 | bit 0 locked, 1 failed, 2 tracking, 3 saturated, 4 no edge in the last code, 5 calibrated, 6 override gains written |
-| 17 | state | read | 0 | 3:0 | sequencer state: 0 idle, 1 bias settle, 2 band search, 3 band release, 4 calibration, 5 acquisition, 6 lock, 7 failed, 8 restart, 9 gate settle |
+| 17 | state | read | 0 | 3:0 | sequencer state: 0 idle, 1 bias settle, 2 band search, 3 bypass release, 4 calibration, 5 acquisition, 6 lock, 7 failed, 8 restart |
 | 18 | phe | read | 0 | 15:0 | last valid PHE, UI in signed Q4.12 |
 | 19 | fine | read | 128 | 7:0 | fine code |
 | 20 | integral | read | 0 | 15:0 | integrator, fine LSBs in signed Q8.8 |

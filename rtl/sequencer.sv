@@ -43,10 +43,8 @@ module sequencer (
     localparam logic [3:0] Lock = 4'd6;
     localparam logic [3:0] Failed = 4'd7;
     localparam logic [3:0] Restart = 4'd8;
-    localparam logic [3:0] GateSettle = 4'd9;
 
     localparam int BiasSettleCycles = 64;
-    localparam int ReleaseCycles = 16;
     localparam int StepHoldoffCycles = 32;
 
     // fine code 112 codes from mid in Q8.8, and 64 codes for a band step that was never measured
@@ -89,16 +87,16 @@ module sequencer (
     // An override start drives its codes before the first ckr, so a
     // co-simulated DCO starts at its preset band and keeps running.
     assign starting = state == Idle && override;
-    assign presetting = acquiring || starting || state == GateSettle;
+    assign presetting = acquiring || starting;
     assign band = starting ? override_band : state == Search ? search_band : band_held;
     assign search_start = state == Search && !search_started;
     assign calibration_start = state == Calibrate && !calibration_started;
 
     assign park = (state == Idle && !override) || state == BiasSettle;
-    // The bypass stays closed until bypass_hold cycles after the last code change, which covers the gate's
-    // settling after park's release or a step. An override start keeps it open, since its codes come preset.
-    assign bypass = (state == Idle && !override) || state == BiasSettle || state == Search || state == Release
-                  || state == Calibrate || state == GateSettle;
+    // The bypass stays closed until bypass_hold cycles after the search's last band switch, which covers the
+    // gate's settling after park's release. Calibration then runs with it open, so that it reads the gain the
+    // loop sees, about 5% under the static gain because the gate takes back that share of each fine step.
+    assign bypass = (state == Idle && !override) || state == BiasSettle || state == Search || state == Release;
     assign wide = state == Search || state == Release || state == Calibrate;
     assign tdc_en = state != Idle || override;
     assign locked = state == Lock;
@@ -148,10 +146,11 @@ module sequencer (
                         band_held <= search_band;
                         if (search_done) begin
                             state <= Release;
-                            wait_left <= 8'(ReleaseCycles);
+                            wait_left <= bypass_hold;
                         end
                     end
 
+                    // the final band lands on entry, and the count runs from there
                     Release: begin
                         if (wait_left != 8'd0)
                             wait_left <= wait_left - 8'd1;
@@ -160,18 +159,8 @@ module sequencer (
                     end
 
                     Calibrate: begin
-                        if (calibration_done) begin
-                            state <= calibration_failed ? Failed : GateSettle;
-                            wait_left <= bypass_hold;
-                        end
-                    end
-
-                    // the preset code lands on entry, and the count runs from there
-                    GateSettle: begin
-                        if (wait_left != 8'd0)
-                            wait_left <= wait_left - 8'd1;
-                        else
-                            state <= Acquire;
+                        if (calibration_done)
+                            state <= calibration_failed ? Failed : Acquire;
                     end
 
                     Acquire: begin
