@@ -111,6 +111,48 @@ int DcoTable::band_nearest_middle(double hz) const
     return best;
 }
 
+double HeaderGate::tau() const
+{
+    return closed_ ? params_.gate_tau_closed_ns * 1e-9 : params_.gate_tau_open_us * 1e-6;
+}
+
+// a time constant of zero settles at once
+void HeaderGate::settle(double time)
+{
+    double elapsed = time - time_;
+    if (elapsed > 0) {
+        double constant = tau();
+        mv_ = constant > 0 ? mv_ * std::exp(-elapsed / constant) : 0.0;
+        time_ = time;
+    }
+}
+
+void HeaderGate::set_bypass(double time, bool closed)
+{
+    settle(time);
+    closed_ = closed;
+}
+
+void HeaderGate::release(double time)
+{
+    settle(time);
+    mv_ = params_.gate_kick_mv;
+}
+
+// the gate takes back its share of the step at once through the header's gate-drain capacitance
+void HeaderGate::fine_step(double time, double step_hz)
+{
+    settle(time);
+    if (params_.gate_coupling > 0)
+        mv_ -= params_.gate_coupling * step_hz / params_.gate_hz_per_mv;
+}
+
+void HeaderGate::move(double time, double mv)
+{
+    settle(time);
+    mv_ += mv;
+}
+
 std::uint32_t tdc_code(const std::deque<Edge>& history, bool level_before, double sample_time, double step)
 {
     std::uint32_t code = 0;

@@ -35,6 +35,30 @@ private:
     std::array<std::vector<std::pair<double, double>>, 32> nodes_{};
 };
 
+// The header gate in mV from its running value, relaxing as dv/dt = -v / tau
+// with tau set by the bypass, and moving the ring by gate_hz_per_mv.
+class HeaderGate {
+public:
+    explicit HeaderGate(const Params& params) : params_(params) {}
+
+    void settle(double time);
+    void set_bypass(double time, bool closed);
+    // park's release, a fine step of step_hz as the band table gives it, and an offset put on from outside
+    void release(double time);
+    void fine_step(double time, double step_hz);
+    void move(double time, double mv);
+
+    double mv() const { return mv_; }
+    double shift_hz() const { return params_.gate_hz_per_mv * mv_; }
+    double tau() const;
+
+private:
+    const Params& params_;
+    double mv_ = 0.0;
+    double time_ = 0.0;
+    bool closed_ = true;
+};
+
 struct Edge {
     double time;
     bool level;

@@ -51,6 +51,8 @@ ColdStart cold_start(const Params& params, const LoopSetup& setup)
     start.simulator = std::make_unique<Simulator>(params, options_for(setup));
     Simulator& simulator = *start.simulator;
     simulator.write("Fcw", static_cast<unsigned>(setup.fcw));
+    for (const auto& [name, value] : setup.writes)
+        simulator.write(name, value);
     simulator.idle_read(setup.idle_register);
     start.result = wait_for_lock(simulator, setup.lock_limit);
     return start;

@@ -23,8 +23,9 @@ struct LoopSetup {
     std::int64_t lock_limit = 4000;
     // a loop whose cold start does not lock is a failure, unless its figures are to be taken as it stands
     bool require_lock = true;
-    // register read back on every cycle
+    // register read back on every cycle, and register writes after FCW
     std::string idle_register = "Phe";
+    std::vector<std::pair<std::string, unsigned>> writes;
 };
 
 // a loop after its own band search, calibration and acquisition; locked unless the setup allowed otherwise

@@ -18,6 +18,9 @@ const double BandwidthLow = 5.25e6;
 const double BandwidthHigh = 8.75e6;
 const double PeakingMax = 2.0;
 const double Rho = 1.0 / 128.0;
+// the dco bench's longest wake settling over the corners, ss_hot, with the 15.7 pF filter in place
+const double WakeSettleWorstUs = 0.30;
+const double BandStepPheLimit = 0.25;
 
 class Bench {
 public:
@@ -241,6 +244,81 @@ void carry_case(Bench& bench, const std::string& name)
     });
 }
 
+// The bypass must stay closed from the last code change for the worst wake
+// settling, and open before acquisition takes its first sample.
+std::string bypass_verdict(const BypassTiming& timing, bool& good)
+{
+    good = timing.opened && timing.closed_us >= WakeSettleWorstUs && timing.open_before_acquisition;
+    if (!timing.opened)
+        return "the bypass never opened";
+    return format("closed %.3f us from the last code change against %.2f us", timing.closed_us, WakeSettleWorstUs) +
+           (timing.open_before_acquisition ? ", open before acquisition" : ", still closed in acquisition");
+}
+
+void bypass_case(Bench& bench, const std::string& corner, const std::string& name)
+{
+    bench.run(name, [&] {
+        const Params& params = bench.params(corner);
+        LoopSetup setup;
+        setup.idle_register = "State";
+        ColdStart start = cold_start(params, setup);
+        bool good = false;
+        std::string detail = bypass_verdict(bypass_timing(*start.simulator), good);
+        double settle_us = params.gate_kick_mv != 0 && params.gate_tau_closed_ns > 0
+                               ? params.gate_tau_closed_ns * 1e-3 * std::log(std::fabs(params.gate_kick_mv) / 0.5)
+                               : 0.0;
+        bench.check(name, good && start.result.locked,
+                    detail + format(", this corner's gate within 0.5 mV after %.3f us", settle_us) +
+                        (start.result.locked ? "" : ", no lock"));
+    });
+}
+
+// the same check must fail on a hold shorter than the settling
+void bypass_short_case(Bench& bench, const std::string& name)
+{
+    bench.run(name, [&] {
+        LoopSetup setup;
+        setup.idle_register = "State";
+        setup.writes = {{"BypassHold", 8}};
+        ColdStart start = cold_start(bench.params("ss_hot"), setup);
+        bool good = true;
+        std::string detail = bypass_verdict(bypass_timing(*start.simulator), good);
+        bench.check(name, !good, "a hold of 8 cycles: " + detail);
+    });
+}
+
+void band_step_case(Bench& bench, const std::string& corner, int fcw, const std::string& name)
+{
+    bench.run(name, [&] {
+        LoopSetup setup;
+        setup.fcw = fcw;
+        setup.noise = false;
+        bool good = true;
+        std::string detail;
+        for (int direction : {1, -1}) {
+            BandStep step = band_step(bench.params(corner), setup, direction);
+            good = good && step.stepped && step.held && step.peak_phe_ui < BandStepPheLimit;
+            detail += std::string(detail.empty() ? "band " : ", band ") +
+                      format("%.0f to %.0f", step.band_before, step.band_after) +
+                      format(" peak PHE %.3f UI", step.peak_phe_ui) + (step.held ? "" : " lock dropped") +
+                      (step.stepped ? "" : " no step");
+        }
+        bench.check(name, good, detail);
+    });
+}
+
+void temperature_case(Bench& bench, const std::string& corner, int fcw, const std::string& name)
+{
+    bench.run(name, [&] {
+        LoopSetup setup;
+        setup.fcw = fcw;
+        TemperatureRamp ramp = temperature_ramp(bench.params(corner), setup, 50000);
+        bench.check(name, ramp.losses == 0 && ramp.saturated_cycles == 0,
+                    format("-40 to 125 C and back: %.0f band steps, %.0f lock losses", ramp.band_steps, ramp.losses) +
+                        format(", %.0f cycles saturated", ramp.saturated_cycles));
+    });
+}
+
 }
 
 int run_logic_bench(const std::string& case_folder)
@@ -277,6 +355,16 @@ int run_logic_bench(const std::string& case_folder)
     integral_case(bench, "ff_cold", 11, "integral_ff_cold_fcw11");
 
     saturation_case(bench, "saturation_unlocks");
+
+    // header gate's bypass, band steps in lock and the temperature ramp at every corner
+    for (const std::string corner : {"tt", "ss_hot", "ff_cold"}) {
+        bypass_case(bench, corner, "bypass_hold_" + corner);
+        for (int fcw : {7, 11}) {
+            band_step_case(bench, corner, fcw, "band_step_" + corner + "_fcw" + std::to_string(fcw));
+            temperature_case(bench, corner, fcw, "temperature_ramp_" + corner + "_fcw" + std::to_string(fcw));
+        }
+    }
+    bypass_short_case(bench, "bypass_hold_short_caught");
     carry_case(bench, "carry_no_limit_cycle");
 
     std::printf("%d passed, %d failed\n", bench.passed(), bench.failed());

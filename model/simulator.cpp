@@ -69,6 +69,7 @@ Simulator::Simulator(const Params& params, const RunOptions& options)
     : params_(params),
       options_(options),
       table_(params_),
+      gate_(params_),
       logic_(new LogicPorts),
       ring_noise_(params.ring_pn_dbc_1mhz, params.ring_flicker_corner_hz, options.fcw * params.ref_hz, options.seed * 3 + 1),
       mirror_noise_(params.mirror_pn_dbc_1mhz, params.mirror_flicker_corner_hz, options.fcw * params.ref_hz, options.seed * 3 + 2),
@@ -85,6 +86,7 @@ Simulator::Simulator(const Params& params, const RunOptions& options)
     scheduled_fine_ = fine_ = top.fine;
     park_ = top.park;
     bypass_ = top.bypass;
+    gate_.set_bypass(0.0, bypass_);
     running_ = !park_;
     draw_cycle();
     frequency_ = running_frequency();
@@ -116,32 +118,14 @@ double Simulator::nominal_frequency(int band, int fine) const
          * (1.0 + params_.pushing_pct_per_v * 0.01 * options_.delta_vdd_v);
 }
 
-// The gate relaxes as dv/dt = -v / tau, with tau set by the bypass, and moves
-// the ring by gate_hz_per_mv. A time constant of zero settles at once.
-double Simulator::gate_tau() const
-{
-    return bypass_ ? params_.gate_tau_closed_ns * 1e-9 : params_.gate_tau_open_us * 1e-6;
-}
-
-void Simulator::settle_gate(double time)
-{
-    double elapsed = time - gate_time_;
-    if (elapsed > 0) {
-        double tau = gate_tau();
-        gate_mv_ = tau > 0 ? gate_mv_ * std::exp(-elapsed / tau) : 0.0;
-    }
-    gate_time_ = std::max(gate_time_, time);
-}
-
 double Simulator::running_frequency() const
 {
-    return nominal_frequency(band_, fine_) * (1.0 + cycle_error_) + params_.gate_hz_per_mv * gate_mv_;
+    return nominal_frequency(band_, fine_) * (1.0 + cycle_error_) + gate_.shift_hz();
 }
 
 void Simulator::move_gate(double mv)
 {
-    settle_gate(time_);
-    gate_mv_ += mv;
+    gate_.move(time_, mv);
     if (running_) {
         anchor_phase_ = dco_phase(time_);
         anchor_time_ = time_;
@@ -172,12 +156,9 @@ void Simulator::retune(double time, int band, int fine)
     anchor_time_ = time;
     bool carry = ((fine ^ fine_) & 0x80) != 0;
 
-    // the gate takes back its share of a fine step at once
-    settle_gate(time);
-    if (fine != fine_ && params_.gate_coupling > 0) {
-        double step_hz = nominal_frequency(band, fine) - nominal_frequency(band, fine_);
-        gate_mv_ -= params_.gate_coupling * step_hz / params_.gate_hz_per_mv;
-    }
+    gate_.settle(time);
+    if (fine != fine_)
+        gate_.fine_step(time, nominal_frequency(band, fine) - nominal_frequency(band, fine_));
 
     band_ = band;
     fine_ = fine;
@@ -199,7 +180,7 @@ void Simulator::set_offset(double fraction, double per_cycle)
     anchor_time_ = time_;
     offset_ = fraction;
     offset_rate_ = per_cycle;
-    settle_gate(time_);
+    gate_.settle(time_);
     frequency_ = running_frequency();
 }
 
@@ -252,7 +233,7 @@ void Simulator::after_evaluate(double time)
 
     bool bypass = top.bypass;
     if (bypass != bypass_) {
-        settle_gate(time);
+        gate_.set_bypass(time, bypass);
         bypass_ = bypass;
         if (running_) {
             anchor_phase_ = dco_phase(time);
@@ -280,8 +261,7 @@ void Simulator::after_evaluate(double time)
         } else {
             // first rise (1 - start_phase) of a period after park falls, with the gate kicked
             running_ = true;
-            gate_mv_ = params_.gate_kick_mv;
-            gate_time_ = time;
+            gate_.release(time);
             frequency_ = running_frequency();
             next_edge_phase_ = std::floor(anchor_phase_) + 1.0;
             next_edge_rise_ = true;
@@ -349,7 +329,7 @@ void Simulator::on_reference_rise(double time)
         anchor_time_ = time;
         offset_ += offset_rate_;
         options_.delta_temp_c += temperature_rate_;
-        settle_gate(time);
+        gate_.settle(time);
         frequency_ = running_frequency();
     }
 
@@ -420,7 +400,7 @@ void Simulator::on_dco_edge(double time)
         counter_ = (counter_ + 1) & 15u;
         ++rises_;
         draw_cycle();
-        settle_gate(time);
+        gate_.settle(time);
         frequency_ = running_frequency();
         if (window_) {
             chain_edge(time, true);
@@ -487,8 +467,8 @@ void Simulator::on_ckr(double time, bool level)
     record.failed = top.failed;
     record.park = park_;
     record.bypass = bypass_;
-    settle_gate(time);
-    record.gate_mv = gate_mv_;
+    gate_.settle(time);
+    record.gate_mv = gate_.mv();
     records_.push_back(record);
 }
 

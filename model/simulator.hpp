@@ -82,7 +82,7 @@ public:
     double temperature_offset() const { return options_.delta_temp_c; }
     // moves the header gate by mv now
     void move_gate(double mv);
-    double gate_mv() const { return gate_mv_; }
+    double gate_mv() const { return gate_.mv(); }
 
     // reference phase steps add up, each from its own reference index on
     void schedule_step(std::int64_t index, double step_ui) { steps_.push_back({index, step_ui}); }
@@ -93,8 +93,6 @@ private:
 
     double dco_phase(double time) const;
     double nominal_frequency(int band, int fine) const;
-    double gate_tau() const;
-    void settle_gate(double time);
     double running_frequency() const;
     void retune(double time, int band, int fine);
     void draw_cycle();
@@ -112,6 +110,7 @@ private:
     Params params_;
     RunOptions options_;
     DcoTable table_;
+    HeaderGate gate_;
     std::unique_ptr<LogicPorts> logic_;
     PhaseNoise ring_noise_;
     PhaseNoise mirror_noise_;
@@ -155,9 +154,6 @@ private:
     double slave_offset_ = 0.25;
     double temperature_rate_ = 0.0;
 
-    // header gate, mV from its running value
-    double gate_mv_ = 0.0;
-    double gate_time_ = 0.0;
     bool bypass_ = true;
 
     // counter, retimer and TDC
