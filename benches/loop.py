@@ -2,6 +2,7 @@
 """Loop figures from the model, with its parameters measured by this corner's block benches."""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -24,8 +25,8 @@ FINE_MID = 128
 FINE_MAX = 255
 FINE_STEP = 32
 CKV_LOAD_FF = 40
-# ngspice runs at once, each on one thread
-SIMULATORS = 3
+# ngspice runs at once, each on one thread; LOOP_SIMULATORS lowers it where the machine is shared
+SIMULATORS = int(os.environ.get("LOOP_SIMULATORS", "3"))
 
 # dco decks
 START_NS = 80.0
@@ -60,9 +61,21 @@ WEIGHT_CODES = (0, 15, 16, 31, 32, 63, 64, 255)
 SETTLED_SHARE = 0.1
 NOISE_WIDTHS = 3.0
 LAST_PERIODS = 3
+# park's release: the ring is held for PARKED_NS, then runs KICK_RUN_NS with the bypass closed. The gate's gain is
+# fitted over the periods whose gate sits within KICK_FIT_MV of its settled value, where it is near linear
+PARKED_NS = 5.0
+KICK_RUN_NS = 70.0
+KICK_SKIP_NS = 5.0
+KICK_FIT_MV = 15.0
+KICK_FIT_PERIODS = 8
+# the filter's small-signal response from the bias node to the gate
+AC_START_HZ = 1e3
+AC_STOP_HZ = 100e6
+AC_POINTS_PER_DECADE = 40
+GATE_SCALARS = ["temp_c", "gate_tau_closed_ns", "gate_tau_open_us", "gate_kick_mv", "gate_hz_per_mv", "gate_coupling"]
 SCALARS = ["tempco_ppm_per_c", "pushing_pct_per_v", "carry_kick_ps", "tdc_step_ps", "duty", "retimer_delay_ps",
            "dac_settle_ps", "ring_pn_dbc_1mhz", "ring_flicker_corner_hz", "mirror_pn_dbc_1mhz",
-           "mirror_flicker_corner_hz", "refrx_jitter_fs"]
+           "mirror_flicker_corner_hz", "refrx_jitter_fs", *GATE_SCALARS]
 
 
 def params_text(corner_name, bands, weights, scalars, points=None):
@@ -117,6 +130,72 @@ def model_figures(text):
 
 FIGURES = ["bw_fcw7_mhz", "peaking_fcw7_db", "bw_fcw11_mhz", "peaking_fcw11_db", "coldstart_us", "jitter_ps",
            "jitter_ring_ps", "jitter_mirror_ps", "jitter_tdc_ps", "jitter_quantization_ps", "jitter_refrx_ps"]
+EVENT_FIGURES = ["band_step_phe_ui", "temperature_ramp_losses", "temperature_ramp_saturated_cycles",
+                 "gate_settled_phe_ui", "gate_late_phe_ui", "kdco_calibrated_mhz"]
+
+
+def pole_time_constant(frequencies, ratios):
+    """Time constant (s) of a first-order low-pass from its magnitude response: the -3 dB point against the
+    lowest frequency's ratio, interpolated in log frequency."""
+    if len(frequencies) < 3 or len(frequencies) != len(ratios):
+        raise BenchError(f"{len(frequencies)} frequencies and {len(ratios)} ratios in the filter's response")
+    if any(not value > 0 for value in frequencies) or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise BenchError("the filter's response frequencies are not positive and rising")
+    level = ratios[0] / math.sqrt(2)
+    if not ratios[0] > 0:
+        raise BenchError(f"the filter passes {ratios[0]:.4g} at {frequencies[0]:.4g} Hz")
+    for (low, above), (high, below) in zip(zip(frequencies, ratios), zip(frequencies[1:], ratios[1:])):
+        if above >= level > below:
+            share = (above - level) / (above - below)
+            corner = math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
+            if corner <= frequencies[1]:
+                raise BenchError(f"the filter's corner at {corner:.4g} Hz lies at the sweep's start")
+            return 1 / (2 * math.pi * corner)
+    raise BenchError(f"the filter's response never falls 3 dB below {ratios[0]:.4g} up to {frequencies[-1]:.4g} Hz")
+
+
+def exponential_fit(samples, start, tau):
+    """Settled value and amplitude at start of value(t) = final + amplitude exp(-(t - start) / tau), by least
+    squares over (time, value) samples with the time constant tau (s) given."""
+    if len(samples) < 4:
+        raise BenchError(f"{len(samples)} samples for an exponential fit, 4 needed")
+    if not tau > 0:
+        raise BenchError(f"time constant {tau} for an exponential fit")
+    shapes = [math.exp(-(time - start) / tau) for time, _ in samples]
+    values = [value for _, value in samples]
+    count = len(samples)
+    mean_shape, mean_value = sum(shapes) / count, sum(values) / count
+    spread = sum((shape - mean_shape) ** 2 for shape in shapes)
+    if spread <= 0:
+        raise BenchError("the samples do not span the exponential")
+    amplitude = sum((shape - mean_shape) * (value - mean_value) for shape, value in zip(shapes, values)) / spread
+    return mean_value - amplitude * mean_shape, amplitude
+
+
+def gate_gain(samples, final, limit):
+    """Slope (Hz/V) of frequency against the gate's offset from final (V) by least squares, over (gate, frequency)
+    pairs whose offset is within limit (V)."""
+    near = [(gate - final, frequency) for gate, frequency in samples if abs(gate - final) <= limit]
+    if len(near) < KICK_FIT_PERIODS:
+        raise BenchError(f"{len(near)} periods with the gate within {limit * 1e3:.1f} mV of its settled value, "
+                         f"{KICK_FIT_PERIODS} needed")
+    count = len(near)
+    mean_offset = sum(offset for offset, _ in near) / count
+    mean_frequency = sum(frequency for _, frequency in near) / count
+    spread = sum((offset - mean_offset) ** 2 for offset, _ in near)
+    if spread <= 0:
+        raise BenchError("the gate did not move over the fitted periods")
+    return sum((offset - mean_offset) * (frequency - mean_frequency) for offset, frequency in near) / spread
+
+
+def gate_coupling(static, fast):
+    """Share of a fine step that the gate takes back at once, from the static and fast gains of the same step."""
+    if not static > 0 or not fast > 0:
+        raise BenchError(f"gains of {static / 1e6:.4f} and {fast / 1e6:.4f} MHz a code")
+    share = 1 - fast / static
+    if not -0.05 < share < 0.5:
+        raise BenchError(f"the fast gain is {fast / static:.3f} of the static one")
+    return max(share, 0.0)
 
 
 def line_fit(indices, times):
@@ -245,14 +324,14 @@ def input_sequences(ports, settings):
     """Levels (0 or 1) of every dco control input at each setting (band, code, bypass, hold, window)."""
     sequences = {}
     for port in ports:
-        if re.fullmatch(r"band[0-4]", port):
+        if port == "park":
+            sequences[port] = [setting[5] if len(setting) > 5 else 0 for setting in settings]
+        elif re.fullmatch(r"band[0-4]", port):
             sequences[port] = [band >> int(port[4]) & 1 for band, *_ in settings]
         elif re.fullmatch(r"fine[0-7]", port):
             sequences[port] = [code >> int(port[4]) & 1 for _, code, *_ in settings]
         elif port == "bypass":
             sequences[port] = [bypass for _, _, bypass, *_ in settings]
-        elif port == "park":
-            sequences[port] = [0 for _ in settings]
         elif port not in ("ibias", "ckv", "vdd", "vss"):
             raise BenchError(f"dco port {port} is not known to the loop bench")
     return sequences
@@ -270,12 +349,12 @@ def shared_inputs(sequences, separate=()):
 
 def oscillator_deck(corner, ports, title, settings, step_ps, probes, data, vdd=None, temp=None, separate=()):
     """A dco with its bias through the package stepped through settings (band, code, bypass, hold_ns,
-    window_ns), the first hold after the start. Returns the deck and each setting's window (s)."""
+    window_ns[, park]), the first hold after the start. Returns the deck and each setting's window (s)."""
     import dco
 
     vdd = corner.vdd if vdd is None else vdd
     starts, windows, time = [], [], 0.0
-    for index, (_, _, _, hold, window) in enumerate(settings):
+    for index, (_, _, _, hold, window, *_) in enumerate(settings):
         starts.append(time)
         time += hold + (START_NS if index == 0 else 0.0)
         windows.append(((time - window) * 1e-9, time * 1e-9))
@@ -463,6 +542,72 @@ def static_frequency(corner, folder, ports, name, band, code, frequency_hz, vdd=
     return frequencies[0]
 
 
+def gate_kick(corner, folder, ports, band, code, frequency_hz, tau):
+    """Park's kick on the header gate (V from its settled value at the release) and the gate's gain (Hz/V), from
+    one transient that releases park with the bypass closed. tau is the closed time constant (s)."""
+    import dco
+
+    settings = [(band, code, 1, PARKED_NS - START_NS, 0.0, 1), (band, code, 1, KICK_RUN_NS, 0.0, 0)]
+    step_ps = 1e12 / (STEPS_PER_CYCLE * MARGIN * frequency_hz)
+    data = Path(folder) / "gate_kick.dat"
+    data.unlink(missing_ok=True)
+    text, _ = oscillator_deck(corner, ports, "dco gate kick", settings, step_ps, ["v(ckv)", GATE_PROBE], data.name)
+    common.ngspice(folder, "gate_kick", text)
+    release = PARKED_NS * 1e-9
+    columns = dco.read_columns(data)
+    times = dco.column(columns, "time")
+    edges = [edge for edge in dco.crossings(times, dco.column(columns, "v(ckv)"), corner.vdd / 2)
+             if edge >= release + KICK_SKIP_NS * 1e-9]
+    gates = dco.cycle_means(times, dco.column(columns, GATE_PROBE), edges)
+    final, kick = exponential_fit(gates, release, tau)
+    frequencies = [(gate, 1 / (later - earlier)) for (_, gate), earlier, later in zip(gates, edges, edges[1:])]
+    gain = gate_gain(frequencies, final, KICK_FIT_MV * 1e-3)
+    note(f"park's release at band {band}, fine {code}: gate {kick * 1e3:+.2f} mV from its settled {final:.4f} V, "
+         f"gain {gain / 1e9:+.3f} MHz/mV over the periods within {KICK_FIT_MV:g} mV, from gate_kick")
+    return kick, gain
+
+
+def gate_open_tau(corner, folder, ports, band, code):
+    """Time constant (s) of the header filter with the bypass open, from the small-signal response of the gate to
+    a current into the bias node, the ring at its operating point."""
+    import dco
+
+    levels = {**{f"band{bit}": band >> bit & 1 for bit in range(5)}, **{f"fine{bit}": code >> bit & 1 for bit in range(8)},
+              "park": 0, "bypass": 0}
+    nets = {port: ("hi" if levels[port] else "0") for port in levels}
+    instance = ["0" if port == "vss" else nets.get(port, port) for port in ports]
+    data = "gate_ac.dat"
+    text = f"""* dco header filter, small signal
+{corner.includes(kit_cells=True)}
+{dco.bias_include(corner)}
+.option klu
+vsup vdd 0 {corner.vdd:.6g}
+ven en 0 {corner.vdd:.6g}
+vhi hi 0 {corner.vdd:.6g}
+xbias en ibias vdd 0 bias
+xdco {" ".join(instance)} dco
+cload ckv 0 {CKV_LOAD_FF}f
+iac 0 ibias dc 0 ac 1n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}
+let ratio = mag(v(xdco.vg)/v(ibias))
+wrdata {data} ratio
+quit
+.endc
+.end
+"""
+    path = Path(folder) / data
+    path.unlink(missing_ok=True)
+    common.ngspice(folder, "gate_ac", text)
+    columns = noise.read_columns(path)
+    tau = pole_time_constant(noise.column(columns, "frequency"), noise.column(columns, "ratio"))
+    note(f"header filter with the bypass open: time constant {tau * 1e6:.3f} us, from gate_ac")
+    return tau
+
+
 def window_ns(band):
     import dco
 
@@ -535,14 +680,40 @@ def measured_parameters(corner, folder, runs):
                                        ("temp_cold", None, corner.temp - dco.TEMP_STEP),
                                        ("supply_0.95", corner.vdd * 0.95, None),
                                        ("supply_1.05", corner.vdd * 1.05, None))}
+    gate_runs = {}
+    if filtered:
+        for code in (FINE_MID - FINE_STEP, FINE_MID + FINE_STEP):
+            gate_runs[code] = runs.start(1, static_frequency, corner, folder, ports, f"static_{code}", band, code, mid,
+                                         None, None, tau)
+        gate_runs["kick"] = runs.start(1, gate_kick, corner, folder, ports, band, FINE_MID, high, tau)
+        gate_runs["open"] = runs.start(1, gate_open_tau, corner, folder, ports, band, FINE_MID)
 
     kick, settle, by_code, supplies = steps.result()
     weights = dac_weights(by_code)
     note(f"dac bit weights at band {band}: " + " ".join(f"{weight / 1e6:.4f}" for weight in weights)
          + " MHz, bit 0 first; " + f"the MSB is {weights[-1] / sum(weights[:-1]):.4f} of the bits below it")
 
-    # the band in use takes its curve from the code-step deck, which runs with the gate settled and the bypass
-    # open as in lock, so the model's gain at the loop's code is the one measured there
+    # The code-step deck opens the bypass at 127 and steps the codes within a small part of the open time
+    # constant, so the gate holds the share it took back from each code's distance to 127. The model carries
+    # that share itself, so the band in use takes the static curve about 127.
+    fast = (by_code[FINE_MID + FINE_STEP] - by_code[FINE_MID - FINE_STEP]) / (2 * FINE_STEP)
+    gains = {"fast": fast}
+    gate = {"temp_c": corner.temp, "gate_tau_closed_ns": 0.0, "gate_tau_open_us": 0.0, "gate_kick_mv": 0.0,
+            "gate_hz_per_mv": 0.0, "gate_coupling": 0.0}
+    if filtered:
+        low_static, high_static = gate_runs[FINE_MID - FINE_STEP].result(), gate_runs[FINE_MID + FINE_STEP].result()
+        static = (high_static - low_static) / (2 * FINE_STEP)
+        share = gate_coupling(static, fast)
+        kick, gain = gate_runs["kick"].result()
+        gate.update(gate_tau_closed_ns=tau * 1e9, gate_tau_open_us=gate_runs["open"].result() * 1e6,
+                    gate_kick_mv=kick * 1e3, gate_hz_per_mv=gain * 1e-3, gate_coupling=share)
+        gains["static"] = static
+        origin = by_code[STEP_CODES[0]]
+        by_code = {code: origin + (value - origin) / (1 - share) for code, value in by_code.items()}
+        note(f"K_DCO at band {band}: static {static / 1e6:.4f} MHz a code with the bypass closed (static_96, "
+             f"static_160), fast {fast / 1e6:.4f} with it open (code_steps), so the gate takes back {share:.4f} of "
+             "a step")
+
     bands = dict(bands)
     bands[band] = (by_code[0], by_code[FINE_MID], by_code[FINE_MAX])
     points = {band: {code: by_code[code] for code in CURVE_CODES}}
@@ -575,12 +746,13 @@ def measured_parameters(corner, folder, runs):
     }
     scalars["tdc_step_ps"], scalars["retimer_delay_ps"] = converter.result()
     scalars.update({key: noise_figures[key] for key in SCALARS if key in noise_figures})
-    return bands, weights, scalars, points, runs.minutes("noise")
+    scalars.update(gate)
+    return bands, weights, scalars, points, runs.minutes("noise"), gains
 
 
 def body(corner):
     folder = corner.folder
-    bands, weights, scalars, points, noise_minutes = block_parameters(corner, folder)
+    bands, weights, scalars, points, noise_minutes, gains = block_parameters(corner, folder)
     params = folder / f"model_{corner.name}.params"
     params.write_text(params_text(corner.name, bands, weights, scalars, points))
     note(f"model parameters from this corner's dco, tdc and noise benches: {params}")
@@ -598,6 +770,29 @@ def body(corner):
     for name in FIGURES:
         figure(name, figures[name])
     figure("noise_cpu_minutes", noise_minutes, 3)
+
+    # A loop that does not lock has no band step, ramp or relock to run, so its failure is raised only after the
+    # figures above are out.
+    try:
+        text = run_model(["events", params])
+    except BenchError as error:
+        raise BenchError(f"the model's band step, temperature ramp and relock runs failed: {error}") from None
+    (folder / "model_events.log").write_text(text)
+    for line in text.splitlines():
+        if line.startswith("note: "):
+            note("model: " + line[len("note: "):])
+    events = model_figures(text)
+    missing = [name for name in EVENT_FIGURES if name not in events]
+    if missing:
+        raise BenchError("the model printed no " + ", ".join(missing))
+    for name in EVENT_FIGURES:
+        figure(name, events[name])
+    calibrated = events["kdco_calibrated_mhz"] * 1e6
+    for name, value in gains.items():
+        figure(f"kdco_{name}_mhz", value / 1e6)
+        figure(f"kdco_calibrated_over_{name}", calibrated / value)
+    for name in GATE_SCALARS[1:]:
+        figure(name, scalars[name])
     note(f"every loop figure comes from the model with parameters from the schematic block benches at "
          f"{corner.name}; jitter is an estimate from simulated sensitivities and device noise")
 
