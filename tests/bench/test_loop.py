@@ -204,6 +204,87 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(BenchError):
             loop.input_sequences(self.PORTS + ["trim0"], [(5, 128, 1, 10, 3)])
 
+    def test_parked_setting(self):
+        sequences = loop.input_sequences(self.PORTS, [(5, 128, 1, 10, 0, 1), (5, 128, 1, 10, 3, 0)])
+        self.assertEqual(sequences["park"], [1, 0])
+
+
+def low_pass(tau, frequencies):
+    return [1 / math.sqrt(1 + (2 * math.pi * frequency * tau) ** 2) for frequency in frequencies]
+
+
+class PoleTimeConstant(unittest.TestCase):
+    FREQUENCIES = [1e3 * 10 ** (step / 40) for step in range(201)]
+
+    def test_known_time_constants(self):
+        for tau in (2.4e-6, 1.2e-6, 50e-9):
+            self.assertAlmostEqual(loop.pole_time_constant(self.FREQUENCIES, low_pass(tau, self.FREQUENCIES)) / tau,
+                                   1, delta=0.01)
+
+    def test_gain_below_one_is_read_against_its_own_level(self):
+        ratios = [0.8 * value for value in low_pass(2.4e-6, self.FREQUENCIES)]
+        self.assertAlmostEqual(loop.pole_time_constant(self.FREQUENCIES, ratios) / 2.4e-6, 1, delta=0.01)
+
+    def test_response_that_never_falls_fails(self):
+        with self.assertRaises(BenchError):
+            loop.pole_time_constant(self.FREQUENCIES, [1.0] * len(self.FREQUENCIES))
+
+    def test_garbled_sweep_fails(self):
+        with self.assertRaises(BenchError):
+            loop.pole_time_constant(list(reversed(self.FREQUENCIES)), low_pass(2.4e-6, self.FREQUENCIES))
+        with self.assertRaises(BenchError):
+            loop.pole_time_constant(self.FREQUENCIES[:2], [1.0, 0.5])
+        with self.assertRaises(BenchError):
+            loop.pole_time_constant(self.FREQUENCIES, low_pass(2.4e-6, self.FREQUENCIES)[:-1])
+
+
+class GateKick(unittest.TestCase):
+
+    def test_known_exponential(self):
+        samples = [(5e-9 + k * 1e-9, 0.7 + 0.033 * math.exp(-(k * 1e-9) / 50e-9)) for k in range(60)]
+        final, amplitude = loop.exponential_fit(samples, 5e-9, 50e-9)
+        self.assertAlmostEqual(final, 0.7, delta=1e-6)
+        self.assertAlmostEqual(amplitude, 0.033, delta=1e-6)
+
+    def test_falling_kick_keeps_its_sign(self):
+        samples = [(k * 1e-9, 0.7 - 0.02 * math.exp(-(k * 1e-9) / 40e-9)) for k in range(10, 70)]
+        self.assertAlmostEqual(loop.exponential_fit(samples, 0.0, 40e-9)[1], -0.02, delta=1e-6)
+
+    def test_short_or_timeless_fit_fails(self):
+        with self.assertRaises(BenchError):
+            loop.exponential_fit([(0.0, 1.0), (1e-9, 0.9)], 0.0, 50e-9)
+        with self.assertRaises(BenchError):
+            loop.exponential_fit([(k * 1e-9, 1.0) for k in range(10)], 0.0, 0.0)
+
+    def test_gate_gain_over_the_near_periods(self):
+        # a bend past 15 mV must not reach the fit
+        pairs = [(0.7 + offset * 1e-3, 1e9 - 5.4e9 * offset * 1e-3 + (offset > 15) * 1e9 * (offset - 15) * 1e-3)
+                 for offset in range(0, 40)]
+        self.assertAlmostEqual(loop.gate_gain(pairs, 0.7, 15e-3) / -5.4e9, 1, delta=1e-6)
+
+    def test_gate_gain_sign(self):
+        pairs = [(0.7 + offset * 1e-3, 1e9 + 2e9 * offset * 1e-3) for offset in range(-10, 10)]
+        self.assertGreater(loop.gate_gain(pairs, 0.7, 15e-3), 0)
+
+    def test_too_few_near_periods_fail(self):
+        pairs = [(0.7 + offset * 1e-3, 1e9) for offset in range(20, 40)]
+        with self.assertRaises(BenchError):
+            loop.gate_gain(pairs, 0.7, 15e-3)
+
+
+class GateCoupling(unittest.TestCase):
+
+    def test_known_share(self):
+        self.assertAlmostEqual(loop.gate_coupling(0.70e6, 0.665e6), 0.05, delta=1e-9)
+
+    def test_swapped_gains_fail(self):
+        with self.assertRaises(BenchError):
+            loop.gate_coupling(0.5e6, 0.7e6)
+
+    def test_missing_gain_fails(self):
+        with self.assertRaises(BenchError):
+            loop.gate_coupling(0.0, 0.665e6)
+
 
 class DacSettle(unittest.TestCase):
     CORNER = type("Corner", (), {"vdd": 1.8})
