@@ -14,7 +14,7 @@ module band_search (
 
     localparam int SettleCycles = 4;
     localparam int MeasureCycles = 16;
-    localparam int StepCycles = 128;
+    localparam int StepCycles = 256;
 
     typedef enum logic [1:0] {
         Idle,
@@ -27,7 +27,7 @@ module band_search (
     logic [4:0] result;
     logic [4:0] chosen;
     logic [2:0] settle_left;
-    logic [6:0] cycles;
+    logic [7:0] cycles;
     logic [3:0] count_last;
     logic [11:0] sum;
     logic       full_seen;
@@ -44,7 +44,7 @@ module band_search (
     logic [11:0] below;
 
     assign target = {2'b00, fcw, 4'b0000};
-    assign target_long = {1'b0, fcw, 7'd0};
+    assign target_long = {fcw, 8'd0};
     assign sum_next = sum + {8'd0, count - count_last};
 
     // A 4-bit count aliases above 1.6 GHz. Only a period shorter than the
@@ -52,12 +52,12 @@ module band_search (
     assign measured = ((full_seen || full_period) && sum_next < 12'd64) ? sum_next[9:0] + 10'd256 : sum_next[9:0];
     assign reaches = measured >= target;
 
-    // The chosen band and both its neighbours are counted over 128 cycles, which puts each band step that the
-    // sequencer takes in lock within about 2.5 codes. The steps up and down differ by about 10%, so each is
+    // The chosen band and both its neighbours are counted over 256 cycles, which puts each band step that the
+    // sequencer takes in lock within about 1.2 codes, or 0.05 UI of PHE at the step. The steps up and down differ by about 10%, so each is
     // counted. The faster neighbour sits above the target, but no band in use runs near 1.6 GHz, where a count
     // would alias.
     assign long_count = step >= 3'd5;
-    assign last_cycle = cycles == (long_count ? 7'(StepCycles - 1) : 7'(MeasureCycles - 1));
+    assign last_cycle = cycles == (long_count ? 8'(StepCycles - 1) : 8'(MeasureCycles - 1));
 
     assign trial_bit = 5'b10000 >> step;
 
@@ -115,7 +115,7 @@ module band_search (
                     sum <= sum_next;
                     count_last <= count;
                     full_seen <= full_seen || full_period;
-                    cycles <= cycles + 7'd1;
+                    cycles <= cycles + 8'd1;
 
                     if (last_cycle) begin
                         phase <= Settle;

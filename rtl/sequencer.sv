@@ -68,15 +68,15 @@ module sequencer (
     logic        shift_faster;
     logic        near_bottom;
 
-    // band steps to the faster and the slower neighbour in Q8.8 codes, from the search's 128-cycle counts
+    // band steps to the faster and the slower neighbour in Q8.8 codes, from the search's 256-cycle counts
     assign count_up = count_faster - count_chosen;
     assign count_down = count_chosen - count_slower;
     assign up_product = 28'(count_up) * 28'(dco_gain);
     assign down_product = 28'(count_down) * 28'(dco_gain);
     assign step_up = count_faster == '0 || count_up[11] ? DefaultStep
-                   : up_product[27:21] != '0 ? 16'h7f00 : up_product[21:6];
+                   : up_product[27:22] != '0 ? 16'h7f00 : up_product[22:7];
     assign step_down = count_slower == '0 || count_down[11] ? DefaultStep
-                     : down_product[27:21] != '0 ? 16'h7f00 : down_product[21:6];
+                     : down_product[27:22] != '0 ? 16'h7f00 : down_product[22:7];
 
     assign near_top = $signed(integral) >= EdgeCodes;
     assign near_bottom = $signed(integral) <= -EdgeCodes;

@@ -14,7 +14,7 @@ module tb_band_search;
     logic [11:0] count_chosen;
     logic [11:0] count_slower;
 
-    localparam int CycleLimit = 700;
+    localparam int CycleLimit = 1100;
 
     // ckv cycles counted so far, and the chain's span in ns
     real phase = 0.0;
@@ -75,16 +75,16 @@ module tb_band_search;
         // the band nearest the target at every FCW, tt-like table
         for (int fcw_value = 7; fcw_value <= 11; fcw_value++) begin
             search(fcw_value, 1.75, 0.0935, cycles);
-            check(cycles > 0 && cycles < 520, $sformatf("fcw %0d: search took %0d cycles", fcw_value, cycles));
-            step_counts = 1280.0 * (band_ghz(band) - band_ghz(band + 1));
+            check(cycles > 0 && cycles < 900, $sformatf("fcw %0d: search took %0d cycles", fcw_value, cycles));
+            step_counts = 2560.0 * (band_ghz(band) - band_ghz(band + 1));
             check(int'(count_chosen - count_slower) >= $rtoi(step_counts) - 1
                   && int'(count_chosen - count_slower) <= $rtoi(step_counts) + 2,
-                  $sformatf("fcw %0d: slower band step counted %0d over 128 cycles, expected %.2f", fcw_value,
+                  $sformatf("fcw %0d: slower band step counted %0d over 256 cycles, expected %.2f", fcw_value,
                             count_chosen - count_slower, step_counts));
-            step_counts = 1280.0 * (band_ghz(band - 1) - band_ghz(band));
+            step_counts = 2560.0 * (band_ghz(band - 1) - band_ghz(band));
             check(int'(count_faster - count_chosen) >= $rtoi(step_counts) - 1
                   && int'(count_faster - count_chosen) <= $rtoi(step_counts) + 2,
-                  $sformatf("fcw %0d: faster band step counted %0d over 128 cycles, expected %.2f", fcw_value,
+                  $sformatf("fcw %0d: faster band step counted %0d over 256 cycles, expected %.2f", fcw_value,
                             count_faster - count_chosen, step_counts));
             check(band == 5'(nearest(0.1 * fcw_value)),
                   $sformatf("fcw %0d: band %0d, nearest is %0d", fcw_value, band, nearest(0.1 * fcw_value)));
@@ -102,7 +102,7 @@ module tb_band_search;
 
         // nothing reaches the target: the fastest band, left for calibration to judge
         search(11, 0.7, 0.0935, cycles);
-        check(band == 5'd0 && count_chosen < 12'd1408, $sformatf("slow dco: band %0d, count %0d", band, count_chosen));
+        check(band == 5'd0 && count_chosen < 12'd2816, $sformatf("slow dco: band %0d, count %0d", band, count_chosen));
 
         $display("%0d passed, %0d failed", passed, failed_checks);
         $finish;
