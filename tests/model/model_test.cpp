@@ -70,6 +70,13 @@ void parser_tests()
     check(contains(error, "garbled_band.params:17") && contains(error, "band"), "garbled band names its line: " + error);
     error = parse_error("unknown_key.params");
     check(contains(error, "unknown key 'tdc_stepps'"), "unknown key named: " + error);
+    near(params.gate_tau_closed_ns, 49.4, 1e-12, "gate_tau_closed_ns");
+    near(params.gate_hz_per_mv, -5.4e6, 1e-3, "gate_hz_per_mv keeps its sign");
+    near(params.temp_c, 27, 0, "temp_c");
+    error = parse_error("missing_gate.params");
+    check(contains(error, "missing key") && contains(error, "gate_tau_open_us"), "missing gate key named: " + error);
+    error = parse_error("garbled_gate.params");
+    check(contains(error, "garbled_gate.params:77") && contains(error, "0.05x"), "garbled gate value names its line: " + error);
     error = parse_error("absent.params");
     check(contains(error, "cannot open"), "absent file fails: " + error);
 }
@@ -216,6 +223,40 @@ std::string table_error(const std::string& text)
     return "";
 }
 
+void gate_tests()
+{
+    Params params = read_params(cases + "/tt.params");
+    params.gate_tau_closed_ns = 50;
+    params.gate_tau_open_us = 2;
+    params.gate_kick_mv = 30;
+    params.gate_hz_per_mv = -5e6;
+    params.gate_coupling = 0.05;
+
+    HeaderGate gate(params);
+    gate.release(1e-6);
+    near(gate.shift_hz(), -150e6, 1, "park's release kicks the ring by the gate gain times the kick");
+    gate.settle(1e-6 + 50e-9);
+    near(gate.mv(), 30 * std::exp(-1.0), 1e-9, "one closed time constant");
+    gate.set_bypass(1e-6 + 50e-9, false);
+    gate.settle(1e-6 + 50e-9 + 2e-6);
+    near(gate.mv(), 30 * std::exp(-2.0), 1e-9, "then one open time constant");
+
+    HeaderGate coupled(params);
+    coupled.set_bypass(0, false);
+    coupled.fine_step(0, 10e6);
+    near(coupled.shift_hz(), -0.5e6, 1e-3, "a 10 MHz step is taken back by 5% at once");
+    coupled.fine_step(0, -10e6);
+    near(coupled.shift_hz(), 0.0, 1e-3, "and the step back returns it");
+    coupled.move(1e-6, 5);
+    near(coupled.mv(), 5, 1e-12, "an offset put on adds to the gate");
+
+    params.gate_tau_closed_ns = 0;
+    HeaderGate instant(params);
+    instant.release(0);
+    instant.settle(1e-12);
+    near(instant.mv(), 0.0, 0, "a zero time constant settles at once");
+}
+
 void table_tests()
 {
     const std::string base = file_text("tt.params");
@@ -278,6 +319,7 @@ int main(int argc, char** argv)
     bandwidth_tests();
     empty_response_tests();
     table_tests();
+    gate_tests();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 && passed > 0 ? 0 : 1;
 }
