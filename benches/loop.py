@@ -130,8 +130,8 @@ def model_figures(text):
 
 FIGURES = ["bw_fcw7_mhz", "peaking_fcw7_db", "bw_fcw11_mhz", "peaking_fcw11_db", "coldstart_us", "jitter_ps",
            "jitter_ring_ps", "jitter_mirror_ps", "jitter_tdc_ps", "jitter_quantization_ps", "jitter_refrx_ps"]
-EVENT_FIGURES = ["band_step_phe_ui", "temperature_ramp_losses", "temperature_ramp_saturated_cycles",
-                 "gate_settled_phe_ui", "gate_late_phe_ui", "kdco_calibrated_mhz"]
+EVENT_FIGURES = ["band_step_phe_ui", "band_step_failures", "temperature_ramp_losses", "temperature_ramp_unlocked_cycles",
+                 "temperature_ramp_saturated_cycles", "gate_settled_phe_ui", "gate_late_phe_ui", "kdco_calibrated_mhz"]
 
 
 def pole_time_constant(frequencies, ratios):
@@ -704,6 +704,7 @@ def measured_parameters(corner, folder, runs):
         low_static, high_static = gate_runs[FINE_MID - FINE_STEP].result(), gate_runs[FINE_MID + FINE_STEP].result()
         static = (high_static - low_static) / (2 * FINE_STEP)
         share = gate_coupling(static, fast)
+        measured_share = 1 - fast / static
         kick, gain = gate_runs["kick"].result()
         gate.update(gate_tau_closed_ns=tau * 1e9, gate_tau_open_us=gate_runs["open"].result() * 1e6,
                     gate_kick_mv=kick * 1e3, gate_hz_per_mv=gain * 1e-3, gate_coupling=share)
@@ -711,8 +712,8 @@ def measured_parameters(corner, folder, runs):
         origin = by_code[STEP_CODES[0]]
         by_code = {code: origin + (value - origin) / (1 - share) for code, value in by_code.items()}
         note(f"K_DCO at band {band}: static {static / 1e6:.4f} MHz a code with the bypass closed (static_96, "
-             f"static_160), fast {fast / 1e6:.4f} with it open (code_steps), so the gate takes back {share:.4f} of "
-             "a step")
+             f"static_160), fast {fast / 1e6:.4f} with it open (code_steps), so the gate takes back {measured_share:+.4f} "
+             f"of a step, {share:.4f} in the model")
 
     bands = dict(bands)
     bands[band] = (by_code[0], by_code[FINE_MID], by_code[FINE_MAX])
@@ -771,8 +772,7 @@ def body(corner):
         figure(name, figures[name])
     figure("noise_cpu_minutes", noise_minutes, 3)
 
-    # A loop that does not lock has no band step, ramp or relock to run, so its failure is raised only after the
-    # figures above are out.
+    # a loop that does not lock runs these as it stands, and a model that stops here still leaves the figures above
     try:
         text = run_model(["events", params])
     except BenchError as error:

@@ -188,12 +188,13 @@ BandStep band_step(const Params& params, const LoopSetup& setup, int direction)
     simulator.set_offset(0.0, -direction * ramp_per_cycle);
     const int before = result.band_before;
     result.stepped = simulator.run(ramp_limit, [&](const CycleRecord& record) { return record.band != before; });
-    if (!result.stepped)
-        return result;
 
+    // a loop that never steps is judged on its last cycles as it stands
     std::size_t from = simulator.records().size();
     simulator.run(after_cycles);
     const auto& records = simulator.records();
+    if (!result.stepped)
+        from = records.size() - static_cast<std::size_t>(after_cycles) + 1;
     result.band_after = records[from - 1].band;
     for (std::size_t i = from - 1; i < records.size(); ++i) {
         result.peak_phe_ui = std::max(result.peak_phe_ui, std::fabs(phe_of(records[i])));
@@ -226,6 +227,8 @@ TemperatureRamp temperature_ramp(const Params& params, const LoopSetup& setup, s
         const CycleRecord& record = records[i];
         if (records[i - 1].locked && !record.locked)
             ++result.losses;
+        if (!record.locked)
+            ++result.unlocked_cycles;
         if (record.read_data & 0x8)
             ++result.saturated_cycles;
         if (record.band != records[i - 1].band)
@@ -350,9 +353,7 @@ double calibrated_gain(Simulator& simulator)
     simulator.idle_read("MeasuredDcoGain");
     simulator.run(8);
     unsigned value = simulator.records().back().read_data;
-    if (value == 0)
-        throw std::runtime_error("calibration left a zero gain register");
-    return 128.0 / (value * simulator.reference_period());
+    return value == 0 ? 0.0 : 128.0 / (value * simulator.reference_period());
 }
 
 }

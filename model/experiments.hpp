@@ -78,7 +78,8 @@ struct ColdStart {
 ColdStart cold_start(const Params& params, const LoopSetup& setup);
 
 // A slow frequency ramp walks the locked loop's code to the end of its range
-// until the logic steps the band, faster for a positive direction.
+// until the logic steps the band, faster for a positive direction. A loop
+// that does not lock or step is judged as it stands.
 struct BandStep {
     bool stepped = false;
     bool held = true;
@@ -91,6 +92,7 @@ BandStep band_step(const Params& params, const LoopSetup& setup, int direction);
 // temperature from -40 to 125 C and back in lock
 struct TemperatureRamp {
     int losses = 0;
+    int unlocked_cycles = 0;
     int saturated_cycles = 0;
     int band_steps = 0;
     double peak_phe_ui = 0.0;
@@ -114,7 +116,8 @@ struct BypassTiming {
 };
 BypassTiming bypass_timing(const Simulator& simulator);
 
-// f_R / K_DCO from calibration read back after a cold start, as K_DCO in Hz a code
+// f_R / K_DCO from calibration read back after a cold start, as K_DCO in Hz a code, or zero where calibration
+// left none
 double calibrated_gain(Simulator& simulator);
 
 }

@@ -194,28 +194,33 @@ int events(Arguments& arguments)
 
     std::cout << "model events from " << params.corner << " parameters\n";
     double band_worst = 0.0, late_worst = 0.0, settled_worst = 0.0;
-    int losses = 0, saturated = 0;
+    int band_failures = 0, losses = 0, unlocked = 0, saturated = 0;
     for (int fcw : {7, 11}) {
         LoopSetup setup;
         setup.fcw = fcw;
         setup.seed = seed;
         setup.noise = false;
+        setup.require_lock = false;
         for (int direction : {1, -1}) {
             BandStep step = band_step(params, setup, direction);
-            if (!step.stepped)
-                throw std::runtime_error("no band step at FCW " + std::to_string(fcw) + " within the ramp's limit");
-            std::printf("note: FCW %d, band %d to %d in lock, peak PHE %.3f UI over 200 cycles, lock %s\n", fcw,
-                        step.band_before, step.band_after, step.peak_phe_ui, step.held ? "held" : "dropped");
-            band_worst = std::max(band_worst, step.held ? step.peak_phe_ui : std::max(step.peak_phe_ui, 1.0));
+            std::printf("note: FCW %d, band %d to %d %s, peak PHE %.3f UI over 200 cycles, lock %s\n", fcw,
+                        step.band_before, step.band_after, step.stepped ? "in lock" : "with no band step in the ramp",
+                        step.peak_phe_ui, step.held ? "held" : "not held");
+            if (step.stepped)
+                band_worst = std::max(band_worst, step.peak_phe_ui);
+            if (!step.stepped || !step.held)
+                ++band_failures;
         }
 
         LoopSetup ramp_setup = setup;
         ramp_setup.noise = true;
         TemperatureRamp ramp = temperature_ramp(params, ramp_setup, ramp_cycles);
         std::printf("note: FCW %d, -40 to 125 C and back over %lld cycles each way: %d band steps, %d lock losses, "
-                    "%d cycles with the integrator saturated\n",
-                    fcw, static_cast<long long>(ramp_cycles), ramp.band_steps, ramp.losses, ramp.saturated_cycles);
+                    "%d cycles out of lock, %d cycles with the integrator saturated\n",
+                    fcw, static_cast<long long>(ramp_cycles), ramp.band_steps, ramp.losses, ramp.unlocked_cycles,
+                    ramp.saturated_cycles);
         losses += ramp.losses;
+        unlocked += ramp.unlocked_cycles;
         saturated += ramp.saturated_cycles;
 
         LockedLoop loop = start_loop(params, setup);
@@ -228,8 +233,11 @@ int events(Arguments& arguments)
         settled_worst = std::max(settled_worst, std::fabs(settled.phe_ui));
         late_worst = std::max(late_worst, std::fabs(late.phe_ui));
     }
-    std::printf("band_step_phe_ui = %.4f\n", band_worst);
+    // with no band step anywhere there is no peak to give
+    std::printf("band_step_phe_ui = %.4f\n", band_failures == 4 ? std::nan("") : band_worst);
+    std::printf("band_step_failures = %d\n", band_failures);
     std::printf("temperature_ramp_losses = %d\n", losses);
+    std::printf("temperature_ramp_unlocked_cycles = %d\n", unlocked);
     std::printf("temperature_ramp_saturated_cycles = %d\n", saturated);
     std::printf("gate_settled_phe_ui = %.4f\n", settled_worst);
     std::printf("gate_late_phe_ui = %.4f\n", late_worst);
@@ -237,8 +245,12 @@ int events(Arguments& arguments)
     LoopSetup start_setup;
     start_setup.fcw = 10;
     start_setup.seed = seed;
+    start_setup.require_lock = false;
     LockedLoop loop = start_loop(params, start_setup);
-    std::printf("kdco_calibrated_mhz = %.4f\n", calibrated_gain(*loop.simulator) / 1e6);
+    double gain = calibrated_gain(*loop.simulator);
+    if (gain == 0)
+        std::printf("note: calibration left no gain in the cold start at FCW 10\n");
+    std::printf("kdco_calibrated_mhz = %.4f\n", gain == 0 ? std::nan("") : gain / 1e6);
     std::printf("cpu_seconds %.3f\n", cpu_seconds());
     return 0;
 }
