@@ -65,8 +65,8 @@ module sequencer (
     logic [15:0] step_up;
     logic [15:0] step_down;
     logic        near_top;
-    logic        shift_faster;
     logic        near_bottom;
+    logic        shift_faster;
 
     // band steps to the faster and the slower neighbour in Q8.8 codes, from the search's 256-cycle counts
     assign count_up = count_faster - count_chosen;
@@ -95,7 +95,7 @@ module sequencer (
     assign park = (state == Idle && !override) || state == BiasSettle;
     // The bypass stays closed until bypass_hold cycles after the search's last band switch, which covers the
     // gate's settling after park's release. Calibration then runs with it open, so that it reads the gain the
-    // loop sees, about 5% under the static gain because the gate takes back that share of each fine step.
+    // loop sees, less any share of each fine step that the gate takes back.
     assign bypass = (state == Idle && !override) || state == BiasSettle || state == Search || state == Release;
     assign wide = state == Search || state == Release || state == Calibrate;
     assign tdc_en = state != Idle || override;
