@@ -20,7 +20,7 @@ const double PeakingMax = 2.0;
 const double Rho = 1.0 / 128.0;
 // the dco bench's longest wake settling over the corners, ss_hot, with the 15.7 pF filter in place
 const double WakeSettleWorstUs = 0.30;
-const double BandStepPheLimit = 0.25;
+const double BandStepPheLimit = 0.1;
 
 class Bench {
 public:
