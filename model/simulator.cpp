@@ -69,6 +69,7 @@ Simulator::Simulator(const Params& params, const RunOptions& options)
     : params_(params),
       options_(options),
       table_(params_),
+      gate_(params_),
       logic_(new LogicPorts),
       ring_noise_(params.ring_pn_dbc_1mhz, params.ring_flicker_corner_hz, options.fcw * params.ref_hz, options.seed * 3 + 1),
       mirror_noise_(params.mirror_pn_dbc_1mhz, params.mirror_flicker_corner_hz, options.fcw * params.ref_hz, options.seed * 3 + 2),
@@ -84,9 +85,11 @@ Simulator::Simulator(const Params& params, const RunOptions& options)
     scheduled_band_ = band_ = top.band;
     scheduled_fine_ = fine_ = top.fine;
     park_ = top.park;
+    bypass_ = top.bypass;
+    gate_.set_bypass(0.0, bypass_);
     running_ = !park_;
     draw_cycle();
-    frequency_ = nominal_frequency(band_, fine_) * (1.0 + cycle_error_);
+    frequency_ = running_frequency();
     anchor_time_ = 0.0;
     anchor_phase_ = options.start_phase - std::floor(options.start_phase);
     next_edge_phase_ = 1.0;
@@ -115,6 +118,21 @@ double Simulator::nominal_frequency(int band, int fine) const
          * (1.0 + params_.pushing_pct_per_v * 0.01 * options_.delta_vdd_v);
 }
 
+double Simulator::running_frequency() const
+{
+    return nominal_frequency(band_, fine_) * (1.0 + cycle_error_) + gate_.shift_hz();
+}
+
+void Simulator::move_gate(double mv)
+{
+    gate_.move(time_, mv);
+    if (running_) {
+        anchor_phase_ = dco_phase(time_);
+        anchor_time_ = time_;
+        frequency_ = running_frequency();
+    }
+}
+
 void Simulator::draw_cycle()
 {
     if (!options_.noise) {
@@ -137,9 +155,14 @@ void Simulator::retune(double time, int band, int fine)
     anchor_phase_ = dco_phase(time);
     anchor_time_ = time;
     bool carry = ((fine ^ fine_) & 0x80) != 0;
+
+    gate_.settle(time);
+    if (fine != fine_)
+        gate_.fine_step(time, nominal_frequency(band, fine) - nominal_frequency(band, fine_));
+
     band_ = band;
     fine_ = fine;
-    frequency_ = nominal_frequency(band_, fine_) * (1.0 + cycle_error_);
+    frequency_ = running_frequency();
     if (carry && running_)
         anchor_phase_ -= params_.carry_kick_ps * 1e-12 * frequency_;
 }
@@ -157,7 +180,8 @@ void Simulator::set_offset(double fraction, double per_cycle)
     anchor_time_ = time_;
     offset_ = fraction;
     offset_rate_ = per_cycle;
-    frequency_ = nominal_frequency(band_, fine_) * (1.0 + cycle_error_);
+    gate_.settle(time_);
+    frequency_ = running_frequency();
 }
 
 void Simulator::chain_edge(double time, bool level)
@@ -207,6 +231,17 @@ void Simulator::after_evaluate(double time)
     tdc_en_ = top.tdc_en;
     open_at_ = top.open_at & 15u;
 
+    bool bypass = top.bypass;
+    if (bypass != bypass_) {
+        gate_.set_bypass(time, bypass);
+        bypass_ = bypass;
+        if (running_) {
+            anchor_phase_ = dco_phase(time);
+            anchor_time_ = time;
+            frequency_ = running_frequency();
+        }
+    }
+
     bool park = top.park;
     if (park != park_) {
         park_ = park;
@@ -224,8 +259,10 @@ void Simulator::after_evaluate(double time)
                 pending_ckr_.push_back({time + params_.retimer_delay_ps * 1e-12, fref_});
             }
         } else {
-            // first rise (1 - start_phase) of a period after park falls
+            // first rise (1 - start_phase) of a period after park falls, with the gate kicked
             running_ = true;
+            gate_.release(time);
+            frequency_ = running_frequency();
             next_edge_phase_ = std::floor(anchor_phase_) + 1.0;
             next_edge_rise_ = true;
             anchor_phase_ = next_edge_phase_ - 1.0 + (options_.start_phase - std::floor(options_.start_phase));
@@ -287,11 +324,13 @@ void Simulator::on_reference_rise(double time)
     }
     last_fref_time_ = time;
     last_fref_phase_ = dco_phase(time);
-    if (offset_rate_ != 0.0 && running_) {
+    if ((offset_rate_ != 0.0 || temperature_rate_ != 0.0) && running_) {
         anchor_phase_ = last_fref_phase_;
         anchor_time_ = time;
         offset_ += offset_rate_;
-        frequency_ = nominal_frequency(band_, fine_) * (1.0 + cycle_error_);
+        options_.delta_temp_c += temperature_rate_;
+        gate_.settle(time);
+        frequency_ = running_frequency();
     }
 
     if (!reset_done_ && reference_index_ >= options_.reset_cycles) {
@@ -361,7 +400,8 @@ void Simulator::on_dco_edge(double time)
         counter_ = (counter_ + 1) & 15u;
         ++rises_;
         draw_cycle();
-        frequency_ = nominal_frequency(band_, fine_) * (1.0 + cycle_error_);
+        gate_.settle(time);
+        frequency_ = running_frequency();
         if (window_) {
             chain_edge(time, true);
         } else if (!wide_) {
@@ -426,6 +466,9 @@ void Simulator::on_ckr(double time, bool level)
     record.locked = top.locked;
     record.failed = top.failed;
     record.park = park_;
+    record.bypass = bypass_;
+    gate_.settle(time);
+    record.gate_mv = gate_.mv();
     records_.push_back(record);
 }
 
