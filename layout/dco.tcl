@@ -1,0 +1,266 @@
+# sizes from ip/dco.spice; w and l are the netlist's, nf its fingers, count its m
+set size {
+    ring_n      {w 8    l 0.15 nf 4}
+    ring_p      {w 16   l 0.15 nf 8}
+    fixed_cap   {w 5    l 5}
+    bank_unit   {w 2    l 2.05}
+    switch_unit {w 1    l 0.15}
+}
+
+set bank_bits 5
+set ring_nodes {n1 n2 n3}
+
+set here [file dirname [file normalize [info script]]]
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+source [file join $here draw.tcl]
+
+proc spec {key field} {
+    global size
+    return [dict get $size $key $field]
+}
+
+# generator parameters of a mos entry, with the width split over its fingers
+proc mos {key {nf ""}} {
+    global size
+    set entry [dict get $size $key]
+    if {$nf eq ""} {
+        set nf [expr {[dict exists $entry nf] ? [dict get $entry nf] : 1}]
+        set width [dict get $entry w]
+    } else {
+        set width [expr {[dict get $entry w] * $nf}]
+    }
+    return [list w [expr {$width / double($nf)}] l [dict get $entry l] nf $nf]
+}
+
+snap internal
+drc off
+set topcell dco
+cellname create $topcell
+load $topcell
+
+# floorplan, um
+set bank_pitch   56.0
+set unit_dx      5.06
+set unit_dy      4.05
+set band_y0      0.5
+set switch_y     9.0
+set mim_y0       12.0
+set strap_y      27.5
+set track_y0     28.6
+set nmos_y       38.2
+set pmos_y       44.0
+set cell_left    -4.0
+
+set mim_rows 4
+set bit_columns {{8} {7} {6} {4 5} {0 1 2 3}}
+set bit_rows    {1 2 4 4 4}
+
+proc column_x {bank column} {
+    global bank_pitch unit_dx
+    return [expr {$bank * $bank_pitch + 2.53 + $column * $unit_dx}]
+}
+
+proc row_y {row} {
+    global mim_y0 unit_dy
+    return [expr {$mim_y0 + 1.225 + $row * $unit_dy}]
+}
+
+proc stage_x {stage} {
+    global bank_pitch
+    return [expr {$stage * $bank_pitch + 25.0}]
+}
+
+# node tracks, vss shields between and outside them
+set track_order {vss n1 vss n2 vss n3 vss}
+proc track_y {net} {
+    global track_y0 track_order
+    return [expr {$track_y0 + [lsearch $track_order $net] * 1.0}]
+}
+set track_bottom [expr {$track_y0 - 0.3}]
+set track_top    [expr {$track_y0 + 6.3}]
+
+# ring: stage k drives node k+1 and sits over that node's bank
+set track_left  [expr {[stage_x 0] - 3.2 - 0.3}]
+set track_right [expr {[stage_x 2] + 3.5 + 0.3}]
+set rail_vss_ring 0
+set rail_vr 0
+for {set stage 0} {$stage < 3} {incr stage} {
+    set x [stage_x $stage]
+    set in  [lindex $ring_nodes $stage]
+    set out_node [lindex $ring_nodes [expr {($stage + 1) % 3}]]
+    set n xr[expr {$stage + 1}]n
+    set p xr[expr {$stage + 1}]p
+    place $n sky130_fd_pr__nfet_01v8 $x $nmos_y [concat [mos ring_n] viagb 100]
+    place $p sky130_fd_pr__pfet_01v8 $x $pmos_y [concat [mos ring_p] viagt 100]
+
+    # gate
+    set gn [gate_bars $n]
+    set gp [gate_bars $p]
+    set joint [expr {[lindex $gp 0] + 0.085}]
+    set ntop [expr {$nmos_y + [param $n w] / 2.0 + [gate_offset $n]}]
+    set pbottom [expr {$pmos_y - [param $p w] / 2.0 - [gate_offset $p]}]
+    rect m1 [lindex $gn 0] [expr {$ntop - 0.115}] $joint [expr {$ntop + 0.115}]
+    rect m1 [expr {$joint - 0.17}] [expr {$ntop - 0.115}] $joint [expr {$pbottom + 0.115}]
+    set gate_y [expr {($nmos_y + $pmos_y) / 2.0}]
+    rect m1 [expr {$joint - 0.17}] [expr {$gate_y - 0.2}] [expr {$x + 3.5}] [expr {$gate_y + 0.2}]
+    stack 1 4 [expr {$x + 3.5}] $gate_y
+    wire m4 0.6 [expr {$x + 3.5}] $gate_y [expr {$x + 3.5}] [expr {$track_bottom + 0.3}]
+    via 3 [expr {$x + 3.5}] [track_y $in]
+
+    # drain, joined on the left and taken down to the bank
+    set dn [strap $n 1 high]
+    set dp [strap $p 1 low]
+    set drain_x [expr {$x - 3.2}]
+    rect m2 $drain_x [expr {[lindex $dn 2] - 0.18}] [lindex $dn 0] [expr {[lindex $dn 2] + 0.18}]
+    rect m2 $drain_x [expr {[lindex $dp 2] - 0.18}] [lindex $dp 0] [expr {[lindex $dp 2] + 0.18}]
+    wire m2 0.4 $drain_x [lindex $dn 2] $drain_x [lindex $dp 2]
+    stack 2 4 $drain_x $gate_y
+    wire m4 0.6 $drain_x $gate_y $drain_x [expr {$strap_y - 0.3}]
+    via 3 $drain_x [track_y $out_node]
+
+    # sources to the rails
+    set sn [strap $n 0 low]
+    set sp [strap $p 0 high]
+    set vss_y [expr {[guard_edge $n bottom] - 0.2}]
+    set vr_y  [expr {[guard_edge $p top] + 0.2}]
+    set tie [expr {[guard_edge $n right] + 0.4}]
+    rect m2 [lindex $sn 1] [expr {[lindex $sn 2] - 0.18}] $tie [expr {[lindex $sn 2] + 0.18}]
+    wire m2 0.4 $tie [lindex $sn 2] $tie $vss_y
+    via 1 $tie $vss_y
+    set tie [expr {[guard_edge $p right] + 0.4}]
+    rect m2 [lindex $sp 1] [expr {[lindex $sp 2] - 0.18}] $tie [expr {[lindex $sp 2] + 0.18}]
+    wire m2 0.4 $tie [lindex $sp 2] $tie $vr_y
+    via 1 $tie $vr_y
+    set rail_vss_ring $vss_y
+    set rail_vr $vr_y
+}
+rect m1 $cell_left [expr {$rail_vss_ring - 0.4}] [expr {[stage_x 2] + 6.0}] [expr {$rail_vss_ring + 0.3}]
+rect m1 $cell_left [expr {$rail_vr - 0.3}] [expr {[stage_x 2] + 6.0}] [expr {$rail_vr + 0.4}]
+
+# node tracks and shields
+foreach net $track_order {
+    set y [track_y $net]
+    if {$net eq "vss"} {
+        wire m3 0.5 [expr {$cell_left + 1.0}] $y [expr {$track_right + 1.5}] $y
+        via 2 [expr {$cell_left + 1.0}] $y
+    } else {
+        wire m3 0.5 $track_left $y $track_right $y
+    }
+}
+
+# band banks, the same on every node
+set fixed_dx [expr {9 * $unit_dx + 0.6 + 3.43}]
+set switch_left 0
+set rail_vss_bank 0
+for {set bank 0} {$bank < 3} {incr bank} {
+    set node [lindex $ring_nodes [expr {($bank + 1) % 3}]]
+    set nodeindex [expr {($bank + 1) % 3 + 1}]
+    set x0 [expr {$bank * $bank_pitch}]
+
+    # units, bottom plates merged a bit at a time
+    for {set bit 0} {$bit < $bank_bits} {incr bit} {
+        set columns [lindex $bit_columns $bit]
+        set rows [lindex $bit_rows $bit]
+        set count 0
+        foreach column $columns {
+            for {set row 0} {$row < $rows} {incr row} {
+                place xc${nodeindex}_${bit}_$count sky130_fd_pr__cap_mim_m3_1 \
+                    [column_x $bank $column] [row_y $row] \
+                    [list w [spec bank_unit w] l [spec bank_unit l]]
+                incr count
+            }
+        }
+        set left [expr {[column_x $bank [lindex $columns 0]] - 1.93}]
+        set right [expr {[column_x $bank [lindex $columns end]] + 1.93}]
+        rect m3 $left $mim_y0 $right [expr {[row_y [expr {$rows - 1}]] + 1.225}]
+
+        # switch under its units
+        set s xs${nodeindex}_$bit
+        set fingers [expr {1 << $bit}]
+        set sx [expr {($left + $right) / 2.0}]
+        place $s sky130_fd_pr__nfet_01v8 $sx $switch_y [concat [mos switch_unit $fingers] viagb 100]
+        set d [strap $s 1 high]
+        set tail [expr {([lindex $d 0] + [lindex $d 1]) / 2.0}]
+        via 2 $tail [lindex $d 2]
+        rect m3 [expr {$tail - 0.5}] [expr {[lindex $d 2] - 0.2}] [expr {$tail + 0.5}] $mim_y0
+
+        set source [strap $s 0 low]
+        set vss_y [expr {[guard_edge $s bottom] - 0.2}]
+        set tie [expr {[guard_edge $s left] - 0.4}]
+        rect m2 $tie [expr {[lindex $source 2] - 0.18}] [lindex $source 0] [expr {[lindex $source 2] + 0.18}]
+        wire m2 0.4 $tie [lindex $source 2] $tie $vss_y
+        via 1 $tie $vss_y
+        set rail_vss_bank $vss_y
+
+        set g [gate_bars $s]
+        set gx [expr {[guard_edge $s right] + 0.4}]
+        set gy [lindex $g 1]
+        rect m1 [lindex $g 0] [expr {$gy - 0.115}] $gx [expr {$gy + 0.115}]
+        via 1 $gx $gy
+        set band_y [expr {$band_y0 + $bit * 1.0}]
+        wire m2 0.4 $gx $gy $gx $band_y
+        via 2 $gx $band_y
+    }
+
+    # top plates up to the bank strap
+    for {set column 0} {$column < 9} {incr column} {
+        set cx [expr {[column_x $bank $column] - 0.73}]
+        rect m4 [expr {$cx - 0.6}] [row_y 0] [expr {$cx + 0.6}] $strap_y
+    }
+
+    # fixed load, bottom plate to vss
+    set fx [expr {$x0 + $fixed_dx}]
+    set fy [expr {([row_y 2] + [row_y 3]) / 2.0}]
+    place xc0_$nodeindex sky130_fd_pr__cap_mim_m3_1 $fx $fy \
+        [list w [spec fixed_cap w] l [spec fixed_cap l]]
+    rect m4 [expr {$fx - 0.73 - 0.6}] $fy [expr {$fx - 0.73 + 0.6}] $strap_y
+    rect m3 [expr {$fx + 2.4}] $rail_vss_bank [expr {$fx + 3.4}] [expr {$fy - 2.5}]
+    stack 1 3 [expr {$fx + 2.9}] $rail_vss_bank
+
+    rect m4 [expr {[column_x $bank 0] - 1.33}] [expr {$strap_y - 0.3}] [expr {$fx - 0.13}] [expr {$strap_y + 0.3}]
+}
+set cell_right [expr {2 * $bank_pitch + $fixed_dx + 4.0}]
+rect m1 $cell_left [expr {$rail_vss_bank - 0.4}] $cell_right [expr {$rail_vss_bank + 0.3}]
+
+# band lines under the three switch rows
+for {set bit 0} {$bit < $bank_bits} {incr bit} {
+    set y [expr {$band_y0 + $bit * 1.0}]
+    wire m3 0.4 $cell_left $y [expr {$cell_right - 1.0}] $y
+    label_port band$bit m3 [expr {$cell_left + 0.3}] $y
+}
+
+# vss spine on the left edge
+set spine [expr {$cell_left + 1.0}]
+wire m2 0.6 $spine $rail_vss_bank $spine [track_y vss]
+foreach y [list $rail_vss_bank $rail_vss_ring] {
+    via 1 $spine $y
+}
+wire m2 0.6 $spine [track_y vss] $spine $rail_vss_ring
+label_port vss m1 [expr {$cell_left + 0.3}] $rail_vss_bank
+label_port vr m1 [expr {$cell_left + 0.3}] $rail_vr
+foreach node $ring_nodes {
+    label_port $node m3 [expr {$track_left + 0.3}] [track_y $node]
+}
+
+# checks and output
+select top cell
+drc on
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc list count total]
+puts "drc_errors = $errors"
+foreach {why boxes} [drc listall why] {
+    puts "drc: [llength $boxes] x $why, first at [lmap v [lindex $boxes 0] {expr {$v / 200.0}}]"
+}
+
+cd $out
+writeall force
+gds write $topcell.gds
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -o $topcell.ext.spice
+quit -noprompt
