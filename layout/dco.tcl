@@ -14,6 +14,7 @@ set here [file dirname [file normalize [info script]]]
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 source [file join $here draw.tcl]
+read_netlist [file join $here .. ip dco.spice]
 
 proc spec {key field} {
     global size
@@ -73,9 +74,10 @@ proc stage_x {stage} {
 
 # node tracks, vss shields between and outside them
 set track_order {vss n1 vss n2 vss n3 vss}
-proc track_y {net} {
+proc track_y {net {index ""}} {
     global track_y0 track_order
-    return [expr {$track_y0 + [lsearch $track_order $net] * 1.0}]
+    if {$index eq ""} {set index [lsearch $track_order $net]}
+    return [expr {$track_y0 + $index * 1.0}]
 }
 set track_bottom [expr {$track_y0 - 0.3}]
 set track_top    [expr {$track_y0 + 6.3}]
@@ -139,8 +141,9 @@ rect m1 $cell_left [expr {$rail_vss_ring - 0.4}] [expr {[stage_x 2] + 6.0}] [exp
 rect m1 $cell_left [expr {$rail_vr - 0.3}] [expr {[stage_x 2] + 6.0}] [expr {$rail_vr + 0.4}]
 
 # node tracks and shields
+set track_index -1
 foreach net $track_order {
-    set y [track_y $net]
+    set y [track_y $net [incr track_index]]
     if {$net eq "vss"} {
         wire m3 0.5 [expr {$cell_left + 1.0}] $y [expr {$track_right + 1.5}] $y
         via 2 [expr {$cell_left + 1.0}] $y
@@ -241,6 +244,55 @@ label_port vss m1 [expr {$cell_left + 0.3}] $rail_vss_bank
 label_port vr m1 [expr {$cell_left + 0.3}] $rail_vr
 foreach node $ring_nodes {
     label_port $node m3 [expr {$track_left + 0.3}] [track_y $node]
+}
+
+# ring keepers on the left, output stage on the right, both between the ring's rails
+set keepers {xmk n1 xmk2 n2 xmk3 n3}
+set x 0.0
+foreach {inst node} $keepers {
+    set extent [pair $inst "" [expr {$x + 1.5}] $rail_vss_ring $rail_vr]
+    set x [expr {[lindex $extent 1] + 1.0}]
+}
+set keeper_top 0
+foreach {inst node} $keepers {
+    foreach p $pins($node) {set keeper_top [expr {max($keeper_top, [lindex $p 1])}]}
+}
+set node_left [expr {$keeper_top * 0}]
+set node_span {}
+foreach {inst node} $keepers {
+    lassign [lindex $pins($node) 0] px py
+    stack 2 4 $px $py
+    column $node $px $track_bottom $keeper_top
+    via 3 $px [track_y $node]
+    lappend node_span $px
+    unset pins($node)
+}
+route park [expr {$rail_vr - 1.6}] [expr {$cell_left + 1.8}]
+
+set out_x [expr {[stage_x 2] + 15.0}]
+rect m1 [expr {[stage_x 2] + 6.0}] [expr {$rail_vss_ring - 0.4}] [expr {$out_x + 14.0}] [expr {$rail_vss_ring + 0.3}]
+set rail_out [expr {$rail_vr + 1.5}]
+rect m1 [expr {$out_x - 4.0}] [expr {$rail_out - 0.3}] [expr {$out_x + 14.0}] [expr {$rail_out + 0.4}]
+set extent [pair xb1n xb1p $out_x $rail_vss_ring $rail_out]
+pair xb2n xb2p [expr {[lindex $extent 1] + 4.0}] $rail_vss_ring $rail_out
+route ckv [expr {$rail_vss_ring + 2.0}] [expr {$out_x + 14.0}]
+
+# n3 rises to the output stage; n1 and n2 get the same rise, open, to keep the nodes alike
+lassign [lindex $pins(n3) 0] gx gy
+stack 1 4 $gx $gy
+column n3 $gx $track_bottom $gy
+via 3 $gx [track_y n3]
+unset pins(n3)
+set dummy_x [expr {$track_right + 2.5}]
+foreach node {n1 n2} {
+    column $node $dummy_x $track_bottom $gy
+    via 3 $dummy_x [track_y $node]
+    set dummy_x [expr {$dummy_x + 1.2}]
+}
+set node_right [expr {$gx + 0.3}]
+set node_left [expr {[tcl::mathfunc::min {*}$node_span] - 0.3}]
+foreach node $ring_nodes {
+    wire m3 0.5 $node_left [track_y $node] $node_right [track_y $node]
 }
 
 # checks and output

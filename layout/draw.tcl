@@ -131,8 +131,10 @@ proc gate_bars {inst} {
 }
 
 # metal2 strap over the source (even) or drain (odd) strips, low or high on the strips
-proc strap {inst parity level} {
+# a single finger may take its drain on the left strip, so both straps leave outward
+proc strap {inst parity level {swap 0}} {
     set nf [param $inst nf]
+    if {$nf == 1 && $swap} {set parity [expr {1 - $parity}]}
     set w [param $inst w]
     set y [param $inst y]
     if {$nf == 1} {
@@ -157,4 +159,270 @@ proc label_port {name layer x y} {
     box_um [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name FreeSans 0.3um 0 0 0 c $layer
     port make
+}
+
+# devices of the schematic: name -> terminals, model and parameters
+proc read_netlist {path} {
+    global netlist
+    set text [read [set handle [open $path]]]
+    close $handle
+    foreach line [split $text "\n"] {
+        set line [string trim [lindex [split $line "\$"] 0]]
+        if {![string match x* $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        set params {}
+        set terminals {}
+        set model ""
+        foreach field [lrange $fields 1 end] {
+            if {[regexp {^(\w+)=(.*)$} $field -> key value]} {
+                dict set params $key $value
+            } elseif {[string match sky130_* $field]} {
+                set model $field
+            } else {
+                lappend terminals $field
+            }
+        }
+        set netlist([lindex $fields 0]) [dict create terminals $terminals model $model params $params]
+    }
+}
+
+proc terminal {inst index} {
+    global netlist
+    return [lindex [dict get $netlist($inst) terminals] $index]
+}
+
+# generator parameters of a schematic mos, its width split over its fingers
+proc mos_params {inst} {
+    global netlist
+    set params [dict get $netlist($inst) params]
+    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+    return [list w [expr {[dict get $params w] / double($nf)}] l [dict get $params l] nf $nf]
+}
+
+proc half_height {params pmos} {
+    set offset [expr {$pmos ? 0.32 : 0.275}]
+    return [expr {[dict get $params w] / 2.0 + $offset + 0.115 + 0.31 + 0.17}]
+}
+
+proc half_width {params} {
+    set l [dict get $params l]
+    set pitch [expr {ceil((max($l, 0.185) + 0.29) * 100.0 - 1e-6) / 100.0}]
+    return [expr {[dict get $params nf] * $pitch / 2.0 + 0.115 + 0.37 + 0.17}]
+}
+
+proc pin {net x y layer} {
+    global pins
+    lappend pins($net) [list $x $y $layer]
+}
+
+# an nmos on the bottom rail under a pmos on the top rail, gates and drains joined
+# where their nets agree; sources on vss and vdd go to the rails, every other
+# terminal becomes a pin on the left (drains) or right (sources, gates)
+proc pair {nname pname x bottom_rail top_rail {top_net vdd}} {
+    global netlist
+    set items {}
+    if {$nname ne ""} {
+        set np [mos_params $nname]
+        set yn [expr {$bottom_rail + 0.2 + [half_height $np 0]}]
+        place $nname sky130_fd_pr__nfet_01v8 $x $yn [concat $np viagb 100]
+        lappend items $nname
+    }
+    if {$pname ne ""} {
+        set pp [mos_params $pname]
+        set yp [expr {$top_rail - 0.2 - [half_height $pp 1]}]
+        place $pname sky130_fd_pr__pfet_01v8 $x $yp [concat $pp viagt 100]
+        lappend items $pname
+    }
+    set left $x
+    set right $x
+    foreach inst $items {
+        set left [expr {min($left, [guard_edge $inst left])}]
+        set right [expr {max($right, [guard_edge $inst right])}]
+    }
+    if {$nname ne "" && $pname ne ""} {
+        set mid [expr {([guard_edge $nname top] + [guard_edge $pname bottom]) / 2.0}]
+        if {[guard_edge $pname bottom] - [guard_edge $nname top] < 1.4} {
+            error "row too low for $nname and $pname"
+        }
+    }
+
+    # gates
+    set gates {}
+    foreach inst $items {
+        set g [gate_bars $inst]
+        dict set gates $inst [list [lindex $g 0] [lindex $g 1] [terminal $inst 1]]
+    }
+    if {[llength $items] == 2 && [terminal $nname 1] eq [terminal $pname 1]} {
+        set gn [dict get $gates $nname]
+        set gp [dict get $gates $pname]
+        set joint [expr {max([lindex $gn 0], [lindex $gp 0]) + 0.085}]
+        rect m1 [lindex $gn 0] [expr {[lindex $gn 1] - 0.115}] $joint [expr {[lindex $gn 1] + 0.115}]
+        rect m1 [lindex $gp 0] [expr {[lindex $gp 1] - 0.115}] $joint [expr {[lindex $gp 1] + 0.115}]
+        rect m1 [expr {$joint - 0.17}] [expr {[lindex $gn 1] - 0.115}] $joint [expr {[lindex $gp 1] + 0.115}]
+        rect m1 [expr {$joint - 0.17}] [expr {$mid - 0.2}] [expr {$right + 1.45}] [expr {$mid + 0.2}]
+        pin [terminal $nname 1] [expr {$right + 1.2}] $mid m1
+    } else {
+        set offset 1.2
+        foreach inst $items {
+            set g [dict get $gates $inst]
+            set gx [expr {$right + $offset}]
+            rect m1 [lindex $g 0] [expr {[lindex $g 1] - 0.115}] [expr {$gx + 0.25}] [expr {[lindex $g 1] + 0.115}]
+            pin [terminal $inst 1] $gx [lindex $g 1] m1
+            set offset [expr {$offset + 1.0}]
+        }
+    }
+
+    # drains on the left
+    set drains {}
+    foreach inst $items {
+        set level [expr {[is_pmos $inst] ? "low" : "high"}]
+        dict set drains $inst [strap $inst 1 $level 1]
+    }
+    if {[llength $items] == 2 && [terminal $nname 0] eq [terminal $pname 0]} {
+        set dx [expr {$left - 0.6}]
+        foreach inst $items {
+            set d [dict get $drains $inst]
+            rect m2 $dx [expr {[lindex $d 2] - 0.18}] [lindex $d 0] [expr {[lindex $d 2] + 0.18}]
+        }
+        wire m2 0.4 $dx [lindex [dict get $drains $nname] 2] $dx [lindex [dict get $drains $pname] 2]
+        pin [terminal $nname 0] $dx $mid m2
+    } else {
+        set offset 0.6
+        foreach inst $items {
+            set d [dict get $drains $inst]
+            set dx [expr {$left - $offset}]
+            rect m2 [expr {$dx - 0.2}] [expr {[lindex $d 2] - 0.18}] [lindex $d 0] [expr {[lindex $d 2] + 0.18}]
+            pin [terminal $inst 0] $dx [lindex $d 2] m2
+            set offset [expr {$offset + 1.0}]
+        }
+    }
+
+    # sources on the right, to a rail or a pin
+    set tie [expr {$right + 0.4}]
+    set source_pins {}
+    foreach inst $items {
+        set pmos [is_pmos $inst]
+        set level [expr {$pmos ? "high" : "low"}]
+        set s [strap $inst 0 $level 1]
+        set net [terminal $inst 2]
+        rect m2 [lindex $s 1] [expr {[lindex $s 2] - 0.18}] $tie [expr {[lindex $s 2] + 0.18}]
+        if {(!$pmos && $net eq "vss") || ($pmos && $net eq $top_net)} {
+            set rail_y [expr {$pmos ? $top_rail : $bottom_rail}]
+            wire m2 0.4 $tie [lindex $s 2] $tie $rail_y
+            via 1 $tie $rail_y
+        } else {
+            lappend source_pins [list $net [lindex $s 2]]
+        }
+    }
+    if {[llength $source_pins] == 2 && [lindex $source_pins 0 0] eq [lindex $source_pins 1 0]} {
+        wire m2 0.4 $tie [lindex $source_pins 0 1] $tie [lindex $source_pins 1 1]
+        pin [lindex $source_pins 0 0] $tie $mid m2
+    } elseif {[llength $source_pins] == 2} {
+        error "$nname and $pname have two sources off the rails"
+    } elseif {[llength $source_pins] == 1} {
+        pin [lindex $source_pins 0 0] $tie [lindex $source_pins 0 1] m2
+    }
+    return [list $left [expr {$right + 2.4}]]
+}
+
+# a row of pairs left to right from x, with rails of the row's height
+proc row {pairs x bottom_rail top_rail {gap 0.6} {top_net vdd}} {
+    foreach {nname pname} $pairs {
+        set width 0
+        foreach inst [list $nname $pname] {
+            if {$inst ne ""} {
+                set width [expr {max($width, 2 * [half_width [mos_params $inst]])}]
+            }
+        }
+        set center [expr {$x + 2.2 + $width / 2.0}]
+        set extent [pair $nname $pname $center $bottom_rail $top_rail $top_net]
+        set x [expr {[lindex $extent 1] + $gap}]
+    }
+    return $x
+}
+
+# the height a row needs between its rails
+proc row_height {pairs} {
+    set low 0
+    set high 0
+    foreach {nname pname} $pairs {
+        if {$nname ne ""} {set low [expr {max($low, [half_height [mos_params $nname] 0])}]}
+        if {$pname ne ""} {set high [expr {max($high, [half_height [mos_params $pname] 1])}]}
+    }
+    return [expr {2 * $low + 2 * $high + 1.6 + 0.4}]
+}
+
+# metal4 columns already drawn, as {net x bottom top}, to refuse a short
+set metal4_columns {}
+proc column {net x y1 y2} {
+    global metal4_columns
+    set bottom [expr {min($y1, $y2) - 0.2}]
+    set top [expr {max($y1, $y2) + 0.2}]
+    foreach c $metal4_columns {
+        lassign $c other cx cb ct
+        if {$other ne $net && abs($cx - $x) < 0.75 && $cb < $top + 0.3 && $ct > $bottom - 0.3} {
+            error "metal4 of $net at $x ($y1 to $y2) runs into $other at $cx ($cb to $ct)"
+        }
+    }
+    lappend metal4_columns [list $net $x $bottom $top]
+    wire m4 0.4 $x $y1 $x $y2
+}
+
+# join a net's pins: each pin rises to metal4 and drops onto the net's metal3 track
+proc route {net track_y {x_from ""} {x_to ""}} {
+    global pins
+    set xs {}
+    foreach p $pins($net) {
+        lassign $p x y layer
+        set level [string index $layer end]
+        if {$level < 4} {stack $level 4 $x $y}
+        column $net $x $y $track_y
+        via 3 $x $track_y
+        lappend xs $x
+    }
+    if {$x_from ne ""} {lappend xs $x_from}
+    if {$x_to ne ""} {lappend xs $x_to}
+    wire m3 0.4 [tcl::mathfunc::min {*}$xs] $track_y [tcl::mathfunc::max {*}$xs] $track_y
+    unset pins($net)
+}
+
+# tracks of a channel: each net takes the lowest track that its span leaves free
+proc channel {nets y0 {extend {}}} {
+    global pins
+    set spans {}
+    foreach net $nets {
+        set xs {}
+        foreach p $pins($net) {lappend xs [lindex $p 0]}
+        if {[dict exists $extend $net]} {lappend xs [dict get $extend $net]}
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set used {}
+    set top $y0
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net low high
+        set track 0
+        while {1} {
+            set free 1
+            foreach u $used {
+                lassign $u t l h
+                if {$t == $track && $low < $h + 1.0 && $high > $l - 1.0} {set free 0}
+            }
+            if {$free} break
+            incr track
+        }
+        lappend used [list $track $low $high]
+        set y [expr {$y0 + 0.4 + $track * 0.8}]
+        set top [expr {max($top, $y + 0.4)}]
+        if {[dict exists $extend $net]} {
+            route $net $y [dict get $extend $net]
+        } else {
+            route $net $y
+        }
+    }
+    return $top
+}
+
+proc rails {x1 x2 bottom top} {
+    rect m1 $x1 [expr {$bottom - 0.4}] $x2 [expr {$bottom + 0.3}]
+    rect m1 $x1 [expr {$top - 0.3}] $x2 [expr {$top + 0.4}]
 }
