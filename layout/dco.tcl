@@ -5,6 +5,7 @@ set size {
     fixed_cap   {w 5    l 5}
     bank_unit   {w 2    l 2.05}
     switch_unit {w 1    l 0.15}
+    bleed       {nx 10}
 }
 
 set bank_bits 5
@@ -265,7 +266,6 @@ foreach {inst node} $keepers {
     column $node $px $track_bottom $keeper_top
     via 3 $px [track_y $node]
     lappend node_span $px
-    unset pins($node)
 }
 route park [expr {$rail_vr - 1.6}] [expr {$cell_left + 1.8}]
 
@@ -278,11 +278,10 @@ pair xb2n xb2p [expr {[lindex $extent 1] + 4.0}] $rail_vss_ring $rail_out
 route ckv [expr {$rail_vss_ring + 2.0}] [expr {$out_x + 14.0}]
 
 # n3 rises to the output stage; n1 and n2 get the same rise, open, to keep the nodes alike
-lassign [lindex $pins(n3) 0] gx gy
+lassign [lindex $pins(n3) end] gx gy
 stack 1 4 $gx $gy
 column n3 $gx $track_bottom $gy
 via 3 $gx [track_y n3]
-unset pins(n3)
 set dummy_x [expr {$track_right + 2.5}]
 foreach node {n1 n2} {
     column $node $dummy_x $track_bottom $gy
@@ -295,8 +294,109 @@ foreach node $ring_nodes {
     wire m3 0.5 $node_left [track_y $node] $node_right [track_y $node]
 }
 
-# checks and output
+# pulse delay and generator
+set row1_pairs {xe1n xe1p xe2n xe2p xe3n xe3p xe4n xe4p xd1n xd1p xd2n xd2p xd3n xd3p
+                xpgn1 xpgp1 xpgn2 xpgp2 xpin xpip xpbn xpbp}
+set row1_bottom $rail_out
+set row1_top [expr {$row1_bottom + [row_height $row1_pairs]}]
+rect m1 $cell_left [expr {$row1_bottom - 0.4}] [expr {$out_x - 6.0}] [expr {$row1_bottom + 0.3}]
+rect m1 $cell_left [expr {$row1_top - 0.3}] $cell_right [expr {$row1_top + 0.4}]
+row $row1_pairs 0.0 $row1_bottom $row1_top
+
+# retiming, bleeds and arm switches in one slice a bit
+set slices {}
+for {set bit 0} {$bit < 8} {incr bit} {
+    set retime [list xi${bit}n xi${bit}p xt${bit}n xt${bit}p]
+    if {$bit == 7} {set retime [concat {xh7an xh7ap xh7bn xh7bp} $retime]}
+    set hold [list xy${bit}n xy${bit}p]
+    set arms [list xsa${bit}n xsa${bit}p xsb${bit}n xsb${bit}p]
+    set width 0
+    foreach group [list $retime $hold $arms] {
+        set span 0
+        foreach {n p} $group {set span [expr {$span + [pair_span $n $p]}]}
+        if {$group eq $hold} {set span [expr {$span + 10.5}]}
+        set width [expr {max($width, $span)}]
+    }
+    lappend slices [list $retime $hold $arms $width]
+}
+
+set channel1 [expr {$row1_top + 0.6}]
+set row2_bottom [expr {$channel1 + 13.0}]
+set all2 {}
+set all3 {}
+set all4 {}
+foreach slice $slices {
+    set all2 [concat $all2 [lindex $slice 0]]
+    set all3 [concat $all3 [lindex $slice 1]]
+    set all4 [concat $all4 [lindex $slice 2]]
+}
+set row2_top [expr {$row2_bottom + [row_height $all2]}]
+set channel2 [expr {$row2_top + 0.6}]
+set row3_bottom [expr {$channel2 + 5.0}]
+set row3_top [expr {$row3_bottom + [row_height $all3]}]
+set channel3 [expr {$row3_bottom + 24.6}]
+set row4_bottom [expr {$channel3 + 4.6}]
+set row4_top [expr {$row4_bottom + [row_height $all4]}]
+rails $cell_left $cell_right $row2_bottom $row2_top
+rails $cell_left $cell_right $row3_bottom $row3_top
+rails $cell_left $cell_right $row4_bottom $row4_top
+
+set x 0.0
+set bit 0
+foreach slice $slices {
+    lassign $slice retime hold arms width
+    row $retime $x $row2_bottom $row2_top
+    row $hold [bleed xr$bit $x $row3_bottom] $row3_bottom $row3_top
+    row $arms $x $row4_bottom $row4_top 0.6 vdd
+    set x [expr {$x + $width}]
+    incr bit
+}
+set slices_right $x
+
+# channel between the pulse generator and the retiming
+set fine_ends {}
+for {set bit 0} {$bit < 8} {incr bit} {dict set fine_ends fine$bit [expr {$cell_left + 0.2}]}
+set top [channel {ckvb e1 e2 e3 ckd d1 d2 d3 pulsen pm} $channel1 13.0 $rail_vss_ring $row2_top]
+set top [channel {pulse pulseb} $top [expr {$channel1 + 13.0 - $top}] $rail_vss_ring $row2_top]
+channel [dict keys $fine_ends] $top [expr {$channel1 + 13.0 - $top}] $rail_vss_ring $row2_top $fine_ends
+for {set bit 0} {$bit < 8} {incr bit} {
+    label_port fine$bit m3 [expr {$cell_left + 0.3}] $track_of(fine$bit)
+}
+
+set nets2 {h7a h7b}
+set nets3 {}
+for {set bit 0} {$bit < 8} {incr bit} {
+    lappend nets2 i$bit x$bit
+    lappend nets3 x$bit y$bit
+}
+set top [channel {h7a h7b} $channel2 5.0 $row2_bottom $row3_top]
+channel [lrange $nets2 2 end] $top [expr {$channel2 + 5.0 - $top}] $row2_bottom $row3_top
+channel $nets3 $channel3 4.6 $row3_bottom $row4_top
+
+# power spines: vss on the left edge, vdd on the right
+set spine_vdd [expr {$cell_right - 1.0}]
+wire m2 0.6 $spine $rail_vss_ring $spine $row4_bottom
+foreach y [list $row1_bottom $row2_bottom $row3_bottom $row4_bottom] {
+    via 1 $spine $y
+}
+wire m2 0.6 $spine_vdd $rail_out $spine_vdd $row4_top
+foreach y [list $rail_out $row1_top $row2_top $row3_top $row4_top] {
+    via 1 $spine_vdd $y
+}
+label_port vdd m1 [expr {$cell_right - 0.3}] $row4_top
+puts "slices end at $slices_right, cell right edge at $cell_right"
+
+# extract first: after a gds write or a check in the full drc style, magic 8.3.629
+# drops the xhigh_po resistors from the extraction
 select top cell
+cd $out
+writeall force
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -o $topcell.ext.spice
+
 drc on
 drc style drc(full)
 drc check
@@ -304,15 +404,7 @@ drc catchup
 set errors [drc list count total]
 puts "drc_errors = $errors"
 foreach {why boxes} [drc listall why] {
-    puts "drc: [llength $boxes] x $why, first at [lmap v [lindex $boxes 0] {expr {$v / 200.0}}]"
+    puts "drc: [llength $boxes] x $why, at [lmap b [lrange $boxes 0 5] {lmap v $b {expr {$v / 200.0}}}]"
 }
-
-cd $out
-writeall force
 gds write $topcell.gds
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice -o $topcell.ext.spice
 quit -noprompt

@@ -55,9 +55,30 @@ proc stack {from to x y} {
 }
 
 # place one kit generator cell centred at x y; the SPICE name becomes the instance name
+# cells are named here because the generator's own hash of the parameters collides
+# (an nfet of 4 x 4 um fingers came out with the name of one of 16 x 1 um)
+proc make_cell {generator params} {
+    global made_cells
+    set key [list $generator $params]
+    if {[info exists made_cells($key)]} {return $made_cells($key)}
+    set parameters [magic::gencell_defaults $generator sky130 [dict create {*}$params]]
+    set cell ${generator}_[array size made_cells]
+    suspendall
+    cellname create $cell
+    pushstack $cell
+    sky130::${generator}_draw $parameters
+    property library sky130
+    property gencell $generator
+    property parameters $parameters
+    popstack
+    resumeall
+    set made_cells($key) $cell
+    return $cell
+}
+
 proc place {inst generator x y params} {
     global device topcell
-    set cell [magic::gencell_makecell sky130::$generator {*}$params]
+    set cell [make_cell $generator $params]
     load $topcell
     box_um $x $y $x $y
     getcell $cell child 0 0
@@ -325,6 +346,34 @@ proc pair {nname pname x bottom_rail top_rail {top_net vdd}} {
     return [list $left [expr {$right + 2.4}]]
 }
 
+proc pair_span {nname pname {gap 0.6}} {
+    set width 0
+    foreach inst [list $nname $pname] {
+        if {$inst ne ""} {
+            set width [expr {max($width, 2 * [half_width [mos_params $inst]])}]
+        }
+    }
+    return [expr {$width + 4.6 + $gap}]
+}
+
+# a bleed resistor standing on the bottom rail; its two ends are pins
+proc bleed {inst x bottom_rail} {
+    global size
+    set segments [dict get $size bleed nx]
+    set length [expr {[dict get [dict get $::netlist($inst) params] l] / double($segments)}]
+    set half_y [expr {$length / 2.0 + 1.99}]
+    set half_x [expr {($segments - 1) * 0.83 / 2.0 + 1.005}]
+    set xc [expr {$x + $half_x}]
+    set yc [expr {$bottom_rail + 0.2 + $half_y}]
+    place $inst sky130_fd_pr__res_xhigh_po_0p35 $xc $yc \
+        [list l $length nx $segments snake 1 viagb 100]
+    set end_x [expr {($segments - 1) * 0.83 / 2.0}]
+    set end_y [expr {$yc - $length / 2.0 - 0.26}]
+    pin [terminal $inst 0] [expr {$xc - $end_x}] $end_y li
+    pin [terminal $inst 1] [expr {$xc + $end_x}] $end_y li
+    return [expr {$x + 2 * $half_x + 1.0}]
+}
+
 # a row of pairs left to right from x, with rails of the row's height
 proc row {pairs x bottom_rail top_rail {gap 0.6} {top_net vdd}} {
     foreach {nname pname} $pairs {
@@ -360,21 +409,36 @@ proc column {net x y1 y2} {
     set top [expr {max($y1, $y2) + 0.2}]
     foreach c $metal4_columns {
         lassign $c other cx cb ct
-        if {$other ne $net && abs($cx - $x) < 0.75 && $cb < $top + 0.3 && $ct > $bottom - 0.3} {
-            error "metal4 of $net at $x ($y1 to $y2) runs into $other at $cx ($cb to $ct)"
+        if {abs($cx - $x) < 0.8 && $cb < $top + 0.3 && $ct > $bottom - 0.3} {
+            if {$other ne $net} {
+                error "metal4 of $net at $x ($y1 to $y2) runs into $other at $cx ($cb to $ct)"
+            }
+            rect m4 $cx [expr {max($cb, $bottom)}] $x [expr {min($ct, $top)}]
         }
     }
     lappend metal4_columns [list $net $x $bottom $top]
     wire m4 0.4 $x $y1 $x $y2
 }
 
-# join a net's pins: each pin rises to metal4 and drops onto the net's metal3 track
-proc route {net track_y {x_from ""} {x_to ""}} {
+# pins of a net between two heights
+proc pins_between {net low high} {
     global pins
-    set xs {}
+    set found {}
     foreach p $pins($net) {
+        if {[lindex $p 1] >= $low && [lindex $p 1] <= $high} {lappend found $p}
+    }
+    return $found
+}
+
+# join pins: each rises to metal4 and drops onto the net's metal3 track
+proc route {net track_y {x_from ""} {x_to ""} {low -1e9} {high 1e9}} {
+    global track_of
+    set track_of($net) $track_y
+    set xs {}
+    foreach p [pins_between $net $low $high] {
         lassign $p x y layer
         set level [string index $layer end]
+        if {$layer eq "li"} {set level 0}
         if {$level < 4} {stack $level 4 $x $y}
         column $net $x $y $track_y
         via 3 $x $track_y
@@ -382,41 +446,42 @@ proc route {net track_y {x_from ""} {x_to ""}} {
     }
     if {$x_from ne ""} {lappend xs $x_from}
     if {$x_to ne ""} {lappend xs $x_to}
-    wire m3 0.4 [tcl::mathfunc::min {*}$xs] $track_y [tcl::mathfunc::max {*}$xs] $track_y
-    unset pins($net)
+    wire m3 0.4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] $track_y [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track_y
 }
 
-# tracks of a channel: each net takes the lowest track that its span leaves free
-proc channel {nets y0 {extend {}}} {
-    global pins
+# tracks of a channel: each net takes the lowest track that its span leaves free;
+# only pins between low and high take part, and extend names a far end for a net
+proc channel {nets y0 height low high {extend {}}} {
     set spans {}
     foreach net $nets {
         set xs {}
-        foreach p $pins($net) {lappend xs [lindex $p 0]}
+        foreach p [pins_between $net $low $high] {lappend xs [lindex $p 0]}
         if {[dict exists $extend $net]} {lappend xs [dict get $extend $net]}
+        if {[llength $xs] < 2} {error "net $net has one pin in the channel at $y0"}
         lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     set used {}
     set top $y0
     foreach span [lsort -real -index 1 $spans] {
-        lassign $span net low high
+        lassign $span net left right
         set track 0
         while {1} {
             set free 1
             foreach u $used {
                 lassign $u t l h
-                if {$t == $track && $low < $h + 1.0 && $high > $l - 1.0} {set free 0}
+                if {$t == $track && $left < $h + 1.0 && $right > $l - 1.0} {set free 0}
             }
             if {$free} break
             incr track
         }
-        lappend used [list $track $low $high]
+        lappend used [list $track $left $right]
         set y [expr {$y0 + 0.4 + $track * 0.8}]
         set top [expr {max($top, $y + 0.4)}]
+        if {$top > $y0 + $height} {error "channel at $y0 needs more than $height um"}
         if {[dict exists $extend $net]} {
-            route $net $y [dict get $extend $net]
+            route $net $y [dict get $extend $net] "" $low $high
         } else {
-            route $net $y
+            route $net $y "" "" $low $high
         }
     }
     return $top
