@@ -6,6 +6,7 @@ set size {
     bank_unit   {w 2    l 2.05}
     switch_unit {w 1    l 0.15}
     bleed       {nx 10}
+    dac_unit    {w 0.5  l 1.05}
 }
 
 set bank_bits 5
@@ -385,6 +386,116 @@ foreach y [list $rail_out $row1_top $row2_top $row3_top $row4_top] {
 }
 label_port vdd m1 [expr {$cell_right - 0.3}] $row4_top
 puts "slices end at $slices_right, cell right edge at $cell_right"
+
+# fine dac: four columns of unit rows, arm a on vr and arm b on vss
+set channel4 [expr {$row4_top + 0.6}]
+set dac_y0 [expr {$channel4 + 14.5}]
+set dac_x0 20.0
+set dac_pitch 2.6
+set dac_columns {
+    a {7 7 7 7 7 7 7 7 1 0}
+    a {6 6 6 6 5 5 4 3 2}
+    b {7 7 7 7 7 7 7 7 1 0}
+    b {6 6 6 6 5 5 4 3 2}
+}
+set dac_rows 10
+set dac_pins {}
+set dac_top [expr {$dac_y0 + $dac_rows * $dac_pitch}]
+set column 0
+foreach {arm bits} $dac_columns {
+    set x0 [expr {$dac_x0 + $column * 30.0}]
+    set drain_x [expr {$x0 + 0.3}]
+    set gate_x [expr {$x0 + 1.1}]
+    set order [lsort -unique -integer -decreasing $bits]
+    set count [dict create]
+    set first_row [dict create]
+    set last_row [dict create]
+    for {set row 0} {$row < [llength $bits]} {incr row} {
+        set bit [lindex $bits $row]
+        set j [lsearch $order $bit]
+        dict incr count $bit
+        set index [dict get $count $bit]
+        if {![dict exists $first_row $bit]} {dict set first_row $bit $row}
+        dict set last_row $bit $row
+        set inst xu${arm}${bit}_[expr {$index - 1}]
+        set fingers [expr {$bit == 7 || $bit == 6 || $bit == 5 ? 16 : (1 << $bit)}]
+        set params [list w [spec dac_unit w] l [spec dac_unit l] nf $fingers topc 1 botc 0 viagt 100]
+        set half [expr {$fingers * 1.34 / 2.0 + 0.655}]
+        set xc [expr {$x0 + 1.6 + $half}]
+        set yc [expr {$dac_y0 + 0.99 + $row * $dac_pitch}]
+        place $inst sky130_fd_pr__pfet_01v8 $xc $yc $params
+        set yd [expr {$yc - 0.18}]
+        set first [expr {$xc - $fingers * 1.34 / 2.0}]
+        set bus_x [expr {$x0 + 24.35 + 0.5 + 0.9 * $j}]
+
+        # gate bar over the top contacts, to the gate bus
+        rect m1 [expr {$gate_x - 0.15}] [expr {$yc + 0.275}] [expr {$first + $fingers * 1.34 - 0.3}] [expr {$yc + 0.505}]
+
+        # sources: even strips run down to a bar, out to the bit's bus
+        for {set i 0} {$i <= $fingers} {incr i 2} {
+            set sx [expr {$first + $i * 1.34}]
+            rect m1 [expr {$sx - 0.115}] [expr {$yc - 0.75}] [expr {$sx + 0.115}] [expr {$yc - 0.43}]
+        }
+        rect m1 [expr {$first - 0.115}] [expr {$yc - 0.75}] [expr {$bus_x + 0.13}] [expr {$yc - 0.57}]
+        box_um [expr {$bus_x - 0.13}] [expr {$yc - 0.79}] [expr {$bus_x + 0.13}] [expr {$yc - 0.53}]
+        paint via1
+        rect m1 [expr {$bus_x - 0.18}] [expr {$yc - 0.79}] [expr {$bus_x + 0.18}] [expr {$yc - 0.53}]
+
+        # drains: odd strips to a metal2 strap, out to the drain bus
+        for {set i 1} {$i <= $fingers} {incr i 2} {
+            strip_via [expr {$first + $i * 1.34}] $yd
+        }
+        rect m2 $drain_x [expr {$yd - 0.18}] [expr {$first + (($fingers - 1) | 1) * 1.34 + 0.13}] [expr {$yd + 0.18}]
+
+        # well tie up to the column's vdd line on metal3
+        stack 1 3 [expr {$xc}] [expr {$yc + 0.9}]
+    }
+    set top_y [expr {$dac_y0 + 0.99 + ([llength $bits] - 1) * $dac_pitch}]
+    set bottom_y [expr {$dac_y0 + 0.99 - 0.66}]
+    rect m1 [expr {$gate_x - 0.15}] $bottom_y [expr {$gate_x + 0.15}] [expr {$dac_top + 0.2}]
+    wire m2 0.4 $drain_x $bottom_y $drain_x [expr {$dac_top + 0.2}]
+    set tie_x [expr {$x0 + 1.6 + 8 * 1.34 + 0.655}]
+    wire m3 0.5 $tie_x [expr {$dac_y0 + 0.99 + 0.9}] $tie_x [expr {$dac_top + 0.2}]
+    rect nwell [expr {$x0 + 1.4}] [expr {$dac_y0 - 0.2}] [expr {$x0 + 24.6}] [expr {$top_y + 1.2}]
+    pin vg $gate_x [expr {$dac_top + 0.2}] m1
+    pin [expr {$arm eq "a" ? "vr" : "vss"}] $drain_x [expr {$dac_top + 0.2}] m2
+    pin vdd $tie_x [expr {$dac_top + 0.2}] m3
+    foreach bit $order {
+        set j [lsearch $order $bit]
+        set bus_x [expr {$x0 + 24.35 + 0.5 + 0.9 * $j}]
+        set low [expr {$dac_y0 + 0.99 + [dict get $first_row $bit] * $dac_pitch - 0.66}]
+        set high [expr {$dac_y0 + 0.99 + [dict get $last_row $bit] * $dac_pitch - 0.66}]
+        wire m2 0.4 $bus_x $low $bus_x $high
+        lappend dac_pins [list s${arm}$bit $bus_x $low]
+    }
+    incr column
+}
+
+# each bit's pin leaves its bus on metal3 to a place clear of the arm switches' pins,
+# so that no column to the channel crosses another
+set taken {}
+foreach net [concat vsf [lsort [array names pins s?\[0-7\]]]] {
+    foreach p [pins_between $net $row4_bottom $row4_top] {lappend taken [lindex $p 0]}
+}
+foreach p $dac_pins {
+    lassign $p net bus_x low
+    foreach step {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 7 -7 8 -8 9 -9 10 -10} {
+        set x [expr {$bus_x + 0.3 * $step}]
+        set clear 1
+        foreach t $taken {if {abs($t - $x) < 0.85} {set clear 0}}
+        if {$clear} break
+    }
+    if {!$clear} {error "no room for the pin of $net near $bus_x"}
+    lappend taken $x
+    via 2 $bus_x $low
+    wire m3 0.4 $bus_x $low $x $low
+    pin $net $x $low m3
+}
+
+set top [channel {vsf} $channel4 14.5 $row4_bottom $dac_top]
+set nets4 {}
+for {set bit 0} {$bit < 8} {incr bit} {lappend nets4 sa$bit sb$bit}
+channel $nets4 $top [expr {$channel4 + 14.5 - $top}] $row4_bottom $dac_top
 
 # extract first: after a gds write or a check in the full drc style, magic 8.3.629
 # drops the xhigh_po resistors from the extraction
