@@ -1,11 +1,17 @@
-# sizes from ip/dco.spice; w and l are the netlist's, nf its fingers, count its m
+# sizes from ip/dco.spice; w and l are the netlist's, nf its fingers. A snaked resistor's
+# l is one segment's, chosen so that the extracted length (which counts the bends) is the netlist's
 set size {
     ring_n      {w 8    l 0.15 nf 4}
     ring_p      {w 16   l 0.15 nf 8}
     fixed_cap   {w 5    l 5}
     bank_unit   {w 2    l 2.05}
     switch_unit {w 1    l 0.15}
-    bleed       {nx 10}
+    bleed       {nx 10 l 19.765}
+    filter_res  {nx 4  l 4.485}
+    header      {rows 7 fingers 29}
+    diode       {24 23}
+    park_switch {54 54}
+    dac_switch  {48}
     dac_unit    {w 0.5  l 1.05}
 }
 
@@ -243,9 +249,9 @@ foreach y [list $rail_vss_bank $rail_vss_ring] {
 }
 wire m2 0.6 $spine [track_y vss] $spine $rail_vss_ring
 label_port vss m1 [expr {$cell_left + 0.3}] $rail_vss_bank
-label_port vr m1 [expr {$cell_left + 0.3}] $rail_vr
+label_net vr m1 [expr {$cell_left + 0.3}] $rail_vr
 foreach node $ring_nodes {
-    label_port $node m3 [expr {$track_left + 0.3}] [track_y $node]
+    label_net $node m3 [expr {$track_left + 0.3}] [track_y $node]
 }
 
 # ring keepers on the left, output stage on the right, both between the ring's rails
@@ -277,6 +283,7 @@ rect m1 [expr {$out_x - 4.0}] [expr {$rail_out - 0.3}] [expr {$out_x + 14.0}] [e
 set extent [pair xb1n xb1p $out_x $rail_vss_ring $rail_out]
 pair xb2n xb2p [expr {[lindex $extent 1] + 4.0}] $rail_vss_ring $rail_out
 route ckv [expr {$rail_vss_ring + 2.0}] [expr {$out_x + 14.0}]
+label_port ckv m3 [expr {$out_x + 13.8}] [expr {$rail_vss_ring + 2.0}]
 
 # n3 rises to the output stage; n1 and n2 get the same rise, open, to keep the nodes alike
 lassign [lindex $pins(n3) end] gx gy
@@ -347,7 +354,7 @@ set bit 0
 foreach slice $slices {
     lassign $slice retime hold arms width
     row $retime $x $row2_bottom $row2_top
-    row $hold [bleed xr$bit $x $row3_bottom] $row3_bottom $row3_top
+    row $hold [bleed xr$bit $x $row3_bottom [spec bleed nx] [spec bleed l]] $row3_bottom $row3_top
     row $arms $x $row4_bottom $row4_top 0.6 vdd
     set x [expr {$x + $width}]
     incr bit
@@ -405,7 +412,7 @@ set column 0
 foreach {arm bits} $dac_columns {
     set x0 [expr {$dac_x0 + $column * 30.0}]
     set drain_x [expr {$x0 + 0.3}]
-    set gate_x [expr {$x0 + 1.1}]
+    set gate_x [expr {$x0 + 1.15}]
     set order [lsort -unique -integer -decreasing $bits]
     set count [dict create]
     set first_row [dict create]
@@ -492,10 +499,98 @@ foreach p $dac_pins {
     pin $net $x $low m3
 }
 
-set top [channel {vsf} $channel4 14.5 $row4_bottom $dac_top]
+set trunk_park  [expr {$cell_left + 1.8}]
+set trunk_vr    [expr {$cell_left + 2.6}]
+set trunk_vsf   [expr {$cell_left + 3.6}]
+set trunk_vg    [expr {$cell_right - 2.5}]
+set trunk_vsh   [expr {$cell_right - 3.5}]
+set trunk_ibias [expr {$cell_right - 4.5}]
+set trunk_vsd   [expr {$cell_right - 5.5}]
+set top [channel {vsf} $channel4 14.5 $row4_bottom $dac_top [dict create vsf $trunk_vsf]]
 set nets4 {}
 for {set bit 0} {$bit < 8} {incr bit} {lappend nets4 sa$bit sb$bit}
 channel $nets4 $top [expr {$channel4 + 14.5 - $top}] $row4_bottom $dac_top
+
+# header, park switches, bypass and filter
+set ends [dict create vr $trunk_vr vg $trunk_vg vdd $spine_vdd vss $spine vsh $trunk_vsh \
+    ibias $trunk_ibias vsd $trunk_vsd park $trunk_park vsf $trunk_vsf \
+    bypass [expr {$cell_left + 0.2}]]
+proc header_channel {nets y0 height low high} {
+    global ends
+    set extend {}
+    foreach net $nets {
+        if {[dict exists $ends $net]} {dict set extend $net [dict get $ends $net]}
+    }
+    return [channel $nets $y0 $height $low $high $extend]
+}
+
+set channel5 [expr {$dac_top + 0.6}]
+set top [header_channel {vg vr vss vdd} $channel5 4.0 $dac_y0 [expr {$dac_top + 1.0}]]
+
+set header_rows {}
+lappend header_rows [concat {xmkh} [lindex [split_device xmps [dict get $size park_switch]] 0] \
+    {xmkr} [lindex [split_device xmps [dict get $size park_switch]] 1] \
+    {""} [split_device xmpf [dict get $size dac_switch]] {xbin xbip xbn xbp xbnd xbpd "" xmsd}]
+set header_units [dict get $netlist(xmh) params m]
+if {$header_units % [spec header fingers]} {error "xmh m=$header_units does not split into [spec header fingers] fingers"}
+set units [split_device xmh [lrepeat [expr {$header_units / [spec header fingers]}] [spec header fingers]]]
+set diodes [split_device xmd [dict get $size diode]]
+for {set r 0} {$r < [spec header rows]} {incr r} {
+    set members {}
+    foreach unit [lrange $units [expr {$r * 3}] [expr {$r * 3 + 2}]] {lappend members "" $unit}
+    lappend header_rows $members
+}
+set members {}
+foreach d $diodes {lappend members "" $d}
+lappend header_rows $members
+set caps {}
+set filter_count [dict get $netlist(xcf) params m]
+for {set i 0} {$i < $filter_count} {incr i} {lappend caps "" xcf}
+set half [expr {($filter_count + 1) / 2 * 2}]
+lappend header_rows [lrange $caps 0 [expr {$half - 1}]] [concat [lrange $caps $half end] {xmcr ""}]
+
+set y [expr {$top + 0.8}]
+foreach members $header_rows {
+    set bottom $y
+    set top_rail [expr {$y + [row_height $members]}]
+    rails $cell_left $cell_right $bottom $top_rail
+    via 1 $spine $bottom
+    via 1 $spine_vdd $top_rail
+    set nets {}
+    foreach inst $members {
+        if {$inst eq ""} continue
+        foreach t [lrange [dict get $netlist($inst) terminals] 0 2] {
+            if {[lsearch $nets $t] < 0} {lappend nets $t}
+        }
+    }
+    set end [row $members 0.0 $bottom $top_rail]
+    if {[lsearch $members xmsd] >= 0} {
+        lappend nets ibias vg
+        bleed xrf [expr {$end + 1.0}] $bottom [spec filter_res nx] [spec filter_res l]
+    }
+    set used {}
+    foreach net $nets {
+        if {[info exists pins($net)] && [llength [pins_between $net $bottom $top_rail]] > 0} {lappend used $net}
+    }
+    set y [header_channel $used [expr {$top_rail + 0.6}] 9.0 $bottom $top_rail]
+    set y [expr {$y + 0.8}]
+}
+set header_top $y
+# trunks and spines
+stack 1 4 $trunk_vr $rail_vr
+trunk vr $trunk_vr [list $rail_vr]
+trunk park $trunk_park [list [expr {$header_top - 0.4}]]
+trunk vsf $trunk_vsf
+trunk ibias $trunk_ibias [list [expr {$header_top - 0.4}]]
+foreach net {vg vsh vsd} {trunk $net [set trunk_$net]}
+wire m2 0.6 $spine $row4_bottom $spine $header_top
+wire m2 0.6 $spine_vdd $row4_top $spine_vdd $header_top
+spine_taps vss $spine
+spine_taps vdd $spine_vdd
+label_port bypass m3 [expr {$cell_left + 0.3}] $track_of(bypass)
+label_port park m4 $trunk_park [expr {$header_top - 0.4}]
+label_port ibias m4 $trunk_ibias [expr {$header_top - 0.4}]
+puts "cell is [expr {$cell_right - $cell_left}] by $header_top um"
 
 # extract first: after a gds write or a check in the full drc style, magic 8.3.629
 # drops the xhigh_po resistors from the extraction

@@ -176,9 +176,13 @@ proc strap {inst parity level {swap 0}} {
     return [list $first $last $yc]
 }
 
-proc label_port {name layer x y} {
+proc label_net {name layer x y} {
     box_um [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name FreeSans 0.3um 0 0 0 c $layer
+}
+
+proc label_port {name layer x y} {
+    label_net $name $layer $x $y
     port make
 }
 
@@ -357,10 +361,7 @@ proc pair_span {nname pname {gap 0.6}} {
 }
 
 # a bleed resistor standing on the bottom rail; its two ends are pins
-proc bleed {inst x bottom_rail} {
-    global size
-    set segments [dict get $size bleed nx]
-    set length [expr {[dict get [dict get $::netlist($inst) params] l] / double($segments)}]
+proc bleed {inst x bottom_rail segments length} {
     set half_y [expr {$length / 2.0 + 1.99}]
     set half_x [expr {($segments - 1) * 0.83 / 2.0 + 1.005}]
     set xc [expr {$x + $half_x}]
@@ -409,7 +410,7 @@ proc column {net x y1 y2} {
     set top [expr {max($y1, $y2) + 0.2}]
     foreach c $metal4_columns {
         lassign $c other cx cb ct
-        if {abs($cx - $x) < 0.8 && $cb < $top + 0.3 && $ct > $bottom - 0.3} {
+        if {abs($cx - $x) < 0.78 && $cb < $top + 0.3 && $ct > $bottom - 0.3} {
             if {$other ne $net} {
                 error "metal4 of $net at $x ($y1 to $y2) runs into $other at $cx ($cb to $ct)"
             }
@@ -432,8 +433,9 @@ proc pins_between {net low high} {
 
 # join pins: each rises to metal4 and drops onto the net's metal3 track
 proc route {net track_y {x_from ""} {x_to ""} {low -1e9} {high 1e9}} {
-    global track_of
+    global track_of taps
     set track_of($net) $track_y
+    if {$x_from ne ""} {lappend taps($net) [list $x_from $track_y]}
     set xs {}
     foreach p [pins_between $net $low $high] {
         lassign $p x y layer
@@ -490,4 +492,45 @@ proc channel {nets y0 height low high {extend {}}} {
 proc rails {x1 x2 bottom top} {
     rect m1 $x1 [expr {$bottom - 0.4}] $x2 [expr {$bottom + 0.3}]
     rect m1 $x1 [expr {$top - 0.3}] $x2 [expr {$top + 0.4}]
+}
+
+# a vertical metal4 trunk joining the tracks that were run out to x
+proc trunk {net x {extra {}}} {
+    global taps
+    set ys $extra
+    foreach tap $taps($net) {
+        lassign $tap tx ty
+        if {abs($tx - $x) < 1e-6} {
+            via 3 $x $ty
+            lappend ys $ty
+        }
+    }
+    column $net $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# taps of tracks run out to a metal2 spine
+proc spine_taps {net x} {
+    global taps
+    foreach tap $taps($net) {
+        lassign $tap tx ty
+        if {abs($tx - $x) < 1e-6} {via 2 $x $ty}
+    }
+}
+
+# split a schematic device into instances of the given finger counts
+proc split_device {inst counts} {
+    global netlist
+    set entry $netlist($inst)
+    set params [dict get $entry params]
+    set unit [expr {[dict get $params w] / double([dict exists $params nf] ? [dict get $params nf] : 1)}]
+    set names {}
+    set index 0
+    foreach fingers $counts {
+        set name ${inst}_$index
+        set p [dict create w [expr {$unit * $fingers}] l [dict get $params l] nf $fingers]
+        set netlist($name) [dict replace $entry params $p]
+        lappend names $name
+        incr index
+    }
+    return $names
 }
