@@ -57,8 +57,7 @@ set switch_y     9.0
 set mim_y0       12.0
 set strap_y      27.5
 set track_y0     28.6
-set nmos_y       38.2
-set pmos_y       44.0
+set track_pitch  2.0
 set cell_left    -4.0
 
 set mim_rows 4
@@ -83,12 +82,14 @@ proc stage_x {stage} {
 # node tracks, vss shields between and outside them
 set track_order {vss n1 vss n2 vss n3 vss}
 proc track_y {net {index ""}} {
-    global track_y0 track_order
+    global track_y0 track_order track_pitch
     if {$index eq ""} {set index [lsearch $track_order $net]}
-    return [expr {$track_y0 + $index * 1.0}]
+    return [expr {$track_y0 + $index * $track_pitch}]
 }
 set track_bottom [expr {$track_y0 - 0.3}]
-set track_top    [expr {$track_y0 + 6.3}]
+set track_top    [expr {$track_y0 + 6 * $track_pitch + 0.3}]
+set nmos_y       [expr {$track_top + 3.3}]
+set pmos_y       [expr {$nmos_y + 5.8}]
 
 # ring: stage k drives node k+1 and sits over that node's bank
 set track_left  [expr {[stage_x 0] - 3.2 - 0.3}]

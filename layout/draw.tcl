@@ -1,5 +1,7 @@
+# half-grid centres (averages of two edges) must round the same way every time,
+# whatever the float error, or stacked contacts land one unit apart
 proc um {value} {
-    return [expr {int(round($value * 200.0))}]
+    return [expr {int(floor($value * 200.0 + 0.5 + 1e-6))}]
 }
 
 proc box_um {x1 y1 x2 y2} {
