@@ -196,6 +196,7 @@ for {set bank 0} {$bank < 3} {incr bank} {
         set tail [expr {([lindex $d 0] + [lindex $d 1]) / 2.0}]
         via 2 $tail [lindex $d 2]
         rect m3 [expr {$tail - 0.5}] [expr {[lindex $d 2] - 0.2}] [expr {$tail + 0.5}] $mim_y0
+        label_net b${nodeindex}_$bit m3 $tail [expr {$mim_y0 - 0.5}]
 
         set source [strap $s 0 low]
         set vss_y [expr {[guard_edge $s bottom] - 0.2}]
@@ -592,6 +593,20 @@ label_port bypass m3 [expr {$cell_left + 0.3}] $track_of(bypass)
 label_port park m4 $trunk_park [expr {$header_top - 0.4}]
 label_port ibias m4 $trunk_ibias [expr {$header_top - 0.4}]
 puts "cell is [expr {$cell_right - $cell_left}] by $header_top um"
+
+# schematic names on the inner nets, for the extracted netlist's readers
+set ports {band0 band1 band2 band3 band4 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
+           park bypass ibias ckv vdd vss n1 n2 n3 vr}
+foreach net [lsort [array names pins]] {
+    if {[lsearch $ports $net] >= 0} continue
+    foreach p $pins($net) {
+        lassign $p x y layer
+        if {$layer ne "li"} {
+            label_net $net $layer $x $y
+            break
+        }
+    }
+}
 
 # extract first: after a gds write or a check in the full drc style, magic 8.3.629
 # drops the xhigh_po resistors from the extraction
