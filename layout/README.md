@@ -45,6 +45,8 @@ Extracted capacitance of the ring nodes (Magic, capacitance only, coupling inclu
 
 The coupling to the bottom plates (about 1 fF a unit) lies in parallel with the MIM units and scales with the bit. n3 carries about 4 fF more to vss than the other nodes, from the output stage's input.
 
+A ring check outside the benches (a scratch ngspice deck at tt, 27 C and 1.8 V, with an ideal 50 uA sink on ibias, the bypass closed, band 0, fine 255 and 20 fF on ckv) read 1.512 GHz with `ip/dco.spice` and its wire estimates, and 1.030 GHz with this capacitance extraction. The fastest band must be restored in the schematic before the extracted DCO can reach 1.1 GHz, for example with a smaller fixed MIM, which gives back up to about 54 fF a node.
+
 ## Notes
 
 The generator's own cell names come from a hash of the parameters, and that hash collided (an nfet of 4 x 4 um fingers took the name of one of 16 x 1 um fingers), so `place` names the cells itself.
