@@ -15,13 +15,19 @@ foreach corner $::env(CORNERS) {
   }
 }
 
-# clock arrival at the code registers
-section $report "code clock arrival"
+# Insertion counts from the first loads of the ckr port, because the port's own arrival
+# carries the delay of the driving cell that stands in for the retimer.
+set root [get_pins -of_objects [get_nets ckr] -filter "direction == input"]
+set root_arrival [tcl::mathfunc::min {*}[lmap pin $root {get_property $pin arrival_max_rise}]]
+
+# clock insertion at the registers behind the DCO codes
+section $report "code clock insertion"
 set channel [open $report a]
 set codes [get_ports {band[*] fine[*] park bypass}]
 foreach register [get_fanin -to $codes -startpoints_only -only_cells] {
   foreach pin [get_pins -of_objects $register -filter "is_clock == 1"] {
-    puts $channel [format "%-40s %.4f" [get_full_name $pin] [get_property $pin arrival_max_rise]]
+    set insertion [expr {[get_property $pin arrival_max_rise] - $root_arrival}]
+    puts $channel [format "%-48s %.4f" [get_full_name $pin] $insertion]
   }
 }
 close $channel
