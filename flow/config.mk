@@ -16,8 +16,8 @@ export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 5
 export SKIP_LAST_GASP = 1
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.45
 
 export OR_SEED = 1
 export NUM_CORES = 2
