@@ -10,7 +10,8 @@ set period [expr {$reference_period - $ckv_slowest}]
 set fref_half_min [expr {$reference_period * (0.5 - 0.023)}]
 set ckr_half_min [expr {$fref_half_min - $ckv_slowest}]
 
-# six sigma of ckv's integrated jitter (8.20 ps at ss_hot, loop bench, model) on both edges
+# six sigma of period jitter, with ckv's integrated jitter (8.20 ps at ss_hot, loop bench,
+# model) on each of its two edges
 set jitter 0.07
 
 create_clock -name ckr -period $period [get_ports ckr]
@@ -48,13 +49,14 @@ set_input_delay -min 0 -clock ckr [get_ports {cnt[*] tdc_q[*] parity}]
 # The host port passes two flops inside the logic, and the reset is asserted asynchronously.
 # Each keeps a bound of one period, so that every bit of a write lands within a cycle.
 set asynchronous_inputs [get_ports {host_address[*] host_data[*] host_write rstb}]
+set_input_delay 0 -clock ckr $asynchronous_inputs
 set_max_delay -ignore_clock_latency $period -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # outputs
-# The DCO codes must reach the DCO's kit buffers no later than from the dfxtp_1 that the dco
-# bench launches them with (0.58 ns at the slow corner) plus 0.1 ns of clock insertion, to
-# keep the margin to the DCO's next retiming pulse.
+# Every output settles within a period. The DCO codes must reach the DCO's kit buffers no
+# later than from the dfxtp_1 that the dco bench launches them with (0.58 ns at the slow
+# corner) plus 0.1 ns of clock insertion, to keep their margin to the next retiming pulse.
 set code_budget 0.68
 set_output_delay -max 0 -clock ckr [all_outputs]
 set_output_delay -min 0 -clock ckr [all_outputs]

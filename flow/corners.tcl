@@ -20,7 +20,8 @@ foreach corner $::env(CORNERS) {
 set root [get_pins -of_objects [get_nets ckr] -filter "direction == input"]
 set root_arrival [tcl::mathfunc::min {*}[lmap pin $root {get_property $pin arrival_max_rise}]]
 
-# clock insertion at the registers behind the DCO codes
+# Clock insertion at the registers behind the DCO codes. arrival_max_rise is the later of
+# the two corners, which is the slow one.
 section $report "code clock insertion"
 set channel [open $report a]
 set codes [get_ports {band[*] fine[*] park bypass}]
