@@ -22,10 +22,15 @@ module amphora_logic (
 );
 
     logic [3:0]  fcw;
-    // bits 2 and 3 are kept for standby and wake
+    // bit 3 reads back 0, since its write clears it
     /* verilator lint_off UNUSEDSIGNAL */
     logic [3:0]  mode;
     /* verilator lint_on UNUSEDSIGNAL */
+    logic        wake;
+    logic [7:0]  wake_settle;
+    logic        standby;
+    logic        waking;
+    logic        kept;
     logic [4:0]  override_band;
     logic [7:0]  preset_fine;
     logic [15:0] preset_integral;
@@ -104,7 +109,7 @@ module amphora_logic (
     regs settings (
         .ckr, .rstb,
         .host_address, .host_data, .host_write, .host_read_data,
-        .status_flags({&gains_written, calibrated, no_edge, saturated, tracking, failed, locked}),
+        .status_flags({waking, standby, &gains_written, calibrated, no_edge, saturated, tracking, failed, locked}),
         .status_state(state),
         .status_phe(phe_last),
         .status_fine(fine),
@@ -113,12 +118,8 @@ module amphora_logic (
         .measured_dco_gain, .measured_tdc_norm, .measured_high_half, .measured_low_half,
         .fcw, .mode, .override_band, .preset_fine, .preset_integral,
         .override_dco_gain, .override_tdc_norm, .override_high_half, .override_low_half,
-        .phase_offset, .open_lead, .start_skip, .bypass_hold, .gains_written
+        .phase_offset, .open_lead, .start_skip, .bypass_hold, .wake_settle, .wake, .gains_written
     );
-
-    // standby is not built yet, so the receiver and the bias stay on
-    assign bias_en = 1'b1;
-    assign refrx_low = 1'b0;
 
     // The TDC flops hold from fref and the count register changes just after
     // ckr rises, so both are taken on the falling edge and belong to one fref.
@@ -201,12 +202,13 @@ module amphora_logic (
     sequencer control (
         .ckr, .rstb,
         .run(mode[0]), .override, .override_ready(&gains_written), .override_band,
-        .search_done, .search_band, .count_faster, .count_chosen, .count_slower, .bypass_hold,
+        .search_done, .search_band, .count_faster, .count_chosen, .count_slower, .bypass_hold, .wake_settle,
+        .standby_request(mode[2]), .wake_request(wake),
         .calibration_done, .calibration_failed,
         .locked_detect, .lost, .integral(integral_status), .dco_gain,
         .state, .band, .search_start, .calibration_start,
         .calibrating, .acquiring, .presetting,
-        .park, .bypass, .wide(sequence_wide), .tdc_en, .locked, .failed,
+        .park, .bypass, .wide(sequence_wide), .tdc_en, .bias_en, .refrx_low, .standby, .waking, .locked, .failed,
         .band_shift, .shift_integral
     );
 
@@ -229,9 +231,20 @@ module amphora_logic (
         end
     end
 
+    // Standby keeps the code and the integrator until the loop tracks again, through an acquisition that
+    // would otherwise load its preset.
+    always_ff @(posedge ckr or negedge rstb) begin
+        if (!rstb)
+            kept <= 1'b0;
+        else if (standby)
+            kept <= 1'b1;
+        else if (tracking || !(waking || acquiring))
+            kept <= 1'b0;
+    end
+
     loop_filter filter (
         .ckr, .rstb,
-        .update(phe_valid), .hold(tracking && !phe_valid),
+        .update(phe_valid), .hold((tracking && !phe_valid) || standby || kept),
         .phe, .dco_gain, .load_fine, .load_integral,
         .shift(band_shift), .shift_integral,
         .fine, .integral_status, .saturated

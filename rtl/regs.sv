@@ -2,7 +2,7 @@
 | address | name | access | reset | bits | meaning |
 |---|---|---|---|---|---|
 | 0 | fcw | read/write | 10 | 3:0 | frequency command word, 7 to 11 |
-| 1 | mode | read/write | 0x0001 | 3:0 | bit 0 run, bit 1 override, bit 2 standby and bit 3 wake (reserved, no effect yet) |
+| 1 | mode | read/write | 0x0001 | 3:0 | bit 0 run, bit 1 override, bit 2 standby (taken from acquisition or lock), bit 3 wake (a write with it set leaves standby, clears bits 2 and 3 and reads back 0) |
 | 2 | override_band | read/write | 16 | 4:0 | band used in override mode |
 | 3 | preset_fine | read/write | 128 | 7:0 | fine code held until alignment in override mode |
 | 4 | preset_integral | read/write | 0 | 15:0 | integrator start in override mode, fine LSBs, signed Q8.8 |
@@ -13,9 +13,10 @@
 | 9 | phase_offset | read/write | 1024 | 11:0 | fractional part of PHR, UI in Q0.12 |
 | 10 | open_lead | read/write | 3 | 3:0 | ckv cycles between the window opening and the count the logic expects at fref |
 | 11 | start_skip | read/write | 0 | 3:0 | reference cycles after acquisition starts before alignment may happen |
-| 12 | bypass_hold | read/write | 48 | 7:0 | reference cycles that the header filter's bypass stays closed after band search's last band switch |
-| 16 | status | read | | 6:0 | bit 0 locked, 1 failed, 2 tracking, 3 saturated, 4 no edge in the last code, 5 calibrated, 6 override gains written |
-| 17 | state | read | 0 | 3:0 | sequencer state: 0 idle, 1 bias settle, 2 band search, 3 bypass release, 4 calibration, 5 acquisition, 6 lock, 7 failed, 8 restart |
+| 12 | bypass_hold | read/write | 48 | 7:0 | reference cycles that the header filter's bypass stays closed after band search's last band switch, and after park's release at wake |
+| 13 | wake_settle | read/write | 24 | 7:0 | reference cycles that park stays high at wake while the bias and receiver settle |
+| 16 | status | read | | 8:0 | bit 0 locked, 1 failed, 2 tracking, 3 saturated, 4 no edge in the last code, 5 calibrated, 6 override gains written, 7 standby, 8 waking (park or the closed bypass of a wake) |
+| 17 | state | read | 0 | 3:0 | sequencer state: 0 idle, 1 bias settle, 2 band search, 3 bypass release, 4 calibration, 5 acquisition, 6 lock, 7 failed, 8 restart, 9 standby, 10 wake settle, 11 wake release |
 | 18 | phe | read | 0 | 15:0 | last valid PHE, UI in signed Q4.12 |
 | 19 | fine | read | 128 | 7:0 | fine code |
 | 20 | integral | read | 0 | 15:0 | integrator, fine LSBs in signed Q8.8 |
@@ -34,7 +35,7 @@ module regs (
     input  logic        host_write,
     output logic [15:0] host_read_data,
 
-    input  logic [6:0]  status_flags,
+    input  logic [8:0]  status_flags,
     input  logic [3:0]  status_state,
     input  logic [15:0] status_phe,
     input  logic [7:0]  status_fine,
@@ -58,6 +59,8 @@ module regs (
     output logic [3:0]  open_lead,
     output logic [3:0]  start_skip,
     output logic [7:0]  bypass_hold,
+    output logic [7:0]  wake_settle,
+    output logic        wake,
     output logic [3:0]  gains_written
 );
 
@@ -74,6 +77,7 @@ module regs (
     localparam logic [4:0] AddressOpenLead = 5'd10;
     localparam logic [4:0] AddressStartSkip = 5'd11;
     localparam logic [4:0] AddressBypassHold = 5'd12;
+    localparam logic [4:0] AddressWakeSettle = 5'd13;
     localparam logic [4:0] AddressStatus = 5'd16;
     localparam logic [4:0] AddressState = 5'd17;
     localparam logic [4:0] AddressPhe = 5'd18;
@@ -131,11 +135,14 @@ module regs (
             open_lead <= 4'd3;
             start_skip <= '0;
             bypass_hold <= 8'd48;
+            wake_settle <= 8'd24;
+            wake <= 1'b0;
             gains_written <= '0;
         end else if (write) begin
+            wake <= address_sync == AddressMode && data_sync[3];
             case (address_sync)
                 AddressFcw: fcw <= data_sync[3:0];
-                AddressMode: mode <= data_sync[3:0];
+                AddressMode: mode <= data_sync[3] ? {2'b00, data_sync[1:0]} : data_sync[3:0];
                 AddressOverrideBand: override_band <= data_sync[4:0];
                 AddressPresetFine: preset_fine <= data_sync[7:0];
                 AddressPresetIntegral: preset_integral <= data_sync;
@@ -159,8 +166,11 @@ module regs (
                 AddressOpenLead: open_lead <= data_sync[3:0];
                 AddressStartSkip: start_skip <= data_sync[3:0];
                 AddressBypassHold: bypass_hold <= data_sync[7:0];
+                AddressWakeSettle: wake_settle <= data_sync[7:0];
                 default: ;
             endcase
+        end else begin
+            wake <= 1'b0;
         end
     end
 
@@ -182,7 +192,8 @@ module regs (
             AddressOpenLead: host_read_data = {12'h000, open_lead};
             AddressStartSkip: host_read_data = {12'h000, start_skip};
             AddressBypassHold: host_read_data = {8'h00, bypass_hold};
-            AddressStatus: host_read_data = {9'h000, status_flags};
+            AddressWakeSettle: host_read_data = {8'h00, wake_settle};
+            AddressStatus: host_read_data = {7'h00, status_flags};
             AddressState: host_read_data = {12'h000, status_state};
             AddressPhe: host_read_data = status_phe;
             AddressFine: host_read_data = {8'h00, status_fine};

@@ -11,6 +11,9 @@ module sequencer (
     input  logic [11:0] count_chosen,
     input  logic [11:0] count_slower,
     input  logic [7:0]  bypass_hold,
+    input  logic [7:0]  wake_settle,
+    input  logic        standby_request,
+    input  logic        wake_request,
     input  logic        calibration_done,
     input  logic        calibration_failed,
     input  logic        locked_detect,
@@ -28,6 +31,10 @@ module sequencer (
     output logic        bypass,
     output logic        wide,
     output logic        tdc_en,
+    output logic        bias_en,
+    output logic        refrx_low,
+    output logic        standby,
+    output logic        waking,
     output logic        locked,
     output logic        failed,
     output logic        band_shift,
@@ -43,6 +50,9 @@ module sequencer (
     localparam logic [3:0] Lock = 4'd6;
     localparam logic [3:0] Failed = 4'd7;
     localparam logic [3:0] Restart = 4'd8;
+    localparam logic [3:0] Standby = 4'd9;
+    localparam logic [3:0] WakeSettle = 4'd10;
+    localparam logic [3:0] WakeRelease = 4'd11;
 
     localparam int BiasSettleCycles = 64;
     localparam int StepHoldoffCycles = 32;
@@ -92,13 +102,20 @@ module sequencer (
     assign search_start = state == Search && !search_started;
     assign calibration_start = state == Calibrate && !calibration_started;
 
-    assign park = (state == Idle && !override) || state == BiasSettle;
+    assign standby = state == Standby;
+    assign waking = state == WakeSettle || state == WakeRelease;
+
+    assign park = (state == Idle && !override) || state == BiasSettle || state == Standby || state == WakeSettle;
     // The bypass stays closed until bypass_hold cycles after the search's last band switch, which covers the
     // gate's settling after park's release. Calibration then runs with it open, so that it reads the gain the
     // loop sees, less any share of each fine step that the gate takes back.
-    assign bypass = (state == Idle && !override) || state == BiasSettle || state == Search || state == Release;
+    // Wake follows the same rule from park's release.
+    assign bypass = (state == Idle && !override) || state == BiasSettle || state == Search || state == Release
+                 || state == Standby || waking;
     assign wide = state == Search || state == Release || state == Calibrate;
-    assign tdc_en = state != Idle || override;
+    assign tdc_en = (state != Idle || override) && state != Standby;
+    assign bias_en = state != Standby;
+    assign refrx_low = state == Standby;
     assign locked = state == Lock;
     assign failed = state == Failed;
 
@@ -166,6 +183,8 @@ module sequencer (
                     Acquire: begin
                         if (lost)
                             state <= Restart;
+                        else if (standby_request)
+                            state <= Standby;
                         else if (locked_detect)
                             state <= Lock;
                     end
@@ -173,6 +192,8 @@ module sequencer (
                     Lock: begin
                         if (lost) begin
                             state <= Restart;
+                        end else if (standby_request && !band_shift) begin
+                            state <= Standby;
                         end else if (wait_left != 8'd0) begin
                             wait_left <= wait_left - 8'd1;
                         end else if (near_top && band_held != 5'd0) begin
@@ -196,6 +217,31 @@ module sequencer (
                         end else begin
                             state <= Search;
                         end
+                    end
+
+                    // codes, integrator and gains stay as they were
+                    Standby: begin
+                        if (wake_request) begin
+                            state <= WakeSettle;
+                            wait_left <= wake_settle;
+                        end
+                    end
+
+                    // bias and receiver settle with park still held
+                    WakeSettle: begin
+                        if (wait_left != 8'd0) begin
+                            wait_left <= wait_left - 8'd1;
+                        end else begin
+                            state <= WakeRelease;
+                            wait_left <= bypass_hold < 8'd2 ? 8'd2 : bypass_hold;
+                        end
+                    end
+
+                    WakeRelease: begin
+                        if (wait_left != 8'd0)
+                            wait_left <= wait_left - 8'd1;
+                        else
+                            state <= Acquire;
                     end
 
                     Failed: ;

@@ -21,6 +21,8 @@ module frontend_model (
     real retimer_offset = 0.13;
     real retimer_delay = 0.345;
     real phase_step = 0.0;
+    // ring restart after park falls in ns, random below 2 ns when negative
+    real restart_delay = -1.0;
     int  step_at = -1;
     int  seed = 1;
 
@@ -105,7 +107,10 @@ module frontend_model (
             if (park) begin
                 ckv = 1'b0;
                 @(negedge park);
-                #(random_between(0.0, 2.0));
+                if (restart_delay < 0.0)
+                    #(random_between(0.0, 2.0));
+                else
+                    #(restart_delay);
             end
             period = 1.0 / frequency_ghz();
             ckv = 1'b1;
