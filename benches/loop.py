@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common
 import loop_deck
 import noise
+import standby
 from common import BenchError, figure, note
 
 MODEL = common.ROOT / "build" / "bin" / "amphora_model"
@@ -131,7 +132,8 @@ def model_figures(text):
 FIGURES = ["bw_fcw7_mhz", "peaking_fcw7_db", "bw_fcw11_mhz", "peaking_fcw11_db", "coldstart_us", "jitter_ps",
            "jitter_ring_ps", "jitter_mirror_ps", "jitter_tdc_ps", "jitter_quantization_ps", "jitter_refrx_ps"]
 EVENT_FIGURES = ["band_step_phe_ui", "band_step_failures", "temperature_ramp_losses", "temperature_ramp_unlocked_cycles",
-                 "temperature_ramp_saturated_cycles", "gate_settled_phe_ui", "gate_late_phe_ui", "kdco_calibrated_mhz"]
+                 "temperature_ramp_saturated_cycles", "gate_settled_phe_ui", "gate_late_phe_ui", "kdco_calibrated_mhz",
+                 "relock_us", "relock_peak_phe_ui", "relock_unsettled", "relock_losses", "relock_wakes"]
 
 
 def pole_time_constant(frequencies, ratios):
@@ -651,7 +653,8 @@ def converter_timing(corner, folder):
 
 def block_parameters(corner, folder):
     """Everything the model takes, from this corner's block benches (band rows, DAC weights, scalars and the fine
-    points of the band in use), and the noise part's CPU minutes. Independent decks run side by side, at most
+    points of the band in use), the noise part's CPU minutes and the blocks' standby power (mW). Independent
+    decks run side by side, at most
     SIMULATORS at once, the chain from the band table to the impulse sensitivity first."""
     runs = loop_deck.Runs(SIMULATORS)
     try:
@@ -669,6 +672,7 @@ def measured_parameters(corner, folder, runs):
     groups = [runs.start(0, band_group, corner, folder, ports, index, filtered and index == 0)
               for index in range(len(dco.BAND_GROUPS))]
     converter = runs.start(3, converter_timing, corner, folder)
+    standby_power = runs.start(4, standby_figures, corner, folder)
     receiver = noise.start_receiver(runs, corner, folder)
 
     bands, tau = band_table([group.result() for group in groups])
@@ -748,12 +752,19 @@ def measured_parameters(corner, folder, runs):
     scalars["tdc_step_ps"], scalars["retimer_delay_ps"] = converter.result()
     scalars.update({key: noise_figures[key] for key in SCALARS if key in noise_figures})
     scalars.update(gate)
-    return bands, weights, scalars, points, runs.minutes("noise"), gains
+    return bands, weights, scalars, points, runs.minutes("noise"), gains, standby_power.result()
+
+
+def standby_figures(corner, folder):
+    powers = standby.standby_powers(corner, folder)
+    note("standby power by block: " + ", ".join(f"{block} {value * 1e3:.2f} uW" for block, value in powers.items())
+         + "; the logic's own clock tree and flops are not in it")
+    return standby.total_mw(powers)
 
 
 def body(corner):
     folder = corner.folder
-    bands, weights, scalars, points, noise_minutes, gains = block_parameters(corner, folder)
+    bands, weights, scalars, points, noise_minutes, gains, standby_mw = block_parameters(corner, folder)
     params = folder / f"model_{corner.name}.params"
     params.write_text(params_text(corner.name, bands, weights, scalars, points))
     note(f"model parameters from this corner's dco, tdc and noise benches: {params}")
@@ -793,6 +804,7 @@ def body(corner):
         figure(f"kdco_calibrated_over_{name}", calibrated / value)
     for name in GATE_SCALARS[1:]:
         figure(name, scalars[name])
+    figure("standby_mw", standby_mw)
     note(f"every loop figure comes from the model with parameters from the schematic block benches at "
          f"{corner.name}; jitter is an estimate from simulated sensitivities and device noise")
 

@@ -317,6 +317,118 @@ double gate_left_on_time(const Params& params, Simulator& simulator)
     return tau > 0 ? params.gate_kick_mv * std::exp(-hold / tau) : 0.0;
 }
 
+namespace {
+
+const unsigned TrackingBit = 0x4;
+const unsigned StandbyBit = 0x80;
+
+double excess_of(const CycleRecord& record, const Simulator& simulator, int fcw)
+{
+    return record.dco_phase - fcw * record.fref_time / simulator.reference_period();
+}
+
+double wrapped(double ui)
+{
+    return ui - std::round(ui);
+}
+
+}
+
+Relock relock(const Params& params, const LoopSetup& setup, int phases, double drift_c, double error_ps,
+              std::int64_t run_cycles)
+{
+    const int lock_cycles = 100;
+    const int reference_cycles = 20;
+    const int standby_cycles = 10;
+    const int write_limit = 40;
+    // a wake counts as settled only with this many good samples at the end of its run
+    const std::size_t settled_tail = 50;
+
+    LockedLoop loop = start_loop(params, setup);
+    Simulator& simulator = *loop.simulator;
+    simulator.idle_read("Status");
+    simulator.run(lock_cycles);
+
+    const double error_ui = error_ps * 1e-12 * setup.fcw * params.ref_hz;
+    const auto& records = simulator.records();
+    Relock result;
+    result.closed_cycles = -1;
+    result.first_sample_cycles = -1;
+    for (int phase = 0; phase < phases; ++phase) {
+        for (double drift : {drift_c, -drift_c}) {
+            // the lock point before standby, modulo whole periods
+            double reference = 0.0;
+            double origin = excess_of(records.back(), simulator, setup.fcw);
+            for (std::size_t i = records.size() - reference_cycles; i < records.size(); ++i)
+                reference += wrapped(excess_of(records[i], simulator, setup.fcw) - origin) / reference_cycles;
+            reference += origin;
+
+            simulator.write("Mode", 0x5);
+            simulator.run(write_limit, [&](const CycleRecord&) { return !simulator.host_busy(); });
+            simulator.run(2);
+            // a loop that never reached acquisition cannot park, and every wake of it counts as unsettled
+            if (simulator.host_busy() || (records.back().read_data & StandbyBit) == 0) {
+                result.wakes += 2 * phases;
+                result.unsettled += 2 * phases;
+                result.worst_us = run_cycles / params.ref_hz * 1e6;
+                return result;
+            }
+            simulator.add_temperature(drift);
+            simulator.set_restart_phase((phase + 0.5) / phases);
+            simulator.run(standby_cycles);
+
+            // Time runs from the host's write, ahead of the synchroniser, and Status reads true once the write
+            // has left the host port.
+            const std::size_t wake = records.size() - 1;
+            const double wake_time = records[wake].fref_time;
+            simulator.write("Mode", 0x9);
+            simulator.run(write_limit, [&](const CycleRecord&) { return !simulator.host_busy(); });
+            if (simulator.host_busy() || (records.back().read_data & StandbyBit) != 0)
+                throw std::runtime_error("relock: the logic did not take the wake");
+            const std::size_t read_valid = records.size() - 1;
+            simulator.run(run_cycles);
+
+            ++result.wakes;
+            std::size_t park_fall = 0, opening = 0, first_sample = 0, last_bad = read_valid;
+            bool tracked = false;
+            for (std::size_t i = read_valid; i < records.size(); ++i) {
+                const CycleRecord& record = records[i];
+                bool tracking = (record.read_data & TrackingBit) != 0;
+                double error = wrapped(excess_of(record, simulator, setup.fcw) - reference);
+                if (park_fall == 0 && !record.park)
+                    park_fall = i;
+                if (park_fall != 0 && opening == 0 && !record.bypass)
+                    opening = i;
+                if (tracking && first_sample == 0)
+                    first_sample = i;
+                if (tracked && !tracking)
+                    ++result.losses;
+                tracked = tracking;
+                if (tracking)
+                    result.peak_phe_ui = std::max(result.peak_phe_ui, std::fabs(error));
+                if (!tracking || std::fabs(error) >= error_ui)
+                    last_bad = i;
+            }
+            if (park_fall != 0 && opening != 0) {
+                int closed = static_cast<int>(opening - park_fall);
+                if (result.closed_cycles < 0 || closed < result.closed_cycles)
+                    result.closed_cycles = closed;
+            }
+            if (park_fall != 0 && first_sample != 0) {
+                int sample = static_cast<int>(first_sample - park_fall);
+                if (result.first_sample_cycles < 0 || sample < result.first_sample_cycles)
+                    result.first_sample_cycles = sample;
+            }
+            bool settled = first_sample != 0 && last_bad + settled_tail < records.size();
+            if (!settled)
+                ++result.unsettled;
+            const double end_time = settled ? records[last_bad + 1].fref_time : records.back().fref_time;
+            result.worst_us = std::max(result.worst_us, (end_time - wake_time) * 1e6);
+        }
+    }
+    return result;
+}
+
 BypassTiming bypass_timing(const Simulator& simulator)
 {
     BypassTiming result;

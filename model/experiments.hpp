@@ -107,6 +107,23 @@ struct GateOpening {
 GateOpening gate_opening(const Params& params, const LoopSetup& setup, double left_mv);
 double gate_left_on_time(const Params& params, Simulator& simulator);
 
+// Standby from lock, a temperature step of +drift_c then -drift_c while parked, and a wake with the ring
+// restarting at each of phases phases of its period. The relock time runs from the ckr that takes the wake to
+// the sample after which the logic tracks and the true phase error stays under error_ps to the end of the run.
+struct Relock {
+    int wakes = 0;
+    double worst_us = 0.0;
+    double peak_phe_ui = 0.0;
+    int unsettled = 0;
+    int losses = 0;
+    // fewest reference cycles from park's fall to the bypass opening and to the first tracked sample, -1 with no
+    // settled wake
+    int closed_cycles = 0;
+    int first_sample_cycles = 0;
+};
+Relock relock(const Params& params, const LoopSetup& setup, int phases, double drift_c, double error_ps,
+              std::int64_t run_cycles);
+
 // the bypass's closed time before it opens, counted from the last code change, and whether every acquisition
 // sample came after the opening
 struct BypassTiming {

@@ -21,6 +21,10 @@ const double Rho = 1.0 / 128.0;
 // the dco bench's longest wake settling over the corners, ss_hot, with the 15.7 pF filter in place
 const double WakeSettleWorstUs = 0.30;
 const double BandStepPheLimit = 0.1;
+const double RelockLimitUs = 2.0;
+const double RelockErrorPs = 100.0;
+const std::int64_t RelockRunCycles = 300;
+const int BypassHoldReset = 48;
 
 class Bench {
 public:
@@ -319,6 +323,68 @@ void temperature_case(Bench& bench, const std::string& corner, int fcw, const st
     });
 }
 
+std::string relock_detail(const Relock& wakes)
+{
+    return format("%.0f wakes, worst relock %.3f us, peak phase error %.3f UI", wakes.wakes, wakes.worst_us,
+                  wakes.peak_phe_ui) +
+           format(", %.0f unsettled, %.0f losses of lock", wakes.unsettled, wakes.losses) +
+           format(", bypass closed %.0f and first sample %.0f cycles after park's release", wakes.closed_cycles,
+                  wakes.first_sample_cycles);
+}
+
+// 16 ring phases after each sign of a 20 C drift
+void relock_case(Bench& bench, const std::string& corner, int fcw, const std::string& name)
+{
+    bench.run(name, [&] {
+        LoopSetup setup;
+        setup.fcw = fcw;
+        Relock wakes = relock(bench.params(corner), setup, 16, 20.0, RelockErrorPs, RelockRunCycles);
+        bench.check(name,
+                    wakes.worst_us < RelockLimitUs && wakes.unsettled == 0 && wakes.losses == 0 &&
+                        wakes.closed_cycles >= BypassHoldReset && wakes.first_sample_cycles >= 2,
+                    relock_detail(wakes));
+    });
+}
+
+// a drift of 3% of the frequency holds PHE above 0.25 UI for tens of cycles, and must not drop lock
+void relock_drift_case(Bench& bench, const std::string& name)
+{
+    bench.run(name, [&] {
+        const Params& params = bench.params("tt_rework");
+        LoopSetup setup;
+        setup.fcw = 11;
+        double drift_c = 0.03 / (params.tempco_ppm_per_c * 1e-6);
+        Relock wakes = relock(params, setup, 2, drift_c, RelockErrorPs, RelockRunCycles);
+        bench.check(name, wakes.losses == 0 && wakes.unsettled == 0,
+                    format("-+%.1f C: ", drift_c) + relock_detail(wakes));
+    });
+}
+
+// Known answers of the relock measure: with any error allowed it reads the wake's own timing (write, 24 cycles
+// of park, 48 of closed bypass and the alignment), with none allowed nothing settles, and a short hold reads short.
+void relock_measure_cases(Bench& bench)
+{
+    LoopSetup setup;
+    setup.fcw = 7;
+    bench.run("relock_measure_loose", [&] {
+        Relock wakes = relock(bench.params("tt_rework"), setup, 2, 20.0, 1e6, RelockRunCycles);
+        bench.check("relock_measure_loose", wakes.unsettled == 0 && wakes.worst_us > 0.72 && wakes.worst_us < 0.95,
+                    relock_detail(wakes));
+    });
+    bench.run("relock_measure_tight", [&] {
+        Relock wakes = relock(bench.params("tt_rework"), setup, 2, 20.0, 1e-3, RelockRunCycles);
+        bench.check("relock_measure_tight", wakes.unsettled == wakes.wakes && wakes.worst_us >= 2.9,
+                    relock_detail(wakes));
+    });
+    bench.run("relock_hold_short_caught", [&] {
+        LoopSetup short_hold = setup;
+        short_hold.writes = {{"BypassHold", 8}};
+        Relock wakes = relock(bench.params("tt_rework"), short_hold, 2, 20.0, RelockErrorPs, RelockRunCycles);
+        bench.check("relock_hold_short_caught", wakes.closed_cycles >= 8 && wakes.closed_cycles < 10,
+                    "a hold of 8 cycles: " + relock_detail(wakes));
+    });
+}
+
 }
 
 int run_logic_bench(const std::string& case_folder)
@@ -365,6 +431,14 @@ int run_logic_bench(const std::string& case_folder)
         }
     }
     bypass_short_case(bench, "bypass_hold_short_caught");
+
+    // standby and wake
+    // tt's case file carries the first loop's 78 ps carry kick, so its relock is judged on the reworked dco
+    for (const std::string corner : {"tt_rework", "ss_hot", "ff_cold"})
+        for (int fcw : {7, 11})
+            relock_case(bench, corner, fcw, "relock_" + corner + "_fcw" + std::to_string(fcw));
+    relock_drift_case(bench, "relock_drift_3pct_holds_lock");
+    relock_measure_cases(bench);
     carry_case(bench, "carry_no_limit_cycle");
 
     std::printf("%d passed, %d failed\n", bench.passed(), bench.failed());

@@ -15,6 +15,12 @@ using namespace amphora;
 
 namespace {
 
+// wakes from 16 ring phases after each sign of a 20 C drift, judged on 100 ps over 3 us
+const int RelockPhases = 16;
+const double RelockDriftC = 20.0;
+const double RelockErrorPs = 100.0;
+const std::int64_t RelockRunCycles = 300;
+
 void usage()
 {
     std::cerr << "usage:\n"
@@ -195,12 +201,29 @@ int events(Arguments& arguments)
     std::cout << "model events from " << params.corner << " parameters\n";
     double band_worst = 0.0, late_worst = 0.0, settled_worst = 0.0;
     int band_failures = 0, losses = 0, unlocked = 0, saturated = 0;
+    double relock_worst = 0.0, relock_peak = 0.0;
+    int relock_unsettled = 0, relock_losses = 0, relock_wakes = 0;
     for (int fcw : {7, 11}) {
         LoopSetup setup;
         setup.fcw = fcw;
         setup.seed = seed;
         setup.noise = false;
         setup.require_lock = false;
+
+        LoopSetup wake_setup = setup;
+        wake_setup.noise = true;
+        Relock wakes = relock(params, wake_setup, RelockPhases, RelockDriftC, RelockErrorPs, RelockRunCycles);
+        std::printf("note: FCW %d, %d wakes after -+%.0f C in standby: relock within %.0f ps after %.3f us at worst, "
+                    "peak phase error %.3f UI, %d unsettled after %.1f us, %d losses of lock, bypass closed %d and "
+                    "first sample %d cycles after park's release at least\n",
+                    fcw, wakes.wakes, RelockDriftC, RelockErrorPs, wakes.worst_us, wakes.peak_phe_ui,
+                    wakes.unsettled, RelockRunCycles / params.ref_hz * 1e6, wakes.losses, wakes.closed_cycles,
+                    wakes.first_sample_cycles);
+        relock_worst = std::max(relock_worst, wakes.worst_us);
+        relock_peak = std::max(relock_peak, wakes.peak_phe_ui);
+        relock_unsettled += wakes.unsettled;
+        relock_losses += wakes.losses;
+        relock_wakes += wakes.wakes;
         for (int direction : {1, -1}) {
             BandStep step = band_step(params, setup, direction);
             std::printf("note: FCW %d, band %d to %d %s, peak PHE %.3f UI over 200 cycles, lock %s\n", fcw,
@@ -241,6 +264,11 @@ int events(Arguments& arguments)
     std::printf("temperature_ramp_saturated_cycles = %d\n", saturated);
     std::printf("gate_settled_phe_ui = %.4f\n", settled_worst);
     std::printf("gate_late_phe_ui = %.4f\n", late_worst);
+    std::printf("relock_us = %.4f\n", relock_worst);
+    std::printf("relock_peak_phe_ui = %.4f\n", relock_peak);
+    std::printf("relock_unsettled = %d\n", relock_unsettled);
+    std::printf("relock_losses = %d\n", relock_losses);
+    std::printf("relock_wakes = %d\n", relock_wakes);
 
     LoopSetup start_setup;
     start_setup.fcw = 10;

@@ -80,6 +80,9 @@ public:
     // temperature change a reference cycle on top of the run's own offset
     void set_temperature_ramp(double c_per_cycle) { temperature_rate_ = c_per_cycle; }
     double temperature_offset() const { return options_.delta_temp_c; }
+    // a temperature step, taken at once, and the ring's phase at its next restart
+    void add_temperature(double c) { options_.delta_temp_c += c; }
+    void set_restart_phase(double phase) { options_.start_phase = phase; }
     // moves the header gate by mv now
     void move_gate(double mv);
     double gate_mv() const { return gate_.mv(); }
