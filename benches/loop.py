@@ -654,8 +654,8 @@ def converter_timing(corner, folder):
 def block_parameters(corner, folder):
     """Everything the model takes, from this corner's block benches (band rows, DAC weights, scalars and the fine
     points of the band in use), the noise part's CPU minutes and the blocks' standby power (mW). Independent
-    decks run side by side, at most
-    SIMULATORS at once, the chain from the band table to the impulse sensitivity first."""
+    decks run side by side, at most SIMULATORS at once, the chain from the band table to the impulse sensitivity
+    first."""
     runs = loop_deck.Runs(SIMULATORS)
     try:
         return measured_parameters(corner, folder, runs)

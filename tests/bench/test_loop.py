@@ -86,6 +86,14 @@ class ModelFigures(unittest.TestCase):
         with self.assertRaises(BenchError):
             loop.model_figures("bw_fcw7_mhz = seven\n")
 
+    def test_relock_figures_are_required(self):
+        for name in ("relock_us", "relock_peak_phe_ui", "relock_unsettled", "relock_losses"):
+            self.assertIn(name, loop.EVENT_FIGURES)
+
+    def test_relock_line_is_read(self):
+        figures = loop.model_figures("relock_us = 1.2700\nrelock_peak_phe_ui = 0.4972\n")
+        self.assertEqual(figures, {"relock_us": 1.27, "relock_peak_phe_ui": 0.4972})
+
 
 class PhaseKick(unittest.TestCase):
 
