@@ -28,7 +28,7 @@ xbin bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * park
 xmps vsh park vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.15 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9 $ cuts the header at its source, wide because its drop degenerates the mirror
 xmk n1 park vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds n1 low once vr has drained
-xmpf vsf park vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ the dac's own switch, so the arms' switching charge stays off the header's source
+xmpf vsf park vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.84 ps=518.42 $ the dac's own switch, so the arms' switching charge stays off the header's source. The arm switches draw that charge through it at a carry and the units that stay on lose current, so it is wide (at 240 um the carry kick read 6.1 ps at ff, 125 c, 1.71 v)
 xmkh vsh park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the cut header source, so nothing floats while parked
 xmkr vr park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds vr while parked
 xmk2 n2 park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with vr grounded the ring's pmos are off too, so n2, n3 and the output stage behind them would float while parked
@@ -39,22 +39,22 @@ cw_vsf vsf vss 15f $ wire estimate, switched supply across the dac
 * fine dac units
 * each unit is switched at its source, so no drain floats. arm a feeds vr and arm b vss, one on while
 * the other is off, which keeps the units' charge on vg alike at every code
-xua0 vr vg sa0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.5 ua, so 255 units give a fine range of 17 to 19.5% of the band
-xua1 vr vg sa1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=2 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua2 vr vg sa2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=4 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua3 vr vg sa3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=8 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua4 vr vg sa4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=16 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua5 vr vg sa5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=32 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua6 vr vg sa6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=64 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xua7 vr vg sa7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=128 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub0 vss vg sb0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xub1 vss vg sb1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=2 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub2 vss vg sb2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=4 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub3 vss vg sb3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=8 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub4 vss vg sb4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=16 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub5 vss vg sb5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=32 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub6 vss vg sb6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=64 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
-xub7 vss vg sb7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=128 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua0 vr vg sa0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width and a little longer than the header, about 0.4 ua, so 255 units give a fine range of 15 to 20% of the band
+xua1 vr vg sa1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=2 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xua2 vr vg sa2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xua3 vr vg sa3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=8 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xua4 vr vg sa4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=16 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xua5 vr vg sa5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=32 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xua6 vr vg sa6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=64 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xua7 vr vg sa7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=128 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xub0 vss vg sb0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xub1 vss vg sb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=2 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xub2 vss vg sb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xub3 vss vg sb3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=8 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xub4 vss vg sb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=16 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xub5 vss vg sb5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=32 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xub6 vss vg sb6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=64 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xub7 vss vg sb7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=128 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 
 * arm switches
 * inverters on vsf whose outputs are the units' sources. a unit conducts only with its source within

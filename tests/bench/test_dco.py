@@ -1,5 +1,6 @@
 import contextlib
 import io
+import math
 import sys
 import unittest
 from pathlib import Path
@@ -382,6 +383,183 @@ class RangeFigures(unittest.TestCase):
         table[31] = (None, 0.4e9)
         with self.assertRaises(BenchError):
             dco.range_figures(table)
+
+
+def ring(frequency, start=0.0, stop=400e-9, step=0.01e-9):
+    """Rising edges (s) of a ring whose frequency (Hz) is a function of time."""
+    edges, phase, time = [], 0.0, start
+    while time < stop:
+        rate = frequency(time)
+        phase += rate * step
+        time += step
+        if phase >= 1.0:
+            phase -= 1.0
+            edges.append(time - phase / rate)
+    return edges
+
+
+class SupplyPoints(unittest.TestCase):
+    def test_steps_inside_the_range(self):
+        self.assertEqual(tuple(round(point, 5) for point in dco.supply_points(1.8)), (1.755, 1.845))
+
+    def test_low_supply_is_clipped(self):
+        self.assertEqual(tuple(round(point, 5) for point in dco.supply_points(1.71)), (1.71, 1.75275))
+
+    def test_high_supply_is_clipped(self):
+        self.assertEqual(tuple(round(point, 5) for point in dco.supply_points(1.89)), (1.84275, 1.89))
+
+    def test_supply_outside_the_range_fails(self):
+        with self.assertRaises(BenchError):
+            dco.supply_points(1.62)
+
+    def test_known_pushing_and_its_sign(self):
+        self.assertAlmostEqual(dco.pushing(1.0e9, 1.01e9, (1.71, 1.81)), 9.950, places=3)
+        self.assertAlmostEqual(dco.pushing(1.01e9, 1.0e9, (1.71, 1.81)), -9.950, places=3)
+        self.assertAlmostEqual(dco.pushing(1.0e9, 1.01e9, (1.71, 1.76)), 19.900, places=3)
+
+
+class Tails(unittest.TestCase):
+    def test_known_exponential(self):
+        samples = [(time * 1e-9, 1.0e9 - 2e6 * math.exp(-(time - 10) / 50)) for time in range(10, 160)]
+        final, tau, initial = dco.exponential_tail(samples, 10e-9, 1e3)
+        self.assertAlmostEqual(final, 1.0e9, delta=2e3)
+        self.assertAlmostEqual(tau, 50e-9, delta=0.5e-9)
+        self.assertAlmostEqual(initial, 1.0e9 - 2e6, delta=2e4)
+
+    def test_carried_back_before_the_samples(self):
+        samples = [(time * 1e-9, 5.0 + math.exp(-time / 40)) for time in range(20, 140)]
+        self.assertAlmostEqual(dco.exponential_tail(samples, 0.0, 1e-6)[2], 6.0, delta=0.01)
+
+    def test_settled_samples_fail(self):
+        with self.assertRaises(BenchError):
+            dco.exponential_tail([(index * 1e-9, 1.0e9) for index in range(60)], 0.0, 1e3)
+
+    def step(self, before, after, share, tau=50e-9, at=100e-9, drift=0.0):
+        def frequency(time):
+            if time < at:
+                return before + drift * time
+            return after + drift * time - share * (after - before) * math.exp(-(time - at) / tau)
+        return ring(frequency)
+
+    def test_known_step_tail_up_and_down(self):
+        for before, after in ((1.00e9, 1.04e9), (1.04e9, 1.00e9)):
+            share, jump = dco.step_tail(self.step(before, after, 0.05), 100e-9, 250e-9, 50e-9, 60e-9)
+            self.assertAlmostEqual(share, 0.05, delta=0.003)
+            self.assertAlmostEqual(jump, after - before, delta=0.1e6)
+
+    def test_larger_share_reads_larger(self):
+        share, _ = dco.step_tail(self.step(1.00e9, 1.04e9, 0.10), 100e-9, 250e-9, 50e-9, 60e-9)
+        self.assertAlmostEqual(share, 0.10, delta=0.003)
+
+    def test_tail_against_the_step_is_negative(self):
+        share, _ = dco.step_tail(self.step(1.00e9, 1.04e9, -0.05), 100e-9, 250e-9, 50e-9, 60e-9)
+        self.assertAlmostEqual(share, -0.05, delta=0.003)
+
+    def test_drift_is_not_a_tail(self):
+        edges = self.step(1.00e9, 1.04e9, 0.02, drift=5e6 / 100e-9)
+        share, jump = dco.step_tail(edges, 100e-9, 250e-9, 50e-9, 60e-9)
+        self.assertAlmostEqual(share, 0.02, delta=0.003)
+        self.assertAlmostEqual(jump, 0.04e9, delta=0.1e6)
+
+    def test_step_without_change_fails(self):
+        with self.assertRaises(BenchError):
+            dco.step_tail(ring(lambda time: 1.0e9), 100e-9, 250e-9, 50e-9, 60e-9)
+
+    def test_too_few_cycles_fail(self):
+        with self.assertRaises(BenchError):
+            dco.step_tail(self.step(1.00e9, 1.04e9, 0.05), 100e-9, 250e-9, 50e-9, 99.5e-9)
+
+    def test_known_release_error(self):
+        for error in (-0.04, 0.02):
+            edges = ring(lambda time: 1.2e9 * (1 + error * math.exp(-(time - 2e-9) / 40e-9)), start=5e-9,
+                         stop=170e-9)
+            found, tau = dco.release_error(edges, 2e-9, 170e-9)
+            self.assertAlmostEqual(found, error, delta=0.002)
+            self.assertAlmostEqual(tau, 40e-9, delta=2e-9)
+
+
+class Headroom(unittest.TestCase):
+    def columns(self, vds, vdsat):
+        times = [index * 1e-9 for index in range(11)]
+        return {"time": times, f"{dco.HEADER}[vds]": [vds(time) for time in times],
+                f"{dco.HEADER}[vdsat]": [vdsat] * len(times)}
+
+    def test_known_margin_either_sign(self):
+        for sign in (1, -1):
+            columns = self.columns(lambda time: sign * (0.30 + 1e8 * time * 0.01), sign * 0.18)
+            self.assertAlmostEqual(dco.saturation_margin(columns, dco.HEADER, 0.0, 10e-9), 0.125, places=6)
+
+    def test_window_is_time_weighted(self):
+        columns = self.columns(lambda time: 0.3, 0.2)
+        columns["time"] = [0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9, 7e-9, 8e-9, 9e-9, 19e-9]
+        columns[f"{dco.HEADER}[vds]"][-1] = 0.5
+        self.assertAlmostEqual(dco.saturation_margin(columns, dco.HEADER, 0.0, 19e-9), 0.1 + 0.2 * 0.5 * 10 / 19,
+                               places=6)
+
+    def test_missing_vector_fails(self):
+        columns = self.columns(lambda time: 0.3, 0.2)
+        del columns[f"{dco.HEADER}[vdsat]"]
+        with self.assertRaises(BenchError):
+            dco.saturation_margin(columns, dco.HEADER, 0.0, 10e-9)
+
+    def test_empty_window_fails(self):
+        with self.assertRaises(BenchError):
+            dco.saturation_margin(self.columns(lambda time: 0.3, 0.2), dco.HEADER, 20e-9, 30e-9)
+
+
+class Corner:
+    vdd = 1.8
+    temp = 27.0
+    process = "tt"
+    netlist = ROOT / "ip" / "dco.spice"
+
+    def includes(self, kit_cells=False):
+        return "* corner"
+
+
+class GatePoles(unittest.TestCase):
+    def test_known_time_constants(self):
+        closed, open_ = dco.gate_poles("pole_closed         =  3.183099e+06\npole_open           =  6.366198e+04\n")
+        self.assertAlmostEqual(closed, 50e-9, delta=0.01e-9)
+        self.assertAlmostEqual(open_, 2.5e-6, delta=0.001e-6)
+
+    def test_poles_out_of_order_fail(self):
+        with self.assertRaises(BenchError):
+            dco.gate_poles("pole_closed = 6.0e+04\npole_open = 3.0e+06\n")
+
+    def test_missing_pole_fails(self):
+        with self.assertRaises(BenchError):
+            dco.gate_poles("pole_closed = 3.0e+06\n")
+
+    def test_deck_measures_both_states(self):
+        text = dco.gate_ac_deck(Corner(), 10)
+        self.assertIn("iprobe 0 ibias dc 0 ac 1", text)
+        self.assertLess(text.index("alter vbypass dc = 1.8"), text.index("alter vbypass dc = 0"))
+        self.assertEqual(text.count("meas ac pole_"), 2)
+        self.assertNotIn("tran ", text)
+
+
+class HeldCode(unittest.TestCase):
+    def columns(self, code):
+        times = [0.0, 1e-9, 2e-9]
+        columns = {"time": times}
+        for bit in range(8):
+            columns[f"v(xdco.i{bit})"] = [0.0 if code >> bit & 1 else 1.8] * 3
+        return columns
+
+    def test_known_codes(self):
+        for code in (96, 160, 31, 255, 0):
+            self.assertEqual(dco.code_at(self.columns(code), 1.5e-9, 0.9), code)
+
+    def test_outside_the_samples_fails(self):
+        with self.assertRaises(BenchError):
+            dco.code_at(self.columns(96), 3e-9, 0.9)
+
+    def test_missing_bit_fails(self):
+        columns = self.columns(96)
+        del columns["v(xdco.i7)"]
+        with self.assertRaises(BenchError):
+            dco.code_at(columns, 1.5e-9, 0.9)
 
 
 class Arguments(unittest.TestCase):
