@@ -36,11 +36,14 @@ PARKED_START_NS = 165.0
 CODE_STEP_NS = 65.0
 BAND_RUNS = 2
 BAND_STEPS_PER_CYCLE = 20
-DAC_STEPS_PER_CYCLE = 25
-TEMP_STEPS_PER_CYCLE = 20
+# the band run's step is set for at most this frequency, about 12% above the fastest band at ff_cold, since the ff
+# bound of fastest_hz is a third above it; a ring that outruns it repeats the band run on a shorter step
+BAND_RUN_BOUND_HZ = 1.95e9
+DAC_STEPS_PER_CYCLE = 22
+STATIC_STEPS_PER_CYCLE = 20
 # the static runs and the dac run's first gain code are read after this many of the gate's closed-bypass time
 # constants from the band run, and the dac run's second gain code after GATE_HOLD_TIME_CONSTANTS more, when
-# the bypass opens. The temperature runs take fewer steps a cycle because only their difference is used
+# the bypass opens. The static runs take fewer steps a cycle because only their differences are used
 STATIC_TIME_CONSTANTS = 2.5
 PARK_RELEASE_NS = 2.0
 BYPASS_OPEN_NS = 3.0
@@ -55,9 +58,9 @@ GATE_SETTLED_V = 0.5e-3
 # bands they use, which covers the supply and temperature steps
 FASTEST_MARGIN = 1.1
 
-# gate figures: the closed-bypass step is held this many of the gate's time constants, and the first cycles after a
-# step or park's release are left out of the tail fit while the dac and the ring's start settle
-GATE_HOLD_TIME_CONSTANTS = 2.5
+# gate figures. The first cycles after a step or park's release are left out of the tail fits while the dac and
+# the ring's start settle, and the line before a step is fitted over PRE_FIT_NS
+GATE_HOLD_TIME_CONSTANTS = 2.0
 TAIL_SKIP_NS = 6.0
 PRE_FIT_NS = 40.0
 RELEASE_SKIP_NS = 15.0
@@ -226,7 +229,8 @@ def timeline(settings, start_ns=START_NS):
 def deck(corner, settings, max_step_ps, data, temp=None, probes=("v(ckv)", "i(vsup)"), bypass_open=True,
          flops=False, start_ns=START_NS, parked_start=False, supply=None, supply_steps=(), opening_ns=None):
     """The testbench text and each setting's window (s). The bypass is closed for the first start_ns, or until
-    opening_ns where given, and with bypass_open opens then. With parked_start the dco is parked at the operating point and released early.
+    opening_ns where given, and with bypass_open opens then. With parked_start the dco is parked at the operating
+    point and released early.
     supply_steps are (setting index, scale) pairs that ramp the dco and bias supply at those settings' starts."""
     starts, windows, stop = timeline(settings, start_ns)
     vdd = corner.vdd if supply is None else supply
@@ -422,7 +426,8 @@ def run(corner, folder, name, settings, temp=None, power_at=None, probes=("v(ckv
             raise BenchError(f"{name}: band {band} fine {fine} runs faster than the time step allows")
 
     if options.get("bypass_open", True):
-        check_gate(corner, data, name, (options.get("opening_ns") or options.get("start_ns", START_NS)) * 1e-9, supply)
+        opening = options.get("opening_ns") or options.get("start_ns", START_NS)
+        check_gate(corner, data, name, opening * 1e-9, supply)
 
     power = None
     if power_at is not None:
@@ -475,7 +480,7 @@ def measure_bands(corner, folder):
     band search runs after park's release. The time step is set for 20 steps in the fastest band's period, which reads its
     frequency about 0.15% low against 50 steps (tt, 1.57 GHz)."""
     settings = band_settings()
-    max_step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * fastest_hz(0, corner.process))
+    max_step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * min(fastest_hz(0, corner.process), BAND_RUN_BOUND_HZ))
     # a ring that outruns its process's bound (slow and cold, say) is measured once more on a step set from
     # the fastest frequency that the first run read
     for attempt in range(BAND_RUNS):
@@ -762,8 +767,8 @@ def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_n
     # the pass gates conduct while either line is on, and the pmos line lags by its inverter
     pulses = joined_windows(pulse_windows(times, column(columns, "v(xdco.pulse)"), level),
                             pulse_windows(times, column(columns, "v(xdco.pulseb)"), level, low=True))
-    for index, ((_, code, _, window), (start, stop)) in enumerate(zip(settings, windows)):
-        if window > 0 and code_at(columns, 0.5 * (start + stop), level) != code:
+    for index, ((_, code, _, span), (start, stop)) in enumerate(zip(settings, windows)):
+        if span > 0 and code_at(columns, 0.5 * (start + stop), level) != code:
             raise BenchError(f"{name}: the dco held fine code {code_at(columns, 0.5 * (start + stop), level)} in "
                              f"the window of setting {index}, not {code}")
 
@@ -807,8 +812,10 @@ def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_n
                                                               (starts[index] + settings[index][2]) * 1e-9))
     kdco = (frequencies[1] - frequencies[0]) / (2 * KDCO_STEP)
     share, jump = step_tail(edges, starts[1] * 1e-9, opening * 1e-9, tau, (starts[1] - PRE_FIT_NS) * 1e-9)
-    return {"kdco": kdco, "kdco_static": jump / (2 * KDCO_STEP), "share_closed": share, "held": held, "mid": frequencies[2], "power": power, "kicks": kicks, "supplied": supplied,
-            "pushing": pushing(supplied[1], supplied[2], points), "margins": {key: min(values) for key, values in margins.items()},
+    return {"kdco": kdco, "kdco_static": jump / (2 * KDCO_STEP), "share_closed": share, "held": held,
+            "mid": frequencies[2], "power": power, "kicks": kicks, "supplied": supplied,
+            "pushing": pushing(supplied[1], supplied[2], points),
+            "margins": {key: min(values) for key, values in margins.items()},
             "toggled": {key: sum(values) / len(values) for key, values in toggled.items()}, "launches": launches}
 
 
@@ -838,9 +845,9 @@ def park_release(corner, folder):
 
 
 def static_frequency(corner, folder, band, code, name, start_ns, fastest, temp=None, supply=None,
-                     steps_per_cycle=DAC_STEPS_PER_CYCLE):
+                     steps_per_cycle=STATIC_STEPS_PER_CYCLE):
     """Frequency (Hz) at one code with the bypass closed, start_ns after the ring's start, at a time step for
-    fastest (Hz). Only differences of these runs are used, so they share the dac run's steps a cycle."""
+    fastest (Hz)."""
     window = 3.6 * period_ns(band)
     frequencies, _ = run(corner, folder, name, [(band, code, window, window)], temp, probes=("v(ckv)",),
                          steps_per_cycle=steps_per_cycle, fastest=fastest, bypass_open=False,
@@ -882,7 +889,7 @@ def step_tail(edges, step, stop, tau, since, skip=TAIL_SKIP_NS * 1e-9):
     settled change (Hz), from ckv rises (s). The settled frequency before the step is a line through the cycles
     from since to the step, and after it a line plus the tail from skip after the step to stop, so a slow drift of
     the bias is not taken for the tail."""
-    offset, slope = least_squares(cycle_frequencies(edges, since, step), [lambda time: 1.0, lambda time: time - step])
+    offset, _ = least_squares(cycle_frequencies(edges, since, step), [lambda time: 1.0, lambda time: time - step])
     final, _, tail = least_squares(cycle_frequencies(edges, step + skip, stop),
                                    [lambda time: 1.0, lambda time: time - step,
                                     lambda time: math.exp(-(time - step) / tau)])
@@ -921,7 +928,7 @@ def supply_low_run(corner, folder, band, start_ns, fastest, supply):
     settings = [(band, FINE_MID, window, window), (band, FINE_MAX, SUPPLY_RAMP_NS + CODE_SETTLE_NS + window, window)]
     probes = ("v(ckv)", f"{HEADER}[vds]", f"{HEADER}[vdsat]")
     name = f"supply_{supply:g}"
-    frequencies, _ = run(corner, folder, name, settings, probes=probes, steps_per_cycle=DAC_STEPS_PER_CYCLE,
+    frequencies, _ = run(corner, folder, name, settings, probes=probes, steps_per_cycle=STATIC_STEPS_PER_CYCLE,
                          fastest=fastest, bypass_open=False, start_ns=start_ns, supply=supply,
                          supply_steps=[(1, HEADROOM_SUPPLY / supply)])
     _, windows, _ = timeline(settings, start_ns)
@@ -1016,9 +1023,9 @@ def body(corner):
     # the dac run and the static runs are independent, so they run side by side, one ngspice each
     def static_runs():
         hot = static_frequency(corner, folder, band, FINE_MID, "hot", static_ns, fastest, temp=corner.temp + TEMP_STEP,
-                               steps_per_cycle=TEMP_STEPS_PER_CYCLE)
+                               steps_per_cycle=STATIC_STEPS_PER_CYCLE)
         cold = static_frequency(corner, folder, band, FINE_MID, "cold", static_ns, fastest,
-                                temp=corner.temp - TEMP_STEP, steps_per_cycle=TEMP_STEPS_PER_CYCLE)
+                                temp=corner.temp - TEMP_STEP, steps_per_cycle=STATIC_STEPS_PER_CYCLE)
         low = supply_low_run(corner, folder, band, static_ns, fastest, points[0])
         high = static_frequency(corner, folder, band, FINE_MID, f"supply_{points[1]:g}", static_ns, fastest,
                                 supply=points[1])
