@@ -36,10 +36,7 @@ PARKED_START_NS = 165.0
 CODE_STEP_NS = 65.0
 BAND_RUNS = 2
 BAND_STEPS_PER_CYCLE = 20
-# the band run's step is set for at most this frequency, about 12% above the fastest band at ff_cold, since the ff
-# bound of fastest_hz is a third above it; a ring that outruns it repeats the band run on a shorter step
-BAND_RUN_BOUND_HZ = 1.95e9
-DAC_STEPS_PER_CYCLE = 22
+DAC_STEPS_PER_CYCLE = 25
 STATIC_STEPS_PER_CYCLE = 20
 # the static runs and the dac run's first gain code are read after this many of the gate's closed-bypass time
 # constants from the band run, and the dac run's second gain code after GATE_HOLD_TIME_CONSTANTS more, when
@@ -480,7 +477,7 @@ def measure_bands(corner, folder):
     band search runs after park's release. The time step is set for 20 steps in the fastest band's period, which reads its
     frequency about 0.15% low against 50 steps (tt, 1.57 GHz)."""
     settings = band_settings()
-    max_step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * min(fastest_hz(0, corner.process), BAND_RUN_BOUND_HZ))
+    max_step_ps = 1e12 / (BAND_STEPS_PER_CYCLE * fastest_hz(0, corner.process))
     # a ring that outruns its process's bound (slow and cold, say) is measured once more on a step set from
     # the fastest frequency that the first run read
     for attempt in range(BAND_RUNS):
