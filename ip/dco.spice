@@ -7,7 +7,7 @@
 xmd ibias ibias vsd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=47 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ diode, about 1.06 ua a unit at 50 ua, long units for matching and output resistance
 xmsd vsd vss vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ always on, copies the park switch drop at the header's current density
 xmh vr vg vsh vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=580 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ about 0.62 ma for the ring, saturated with vr at about 1.2 v in the fastest band at ss_hot
-xmcr vss vr vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ virtual supply decoupling, about 3.4 pf. A carry moves the dac's switching charge through vr, and with half this the wider ring read early carry kicks of up to 5.5 ps at ss, -40 c, 1.71 v
+xmcr vss vr vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ virtual supply decoupling, about 1.7 pf
 cw_vr vr vss 25f $ wire estimate, virtual supply across the ring and the dac, about 180 um of wide met3
 
 * header gate filter
