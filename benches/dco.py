@@ -6,14 +6,13 @@ Hz, and every run is a transient at the corner's own temperature unless temp (de
 """
 
 import argparse
-import bisect
 import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from common import ROOT, BenchError, main, measure, meas_values, figure, ngspice, note
+from common import ROOT, BenchError, main, measure, figure, ngspice, note
 
 BANDS = 32
 FINE_MAX = 255
@@ -22,9 +21,7 @@ KDCO_STEP = 32
 TARGET_HZ = 1.0e9
 RANGE_HZ = (0.7e9, 1.1e9)
 TEMP_STEP = 20.0
-SUPPLY_STEP = 0.025
-SUPPLY_RANGE = (1.71, 1.89)
-HEADROOM_SUPPLY = 1.71
+SUPPLY_STEP = 0.05
 SUPPLY_RAMP_NS = 2.0
 CARRIES = (31, 63, 127, 191, 223)
 
@@ -37,10 +34,10 @@ CODE_STEP_NS = 65.0
 BAND_RUNS = 2
 BAND_STEPS_PER_CYCLE = 20
 DAC_STEPS_PER_CYCLE = 25
-STATIC_STEPS_PER_CYCLE = 20
-# the static runs and the dac run's first gain code are read after this many of the gate's closed-bypass time
-# constants from the band run, and the dac run's second gain code after GATE_HOLD_TIME_CONSTANTS more, when
-# the bypass opens. The static runs take fewer steps a cycle because only their differences are used
+# the dac run opens the bypass after this many of the gate's time constants, read from the band run. The
+# temperature runs keep the bypass closed and are read sooner, since both start alike and only their
+# difference is used
+SETTLE_TIME_CONSTANTS = 3.7
 STATIC_TIME_CONSTANTS = 2.5
 PARK_RELEASE_NS = 2.0
 BYPASS_OPEN_NS = 3.0
@@ -55,15 +52,6 @@ GATE_SETTLED_V = 0.5e-3
 # bands they use, which covers the supply and temperature steps
 FASTEST_MARGIN = 1.1
 
-# gate figures. The first cycles after a step or park's release are left out of the tail fits while the dac and
-# the ring's start settle, and the line before a step is fitted over PRE_FIT_NS
-GATE_HOLD_TIME_CONSTANTS = 2.0
-TAIL_SKIP_NS = 6.0
-PRE_FIT_NS = 40.0
-RELEASE_SKIP_NS = 15.0
-AC_POINTS_PER_DECADE = 20
-HEADER = "@m.xdco.xmh.msky130_fd_pr__pfet_01v8"
-
 # carry run: cycles fitted before and after each step, and cycles left out after it while the dac settles
 KICK_BEFORE = 5
 KICK_SKIP = 2
@@ -71,11 +59,8 @@ KICK_AFTER = 5
 
 # code launch as the logic does it. The reference rises at each setting's start, and the register inputs move
 # CODE_LEAD_NS ahead of it. In the fastest and slowest bands in use the codes toggle FREF_PHASES times, each
-# toggle 1/FREF_PHASES of a period longer than TOGGLE_PERIODS, so the reference edges step across ckv's phase.
-# The ring starts from its operating point only after 4 to 5 ns, and ckr and the kit flops start wherever that
-# operating point left them (ckr high and every flop at 1 at ff, 125 C, 1.71 V), so the first reference rise waits
-# until ckv has pulled ckr low
-FIRST_FREF_NS = 20.0
+# toggle 1/FREF_PHASES of a period longer than TOGGLE_PERIODS, so the reference edges step across ckv's phase
+FIRST_FREF_NS = 4.0
 CODE_LEAD_NS = 1.0
 FREF_PHASES = 4
 TOGGLE_PERIODS = 3
@@ -224,14 +209,13 @@ def timeline(settings, start_ns=START_NS):
 
 
 def deck(corner, settings, max_step_ps, data, temp=None, probes=("v(ckv)", "i(vsup)"), bypass_open=True,
-         flops=False, start_ns=START_NS, parked_start=False, supply=None, supply_steps=(), opening_ns=None):
-    """The testbench text and each setting's window (s). The bypass is closed for the first start_ns, or until
-    opening_ns where given, and with bypass_open opens then. With parked_start the dco is parked at the operating
-    point and released early.
+         flops=False, start_ns=START_NS, parked_start=False, supply=None, supply_steps=()):
+    """The testbench text and each setting's window (s). The bypass is closed for the first start_ns and, with
+    bypass_open, opens then. With parked_start the dco is parked at the operating point and released early.
     supply_steps are (setting index, scale) pairs that ramp the dco and bias supply at those settings' starts."""
     starts, windows, stop = timeline(settings, start_ns)
     vdd = corner.vdd if supply is None else supply
-    opening = (opening_ns or start_ns) if bypass_open else None
+    opening = start_ns if bypass_open else None
     times = list(starts)
     sequences = {f"band{bit}": [s[0] >> bit & 1 for s in settings] for bit in range(5)}
     sequences.update({f"fine{bit}": [s[1] >> bit & 1 for s in settings] for bit in range(8)})
@@ -423,8 +407,7 @@ def run(corner, folder, name, settings, temp=None, power_at=None, probes=("v(ckv
             raise BenchError(f"{name}: band {band} fine {fine} runs faster than the time step allows")
 
     if options.get("bypass_open", True):
-        opening = options.get("opening_ns") or options.get("start_ns", START_NS)
-        check_gate(corner, data, name, opening * 1e-9, supply)
+        check_gate(corner, data, name, options.get("start_ns", START_NS) * 1e-9, supply)
 
     power = None
     if power_at is not None:
@@ -674,23 +657,9 @@ def pulse_windows(times, values, level, low=False):
     return windows
 
 
-def supply_points(vdd, step=SUPPLY_STEP, limits=SUPPLY_RANGE):
-    """The supplies (V) of the pushing slope: a step either side of vdd, clipped to the specified range."""
-    low, high = max(limits[0], vdd * (1 - step)), min(limits[1], vdd * (1 + step))
-    if not low < high:
-        raise BenchError(f"no supply step inside {limits[0]:g} to {limits[1]:g} V around {vdd:g} V")
-    return low, high
-
-
-def pushing(low, high, points):
-    """Supply pushing (%/V) from the frequencies at the two supply points (V)."""
-    return 100.0 * relative_change(low, high) / (points[1] - points[0])
-
-
-def carry_settings(band, period, fast_band, slow_band, fast_period, slow_period,
-                   scales=(1 - SUPPLY_STEP, 1 + SUPPLY_STEP)):
-    """Gain codes, then each carry up and back, then code toggles in the fastest and slowest bands in use, then the
-    supply at scales of its own value; each setting is (band, fine, hold, window) in ns."""
+def carry_settings(band, period, fast_band, slow_band, fast_period, slow_period):
+    """Gain codes, then each carry up and back, then code toggles in the fastest and slowest bands in use;
+    each setting is (band, fine, hold, window) in ns."""
     window = 3.6 * period
     hold = (KICK_BEFORE + KICK_SKIP + KICK_AFTER + 2) * period
     # a code reaches the dac within three ckv periods of the reference rise: the fall that takes the rise, the
@@ -715,44 +684,30 @@ def carry_settings(band, period, fast_band, slow_band, fast_period, slow_period,
     # the supply steps with the bypass open, so the gate follows vdd through the filter capacitor and the
     # bias's own change stays behind the filter
     supplies = []
-    for index, scale in enumerate((1.0, *scales)):
-        settings.append((band, FINE_MID, (SUPPLY_RAMP_NS if index else 3 * period) + CODE_SETTLE_NS
+    for scale in (1.0, 1 - SUPPLY_STEP, 1 + SUPPLY_STEP):
+        settings.append((band, FINE_MID, (SUPPLY_RAMP_NS if scale != 1.0 else 3 * period) + CODE_SETTLE_NS
                          + 2 * period + window, window))
         supplies.append((len(settings) - 1, scale))
     return settings, steps, toggles, supplies
 
 
-def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_ns, tau):
-    """One run at the band that holds 1.0 GHz: the gain codes settled with the bypass closed and the slow tail of the
-    step between them, then with the bypass open K_DCO, power, the carry kicks, and the retiming margin there and
+def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_ns):
+    """One run at the band that holds 1.0 GHz: K_DCO, power, the carry kicks, and the retiming margin there and
     in the fastest and slowest bands in use, with the codes launched as the logic launches them."""
     period = period_s * 1e9
     fast_period = 2e9 / sum(table[fast_band])
     slow_period = 2e9 / sum(table[slow_band])
-    points = supply_points(corner.vdd)
-    settings, steps, toggles, supplies = carry_settings(band, period, fast_band, slow_band, fast_period, slow_period,
-                                                        tuple(point / corner.vdd for point in points))
-    window = 3.6 * period
-    closed = [(band, FINE_MID - KDCO_STEP, window, window),
-              (band, FINE_MID + KDCO_STEP, GATE_HOLD_TIME_CONSTANTS * tau * 1e9 + window, window)]
-    shift = len(closed)
-    settings = closed + settings
-    steps = [(before, after, index + shift) for before, after, index in steps]
-    toggles = [index + shift for index in toggles]
-    supplies = [(index + shift, scale) for index, scale in supplies]
-    starts, windows, _ = timeline(settings, start_ns)
-    opening = starts[shift]
+    settings, steps, toggles, supplies = carry_settings(band, period, fast_band, slow_band, fast_period, slow_period)
     probes = (["v(ckv)", "i(vsup)", "v(fref)", "v(ckr)", "v(xdco.pulse)", "v(xdco.pulseb)"]
               + [f"v(xdco.i{bit})" for bit in range(8)])
     name = f"dac_b{band}"
-    gain = range(shift, shift + 3)
+    gain = settings[:3]
     fastest = FASTEST_MARGIN * max(table[other][1] for other in (band, fast_band, slow_band))
-    frequencies, power = run(corner, folder, name, settings, power_at=gain[-1], probes=probes, flops=True,
-                             start_ns=start_ns, opening_ns=opening, steps_per_cycle=DAC_STEPS_PER_CYCLE,
-                             fastest=fastest, supply_steps=supplies[1:])
+    frequencies, power = run(corner, folder, name, settings, power_at=2, probes=probes, flops=True,
+                             start_ns=start_ns, steps_per_cycle=DAC_STEPS_PER_CYCLE, fastest=fastest,
+                             supply_steps=[step for step in supplies if step[1] != 1.0])
     supplied = [frequencies[index] for index, _ in supplies]
-    held = frequencies[:shift]
-    frequencies = [frequencies[index] for index in gain]
+    frequencies = frequencies[:len(gain)]
     data = Path(folder) / f"{name}.dat"
     columns = read_columns(data)
     times = column(columns, "time")
@@ -764,10 +719,7 @@ def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_n
     # the pass gates conduct while either line is on, and the pmos line lags by its inverter
     pulses = joined_windows(pulse_windows(times, column(columns, "v(xdco.pulse)"), level),
                             pulse_windows(times, column(columns, "v(xdco.pulseb)"), level, low=True))
-    for index, ((_, code, _, span), (start, stop)) in enumerate(zip(settings, windows)):
-        if span > 0 and code_at(columns, 0.5 * (start + stop), level) != code:
-            raise BenchError(f"{name}: the dco held fine code {code_at(columns, 0.5 * (start + stop), level)} in "
-                             f"the window of setting {index}, not {code}")
+    starts, _, _ = timeline(settings, start_ns)
 
     def arrivals(index):
         """Times (s) at which the code of setting index reaches the pass gates, one for each bit that moves."""
@@ -808,11 +760,9 @@ def dac_run(corner, folder, band, period_s, fast_band, slow_band, table, start_n
         toggled.setdefault(other, []).append(window_frequency(edges, starts[index] * 1e-9,
                                                               (starts[index] + settings[index][2]) * 1e-9))
     kdco = (frequencies[1] - frequencies[0]) / (2 * KDCO_STEP)
-    share, jump = step_tail(edges, starts[1] * 1e-9, opening * 1e-9, tau, (starts[1] - PRE_FIT_NS) * 1e-9)
-    return {"kdco": kdco, "kdco_static": jump / (2 * KDCO_STEP), "share_closed": share, "held": held,
-            "mid": frequencies[2], "power": power, "kicks": kicks, "supplied": supplied,
-            "pushing": pushing(supplied[1], supplied[2], points),
-            "margins": {key: min(values) for key, values in margins.items()},
+    pushing = 100.0 * relative_change(supplied[1], supplied[2]) / (2 * SUPPLY_STEP * corner.vdd)
+    return {"kdco": kdco, "mid": frequencies[2], "power": power, "kicks": kicks, "supplied": supplied,
+            "pushing": pushing, "margins": {key: min(values) for key, values in margins.items()},
             "toggled": {key: sum(values) / len(values) for key, values in toggled.items()}, "launches": launches}
 
 
@@ -832,153 +782,14 @@ def wake_settle(corner, folder):
     return end + tau * math.log(abs(last - final) / GATE_SETTLED_V) - release, tau
 
 
-def park_release(corner, folder):
-    """Frequency error (share) that park's release leaves on the header gate, and its time constant (s) through the
-    closed bypass, from the first band of the band run."""
-    columns = read_columns(Path(folder) / "bands.dat")
-    edges = crossings(column(columns, "time"), column(columns, "v(ckv)"), corner.vdd / 2)
-    starts, _, _ = timeline(band_settings(), PARKED_START_NS)
-    return release_error(edges, PARK_RELEASE_NS * 1e-9, starts[1] * 1e-9)
-
-
-def static_frequency(corner, folder, band, code, name, start_ns, fastest, temp=None, supply=None,
-                     steps_per_cycle=STATIC_STEPS_PER_CYCLE):
+def static_frequency(corner, folder, band, code, name, start_ns, fastest, temp=None, supply=None):
     """Frequency (Hz) at one code with the bypass closed, start_ns after the ring's start, at a time step for
-    fastest (Hz)."""
+    fastest (Hz). Only differences of these runs are used, so they share the dac run's steps a cycle."""
     window = 3.6 * period_ns(band)
     frequencies, _ = run(corner, folder, name, [(band, code, window, window)], temp, probes=("v(ckv)",),
-                         steps_per_cycle=steps_per_cycle, fastest=fastest, bypass_open=False,
+                         steps_per_cycle=DAC_STEPS_PER_CYCLE, fastest=fastest, bypass_open=False,
                          start_ns=start_ns, supply=supply)
     return frequencies[0]
-
-
-def cycle_frequencies(edges, start, stop):
-    """(mid time, frequency) of each whole period between start and stop (s)."""
-    inside = [edge for edge in edges if start <= edge <= stop]
-    return [(0.5 * (early + late), 1.0 / (late - early)) for early, late in zip(inside, inside[1:])]
-
-
-def exponential_tail(samples, at, still):
-    """Final value, time constant (s) and value at time at of an exponential fitted to three equal parts of
-    (time, value) samples. A tail already inside still cannot be fitted and fails."""
-    final, tau = settled_value(samples, still)
-    if tau is None:
-        raise BenchError("no tail to fit: the samples had already settled")
-    shapes = [math.exp((at - time) / tau) for time, _ in samples]
-    amplitude = (sum((value - final) * shape for (_, value), shape in zip(samples, shapes))
-                 / sum(shape * shape for shape in shapes))
-    return final, tau, final + amplitude
-
-
-def least_squares(samples, functions):
-    """Coefficients of functions of time that fit (time, value) samples best."""
-    if len(samples) <= len(functions):
-        raise BenchError(f"{len(samples)} samples cannot fit {len(functions)} terms")
-    rows = [[function(time) for function in functions] for time, _ in samples]
-    size = len(functions)
-    normal = [[sum(row[i] * row[j] for row in rows) for j in range(size)] for i in range(size)]
-    right = [sum(row[i] * value for row, (_, value) in zip(rows, samples)) for i in range(size)]
-    return solve(normal, right)
-
-
-def step_tail(edges, step, stop, tau, since, skip=TAIL_SKIP_NS * 1e-9):
-    """Share of a code step's frequency change that arrives as a tail with the gate's time constant tau (s), and the
-    settled change (Hz), from ckv rises (s). The settled frequency before the step is a line through the cycles
-    from since to the step, and after it a line plus the tail from skip after the step to stop, so a slow drift of
-    the bias is not taken for the tail."""
-    offset, _ = least_squares(cycle_frequencies(edges, since, step), [lambda time: 1.0, lambda time: time - step])
-    final, _, tail = least_squares(cycle_frequencies(edges, step + skip, stop),
-                                   [lambda time: 1.0, lambda time: time - step,
-                                    lambda time: math.exp(-(time - step) / tau)])
-    jump = final - offset
-    if abs(jump) < 1e-4 * abs(offset):
-        raise BenchError(f"the code step moved the frequency by {jump / 1e6:.3f} MHz only")
-    return -tail / jump, jump
-
-
-def release_error(edges, release, stop, skip=RELEASE_SKIP_NS * 1e-9):
-    """Frequency error (share of the settled frequency) that park's release leaves, carried back to the release
-    along the fitted tail, and the tail's time constant (s)."""
-    samples = cycle_frequencies(edges, release + skip, stop)
-    final, tau, initial = exponential_tail(samples, release, 1e-6 * samples[-1][1])
-    return (initial - final) / final, tau
-
-
-def saturation_margin(columns, device, start, stop):
-    """Mean of |vds| - |vdsat| (V) of a device over start to stop (s), from its wrdata vectors."""
-    times = column(columns, "time")
-    drain = column(columns, f"{device}[vds]")
-    saturation = column(columns, f"{device}[vdsat]")
-    samples = [(time, abs(vds) - abs(vdsat)) for time, vds, vdsat in zip(times, drain, saturation)
-               if start <= time <= stop]
-    if len(samples) < 2:
-        raise BenchError(f"no samples of {device} between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    area = sum(0.5 * (early[1] + late[1]) * (late[0] - early[0]) for early, late in zip(samples, samples[1:]))
-    return area / (samples[-1][0] - samples[0][0])
-
-
-def supply_low_run(corner, folder, band, start_ns, fastest, supply):
-    """Frequency (Hz) at mid code and the given supply with the bypass closed, then the header's vds - vdsat (V) and
-    the frequency at fine code 255 with the supply stepped to HEADROOM_SUPPLY. The gate follows the supply through
-    its filter capacitor, so the header's state needs only the ring's few cycles to settle after the step."""
-    window = 3.6 * period_ns(band)
-    settings = [(band, FINE_MID, window, window), (band, FINE_MAX, SUPPLY_RAMP_NS + CODE_SETTLE_NS + window, window)]
-    probes = ("v(ckv)", f"{HEADER}[vds]", f"{HEADER}[vdsat]")
-    name = f"supply_{supply:g}"
-    frequencies, _ = run(corner, folder, name, settings, probes=probes, steps_per_cycle=STATIC_STEPS_PER_CYCLE,
-                         fastest=fastest, bypass_open=False, start_ns=start_ns, supply=supply,
-                         supply_steps=[(1, HEADROOM_SUPPLY / supply)])
-    _, windows, _ = timeline(settings, start_ns)
-    margin = saturation_margin(read_columns(Path(folder) / f"{name}.dat"), HEADER, *windows[1])
-    return frequencies[0], margin, frequencies[1]
-
-
-def gate_ac_deck(corner, band):
-    """A small-signal deck for the header gate's time constant with the bypass closed and open: a test current
-    into ibias at the operating point, whose response on the gate falls 3 dB at the gate's pole."""
-    text, _ = deck(corner, [(band, FINE_MID, 1.0, 1.0)], 10.0, "unused", bypass_open=False)
-    text = re.sub(r"^vbypass bypass_src 0 .*$", f"vbypass bypass_src 0 dc {corner.vdd}", text, flags=re.M)
-    measures = []
-    for state, level in (("closed", corner.vdd), ("open", 0)):
-        measures += [f"alter vbypass dc = {level}",
-                     f"ac dec {AC_POINTS_PER_DECADE} 100 1g",
-                     f"meas ac plateau_{state} find vm(xdco.vg) at=100",
-                     f"let edge = plateau_{state} / sqrt(2)",
-                     f"meas ac pole_{state} when vm(xdco.vg)=$&edge fall=1"]
-    control = "\n".join(["set num_threads=1", *measures, "quit"])
-    head = text.split(".control")[0]
-    return f"{head}iprobe 0 ibias dc 0 ac 1\n.control\n{control}\n.endc\n.end\n"
-
-
-def gate_time_constants(corner, folder, band):
-    """The header gate's time constants (s) with the bypass closed and open, from the small-signal deck."""
-    return gate_poles(ngspice(folder, "gate_ac", gate_ac_deck(corner, band)))
-
-
-def gate_poles(log):
-    """Time constants (s) with the bypass closed and open from the small-signal deck's log; the open one must be
-    the longer."""
-    poles = meas_values(log, ["pole_closed", "pole_open"])
-    if not 0 < poles["pole_open"] < poles["pole_closed"]:
-        raise BenchError(f"gate poles out of order: {poles['pole_closed']:.4g} Hz closed, "
-                         f"{poles['pole_open']:.4g} Hz open")
-    return 1 / (2 * math.pi * poles["pole_closed"]), 1 / (2 * math.pi * poles["pole_open"])
-
-
-def value_at(times, values, time):
-    """values interpolated at time (s)."""
-    index = bisect.bisect_left(times, time)
-    if index == 0 or index >= len(times):
-        raise BenchError(f"no sample around {time * 1e9:.2f} ns")
-    early, late = times[index - 1], times[index]
-    fraction = (time - early) / (late - early) if late > early else 0.0
-    return values[index - 1] + fraction * (values[index] - values[index - 1])
-
-
-def code_at(columns, time, level):
-    """The fine code at the dco's retiming inputs at time (s); each input i is its bit inverted."""
-    times = column(columns, "time")
-    return sum(1 << bit for bit in range(8) if value_at(times, column(columns, f"v(xdco.i{bit})"), time) < level)
 
 
 def band_table(corner):
@@ -1006,34 +817,28 @@ def body(corner):
     folder = corner.folder
     table = band_table(corner)
     wake, tau = wake_settle(corner, folder)
-    release = park_release(corner, folder)
 
     band = choose_band(table)
     fast_band = choose_band(table, RANGE_HZ[1])
     slow_band = choose_band(table, RANGE_HZ[0])
     low, high = table[band]
+    start_ns = SETTLE_TIME_CONSTANTS * tau * 1e9
     static_ns = STATIC_TIME_CONSTANTS * tau * 1e9
     fastest = FASTEST_MARGIN * high
 
-    points = supply_points(corner.vdd)
-
-    # the dac run and the static runs are independent, so they run side by side, one ngspice each
+    # the dac run and the four static runs are independent, so they run side by side, one ngspice each
     def static_runs():
-        hot = static_frequency(corner, folder, band, FINE_MID, "hot", static_ns, fastest, temp=corner.temp + TEMP_STEP,
-                               steps_per_cycle=STATIC_STEPS_PER_CYCLE)
+        hot = static_frequency(corner, folder, band, FINE_MID, "hot", static_ns, fastest, temp=corner.temp + TEMP_STEP)
         cold = static_frequency(corner, folder, band, FINE_MID, "cold", static_ns, fastest,
-                                temp=corner.temp - TEMP_STEP, steps_per_cycle=STATIC_STEPS_PER_CYCLE)
-        low = supply_low_run(corner, folder, band, static_ns, fastest, points[0])
-        high = static_frequency(corner, folder, band, FINE_MID, f"supply_{points[1]:g}", static_ns, fastest,
-                                supply=points[1])
-        poles = gate_time_constants(corner, folder, band)
-        return hot, cold, low, high, poles
+                                temp=corner.temp - TEMP_STEP)
+        supplies = [static_frequency(corner, folder, band, FINE_MID, f"supply_{scale:g}", static_ns, fastest,
+                                     supply=corner.vdd * scale) for scale in (1 - SUPPLY_STEP, 1 + SUPPLY_STEP)]
+        return hot, cold, supplies
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         statics = pool.submit(static_runs)
-        dac = dac_run(corner, folder, band, 2.0 / (low + high), fast_band, slow_band, table, static_ns, tau)
-        hot, cold, (supply_low, headroom, headroom_hz), supply_high, (tau_closed, tau_open) = statics.result()
-    supplies = (supply_low, supply_high)
+        dac = dac_run(corner, folder, band, 2.0 / (low + high), fast_band, slow_band, table, start_ns)
+        hot, cold, supplies = statics.result()
 
     for (before, after), kick in dac["kicks"].items():
         note(f"carry {before} to {after}: {kick * 1e12:+.2f} ps")
@@ -1051,37 +856,23 @@ def body(corner):
     stepped = dac["supplied"][1:]
     note(f"band {band} holds 1.0 GHz: {low / 1e9:.4f} to {high / 1e9:.4f} GHz, mid code {dac['mid'] / 1e9:.5f} GHz; "
          f"{cold / 1e9:.5f} and {hot / 1e9:.5f} GHz at -+{TEMP_STEP:g} C, {supplies[0] / 1e9:.5f} and "
-         f"{supplies[1] / 1e9:.5f} GHz at {points[0]:.4f} and {points[1]:.4f} V in runs of their own, "
+         f"{supplies[1] / 1e9:.5f} GHz at -+{100 * SUPPLY_STEP:g}% supply in runs of their own, "
          f"{stepped[0] / 1e9:.5f} and {stepped[1] / 1e9:.5f} GHz on supply steps with the bypass open")
-    note(f"header at {HEADROOM_SUPPLY:g} V, fine {FINE_MAX}: {headroom_hz / 1e9:.4f} GHz, vds - vdsat "
-         f"{headroom * 1e3:.1f} mV")
-    note(f"gain codes with the bypass closed: {dac['held'][0] / 1e9:.5f} and {dac['held'][1] / 1e9:.5f} GHz, "
-         f"{dac['kdco_static'] / 1e6:.4f} MHz a code settled against {dac['kdco'] / 1e6:.4f} just after the steps "
-         "with it open")
     note(f"bands in use at 0.7 and 1.1 GHz: {slow_band} and {fast_band}; closed bypass time constant "
-         f"{tau * 1e9:.1f} ns from the band run and {tau_closed * 1e9:.1f} ns from the small-signal deck, open "
-         f"{tau_open * 1e6:.2f} us")
+         f"{tau * 1e9:.1f} ns, so the dac run opened the bypass at {start_ns:.0f} ns")
 
     range_figures(table)
     figure("fine_range_pct", 100.0 * relative_change(low, high), 3)
     figure("kdco_mhz", dac["kdco"] / 1e6)
-    figure("kdco_static_mhz", dac["kdco_static"] / 1e6)
     figure("tc_ppm_per_c", relative_change(cold, hot) / (2 * TEMP_STEP) * 1e6, 3)
     figure("power_mw", dac["power"])
     figure("carry_kick_ps", abs(kick) * 1e12)
-    figure("pushing_pct_per_v", pushing(*supplies, points))
+    figure("pushing_pct_per_v", 100.0 * relative_change(*supplies) / (2 * SUPPLY_STEP * corner.vdd))
     figure("pushing_open_pct_per_v", dac["pushing"])
-    figure("header_headroom_mv", headroom * 1e3)
     figure("retime_margin_ps", min(dac["margins"].values()) * 1e12)
     figure("code_arrival_ps", max(delay for _, _, delay, _ in dac["launches"]) * 1e12)
     figure("wake_settle_us", wake * 1e6)
     figure("gate_tau_closed_ns", tau * 1e9)
-    figure("release_error_pct", 100.0 * release[0])
-    figure("release_tau_ns", release[1] * 1e9)
-    figure("tail_share_closed_pct", 100.0 * dac["share_closed"])
-    figure("tail_share_open_pct", 100.0 * (1 - dac["kdco"] / dac["kdco_static"]))
-    figure("gate_tau_open_us", tau_open * 1e6)
-    figure("gate_ac_tau_closed_ns", tau_closed * 1e9)
 
 
 def chosen_body(argv):

@@ -6,9 +6,9 @@
 * header mirror
 xmd ibias ibias vsd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=47 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ diode, about 1.06 ua a unit at 50 ua, long units for matching and output resistance
 xmsd vsd vss vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ always on, copies the park switch drop at the header's current density
-xmh vr vg vsh vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=580 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ about 0.62 ma for the ring, saturated with vr at about 1.2 v in the fastest band at ss_hot
+xmh vr vg vsh vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=580 ad=0.145 as=0.145 pd=1.29 ps=1.29 $ about 0.62 ma for the ring, saturated with vr at 1.4 v in the fastest band
 xmcr vss vr vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ virtual supply decoupling, about 1.7 pf
-cw_vr vr vss 25f $ wire estimate, virtual supply across the ring and the dac, about 180 um of wide met3
+cw_vr vr vss 15f $ wire estimate, virtual supply across the ring and the dac
 
 * header gate filter
 xrf ibias vg vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ about 150 kohm, corner 51 to 84 khz with xcf
@@ -28,33 +28,33 @@ xbin bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * park
 xmps vsh park vdd vdd sky130_fd_pr__pfet_01v8 w=540 l=0.15 nf=108 ad=78.3 as=79.75 pd=571.32 ps=581.9 $ cuts the header at its source, wide because its drop degenerates the mirror
 xmk n1 park vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds n1 low once vr has drained
-xmpf vsf park vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=96 ad=69.6 as=71.05 pd=507.84 ps=518.42 $ the dac's own switch, so the arms' switching charge stays off the header's source. The arm switches draw that charge through it at a carry and the units that stay on lose current, so it is wide (at 240 um the carry kick read 6.1 ps at ff, 125 c, 1.71 v)
+xmpf vsf park vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 $ the dac's own switch, so the arms' switching charge stays off the header's source
 xmkh vsh park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds the cut header source, so nothing floats while parked
 xmkr vr park vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ grounds vr while parked
 xmk2 n2 park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with vr grounded the ring's pmos are off too, so n2, n3 and the output stage behind them would float while parked
 xmk3 n3 park vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cw_vsh vsh vss 8f $ wire estimate
+cw_vsh vsh vss 5f $ wire estimate
 cw_vsf vsf vss 15f $ wire estimate, switched supply across the dac
 
 * fine dac units
 * each unit is switched at its source, so no drain floats. arm a feeds vr and arm b vss, one on while
 * the other is off, which keeps the units' charge on vg alike at every code
-xua0 vr vg sa0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width and a little longer than the header, about 0.4 ua, so 255 units give a fine range of 15 to 20% of the band
-xua1 vr vg sa1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=2 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xua2 vr vg sa2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xua3 vr vg sa3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=8 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xua4 vr vg sa4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=16 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xua5 vr vg sa5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=32 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xua6 vr vg sa6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=64 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xua7 vr vg sa7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=128 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xub0 vss vg sb0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xub1 vss vg sb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=2 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xub2 vss vg sb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=4 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xub3 vss vg sb3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=8 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xub4 vss vg sb4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=16 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xub5 vss vg sb5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=32 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xub6 vss vg sb6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=64 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
-xub7 vss vg sb7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.1 m=128 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xua0 vr vg sa0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 0.5 ua, so 255 units give a fine range of 17 to 19.5% of the band
+xua1 vr vg sa1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=2 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua2 vr vg sa2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=4 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua3 vr vg sa3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=8 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua4 vr vg sa4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=16 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua5 vr vg sa5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=32 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua6 vr vg sa6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=64 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xua7 vr vg sa7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=128 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub0 vss vg sb0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xub1 vss vg sb1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=2 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub2 vss vg sb2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=4 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub3 vss vg sb3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=8 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub4 vss vg sb4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=16 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub5 vss vg sb5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=32 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub6 vss vg sb6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=64 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
+xub7 vss vg sb7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.05 m=128 ad=0.0725 as=0.0725 pd=0.79 ps=0.79
 
 * arm switches
 * inverters on vsf whose outputs are the units' sources. a unit conducts only with its source within
@@ -189,24 +189,22 @@ xpip pulse pulsen vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.
 xpin pulse pulsen vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xpbp pulseb pulse vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives the pmos pass gates, about 35 ff with their wire
 xpbn pulseb pulse vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-cw_pulse pulse vss 12f $ wire estimate, pulse line along the eight bits
-cw_pulseb pulseb vss 12f $ wire estimate, pulse line along the eight bits
+cw_pulse pulse vss 10f $ wire estimate, pulse line along the eight bits
+cw_pulseb pulseb vss 10f $ wire estimate, pulse line along the eight bits
 
 * ring
-xr1n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ minimum length for speed in the fastest band
-xr1p n2 n1 vr vr sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ wide, so that vr at 1.0 ghz sits low enough for the header to keep 100 mv above vdsat at ss, -40 c, 1.71 v
-xr2n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-xr2p n3 n2 vr vr sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xr3n n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
-xr3p n1 n3 vr vr sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-* each node is a met3 line across the ring with its drop to the bank and the bank's top-plate strap, about
-* 100 um in the floorplan
-cw1 n1 vss 11f $ wire estimate from the floorplan, upper end
-cw2 n2 vss 11f
-cw3 n3 vss 11f
-xc0_1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ fixed load, cut from 5 x 5 um to give back the drawn wires and keep fmax above 1.32 ghz at ss_hot
-xc0_2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xc0_3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xr1n n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ minimum length keeps vr and the header's headroom low at 1.75 ghz
+xr1p n2 n1 vr vr sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xr2n n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xr2p n3 n2 vr vr sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xr3n n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xr3p n1 n3 vr vr sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+cw1 n1 vss 5f $ wire estimate, ring node to its bank
+cw2 n2 vss 5f $ wire estimate, ring node to its bank
+cw3 n3 vss 5f $ wire estimate, ring node to its bank and the output stage
+xc0_1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ fixed load, sets the fastest band to about 1.6 ghz at tt
+xc0_2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc0_3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * band banks, the same on every node
 xc1_0 n1 b1_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.05 m=1 $ unit, about 9 ff
@@ -301,21 +299,20 @@ cw_pm pm vss 1f
 cw_pulsen pulsen vss 2f
 cw_vsd vsd vss 1f
 cw_bypassb bypassb vss 1f
-cw_ibias ibias vss 4f $ from the bias block's edge to the diode and the filter
-* bank bottom plates, about 0.45 ff a unit, with their strap to the switch
-cw_b1_0 b1_0 vss 1.5f
-cw_b1_1 b1_1 vss 1.9f
-cw_b1_2 b1_2 vss 2.8f
-cw_b1_3 b1_3 vss 4.6f
-cw_b1_4 b1_4 vss 8.2f
-cw_b2_0 b2_0 vss 1.5f
-cw_b2_1 b2_1 vss 1.9f
-cw_b2_2 b2_2 vss 2.8f
-cw_b2_3 b2_3 vss 4.6f
-cw_b2_4 b2_4 vss 8.2f
-cw_b3_0 b3_0 vss 1.5f
-cw_b3_1 b3_1 vss 1.9f
-cw_b3_2 b3_2 vss 2.8f
-cw_b3_3 b3_3 vss 4.6f
-cw_b3_4 b3_4 vss 8.2f
+cw_ibias ibias vss 5f $ from the bias block's edge to the diode and the filter
+cw_b1_0 b1_0 vss 0.7f
+cw_b1_1 b1_1 vss 0.9f
+cw_b1_2 b1_2 vss 1.3f
+cw_b1_3 b1_3 vss 2.1f
+cw_b1_4 b1_4 vss 3.7f
+cw_b2_0 b2_0 vss 0.7f
+cw_b2_1 b2_1 vss 0.9f
+cw_b2_2 b2_2 vss 1.3f
+cw_b2_3 b2_3 vss 2.1f
+cw_b2_4 b2_4 vss 3.7f
+cw_b3_0 b3_0 vss 0.7f
+cw_b3_1 b3_1 vss 0.9f
+cw_b3_2 b3_2 vss 1.3f
+cw_b3_3 b3_3 vss 2.1f
+cw_b3_4 b3_4 vss 3.7f
 .ends dco
