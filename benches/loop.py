@@ -62,10 +62,12 @@ WEIGHT_CODES = (0, 15, 16, 31, 32, 63, 64, 255)
 SETTLED_SHARE = 0.1
 NOISE_WIDTHS = 3.0
 LAST_PERIODS = 3
-# park's release: the ring is held for PARKED_NS, then runs KICK_RUN_NS with the bypass closed. The gate's gain is
-# fitted over the periods whose gate sits within KICK_FIT_MV of its settled value, where it is near linear
+# park's release: the ring is held for PARKED_NS, then runs KICK_RUN_NS, and at least KICK_RUN_TAUS closed time
+# constants, with the bypass closed. The gate's gain is fitted over the periods whose gate sits within KICK_FIT_MV
+# of its settled value, where it is near linear: at ss_hot 70 ns left the gate 16 mV off at its end
 PARKED_NS = 5.0
 KICK_RUN_NS = 70.0
+KICK_RUN_TAUS = 3.0
 KICK_SKIP_NS = 5.0
 KICK_FIT_MV = 15.0
 KICK_FIT_PERIODS = 8
@@ -191,13 +193,15 @@ def gate_gain(samples, final, limit):
 
 
 def gate_coupling(static, fast):
-    """Share of a fine step that the gate takes back at once, from the static and fast gains of the same step."""
+    """Share of a fine step that the gate takes back at once, from the static and fast gains of the same step.
+    It is negative where the first response is larger than the settled one, as the dco bench reads at every corner
+    with the wider ring."""
     if not static > 0 or not fast > 0:
         raise BenchError(f"gains of {static / 1e6:.4f} and {fast / 1e6:.4f} MHz a code")
     share = 1 - fast / static
-    if not -0.05 < share < 0.5:
+    if not -0.5 < share < 0.5:
         raise BenchError(f"the fast gain is {fast / static:.3f} of the static one")
-    return max(share, 0.0)
+    return share
 
 
 def line_fit(indices, times):
@@ -549,7 +553,8 @@ def gate_kick(corner, folder, ports, band, code, frequency_hz, tau):
     one transient that releases park with the bypass closed. tau is the closed time constant (s)."""
     import dco
 
-    settings = [(band, code, 1, PARKED_NS - START_NS, 0.0, 1), (band, code, 1, KICK_RUN_NS, 0.0, 0)]
+    run_ns = max(KICK_RUN_NS, KICK_SKIP_NS + KICK_RUN_TAUS * tau * 1e9)
+    settings = [(band, code, 1, PARKED_NS - START_NS, 0.0, 1), (band, code, 1, run_ns, 0.0, 0)]
     step_ps = 1e12 / (STEPS_PER_CYCLE * MARGIN * frequency_hz)
     data = Path(folder) / "gate_kick.dat"
     data.unlink(missing_ok=True)
@@ -708,7 +713,6 @@ def measured_parameters(corner, folder, runs):
         low_static, high_static = gate_runs[FINE_MID - FINE_STEP].result(), gate_runs[FINE_MID + FINE_STEP].result()
         static = (high_static - low_static) / (2 * FINE_STEP)
         share = gate_coupling(static, fast)
-        measured_share = 1 - fast / static
         kick, gain = gate_runs["kick"].result()
         gate.update(gate_tau_closed_ns=tau * 1e9, gate_tau_open_us=gate_runs["open"].result() * 1e6,
                     gate_kick_mv=kick * 1e3, gate_hz_per_mv=gain * 1e-3, gate_coupling=share)
@@ -716,8 +720,8 @@ def measured_parameters(corner, folder, runs):
         origin = by_code[STEP_CODES[0]]
         by_code = {code: origin + (value - origin) / (1 - share) for code, value in by_code.items()}
         note(f"K_DCO at band {band}: static {static / 1e6:.4f} MHz a code with the bypass closed (static_96, "
-             f"static_160), fast {fast / 1e6:.4f} with it open (code_steps), so the gate takes back {measured_share:+.4f} "
-             f"of a step, {share:.4f} in the model")
+             f"static_160), fast {fast / 1e6:.4f} with it open (code_steps), so the gate takes back {share:+.4f} "
+             f"of a step")
 
     bands = dict(bands)
     bands[band] = (by_code[0], by_code[FINE_MID], by_code[FINE_MAX])

@@ -143,7 +143,7 @@ void HeaderGate::release(double time)
 void HeaderGate::fine_step(double time, double step_hz)
 {
     settle(time);
-    if (params_.gate_coupling > 0)
+    if (params_.gate_coupling != 0)
         mv_ -= params_.gate_coupling * step_hz / params_.gate_hz_per_mv;
 }
 

@@ -181,7 +181,7 @@ Params parse_params(const std::string& text, const std::string& source)
     require(params.ring_flicker_corner_hz >= 0 && params.mirror_flicker_corner_hz >= 0, "flicker corners must not be negative");
     require(params.refrx_jitter_fs >= 0, "refrx_jitter_fs must not be negative");
     require(params.gate_tau_closed_ns >= 0 && params.gate_tau_open_us >= 0, "gate time constants must not be negative");
-    require(params.gate_coupling >= 0 && params.gate_coupling < 0.5, "gate_coupling must lie from 0 to 0.5");
+    require(params.gate_coupling > -0.5 && params.gate_coupling < 0.5, "gate_coupling must lie between -0.5 and 0.5");
     require(params.gate_coupling == 0 || params.gate_hz_per_mv != 0, "gate_coupling needs a nonzero gate_hz_per_mv");
     return params;
 }

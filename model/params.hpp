@@ -33,7 +33,8 @@ namespace amphora {
 //   gate_kick_mv X                 gate offset from its running value at park's release
 //   gate_hz_per_mv X               DCO frequency change for a gate offset of 1 mV
 //   gate_coupling X                share of each fine step that the gate takes back at once through the
-//                                  header's gate-drain capacitance, relaxing with the gate's time constant
+//                                  header's gate-drain capacitance, relaxing with the gate's time constant;
+//                                  negative where the first response is larger than the settled one
 struct BandRow {
     double f0 = 0.0;
     double f128 = 0.0;

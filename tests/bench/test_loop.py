@@ -285,9 +285,13 @@ class GateCoupling(unittest.TestCase):
     def test_known_share(self):
         self.assertAlmostEqual(loop.gate_coupling(0.70e6, 0.665e6), 0.05, delta=1e-9)
 
-    def test_swapped_gains_fail(self):
+    def test_first_response_larger(self):
+        # the gains in the other order give the other sign
+        self.assertAlmostEqual(loop.gate_coupling(0.665e6, 0.70e6), 1 - 0.70 / 0.665, delta=1e-9)
+
+    def test_share_out_of_range_fails(self):
         with self.assertRaises(BenchError):
-            loop.gate_coupling(0.5e6, 0.7e6)
+            loop.gate_coupling(0.3e6, 0.7e6)
 
     def test_missing_gain_fails(self):
         with self.assertRaises(BenchError):
