@@ -11,6 +11,8 @@ all: measure cosim model
 include src/measure.mk
 include rtl/rtl.mk
 include model/model.mk
+include flow/flow.mk
+include layout/layout.mk
 
 test: all
 	$(BUILD)/bin/measure_test

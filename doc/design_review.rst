@@ -428,14 +428,14 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - The model has no header-gate state, so the relock row cannot fail.
      - A wake that leaves 5.6 mV on the filtered gate when the bypass opens gives a 3% frequency error that relaxes with a time constant of 2.4 us, longer than the 2 us window, and PHE is still -0.096 UI 1.5 us after the opening. The model's DCO restarts at the right frequency whatever the gate does.
      - serious
-     - A first-order gate state in the model, driven by park and bypass and fitted from the dco bench at each corner. The dco bench prints the closed-bypass time constant and wake settling; the model's state is not built yet.
-     - Listed as header_gate_model in ``signoff/pending``, with the relock row.
+     - The model carries the header gate as a first-order state driven by the logic's park and bypass (``HeaderGate``): the closed and open time constants, park's kick, the gate's gain and the share of a fine step that couples in, all measured by the loop bench at its corner (a park-release deck, a small-signal deck of the filter, and static runs with the bypass closed).
+     - Model tests of the gate block and of missing or garbled gate lines (``make test``); the loop bench's gate_late_phe_ui, 0.0784 UI two microseconds after an opening with the gate 5 mV off against 0.0038 UI on time at tt, and relock_us with the gate state at every corner (loop bench).
    * - D2
      - Wake settling is measured into the wrong load.
      - The bias bench's wake_us (0.08 to 0.13 us) is taken into a small diode, while the reworked DCO hangs 15.7 pF on its gate, so the gate needs about 0.25 to 0.3 us after a long standby.
      - serious
-     - The dco bench measures the time from park's release until the gate is within 0.5 mV of its settled value, with the filter in place (wake_settle_us). The sequencer must keep the bypass closed for it; not built yet.
-     - Listed as wake_settling in ``signoff/pending``.
+     - The dco bench measures the time from park's release until the gate is within 0.5 mV of its settled value, with the filter in place (wake_settle_us, 0.18 to 0.29 us). The sequencer keeps the bypass closed for bypass_hold (48 cycles) after band search's last band switch and after park's release at wake.
+     - Logic-bench case that fails an 8-cycle hold, and the bypass closed for 0.500 us from the last code change at every case corner (logic bench); tb_standby. The receiver's settling is listed as wake_settling in ``signoff/pending``.
    * - D3
      - CI does not fit its budget.
      - CI took 82.6 minutes and 461.6 CPU minutes on 8 cores, and its lock bench ran an 18-cycle loop prefix, pilots and a rerun, about 48 whole-transistor cycles and 55 to 76 CPU minutes a corner.
@@ -446,8 +446,8 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - The band step in lock is measured too coarsely.
      - Two 16-cycle counts leave the step to the neighbouring band off by up to 12.5 MHz, so a band change in lock throws PHE to about 0.5 UI for 65 cycles.
      - serious
-     - Measure the step to within about 3 codes. Not built yet.
-     - Listed as band_step_in_lock in ``signoff/pending``, with temperature_tracking.
+     - Band search counts the chosen band and both neighbours over 256 reference cycles each, the steps up and down are kept apart, the band moves on the edge at which the filter takes the shift, and a band step no longer restarts the loss hold-off.
+     - Logic-bench band steps in lock under 0.1 UI at every case corner and FCW 7 and 11 (0.026 to 0.095 UI); loop bench band_step_phe_ui (0.0635 UI at tt) and the -40 to 125 C ramp in lock at every corner (temperature_tracking in ``signoff/pending`` until rows hold them).
    * - D5
      - The reworked DCO is not in the project.
      - The DCO that met the carry-kick, pushing and jitter budgets existed only on a branch, which did not survive, so its figures cannot be rerun from the repository.
@@ -458,14 +458,14 @@ The landed loop and the reworked DCO of findings B4, B5 and B13 to B15 were read
      - Calibration reads the slow part of K_DCO.
      - The header's gate-drain coupling relaxes each fine step with the filter's time constant, so the landed calibration timing reads K_DCO at about 0.95 of its static value, and the 10% budget of R8 is assumed, not shown.
      - minor
-     - Print the calibrated K_DCO beside the dco bench's static and fast gains. Not built yet.
-     - Listed as calibration_gain_check in ``signoff/pending``.
+     - The loop bench prints the calibrated K_DCO beside its own static and fast gains. At tt they read 0.7064, 0.704 and 0.7053 MHz a code, so the 0.95 of the review does not hold for the reworked DCO. Calibration runs with the bypass open, so that it reads the gain the loop sees.
+     - Loop bench (kdco_calibrated_mhz and its ratios) at every corner.
    * - D7
      - The release after band search is timed for a closed bypass.
      - The release state's 16 cycles are 0.07 of the gate's time constant with the bypass open, and the last band switch lands one ckr before the bypass opens.
      - minor
-     - Keep the bypass closed for the measured wake settling, counted from the last code change. Not built yet.
-     - Listed as wake_settling in ``signoff/pending``.
+     - The release state holds the bypass closed for bypass_hold cycles from the last band switch (see D2).
+     - Logic bench, bypass-hold cases.
    * - D8
      - The lock and pd benches cannot be opened as decks.
      - The benches write every deck as Python strings, with an import circle between pd, tdc and vcount.
@@ -498,14 +498,14 @@ These came from crossing runs of the reworked DCO's bench outside CI and from re
      - The reworked DCO's header leaves saturation at the cold, slow, low-supply crossing.
      - At ss, -40 C and 1.71 V the dco bench read a supply pushing of 60.9%/V (72.4%/V with the bypass open) against the project's 10, with band 10 at mid code at 0.935, 1.005 and 1.037 GHz for 1.62, 1.71 and 1.80 V.
      - serious
-     - Not mended yet. The header must be given room at that crossing before the DCO is drawn.
-     - dco bench at the crossing, outside CI (listed as crossings in ``signoff/pending``).
+     - Not mended on the landed DCO. A rework with a wider ring met it (see F3) but was not kept (see G6).
+     - dco bench at the crossing, outside CI (crossings in ``signoff/pending``).
    * - E2
      - The dco bench's gain run skips its first code at the hot, fast, low-supply crossing.
      - At ff, 125 C and 1.71 V the codes at the DCO went 255, 160, 128, 31 where the plan had 96, 160, 128, so K_DCO read -1.14 MHz a code and the carry kick 5.60 ps on that launch, while a run with the codes held for 40 ns rose steadily over band 1.
      - moderate
-     - Not mended yet.
-     - dco bench at the crossing, outside CI (listed as crossings).
+     - A race in the bench, traced on the waveform (see F5). The fix went with the DCO rework that was not kept (G6).
+     - dco bench at the crossing, outside CI (crossings in ``signoff/pending``).
    * - E3
      - The model's carry kick comes from a different launch than the dco bench's.
      - The loop bench's code-step deck, whose fine bits come through kit buffers not timed to ckv, reads the 128 to 127 kick as -52.4 ps at tt and gives it to the model as carry_kick_ps, where the dco bench, launching the codes as the loop does, reads 1.86 ps.
@@ -530,3 +530,99 @@ These came from crossing runs of the reworked DCO's bench outside CI and from re
      - moderate
      - The pd bench's settling run counts the steps that it cut and its sweeps then take a 20 ps longest step (5.6 iterations a timepoint). The other benches that run the DCO at ff_cold with longer steps were not checked.
      - pd bench at ff_cold in CI, its CPU minutes listed as pd_bench_cpu.
+
+Review of the reworked DCO
+--------------------------
+
+The reworked DCO, the lock bench started in lock and the model comparison were read as netlists and traces against a clean-clone CI run and the project's crossing runs (E1 to E6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The model comparison turns one interval of drift into a permanent frequency shift.
+     - At ss_hot the step landed on sample 2, the fine code moved from 150 to 157 in the one interval before it, and the model's DCO was shifted by -7.05 MHz for the whole run (99.35%).
+     - serious
+     - The step comes before sample 4 of the ten, and the model's DCO is moved off its bench's curve by the ring's frequency in the lock deck's reading run with the preset code held. The model starts from the same presets and integrator as the transistor cycles. The lock bench's model still runs with no header-gate state.
+     - model_agreement at every corner: 33.45% at ss_hot and 16.17% at ff_cold on the previous round's DCO (signoff sim lock), still pending.
+   * - F2
+     - The fastest band has too little room for the drawn wires.
+     - fmax at ss_hot was 1.277 GHz on the schematic with 5 fF of wire a ring node.
+     - serious
+     - Not mended on the landed DCO. The rework of G6 put 11 fF of wire on each ring node from the first floorplan, cut the fixed MIM to 3 by 3 um and widened the ring (fmax at ss_hot 1.353 GHz on the schematic), but the drawn cell extracts 43 to 47 fF of wire a node (G2), so that estimate was short as well.
+     - The extracted dco bench once the range is re-centred (dco_layout in ``signoff/pending``).
+   * - F3
+     - The header runs out of room at the slow, cold, low-supply crossing.
+     - At ss, -40 C, 1.71 V band 10 moved 38%/V on the in-range side.
+     - serious
+     - Not mended on the landed DCO. In the rework of G6 a ring of pmos 32 um and nmos 12 um lowered vr by about 0.14 V at 1.0 GHz: header Vds - Vdsat at 1.71 V and fine 255 read 331, 320 and 345 mV at tt, ss_hot and ff_cold and 154 and 536 mV at the two crossings, pushing -0.52, 1.16, -0.66, 2.83 and 2.34%/V, but the carry kick at the cold crossing rose to 5.54 ps.
+     - dco bench at the crossings, outside CI (crossings in ``signoff/pending``).
+   * - F4
+     - Pushing was measured partly outside the supply range.
+     - Steps of 5% around 1.71 V read at 1.62 V.
+     - minor
+     - A slope from 2.5% steps, clipped to 1.71 to 1.89 V, was built into the dco bench with the rework of G6 and went back with it.
+     - dco bench (crossings in ``signoff/pending``).
+   * - F5
+     - The DCO's launch chain at the fast, hot, low-supply crossing was untraced.
+     - At ff, 125 C, 1.71 V the gain run's first code never reached the DCO.
+     - serious
+     - Traced on the waveform: ckr was already high at the operating point and the ring started about 4.7 ns in, after the first reference rise at 4.19 ns, so ckr never rose and the first code never loaded, a race in the bench. Starting the reference at 20 ns and checking each window's code at the DCO mended it, and the kick then read 6.1 ps from the arm switches' charge through the DAC's park switch (2.54 ps with it doubled to 480 um). Both went back with the rework of G6.
+     - dco bench at the crossing, outside CI (crossings in ``signoff/pending``).
+
+Findings made while finishing the DCO and starting its drawing and the logic's flow
+----------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 22 24
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - The logic's datapath does not fit one register cycle.
+     - The falling-edge sample of the converter code reaches the fine code through the decode, phase detector, loop filter multiply and integrator, about 100 cells: 51.3 ns against 6.96 ns at the slow corner and 18.9 ns against 5.90 ns at the fast one (flow bench, routed layout, -44.30 and -12.98 ns of slack).
+     - serious
+     - Not mended. The datapath must be pipelined over several ckr cycles, with alpha set for the added loop delay and the model and loop analysis counting it.
+     - flow_slack_slow and flow_slack_fast, pending.
+   * - G2
+     - The drawn ring nodes carry four times the estimated wire.
+     - Each ring node extracts 75 to 79 fF, of which 43 to 47 fF is wire and shields beyond the banks, against 5 fF (then 11 fF) on the schematic. The drawn ring's fastest band read 1.030 GHz against 1.512 GHz at tt.
+     - serious
+     - Not mended. Smaller fixed MIMs, bank bottom plates kept from under the top-plate straps and shorter node tracks give some of it back. The schematic's estimate must follow the extraction.
+     - dco_layout and the dco configuration's range rows, pending.
+   * - G3
+     - The code registers' clock insertion is far above what the DCO's retiming allows.
+     - 1626 ps from the ckr pin at the slow corner against about 100 ps (flow bench), and band, park and bypass are decoded after their registers.
+     - serious
+     - Not mended. The code registers need their own ckr net ahead of the tree and one output register a bit.
+     - code_clock_insertion, pending.
+   * - G4
+     - The wider ring of the rework raises the carry kick at the slow, cold, low-supply crossing.
+     - 5.54 ps at 63 to 64 against the project's 5, from 1.89 ps with the narrower ring.
+     - moderate
+     - Not mended. A wider DAC switch, the previous fine units and more vr decoupling did not help in the bench.
+     - dco_rework, pending.
+   * - G5
+     - A fine step's first response is larger than its settled one.
+     - The rework's dco bench read the slow tail at -6 to -10% of the step at the three corners and -30 to -35% at the slow, cold crossing, against the +5% assumed in B5.
+     - moderate
+     - Not resolved. Calibration runs with the bypass open so that it reads the gain the loop sees. The loop bench's own measurement of the coupling, from static runs at codes 96 and 160, read -0.0018 at tt and the model holds it at zero, so the two benches disagree.
+     - loop bench gate_coupling and kdco ratios at every corner; the model and the loop bench now accept a negative share.
+   * - G6
+     - The DCO rework for F2 to F5 breaks the model's loop at FCW 11 at ss_hot.
+     - With the rework's parameters at ss_hot (ckv duty 0.466, retimer delay 486 ps) the model's cold start at FCW 11 did not lock at two of three start phases with the logic of this round or of the round before, the loop bench read 4.51 MHz and 24.1 dB at FCW 11 and relock 3.06 us, and at tt the impulse sensitivity's doubled kicks shifted 2.23 times the single kick against 1.8 to 2.2. With the previous duty (0.38) or retimer delay (450 ps) in the same file the model locked at every phase, while the pd bench read no misread at ss_hot and 1.1 GHz on the rework's transistors.
+     - serious
+     - The rework was not kept; the DCO stays the one of the previous round until the model's front end at that duty is traced.
+     - dco_rework, pending; loop bench at ss_hot.

@@ -98,7 +98,7 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 | address | name | access | reset | bits | meaning |
 |---|---|---|---|---|---|
 | 0 | fcw | read/write | 10 | 3:0 | frequency command word, 7 to 11 |
-| 1 | mode | read/write | 0x0001 | 3:0 | bit 0 run, bit 1 override, bit 2 standby and bit 3 wake (reserved, no effect yet) |
+| 1 | mode | read/write | 0x0001 | 3:0 | bit 0 run, bit 1 override, bit 2 standby (parks the loop from acquisition or lock and keeps band, fine code, integrator and calibration), bit 3 wake (a write with it set leaves standby, clears bits 2 and 3 and reads back 0) |
 | 2 | override_band | read/write | 16 | 4:0 | band used in override mode |
 | 3 | preset_fine | read/write | 128 | 7:0 | fine code held until alignment in override mode |
 | 4 | preset_integral | read/write | 0 | 15:0 | integrator start in override mode, fine LSBs, signed Q8.8 |
@@ -109,8 +109,10 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 | 9 | phase_offset | read/write | 1024 | 11:0 | fractional part of PHR, UI in Q0.12 |
 | 10 | open_lead | read/write | 3 | 3:0 | ckv cycles between the window opening and the count the logic expects at fref |
 | 11 | start_skip | read/write | 0 | 3:0 | reference cycles after acquisition starts before alignment may happen |
-| 16 | status | read | | 6:0 | bit 0 locked, 1 failed, 2 tracking, 3 saturated, 4 no edge in the last code, 5 calibrated, 6 override gains written |
-| 17 | state | read | 0 | 3:0 | sequencer state: 0 idle, 1 bias settle, 2 band search, 3 bypass release, 4 calibration, 5 acquisition, 6 lock, 7 failed, 8 restart |
+| 12 | bypass_hold | read/write | 48 | 7:0 | reference cycles the header filter's bypass stays closed after band search's last band switch and after park's release at wake |
+| 13 | wake_settle | read/write | 24 | 7:0 | reference cycles park stays high at wake while the bias and receiver settle |
+| 16 | status | read | | 8:0 | bit 0 locked, 1 failed, 2 tracking, 3 saturated, 4 no edge in the last code, 5 calibrated, 6 override gains written, 7 standby, 8 waking (park or the closed bypass of a wake) |
+| 17 | state | read | 0 | 3:0 | sequencer state: 0 idle, 1 bias settle, 2 band search, 3 bypass release, 4 calibration, 5 acquisition, 6 lock, 7 failed, 8 restart, 9 standby, 10 wake settle, 11 wake release |
 | 18 | phe | read | 0 | 15:0 | last valid PHE, UI in signed Q4.12 |
 | 19 | fine | read | 128 | 7:0 | fine code |
 | 20 | integral | read | 0 | 15:0 | integrator, fine LSBs in signed Q8.8 |
