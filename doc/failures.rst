@@ -218,6 +218,25 @@ Device bypass in the dco bench
 TDC flops mid-rail in the sampled chain run
    The tdc bench's chain run with fref solved its operating point by gmin stepping, which left some sense-amplifier flops' output latches at mid-rail (3 in sample 1, most of them in samples 2, 3 and 7). Their fall during the ckv edge moved tap crossings by up to 0.7 ps. Nodesets now put every latch in one state and the run is reset before its transient; the operating point converges in 33 iterations without gmin stepping. The chain timing that the lock, loop and retimer benches take (tdc.chain_timing) still starts without them.
 
+Gain run's first code lost at the hot, fast, low-supply crossing
+   At ff, 125 C and 1.71 V the dco bench's first gain code never reached the DCO. On the waveform ckr was already high at the operating point and every kit flop held 1, while the ring only started about 4.7 ns in, after the first reference rise at 4.19 ns, so ckr never rose. A rework of the bench started the reference at 20 ns and checked each window's code at the DCO's inputs. It went back with the DCO rework below.
+
+Carry kick through the DAC's park switch
+   With the launch mended, the kick at ff, 125 C and 1.71 V read 6.1 ps with both carry directions late, from the arm switches' charging current across the 240 um DAC switch. A 3.4 pF decoupling capacitor on its node did not help and a 480 um switch did (2.54 ps), in the rework below.
+
+Wider ring raised the kick at the cold crossing
+   A ring of pmos 32 um and nmos 12 um, which gave the header 154 mV of room at ss, -40 C and 1.71 V, raised the carry kick there from 1.89 to 5.54 ps. A 240 um DAC switch (5.45 ps), the previous fine units (5.48 ps) and doubled vr decoupling (3.66 ps in a scratch deck, 6.32 ps in the bench) did not mend it.
+
+Fine range at the hot crossing
+   With the wider ring the fine range at ff, 125 C and 1.71 V was 23.4% of the band. Fine units of 0.42 by 1.1 um brought it to 20.5%.
+
+Step tail fitted free
+   A free exponential fit of a fine step's tail failed at ff, 125 C, where the tail is small beside a slow bias drift. The rework's bench fitted it with the gate's time constant fixed and a linear drift term.
+
+DCO rework taken back
+   With the rework's parameters at ss_hot (ckv duty 0.466, retimer delay 486 ps) the model did not lock at FCW 11 at two of three start phases, with this round's logic and the previous round's alike, and the loop bench read 4.51 MHz and 24.1 dB at FCW 11. At tt the impulse sensitivity's doubled kicks shifted 2.23 times the single kick, outside 1.8 to 2.2. Either the previous duty or the previous retimer delay in the same parameter file let the model lock. The rework was taken back until the model's front end at that duty is traced.
+
+
 Counter
 -------
 
@@ -323,6 +342,37 @@ One small phase step could not give the bandwidth
 Floor in the measured high-pass
    A residual of about 1% in the measured 1 - H left a -38 dB floor, which inflated the mirror's jitter. Below 0.5 MHz the high-pass is continued at 40 dB a decade.
 
+Band changed a cycle before the code
+   A band step in lock moved the band one ckr edge before the loop filter moved the code, a whole band step of frequency error for one cycle, and PHE reached -0.86 UI in the drift case once the hold-off no longer hid it. The band now moves on the edge at which the filter takes the shift.
+
+Steps up and down differ
+   The steps to the faster and the slower band differ by about 11%, so a faster change taken with the slower step left -0.2 UI. Band search counts both neighbours.
+
+Band counts too short
+   Counts over 128 cycles left band steps of up to 0.142 UI (ss_hot case, FCW 11). They now run over 256 cycles, which costs about 8 us of cold start.
+
+Calibration with the bypass closed
+   Calibration with the bypass closed read the static gain, and with a 5% share the band steps left 0.10 to 0.15 UI. Calibration runs with the bypass open, which the loop sees.
+
+Wake read as a loss of lock
+   The model's first relock count read each wake as a loss of lock, because during the host's write the read-back shows the mode register, whose bit 2 looked like the tracking bit. Only records after the write has left the host port are judged.
+
+Wake counted settled while still off
+   A wake still off at the end of its run was counted as settled. Settling now needs the last 50 samples within 100 ps.
+
+Relock on a first-loop parameter file
+   The relock case on the first loop's tt parameters (a -78 ps carry kick and 137%/V of pushing) never stayed under 100 ps (3.05 us). The case uses the reworked DCO's tt parameters.
+
+Standby deck too long
+   The standby-power deck first took 188 s. It now runs one 10 ns reference window in 55 s, and its figure moved from 0.1331 to 0.1333 mW.
+
+Half-cycle datapath
+   The falling-edge sample of the converter code reaches the fine code through about 100 cells, 51.3 ns against 6.96 ns at the flow's slow corner. Not mended: the datapath must be pipelined over several ckr cycles.
+
+Flow's repair ran on
+   The flow's first run did not finish its floorplan repair of every violating endpoint. TNS_END_PERCENT of 5 and no last gasp bound it. Detailed routing still takes about 32 CPU minutes with about 4,000 violations after its first pass.
+
+
 Closed loop
 -----------
 
@@ -416,6 +466,16 @@ Model's slaved start undone by a crossed edge
 Stand-in's start phase
    Placed from its table alone, the behavioural DCO started the settling run at -0.497 UI instead of +0.3 UI at tt, because its ckv comes about 0.18 of a period late (the co-simulation's delay, the bridge's edge, the kit inverter, and fine code 0 before the logic's first output). The settling deck now runs its first 2 ns once, with the stand-in half a period from a rise, to measure that lag.
 
+Model comparison shifted by one interval of drift
+   The lock bench moved the model's DCO by the drift of the one interval before the step, during which the fine code moved, and read 99.4% at ss_hot. The step now comes before sample 4 and the offset is the ring's frequency in the reading run with the preset code held (33.45% at ss_hot and 16.17% at ff_cold).
+
+Park's release outlasted the kick run
+   At ss_hot the loop bench's park-release run of 70 ns left the gate 16 mV off its settled value, so no period fell within the 15 mV fit window and the bench stopped. The run now lasts at least three closed time constants.
+
+Negative share rejected
+   The loop bench rejected a fast gain above the static one as swapped gains and the model took only a positive share, while the DCO rework's first response was larger than its settled one at every corner. Both now take a share between -0.5 and 0.5.
+
+
 Noise estimates
 ---------------
 
@@ -451,3 +511,36 @@ Receiver trip sweep still stepping gmin
 
 Noise tests lost in a rework
    A rework of the noise part dropped ten unrelated tests (linearity, window period, nearest band, target code, rms and dc, interpolation and charge swing). They were restored.
+
+Layout
+------
+
+Generator cells merged
+   The generator's parameter hash gave an nfet of 4 by 4 um fingers the same cell name as one of 16 by 1 um, so two devices were drawn as one cell (690 DRC errors). The script names its cells itself.
+
+Resistors lost from the extraction
+   After a GDS write or a full-rule DRC check, Magic 8.3.629 no longer extracted the xhigh_po resistors. The script extracts first.
+
+Half-grid rounding opened vias
+   Centres on the half grid rounded both ways and opened the output stage's stacked vias, which LVS caught. Rounding is done one way.
+
+One shield drawn
+   The track-index lookup returned the first shield's position for every shield. Fixed.
+
+Single-finger drain on the source
+   On a one-finger device the drain strap crossed the source. One-finger devices take their drain on the left strip.
+
+Rail short
+   The pulse row's vss rail ran over the output stage's vdd rail. The rail was shortened.
+
+Bank bits reversed
+   The bank's bit order was reversed, so switches overlapped. Fixed.
+
+Filter resistor intruded
+   The filter resistor reached into the next row's devices. It was moved into the header's first row.
+
+Snaked resistors read long
+   The extracted length of a snaked resistor counts its bends (202.37 um for 200). The segment lengths are set so that they extract at 200.9 and 19.9 um.
+
+Drawn ring slow
+   The ring nodes extract at 75 to 79 fF, with 43 to 47 fF of wire and shields beyond the banks, and the drawn ring's fastest band read 1.030 GHz against 1.512 GHz on the schematic at tt. Not mended.
