@@ -712,7 +712,13 @@ def measured_parameters(corner, folder, runs):
     if filtered:
         low_static, high_static = gate_runs[FINE_MID - FINE_STEP].result(), gate_runs[FINE_MID + FINE_STEP].result()
         static = (high_static - low_static) / (2 * FINE_STEP)
-        share = gate_coupling(static, fast)
+        # a static gain far from the fast one (a DAC that is not monotonic across 128, as under a planted fault)
+        # leaves no share the model can take, so the model runs without it and the loop is measured as it stands
+        try:
+            share = gate_coupling(static, fast)
+        except BenchError as error:
+            note(f"no gate share for the model: {error}")
+            share = 0.0
         kick, gain = gate_runs["kick"].result()
         gate.update(gate_tau_closed_ns=tau * 1e9, gate_tau_open_us=gate_runs["open"].result() * 1e6,
                     gate_kick_mv=kick * 1e3, gate_hz_per_mv=gain * 1e-3, gate_coupling=share)

@@ -17,7 +17,7 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. All of them are from the last clean-clone CI run (commit 53c0b97), whose benches run the same decks as `signoff sim` of each bench; the block figures equal those of the run before it (commit 1f23299), and the loop's moved by at most 0.2% in jitter and 0.02 dB in peaking with the impulse sensitivity taken in three decks. The DCO is the reworked one: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring.
+Every figure below comes from the schematic (the DCO is drawn, but its layout is not yet in the loop), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. All of them are from the last clean-clone CI run (commit 53c0b97), whose benches run the same decks as `signoff sim` of each bench; the block figures equal those of the run before it (commit 1f23299), and the loop's moved by at most 0.2% in jitter and 0.02 dB in peaking with the impulse sensitivity taken in three decks. The DCO is the reworked one: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring.
 
 | figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
@@ -59,11 +59,11 @@ The dco, vcount, retimer, refrx and outbuf benches ran once, outside CI, at two 
 
 ### Lock
 
-The lock bench runs two runs side by side at each corner, one ngspice each, after a start that both share (`benches/lock_start.py`). No operating point of the whole loop is solved. The DCO, bias and output buffer settle alone for 600 ns (six of the slowest closed-bypass time constants) with their codes held by kit buffers and the header filter bypassed, and the front end (receiver, retimer, converter and counter) takes its own operating point with ckv held low. Their node voltages, joined at a moment when ckv is low, start every closed-loop run with uic. A short rehearsal of the DCO side, driven by the co-simulated logic, places the reference on ckv's edges, and a reading run of the whole loop (1.6 reference cycles) reads one converter code against fref's phase in the waveform, which gives the reading's offset and the ring's frequency once the front end works. The transistor cycles then start in lock through the logic's override, whose chain window stays wide until alignment, align on the third fref edge, take the 0.2 UI step before their third sample and run the ten judged samples, the spur read over the last six and the power over all ten. The whole-transistor runs take 14.75 to 14.83 reference cycles a corner. The settling run (behavioural DCO and counter, every other block on transistors) starts 0.3 UI from lock with its integrator at the stand-in's code for 1.0 GHz and runs 36 cycles, because the PI loop's overshoot leaves a tail that decays over about 28 cycles.
+The lock bench runs two runs side by side at each corner, one ngspice each, after a start that both share (`benches/lock_start.py`). No operating point of the whole loop is solved. The DCO, bias and output buffer settle alone for 600 ns (six of the slowest closed-bypass time constants) with their codes held by kit buffers and the header filter bypassed, and the front end (receiver, retimer, converter and counter) takes its own operating point with ckv held low. Their node voltages, joined at a moment when ckv is low, start every closed-loop run with uic. A short rehearsal of the DCO side, driven by the co-simulated logic, places the reference on ckv's edges, and a reading run of the whole loop (1.6 reference cycles) reads one converter code against fref's phase in the waveform, which gives the reading's offset and the ring's frequency once the front end works. The transistor cycles then start in lock through the logic's override, whose chain window stays wide until alignment, align on the third fref edge, take the 0.2 UI step before their fifth sample and run the ten judged samples, the spur read over the last six and the power over all ten. The whole-transistor runs take 14.75 to 14.83 reference cycles a corner. The settling run (behavioural DCO and counter, every other block on transistors) starts 0.3 UI from lock with its integrator at the stand-in's code for 1.0 GHz and runs 36 cycles, because the PI loop's overshoot leaves a tail that decays over about 28 cycles.
 
 In this round's CI run the settling run went from +0.332 UI into the lock window (+-0.085, +-0.111 and +-0.067 UI) in 5, 4 and 4 samples at tt, ss_hot and ff_cold and its last ten samples stayed inside. The transistor cycles started at +0.015, -0.000 and -0.000 UI, showed the step as +0.229, +0.276 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at -0.028, -0.056 and -0.034 UI by the tenth sample, with no misread: locked 1 at every corner. The spur, read inside the tail of the step's correction, was -39.89, -42.93 and -42.42 dBc, and the ip supply drew 8.62, 8.06 and 9.51 mW. The lock bench took 21.3, 20.2 and 24.1 CPU minutes: about 3 for the start, 9.3 to 10.3 for the settling run and 4.2 to 5.3 for the transistor cycles, beside the block measurements.
 
-The model is compared with the transistors on ckv's excess phase at each fref edge, from the same start and on the same step, with the band in use carrying every fine code the bench measured and the DAC's delay read where ckv's phase lines before and after the code change meet. It read 21.5%, 99.4% and 8.4% at tt, ss_hot and ff_cold. At ss_hot the transistor loop drifts slow before the step while the model's curve runs fast at the same code, so the shift that matches their drifts leaves the model further from its balance and it corrects at half the transistors' rate. The model_agreement row stays open.
+The model is compared with the transistors on ckv's excess phase at each fref edge, from the same start and on the same step, with the band in use carrying every fine code the bench measured and the DAC's delay read where ckv's phase lines before and after the code change meet. The model's DCO is moved off its bench's curve by the ring's frequency in the reading run with the preset code held, rather than by the drift before the step, which carried whatever the code did there (review F1). The lock bench's model runs with no header-gate state. It read 21.5%, 99.4% and 8.4% at tt, ss_hot and ff_cold. At ss_hot the transistor loop drifts slow before the step while the model's curve runs fast at the same code, so the shift that matches their drifts leaves the model further from its balance and it corrects at half the transistors' rate. The model_agreement row stays open.
 
 `make lock-full` (50 reference cycles with every block on transistors, from the same start 0.3 UI from lock) ran at tt on the DCO and logic of commit e487dfb (`signoff sim signoff/amphora_tick.toml lock_full --corner tt -j 1`, schematic): it locked (locked_full = 1), from +0.332 UI, with the last ten samples within 0.028 UI, in 29.5 CPU minutes (20.7 for the 50-cycle run), with other benches sharing the machine.
 
@@ -125,7 +125,7 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 
 ## Model
 
-`build/bin/amphora_model` runs the Verilated logic against event-driven blocks: reference edges with an optional phase step, ckv edges from the band table and the fine code with quantization and phase noise by source, the counter and its register, the retimer's delay, the TDC as a quantizer of its measured step that sees both ckv edges, and the DAC's settling delay. The parity flop reads the count at fref with no delay, so the model does not show the lsb's late arrival or the retimer's lead over tap 0; the RTL benches' front end carries both. It reads one parameter file, which the loop bench writes from the block benches at its corner, and stops on a missing, unknown or garbled line. `figures` gives the bandwidth and peaking at FCW 7 and 11 from the averaged response to small reference phase steps, the cold start, and the jitter by source, each source's phase noise shaped by the measured closed-loop response and integrated from 10 kHz to 50 MHz. `lock` runs from a given start and phase step for the lock bench's comparison, optionally holding the phase at the start until the logic aligns and then moving the DCO's frequency by a given share, and `bench` is the logic's self-checking bench.
+`build/bin/amphora_model` runs the Verilated logic against event-driven blocks: reference edges with an optional phase step, ckv edges from the band table and the fine code with quantization and phase noise by source, the counter and its register, the retimer's delay, the TDC as a quantizer of its measured step that sees both ckv edges, the DAC's settling delay, and the header gate as a first-order state driven by park and the bypass (its closed and open time constants, park's kick, its gain and the share of each fine step that couples in). The parity flop reads the count at fref with no delay, so the model does not show the lsb's late arrival or the retimer's lead over tap 0; the RTL benches' front end carries both. It reads one parameter file, which the loop bench writes from the block benches at its corner, and stops on a missing, unknown or garbled line. `figures` gives the bandwidth and peaking at FCW 7 and 11 from the averaged response to small reference phase steps, the cold start, and the jitter by source, each source's phase noise shaped by the measured closed-loop response and integrated from 10 kHz to 50 MHz. `lock` runs from a given start and phase step for the lock bench's comparison, optionally holding the phase at the start until the logic aligns and then moving the DCO's frequency by a given share, `events` runs a band change in lock, a ramp from -40 to 125 C and back in lock, relock after a 20 C drift in standby from at least 16 wake phases each way, a relock with the gate left 5 mV off, and the calibrated gain, and `bench` is the logic's self-checking bench.
 
 ## Benches
 
@@ -137,7 +137,8 @@ After reset the sequencer settles the bias, searches the 32 bands in binary orde
 | vcount, retimer, refrx, outbuf | each block with its real neighbours | count_errors, setup_margin_ps, hold_margin_ps, retime_errors, runt_pulses, duty_error_pct, edge_ps |
 | pd | `benches/pd.cir` with its pilot `benches/pd_pilot.cir`: receiver, retimer, TDC and counter on transistors, started from a bias, DCO and receiver settled until the fitted period is within 1e-4 of its final value, with fref swept over a ckv period at 0.7, 1.0 and 1.1 GHz, one run each, on a 20 ps longest step where the settling run had to cut its steps (ff_cold) and 60 ps elsewhere, codes decoded by the logic (`benches/pd_replay.sv`), parity judged at the ckr fall that reads it | misreads, worst_step_lsb, parity_gap_taps, parity_decision_ps, parity_settle_margin_ps |
 | noise | ring impulse sensitivity from small charge kicks, device noise from `.noise` at frozen bias points, header current noise, receiver edge jitter | ring_pn_dbc_1mhz, mirror_pn_dbc_1mhz, refrx_jitter_fs and their corners |
-| loop | the dco, tdc, retimer and noise measurements at the corner, up to three decks side by side, then the model | bw_fcw7_mhz, bw_fcw11_mhz, peaking_fcw7_db, peaking_fcw11_db, coldstart_us, jitter_ps and jitter by source |
+| loop | the dco, tdc, retimer and noise measurements at the corner, the header gate's decks (park's release, static gains with the bypass closed, the filter's small-signal response) and the blocks' standby power, up to three decks side by side, then the model | bw_fcw7_mhz, bw_fcw11_mhz, peaking_fcw7_db, peaking_fcw11_db, coldstart_us, jitter_ps and jitter by source, relock_us, standby_mw, band_step_phe_ui, temperature_ramp_losses, kdco_calibrated_mhz and its ratios, gate figures |
+| flow | `flow/run.sh`: the stock OpenROAD flow for sky130hd on the logic, slow and fast corners with a 5% derate; `make flow`, not in CI (see `signoff/pending`) | violations, slack_slow_ns, slack_fast_ns, logic_power_mw, code_clock_insertion_ps |
 | lock | a start from node voltages of the DCO side and the front end settled apart, a rehearsal and a 1.6-cycle reading run that place the reference, then a settling run (behavioural DCO and counter fitted to the corner, every other block on transistors, 36 cycles from 0.3 UI) beside 10 samples with every block on transistors started in lock with a 0.2 UI reference step, and the model from the same start, compared on ckv's excess phase | locked, ref_spur_dbc, power_mw, model_error_pct, transistor_cycles |
 | logic | the model's self-checking bench of the logic and the Icarus reset test | failures, unknown_outputs |
 
@@ -146,6 +147,8 @@ Block benches that no specification row names are judged by rows of the project'
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`), g++ and make, and the sign-off command `signoff`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
+
+`make layout` draws the DCO with Magic from the kit's device generators (`layout/dco.tcl`), checks Magic's full-rule DRC and writes the GDS, the extracted netlist and `build/layout/dco.png`, from which `doc/plots/dco_layout.png` is copied (`layout/render.py`, KLayout through `$PYTHON_EXE`). `make flow` runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`, `$FLOW_HOME`) and reads its reports with the flow bench. Neither is run by `.ci/run` yet, and both need Magic, Netgen, KLayout and OpenROAD.
 
 `make cosim` builds the co-simulation library with a corrected copy of ngspice's installed Verilator shim, placed in the build folder. The installed shim frees its Verilator context when set-up returns, which crashes on the first `$fopen`, and it shifts a 32-bit integer, which misroutes input bits above 31. Nothing installed is modified.
 
