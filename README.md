@@ -17,7 +17,7 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below comes from the schematic (the DCO is drawn, but its layout is not yet in the loop), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. All of them are from the last clean-clone CI run (commit 53c0b97), whose benches run the same decks as `signoff sim` of each bench; the block figures equal those of the run before it (commit 1f23299), and the loop's moved by at most 0.2% in jitter and 0.02 dB in peaking with the impulse sensitivity taken in three decks. The DCO is the reworked one: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring.
+Every figure below comes from the schematic (the DCO is drawn, but its layout is not yet in the loop), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. All of them are from the clean-clone CI run of commit cf63ec8, whose benches run the same decks as `signoff sim` of each bench. The DCO is the reworked one of the round before: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring. A further rework for the crossings and the drawn wires was tried and taken back (`signoff/pending`, dco_rework).
 
 | figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
@@ -43,15 +43,20 @@ Every figure below comes from the schematic (the DCO is drawn, but its layout is
 | retimer delay, ckv fall to ckr | 368 ps | 486 ps | 283 ps | retimer, schematic |
 | fref duty error | 1.1% | 0.7% | 2.3% | refrx, schematic |
 | clk_out slower edge into 0.5 pF | 70.5 ps | 85.9 ps | 57.7 ps | outbuf, schematic |
-| closed-loop bandwidth, FCW 7 and 11 | 7.79 and 7.52 MHz | 7.44 and 8.04 MHz | 7.37 and 7.79 MHz | loop, model |
-| jitter peaking, FCW 7 and 11 | 1.15 and 1.15 dB | 1.36 and 0.53 dB | 0.99 and 1.34 dB | loop, model |
-| cold start, reset to lock | 5.87 us | 6.42 us | 6.40 us | loop, model |
-| integrated jitter, 10 kHz to 50 MHz, estimate | 6.87 ps | 8.20 ps | 6.11 ps | loop, model |
+| closed-loop bandwidth, FCW 7 and 11 | 7.57 and 7.33 MHz | 7.34 and 8.23 MHz | 7.24 and 7.85 MHz | loop, model |
+| jitter peaking, FCW 7 and 11 | 1.17 and 1.21 dB | 1.38 and 0.53 dB | 0.99 and 1.37 dB | loop, model |
+| cold start, reset to lock | 13.99 us | 13.69 us | 14.14 us | loop, model |
+| relock after a 20 C drift in standby, worst of FCW 7 and 11 | 1.28 us | 3.0 us (FCW 11) | 1.37 us | loop, model |
+| peak PHE of a band change in lock | 0.054 UI | 0.232 UI | 0.137 UI | loop, model |
+| PHE 2 us after the bypass opens with the gate 5 mV off | 0.072 UI | 0.058 UI | 0.100 UI | loop, model |
+| calibrated K_DCO over the static gain | 1.000 | 1.023 | 1.001 | loop, model and schematic |
+| standby power of the blocks, logic excluded | 0.133 mW | 0.137 mW | 0.353 mW | loop, schematic |
+| integrated jitter, 10 kHz to 50 MHz, estimate | 6.86 ps | 8.13 ps | 6.12 ps | loop, model |
 | phase detector misreads over a swept ckv period, 0.7 to 1.1 GHz | 0 | 0 | 0 | pd, schematic |
-| lock, reference spur, power | locked, -39.89 dBc, 8.62 mW | locked, -42.93 dBc, 8.06 mW | locked, -42.42 dBc, 9.51 mW | lock, schematic |
-| model against the transistors on a 0.2 UI step | 21.5% | 99.4% | 8.4% | lock, model and schematic |
+| lock, reference spur, power | locked, -42.96 dBc, 8.62 mW | locked, -45.08 dBc, 8.05 mW | locked, -42.74 dBc, 9.51 mW | lock, schematic |
+| model against the transistors on a 0.2 UI step | 6.6% | 33.5% | 16.2% | lock, model and schematic |
 
-The jitter estimate at tt splits into 5.43 ps from the TDC floor, 3.70 ps from the fine-code quantization, 1.82 ps from the header and bias mirror behind the filter, 0.83 ps from the ring's own devices and 0.27 ps from the receiver (loop bench). The header mirror gave 13.27 ps with the first loop's unfiltered DCO. The loop bench reads the header gate's time constant from its first band deck, opens the bypass of its code-step deck after three of them, and gives the model the band in use from that deck's fine points. The MSB fault (the fine DAC's MSB at half weight, on a copy) leaves the model unlocked at all 32 operating points at FCW 7, and the loop bench prints a bandwidth of 0 MHz at FCW 7 and 11 (CI's fault run at tt). The logic's self-checking bench around the model passes its checks and the Icarus reset test finds no unknown output (logic bench).
+The jitter estimate at tt splits into 5.40 ps from the TDC floor, 3.73 ps from the fine-code quantization, 1.80 ps from the header and bias mirror behind the filter, 0.84 ps from the ring's own devices and 0.27 ps from the receiver (loop bench). The header mirror gave 13.27 ps with the first loop's unfiltered DCO. The loop bench reads the header gate's time constant from its first band deck, opens the bypass of its code-step deck after three of them, and gives the model the band in use from that deck's fine points. The MSB fault (the fine DAC's MSB at half weight, on a copy) leaves the model unlocked at all 32 operating points at FCW 7, and the loop bench prints a bandwidth of 0 MHz at FCW 7 and 11 (CI's fault run at tt). The logic's self-checking bench around the model passes its checks and the Icarus reset test finds no unknown output (logic bench).
 
 The pd bench starts each frequency from a bias, DCO and receiver settled in a pilot deck of their own until the fitted period is within 1e-4 of its final value (the fit gives the gate's closed-bypass time constant), with no operating point of the whole bench. With the reworked DCO it read one misread at ss_hot and 1.1 GHz (a run outside CI), where the retimer took a ckv fall that tap 0 had seen 3.5 steps of code earlier. The logic now takes the count from parity over the first three quarters of the low half, and the bench reads no misread at any corner.
 
@@ -61,9 +66,9 @@ The dco, vcount, retimer, refrx and outbuf benches ran once, outside CI, at two 
 
 The lock bench runs two runs side by side at each corner, one ngspice each, after a start that both share (`benches/lock_start.py`). No operating point of the whole loop is solved. The DCO, bias and output buffer settle alone for 600 ns (six of the slowest closed-bypass time constants) with their codes held by kit buffers and the header filter bypassed, and the front end (receiver, retimer, converter and counter) takes its own operating point with ckv held low. Their node voltages, joined at a moment when ckv is low, start every closed-loop run with uic. A short rehearsal of the DCO side, driven by the co-simulated logic, places the reference on ckv's edges, and a reading run of the whole loop (1.6 reference cycles) reads one converter code against fref's phase in the waveform, which gives the reading's offset and the ring's frequency once the front end works. The transistor cycles then start in lock through the logic's override, whose chain window stays wide until alignment, align on the third fref edge, take the 0.2 UI step before their fifth sample and run the ten judged samples, the spur read over the last six and the power over all ten. The whole-transistor runs take 14.75 to 14.83 reference cycles a corner. The settling run (behavioural DCO and counter, every other block on transistors) starts 0.3 UI from lock with its integrator at the stand-in's code for 1.0 GHz and runs 36 cycles, because the PI loop's overshoot leaves a tail that decays over about 28 cycles.
 
-In this round's CI run the settling run went from +0.332 UI into the lock window (+-0.085, +-0.111 and +-0.067 UI) in 5, 4 and 4 samples at tt, ss_hot and ff_cold and its last ten samples stayed inside. The transistor cycles started at +0.015, -0.000 and -0.000 UI, showed the step as +0.229, +0.276 and +0.167 UI, corrected it with the fine code and the ckv period moving the right way, and were back at -0.028, -0.056 and -0.034 UI by the tenth sample, with no misread: locked 1 at every corner. The spur, read inside the tail of the step's correction, was -39.89, -42.93 and -42.42 dBc, and the ip supply drew 8.62, 8.06 and 9.51 mW. The lock bench took 21.3, 20.2 and 24.1 CPU minutes: about 3 for the start, 9.3 to 10.3 for the settling run and 4.2 to 5.3 for the transistor cycles, beside the block measurements.
+In the clean-clone CI run of commit cf63ec8 the settling run and the transistor cycles locked at every corner (locked 1), the transistor cycles showing the step as +0.186, +0.222 and +0.167 UI at tt, ss_hot and ff_cold and correcting it with the fine code and the ckv period moving the right way. The spur, read over the last six samples inside the step's correction, was -42.96, -45.08 and -42.74 dBc, and the ip supply drew 8.62, 8.05 and 9.51 mW. The lock bench took 20.9, 19.8 and 23.7 CPU minutes, of which 9.0 to 9.5 for the settling run.
 
-The model is compared with the transistors on ckv's excess phase at each fref edge, from the same start and on the same step, with the band in use carrying every fine code the bench measured and the DAC's delay read where ckv's phase lines before and after the code change meet. The model's DCO is moved off its bench's curve by the ring's frequency in the reading run with the preset code held, rather than by the drift before the step, which carried whatever the code did there (review F1). The lock bench's model runs with no header-gate state. It read 21.5%, 99.4% and 8.4% at tt, ss_hot and ff_cold. At ss_hot the transistor loop drifts slow before the step while the model's curve runs fast at the same code, so the shift that matches their drifts leaves the model further from its balance and it corrects at half the transistors' rate. The model_agreement row stays open.
+The model is compared with the transistors on ckv's excess phase at each fref edge, from the same start and on the same step, with the band in use carrying every fine code the bench measured and the DAC's delay read where ckv's phase lines before and after the code change meet. The model's DCO is moved off its bench's curve by the ring's frequency in the reading run with the preset code held, rather than by the drift before the step, which carried whatever the code did there (review F1). The lock bench's model runs with no header-gate state. It read 6.6%, 33.5% and 16.2% at tt, ss_hot and ff_cold (21.5%, 99.4% and 8.4% with the drift-matched shift). At ss_hot the transistors' excess phase rises faster than the model's after the step with the codes alike, which fits a first response larger than the settled one, and the lock bench's model has no header-gate state. The model_agreement row stays open.
 
 `make lock-full` (50 reference cycles with every block on transistors, from the same start 0.3 UI from lock) ran at tt on the DCO and logic of commit e487dfb (`signoff sim signoff/amphora_tick.toml lock_full --corner tt -j 1`, schematic): it locked (locked_full = 1), from +0.332 UI, with the last ten samples within 0.028 UI, in 29.5 CPU minutes (20.7 for the 50-cycle run), with other benches sharing the machine.
 
