@@ -74,9 +74,7 @@ The model is compared with the transistors on ckv's excess phase at each fref ed
 
 ### CI
 
-The last clean-clone `.ci/run` (commit 53c0b97, empty HOME, 8 cores) exited 0 in 40.5 minutes of wall time, against the plan's 40 (ci_budget in `signoff/pending`). The loop's configuration ended SIGNOFF OPEN, with every miss on the pending list: its rows took 28.0 minutes, set by the lock and pd benches at ff_cold, and its three faults 10.2 minutes, each caught by its row (the MSB fault read a bandwidth of 0 MHz at FCW 7 at every corner, tdc_odd_taps a DNL of 1.118 to 1.195 LSB, rho_unscaled one logic-bench failure). The DCO's configuration, which now runs the band table alone (`benches/dco.py --range`), took 1.7 minutes and ended SIGNOFF OPEN, its range rows waiting for the layout. The build and tests take under 1.5 minutes.
-
-The benches printed these CPU minutes (tt, ss_hot, ff_cold): lock 21.6, 20.3 and 24.5, pd 11.0, 10.1 and 22.7, loop 12.7, 13.6 and 15.0 (its noise part 5.58, 7.16 and 6.15), dco 5.96, 5.63 and 7.32, vcount 1.12, 0.83 and 1.04, retimer 0.61, 0.61 and 0.70, refrx, bias and outbuf about 0.1 each, tdc 12.2 over its 16 samples at tt and logic 0.73, so 188.5 for the rows. The faults took 43.0 (MSB fault 32.1, tdc_odd_taps 10.2, rho_unscaled 0.7) and the DCO's configuration 4.0, about 237 CPU minutes in all against 240, a sum of the benches' own figures rather than a measurement of the whole run. Against the previous round (53.9 and 70 minutes) the pd bench at ff_cold went from 32.0 to 22.7 CPU minutes with a step chosen from its settling run, the loop bench and the dco bench run their decks side by side, and the DCO's configuration no longer repeats the whole dco bench. The pd, loop and dco benches still miss their budgets of 10, 10 and 6 a corner at some corners (pd_bench_cpu, loop_bench_cpu and dco_bench_cpu).
+In the clean-clone `.ci/run` of commit fcbec3f (empty HOME, 8 cores) the loop's configuration took 29.4 minutes for its rows, with every miss on the pending list, and its three faults were each caught by their row (the MSB fault read a bandwidth of 0 MHz at FCW 7). The whole run took about 42 minutes against the plan's 40, and the benches' own CPU minutes add up to about 250 against 240 (ci_budget in `signoff/pending`): lock 20.9, 19.8 and 23.7 at tt, ss_hot and ff_cold, pd 10.5, 9.9 and 23.0, loop 14.9, 15.8 and 16.9, dco 6.5, 6.0 and 7.4, tdc about 11.5 over its 16 samples, the other block benches about 5 together and the logic 0.8 (figures from the run of commit cf63ec8, whose rows ran the same code), and about 55 for the faults. The flow bench is not in CI (flow_bench_cpu).
 
 ## Blocks
 
