@@ -212,6 +212,9 @@ Band run outran its step at a cold crossing
 Supply pushing at a cold crossing
    At ss, -40 C and 1.71 V the reworked DCO's pushing read 60.9%/V (72.4%/V with the bypass open) against the project's 10, with band 10 at mid code at 0.935, 1.005 and 1.037 GHz for 1.62, 1.71 and 1.80 V. The header leaves saturation there. It is listed, and the header must be given room before the DCO is drawn.
 
+Pushing row claimed a settled gate
+   The README gave the closed-bypass pushing as read with the header gate settled. The dco bench reads its two supply runs 2.5 closed-bypass time constants after a start from the operating point, while the gate is still recovering from the ring's start. At tt, band 6 and 7 at fine 128, the pushing read 2.04 to 2.09%/V there, 3.07%/V at 3.7 time constants and 3.52 to 3.57%/V 0.57 to 0.6 us after the start or after park's release (scratch runs of the bench's deck outside CI, schematic). The row now says when it is read, and the settled figure is listed as pending.
+
 Device bypass in the dco bench
    Device bypass saved about 22% of the dac run at ff_cold but moved band frequencies by up to 0.7% and left the header gate 4.59 mV from its settled value when the bypass opened, which the run's own check caught. Bypass skips devices whose terminals move slowly, which is exactly the gate's settling. It stays off in the dco bench.
 

@@ -28,7 +28,7 @@ Every figure below comes from the schematic (the DCO is drawn, but its layout is
 | K_DCO near 1.0 GHz | 0.690 MHz/LSB | 0.618 MHz/LSB | 0.750 MHz/LSB | dco, schematic |
 | DCO temperature coefficient near 1.0 GHz | 390 ppm/C | 172 ppm/C | 722 ppm/C | dco, schematic |
 | DCO and bias power at 1.0 GHz | 2.44 mW | 2.21 mW | 2.72 mW | dco, schematic |
-| DCO pushing at mid code, supply +-5%, gate settled | 1.97%/V | 7.03%/V | 0.56%/V | dco, schematic |
+| DCO pushing at mid code, supply +-5%, read 2.5 closed-bypass gate time constants after the ring starts, before the header gate has settled | 1.97%/V | 7.03%/V | 0.56%/V | dco, schematic |
 | the same with the bypass open and the supply stepped | 10.97%/V | 16.48%/V | 9.22%/V | dco, schematic |
 | worst DAC carry kick, 31/32 to 223/224 both ways | 1.86 ps | 1.77 ps | 2.24 ps | dco, schematic |
 | code arrival after the ckv fall that made ckr, and its margin to the retiming pulses at 0.7 and 1.1 GHz | 794 and 186 ps | 1070 and 148 ps | 611 and 130 ps | dco, schematic |
@@ -55,6 +55,8 @@ Every figure below comes from the schematic (the DCO is drawn, but its layout is
 | phase detector misreads over a swept ckv period, 0.7 to 1.1 GHz | 0 | 0 | 0 | pd, schematic |
 | lock, reference spur, power | locked, -42.96 dBc, 8.62 mW | locked, -45.08 dBc, 8.05 mW | locked, -42.74 dBc, 9.51 mW | lock, schematic |
 | model against the transistors on a 0.2 UI step | 6.6% | 33.5% | 16.2% | lock, model and schematic |
+
+The pushing row with the bypass closed is read before the header gate has settled. At tt its figure does not hold once the gate has settled, where the pushing is larger, and the dco bench does not read it there yet (`signoff/pending`, pushing_gate_settled).
 
 The jitter estimate at tt splits into 5.40 ps from the TDC floor, 3.73 ps from the fine-code quantization, 1.80 ps from the header and bias mirror behind the filter, 0.84 ps from the ring's own devices and 0.27 ps from the receiver (loop bench). The header mirror gave 13.27 ps with the first loop's unfiltered DCO. The loop bench reads the header gate's time constant from its first band deck, opens the bypass of its code-step deck after three of them, and gives the model the band in use from that deck's fine points. The MSB fault (the fine DAC's MSB at half weight, on a copy) leaves the model unlocked at all 32 operating points at FCW 7, and the loop bench prints a bandwidth of 0 MHz at FCW 7 and 11 (CI's fault run at tt). The logic's self-checking bench around the model passes its checks and the Icarus reset test finds no unknown output (logic bench).
 
