@@ -608,16 +608,14 @@ foreach net [lsort [array names pins]] {
     }
 }
 
-# extract first: after a gds write or a check in the full drc style, magic 8.3.629
-# drops the xhigh_po resistors from the extraction
 select top cell
 cd $out
 writeall force
-extract all
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice -o $topcell.ext.spice
+
+# the gds is written in the gdsii output style before the full-rule drc style is chosen, because that
+# style loads a cif output of its own without the xhigh_po implant (urpm, 79/20)
+cif ostyle gdsii
+gds write $topcell.gds
 
 drc on
 drc style drc(full)
@@ -628,5 +626,4 @@ puts "drc_errors = $errors"
 foreach {why boxes} [drc listall why] {
     puts "drc: [llength $boxes] x $why, at [lmap b [lrange $boxes 0 5] {lmap v $b {expr {$v / 200.0}}}]"
 }
-gds write $topcell.gds
 quit -noprompt

@@ -35,5 +35,5 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge conservative
-ext2spice -o [file join $out $topcell.pex.spice]
+ext2spice -d -o [file join $out $topcell.pex.spice]
 quit -noprompt

@@ -17,13 +17,15 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below comes from the schematic (the DCO is drawn, but its layout is not yet in the loop), with junction areas and estimated wire loads, and names the bench that made it. Loop figures come from the model, with its parameters measured by the block benches at the same corner. All of them are from the clean-clone CI run of commit cf63ec8, whose benches run the same decks as `signoff sim` of each bench. The DCO is the reworked one of the round before: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring. A further rework for the crossings and the drawn wires was tried and taken back (`signoff/pending`, dco_rework).
+Every figure below names the bench that made it. The drawn DCO's rows come from the extraction of its GDS in the DCO's configuration (`signoff run signoff/dco.toml`, run outside CI on commit 4f0c0de). The others come from the schematic, with junction areas and estimated wire loads, because the layout is not yet in the loop, and are from the clean-clone CI run of commit cf63ec8, whose benches run the same decks as `signoff sim` of each bench. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The DCO is the reworked one of the round before: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring. A further rework for the crossings and the drawn wires was tried and taken back (`signoff/pending`, dco_rework).
 
 | figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
 | DCO lowest frequency (slowest band, fine 0) | 0.409 GHz | 0.332 GHz | 0.519 GHz | dco, schematic |
 | DCO highest frequency (fastest band, fine 255) | 1.492 GHz | 1.277 GHz | 1.761 GHz | dco, schematic |
 | worst band overlap, share of the fine range | 68.4% | 62.0% | 76.1% | dco, schematic |
+| drawn DCO lowest and highest frequency | 0.343 and 1.047 GHz | 0.284 and 0.916 GHz | 0.423 and 1.208 GHz | dco `--range`, extracted |
+| drawn DCO worst band overlap | 74.4% | 71.1% | 77.6% | dco `--range`, extracted |
 | fine range, share of the band's frequency | 18.4% | 16.9% | 19.5% | dco, schematic |
 | K_DCO near 1.0 GHz | 0.690 MHz/LSB | 0.618 MHz/LSB | 0.750 MHz/LSB | dco, schematic |
 | DCO temperature coefficient near 1.0 GHz | 390 ppm/C | 172 ppm/C | 722 ppm/C | dco, schematic |
@@ -153,7 +155,7 @@ Block benches that no specification row names are judged by rows of the project'
 
 The project needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`), g++ and make, and the sign-off command `signoff`. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
 
-`make layout` draws the DCO with Magic from the kit's device generators (`layout/dco.tcl`), checks Magic's full-rule DRC and writes the GDS, the extracted netlist and `build/layout/dco.png`, from which `doc/plots/dco_layout.png` is copied (`layout/render.py`, KLayout through `$PYTHON_EXE`). `make flow` runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`, `$FLOW_HOME`) and reads its reports with the flow bench. Neither is run by `.ci/run` yet, and both need Magic, Netgen, KLayout and OpenROAD.
+`make layout` draws the DCO with Magic from the kit's device generators (`layout/dco.tcl`), checks Magic's full-rule DRC and writes the GDS and `build/layout/dco.png`, from which `doc/plots/dco_layout.png` is copied (`layout/render.py`, KLayout through `$PYTHON_EXE`). `make drawn`, which `.ci/run` runs, writes the GDS, its extraction in a newly started Magic (`layout/extract.tcl`) and the schematic less its wire estimates, which the DCO's configuration (`signoff/dco.toml`) checks in DRC and LVS and simulates (`layout/README.md`). `make flow` runs the logic through the kit's stock OpenROAD flow (`flow/run.sh`, `$FLOW_HOME`) and reads its reports with the flow bench. It is not run by `.ci/run` yet. These need Magic, Netgen, KLayout and OpenROAD.
 
 `make cosim` builds the co-simulation library with a corrected copy of ngspice's installed Verilator shim, placed in the build folder. The installed shim frees its Verilator context when set-up returns, which crashes on the first `$fopen`, and it shifts a 32-bit integer, which misroutes input bits above 31. Nothing installed is modified.
 

@@ -2,7 +2,7 @@
 
 The DCO is drawn by `dco.tcl`, a Magic script that places the kit's device generators (the `sky130::*_draw` procedures of sky130A.tcl) for every device of `ip/dco.spice` and draws the wires between them. `draw.tcl` holds its helpers: device placement, via stacks, the nmos-under-pmos pair, rows, channel tracks and trunks. Terminals are read from `ip/dco.spice` itself, so a changed connection follows the netlist. Sizes that are expected to change (ring devices, MIM units, resistor segments, the split of the header mirror, diode and park switches into rows) sit in the table at the top of `dco.tcl`, and every other size is read from the netlist.
 
-`make layout` (from `layout.mk`) runs the script and writes to `build/layout/`: `dco.gds`, the Magic cells, `dco.ext.spice` (flat, for LVS) and `dco.png`. It fails when Magic's full-rule DRC count is not 0 or when the extraction is missing. Nothing in `build/layout/` is committed.
+`make layout` (from `layout.mk`) runs the script and writes to `build/layout/`: `dco.gds`, the Magic cells and `dco.png`. It fails when Magic's full-rule DRC count is not 0. `make drawn`, which CI runs, writes what the DCO's configuration (`signoff/dco.toml`) reads: the GDS, `dco.pex.spice` and `lvs/dco.spice`. `extract.tcl` reads the written GDS in a newly started Magic and extracts it with capacitance, parallel fingers merged into `m` with their junction areas shared out by width, and the ports in the schematic's order. That netlist is the drawn DCO wherever it is simulated. `lvs/dco.spice` is `ip/dco.spice` less its wire estimates (`cw*`), which the extraction replaces. Nothing in `build/layout/` is committed.
 
 ## Floorplan
 
@@ -27,15 +27,26 @@ Signals between rows run on metal3 tracks in the channels, and each pin rises to
 
 ## Results
 
-These come from `make layout` at commit 3c86cb3 and checks run on its output (Magic 8.3.629, netgen 1.5.321 with the PDK's sky130A_setup.tcl, KLayout with the PDK's sky130A_mr.drc).
+These come from `signoff run signoff/dco.toml` on the GDS that `make drawn` writes (Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8), schematic `lvs/dco.spice`.
 
 | check | result |
 |---|---|
-| Magic DRC, drc(full) | 0 errors |
-| KLayout sky130A_mr.drc, FEOL, BEOL and off-grid | 0 violations |
-| netgen LVS against `ip/dco.spice` without its wire estimates (cw_*) | circuits match uniquely, 192 devices and 97 nets after merging |
+| Magic DRC, drc(full), on the GDS | 0 errors |
+| KLayout, the kit's deck, on the GDS | 0 violations |
+| LVS of the GDS's own extraction against the schematic less its wire estimates | 192 devices and 19 ports match, the nine xhigh_po resistors among them |
+| `dco.pex.spice` taken for the extraction | accepted, 4858 fF of wiring |
 
-Extracted capacitance of the ring nodes (Magic, capacitance only, coupling included):
+The drawn DCO's band table (dco bench with `--range`, on `dco.pex.spice`, extracted):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lowest frequency, band 31 at fine 0 | 0.343 GHz | 0.284 GHz | 0.423 GHz |
+| highest frequency, band 0 at fine 255 | 1.047 GHz | 0.916 GHz | 1.208 GHz |
+| worst band overlap, share of the fine range | 74.4% | 71.1% | 77.6% |
+
+The fastest band misses 1.1 GHz at tt and ss_hot, against 1.492 and 1.277 GHz on the schematic with its wire estimates, and stays listed in `signoff/pending`.
+
+Capacitance of the ring nodes in `dco.pex.spice` (coupling included):
 
 | node | total | to vss | to its bank's bottom plates | to vr | to other nets |
 |---|---|---|---|---|---|
@@ -45,13 +56,15 @@ Extracted capacitance of the ring nodes (Magic, capacitance only, coupling inclu
 
 The coupling to the bottom plates (about 1 fF a unit) lies in parallel with the MIM units and scales with the bit. n3 carries about 4 fF more to vss than the other nodes, from the output stage's input.
 
-A ring check outside the benches (a scratch ngspice deck at tt, 27 C and 1.8 V, with an ideal 50 uA sink on ibias, the bypass closed, band 0, fine 255 and 20 fF on ckv) read 1.512 GHz with `ip/dco.spice` and its wire estimates, and 1.030 GHz with this capacitance extraction. The fastest band must be restored in the schematic before the extracted DCO can reach 1.1 GHz, for example with a smaller fixed MIM, which gives back up to about 54 fF a node.
+The ring nodes carry about 43 to 47 fF of wire and shields beyond their banks, against the schematic's estimate of 5 fF, which is why the drawn fastest band is slow. It must be restored in the schematic, for example with a smaller fixed MIM, which gives back up to about 54 fF a node.
 
 ## Notes
 
 The generator's own cell names come from a hash of the parameters, and that hash collided (an nfet of 4 x 4 um fingers took the name of one of 16 x 1 um fingers), so `place` names the cells itself.
 
-Extraction runs before the DRC check and the GDS write. After either of them, Magic 8.3.629 no longer extracts the xhigh_po resistors.
+The GDS is written in the `gdsii` output style before the full-rule DRC style is selected. Selecting that style loads a CIF output style of its own, which has no URPM layer (79/20), and a GDS written under it turns every xhigh_po resistor into plain poly.
+
+The extraction shares each node's junction area among its devices by width (`ext2spice -d`). Without it Magic puts a node's whole diffusion on one device, and merging multiplies that device by its `m`, which makes the ring's nodes and vr carry several times their junction capacitance.
 
 A snaked resistor's extracted length counts its bends, so the table gives the segment length that brings the extracted length within 1% of the netlist's (200.9 um for the bleeds, 19.9 um for the filter resistor).
 
