@@ -601,7 +601,7 @@ Findings made while finishing the DCO and starting its drawing and the logic's f
      - Each ring node extracts 75 to 79 fF, of which 43 to 47 fF is wire and shields beyond the banks, against 5 fF (then 11 fF) on the schematic. The drawn ring's fastest band read 1.030 GHz against 1.512 GHz at tt.
      - serious
      - Not mended. Smaller fixed MIMs, bank bottom plates kept from under the top-plate straps and shorter node tracks give some of it back. The schematic's estimate must follow the extraction.
-     - dco_layout and the dco configuration's range rows, pending.
+     - The DCO's configuration on the GDS's extraction, dco_highest_frequency pending.
    * - G3
      - The code registers' clock insertion is far above what the DCO's retiming allows.
      - 1626 ps from the ckr pin at the slow corner against about 100 ps (flow bench), and band, park and bypass are decoded after their registers.
@@ -626,3 +626,9 @@ Findings made while finishing the DCO and starting its drawing and the logic's f
      - serious
      - The rework was not kept; the DCO stays the one of the previous round until the model's front end at that duty is traced.
      - dco_rework, pending; loop bench at ss_hot.
+   * - G7
+     - The DCO's GDS lacks the xhigh_po implant.
+     - Nine xhigh_po resistors extract from the GDS as plain poly.
+     - serious
+     - GDS written in the gdsii style before the DRC style change.
+     - LVS of the GDS's own extraction in the DCO's configuration.

@@ -522,7 +522,13 @@ Generator cells merged
    The generator's parameter hash gave an nfet of 4 by 4 um fingers the same cell name as one of 16 by 1 um, so two devices were drawn as one cell (690 DRC errors). The script names its cells itself.
 
 Resistors lost from the extraction
-   After a GDS write or a full-rule DRC check, Magic 8.3.629 no longer extracted the xhigh_po resistors. The script extracts first.
+   After a GDS write or a full-rule DRC check, Magic 8.3.629 no longer extracted the xhigh_po resistors, so the script extracted its cell first. That cell's netlist passed LVS, but the GDS was never extracted.
+
+GDS without the xhigh_po implant
+   The script wrote the GDS after selecting the full-rule DRC style, which loads a CIF output style of its own without URPM (79/20). The GDS held no URPM shape, and read back in a newly started Magic its nine xhigh_po resistors (xrf and the bleeds xr0 to xr7) extracted as res_generic_po, about 2.7 kohm for the 150 kohm filter and 28 kohm for each 1.1 Mohm bleed from the sheet resistances. The DCO's configuration caught it once it compared the GDS's own extraction (signoff run signoff/dco.toml, commit 5da7336). The GDS is now written in the gdsii style before the DRC style change (27 URPM shapes, LVS match), and the GDS's extraction replaces the cell's.
+
+Junction areas multiplied by merging
+   The GDS's flat extraction (1762 devices) ran the band table at about 47 ns of 612 in 12 minutes at tt, so its fingers are merged into m. Magic puts a node's whole diffusion on one device, and merging multiplied it by m (vr 7470 um2 against 124 um2, ring nodes up to 27 against 4 um2), which read band 0 at 0.823 GHz at tt. Junction areas are now shared by width (ext2spice -d): 1.047 GHz, 1.25 CPU minutes (signoff run signoff/dco.toml, extracted).
 
 Half-grid rounding opened vias
    Centres on the half grid rounded both ways and opened the output stage's stacked vias, which LVS caught. Rounding is done one way.
@@ -546,4 +552,4 @@ Snaked resistors read long
    The extracted length of a snaked resistor counts its bends (202.37 um for 200). The segment lengths are set so that they extract at 200.9 and 19.9 um.
 
 Drawn ring slow
-   The ring nodes extract at 75 to 79 fF, with 43 to 47 fF of wire and shields beyond the banks, and the drawn ring's fastest band read 1.030 GHz against 1.512 GHz on the schematic at tt. Not mended.
+   The ring nodes extract at 75 to 79 fF, with 43 to 47 fF of wire and shields beyond the banks, and the drawn ring's fastest band read 1.030 GHz against 1.512 GHz on the schematic at tt. On the GDS's extraction the band table reads 1.047, 0.916 and 1.208 GHz at tt, ss_hot and ff_cold (signoff run signoff/dco.toml, commit ce5d6eb). Not mended.

@@ -29,7 +29,8 @@ extract do aliases
 extract no resistance
 extract all
 
-# parallel fingers merged into m, which keeps the band run near the schematic's time
+# parallel fingers merged into m, which keeps the band run near the schematic's time. -d shares each
+# node's junction area by width, because merging multiplies the one device that would carry it
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on

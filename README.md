@@ -17,7 +17,7 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below names the bench that made it. The drawn DCO's rows come from the extraction of its GDS in the DCO's configuration (`signoff run signoff/dco.toml`, run outside CI on commit 4f0c0de). The others come from the schematic, with junction areas and estimated wire loads, because the layout is not yet in the loop, and are from the clean-clone CI run of commit cf63ec8, whose benches run the same decks as `signoff sim` of each bench. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The DCO is the reworked one of the round before: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring. A further rework for the crossings and the drawn wires was tried and taken back (`signoff/pending`, dco_rework).
+Every figure below names the bench that made it. The drawn DCO's rows come from the extraction of its GDS in the DCO's configuration (`signoff run signoff/dco.toml`, run outside CI on commit ce5d6eb). The others come from the schematic, with junction areas and estimated wire loads, because the layout is not yet in the loop, and are from the clean-clone CI run of commit cf63ec8, whose benches run the same decks as `signoff sim` of each bench. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The DCO is the reworked one of the round before: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring. A further rework for the crossings and the drawn wires was tried and taken back (`signoff/pending`, dco_rework).
 
 | figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
