@@ -44,6 +44,8 @@ The drawn DCO's band table (dco bench with `--range`, on `dco.pex.spice`, extrac
 | highest frequency, band 0 at fine 255 | 1.047 GHz | 0.916 GHz | 1.208 GHz |
 | worst band overlap, share of the fine range | 74.4% | 71.1% | 77.6% |
 
+The configuration's planted fault (`tests/faults/layout_bank_node.patch`, the first stage's bank joined to n1 in the script) keeps DRC at 0 and is caught by LVS, with n1 on 11 MIM top-plate groups against 6 and n2 on none.
+
 The fastest band misses 1.1 GHz at tt and ss_hot, against 1.492 and 1.277 GHz on the schematic with its wire estimates, and stays listed in `signoff/pending`.
 
 Capacitance of the ring nodes in `dco.pex.spice` (coupling included):
