@@ -9,6 +9,7 @@ set handle [open [file join $here .. ip $topcell.spice]]
 regexp -line "^\\.subckt\\s+$topcell\\s+(.*)\$" [read $handle] -> ports
 close $handle
 set gds [file normalize [file join $out $topcell.gds]]
+file delete -force [file join $out extract]
 file mkdir [file join $out extract]
 cd [file join $out extract]
 

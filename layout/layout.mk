@@ -9,16 +9,19 @@ drawn: $(LAYOUT_OUT)/dco.gds $(LAYOUT_OUT)/dco.pex.spice $(LAYOUT_OUT)/lvs/dco.s
 
 layout: drawn $(LAYOUT_OUT)/dco.png
 
-# magic waits on its console after a script error, so stdin is closed
+# magic waits on its console after a script error, so stdin is closed. A failed step leaves no
+# target behind, since magic exits 0 after an error
 $(LAYOUT_OUT)/dco.gds: layout/dco.tcl layout/draw.tcl ip/dco.spice
 	@mkdir -p $(LAYOUT_OUT)
+	@rm -f $@
 	LAYOUT_OUT=$(LAYOUT_OUT) $(MAGIC) layout/dco.tcl < /dev/null > $(LAYOUT_OUT)/magic.log 2>&1
 	@grep -E '^(cell is|drc_errors)' $(LAYOUT_OUT)/magic.log
 	@grep -q '^drc_errors = 0$$' $(LAYOUT_OUT)/magic.log || \
-		{ echo "layout: Magic DRC not clean or not run, see $(LAYOUT_OUT)/magic.log"; exit 1; }
+		{ echo "layout: Magic DRC not clean or not run, see $(LAYOUT_OUT)/magic.log"; rm -f $@; exit 1; }
 	@test -s $@
 
 $(LAYOUT_OUT)/dco.pex.spice: $(LAYOUT_OUT)/dco.gds layout/extract.tcl ip/dco.spice
+	@rm -f $@
 	LAYOUT_OUT=$(abspath $(LAYOUT_OUT)) $(MAGIC) layout/extract.tcl < /dev/null > $(LAYOUT_OUT)/extract.log 2>&1
 	@test -s $@ || { echo "layout: no extraction, see $(LAYOUT_OUT)/extract.log"; exit 1; }
 
