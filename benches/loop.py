@@ -194,8 +194,7 @@ def gate_gain(samples, final, limit):
 
 def gate_coupling(static, fast):
     """Share of a fine step that the gate takes back at once, from the static and fast gains of the same step.
-    It is negative where the first response is larger than the settled one, as the dco bench reads at every corner
-    with the wider ring."""
+    It is negative where the first response is larger than the settled one."""
     if not static > 0 or not fast > 0:
         raise BenchError(f"gains of {static / 1e6:.4f} and {fast / 1e6:.4f} MHz a code")
     share = 1 - fast / static
