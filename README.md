@@ -17,7 +17,7 @@ Once per retimed reference cycle (ckr) the logic forms the phase error PHE[k] = 
 
 ## Results
 
-Every figure below names the bench that made it. The drawn DCO's rows come from the extraction of its GDS in the DCO's configuration (`signoff run signoff/dco.toml`, run outside CI on commit ce5d6eb). The others come from the schematic, with junction areas and estimated wire loads, because the layout is not yet in the loop, and are from the clean-clone CI run of commit cf63ec8, whose benches run the same decks as `signoff sim` of each bench. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The DCO is the reworked one of the round before: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring. A further rework for the crossings and the drawn wires was tried and taken back (`signoff/pending`, dco_rework).
+Every figure below names the bench that made it. The drawn DCO's rows come from the extraction of its GDS in the DCO's configuration (`signoff run signoff/dco.toml`, in the clean-clone CI run of commit c9e8fa5, the same figures as a run outside CI on commit ce5d6eb). The others come from the schematic, with junction areas and estimated wire loads, because the layout is not yet in the loop, and are from the clean-clone CI run of commit cf63ec8, whose benches run the same decks as `signoff sim` of each bench. Loop figures come from the model, with its parameters measured by the block benches at the same corner. The DCO is the reworked one of the round before: a filtered header gate with a bypass, a source-switched binary DAC whose bits pass on a pulse held back from each ckv fall, and a minimum-length ring. A further rework for the crossings and the drawn wires was tried and taken back (`signoff/pending`, dco_rework).
 
 | figure | tt | ss_hot | ff_cold | bench and source |
 |---|---|---|---|---|
@@ -78,7 +78,7 @@ The model is compared with the transistors on ckv's excess phase at each fref ed
 
 ### CI
 
-In the clean-clone `.ci/run` of commit fcbec3f (empty HOME, 8 cores) the loop's configuration took 29.4 minutes for its rows, with every miss on the pending list, and its three faults were each caught by their row (the MSB fault read a bandwidth of 0 MHz at FCW 7). The whole run took about 42 minutes against the plan's 40, and the benches' own CPU minutes add up to about 250 against 240 (ci_budget in `signoff/pending`): lock 20.9, 19.8 and 23.7 at tt, ss_hot and ff_cold, pd 10.5, 9.9 and 23.0, loop 14.9, 15.8 and 16.9, dco 6.5, 6.0 and 7.4, tdc about 11.5 over its 16 samples, the other block benches about 5 together and the logic 0.8 (figures from the run of commit cf63ec8, whose rows ran the same code), and about 55 for the faults. The flow bench is not in CI (flow_bench_cpu).
+In the clean-clone `.ci/run` of commit c9e8fa5 (empty HOME, 8 cores) the loop's configuration took 31.7 minutes for its rows, with every miss on the pending list, and its three faults were each caught by their row in 10.6 minutes. The DCO's configuration then passed DRC and LVS on the GDS and read its extracted band table in 1.5 minutes, and caught its layout fault by LVS. The whole run took 45.7 minutes against the plan's 40, and the benches' own CPU minutes add up to about 263 against 240 (ci_budget in `signoff/pending`): lock 22.7, 21.2 and 25.6 at tt, ss_hot and ff_cold, pd 10.7, 9.8 and 24.8, loop 16.7, 17.8 and 18.7, dco 7.3, 6.5 and 8.6, tdc 13.8 over its 16 samples, the other block benches about 6 together and the logic 0.9, about 49 for the faults, and 3.4 for the extracted DCO's band tables (1.1, 0.9 and 1.4). The flow bench is not in CI (flow_bench_cpu).
 
 ## Blocks
 

@@ -27,7 +27,7 @@ Signals between rows run on metal3 tracks in the channels, and each pin rises to
 
 ## Results
 
-These come from `signoff run signoff/dco.toml` on the GDS that `make drawn` writes (Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8), schematic `lvs/dco.spice`.
+These come from `signoff run signoff/dco.toml` in the clean-clone CI run of commit c9e8fa5, on the GDS that `make drawn` writes (Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8), schematic `lvs/dco.spice`.
 
 | check | result |
 |---|---|
